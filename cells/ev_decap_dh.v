@@ -1,0 +1,5 @@
+module ev_decap_dh (
+    inout VDD,
+    inout VSS
+);
+endmodule

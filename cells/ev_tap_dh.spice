@@ -1,0 +1,3 @@
+* ev_tap_dh: well and substrate tie, no devices
+.subckt ev_tap_dh VDD VSS
+.ends ev_tap_dh

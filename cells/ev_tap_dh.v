@@ -1,0 +1,5 @@
+module ev_tap_dh (
+    inout VDD,
+    inout VSS
+);
+endmodule

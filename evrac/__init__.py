@@ -1,0 +1,11 @@
+from evrac.tech import EvracError
+
+
+def place(layout, cell, **values):
+    """Builds one Evrac cell into a klayout.db layout and returns it, flat."""
+    from evrac.build import make_cell
+
+    return make_cell(layout, cell, values)
+
+
+__all__ = ["EvracError", "place"]

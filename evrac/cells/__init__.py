@@ -1,0 +1,6 @@
+from evrac.cells import ev_decap_dh, ev_tap_dh
+
+CELLS = {
+    "ev_tap_dh": ev_tap_dh,
+    "ev_decap_dh": ev_decap_dh,
+}

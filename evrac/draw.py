@@ -1,0 +1,42 @@
+try:
+    import klayout.db as db
+except ImportError:
+    import pya as db
+
+from evrac import tech
+
+
+def dbu(value):
+    return int(round(value / tech.DBU))
+
+
+def box(x1, y1, x2, y2):
+    return db.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2)))
+
+
+def layer_index(layout, name):
+    return layout.layer(*tech.layer(name))
+
+
+def rect(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer_index(cell.layout(), name)).insert(box(x1, y1, x2, y2))
+
+
+def label(cell, name, text, x, y):
+    cell.shapes(layer_index(cell.layout(), name)).insert(db.Text(text, db.Trans(dbu(x), dbu(y))))
+
+
+def region(cell, name):
+    found = db.Region(cell.begin_shapes_rec(layer_index(cell.layout(), name)))
+    found.merge()
+    return found
+
+
+def fit(length, size, space, enclosure):
+    """Count and first offset of cuts centred in a length."""
+    room = length - 2 * enclosure
+    if room < size - 1e-9:
+        return 0, 0.0
+    count = int((room + space) / (size + space) + 1e-9)
+    used = count * size + (count - 1) * space
+    return count, tech.snap((length - used) / 2)

@@ -1,0 +1,9 @@
+from evrac.primitives import arrays, mos, taps
+
+PRIMITIVES = {
+    "mos": mos.mos,
+    "ntap1": taps.ntap1,
+    "ptap1": taps.ptap1,
+    "contact_array": arrays.contact_array,
+    "via_array": arrays.via_array,
+}

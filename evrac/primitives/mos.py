@@ -1,0 +1,155 @@
+from evrac import draw, params, tech
+
+DEFAULTS = {
+    "type": "nmos",
+    "flavour": "lv",
+    "w": "1.0u",
+    "l": "0.13u",
+    "nf": "1",
+    "source_contacts": "1",
+    "drain_contacts": "1",
+    "gate_contact": "bottom",
+    "drain_gate_space": "0",
+    "drain_salblock": "0",
+}
+
+MODELS = {("nmos", "lv"): "sg13_lv_nmos", ("pmos", "lv"): "sg13_lv_pmos",
+          ("nmos", "hv"): "sg13_hv_nmos", ("pmos", "hv"): "sg13_hv_pmos"}
+
+
+def least_length(kind, flavour):
+    if flavour == "lv":
+        return tech.rule("Gat_a1" if kind == "nmos" else "Gat_a2")
+    return tech.rule("Gat_a3" if kind == "nmos" else "Gat_a4")
+
+
+def mos(cell, **given):
+    """Straight-gate MOS, source first; the lower-left Activ corner is the origin."""
+    values = dict(DEFAULTS, **given)
+    params.known(given, DEFAULTS, "mos")
+    kind = params.choice("type", values["type"], ("nmos", "pmos"))
+    flavour = params.choice("flavour", values["flavour"], ("lv", "hv"))
+    contacts = {"source": params.choice("source_contacts", values["source_contacts"], ("0", "1")) == "1",
+                "drain": params.choice("drain_contacts", values["drain_contacts"], ("0", "1")) == "1"}
+    gate_side = params.choice("gate_contact", values["gate_contact"], ("bottom", "top", "both", "none"))
+    salblock = params.choice("drain_salblock", values["drain_salblock"], ("0", "1")) == "1"
+
+    cont, cont_space = tech.rule("Cnt_a"), tech.rule("Cnt_b")
+    cont_activ, cont_gate = tech.rule("Cnt_c"), tech.rule("Cnt_f")
+    metal_end = tech.rule("M1_c1")
+    least_w = cont + 2 * cont_activ if any(contacts.values()) else tech.rule("Act_a")
+    w = params.number("w", values["w"], least_w, 1000)
+    l = params.number("l", values["l"], least_length(kind, flavour), 100)
+    nf = params.count("nf", values["nf"], 1, 1000)
+    least_drain = cont_gate
+    if salblock:
+        least_drain = max(cont_gate, tech.rule("Sal_e") + tech.rule("Sal_a"))
+    drain_gate = params.number("drain_gate_space", values["drain_gate_space"], 0, 100)
+    if drain_gate == 0:
+        drain_gate = least_drain
+    elif drain_gate < least_drain - 1e-9:
+        raise tech.EvracError(f"drain_gate_space: {drain_gate:g}u is below the least, allowed: 0 or {least_drain:g}u to 100u")
+    w, l, drain_gate = tech.snap(w), tech.snap(l), tech.snap(drain_gate)
+
+    # diffusion regions between and beside the gates
+    regions = []
+    x = 0.0
+    gates = []
+    for index in range(nf + 1):
+        role = "source" if index % 2 == 0 else "drain"
+        gap = cont_gate if role == "source" else drain_gate
+        end = index in (0, nf)
+        width = (cont_activ + cont + gap) if end else (2 * gap + cont)
+        width = tech.snap(width)
+        left = x
+        contact_left = left + (cont_activ if index == 0 else gap)
+        regions.append({"role": role, "x1": left, "x2": tech.snap(left + width), "contact_x": tech.snap(contact_left)})
+        x = tech.snap(left + width)
+        if index < nf:
+            gates.append((x, tech.snap(x + l)))
+            x = tech.snap(x + l)
+    length = x
+    draw.rect(cell, "Activ", 0, 0, length, w)
+
+    # contacts and metal on source and drain
+    rows = max(1, int((w - 2 * cont_activ + cont_space) / (cont + cont_space) + 1e-9))
+    column_bottom = tech.snap((w - rows * cont - (rows - 1) * cont_space) / 2)
+    metal_bottom = tech.snap(column_bottom - metal_end)
+    metal_top = tech.snap(column_bottom + rows * cont + (rows - 1) * cont_space + metal_end)
+    for region in regions:
+        region["metal"] = None
+        if not contacts[region["role"]]:
+            continue
+        left = region["contact_x"]
+        for row in range(rows):
+            bottom = tech.snap(column_bottom + row * (cont + cont_space))
+            draw.rect(cell, "Cont", left, bottom, left + cont, bottom + cont)
+        region["metal"] = (left, metal_bottom, tech.snap(left + cont), metal_top)
+        draw.rect(cell, "Metal1", *region["metal"])
+
+    # ballast: silicide blocked between drain contact and gate
+    if salblock:
+        extension, clearance = tech.rule("Sal_c"), tech.rule("Sal_e")
+        for index, region in enumerate(regions):
+            if region["role"] != "drain":
+                continue
+            if index > 0:
+                draw.rect(cell, "SalBlock", region["x1"], -extension, tech.snap(region["contact_x"] - clearance), w + extension)
+            if index < nf:
+                draw.rect(cell, "SalBlock", tech.snap(region["contact_x"] + cont + clearance), -extension, region["x2"], w + extension)
+
+    # gates, joined by a contacted poly bar
+    endcap = tech.rule("Gat_c")
+    poly_cont = tech.rule("Cnt_d")
+    space_to_metal = tech.rule("M1_b")
+    cont_top = min(-tech.rule("Cnt_e"), metal_bottom - space_to_metal - metal_end)
+    cont_top = tech.snap(cont_top)
+    bar_low = (tech.snap(cont_top - cont - poly_cont), tech.snap(cont_top + poly_cont))
+    bar_high = (tech.snap(w - bar_low[1]), tech.snap(w - bar_low[0]))
+    bars = {"bottom": [bar_low], "top": [bar_high], "both": [bar_low, bar_high], "none": []}[gate_side]
+    low = min([bar[0] for bar in bars] + [-endcap])
+    high = max([bar[1] for bar in bars] + [w + endcap])
+    for left, right in gates:
+        draw.rect(cell, "GatPoly", left, low, right, high)
+    gate_metal = []
+    if bars:
+        span_left = gates[0][0]
+        span_right = gates[-1][1]
+        if span_right - span_left < cont + 2 * poly_cont:
+            middle = (span_left + span_right) / 2
+            span_left = tech.snap(middle - cont / 2 - poly_cont)
+            span_right = tech.snap(span_left + cont + 2 * poly_cont)
+        count = max(1, int((span_right - span_left - 2 * poly_cont + cont_space) / (cont + cont_space) + 1e-9))
+        first = tech.snap(span_left + (span_right - span_left - count * cont - (count - 1) * cont_space) / 2)
+        for bottom, top in bars:
+            draw.rect(cell, "GatPoly", span_left, bottom, span_right, top)
+            cont_bottom = tech.snap(bottom + poly_cont)
+            for index in range(count):
+                left = tech.snap(first + index * (cont + cont_space))
+                draw.rect(cell, "Cont", left, cont_bottom, left + cont, cont_bottom + cont)
+            box = (tech.snap(first - metal_end), tech.snap(cont_bottom - metal_end),
+                   tech.snap(first + count * cont + (count - 1) * cont_space + metal_end), tech.snap(cont_bottom + cont + metal_end))
+            draw.rect(cell, "Metal1", *box)
+            gate_metal.append(box)
+
+    # implant, well and oxide
+    if kind == "pmos":
+        grow_x, grow_y = tech.rule("pSD_c"), max(tech.rule("pSD_c"), tech.rule("pSD_i1" if flavour == "hv" else "pSD_i"))
+        draw.rect(cell, "pSD", -grow_x, -grow_y, length + grow_x, w + grow_y)
+        grow = tech.rule("NW_c")
+        draw.rect(cell, "NWell", -grow, -grow, length + grow, w + grow)
+    if flavour == "hv":
+        grow_x, grow_y = tech.rule("TGO_a"), tech.rule("TGO_c")
+        draw.rect(cell, "ThickGateOx", -grow_x, -grow_y, length + grow_x, w + grow_y)
+
+    return {
+        "model": MODELS[(kind, flavour)],
+        "activ": (0.0, 0.0, length, w),
+        "gates": gates,
+        "regions": regions,
+        "gate_metal": gate_metal,
+        "poly_y": (low, high),
+        "w": w,
+        "l": l,
+        "nf": nf,
+    }

@@ -1,0 +1,58 @@
+from evrac import draw, params, tech
+from evrac.primitives import arrays
+
+DEFAULTS = {"length": "1.0u", "width": "0.3u", "rows": "1", "pitch": "0"}
+
+
+def tap(cell, kind, **given):
+    """An ntap1 or ptap1 strip, lower-left Activ corner at the origin."""
+    values = dict(DEFAULTS, **given)
+    params.known(given, DEFAULTS, kind)
+    rules = arrays.cut_rules("Cont")
+    size, enclosure = rules["size"], tech.rule("Cnt_c")
+    least = size + 2 * enclosure
+    length = params.number("length", values["length"], least, 10000)
+    width = params.number("width", values["width"], least, 1000)
+    most_rows = max(1, int((width - 2 * enclosure + rules["space"]) / (size + rules["space"]) + 1e-9))
+    rows = params.count("rows", values["rows"], 1, most_rows)
+    step = params.number("pitch", values["pitch"], 0, 100)
+    if 0 < step < size + rules["space"] - 1e-9:
+        raise tech.EvracError(f"pitch: {step:g}u is below the contact pitch, allowed: 0 or at least {size + rules['space']:g}u")
+
+    draw.rect(cell, "Activ", 0, 0, length, width)
+
+    # contacts on the given pitch, or as many as fit
+    if step > 0:
+        columns = int((length + 1e-9) / step)
+        first = tech.snap((step - size) / 2)
+        if first < enclosure - 1e-9:
+            raise tech.EvracError(f"pitch: {step:g}u leaves under {enclosure:g}u of Activ around a contact, allowed: at least {size + 2 * enclosure:g}u")
+    else:
+        columns = arrays.fill_count("Cont", length - 2 * enclosure + 2 * rules["enclosure"]["Metal1"])
+        step = arrays.pitch("Cont", rows, columns)
+        first = tech.snap((length - (columns - 1) * step - size) / 2)
+    row_step = arrays.pitch("Cont", rows, columns)
+    bottom = tech.snap((width - (rows - 1) * row_step - size) / 2)
+    for row in range(rows):
+        for column in range(columns):
+            x = tech.snap(first + column * step)
+            y = tech.snap(bottom + row * row_step)
+            draw.rect(cell, "Cont", x, y, x + size, y + size)
+    draw.rect(cell, "Metal1", 0, 0, length, width)
+
+    # implant or well
+    if kind == "ptap1":
+        grow = tech.rule("pSD_c1")
+        draw.rect(cell, "pSD", -grow, -grow, length + grow, width + grow)
+    else:
+        grow = tech.rule("NW_e")
+        draw.rect(cell, "NWell", -grow, -grow, length + grow, width + grow)
+    return {"activ": (0, 0, length, width), "metal": (0, 0, length, width), "contacts": rows * columns}
+
+
+def ntap1(cell, **given):
+    return tap(cell, "ntap1", **given)
+
+
+def ptap1(cell, **given):
+    return tap(cell, "ptap1", **given)

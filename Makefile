@@ -1,0 +1,49 @@
+CELLS := ev_tap_dh ev_decap_dh
+PYTHON ?= python3
+KLAYOUT ?= klayout
+
+GDS := $(CELLS:%=build/gds/%.gds)
+SOURCES := $(wildcard evrac/*.py evrac/primitives/*.py evrac/cells/*.py)
+
+.PHONY: cells lef template drc lvs pex test pytest signoff deps clean
+
+cells: deps $(GDS) build/lef/evrac.lef
+
+build/gds/%.gds: $(SOURCES)
+	$(KLAYOUT) -zz -r evrac/build.py -rd cell=$*
+
+build/lef/evrac.lef: $(GDS) evrac/lef.py
+	$(PYTHON) evrac/lef.py build/gds $@
+
+# committed abstract, compared with the built one by signoff's rebuilt check
+lef: build/lef/evrac.lef
+	cp build/lef/evrac.lef lef/evrac.lef
+
+template:
+	$(KLAYOUT) -zz -r evrac/stdcell.py
+
+drc: cells
+	signoff run signoff/evrac.toml --only drc
+
+lvs: cells
+	signoff run signoff/evrac.toml --only lvs
+
+pex: cells
+	signoff extract signoff/evrac.toml
+
+test: cells pytest signoff
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: cells
+	signoff run signoff/evrac.toml
+
+deps:
+	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet klayout
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+	@command -v $(KLAYOUT) >/dev/null || { echo "error: klayout: not on PATH, allowed: KLayout 0.30 or newer"; exit 1; }
+	@command -v signoff >/dev/null || { echo "error: signoff: not on PATH, allowed: the machine's sign-off command"; exit 1; }
+
+clean:
+	rm -rf build

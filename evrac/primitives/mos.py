@@ -43,7 +43,7 @@ def mos(cell, **given):
     nf = params.count("nf", values["nf"], 1, 1000)
     least_drain = cont_gate
     if salblock:
-        least_drain = max(cont_gate, tech.rule("Sal_e") + tech.rule("Sal_a"))
+        least_drain = max(cont_gate, tech.rule("Sal_d") + tech.rule("Sal_a") + tech.rule("Sal_e"))
     drain_gate = params.number("drain_gate_space", values["drain_gate_space"], 0, 100)
     if drain_gate == 0:
         drain_gate = least_drain
@@ -71,11 +71,23 @@ def mos(cell, **given):
     length = x
     draw.rect(cell, "Activ", 0, 0, length, w)
 
-    # contacts and metal on source and drain
+    # contacts and metal on source and drain, long enough for the Metal1 area rule
     rows = max(1, int((w - 2 * cont_activ + cont_space) / (cont + cont_space) + 1e-9))
     column_bottom = tech.snap((w - rows * cont - (rows - 1) * cont_space) / 2)
     metal_bottom = tech.snap(column_bottom - metal_end)
     metal_top = tech.snap(column_bottom + rows * cont + (rows - 1) * cont_space + metal_end)
+    least_area = tech.rule("M1_d")
+    short = tech.snap_up(least_area / cont) - (metal_top - metal_bottom)
+    if short > 1e-9 and any(contacts.values()):
+        if gate_side == "both":
+            raise tech.EvracError(f"w: {w:g}u leaves source and drain Metal1 under {least_area:g} um2 with gate contacts on both sides, allowed: a wider w or one gate contact side")
+        if gate_side == "bottom":
+            metal_top = tech.snap(metal_top + short)
+        elif gate_side == "top":
+            metal_bottom = tech.snap(metal_bottom - short)
+        else:
+            metal_bottom = tech.snap(metal_bottom - tech.snap_up(short / 2))
+            metal_top = tech.snap(metal_top + tech.snap_up(short / 2))
     for region in regions:
         region["metal"] = None
         if not contacts[region["role"]]:
@@ -87,22 +99,26 @@ def mos(cell, **given):
         region["metal"] = (left, metal_bottom, tech.snap(left + cont), metal_top)
         draw.rect(cell, "Metal1", *region["metal"])
 
-    # ballast: silicide blocked between drain contact and gate
+    # ballast: silicide blocked between gate and drain contact
+    extension, clearance, gate_clearance = tech.rule("Sal_c"), tech.rule("Sal_e"), tech.rule("Sal_d")
     if salblock:
-        extension, clearance = tech.rule("Sal_c"), tech.rule("Sal_e")
         for index, region in enumerate(regions):
             if region["role"] != "drain":
                 continue
             if index > 0:
-                draw.rect(cell, "SalBlock", region["x1"], -extension, tech.snap(region["contact_x"] - clearance), w + extension)
+                draw.rect(cell, "SalBlock", tech.snap(region["x1"] + gate_clearance), -extension,
+                          tech.snap(region["contact_x"] - clearance), w + extension)
             if index < nf:
-                draw.rect(cell, "SalBlock", tech.snap(region["contact_x"] + cont + clearance), -extension, region["x2"], w + extension)
+                draw.rect(cell, "SalBlock", tech.snap(region["contact_x"] + cont + clearance), -extension,
+                          tech.snap(region["x2"] - gate_clearance), w + extension)
 
     # gates, joined by a contacted poly bar
     endcap = tech.rule("Gat_c")
     poly_cont = tech.rule("Cnt_d")
     space_to_metal = tech.rule("M1_b")
-    cont_top = min(-tech.rule("Cnt_e"), metal_bottom - space_to_metal - metal_end)
+    cont_top = min(-tech.rule("Cnt_e"), column_bottom - metal_end - space_to_metal - metal_end)
+    if salblock:
+        cont_top = min(cont_top, -extension - max(tech.rule("Sal_d") + poly_cont, clearance))
     cont_top = tech.snap(cont_top)
     bar_low = (tech.snap(cont_top - cont - poly_cont), tech.snap(cont_top + poly_cont))
     bar_high = (tech.snap(w - bar_low[1]), tech.snap(w - bar_low[0]))
@@ -121,14 +137,19 @@ def mos(cell, **given):
             span_right = tech.snap(span_left + cont + 2 * poly_cont)
         count = max(1, int((span_right - span_left - 2 * poly_cont + cont_space) / (cont + cont_space) + 1e-9))
         first = tech.snap(span_left + (span_right - span_left - count * cont - (count - 1) * cont_space) / 2)
+        metal_left = tech.snap(first - metal_end)
+        metal_right = tech.snap(first + count * cont + (count - 1) * cont_space + metal_end)
+        short = tech.snap_up(least_area / (cont + 2 * metal_end)) - (metal_right - metal_left)
+        if short > 1e-9:
+            metal_left = tech.snap(metal_left - tech.snap_up(short / 2))
+            metal_right = tech.snap(metal_right + tech.snap_up(short / 2))
         for bottom, top in bars:
             draw.rect(cell, "GatPoly", span_left, bottom, span_right, top)
             cont_bottom = tech.snap(bottom + poly_cont)
             for index in range(count):
                 left = tech.snap(first + index * (cont + cont_space))
                 draw.rect(cell, "Cont", left, cont_bottom, left + cont, cont_bottom + cont)
-            box = (tech.snap(first - metal_end), tech.snap(cont_bottom - metal_end),
-                   tech.snap(first + count * cont + (count - 1) * cont_space + metal_end), tech.snap(cont_bottom + cont + metal_end))
+            box = (metal_left, tech.snap(cont_bottom - metal_end), metal_right, tech.snap(cont_bottom + cont + metal_end))
             draw.rect(cell, "Metal1", *box)
             gate_metal.append(box)
 
@@ -136,7 +157,7 @@ def mos(cell, **given):
     if kind == "pmos":
         grow_x, grow_y = tech.rule("pSD_c"), max(tech.rule("pSD_c"), tech.rule("pSD_i1" if flavour == "hv" else "pSD_i"))
         draw.rect(cell, "pSD", -grow_x, -grow_y, length + grow_x, w + grow_y)
-        grow = tech.rule("NW_c")
+        grow = tech.rule("NW_c1" if flavour == "hv" else "NW_c")
         draw.rect(cell, "NWell", -grow, -grow, length + grow, w + grow)
     if flavour == "hv":
         grow_x, grow_y = tech.rule("TGO_a"), tech.rule("TGO_c")

@@ -5,7 +5,7 @@ KLAYOUT ?= klayout
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard evrac/*.py evrac/primitives/*.py evrac/cells/*.py)
 
-.PHONY: cells lef template drc lvs pex test pytest signoff deps clean
+.PHONY: cells lef template handcheck drc lvs pex test pytest signoff deps clean
 
 cells: deps $(GDS) build/lef/evrac.lef
 
@@ -21,6 +21,9 @@ lef: build/lef/evrac.lef
 
 template:
 	$(KLAYOUT) -zz -r evrac/stdcell.py
+
+handcheck: cells
+	$(PYTHON) evrac/handcheck.py
 
 drc: cells
 	signoff run signoff/evrac.toml --only drc

@@ -34,7 +34,9 @@ lvs: cells
 pex: cells
 	signoff extract signoff/evrac.toml
 
-test: cells pytest signoff
+test: cells
+	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; status=$$?; echo "== pytest: $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; echo "== signoff: $$(( $$(date +%s) - start )) s"; exit $$status
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

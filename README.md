@@ -1,0 +1,77 @@
+# Evrac
+
+Evrac is a library of double-height core cells for IHP SG13G2 that keep the core supply safe from electrostatic discharge and supply transients. Each cell spans two 3.78 um rows of sg13g2_stdcell, with VSS on both outer Metal1 rails and VDD on the shared middle rail, and is placed beside ordinary logic in a block whose pad ring is sg13g2_io. Every layout is drawn by the project's own PCells on klayout.db, from layer numbers and rule values that are read from the kit at run time.
+
+## Cells
+
+| cell | function | default | state |
+|---|---|---|---|
+| ev_tap_dh | well and substrate tie, dense ntap1 and ptap1 | 4 sites | drawn |
+| ev_decap_dh | decoupling capacitor, sg13_lv_pmos gates in inversion | 8 sites | drawn |
+| ev_clamp_rc_dh | RC-triggered rail clamp | nf = 24 | planned |
+| ev_guard_dh | guard-ring spacer between a clamp and logic | 11 sites | planned |
+| ev_clamp_rc_dh_x2, ev_clamp_ggn_dh, ev_clamp_fb_dh, ev_scr_qn_dh | further clamps and an SCR | | planned |
+
+Every cell has two ports, VDD and VSS, and sits on the site ev_dh_site (0.48 by 7.56 um, CLASS CORE, SYMMETRY X Y). The template figures are measured from the kit's own cells and listed in doc/template.rst. Planned parts and every figure not yet met stand in signoff/pending.
+
+## Set-up
+
+On a fresh machine with the kit under `$PDK_ROOT`, two commands build and test the library:
+
+    make cells
+    make test
+
+`make cells` writes every cell's GDS to build/gds/ and the LEF of the library to build/lef/evrac.lef. `make test` runs pytest, then `signoff run signoff/evrac.toml`. Both install the Python packages they use (pytest and the klayout module) when missing.
+
+The project needs these tools on `PATH`:
+
+| tool | use |
+|---|---|
+| KLayout 0.30 | layout generation (`klayout -zz`), the kit's DRC deck |
+| ngspice 45 | benches on the extracted netlists |
+| Magic and Netgen | extraction and LVS, run by signoff |
+| OpenROAD | the routed test block |
+| signoff | the sign-off of the library |
+
+`signoff` is the project's sign-off. It runs the kit's DRC, abutment, LVS, extraction, LEF, originality and bench checks and compares the specification in signoff/evrac.limits.toml. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+
+## Commands
+
+| command | does |
+|---|---|
+| `klayout -zz -r evrac/build.py -rd cell=ev_decap_dh -rd width_sites=8` | writes build/gds/ev_decap_dh.gds |
+| `klayout -zz -r evrac/pcells.py -rd list=1` | prints every PCell of the library Evrac with its parameters and defaults |
+| `evrac.place(layout, "ev_decap_dh", width_sites="8")` | builds the cell into a klayout.db layout and returns it |
+| `make lef` | copies the built LEF to lef/evrac.lef, the committed view |
+| `make template` | measures sg13g2_stdcell and writes doc/template.rst |
+| `make handcheck` | compares the decap's extracted capacitance with its gate area times the kit's oxide capacitance, into doc/hand_checks.rst |
+| `make drc`, `make lvs`, `make pex` | `signoff run --only drc`, `--only lvs` and `signoff extract` |
+
+A wrong cell name, an unknown parameter, a value that is not a number, a value below its minimum or a width that is no whole number of sites stops build.py and place() with a one-line error that names the parameter and the allowed range, and no file is written.
+
+## Primitives
+
+| PCell | parameters |
+|---|---|
+| mos | type (nmos, pmos), flavour (lv, hv), w, l, nf, source_contacts, drain_contacts, gate_contact (bottom, top, both, none), drain_gate_space, drain_salblock |
+| ntap1, ptap1 | length, width, rows, pitch |
+| contact_array | cut (Cont, Via1 to Via4), rows, columns, or width and height to fill |
+| via_array | as contact_array, from Via1 |
+
+Parameters are strings, as in the kit's PCells ("0.13u", "24"). drain_gate_space and drain_salblock give each drain finger a silicide-blocked ballast between gate and contact.
+
+## Test
+
+`make test` is the test command, and `.ci/run` runs it on a clean clone after installing what it uses. The CI log prints the wall time of each step. The cases of the project's own code are in tests/, its inputs in tests/cases and files taken from elsewhere in tests/fixtures.
+
+## Folders
+
+| folder | holds |
+|---|---|
+| evrac/ | the package: tech.py, stdcell.py, template.py, primitives/, cells/, pcells.py, build.py, lef.py, handcheck.py |
+| cells/ | schematics (CELL.spice, written apart from the layout) and Verilog (CELL.v) |
+| lef/ | lef/evrac.lef, generated from the drawn layouts by evrac/lef.py |
+| benches/ | ngspice decks run by signoff |
+| signoff/ | evrac.toml, the locked evrac.limits.toml, pending |
+| doc/ | template.rst, design_review.rst, hand_checks.rst |
+| tests/ | pytest |

@@ -45,7 +45,7 @@ Second review
 +---+-------------------------------------------+----------+---------------------------------------------+-----------------------------------------------+
 | # | failing case                              | severity | fix                                         | covered by                                    |
 +===+===========================================+==========+=============================================+===============================================+
-| 1 | The fingers of ev_clamp_ggn_dh have       | high     | The mos primitive takes drain_gate_space    | tests/test_primitives.py for the options;     |
+| 1 | The fingers of ev_clamp_ggn_dh have       | high     | The mos primitive takes drain_gate_space    | tests/test_pcells.py for the options;     |
 |   | silicided drains with no ballast, so the  |          | and drain_salblock, which block silicide    | pending: plan:cell:ev_clamp_ggn_dh and        |
 |   | first finger to snap back holds VDD below |          | between gate and drain contact. Every ggn   | plan:view:models                              |
 |   | the trigger of the rest and takes the     |          | finger must use them, and the macromodel    |                                               |

@@ -110,7 +110,7 @@ def measure(kit=tech.DEFAULT_KIT):
 
 ROWS = (
     ("height", "row height"),
-    ("site_width", "site width (sg13g2_fill_1)"),
+    ("site_width", "cell width, site from sg13g2_fill_1"),
     ("rail_width", "Metal1 rail width"),
     ("rail_centre_vss", "VSS rail centre"),
     ("rail_centre_vdd", "VDD rail centre"),

@@ -1,0 +1,116 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from evrac import pcells, tech
+from evrac.tech import EvracError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+LISTED = {
+    "mos": ("type='nmos'", "flavour='lv'", "w='1.0u'", "l='0.13u'", "nf='1'", "drain_gate_space='0'", "drain_salblock='0'"),
+    "ntap1": ("length='1.0u'", "width='0.3u'", "rows='1'", "pitch='0'"),
+    "ptap1": ("length='1.0u'", "width='0.3u'", "rows='1'", "pitch='0'"),
+    "contact_array": ("cut='Cont'", "rows='1'", "columns='1'", "width='0'", "height='0'"),
+    "via_array": ("cut='Via1'", "rows='1'", "columns='1'", "width='0'", "height='0'"),
+}
+
+
+def refusal(name, **values):
+    with pytest.raises(EvracError) as error:
+        pcells.geometry(name, **values)
+    message = str(error.value)
+    assert "\n" not in message
+    return message
+
+
+def drain_gap(info):
+    drain = next(region for region in info["regions"] if region["role"] == "drain")
+    return round(drain["contact_x"] - info["gates"][0][1], 3)
+
+
+@pytest.fixture(scope="module")
+def listing():
+    return subprocess.run(["klayout", "-zz", "-r", "evrac/pcells.py", "-rd", "list=1"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+def test_listing_exits_zero(listing):
+    assert listing.returncode == 0, listing.stderr
+
+
+@pytest.mark.parametrize("name", LISTED)
+def test_listing_shows_parameters(listing, name):
+    lines = [line for line in listing.stdout.splitlines() if line.startswith(f"{name}: ")]
+    assert len(lines) == 1
+    for part in LISTED[name]:
+        assert part in lines[0].split()
+
+
+@pytest.mark.parametrize("flavour, least", [("lv", 0.13), ("hv", 0.45)])
+def test_mos_refuses_gate_below_least(flavour, least):
+    message = refusal("mos", type="nmos", flavour=flavour, l=f"{least - 0.01:.2f}u")
+    assert message.startswith("l:")
+
+
+@pytest.mark.parametrize("flavour, least", [("lv", 0.13), ("hv", 0.45)])
+def test_mos_accepts_least_gate(flavour, least):
+    info = pcells.geometry("mos", type="nmos", flavour=flavour, l=f"{least}u")
+    assert info["l"] == pytest.approx(least)
+
+
+def test_mos_refuses_cmos():
+    assert refusal("mos", type="cmos").startswith("type:")
+
+
+def ballast_least():
+    return round(tech.rule("Sal_d") + tech.rule("Sal_a") + tech.rule("Sal_e"), 3)
+
+
+def test_salblock_drain_below_least_refused():
+    message = refusal("mos", drain_salblock="1", drain_gate_space=f"{ballast_least() - 0.01:.2f}u")
+    assert message.startswith("drain_gate_space:")
+
+
+def test_salblock_drain_at_least_accepted():
+    info = pcells.geometry("mos", drain_salblock="1", drain_gate_space=f"{ballast_least()}u")
+    assert drain_gap(info) == pytest.approx(ballast_least())
+
+
+def test_salblock_default_drain_space_is_the_least():
+    info = pcells.geometry("mos", nf="2", drain_salblock="1")
+    assert drain_gap(info) == pytest.approx(ballast_least())
+
+
+def test_default_drain_space_is_contact_to_gate():
+    assert drain_gap(pcells.geometry("mos")) == pytest.approx(tech.rule("Cnt_f"))
+
+
+@pytest.mark.parametrize("kind", ["ntap1", "ptap1"])
+def test_tap_refuses_pitch_below_contact_pitch(kind):
+    pitch = tech.rule("Cnt_a") + tech.rule("Cnt_b")
+    message = refusal(kind, pitch=f"{pitch - 0.01:.2f}u")
+    assert message.startswith("pitch:")
+
+
+@pytest.mark.parametrize("kind", ["ntap1", "ptap1"])
+def test_tap_accepts_contact_pitch(kind):
+    pitch = tech.rule("Cnt_a") + tech.rule("Cnt_b")
+    assert pcells.geometry(kind, pitch=f"{pitch:.2f}u")["contacts"] >= 1
+
+
+@pytest.mark.parametrize("short", ["width", "height"])
+def test_contact_array_too_small_for_one_cut_refused(short):
+    least = tech.rule("Cnt_a") + 2 * tech.rule("M1_c1")
+    sizes = {"width": f"{least:.2f}u", "height": f"{least:.2f}u"}
+    sizes[short] = f"{least - 0.01:.2f}u"
+    message = refusal("contact_array", **sizes)
+    assert short in message.split(":")[0]
+
+
+def test_contact_array_holds_one_cut_at_least():
+    least = tech.rule("Cnt_a") + 2 * tech.rule("M1_c1")
+    info = pcells.geometry("contact_array", width=f"{least:.2f}u", height=f"{least:.2f}u")
+    x1, y1, x2, y2 = info["cuts"]
+    assert (x2 - x1, y2 - y1) == pytest.approx((tech.rule("Cnt_a"), tech.rule("Cnt_a")))

@@ -6,51 +6,67 @@ The plan was reviewed before any layout was drawn, and a second review of the pl
 First review
 ------------
 
-+---+-------------------------------------------+----------+---------------------------------------------+-----------------------------------------------+
-| # | failing case                              | severity | fix                                         | covered by                                    |
-+===+===========================================+==========+=============================================+===============================================+
-| 1 | The trigger of ev_clamp_rc_dh was too     | high     | Trigger tau of at least 25 ns at the hv     | pending: evrac:spec:pulse_*, evrac:spec:edge_*|
-|   | slow for a 10 ns edge, so the clamp drew  |          | capacitor's low-voltage value, a skewed     | and plan:cell:ev_clamp_rc_dh                  |
-|   | about 1 mA against 10 mA.                 |          | first stage, ion read as the peak in the    |                                               |
-|   |                                           |          | first 30 ns, and a second bench with a 1 ns |                                               |
-|   |                                           |          | edge.                                       |                                               |
-+---+-------------------------------------------+----------+---------------------------------------------+-----------------------------------------------+
-| 2 | Planted faults named checks that cannot   | high     | A cut trigger is caught by lvs and the      | pending: plan:fault:rc_node_cut and           |
-|   | fire: a cut trigger leaves the clamp on,  |          | typical leak row, a moved rail by lvs and   | plan:fault:rail_to_vdd                        |
-|   | so its pulse row passes, and abutment     |          | lef. No pulse row is a catch.               |                                               |
-|   | never sees a rail moved to VDD.           |          |                                             |                                               |
-+---+-------------------------------------------+----------+---------------------------------------------+-----------------------------------------------+
-| 3 | Without a power-up, the feedback clamp    | high     | VDD ramps over 10 us, the switch closes at  | pending: evrac:spec:tlu_* and plan:bench:tlu  |
-|   | starts latched, so the latch result       |          | 30 us, the current is read at 50 us, and a  |                                               |
-|   | followed the start, not the stimulus.     |          | run with Inom above 1 uA fails.             |                                               |
-+---+-------------------------------------------+----------+---------------------------------------------+-----------------------------------------------+
-| 4 | A 6-site guard could not meet the 5 um    | high     | The rule is on device diffusion, instance   | pending: plan:check:spacing,                  |
-|   | rule, a flat Activ check measures nothing |          | by instance, in every direction; the guard  | plan:cell:ev_guard_dh                         |
-|   | and one site cannot close a ring.         |          | is 11 sites; too narrow a ring is refused.  |                                               |
-+---+-------------------------------------------+----------+---------------------------------------------+-----------------------------------------------+
-| 5 | The no-latch row could never fail for the | medium   | A planted feedback NMOS in the RC clamp     | pending: plan:fault:rc_with_feedback          |
-|   | RC clamps in the kit's models.            |          | must fail the tlu row; the ggn clamp runs   |                                               |
-|   |                                           |          | through the bench as a study only.          |                                               |
-+---+-------------------------------------------+----------+---------------------------------------------+-----------------------------------------------+
-| 6 | The latch grid started above the feedback | medium   | Grid from 1.5 V to 1 kV in each polarity,   | pending: plan:bench:tlu, plan:doc:tlu         |
-|   | clamp's latch level.                      |          | with bisection in make tlu.                 |                                               |
-+---+-------------------------------------------+----------+---------------------------------------------+-----------------------------------------------+
-| 7 | The latch bench drove the cells far       | medium   | 1 nF of on-chip decoupling on VDD, and the  | pending: plan:bench:tlu                       |
-|   | outside the models' range.                |          | peak VDD of each run is reported.           |                                               |
-+---+-------------------------------------------+----------+---------------------------------------------+-----------------------------------------------+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The trigger of ev_clamp_rc_dh was too slow for a 10 ns edge, so the clamp drew about 1 mA against 10 mA.
+     - high
+     - Trigger tau of at least 25 ns at the hv capacitor's low-voltage value, a skewed first stage, ion read as the peak in the first 30 ns, and a second bench with a 1 ns edge.
+     - pending: evrac:spec:pulse_*, evrac:spec:edge_* and plan:cell:ev_clamp_rc_dh
+   * - 2
+     - Planted faults named checks that cannot fire. A cut trigger leaves the clamp on, so its pulse row passes, and abutment never sees a rail moved to VDD.
+     - high
+     - A cut trigger is caught by lvs and the typical leak row, a moved rail by lvs and lef. No pulse row is a catch.
+     - pending: plan:fault:rc_node_cut and plan:fault:rail_to_vdd
+   * - 3
+     - Without a power-up the feedback clamp starts latched, so the latch result followed the start and not the stimulus.
+     - high
+     - VDD ramps over 10 us, the switch closes at 30 us and the current is read at 50 us. A run with Inom above 1 uA fails.
+     - pending: evrac:spec:tlu_* and plan:bench:tlu
+   * - 4
+     - A 6-site guard could not meet the 5 um rule, a flat Activ check measures nothing, and one site cannot hold a closed ring.
+     - high
+     - The rule is on device diffusion, instance by instance and in every direction. The guard is 11 sites, and too narrow a ring is refused.
+     - pending: plan:check:spacing and plan:cell:ev_guard_dh
+   * - 5
+     - The no-latch row could never fail for the RC clamps in the kit's models.
+     - medium
+     - A planted feedback NMOS in the RC clamp must fail the tlu row. The ggn clamp runs through the bench as a study only.
+     - pending: plan:fault:rc_with_feedback
+   * - 6
+     - The latch grid started above the feedback clamp's latch level.
+     - medium
+     - The grid runs from 1.5 V to 1 kV in each polarity, with bisection in make tlu.
+     - pending: plan:bench:tlu and plan:doc:tlu
+   * - 7
+     - The latch bench drove the cells far outside the models' range.
+     - medium
+     - VDD carries 1 nF of on-chip decoupling, and the peak VDD of each run is reported.
+     - pending: plan:bench:tlu
 
 Second review
 -------------
 
-+---+-------------------------------------------+----------+---------------------------------------------+-----------------------------------------------+
-| # | failing case                              | severity | fix                                         | covered by                                    |
-+===+===========================================+==========+=============================================+===============================================+
-| 1 | The fingers of ev_clamp_ggn_dh have       | high     | The mos primitive takes drain_gate_space    | tests/test_pcells.py for the options;     |
-|   | silicided drains with no ballast, so the  |          | and drain_salblock, which block silicide    | pending: plan:cell:ev_clamp_ggn_dh and        |
-|   | first finger to snap back holds VDD below |          | between gate and drain contact. Every ggn   | plan:view:models                              |
-|   | the trigger of the rest and takes the     |          | finger must use them, and the macromodel    |                                               |
-|   | whole discharge.                          |          | must hold the ballast and at least two      |                                               |
-|   |                                           |          | unequal fingers.                            |                                               |
-+---+-------------------------------------------+----------+---------------------------------------------+-----------------------------------------------+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The fingers of ev_clamp_ggn_dh have silicided drains with no ballast. The first finger to snap back holds VDD below the trigger voltage of the others and takes the whole discharge.
+     - high
+     - The mos primitive takes drain_gate_space and drain_salblock, which block silicide between the gate and the drain contact. Every finger of the ggn clamp must use them, and its macromodel must hold the ballast and at least two unequal fingers.
+     - tests/test_pcells.py for the primitive's options; pending: plan:cell:ev_clamp_ggn_dh and plan:view:models
 
 The case of the second review was not simulated. The kit's models hold no snapback and the ESD macromodel is not written yet, so no run can show it before the ggn clamp and its model exist.

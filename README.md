@@ -64,6 +64,15 @@ Parameters are strings, as in the kit's PCells ("0.13u", "24"). drain_gate_space
 
 `make test` is the test command, and `.ci/run` runs it on a clean clone after installing what it uses. The CI log prints the wall time of each step. The cases of the project's own code are in tests/, its inputs in tests/cases and files taken from elsewhere in tests/fixtures.
 
+The times below are from one run of `.ci/run` on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`, on 2026-12-19.
+
+| step | wall time |
+|---|---|
+| install | 4 s |
+| make cells | 9 s |
+| pytest | 39 s |
+| signoff run | 27 s |
+
 ## Folders
 
 | folder | holds |

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any layout was drawn, and a second review of the plan added one case. Each finding below names the case that failed, the fix taken into the design, and the test or run that covers it. Where the part it concerns is not built yet, the row of signoff/pending that stands for it is named instead.
+The findings below come from the design review of the plan, made before any layout was drawn, and from a second reading of the plan that added one case. Each finding below names the case that failed, the fix taken into the design, and the test or run that covers it. Where the part it concerns is not built yet, the row of signoff/pending that stands for it is named instead.
 
 First review
 ------------

@@ -9,7 +9,7 @@ try:
 except ImportError:
     import pya as db
 
-from evrac import draw, params, tech
+from evrac import draw, tech
 from evrac.primitives import PRIMITIVES, arrays, mos, taps
 
 LIBRARY = "Evrac"

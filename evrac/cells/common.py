@@ -21,3 +21,11 @@ def rows_with_margin(width, margin):
 def strap_margin():
     """Space kept from a contact row of a merged rail tap to a new row."""
     return tech.rule("Cnt_b") - tech.rule("Cnt_c")
+
+
+def framed(layout, name, values, least):
+    """A new cell of width_sites sites with the template drawn in it."""
+    width_sites = sites("width_sites", values["width_sites"], least)
+    cell = layout.create_cell(name)
+    frame = template.draw_frame(cell, width_sites)
+    return cell, frame, frame["figures"]

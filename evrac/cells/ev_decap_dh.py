@@ -30,10 +30,7 @@ def device(width):
 
 
 def build(layout, name, values):
-    width_sites = common.sites("width_sites", values["width_sites"], least_width_sites())
-    cell = layout.create_cell(name)
-    frame = template.draw_frame(cell, width_sites)
-    figures = frame["figures"]
+    cell, frame, figures = common.framed(layout, name, values, least_width_sites())
     width, top = frame["width"], frame["height"]
     vdd_y = figures["rails"][1]
     half_rail = figures["rail_width"] / 2

@@ -1,4 +1,4 @@
-from evrac import draw, pcells, tech, template
+from evrac import pcells, tech, template
 from evrac.cells import common
 
 DEFAULTS = {"width_sites": "4"}
@@ -10,10 +10,7 @@ def least_width_sites():
 
 
 def build(layout, name, values):
-    width_sites = common.sites("width_sites", values["width_sites"], least_width_sites())
-    cell = layout.create_cell(name)
-    frame = template.draw_frame(cell, width_sites)
-    figures = frame["figures"]
+    cell, frame, figures = common.framed(layout, name, values, least_width_sites())
     width, top = frame["width"], frame["height"]
     half_tap = figures["tap_width"] / 2
     vdd_y = figures["rails"][1]

@@ -1,9 +1,11 @@
 import subprocess
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from evrac import pcells, tech
+from evrac.primitives import PRIMITIVES
 from evrac.tech import EvracError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -114,3 +116,36 @@ def test_contact_array_holds_one_cut_at_least():
     info = pcells.geometry("contact_array", width=f"{least:.2f}u", height=f"{least:.2f}u")
     x1, y1, x2, y2 = info["cuts"]
     assert (x2 - x1, y2 - y1) == pytest.approx((tech.rule("Cnt_a"), tech.rule("Cnt_a")))
+
+
+def contact_space(name, **values):
+    return contact_space_on("Cont", name, **values)
+
+
+def test_tap_array_over_four_by_four_takes_wider_space():
+    assert contact_space("ptap1", length="3u", width="2.2u", rows="5") == pytest.approx(tech.rule("Cnt_b1"))
+
+
+def test_tap_array_of_four_rows_keeps_least_space():
+    assert contact_space("ptap1", length="3u", width="2.2u", rows="4") == pytest.approx(tech.rule("Cnt_b"))
+
+
+def test_tap_rows_past_the_wider_spacing_refused():
+    assert refusal("ptap1", length="3u", width="1.6u", rows="5").startswith("rows:")
+
+
+def test_filled_cont_array_over_four_by_four_takes_wider_space():
+    assert contact_space("contact_array", width="2u", height="2u") == pytest.approx(tech.rule("Cnt_b1"))
+
+
+def test_filled_via_array_over_three_by_three_takes_wider_space():
+    assert contact_space_on("Via1", "via_array", width="2u", height="2u") == pytest.approx(tech.rule("V1_b1"))
+
+
+def contact_space_on(layer, name, **values):
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell(name)
+    PRIMITIVES[name](cell, **values)
+    cuts = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(layer))))
+    return min(pair.distance() for pair in cuts.space_check(1000).each()) * tech.DBU

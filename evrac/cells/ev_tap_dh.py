@@ -14,7 +14,7 @@ def build(layout, name, values):
     width, top = frame["width"], frame["height"]
     half_tap = figures["tap_width"] / 2
     vdd_y = figures["rails"][1]
-    well_low, well_high = figures["nwell"]
+    well_low = figures["nwell"][0]
 
     # inner ties clear of the kit's edge implants
     left = tech.snap(template.EDGE_BAND + tech.rule("pSD_d1"))

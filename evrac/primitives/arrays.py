@@ -27,12 +27,13 @@ def pitch(cut, rows, columns):
     return rules["size"] + (rules["space_array"] if big else rules["space"])
 
 
-def fill_count(cut, length):
+def fill_count(cut, length, space=None):
     """Cuts that fit in a metal length, with their enclosure."""
     rules = cut_rules(cut)
+    space = rules["space"] if space is None else space
     room = length - 2 * max(rules["enclosure"].values())
     count = 0
-    while room + 1e-9 >= (count + 1) * rules["size"] + count * rules["space"]:
+    while room + 1e-9 >= (count + 1) * rules["size"] + count * space:
         count += 1
     return count
 
@@ -67,6 +68,10 @@ def contact_array(cell, **given):
     height = params.number("height", values["height"], 0, 1000)
     if width > 0 or height > 0:
         columns, rows = fill_count(cut, width), fill_count(cut, height)
+        rules = cut_rules(cut)
+        if columns > rules["array_above"] and rows > rules["array_above"]:
+            columns = fill_count(cut, width, rules["space_array"])
+            rows = fill_count(cut, height, rules["space_array"])
         if columns < 1 or rows < 1:
             rules = cut_rules(cut)
             least = rules["size"] + 2 * max(rules["enclosure"].values())

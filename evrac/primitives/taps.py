@@ -13,26 +13,37 @@ def tap(cell, kind, **given):
     least = size + 2 * enclosure
     length = params.number("length", values["length"], least, 10000)
     width = params.number("width", values["width"], least, 1000)
-    most_rows = max(1, int((width - 2 * enclosure + rules["space"]) / (size + rules["space"]) + 1e-9))
-    rows = params.count("rows", values["rows"], 1, most_rows)
     step = params.number("pitch", values["pitch"], 0, 100)
     if 0 < step < size + rules["space"] - 1e-9:
         raise tech.EvracError(f"pitch: {step:g}u is below the contact pitch, allowed: 0 or at least {size + rules['space']:g}u")
 
-    draw.rect(cell, "Activ", 0, 0, length, width)
+    def fit(room, space):
+        return max(1, int((room - 2 * enclosure + space) / (size + space) + 1e-9))
 
-    # contacts on the given pitch, or as many as fit
+    # contacts on the given pitch, or as many as fit, wider spaced in a large array
     if step > 0:
         columns = int((length + 1e-9) / step)
         first = tech.snap((step - size) / 2)
         if first < enclosure - 1e-9:
             raise tech.EvracError(f"pitch: {step:g}u leaves under {enclosure:g}u of Activ around a contact, allowed: at least {size + 2 * enclosure:g}u")
     else:
-        columns = arrays.fill_count("Cont", length - 2 * enclosure + 2 * rules["enclosure"]["Metal1"])
-        step = arrays.pitch("Cont", rows, columns)
-        first = tech.snap((length - (columns - 1) * step - size) / 2)
+        columns = fit(length, rules["space"])
+    most_rows = fit(width, rules["space"])
+    rows = params.count("rows", values["rows"], 1, most_rows)
+    if rows > rules["array_above"] and columns > rules["array_above"]:
+        most_rows = fit(width, rules["space_array"])
+        rows = params.count("rows", values["rows"], 1, most_rows)
+        if step == 0:
+            columns = fit(length, rules["space_array"])
+        elif step < size + rules["space_array"] - 1e-9:
+            raise tech.EvracError(f"pitch: {step:g}u is below the pitch of an array over {rules['array_above']} by {rules['array_above']}, allowed: 0 or at least {size + rules['space_array']:g}u")
     row_step = arrays.pitch("Cont", rows, columns)
+    if step == 0:
+        step = row_step
+        first = tech.snap((length - (columns - 1) * step - size) / 2)
     bottom = tech.snap((width - (rows - 1) * row_step - size) / 2)
+
+    draw.rect(cell, "Activ", 0, 0, length, width)
     for row in range(rows):
         for column in range(columns):
             x = tech.snap(first + column * step)

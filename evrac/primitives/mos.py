@@ -115,7 +115,8 @@ def mos(cell, **given):
     # gates, joined by a contacted poly bar
     endcap = tech.rule("Gat_c")
     poly_cont = tech.rule("Cnt_d")
-    space_to_metal = tech.rule("M1_b")
+    # wide-metal space, since cells often widen the source and drain metal into plates
+    space_to_metal = max(tech.rule("M1_b"), tech.rule("M1_e"))
     cont_top = min(-tech.rule("Cnt_e"), column_bottom - metal_end - space_to_metal - metal_end)
     if salblock:
         cont_top = min(cont_top, -extension - max(tech.rule("Sal_d") + poly_cont, clearance))

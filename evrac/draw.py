@@ -27,16 +27,8 @@ def label(cell, name, text, x, y):
 
 
 def region(cell, name):
-    found = db.Region(cell.begin_shapes_rec(layer_index(cell.layout(), name)))
+    """Merged shapes of a kit layer in a cell and below it; empty where the layer is absent."""
+    index = cell.layout().find_layer(*tech.layer(name))
+    found = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
     found.merge()
     return found
-
-
-def fit(length, size, space, enclosure):
-    """Count and first offset of cuts centred in a length."""
-    room = length - 2 * enclosure
-    if room < size - 1e-9:
-        return 0, 0.0
-    count = int((room + space) / (size + space) + 1e-9)
-    used = count * size + (count - 1) * space
-    return count, tech.snap((length - used) / 2)

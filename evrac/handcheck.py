@@ -11,7 +11,7 @@ try:
 except ImportError:
     import pya as db
 
-from evrac import tech
+from evrac import draw, tech
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = "libs.tech/ngspice/models"
@@ -59,13 +59,7 @@ def gate_area(gds, cell):
     if top is None:
         raise tech.EvracError(f"gds: {path} has no cell {cell}, allowed: the cell it was built for")
 
-    def region(name):
-        index = layout.find_layer(*tech.layer(name))
-        found = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
-        found.merge()
-        return found
-
-    area = (region("GatPoly") & region("Activ")).area() * layout.dbu ** 2
+    area = (draw.region(top, "GatPoly") & draw.region(top, "Activ")).area() * layout.dbu ** 2
     if area <= 0:
         raise tech.EvracError(f"gds: {path} holds no gate in {cell}, allowed: a cell with MOS gates")
     return area

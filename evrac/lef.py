@@ -9,7 +9,7 @@ try:
 except ImportError:
     import pya as db
 
-from evrac import tech, template
+from evrac import draw, tech, template
 from evrac.cells import CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,17 +38,11 @@ def macro(cell):
     """The MACRO text of one drawn cell."""
     layout = cell.layout()
 
-    def region(name):
-        index = layout.find_layer(*tech.layer(name))
-        found = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
-        found.merge()
-        return found
-
-    boundary = region("prBoundary.boundary").bbox()
+    boundary = draw.region(cell, "prBoundary.boundary").bbox()
     if boundary.empty():
         raise tech.EvracError(f"layout: {cell.name} has no prBoundary, allowed: a cell drawn on the template")
-    metal = region("Metal1")
-    pins = region("Metal1.pin")
+    metal = draw.region(cell, "Metal1")
+    pins = draw.region(cell, "Metal1.pin")
     text_index = layout.find_layer(*tech.layer("Metal1.text"))
     labels = {}
     if text_index is not None:

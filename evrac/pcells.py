@@ -100,12 +100,8 @@ def listing():
     return "\n".join(lines)
 
 
-def _rd(name):
-    return globals().get(name)
-
-
-if __name__ == "__main__" or _rd("list") is not None:
-    if str(_rd("list") or ("list=1" in sys.argv[1:] and "1")) == "1":
-        print(listing())
-    else:
-        register()
+# klayout -rd list=1 sets a global; python3 takes list=1 as an argument
+if str(globals().get("list", "")) == "1" or (__name__ == "__main__" and "list=1" in sys.argv[1:]):
+    print(listing())
+elif __name__ == "__main__":
+    register()

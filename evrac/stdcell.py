@@ -10,7 +10,7 @@ try:
 except ImportError:
     import pya as db
 
-from evrac import tech
+from evrac import draw, tech
 
 MEASURED_CELLS = ("sg13g2_inv_1", "sg13g2_fill_1", "sg13g2_decap_4")
 
@@ -19,23 +19,14 @@ def _um(value):
     return round(value * tech.DBU, 3)
 
 
-def _merged(cell, name):
-    layer = cell.layout().find_layer(*tech.layer(name))
-    if layer is None:
-        return db.Region()
-    region = db.Region(cell.begin_shapes_rec(layer))
-    region.merge()
-    return region
-
-
 def _measure_cell(cell):
-    boundary = _merged(cell, "prBoundary.boundary").bbox()
+    boundary = draw.region(cell, "prBoundary.boundary").bbox()
     if boundary.empty():
         raise tech.EvracError(f"cell: {cell.name} has no prBoundary, allowed: a kit cell with a boundary")
     width, height = boundary.width(), boundary.height()
 
     def touching(name, y):
-        return [box for box in (polygon.bbox() for polygon in _merged(cell, name).each())
+        return [box for box in (polygon.bbox() for polygon in draw.region(cell, name).each())
                 if box.bottom <= y <= box.top and box.width() >= width]
 
     rails = {}
@@ -54,11 +45,11 @@ def _measure_cell(cell):
         box = shapes[0]
         taps[rail] = box if box.top - y == y - box.bottom else None
     plain = taps["VSS"] or taps["VDD"]
-    contacts = [polygon.bbox() for polygon in _merged(cell, "Cont").each()
+    contacts = [polygon.bbox() for polygon in draw.region(cell, "Cont").each()
                 if plain and plain.contains(polygon.bbox().center())]
     xs = sorted(box.left for box in contacts)
-    nwell = _merged(cell, "NWell").bbox()
-    psd = sorted((polygon.bbox() for polygon in _merged(cell, "pSD").each()), key=lambda box: box.bottom)
+    nwell = draw.region(cell, "NWell").bbox()
+    psd = sorted((polygon.bbox() for polygon in draw.region(cell, "pSD").each()), key=lambda box: box.bottom)
     if len(psd) != 2:
         raise tech.EvracError(f"cell: {cell.name} has {len(psd)} pSD regions, allowed: 2")
 

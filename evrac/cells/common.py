@@ -12,12 +12,6 @@ def least_sites(width):
     return max(1, math.ceil(width / template.site_width() - 1e-9))
 
 
-def rows_with_margin(width, margin):
-    """Contact rows that fit in a strip with a margin at each side."""
-    size, space = tech.rule("Cnt_a"), tech.rule("Cnt_b")
-    return max(0, int((width - 2 * margin + space) / (size + space) + 1e-9))
-
-
 def strap_margin():
     """Space kept from a contact row of a merged rail tap to a new row."""
     return tech.rule("Cnt_b") - tech.rule("Cnt_c")

@@ -1,5 +1,6 @@
 from evrac import pcells, tech, template
 from evrac.cells import common
+from evrac.primitives import arrays
 
 DEFAULTS = {"width_sites": "4"}
 
@@ -33,7 +34,7 @@ def build(layout, name, values):
     ]
     for kind, low, high in strips:
         strip = tech.snap(high - low)
-        rows = common.rows_with_margin(strip, margin)
+        rows = arrays.fit(strip, margin)
         if rows < 1:
             continue
         pcells.instance(cell, kind, left, low, length=f"{length}u", width=f"{strip}u", rows=str(rows))

@@ -27,15 +27,16 @@ def pitch(cut, rows, columns):
     return rules["size"] + (rules["space_array"] if big else rules["space"])
 
 
-def fill_count(cut, length, space=None):
-    """Cuts that fit in a metal length, with their enclosure."""
+def fit(length, enclosure, cut="Cont", space=None):
+    """Cuts that fit in a length with an enclosure at each end."""
     rules = cut_rules(cut)
     space = rules["space"] if space is None else space
-    room = length - 2 * max(rules["enclosure"].values())
-    count = 0
-    while room + 1e-9 >= (count + 1) * rules["size"] + count * space:
-        count += 1
-    return count
+    return max(0, int((length - 2 * enclosure + space) / (rules["size"] + space) + 1e-9))
+
+
+def fill_count(cut, length, space=None):
+    """Cuts that fit in a metal length, with their enclosure."""
+    return fit(length, max(cut_rules(cut)["enclosure"].values()), cut, space)
 
 
 def draw_cuts(cell, cut, x, y, rows, columns, metals=True):

@@ -1,4 +1,5 @@
 from evrac import draw, params, tech
+from evrac.primitives import arrays
 
 DEFAULTS = {
     "type": "nmos",
@@ -72,7 +73,7 @@ def mos(cell, **given):
     draw.rect(cell, "Activ", 0, 0, length, w)
 
     # contacts and metal on source and drain, long enough for the Metal1 area rule
-    rows = max(1, int((w - 2 * cont_activ + cont_space) / (cont + cont_space) + 1e-9))
+    rows = max(1, arrays.fit(w, cont_activ))
     column_bottom = tech.snap((w - rows * cont - (rows - 1) * cont_space) / 2)
     metal_bottom = tech.snap(column_bottom - metal_end)
     metal_top = tech.snap(column_bottom + rows * cont + (rows - 1) * cont_space + metal_end)
@@ -136,7 +137,7 @@ def mos(cell, **given):
             middle = (span_left + span_right) / 2
             span_left = tech.snap(middle - cont / 2 - poly_cont)
             span_right = tech.snap(span_left + cont + 2 * poly_cont)
-        count = max(1, int((span_right - span_left - 2 * poly_cont + cont_space) / (cont + cont_space) + 1e-9))
+        count = max(1, arrays.fit(span_right - span_left, poly_cont))
         first = tech.snap(span_left + (span_right - span_left - count * cont - (count - 1) * cont_space) / 2)
         metal_left = tech.snap(first - metal_end)
         metal_right = tech.snap(first + count * cont + (count - 1) * cont_space + metal_end)

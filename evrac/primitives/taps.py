@@ -18,7 +18,7 @@ def tap(cell, kind, **given):
         raise tech.EvracError(f"pitch: {step:g}u is below the contact pitch, allowed: 0 or at least {size + rules['space']:g}u")
 
     def fit(room, space):
-        return max(1, int((room - 2 * enclosure + space) / (size + space) + 1e-9))
+        return max(1, arrays.fit(room, enclosure, space=space))
 
     # contacts on the given pitch, or as many as fit, wider spaced in a large array
     if step > 0:

@@ -10,7 +10,7 @@ except ImportError:
     import pya as db
 
 from evrac import draw, tech
-from evrac.primitives import PRIMITIVES, arrays, mos, taps
+from evrac.primitives import PRIMITIVES, arrays, mos, rppd, taps
 
 LIBRARY = "Evrac"
 
@@ -20,6 +20,7 @@ DEFAULTS = {
     "ptap1": taps.DEFAULTS,
     "contact_array": arrays.DEFAULTS,
     "via_array": arrays.VIA_DEFAULTS,
+    "rppd": rppd.DEFAULTS,
 }
 
 

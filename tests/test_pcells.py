@@ -4,18 +4,20 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from evrac import pcells, tech
-from evrac.primitives import PRIMITIVES
+from evrac import params, pcells, tech
+from evrac.primitives import PRIMITIVES, rppd
 from evrac.tech import EvracError
 
 ROOT = Path(__file__).resolve().parent.parent
 
 LISTED = {
-    "mos": ("type='nmos'", "flavour='lv'", "w='1.0u'", "l='0.13u'", "nf='1'", "drain_gate_space='0'", "drain_salblock='0'"),
+    "mos": ("type='nmos'", "flavour='lv'", "w='1.0u'", "l='0.13u'", "nf='1'", "gate_strap='bar'", "drain_gate_space='0'",
+            "drain_salblock='0'"),
     "ntap1": ("length='1.0u'", "width='0.3u'", "rows='1'", "pitch='0'"),
     "ptap1": ("length='1.0u'", "width='0.3u'", "rows='1'", "pitch='0'"),
     "contact_array": ("cut='Cont'", "rows='1'", "columns='1'", "width='0'", "height='0'"),
     "via_array": ("cut='Via1'", "rows='1'", "columns='1'", "width='0'", "height='0'"),
+    "rppd": ("w='0.5u'", "l='0.5u'", "segments='1'", "space='0.18u'"),
 }
 
 
@@ -149,3 +151,109 @@ def contact_space_on(layer, name, **values):
     PRIMITIVES[name](cell, **values)
     cuts = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(layer))))
     return min(pair.distance() for pair in cuts.space_check(1000).each()) * tech.DBU
+
+
+def rppd_least():
+    return {key: round(value, 3) for key, value in rppd.least_values().items()}
+
+
+def test_rppd_default_space_is_the_kit_least():
+    assert params.number("space", rppd.DEFAULTS["space"], 0) == pytest.approx(tech.rule("rppd_minPS"))
+
+
+@pytest.mark.parametrize("name", ["w", "l", "space"])
+def test_rppd_refuses_length_below_least(name):
+    message = refusal("rppd", **{name: f"{rppd_least()[name] - 0.01:.2f}u"})
+    assert message.startswith(f"{name}:")
+    assert "allowed:" in message
+
+
+@pytest.mark.parametrize("name, text", [("segments", "0"), ("segments", "2.5"), ("segments", "two"), ("w", "wide")])
+def test_rppd_refuses_bad_values(name, text):
+    message = refusal("rppd", **{name: text})
+    assert message.startswith(f"{name}:")
+    assert "allowed:" in message
+
+
+def test_rppd_refusal_draws_nothing():
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell("rppd")
+    with pytest.raises(EvracError):
+        PRIMITIVES["rppd"](cell, segments="3", space="0.1u")
+    assert cell.is_empty()
+
+
+def test_rppd_accepts_least():
+    least = rppd_least()
+    info = pcells.geometry("rppd", w=f"{least['w']}u", l=f"{least['l']}u", space=f"{least['space']}u", segments="1")
+    assert (info["w"], info["l"], info["space"], info["segments"]) == pytest.approx((least["w"], least["l"], least["space"], 1))
+    x1, y1, x2, y2 = info["bodies"][0]
+    assert (x2 - x1, y2 - y1) == pytest.approx((least["l"], least["w"]))
+
+
+@pytest.mark.parametrize("segments, last_end", [(1, "right"), (2, "left"), (3, "right"), (4, "left")])
+def test_rppd_terminals_at_series_ends(segments, last_end):
+    info = pcells.geometry("rppd", w="0.5u", l="2u", segments=str(segments))
+    first, last = info["terminals"]
+    first_body, last_body = info["bodies"][0], info["bodies"][-1]
+    assert first[2] <= first_body[0] and first_body[1] <= first[1] < first[3] <= first_body[3]
+    assert last_body[1] <= last[1] < last[3] <= last_body[3]
+    if last_end == "right":
+        assert last[0] >= last_body[2]
+    else:
+        assert last[2] <= last_body[0]
+    assert len(info["joins"]) == segments - 1
+
+
+@pytest.mark.parametrize("w, l, segments", [("0.5u", "2u", "4"), ("1u", "30u", "5"), ("0.73u", "1.3u", "3")])
+def test_rppd_squares(w, l, segments):
+    info = pcells.geometry("rppd", w=w, l=l, segments=segments)
+    assert info["squares"] == pytest.approx(info["segments"] * info["l"] / info["w"])
+    assert info["squares"] == pytest.approx(int(segments) * float(l[:-1]) / float(w[:-1]))
+
+
+def contacts(name, **values):
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell(name)
+    info = PRIMITIVES[name](cell, **values)
+    return info, db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("Cont"))))
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_mos_gate_column_beside_the_diffusion(side):
+    info, cuts = contacts("mos", w="2.6u", nf="4", gate_contact="top", gate_strap=side)
+    column = info["gate_metal"][0]
+    length = info["activ"][2]
+    if side == "right":
+        assert column[0] >= length + tech.rule("Cnt_e") - 1e-9
+    else:
+        assert column[2] <= -tech.rule("Cnt_e") + 1e-9
+    outer = info["regions"][-1 if side == "right" else 0]["metal"]
+    gap = column[0] - outer[2] if side == "right" else outer[0] - column[2]
+    assert gap >= max(tech.rule("M1_b"), tech.rule("M1_e")) - 1e-9
+
+
+def test_mos_strapped_bar_has_no_contacts_over_the_gates():
+    info, cuts = contacts("mos", w="2.6u", nf="4", gate_contact="top", gate_strap="none")
+    assert info["gate_metal"] == []
+    above = [box for box in cuts.each() if box.bbox().bottom * tech.DBU > info["w"]]
+    assert above == []
+
+
+def test_mos_strapped_bar_clear_of_the_diffusion():
+    info = pcells.geometry("mos", w="2.6u", nf="2", gate_contact="bottom", gate_strap="right")
+    assert info["poly_y"][0] == pytest.approx(-tech.rule("Gat_d") - tech.rule("Cnt_a") - 2 * tech.rule("Cnt_d"))
+
+
+@pytest.mark.parametrize("values", [dict(gate_strap="right", gate_contact="both"),
+                                    dict(gate_strap="left", gate_contact="none"),
+                                    dict(gate_strap="diagonal")])
+def test_mos_refuses_bad_strap(values):
+    assert refusal("mos", **values).startswith("gate_strap:")
+
+
+def test_mos_gate_column_needs_room_for_a_contact():
+    message = refusal("mos", w="0.2u", source_contacts="0", drain_contacts="0", gate_contact="top", gate_strap="right")
+    assert message.startswith("w:")

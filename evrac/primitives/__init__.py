@@ -1,4 +1,4 @@
-from evrac.primitives import arrays, mos, taps
+from evrac.primitives import arrays, mos, rppd, taps
 
 PRIMITIVES = {
     "mos": mos.mos,
@@ -6,4 +6,5 @@ PRIMITIVES = {
     "ptap1": taps.ptap1,
     "contact_array": arrays.contact_array,
     "via_array": arrays.via_array,
+    "rppd": rppd.rppd,
 }

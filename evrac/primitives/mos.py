@@ -10,6 +10,7 @@ DEFAULTS = {
     "source_contacts": "1",
     "drain_contacts": "1",
     "gate_contact": "bottom",
+    "gate_strap": "bar",
     "drain_gate_space": "0",
     "drain_salblock": "0",
 }
@@ -33,6 +34,9 @@ def mos(cell, **given):
     contacts = {"source": params.choice("source_contacts", values["source_contacts"], ("0", "1")) == "1",
                 "drain": params.choice("drain_contacts", values["drain_contacts"], ("0", "1")) == "1"}
     gate_side = params.choice("gate_contact", values["gate_contact"], ("bottom", "top", "both", "none"))
+    strap = params.choice("gate_strap", values["gate_strap"], ("bar", "left", "right", "none"))
+    if strap != "bar" and gate_side not in ("bottom", "top"):
+        raise tech.EvracError(f"gate_strap: '{strap}' needs one bar, allowed: bar, or gate_contact bottom or top")
     salblock = params.choice("drain_salblock", values["drain_salblock"], ("0", "1")) == "1"
 
     cont, cont_space = tech.rule("Cnt_a"), tech.rule("Cnt_b")
@@ -125,12 +129,12 @@ def mos(cell, **given):
     bar_low = (tech.snap(cont_top - cont - poly_cont), tech.snap(cont_top + poly_cont))
     bar_high = (tech.snap(w - bar_low[1]), tech.snap(w - bar_low[0]))
     bars = {"bottom": [bar_low], "top": [bar_high], "both": [bar_low, bar_high], "none": []}[gate_side]
-    low = min([bar[0] for bar in bars] + [-endcap])
-    high = max([bar[1] for bar in bars] + [w + endcap])
-    for left, right in gates:
-        draw.rect(cell, "GatPoly", left, low, right, high)
+    low = min([bar[0] for bar in bars] + [-endcap]) if strap == "bar" else -endcap
+    high = max([bar[1] for bar in bars] + [w + endcap]) if strap == "bar" else w + endcap
     gate_metal = []
-    if bars:
+    if bars and strap == "bar":
+        for left, right in gates:
+            draw.rect(cell, "GatPoly", left, low, right, high)
         span_left = gates[0][0]
         span_right = gates[-1][1]
         if span_right - span_left < cont + 2 * poly_cont:
@@ -154,6 +158,43 @@ def mos(cell, **given):
             box = (metal_left, tech.snap(cont_bottom - metal_end), metal_right, tech.snap(cont_bottom + cont + metal_end))
             draw.rect(cell, "Metal1", *box)
             gate_metal.append(box)
+
+    # uncontacted bar, so source and drain metal can cross it
+    elif bars:
+        bar_width = cont + 2 * poly_cont
+        field_space = tech.rule("Gat_d")
+        bar = (tech.snap(-field_space - bar_width), -field_space) if gate_side == "bottom" else (
+            tech.snap(w + field_space), tech.snap(w + field_space + bar_width))
+        low, high = min(low, bar[0]), max(high, bar[1])
+        for left, right in gates:
+            draw.rect(cell, "GatPoly", left, low, right, high)
+        span = [gates[0][0], gates[-1][1]]
+
+        # contacted column beside the outer diffusion
+        if strap in ("left", "right"):
+            offset = max(tech.rule("Cnt_e"), space_to_metal - cont_activ)
+            pad_rows = arrays.fit(w, metal_end, space=cont_space)
+            if pad_rows < 1:
+                raise tech.EvracError(f"w: {w:g}u holds no gate contact beside the device, allowed: at least {cont + 2 * metal_end:g}u")
+            if strap == "right":
+                cont_left = tech.snap(length + offset)
+            else:
+                cont_left = tech.snap(-offset - cont)
+            pad = (tech.snap(cont_left - poly_cont), tech.snap(cont_left + cont + poly_cont))
+            draw.rect(cell, "GatPoly", pad[0], low if gate_side == "bottom" else 0.0, pad[1], w if gate_side == "bottom" else high)
+            span = [min(span[0], pad[0]), max(span[1], pad[1])]
+            first = tech.snap((w - pad_rows * cont - (pad_rows - 1) * cont_space) / 2)
+            for row in range(pad_rows):
+                bottom = tech.snap(first + row * (cont + cont_space))
+                draw.rect(cell, "Cont", cont_left, bottom, cont_left + cont, bottom + cont)
+            box = (cont_left, tech.snap(first - metal_end), tech.snap(cont_left + cont),
+                   tech.snap(first + pad_rows * cont + (pad_rows - 1) * cont_space + metal_end))
+            draw.rect(cell, "Metal1", *box)
+            gate_metal.append(box)
+        draw.rect(cell, "GatPoly", span[0], bar[0], span[1], bar[1])
+    else:
+        for left, right in gates:
+            draw.rect(cell, "GatPoly", left, low, right, high)
 
     # implant, well and oxide
     if kind == "pmos":

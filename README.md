@@ -53,12 +53,13 @@ A wrong cell name, an unknown parameter, a value that is not a number, a value b
 
 | PCell | parameters |
 |---|---|
-| mos | type (nmos, pmos), flavour (lv, hv), w, l, nf, source_contacts, drain_contacts, gate_contact (bottom, top, both, none), drain_gate_space, drain_salblock |
+| mos | type (nmos, pmos), flavour (lv, hv), w, l, nf, source_contacts, drain_contacts, gate_contact (bottom, top, both, none), gate_strap (bar, left, right, none), drain_gate_space, drain_salblock |
 | ntap1, ptap1 | length, width, rows, pitch |
 | contact_array | cut (Cont, Via1 to Via4), rows, columns, or width and height to fill |
 | via_array | as contact_array, from Via1 |
+| rppd | w, l, segments, space |
 
-Parameters are strings, as in the kit's PCells ("0.13u", "24"). drain_gate_space and drain_salblock give each drain finger a silicide-blocked ballast between gate and contact.
+Parameters are strings, as in the kit's PCells ("0.13u", "24"). drain_gate_space and drain_salblock give each drain finger a silicide-blocked ballast between gate and contact. With gate_strap left or right, the gate bar carries no contacts, so source and drain metal can cross it to the rails, and the gates are contacted in a poly column beside the outer diffusion. An rppd is drawn as straight bodies, each l long under SalBlock, stacked at a pitch of w + space and joined in series by Metal1 at alternate ends. Magic extracts each body with its SalBlock length, heads excluded, and LVS merges the bodies into one resistor whose length is segments times l.
 
 ## Test
 

@@ -15,6 +15,7 @@ from evrac.cells import CELLS
 ROOT = Path(__file__).resolve().parent.parent
 
 CLASSES = {"ev_tap_dh": "CORE WELLTAP", "ev_decap_dh": "CORE SPACER"}
+OBSTRUCTED = ("Metal2",)
 USES = {"VDD": "POWER", "VSS": "GROUND"}
 
 
@@ -29,7 +30,7 @@ def _rectangles(region):
         for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
             box = piece.bbox()
             if db.Polygon(box).area() != piece.area():
-                raise tech.EvracError(f"layout: a Metal1 shape at {box} is not Manhattan, allowed: rectangles")
+                raise tech.EvracError(f"layout: a metal shape at {box} is not Manhattan, allowed: rectangles")
             boxes.append(box)
     return sorted(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
 
@@ -49,8 +50,10 @@ def macro(cell):
         for shape in cell.shapes(text_index).each():
             if shape.is_text():
                 labels.setdefault(shape.text_string, []).append(shape.text.trans.disp)
-    if sorted(labels) != sorted(USES):
-        raise tech.EvracError(f"layout: {cell.name} has labels {sorted(labels)}, allowed: VDD and VSS")
+    # inner nets carry probe labels too
+    missing = [net for net in USES if net not in labels]
+    if missing:
+        raise tech.EvracError(f"layout: {cell.name} has no {' or '.join(missing)} label, allowed: VDD and VSS on Metal1.text")
 
     # each net's metal is what touches its labelled pins
     nets = {}
@@ -82,10 +85,14 @@ def macro(cell):
         lines += [f"        RECT {_um(box.left)} {_um(box.bottom)} {_um(box.right)} {_um(box.top)} ;"
                   for box in _rectangles(nets[net])]
         lines += ["    END", f"  END {net}"]
-    if not obstruction.is_empty():
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [f"      RECT {_um(box.left)} {_um(box.bottom)} {_um(box.right)} {_um(box.top)} ;"
-                  for box in _rectangles(obstruction)]
+    obstructions = [("Metal1", obstruction)] + [(name, draw.region(cell, name)) for name in OBSTRUCTED]
+    obstructions = [(name, region) for name, region in obstructions if not region.is_empty()]
+    if obstructions:
+        lines += ["  OBS"]
+        for name, region in obstructions:
+            lines += [f"    LAYER {name} ;"]
+            lines += [f"      RECT {_um(box.left)} {_um(box.bottom)} {_um(box.right)} {_um(box.top)} ;"
+                      for box in _rectangles(region)]
         lines += ["  END"]
     lines += [f"END {cell.name}", ""]
     return "\n".join(lines)

@@ -16,6 +16,8 @@ BAD_INPUTS = (
     "not whole sites",
     "tap below least",
     "decap below least",
+    "clamp nf below one",
+    "clamp nf not whole",
 )
 
 
@@ -36,6 +38,8 @@ def bad_inputs():
         "not whole sites": ("ev_tap_dh", {"width_sites": "4.5"}, "width_sites"),
         "tap below least": ("ev_tap_dh", {"width_sites": str(tap_least - 1)}, "width_sites"),
         "decap below least": ("ev_decap_dh", {"width_sites": str(decap_least - 1)}, "width_sites"),
+        "clamp nf below one": ("ev_clamp_rc_dh", {"nf": "0"}, "nf"),
+        "clamp nf not whole": ("ev_clamp_rc_dh", {"nf": "2.5"}, "nf"),
     }
 
 

@@ -66,11 +66,10 @@ def accepted(tmp_path_factory):
     """Good runs from copies of evrac, so build/gds keeps the layouts that signoff reads."""
     widths, jobs = {}, {}
     for cell, module in CELLS.items():
-        for label, width_sites in (("least", module.least_width_sites()), ("default", None)):
+        for label, values in (("least", module.least()), ("default", {})):
             copy = project_copy(tmp_path_factory)
-            values = {} if width_sites is None else {"width_sites": str(width_sites)}
             jobs[(cell, label)] = command("klayout", copy / "evrac" / "build.py", cell, values)
-            widths[(cell, label)] = (copy, width_sites or int(module.DEFAULTS["width_sites"]))
+            widths[(cell, label)] = (copy, module.width_sites(values))
     results = run_all(jobs)
     return {key: (results[key], *widths[key]) for key in jobs}
 

@@ -54,15 +54,15 @@ def test_place_refusal_adds_no_cell(bad_input, bad_inputs):
 
 @pytest.mark.parametrize("name", CELLS)
 def test_place_accepts_least_width(name):
-    least = CELLS[name].least_width_sites()
+    values = CELLS[name].least()
     layout = fresh_layout()
-    cell = evrac.place(layout, name, width_sites=str(least))
-    assert boundary(cell) == pytest.approx((0, 0, least * SITE_WIDTH, HEIGHT))
+    cell = evrac.place(layout, name, **values)
+    assert boundary(cell) == pytest.approx((0, 0, CELLS[name].width_sites(values) * SITE_WIDTH, HEIGHT))
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_default_boundary_spans_the_sites(name):
-    width_sites = int(CELLS[name].DEFAULTS["width_sites"])
+    width_sites = CELLS[name].width_sites({})
     layout = fresh_layout()
     cell = evrac.place(layout, name)
     assert boundary(cell) == pytest.approx((0, 0, width_sites * SITE_WIDTH, HEIGHT))
@@ -72,7 +72,14 @@ def test_default_boundary_spans_the_sites(name):
 def test_default_labels_one_vdd_two_vss(name):
     layout = fresh_layout()
     cell = evrac.place(layout, name)
-    assert labels(cell) == ["VDD", "VSS", "VSS"]
+    assert [text for text in labels(cell) if text in ("VDD", "VSS")] == ["VDD", "VSS", "VSS"]
+
+
+@pytest.mark.parametrize("nf", ["1", "24"])
+def test_clamp_labels_its_probes(nf):
+    layout = fresh_layout()
+    cell = evrac.place(layout, "ev_clamp_rc_dh", nf=nf)
+    assert labels(cell) == ["VDD", "VSS", "VSS", "gate", "rc"]
 
 
 @pytest.mark.parametrize("name", CELLS)

@@ -29,6 +29,14 @@ def device(width):
     return {"w": w, "l": length, "activ_bottom": activ_bottom, "activ_top": activ_top}
 
 
+def least():
+    return {"width_sites": str(least_width_sites())}
+
+
+def width_sites(values):
+    return common.sites("width_sites", dict(DEFAULTS, **values)["width_sites"], least_width_sites())
+
+
 def build(layout, name, values):
     cell, frame, figures = common.framed(layout, name, values, least_width_sites())
     width, top = frame["width"], frame["height"]

@@ -10,6 +10,14 @@ def least_width_sites():
     return common.least_sites(inner)
 
 
+def least():
+    return {"width_sites": str(least_width_sites())}
+
+
+def width_sites(values):
+    return common.sites("width_sites", dict(DEFAULTS, **values)["width_sites"], least_width_sites())
+
+
 def build(layout, name, values):
     cell, frame, figures = common.framed(layout, name, values, least_width_sites())
     width, top = frame["width"], frame["height"]

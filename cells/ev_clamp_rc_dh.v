@@ -1,0 +1,5 @@
+module ev_clamp_rc_dh (
+    inout VDD,
+    inout VSS
+);
+endmodule

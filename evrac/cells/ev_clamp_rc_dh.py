@@ -1,0 +1,286 @@
+import math
+
+from evrac import draw, params, pcells, tech, template
+
+DEFAULTS = {"nf": "24"}
+
+# trigger, sized for tau of at least 25 ns at the hv capacitor's depletion value
+RESISTOR_WIDTH = 0.5
+RESISTOR_SEGMENTS = 4
+RESISTOR_LENGTH = 76.0
+CAPACITOR_LENGTH = 4.0
+
+# driver chain from rc to the clamp gate, input stage skewed to a high switching point
+STAGES = (
+    {"pmos_nf": 2, "nmos_w": 0.3, "nmos_l": 0.5},
+    {"pmos_nf": 1, "nmos_w": 1.8, "nmos_l": 0.13},
+    {"pmos_nf": 2, "nmos_w": 1.8, "nmos_l": 0.13},
+)
+
+CLAMP_L = 0.13
+MOST_FINGERS = 400
+
+
+def clamp_fingers(values):
+    nf = params.count("nf", values["nf"], 1, MOST_FINGERS)
+    return nf - nf // 2, nf // 2
+
+
+def rows():
+    """Vertical budget of both halves, from the frame and the kit's rules."""
+    figures = template.frame_figures()
+    vdd_y = figures["rails"][1]
+    top = figures["height"]
+    tap_half = figures["tap_width"] / 2
+    rail_half = figures["rail_width"] / 2
+    tap_implant = figures["psd"][0][1]
+    well_high = tech.snap(vdd_y + tap_half + tech.rule("NW_e"))
+    well_low = tech.snap(vdd_y - tap_half - tech.rule("NW_e"))
+    bar = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_d")
+
+    # clamp nmos of the lower half, bar toward VDD
+    clamp_low = tech.snap(max(tap_implant + tech.rule("pSD_j"), tap_half + tech.rule("Gat_d") + tech.rule("Gat_c")))
+    clamp_high = tech.snap(well_low - tech.rule("NW_d"))
+
+    # driver devices of the upper half under one bar toward the outer rail
+    well_top = tech.snap(top - tech.rule("NW_b1") / 2)
+    driver_top = tech.snap(min(top - tap_half - 2 * tech.rule("Gat_d") - bar, well_top - tech.rule("NW_c")))
+
+    # hv capacitor of the upper half, its oxide clear of a flipped neighbour's
+    capacitor_low = tech.snap(well_high + tech.rule("NW_d1"))
+    capacitor_high = tech.snap(min(top - tap_half - tech.rule("TGO_b"), top - tech.rule("TGO_e") / 2) - tech.rule("TGO_c"))
+
+    # resistor of the lower half, clear of the VSS tap
+    spacing = tech.rule("Sal_c") + tech.rule("Sal_d")
+    return {
+        "vdd": vdd_y,
+        "top": top,
+        "tap_implant": tap_implant,
+        "clamp": (clamp_low, clamp_high),
+        "driver_top": driver_top,
+        "pmos_low": tech.snap(vdd_y + tap_half + tech.rule("pSD_d1") + tech.rule("pSD_i")),
+        "capacitor": (capacitor_low, capacitor_high),
+        "resistor_low": tech.snap(tap_half + spacing),
+        "bus_low": tech.snap(vdd_y + rail_half + tech.rule("M1_e")),
+        "bus_high": tech.snap(top - rail_half - tech.rule("M1_e")),
+        "wire": tech.rule("M1_a"),
+    }
+
+
+def _metal(cell, box, name="Metal1"):
+    draw.rect(cell, name, *box)
+
+
+def via_size():
+    return tech.snap(tech.rule("V1_a") + 2 * max(tech.rule("V1_c1"), tech.rule("Mn_c1")))
+
+
+def _via(cell, x, y):
+    """One Via1 with its Metal1 and Metal2 covers; (x, y) is the lower-left cover corner."""
+    enclosure = max(tech.rule("V1_c1"), tech.rule("Mn_c1"))
+    pcells.instance(cell, "via_array", tech.snap(x + enclosure), tech.snap(y + enclosure))
+    return (x, y, tech.snap(x + via_size()), tech.snap(y + via_size()))
+
+
+def clamp_device(w, nf):
+    return dict(type="nmos", flavour="lv", w=f"{w}u", l=f"{CLAMP_L}u", nf=str(nf), gate_contact="top",
+                gate_strap="right")
+
+
+def clamp(cell, left, fingers, figures):
+    """Clamp nmos in both halves, gate columns on the right joined by a Metal2 jumper."""
+    low, high = figures["clamp"]
+    w = tech.snap(high - low)
+    top, vdd_y = figures["top"], figures["vdd"]
+    halves = {}
+    for side, nf in zip(("bottom", "top"), fingers):
+        if nf < 1:
+            continue
+        if side == "bottom":
+            info = pcells.instance(cell, "mos", left, low, **clamp_device(w, nf))
+            length = info["activ"][2]
+        else:
+            # right-aligned with the lower half, so both gate columns line up
+            shift = tech.snap(length - pcells.geometry("mos", **clamp_device(w, nf))["activ"][2])
+            info = pcells.instance(cell, "mos", tech.snap(left + shift), tech.snap(top - low), orient="M0",
+                                   **clamp_device(w, nf))
+        halves[side] = info
+
+        # sources to the outer rail, drains to VDD
+        for region in info["regions"]:
+            x1, y1, x2, y2 = pcells.moved(info, region["metal"])
+            outer = region["role"] == "source"
+            if side == "bottom":
+                _metal(cell, (x1, 0.0 if outer else y1, x2, y2 if outer else vdd_y))
+            else:
+                _metal(cell, (x1, y1 if outer else vdd_y, x2, top if outer else y2))
+
+    # gate columns, a via on each, one jumper over the VDD rail
+    pads = {side: pcells.moved(info, info["gate_metal"][0]) for side, info in halves.items()}
+    bottom_pad = pads["bottom"]
+    top_pad = pads.get("top", _mirror_box(bottom_pad, top))
+    if "top" not in pads:
+        _metal(cell, top_pad)
+    size = via_size()
+    vias = [_via(cell, bottom_pad[0], tech.snap((bottom_pad[1] + bottom_pad[3] - size) / 2)),
+            _via(cell, top_pad[0], tech.snap((top_pad[1] + top_pad[3] - size) / 2))]
+    _metal(cell, (vias[0][0], vias[0][1], vias[0][2], vias[1][3]), "Metal2")
+    right = max(max(pcells.moved(info, info["activ"])[2] for info in halves.values()), vias[0][2])
+    return {"right": right, "top_pad": top_pad}
+
+
+def _mirror_box(box, top):
+    return (box[0], tech.snap(top - box[3]), box[2], tech.snap(top - box[1]))
+
+
+def inverter(cell, left, stage, figures):
+    """nmos, then pmos in its own well, under one bar that ends in the pmos gate column."""
+    top = figures["driver_top"]
+    nmos_w = stage["nmos_w"]
+    nmos = pcells.instance(cell, "mos", left, tech.snap(top - nmos_w), type="nmos", flavour="lv",
+                           w=f"{nmos_w}u", l=f"{stage['nmos_l']}u", gate_contact="top", gate_strap="none")
+    nmos_activ = pcells.moved(nmos, nmos["activ"])
+
+    pmos_w = tech.snap(top - figures["pmos_low"])
+    pmos_left = tech.snap(nmos_activ[2] + tech.rule("NW_d") + tech.rule("NW_c"))
+    pmos = pcells.instance(cell, "mos", pmos_left, figures["pmos_low"], type="pmos", flavour="lv",
+                           w=f"{pmos_w}u", l="0.13u", nf=str(stage["pmos_nf"]), gate_contact="top",
+                           gate_strap="right")
+
+    # bar joining both devices
+    bar_low = tech.snap(top + tech.rule("Gat_d"))
+    bar_high = tech.snap(bar_low + tech.rule("Cnt_a") + 2 * tech.rule("Cnt_d"))
+    draw.rect(cell, "GatPoly", nmos["gates"][0][0] + left, bar_low, pmos["gates"][0][1] + pmos_left, bar_high)
+
+    # nmos source to the outer rail, drain column between both buses
+    bus_low, bus_high, wire = figures["bus_low"], figures["bus_high"], figures["wire"]
+    for region in nmos["regions"]:
+        x1, y1, x2, y2 = pcells.moved(nmos, region["metal"])
+        if region["role"] == "source":
+            _metal(cell, (x1, y1, x2, figures["top"]))
+        else:
+            drain = (x1, bus_low, x2, bus_high)
+            _metal(cell, drain)
+
+    # pmos sources to VDD, drains to the top bus
+    drains = []
+    for region in pmos["regions"]:
+        x1, y1, x2, y2 = pcells.moved(pmos, region["metal"])
+        if region["role"] == "source":
+            _metal(cell, (x1, figures["vdd"], x2, y2))
+        else:
+            _metal(cell, (x1, y1, x2, bus_high))
+            drains.append(x2)
+    _metal(cell, (drain[0], tech.snap(bus_high - wire), max(drains), bus_high))
+
+    pad = pcells.moved(pmos, pmos["gate_metal"][0])
+    return {"input": pad, "output": drain, "left": nmos_activ[0], "right": pad[2],
+            "well_right": tech.snap(pcells.moved(pmos, pmos["activ"])[2] + tech.rule("NW_c"))}
+
+
+def _bus(cell, figures, pad, drain):
+    """Bottom bus from a drain column left to a gate column, and up into it."""
+    low, wire = figures["bus_low"], figures["wire"]
+    _metal(cell, (pad[0], low, drain[2], tech.snap(low + wire)))
+    _metal(cell, (pad[0], low, pad[2], pad[1] + wire))
+
+
+def resistor(cell, left, figures):
+    """rppd serpentine of the lower half, both terminals on the right."""
+    low = figures["resistor_low"]
+    values = dict(w=f"{RESISTOR_WIDTH}u", l=f"{RESISTOR_LENGTH}u", segments=str(RESISTOR_SEGMENTS))
+    extent = pcells.geometry("rppd", **values)["extent"]
+
+    # mirrored about the y axis, so both terminals land on the right
+    info = pcells.instance(cell, "rppd", tech.snap(left + extent[2]), low, orient="M90", **values)
+    terminals = [pcells.moved(info, box) for box in info["terminals"]]
+    return {"terminals": terminals, "psd": pcells.moved(info, info["psd"])}
+
+
+def least():
+    return {"nf": "1"}
+
+
+def floorplan(fingers):
+    """Clamp and resistor positions and the cell width in sites."""
+    figures = rows()
+    clamp_left = tech.snap(template.EDGE_BAND + tech.rule("NW_d"))
+    probe = pcells.geometry("mos", **clamp_device(tech.snap(figures["clamp"][1] - figures["clamp"][0]), fingers[0]))
+    pad_right = tech.snap(clamp_left + probe["gate_metal"][0][0] + via_size())
+    resistor_left = tech.snap(pad_right + tech.rule("Sal_c") + tech.rule("Sal_d"))
+    sample = pcells.geometry("rppd", w=f"{RESISTOR_WIDTH}u", l=f"{RESISTOR_LENGTH}u", segments=str(RESISTOR_SEGMENTS))
+    resistor_right = resistor_left + sample["extent"][2] - sample["extent"][0]
+    sites = math.ceil((resistor_right + template.EDGE_BAND + tech.rule("EXTB_c")) / template.site_width() - 1e-9)
+    return {"figures": figures, "clamp_left": clamp_left, "resistor_left": resistor_left, "width_sites": sites}
+
+
+def width_sites(values):
+    return floorplan(clamp_fingers(dict(DEFAULTS, **values)))["width_sites"]
+
+
+def build(layout, name, values):
+    fingers = clamp_fingers(values)
+    plan = floorplan(fingers)
+    figures = plan["figures"]
+    top = figures["top"]
+    clamp_left, resistor_left, width_sites = plan["clamp_left"], plan["resistor_left"], plan["width_sites"]
+
+    cell = layout.create_cell(name)
+    frame = template.draw_frame(cell, width_sites)
+    width = frame["width"]
+
+    # clamp in both halves
+    clamp_info = clamp(cell, clamp_left, fingers, figures)
+
+    # resistor from VDD to rc
+    res = resistor(cell, resistor_left, figures)
+    first, last = res["terminals"]
+    vdd_end, rc_end = (first, last) if first[1] > last[1] else (last, first)
+    _metal(cell, (vdd_end[0], vdd_end[1], vdd_end[2], figures["vdd"]))
+    implant = res["psd"]
+    draw.rect(cell, "pSD", implant[0], figures["tap_implant"], implant[2], implant[1])
+
+    # driver chain, last stage next to the clamp
+    x = tech.snap(clamp_info["right"] + tech.rule("M1_e"))
+    stages = []
+    for stage in reversed(STAGES):
+        built = inverter(cell, x, stage, figures)
+        stages.append(built)
+        x = tech.snap(built["right"] + tech.rule("NW_d") + tech.rule("M1_e"))
+    stages.reverse()
+    _bus(cell, figures, clamp_info["top_pad"], stages[2]["output"])
+    _bus(cell, figures, stages[2]["input"], stages[1]["output"])
+    _bus(cell, figures, stages[1]["input"], stages[0]["output"])
+
+    # hv capacitor from rc to VSS, filling the upper half
+    cap_low, cap_high = figures["capacitor"]
+    cap_w = tech.snap(cap_high - cap_low)
+    cap_left = tech.snap(max(stages[0]["right"], stages[0]["well_right"]) + tech.rule("NW_d1"))
+    cap_right = tech.snap(width - template.EDGE_BAND - tech.rule("NW_d1"))
+    one = pcells.geometry("mos", type="nmos", flavour="hv", w=f"{cap_w}u", l=f"{CAPACITOR_LENGTH}u", nf="1")
+    two = pcells.geometry("mos", type="nmos", flavour="hv", w=f"{cap_w}u", l=f"{CAPACITOR_LENGTH}u", nf="2")
+    pitch = two["activ"][2] - one["activ"][2]
+    cap_nf = max(1, int((cap_right - cap_left - one["activ"][2]) / pitch + 1e-9) + 1)
+    cap = pcells.instance(cell, "mos", cap_left, cap_low, type="nmos", flavour="hv", w=f"{cap_w}u",
+                          l=f"{CAPACITOR_LENGTH}u", nf=str(cap_nf), gate_contact="bottom")
+    for region in cap["regions"]:
+        x1, y1, x2, y2 = pcells.moved(cap, region["metal"])
+        _metal(cell, (x1, y1, x2, top))
+    rc_bar = pcells.moved(cap, cap["gate_metal"][0])
+    pad = stages[0]["input"]
+    _metal(cell, (pad[0], rc_bar[1], rc_bar[2], rc_bar[3]))
+    _metal(cell, (pad[0], rc_bar[1], pad[2], max(pad[1], rc_bar[3])))
+
+    # rc jumper from the resistor over the VDD rail
+    size = via_size()
+    via_x = tech.snap(rc_end[2] - size)
+    _metal(cell, (rc_bar[0], rc_bar[1], via_x + size, rc_bar[3]))
+    low_via = _via(cell, via_x, tech.snap((rc_end[1] + rc_end[3] - size) / 2))
+    high_via = _via(cell, via_x, tech.snap((rc_bar[1] + rc_bar[3] - size) / 2))
+    _metal(cell, (via_x, low_via[1], low_via[2], high_via[3]), "Metal2")
+
+    # probe labels
+    draw.label(cell, "Metal1.text", "rc", (rc_bar[0] + rc_bar[2]) / 2, (rc_bar[1] + rc_bar[3]) / 2)
+    gate_pad = clamp_info["top_pad"]
+    draw.label(cell, "Metal1.text", "gate", (gate_pad[0] + gate_pad[2]) / 2, (gate_pad[1] + gate_pad[3]) / 2)
+    return cell

@@ -10,11 +10,10 @@ RESISTOR_SEGMENTS = 4
 RESISTOR_LENGTH = 76.0
 CAPACITOR_LENGTH = 4.0
 
-# driver chain from rc to the clamp gate, input stage skewed to a high switching point
+# one inverter from rc to the clamp gate, skewed to a high switching point; a chain of three
+# gains enough through VDD that the clamp oscillates behind a 50 ohm source
 STAGES = (
-    {"pmos_nf": 2, "nmos_w": 0.3, "nmos_l": 0.5},
-    {"pmos_nf": 1, "nmos_w": 1.8, "nmos_l": 0.13},
-    {"pmos_nf": 2, "nmos_w": 1.8, "nmos_l": 0.13},
+    {"pmos_nf": 4, "nmos_w": 0.3, "nmos_l": 1.0},
 )
 
 CLAMP_L = 0.13
@@ -240,7 +239,7 @@ def build(layout, name, values):
     implant = res["psd"]
     draw.rect(cell, "pSD", implant[0], figures["tap_implant"], implant[2], implant[1])
 
-    # driver chain, last stage next to the clamp
+    # driver, last stage next to the clamp
     x = tech.snap(clamp_info["right"] + tech.rule("M1_e"))
     stages = []
     for stage in reversed(STAGES):
@@ -248,9 +247,9 @@ def build(layout, name, values):
         stages.append(built)
         x = tech.snap(built["right"] + tech.rule("NW_d") + tech.rule("M1_e"))
     stages.reverse()
-    _bus(cell, figures, clamp_info["top_pad"], stages[2]["output"])
-    _bus(cell, figures, stages[2]["input"], stages[1]["output"])
-    _bus(cell, figures, stages[1]["input"], stages[0]["output"])
+    inputs = [stage["input"] for stage in stages[1:]] + [clamp_info["top_pad"]]
+    for stage, pad in zip(stages, inputs):
+        _bus(cell, figures, pad, stage["output"])
 
     # hv capacitor from rc to VSS, filling the upper half
     cap_low, cap_high = figures["capacitor"]

@@ -6,9 +6,14 @@ Xtap vdd_tap 0 ev_tap_dh
 Vdecap vdd_decap 0 pwl(0 0 100u {vdd})
 Xdecap vdd_decap 0 ev_decap_dh
 
+Vrc vdd_rc 0 pwl(0 0 100u {vdd})
+Xrc vdd_rc 0 ev_clamp_rc_dh
+
 .tran 1u 1m
 .meas tran itap find i(Vtap) at=1m
 .meas tran idecap find i(Vdecap) at=1m
+.meas tran irc find i(Vrc) at=1m
 .meas tran ev_tap_dh_na param='-itap*1e9'
 .meas tran ev_decap_dh_na param='-idecap*1e9'
+.meas tran ev_clamp_rc_dh_na param='-irc*1e9'
 .end

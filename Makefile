@@ -23,6 +23,7 @@ template:
 	$(KLAYOUT) -zz -r evrac/stdcell.py
 
 handcheck: cells
+	signoff run signoff/evrac.toml --only spec
 	$(PYTHON) evrac/handcheck.py
 
 drc: cells

@@ -1,6 +1,11 @@
+import csv
+import datetime
 import re
 import subprocess
 import sys
+import textwrap
+import tomllib
+from collections import Counter
 from pathlib import Path
 
 if __package__ in (None, ""):
@@ -16,11 +21,32 @@ from evrac import draw, tech
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = "libs.tech/ngspice/models"
 PMOS_PARAMETERS = "sg13g2_moslv_parm.lib"
+RESISTOR_MODELS = "resistors_mod.lib"
 EPSILON0 = 8.8541878128e-12
 
+CLAMP = "ev_clamp_rc_dh"
+LIMITS = ROOT / "signoff" / "evrac.limits.toml"
+VALUES = ROOT / "build" / "signoff" / "evrac" / "spec" / "values.csv"
+LEAK_FIGURE = f"leak.{CLAMP}_na"
+
 # inversion capacitance of a thin oxide lies below eps/tox, never near half or twice it
-RATIO_LOW = 0.6
-RATIO_HIGH = 1.0
+CAPACITANCE_BAND = (0.6, 1.0)
+
+# the kit's model widens each body by 6 nm twice (weff and xw), so it reads a little below the drawn squares
+RESISTANCE_BAND = (0.95, 1.0)
+
+# gates, wiring and the resistor add to rc's load, while rc's coupling to VDD lifts it at the step
+TAU_BAND = (0.9, 1.5)
+TAU_LEAST_NS = 25.0
+TRIGGER_STEP = 0.4
+TRIGGER_FRACTION = 0.632
+DEPLETION_BIASES = tuple(round(0.05 * step, 2) for step in range(11))
+
+# the driver's off pmos and gate current add to the clamp's, never take from it
+LEAK_BAND = (1.0, 1.5)
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+FIGURE = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 DECK = """* hand check: small-signal capacitance of {cell} at tt, {vdd} V, 25 C
 .lib {models}/cornerMOSlv.lib mos_tt
@@ -45,8 +71,7 @@ osdi {osdi}/mosvar.osdi
 """
 
 
-def gate_area(gds, cell):
-    """Drawn gate area, GatPoly over Activ, in um2."""
+def read_gds(gds, cell):
     path = Path(gds)
     if not path.is_file():
         raise tech.EvracError(f"gds: {path} is missing, allowed: a GDS written by make cells")
@@ -58,11 +83,33 @@ def gate_area(gds, cell):
     top = layout.cell(cell)
     if top is None:
         raise tech.EvracError(f"gds: {path} has no cell {cell}, allowed: the cell it was built for")
+    return layout, top
 
-    area = (draw.region(top, "GatPoly") & draw.region(top, "Activ")).area() * layout.dbu ** 2
+
+def gate_area(gds, cell, oxide=None):
+    """Drawn gate area, GatPoly over Activ and inside the given oxide layer if any, in um2."""
+    layout, top = read_gds(gds, cell)
+    gates = draw.region(top, "GatPoly") & draw.region(top, "Activ")
+    if oxide:
+        gates &= draw.region(top, oxide)
+    area = gates.area() * layout.dbu ** 2
     if area <= 0:
-        raise tech.EvracError(f"gds: {path} holds no gate in {cell}, allowed: a cell with MOS gates")
+        where = f" inside {oxide}" if oxide else ""
+        raise tech.EvracError(f"gds: {gds} holds no gate{where} in {cell}, allowed: a cell with such MOS gates")
     return area
+
+
+def resistor_bodies(gds, cell):
+    """Each rppd body, PolyRes over GatPoly, as its width in um and its squares."""
+    layout, top = read_gds(gds, cell)
+    bodies = []
+    for polygon in (draw.region(top, "PolyRes") & draw.region(top, "GatPoly")).each():
+        box = polygon.bbox()
+        width = min(box.width(), box.height()) * layout.dbu
+        bodies.append({"width": width, "squares": polygon.area() * layout.dbu ** 2 / width ** 2})
+    if not bodies:
+        raise tech.EvracError(f"gds: {gds} holds no PolyRes over GatPoly in {cell}, allowed: a cell with an rppd")
+    return bodies
 
 
 def oxide_capacitance(device="sg13g2_lv_pmos", kit=tech.DEFAULT_KIT):
@@ -82,45 +129,286 @@ def oxide_capacitance_from(text, device, source="model text"):
     return EPSILON0 * float(permittivity.group(1)) / tox * 1e3
 
 
-def simulate(netlist, cell, vdd=1.2, folder=None, kit=tech.DEFAULT_KIT):
-    """Capacitance between VDD and VSS of an extracted netlist, in fF."""
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise tech.EvracError(f"netlist: {netlist} is missing, allowed: the output of signoff extract")
-    folder = Path(folder) if folder else ROOT / "build" / "handcheck" / cell
+def head_resistance(kit=tech.DEFAULT_KIT):
+    """rzspec of the kit's rppd, the resistance of one head times its width, in ohm m."""
+    path = tech.kit_file(f"{MODELS}/{RESISTOR_MODELS}", kit)
+    return head_resistance_from(path.read_text(), path)
+
+
+def head_resistance_from(text, source="model text"):
+    body = re.search(r"^\.subckt\s+rppd\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    found = re.search(r"\brzspec\s*=\s*(" + FIGURE + r")", body.group(1)) if body else None
+    if not found:
+        raise tech.EvracError(f"model: {source} gives no rzspec for rppd, allowed: the kit's {RESISTOR_MODELS}")
+    value = float(found.group(1))
+    if not 1e-6 <= value <= 1e-3:
+        raise tech.EvracError(f"model: rzspec of rppd is {value:g} ohm m, allowed: 1e-6 to 1e-3")
+    return value
+
+
+def hand_resistance(bodies, kit=tech.DEFAULT_KIT):
+    """Sheet resistance times squares, and two heads for each body, in ohm."""
+    sheet = tech.rule("rppdG2_rspec", kit)
+    head = head_resistance(kit)
+    return sum(sheet * body["squares"] + 2 * head / (body["width"] * 1e-6) for body in bodies)
+
+
+def spice_number(text):
+    found = re.fullmatch(r"(" + FIGURE + r")(meg|[fpnumkgt])?", text.strip().lower())
+    if not found:
+        raise tech.EvracError(f"netlist: '{text}' is not a number, allowed: a SPICE value such as 0.5u")
+    return float(found.group(1)) * SUFFIXES.get(found.group(2), 1.0)
+
+
+def read_netlist(netlist):
+    path = Path(netlist)
+    if not path.is_file():
+        raise tech.EvracError(f"netlist: {path} is missing, allowed: the output of signoff extract")
+    return path.read_text()
+
+
+def devices(text, model):
+    """Instances of one subcircuit model: name, nodes, w and l in um, and fingers."""
+    found = []
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        if not nodes or nodes[-1] != model:
+            continue
+        values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        found.append({
+            "name": words[0],
+            "nodes": nodes[:-1],
+            "w": spice_number(values.get("w", "0")) * 1e6,
+            "l": spice_number(values.get("l", "0")) * 1e6,
+            "fingers": int(spice_number(values.get("ng", "1"))),
+        })
+    return found
+
+
+def resistor_chain(text, source="netlist"):
+    """The rppd devices and the two outer nodes of the chain they form."""
+    parts = devices(text, "rppd")
+    if not parts:
+        raise tech.EvracError(f"netlist: {source} holds no rppd device, allowed: an extracted {CLAMP}")
+    ends = Counter(node for part in parts for node in part["nodes"][:2])
+    outer = sorted(node for node, count in ends.items() if count == 1)
+    if len(outer) != 2 or any(count > 2 for count in ends.values()):
+        raise tech.EvracError(f"netlist: the rppd devices of {source} end in {len(outer)} nodes, allowed: one chain with 2 ends")
+    return parts, outer
+
+
+def capacitor_finger(text, source="netlist"):
+    """Width and length in um of one finger of the sg13_hv_nmos gates on rc."""
+    shapes = {(round(part["w"] / part["fingers"], 4), round(part["l"], 4))
+              for part in devices(text, "sg13_hv_nmos") if part["nodes"][1:2] == ["rc"]}
+    if len(shapes) != 1:
+        raise tech.EvracError(f"netlist: {source} has {len(shapes)} finger shapes of sg13_hv_nmos on rc, allowed: 1")
+    return shapes.pop()
+
+
+def clamp_fingers(text, source="netlist"):
+    """Count, width and length in um of the clamp's fingers, sg13_lv_nmos from VDD to VSS under gate."""
+    parts = [part for part in devices(text, "sg13_lv_nmos")
+             if part["nodes"][1:2] == ["gate"] and sorted(part["nodes"][0:3:2]) == ["VDD", "VSS"]]
+    shapes = {(round(part["w"] / part["fingers"], 4), round(part["l"], 4)) for part in parts}
+    if len(shapes) != 1:
+        raise tech.EvracError(f"netlist: {source} has {len(shapes)} finger shapes of clamp sg13_lv_nmos, allowed: 1")
+    width, length = shapes.pop()
+    return sum(part["fingers"] for part in parts), width, length
+
+
+def corner_models(root, process="tt", res="typ", temp=25):
+    models = root / MODELS
+    return (f".lib {models}/cornerMOSlv.lib mos_{process}\n"
+            f".lib {models}/cornerMOShv.lib mos_{process}\n"
+            f".lib {models}/cornerRES.lib res_{res}\n"
+            f".temp {temp}\n")
+
+
+def ngspice(folder, name, deck, kit=tech.DEFAULT_KIT):
+    """Runs one deck with one thread in its own folder; returns the output and exit code."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     root = tech.kit_root(kit)
     (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=root / "libs.tech/ngspice/osdi"))
-    deck = folder / "cap.sp"
-    deck.write_text(DECK.format(cell=cell, vdd=vdd, models=root / MODELS, netlist=netlist.resolve()))
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / "cap.log").write_text(run.stdout + run.stderr)
-    return parse_capacitance(run.stdout, run.returncode)
+    (folder / f"{name}.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    return run.stdout, run.returncode
 
 
-def parse_capacitance(output, returncode=0):
-    found = re.search(r"^cap_ff\s*=\s*([0-9.eE+-]+)\s*$", output, re.M)
+def parse_figure(output, name, returncode=0):
+    found = re.search(r"^" + re.escape(name) + r"\s*=\s*(" + FIGURE + r")\s*$", output, re.M)
     if returncode != 0 or not found:
-        raise tech.EvracError(f"ngspice: no 'cap_ff = number' line (exit {returncode}), allowed: a finished AC run")
+        raise tech.EvracError(f"ngspice: no '{name} = number' line (exit {returncode}), allowed: a finished run")
     return float(found.group(1))
 
 
-def compare(simulated, hand):
-    """Ratio of simulated to hand capacitance, refused outside its band."""
+def simulate(netlist, cell, vdd=1.2, folder=None, kit=tech.DEFAULT_KIT):
+    """Capacitance between VDD and VSS of an extracted netlist, in fF."""
+    netlist = Path(netlist)
+    read_netlist(netlist)
+    folder = Path(folder) if folder else ROOT / "build" / "handcheck" / cell
+    deck = DECK.format(cell=cell, vdd=vdd, models=tech.kit_root(kit) / MODELS, netlist=netlist.resolve())
+    output, returncode = ngspice(folder, "cap", deck, kit)
+    return parse_figure(output, "cap_ff", returncode)
+
+
+def simulate_resistance(parts, outer, folder, kit=tech.DEFAULT_KIT):
+    """DC resistance of the rppd chain alone at tt, 25 C, in ohm."""
+    lines = [f"* hand check: rppd chain of {CLAMP} from {outer[0]} to {outer[1]} at tt, 25 C",
+             corner_models(tech.kit_root(kit))]
+    lines += [f"{part['name']} {part['nodes'][0]} {part['nodes'][1]} 0 rppd w={part['w']:g}u l={part['l']:g}u"
+              for part in parts]
+    lines += [f"Vtest {outer[0]} 0 dc 0.1",
+              f"Vreturn {outer[1]} 0 dc 0",
+              ".dc Vtest 0 0.1 0.05",
+              ".meas dc itest find i(Vtest) at=0.1",
+              ".meas dc resistance_ohm param='-0.1/itest'",
+              ".end", ""]
+    output, returncode = ngspice(folder, "resistor", "\n".join(lines), kit)
+    return parse_figure(output, "resistance_ohm", returncode)
+
+
+def depletion_capacitance(width, length, folder, kit=tech.DEFAULT_KIT):
+    """Least small-signal capacitance per area of one sg13_hv_nmos finger from 0 to 0.5 V at tt, in fF/um2, and its bias."""
+    lines = [f"* hand check: sg13_hv_nmos w={width:g}u l={length:g}u, gate against the rest, at tt, 25 C",
+             corner_models(tech.kit_root(kit))]
+    for index, bias in enumerate(DEPLETION_BIASES):
+        lines += [f"Vgate{index} gate{index} 0 dc {bias} ac 1",
+                  f"Xcap{index} 0 gate{index} 0 0 sg13_hv_nmos w={width:g}u l={length:g}u ng=1",
+                  f"Hsense{index} sense{index} 0 Vgate{index} 1"]
+    lines += [".ac lin 3 0.5meg 1.5meg", ".save all"]
+    for index in range(len(DEPLETION_BIASES)):
+        lines += [f".meas ac isense{index} find vi(sense{index}) at=1meg",
+                  f".meas ac cap{index}_ff param='-isense{index}/(2*3.14159265358979*1e6)*1e15'"]
+    lines += [".end", ""]
+    output, returncode = ngspice(folder, "capacitor", "\n".join(lines), kit)
+    per_area = [parse_figure(output, f"cap{index}_ff", returncode) / (width * length)
+                for index in range(len(DEPLETION_BIASES))]
+    least = min(range(len(per_area)), key=per_area.__getitem__)
+    return per_area[least], DEPLETION_BIASES[least]
+
+
+def simulate_trigger(netlist, tau_hand_ns, folder, kit=tech.DEFAULT_KIT):
+    """Time in ns at which rc of the extracted cell reaches 63.2% of a fast VDD step."""
+    netlist = Path(netlist)
+    read_netlist(netlist)
+    deck = f"""* hand check: rc of {CLAMP} after a {TRIGGER_STEP} V step on VDD at tt, 25 C
+{corner_models(tech.kit_root(kit))}.include {netlist.resolve()}
+Vdd vdd 0 pwl(0 0 10p {TRIGGER_STEP})
+Xdut vdd 0 {CLAMP}
+.tran {tau_hand_ns / 100:.4g}n {5 * tau_hand_ns:.4g}n
+.meas tran crossing when v(xdut.rc)={TRIGGER_FRACTION * TRIGGER_STEP:.4f} rise=1
+.meas tran tau_ns param='crossing*1e9'
+.end
+"""
+    output, returncode = ngspice(folder, "trigger", deck, kit)
+    return parse_figure(output, "tau_ns", returncode)
+
+
+def check_tau(tau_ns):
+    if tau_ns < TAU_LEAST_NS:
+        raise tech.EvracError(f"tau: hand figure {tau_ns:.2f} ns, allowed: {TAU_LEAST_NS:g} ns or more")
+    return tau_ns
+
+
+def leak_corners(limits=LIMITS):
+    """Corners of the leak figure's spec rows, by name: row, process, res, temp and the bench's vdd."""
+    path = Path(limits)
+    if not path.is_file():
+        raise tech.EvracError(f"limits: {path} is missing, allowed: the project's signoff/evrac.limits.toml")
+    try:
+        table = tomllib.loads(path.read_text())
+        corners = {corner["name"]: corner for corner in table.get("corner", [])}
+        found = {}
+        for row in table.get("spec", []):
+            if row.get("figure") != LEAK_FIGURE:
+                continue
+            for name in row.get("corners", list(corners)):
+                corner = corners[name]
+                found[name] = {"row": row["name"], "process": corner["process"], "res": corner.get("res", "typ"),
+                               "temp": corner["temp"], "vdd": row.get("at", {}).get("vdd", corner["vdd"])}
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, AttributeError) as error:
+        raise tech.EvracError(f"limits: {path} cannot be read ({type(error).__name__}: {error}), allowed: signoff's limits file")
+    if not found:
+        raise tech.EvracError(f"limits: {path} has no spec row for {LEAK_FIGURE}, allowed: a file with its leak rows")
+    return found
+
+
+def signoff_leak(corners, values=VALUES):
+    """The leak bench's figure of the clamp at each corner, from signoff's values.csv, in nA."""
+    path = Path(values)
+    if not path.is_file():
+        raise tech.EvracError(f"values: {path} is missing, allowed: the output of signoff run --only spec")
+    with path.open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    found = {}
+    for name, corner in corners.items():
+        match = [row for row in rows if row.get("row") == corner["row"] and (row.get("where") or "").split()[:1] == [name]]
+        try:
+            found[name] = float(match[0]["value"])
+        except (IndexError, KeyError, TypeError, ValueError):
+            raise tech.EvracError(f"values: {path} has no number for {corner['row']} at {name}, allowed: a spec run that measured {LEAK_FIGURE}")
+    return found
+
+
+def simulate_leak(netlist, corner, folder, kit=tech.DEFAULT_KIT):
+    """The leak bench's stimulus on the extracted clamp at one corner, in nA."""
+    netlist = Path(netlist)
+    read_netlist(netlist)
+    deck = f"""* hand check: leak bench stimulus on {CLAMP} at {corner['process']}, {corner['vdd']} V, {corner['temp']} C
+{corner_models(tech.kit_root(kit), corner['process'], corner['res'], corner['temp'])}.include {netlist.resolve()}
+Vdd vdd 0 pwl(0 0 100u {corner['vdd']})
+Xdut vdd 0 {CLAMP}
+.tran 1u 1m
+.meas tran isupply find i(Vdd) at=1m
+.meas tran leak_na param='-isupply*1e9'
+.end
+"""
+    output, returncode = ngspice(folder, "leak", deck, kit)
+    return parse_figure(output, "leak_na", returncode)
+
+
+def off_current(width, length, corner, folder, kit=tech.DEFAULT_KIT):
+    """Drain current of one sg13_lv_nmos finger at Vds = vdd and Vgs = 0, in nA."""
+    vdd = corner["vdd"]
+    deck = f"""* hand check: off current of sg13_lv_nmos w={width:g}u l={length:g}u at {corner['process']}, {vdd} V, {corner['temp']} C
+{corner_models(tech.kit_root(kit), corner['process'], corner['res'], corner['temp'])}Vdrain drain 0 dc {vdd}
+Xoff drain 0 0 0 sg13_lv_nmos w={width:g}u l={length:g}u ng=1
+.dc Vdrain 0 {vdd} {vdd / 2:g}
+.meas dc idrain find i(Vdrain) at={vdd}
+.meas dc off_na param='-idrain*1e9'
+.end
+"""
+    output, returncode = ngspice(folder, "off", deck, kit)
+    return parse_figure(output, "off_na", returncode)
+
+
+def compare(simulated, hand, quantity="capacitance", unit="fF", band=CAPACITANCE_BAND):
+    """Ratio of simulated to hand figure, refused outside its band."""
     if hand <= 0 or simulated <= 0:
-        raise tech.EvracError(f"capacitance: simulated {simulated:g} fF and hand {hand:g} fF, allowed: both above 0")
+        raise tech.EvracError(f"{quantity}: simulated {simulated:g} {unit} and hand {hand:g} {unit}, allowed: both above 0")
     ratio = simulated / hand
-    if not RATIO_LOW <= ratio <= RATIO_HIGH:
-        raise tech.EvracError(f"ratio: {ratio:.3f} of simulated to hand capacitance, allowed: {RATIO_LOW} to {RATIO_HIGH}")
+    low, high = band
+    if not low <= ratio <= high:
+        raise tech.EvracError(f"ratio: {ratio:.3f} of simulated to hand {quantity}, allowed: {low} to {high}")
     return ratio
+
+
+def signoff_extract(cell):
+    run = subprocess.run(["signoff", "extract", "signoff/evrac.toml", cell], cwd=ROOT, capture_output=True, text=True)
+    if run.returncode != 0:
+        raise tech.EvracError(f"signoff extract: exit {run.returncode} for {cell}, allowed: a clean extraction")
 
 
 def decap(extract=True):
     cell = "ev_decap_dh"
     if extract:
-        run = subprocess.run(["signoff", "extract", "signoff/evrac.toml", cell], cwd=ROOT, capture_output=True, text=True)
-        if run.returncode != 0:
-            raise tech.EvracError(f"signoff extract: exit {run.returncode} for {cell}, allowed: a clean extraction")
+        signoff_extract(cell)
     area = gate_area(ROOT / "build" / "gds" / f"{cell}.gds", cell)
     per_area = oxide_capacitance()
     hand = area * per_area
@@ -129,47 +417,205 @@ def decap(extract=True):
             "ratio": compare(simulated, hand)}
 
 
-def report(figures):
+def clamp(extract=True, folder=None, values=VALUES, limits=LIMITS, kit=tech.DEFAULT_KIT):
+    if extract:
+        signoff_extract(CLAMP)
+    gds = ROOT / "build" / "gds" / f"{CLAMP}.gds"
+    netlist = ROOT / "build" / "extracted" / f"{CLAMP}.spice"
+    text = read_netlist(netlist)
+    folder = Path(folder) if folder else ROOT / "build" / "handcheck" / CLAMP
+    figures = {}
+
+    # trigger resistor
+    bodies = resistor_bodies(gds, CLAMP)
+    parts, outer = resistor_chain(text, netlist)
+    resistance_hand = hand_resistance(bodies, kit)
+    resistance_simulated = simulate_resistance(parts, outer, folder / "resistor", kit)
+    figures["resistor"] = {
+        "bodies": len(bodies), "squares": sum(body["squares"] for body in bodies),
+        "width_um": bodies[0]["width"], "sheet_ohm": tech.rule("rppdG2_rspec", kit),
+        "rzspec_ohm_um": head_resistance(kit) * 1e6, "devices": len(parts), "ends": outer,
+        "hand_ohm": resistance_hand, "simulated_ohm": resistance_simulated,
+        "ratio": compare(resistance_simulated, resistance_hand, "resistance", "ohm", RESISTANCE_BAND),
+    }
+
+    # trigger time constant
+    area = gate_area(gds, CLAMP, oxide="ThickGateOx")
+    width, length = capacitor_finger(text, netlist)
+    per_area, bias = depletion_capacitance(width, length, folder / "capacitor", kit)
+    tau_hand = check_tau(resistance_hand * area * per_area * 1e-6)
+    tau_simulated = simulate_trigger(netlist, tau_hand, folder / "trigger", kit)
+    figures["trigger"] = {
+        "area_um2": area, "finger": (width, length), "per_area_ff_um2": per_area, "bias_v": bias,
+        "capacitance_ff": area * per_area, "hand_ns": tau_hand, "simulated_ns": tau_simulated,
+        "ratio": compare(tau_simulated, tau_hand, "time constant", "ns", TAU_BAND),
+    }
+
+    # off-state leakage at each corner of the leak bench
+    corners = leak_corners(limits)
+    count, finger_width, finger_length = clamp_fingers(text, netlist)
+    # signoff's figure counts only if its spec run came after the last build of the layout
+    values = Path(values)
+    if values.is_file() and values.stat().st_mtime > gds.stat().st_mtime:
+        source, cell_leak = "signoff", signoff_leak(corners, values)
+    else:
+        source = "bench"
+        cell_leak = {name: simulate_leak(netlist, corner, folder / f"leak_{name}", kit) for name, corner in corners.items()}
+    leakage = {}
+    for name, corner in corners.items():
+        per_width = off_current(finger_width, finger_length, corner, folder / f"off_{name}", kit) / finger_width
+        hand = per_width * count * finger_width
+        leakage[name] = {**corner, "per_width_na_um": per_width, "hand_na": hand, "cell_na": cell_leak[name],
+                         "ratio": compare(cell_leak[name], hand, "leakage", "nA", LEAK_BAND)}
+    figures["leakage"] = {"fingers": count, "finger_um": (finger_width, finger_length), "source": source,
+                          "corners": leakage}
+    return figures
+
+
+def table(header, rows):
+    columns = list(zip(header, *rows))
+    widths = [max(len(cell) for cell in column) for column in columns]
+    rule = " ".join("=" * width for width in widths)
+
+    def line(cells):
+        return " ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    return [rule, line(header), rule] + [line(row) for row in rows] + [rule, ""]
+
+
+def section(title, text, header, rows):
+    return [title, "-" * len(title), "", *textwrap.wrap(" ".join(text.split()), 95), ""] + table(header, rows)
+
+
+def band(limits):
+    return f"{limits[0]} to {limits[1]}"
+
+
+def decap_section(figures):
+    text = f"""
+        The capacitance of an 8-site ev_decap_dh is compared with its drawn gate area times the oxide
+        capacitance of the kit's model parameters. The run measured the gate area on
+        build/gds/ev_decap_dh.gds, read toxo and epsroxo from the kit's {PMOS_PARAMETERS}, and simulated
+        the netlist written by signoff extract. Inversion capacitance lies below eps/tox because of poly
+        depletion and the inversion layer's own capacitance, and a factor of 2 either way falls outside
+        the band."""
     rows = [
         ("drawn gate area (GatPoly over Activ)", f"{figures['area_um2']:.3f} um2"),
         ("oxide capacitance, eps/toxo of sg13g2_lv_pmos", f"{figures['cox_ff_um2']:.2f} fF/um2"),
         ("hand figure, area times oxide capacitance", f"{figures['hand_ff']:.1f} fF"),
         ("extracted netlist, ngspice AC at tt, 1.2 V, 25 C", f"{figures['simulated_ff']:.1f} fF"),
         ("ratio, simulated to hand", f"{figures['ratio']:.3f}"),
+        ("band", band(CAPACITANCE_BAND)),
     ]
-    width = max(len(label) for label, _ in rows)
-    rule = "=" * width + " " + "=" * 14
-    lines = [
-        "Hand checks",
-        "===========",
-        "",
-        ".. generated by evrac/handcheck.py (make handcheck); do not edit",
-        "",
-        "Decoupling capacitance",
-        "----------------------",
-        "",
-        "The capacitance of an 8-site ev_decap_dh is compared with its drawn gate area times the",
-        "oxide capacitance of the kit's model parameters. The run that made this table measured the",
-        "gate area on build/gds/ev_decap_dh.gds, read toxo and epsroxo from the kit's",
-        f"{PMOS_PARAMETERS}, and simulated the netlist written by signoff extract.",
-        f"The check accepts a ratio from {RATIO_LOW} to {RATIO_HIGH}. Inversion capacitance lies below",
-        "eps/tox because of poly depletion and the inversion layer's own capacitance, and",
-        "a factor of 2 either way falls outside the band.",
-        "",
-        rule,
-        f"{'figure'.ljust(width)} value",
-        rule,
+    return section("Decoupling capacitance", text, ("figure", "value"), rows)
+
+
+def resistor_section(figures):
+    text = f"""
+        The trigger of {CLAMP} charges rc from VDD through an rppd serpentine. The hand figure is the
+        kit's sheet resistance of rppd, read from sg13g2_tech.json, times the squares drawn on
+        build/gds/{CLAMP}.gds, plus two heads for each body of rzspec over the width, with rzspec read
+        from the kit's {RESISTOR_MODELS}. The simulated figure is a DC run at tt, 25 C of the rppd
+        devices of the extracted netlist alone, between the chain's ends {figures['ends'][0]} and
+        {figures['ends'][1]}. The kit's model widens each body by 6 nm twice, as weff and as xw, so it
+        reads a few percent below the drawn squares. A factor of 2 either way, or the two figures
+        swapped, falls outside the band."""
+    rows = [
+        ("rppd bodies, PolyRes over GatPoly", f"{figures['bodies']}, {figures['width_um']:g} um wide"),
+        ("drawn squares", f"{figures['squares']:.1f}"),
+        ("sheet resistance, rppdG2_rspec", f"{figures['sheet_ohm']:g} ohm/sq"),
+        ("head, rzspec of rppd", f"{figures['rzspec_ohm_um']:g} ohm um at each end"),
+        ("hand figure", f"{figures['hand_ohm'] / 1e3:.2f} kohm"),
+        (f"{figures['devices']} extracted rppd devices, DC at tt, 25 C", f"{figures['simulated_ohm'] / 1e3:.2f} kohm"),
+        ("ratio, simulated to hand", f"{figures['ratio']:.3f}"),
+        ("band", band(RESISTANCE_BAND)),
     ]
-    lines += [f"{label.ljust(width)} {value}" for label, value in rows]
-    lines += [rule, ""]
+    return section("Trigger resistor", text, ("figure", "value"), rows)
+
+
+def trigger_section(figures, resistor):
+    width, length = figures["finger"]
+    text = f"""
+        The hand time constant is the hand resistance above times the drawn thick-oxide gate area times
+        the least small-signal capacitance per area of one capacitor finger of sg13_hv_nmos, gate against
+        source, drain and bulk, simulated at tt, 25 C from 0 to 0.5 V in steps of 50 mV. It must reach
+        {TAU_LEAST_NS:g} ns. The extracted netlist is then run with VDD stepped from 0 to {TRIGGER_STEP} V
+        in 10 ps, which keeps the capacitor in depletion, and the simulated figure is the time at which rc
+        reaches {TRIGGER_FRACTION:.1%} of the step. The driver's gates, the wiring and the resistor
+        add to the load on rc, while rc's coupling to VDD lifts it at the step. A factor of 2 either way,
+        the two figures swapped, or a reading at 36.8% of the step falls outside the band."""
+    rows = [
+        ("thick-oxide gate area (GatPoly over Activ in ThickGateOx)", f"{figures['area_um2']:.2f} um2"),
+        (f"least capacitance of a {width:g} by {length:g} um sg13_hv_nmos finger, 0 to 0.5 V",
+         f"{figures['per_area_ff_um2']:.3f} fF/um2 at {figures['bias_v']:g} V"),
+        ("hand capacitance", f"{figures['capacitance_ff']:.1f} fF"),
+        ("hand resistance", f"{resistor['hand_ohm'] / 1e3:.2f} kohm"),
+        ("hand time constant", f"{figures['hand_ns']:.2f} ns"),
+        (f"extracted netlist, rc at {TRIGGER_FRACTION:.1%} of a {TRIGGER_STEP} V step", f"{figures['simulated_ns']:.2f} ns"),
+        ("ratio, simulated to hand", f"{figures['ratio']:.3f}"),
+        ("band", band(TAU_BAND)),
+    ]
+    return section("Trigger time constant", text, ("figure", "value"), rows)
+
+
+def leakage_section(figures):
+    corners = figures["corners"]
+    names = list(corners)
+    width, length = figures["finger_um"]
+    source = {
+        "signoff": ("as build/signoff/evrac/spec/values.csv gives it, written by signoff run signoff/evrac.toml "
+                    "--only spec after the layout was last built"),
+        "bench": (f"simulated by this run with the leak bench's stimulus on build/extracted/{CLAMP}.spice, "
+                  "because signoff's values.csv was missing or older than the layout"),
+    }[figures["source"]]
+    text = f"""
+        The hand figure is the kit's off current per width of one clamp finger of sg13_lv_nmos, with
+        gate, source and bulk at 0 V and the leak bench's supply on the drain, times the clamp width that the extracted netlist
+        gives. It is simulated at each corner of the leak bench's spec rows. The cell's figure is the leak
+        bench's, {source}. The driver's off pmos and the gate current of its on nmos add
+        to the clamp's, so the ratio lies above 1. A factor of 2 either way, or the two figures swapped,
+        falls outside the band at either corner."""
+    rows = [
+        ("corner", *(f"{corners[name]['process']}, {corners[name]['temp']} C, res_{corners[name]['res']}" for name in names)),
+        ("supply", *(f"{corners[name]['vdd']:g} V" for name in names)),
+        (f"off current per width of a {width:g} by {length:g} um finger",
+         *(f"{corners[name]['per_width_na_um'] * 1e3:.2f} pA/um" for name in names)),
+        (f"hand figure, times {figures['fingers']} fingers of {width:g} um", *(f"{corners[name]['hand_na']:.3f} nA" for name in names)),
+        (f"leak bench, {CLAMP}_na", *(f"{corners[name]['cell_na']:.3f} nA" for name in names)),
+        ("ratio, cell to hand", *(f"{corners[name]['ratio']:.3f}" for name in names)),
+        ("band", *(band(LEAK_BAND) for name in names)),
+    ]
+    return section("Off-state leakage", text, ("figure", *names), rows)
+
+
+def report(decap_figures, clamp_figures):
+    text = """
+        Two Evrac cells are checked here: ev_decap_dh, a MOS decoupling capacitor, and ev_clamp_rc_dh,
+        an RC-triggered rail clamp whose rppd resistor and sg13_hv_nmos capacitor hold its sg13_lv_nmos
+        clamp on through a fast edge. Each check sets a figure of an extracted Evrac cell against a hand calculation from the drawn
+        layout and the kit's own parameters, or against a second simulation. These tables were written on {date} by
+        python3 evrac/handcheck.py, which make handcheck runs after the cells and signoff's spec run. It
+        extracted each cell again with signoff extract, and every ngspice deck and log of its run is kept
+        under build/handcheck/."""
+    lines = ["Hand checks", "===========", "", ".. generated by evrac/handcheck.py (make handcheck); do not edit", ""]
+    lines += [*textwrap.wrap(" ".join(text.format(date=datetime.date.today().isoformat()).split()), 95), ""]
+    lines += decap_section(decap_figures)
+    lines += resistor_section(clamp_figures["resistor"])
+    lines += trigger_section(clamp_figures["trigger"], clamp_figures["resistor"])
+    lines += leakage_section(clamp_figures["leakage"])
     return "\n".join(lines)
 
 
 def main():
-    figures = decap()
+    decap_figures = decap()
+    clamp_figures = clamp()
     target = ROOT / "doc" / "hand_checks.rst"
-    target.write_text(report(figures))
-    print(f"ratio = {figures['ratio']:.4f}")
+    target.write_text(report(decap_figures, clamp_figures))
+    print(f"decap ratio = {decap_figures['ratio']:.4f}")
+    print(f"rppd ratio = {clamp_figures['resistor']['ratio']:.4f}")
+    print(f"tau ratio = {clamp_figures['trigger']['ratio']:.4f}")
+    for name, corner in clamp_figures["leakage"]["corners"].items():
+        print(f"leak ratio {name} = {corner['ratio']:.4f}")
     print(f"wrote {target}")
 
 

@@ -1,8 +1,56 @@
+import math
+from pathlib import Path
+
+import klayout.db as db
 import pytest
 
-from evrac import handcheck, tech
-from evrac.handcheck import RATIO_HIGH, RATIO_LOW
+from evrac import draw, handcheck, tech
+from evrac.handcheck import CAPACITANCE_BAND, LEAK_BAND, RESISTANCE_BAND, TAU_BAND
 
+ROOT = Path(__file__).resolve().parent.parent
+RATIO_LOW, RATIO_HIGH = CAPACITANCE_BAND
+
+NETLIST = """* ev_clamp_rc_dh, extracted by Magic
+.subckt ev_clamp_rc_dh VDD VSS
+X0 VSS gate VDD VSS sg13_lv_nmos ad=0.494p pd=2.98u as=0.494p ps=2.98u w=2.6u l=0.13u pre_layout=0
+X1 VSS rc VSS VSS sg13_hv_nmos ad=0.38p pd=2.38u as=89.6952p ps=0.51815m w=2u l=4u pre_layout=0
+X2 VDD gate VSS VSS sg13_lv_nmos ad=0.494p pd=2.98u as=0.494p ps=2.98u w=2.6u l=0.13u pre_layout=0
+X4 net_8_23_1_91 VDD VSS rppd l=76u w=0.5u
+X5 VSS rc VSS VSS sg13_hv_nmos ad=0.38p pd=2.38u as=0 ps=0 w=2u l=4u pre_layout=0
+X8 n2 n1 VSS VSS sg13_lv_nmos ad=0.612p pd=4.28u as=0.612p ps=4.28u w=1.8u l=0.13u pre_layout=0
+X19 net_8_23_0_55 net_84_66_1_23 VSS rppd l=76u w=0.5u
+X25 net_8_23_1_91 net_84_66_1_23 VSS rppd l=76u w=0.5u
+X31 net_8_23_0_55 rc VSS rppd l=76u w=0.5u
+Cw10 VDD rc 9.63636e-15
+.ends ev_clamp_rc_dh
+"""
+
+# simulated and hand figures of the first run on the built cell
+CHECKS = {
+    "resistor": ("resistance", "ohm", RESISTANCE_BAND, 154884.0, 158640.0),
+    "trigger": ("time constant", "ns", TAU_BAND, 32.70, 27.11),
+    "leakage tt": ("leakage", "nA", LEAK_BAND, 2.511, 1.993),
+    "leakage ss": ("leakage", "nA", LEAK_BAND, 20.454, 16.460),
+}
+
+VALUES = """row,where,value,unit,netlist
+leak_rc_typ,typ_1p20V_25C vdd=1.2,2.51069,nA,layout
+leak_rc_slow,slow_1p08V_125C vdd=1.2,20.4542,nA,layout
+cap_decap,typ_1p20V_25C,84.8345,fF,layout
+"""
+
+
+def write_gds(path, shapes, cell="ev_clamp_rc_dh"):
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    top = layout.create_cell(cell)
+    for name, box in shapes:
+        draw.rect(top, name, *box)
+    layout.write(str(path))
+    return path
+
+
+# decoupling capacitance
 
 def test_ratio_inside_band():
     assert handcheck.compare(80.0, 100.0) == pytest.approx(0.8)
@@ -51,16 +99,16 @@ def test_oxide_capacitance_missing_device():
 
 def test_ngspice_output_without_figure_fails():
     with pytest.raises(tech.EvracError, match="^ngspice: "):
-        handcheck.parse_capacitance("isense = -5.3e-07\n", 0)
+        handcheck.parse_figure("isense = -5.3e-07\n", "cap_ff", 0)
 
 
 def test_ngspice_failed_run_fails():
     with pytest.raises(tech.EvracError):
-        handcheck.parse_capacitance("cap_ff = 84.8\n", 1)
+        handcheck.parse_figure("cap_ff = 84.8\n", "cap_ff", 1)
 
 
 def test_ngspice_output_parsed():
-    assert handcheck.parse_capacitance("cap_ff              =  8.48350e+01\n") == pytest.approx(84.835)
+    assert handcheck.parse_figure("cap_ff              =  8.48350e+01\n", "cap_ff") == pytest.approx(84.835)
 
 
 def test_missing_gds_fails(tmp_path):
@@ -84,3 +132,287 @@ def test_decap_against_oxide_capacitance():
     figures = handcheck.decap()
     assert RATIO_LOW <= figures["ratio"] <= RATIO_HIGH
     assert figures["area_um2"] == pytest.approx(2 * 2.26 * 1.53, rel=1e-3)
+
+
+# bands of the clamp's checks
+
+@pytest.mark.parametrize("check", CHECKS)
+def test_first_run_inside_band(check):
+    quantity, unit, band, simulated, hand = CHECKS[check]
+    assert handcheck.compare(simulated, hand, quantity, unit, band) == pytest.approx(simulated / hand)
+
+
+@pytest.mark.parametrize("check", CHECKS)
+def test_just_inside_each_limit(check):
+    quantity, unit, band, _, hand = CHECKS[check]
+    for ratio in (band[0] * 1.001, band[1] * 0.999):
+        assert handcheck.compare(ratio * hand, hand, quantity, unit, band) == pytest.approx(ratio)
+
+
+@pytest.mark.parametrize("check", CHECKS)
+def test_just_past_each_limit(check):
+    quantity, unit, band, _, hand = CHECKS[check]
+    for ratio in (band[0] * 0.999, band[1] * 1.001):
+        with pytest.raises(tech.EvracError, match=f"^ratio: .* {quantity}, allowed: {band[0]} to {band[1]}$"):
+            handcheck.compare(ratio * hand, hand, quantity, unit, band)
+
+
+@pytest.mark.parametrize("check", CHECKS)
+def test_factor_two_each_way(check):
+    quantity, unit, band, simulated, hand = CHECKS[check]
+    for wrong in ((2 * simulated, hand), (simulated / 2, hand), (simulated, 2 * hand), (simulated, hand / 2)):
+        with pytest.raises(tech.EvracError, match="^ratio: "):
+            handcheck.compare(*wrong, quantity, unit, band)
+
+
+@pytest.mark.parametrize("check", CHECKS)
+def test_values_swapped(check):
+    quantity, unit, band, simulated, hand = CHECKS[check]
+    handcheck.compare(simulated, hand, quantity, unit, band)
+    with pytest.raises(tech.EvracError, match="^ratio: "):
+        handcheck.compare(hand, simulated, quantity, unit, band)
+
+
+@pytest.mark.parametrize("check", CHECKS)
+def test_figure_of_zero_refused(check):
+    quantity, unit, band, simulated, _ = CHECKS[check]
+    with pytest.raises(tech.EvracError, match=f"^{quantity}: .*allowed: both above 0$"):
+        handcheck.compare(simulated, 0.0, quantity, unit, band)
+
+
+# trigger resistor
+
+def test_head_resistance_of_kit():
+    assert handcheck.head_resistance() == pytest.approx(35e-6)
+
+
+def test_head_resistance_garbled_model():
+    with pytest.raises(tech.EvracError, match="^model: .*rzspec"):
+        handcheck.head_resistance_from(".subckt rppd 1 2 bn\n.param w=0.5e-6 rz=abc\n.ends rppd\n")
+
+
+def test_head_resistance_out_of_range():
+    with pytest.raises(tech.EvracError, match="^model: rzspec of rppd is 35 ohm m, allowed: 1e-6 to 1e-3$"):
+        handcheck.head_resistance_from(".subckt rppd 1 2 bn\n+rzspec=35\n.ends rppd\n")
+
+
+def test_hand_resistance_of_one_body():
+    assert handcheck.hand_resistance([{"width": 0.5, "squares": 20.0}]) == pytest.approx(260 * 20 + 2 * 70)
+
+
+def test_resistor_bodies_from_gds(tmp_path):
+    gds = write_gds(tmp_path / "bodies.gds", [
+        ("GatPoly", (0, 0, 11, 0.5)), ("PolyRes", (0.5, 0, 10.5, 0.5)),
+        ("GatPoly", (20, 0, 21, 9)), ("PolyRes", (20, 1, 21, 7)),
+    ])
+    bodies = sorted(handcheck.resistor_bodies(gds, "ev_clamp_rc_dh"), key=lambda body: body["width"])
+    assert [body["width"] for body in bodies] == pytest.approx([0.5, 1.0])
+    assert [body["squares"] for body in bodies] == pytest.approx([20.0, 6.0])
+
+
+def test_gds_without_rppd_fails(tmp_path):
+    gds = write_gds(tmp_path / "plain.gds", [("GatPoly", (0, 0, 11, 0.5)), ("Activ", (0, 0, 2, 2))])
+    with pytest.raises(tech.EvracError, match="^gds: .*PolyRes over GatPoly"):
+        handcheck.resistor_bodies(gds, "ev_clamp_rc_dh")
+
+
+def test_resistor_missing_gds_fails(tmp_path):
+    with pytest.raises(tech.EvracError, match="^gds: .*missing"):
+        handcheck.resistor_bodies(tmp_path / "none.gds", "ev_clamp_rc_dh")
+
+
+def test_resistor_chain_ends():
+    parts, outer = handcheck.resistor_chain(NETLIST)
+    assert outer == ["VDD", "rc"]
+    assert sum(part["l"] / part["w"] for part in parts) == pytest.approx(608)
+
+
+def test_netlist_without_rppd_fails():
+    text = "\n".join(line for line in NETLIST.splitlines() if " rppd " not in line)
+    with pytest.raises(tech.EvracError, match="^netlist: .*no rppd device"):
+        handcheck.resistor_chain(text)
+
+
+def test_rppd_fork_fails():
+    text = NETLIST.replace("X31 net_8_23_0_55 rc", "X31 net_8_23_1_91 rc")
+    with pytest.raises(tech.EvracError, match="^netlist: .*allowed: one chain with 2 ends"):
+        handcheck.resistor_chain(text)
+
+
+def test_resistor_missing_netlist_fails(tmp_path):
+    with pytest.raises(tech.EvracError, match="^netlist: .*missing"):
+        handcheck.read_netlist(tmp_path / "none.spice")
+
+
+def test_resistance_output_without_figure_fails():
+    with pytest.raises(tech.EvracError, match="^ngspice: no 'resistance_ohm = number'"):
+        handcheck.parse_figure("itest = -6.456451e-07\nresistance_ohm      =   failed\n", "resistance_ohm")
+
+
+def test_spice_numbers():
+    assert handcheck.spice_number("0.5u") == pytest.approx(0.5e-6)
+    assert handcheck.spice_number("2.6U") == pytest.approx(2.6e-6)
+    assert handcheck.spice_number("1meg") == pytest.approx(1e6)
+    assert handcheck.spice_number("0.51815m") == pytest.approx(0.51815e-3)
+    with pytest.raises(tech.EvracError, match="^netlist: 'abc'"):
+        handcheck.spice_number("abc")
+
+
+# trigger time constant
+
+def test_tau_at_target_passes():
+    assert handcheck.check_tau(25.0) == 25.0
+
+
+def test_tau_below_target_fails():
+    with pytest.raises(tech.EvracError, match="^tau: hand figure 24.99 ns, allowed: 25 ns or more$"):
+        handcheck.check_tau(24.99)
+
+
+def test_tau_read_on_wrong_edge_fails():
+    _, unit, band, simulated, hand = CHECKS["trigger"]
+    early = simulated * -math.log(1 - 0.368)
+    with pytest.raises(tech.EvracError, match="^ratio: "):
+        handcheck.compare(early, hand, "time constant", unit, band)
+
+
+def test_capacitor_finger():
+    assert handcheck.capacitor_finger(NETLIST) == (2.0, 4.0)
+
+
+def test_netlist_without_capacitor_fails():
+    text = NETLIST.replace("sg13_hv_nmos", "sg13_lv_nmos")
+    with pytest.raises(tech.EvracError, match="^netlist: .*0 finger shapes of sg13_hv_nmos on rc"):
+        handcheck.capacitor_finger(text)
+
+
+def test_thick_oxide_gate_area(tmp_path):
+    gds = write_gds(tmp_path / "cap.gds", [
+        ("Activ", (0, 0, 4, 2)), ("GatPoly", (1, -0.5, 3, 2.5)), ("ThickGateOx", (-1, -1, 5, 3)),
+        ("Activ", (10, 0, 14, 2)), ("GatPoly", (11, -0.5, 12, 2.5)),
+    ])
+    assert handcheck.gate_area(gds, "ev_clamp_rc_dh", oxide="ThickGateOx") == pytest.approx(4.0)
+
+
+def test_gds_without_thick_oxide_fails(tmp_path):
+    gds = write_gds(tmp_path / "thin.gds", [("Activ", (0, 0, 4, 2)), ("GatPoly", (1, -0.5, 3, 2.5))])
+    with pytest.raises(tech.EvracError, match="^gds: .*no gate inside ThickGateOx"):
+        handcheck.gate_area(gds, "ev_clamp_rc_dh", oxide="ThickGateOx")
+
+
+def test_trigger_missing_netlist_fails(tmp_path):
+    with pytest.raises(tech.EvracError, match="^netlist: "):
+        handcheck.simulate_trigger(tmp_path / "none.spice", 27.0, tmp_path)
+
+
+def test_trigger_output_without_figure_fails():
+    output = "crossing            =   failed\ntau_ns              =   failed\n"
+    with pytest.raises(tech.EvracError, match="^ngspice: no 'tau_ns = number'"):
+        handcheck.parse_figure(output, "tau_ns")
+
+
+# off-state leakage
+
+def test_clamp_fingers():
+    assert handcheck.clamp_fingers(NETLIST) == (2, 2.6, 0.13)
+
+
+def test_netlist_without_clamp_fails():
+    with pytest.raises(tech.EvracError, match="^netlist: .*0 finger shapes of clamp sg13_lv_nmos"):
+        handcheck.clamp_fingers(NETLIST.replace(" gate ", " n2 "))
+
+
+def test_leak_corners_of_project():
+    corners = handcheck.leak_corners()
+    assert corners["typ_1p20V_25C"] == {"row": "leak_rc_typ", "process": "tt", "res": "typ", "temp": 25, "vdd": 1.2}
+    assert corners["slow_1p08V_125C"] == {"row": "leak_rc_slow", "process": "ss", "res": "wcs", "temp": 125, "vdd": 1.2}
+
+
+def test_leak_corners_garbled_limits(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text("[[corner]\nname = \n")
+    with pytest.raises(tech.EvracError, match="^limits: "):
+        handcheck.leak_corners(limits)
+
+
+def test_leak_corners_missing_limits(tmp_path):
+    with pytest.raises(tech.EvracError, match="^limits: .*missing"):
+        handcheck.leak_corners(tmp_path / "none.toml")
+
+
+def test_signoff_leak_values(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text(VALUES)
+    found = handcheck.signoff_leak(handcheck.leak_corners(), values)
+    assert found == {"typ_1p20V_25C": pytest.approx(2.51069), "slow_1p08V_125C": pytest.approx(20.4542)}
+
+
+def test_signoff_leak_missing_row(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text(VALUES.replace("leak_rc_slow,", "leak_tap,"))
+    with pytest.raises(tech.EvracError, match="^values: .*leak_rc_slow at slow_1p08V_125C"):
+        handcheck.signoff_leak(handcheck.leak_corners(), values)
+
+
+def test_signoff_leak_garbled_value(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text(VALUES.replace("2.51069", "n/a"))
+    with pytest.raises(tech.EvracError, match="^values: "):
+        handcheck.signoff_leak(handcheck.leak_corners(), values)
+
+
+def test_signoff_leak_missing_file(tmp_path):
+    with pytest.raises(tech.EvracError, match="^values: .*missing"):
+        handcheck.signoff_leak(handcheck.leak_corners(), tmp_path / "values.csv")
+
+
+def test_leak_output_without_figure_fails():
+    with pytest.raises(tech.EvracError, match="^ngspice: no 'off_na = number' line \\(exit 0\\)"):
+        handcheck.parse_figure("idrain = -8.3e-11\n", "off_na")
+
+
+# the built cell
+
+@pytest.fixture(scope="module")
+def clamp_figures(tmp_path_factory):
+    return handcheck.clamp(folder=tmp_path_factory.mktemp("clamp"))
+
+
+@pytest.fixture(scope="module")
+def extracted(clamp_figures):
+    return (ROOT / "build" / "extracted" / "ev_clamp_rc_dh.spice").read_text()
+
+
+def test_clamp_resistor(clamp_figures, extracted):
+    figures = clamp_figures["resistor"]
+    parts, outer = handcheck.resistor_chain(extracted)
+    assert figures["ends"] == outer == ["VDD", "rc"]
+    assert figures["squares"] == pytest.approx(sum(part["l"] / part["w"] for part in parts), rel=1e-6)
+    assert RESISTANCE_BAND[0] <= figures["ratio"] <= RESISTANCE_BAND[1]
+
+
+def test_clamp_trigger(clamp_figures, extracted):
+    figures = clamp_figures["trigger"]
+    capacitors = [part for part in handcheck.devices(extracted, "sg13_hv_nmos") if part["nodes"][1] == "rc"]
+    assert figures["area_um2"] == pytest.approx(sum(part["w"] * part["l"] for part in capacitors), rel=1e-6)
+    assert figures["hand_ns"] >= handcheck.TAU_LEAST_NS
+    assert TAU_BAND[0] <= figures["ratio"] <= TAU_BAND[1]
+
+
+def test_clamp_leakage(clamp_figures):
+    figures = clamp_figures["leakage"]
+    schematic = handcheck.devices((ROOT / "cells" / "ev_clamp_rc_dh.spice").read_text(), "sg13_lv_nmos")
+    clamp = next(part for part in schematic if part["nodes"][1] == "gate" and "VDD" in part["nodes"])
+    assert figures["fingers"] == clamp["fingers"]
+    assert figures["fingers"] * figures["finger_um"][0] == pytest.approx(clamp["w"])
+    assert set(figures["corners"]) == {"typ_1p20V_25C", "slow_1p08V_125C"}
+    for corner in figures["corners"].values():
+        assert LEAK_BAND[0] <= corner["ratio"] <= LEAK_BAND[1]
+
+
+def test_clamp_report(clamp_figures):
+    decap = {"area_um2": 6.916, "cox_ff_um2": 17.53, "hand_ff": 121.2, "simulated_ff": 84.8, "ratio": 0.7}
+    text = handcheck.report(decap, clamp_figures)
+    for title in ("Decoupling capacitance", "Trigger resistor", "Trigger time constant", "Off-state leakage"):
+        assert f"\n{title}\n{'-' * len(title)}\n" in text
+    assert "generated by evrac/handcheck.py" in text

@@ -5,7 +5,7 @@ KLAYOUT ?= klayout
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard evrac/*.py evrac/primitives/*.py evrac/cells/*.py)
 
-.PHONY: cells lef template handcheck drc lvs pex test pytest signoff deps clean
+.PHONY: cells lef template handcheck corners drc lvs pex test pytest signoff deps clean
 
 cells: deps $(GDS) build/lef/evrac.lef
 
@@ -25,6 +25,12 @@ template:
 handcheck: cells
 	signoff run signoff/evrac.toml --only spec
 	$(PYTHON) evrac/handcheck.py
+
+# the datasheet's figures and plot, from a spec run of the current cells
+corners: cells
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	signoff run signoff/evrac.toml --only spec
+	$(PYTHON) evrac/datasheet.py
 
 drc: cells
 	signoff run signoff/evrac.toml --only drc

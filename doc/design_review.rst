@@ -18,13 +18,13 @@ First review
    * - 1
      - The trigger of ev_clamp_rc_dh was too slow for a 10 ns edge, so the clamp drew about 1 mA against 10 mA.
      - high
-     - Trigger tau of at least 25 ns at the hv capacitor's low-voltage value, a skewed first stage, ion read as the peak in the first 30 ns, and a second bench with a 1 ns edge.
-     - pending: evrac:spec:pulse_*, evrac:spec:edge_* and plan:cell:ev_clamp_rc_dh
+     - Trigger tau of at least 25 ns at the hv capacitor's low-voltage value, a skewed first stage, ion read as the peak in the first 30 ns, and a second bench with a 1 ns edge. The cell has one skewed inverter, because a chain of three oscillated behind the pulse bench's 50 ohm source (doc/datasheet.rst).
+     - Spec rows pulse_rc and edge_rc of ev_clamp_rc_dh at both corners, in signoff run signoff/evrac.toml of 2026-12-19: 14.7 and 17.7 mA under the 10 ns edge, 15.5 and 18.4 mA under the 1 ns edge, against 10 mA. The trigger's hand time constant is 28.9 ns (doc/hand_checks.rst). The x2 and feedback clamps are pending: evrac:spec:pulse_rc_x2, evrac:spec:pulse_fb*, evrac:spec:edge_rc_x2 and evrac:spec:edge_fb
    * - 2
      - Planted faults named checks that cannot fire. A cut trigger leaves the clamp on, so its pulse row passes, and abutment never sees a rail moved to VDD.
      - high
      - A cut trigger is caught by lvs and the typical leak row, a moved rail by lvs and lef. No pulse row is a catch.
-     - pending: plan:fault:rc_node_cut and plan:fault:rail_to_vdd
+     - Fault entries rc_node_cut_lvs and rc_node_cut_leak, both caught in signoff run signoff/evrac.toml --only faults of 2026-12-19: lvs found rc split from the resistor's end, and leak_rc_typ read 2.7e7 nA against 5 nA. No pulse row is a catch. The moved rail is pending: plan:fault:rail_to_vdd
    * - 3
      - Without a power-up the feedback clamp starts latched, so the latch result followed the start and not the stimulus.
      - high

@@ -8,11 +8,11 @@ Evrac is a library of double-height core cells for IHP SG13G2 that keep the core
 |---|---|---|---|
 | ev_tap_dh | well and substrate tie, dense ntap1 and ptap1 | 4 sites | drawn |
 | ev_decap_dh | decoupling capacitor, sg13_lv_pmos gates in inversion | 8 sites | drawn |
-| ev_clamp_rc_dh | RC-triggered rail clamp | nf = 24 | planned |
+| ev_clamp_rc_dh | RC-triggered rail clamp, rppd and thick-oxide trigger, three-stage driver, sg13_lv_nmos clamp | nf = 24, 181 sites | drawn |
 | ev_guard_dh | guard-ring spacer between a clamp and logic | 11 sites | planned |
 | ev_clamp_rc_dh_x2, ev_clamp_ggn_dh, ev_clamp_fb_dh, ev_scr_qn_dh | further clamps and an SCR | | planned |
 
-Every cell has two ports, VDD and VSS, and sits on the site ev_dh_site (0.48 by 7.56 um, CLASS CORE, SYMMETRY X Y). The template figures are measured from the kit's own cells and listed in doc/template.rst. Planned parts and every figure not yet met stand in signoff/pending.
+Every cell has two ports, VDD and VSS, and sits on the site ev_dh_site (0.48 by 7.56 um, CLASS CORE, SYMMETRY X Y). The clamp's trigger node and clamp gate carry the labels `rc` and `gate` in the top cell, so benches probe them as `v(xdut.rc)` and `v(xdut.gate)`. doc/datasheet.rst lists the clamp's figures. The template figures are measured from the kit's own cells and listed in doc/template.rst. Planned parts and every figure not yet met stand in signoff/pending.
 
 ## Set-up
 
@@ -40,14 +40,16 @@ The project needs these tools on `PATH`:
 | command | does |
 |---|---|
 | `klayout -zz -r evrac/build.py -rd cell=ev_decap_dh -rd width_sites=8` | writes build/gds/ev_decap_dh.gds |
+| `klayout -zz -r evrac/build.py -rd cell=ev_clamp_rc_dh -rd nf=24` | writes build/gds/ev_clamp_rc_dh.gds; nf sets the clamp fingers, split between both halves |
 | `klayout -zz -r evrac/pcells.py -rd list=1` | prints every PCell of the library Evrac with its parameters and defaults |
 | `evrac.place(layout, "ev_decap_dh", width_sites="8")` | builds the cell into a klayout.db layout and returns it |
 | `make lef` | copies the built LEF to lef/evrac.lef, the committed view |
 | `make template` | measures sg13g2_stdcell and writes doc/template.rst |
-| `make handcheck` | compares the decap's extracted capacitance with its gate area times the kit's oxide capacitance, into doc/hand_checks.rst |
+| `make handcheck` | compares the decap's capacitance and the RC clamp's rppd resistance, trigger time constant and leakage with hand figures, into doc/hand_checks.rst |
+| `make corners` | runs the spec benches at both corners and writes doc/datasheet.rst with its pulse plot (needs matplotlib, which it installs) |
 | `make drc`, `make lvs`, `make pex` | `signoff run --only drc`, `--only lvs` and `signoff extract` |
 
-A wrong cell name, an unknown parameter, a value that is not a number, a value below its minimum or a width that is no whole number of sites stops build.py and place() with a one-line error that names the parameter and the allowed range, and no file is written.
+A wrong cell name, an unknown parameter, a value that is not a number, a value below its minimum, a width that is no whole number of sites or a finger count nf that is below 1 or not whole stops build.py and place() with a one-line error that names the parameter and the allowed range, and no file is written.
 
 ## Primitives
 
@@ -63,7 +65,7 @@ Parameters are strings, as in the kit's PCells ("0.13u", "24"). drain_gate_space
 
 ## Test
 
-`make test` is the test command, and `.ci/run` runs it on a clean clone after installing what it uses. The CI log prints the wall time of each step. The cases of the project's own code are in tests/, its inputs in tests/cases and files taken from elsewhere in tests/fixtures.
+`make test` is the test command, and `.ci/run` runs it on a clean clone after installing what it uses. The CI log prints the wall time of each step. The cases of the project's own code are in tests/, its inputs in tests/cases and files taken from elsewhere in tests/fixtures. tests/faults holds planted faults, patches that signoff applies to a copy of the project through the `[[fault]]` entries of signoff/evrac.toml. Each must fail the check that its entry names.
 
 The times below are from one run of `.ci/run` on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`, on 2026-12-19.
 
@@ -78,10 +80,10 @@ The times below are from one run of `.ci/run` on a clean clone with an empty HOM
 
 | folder | holds |
 |---|---|
-| evrac/ | the package: tech.py, stdcell.py, template.py, primitives/, cells/, pcells.py, build.py, lef.py, handcheck.py |
+| evrac/ | the package: tech.py, stdcell.py, template.py, primitives/, cells/, pcells.py, build.py, lef.py, handcheck.py, datasheet.py |
 | cells/ | schematics (CELL.spice, written apart from the layout) and Verilog (CELL.v) |
 | lef/ | lef/evrac.lef, generated from the drawn layouts by evrac/lef.py |
-| benches/ | ngspice decks run by signoff |
+| benches/ | ngspice decks run by signoff, and io_clamp.py, which runs the kit's pad clamp after each leak run |
 | signoff/ | evrac.toml, the locked evrac.limits.toml, pending |
-| doc/ | template.rst, design_review.rst, hand_checks.rst |
-| tests/ | pytest |
+| doc/ | template.rst, design_review.rst, hand_checks.rst, datasheet.rst and its plot |
+| tests/ | pytest, and faults/ with the planted faults |

@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 if __package__ in (None, ""):
@@ -17,19 +18,40 @@ CELL = "ev_clamp_rc_dh"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 PLOT = "ev_clamp_rc_dh_pulse.png"
 
-# bench, figure, words, unit, locked bound, the pad clamp's figure
+# bench, figure, words, unit, the pad clamp's figure
 ROWS = (
-    ("leak", "ev_clamp_rc_dh_na", "off-state supply current at 1.2 V", "nA", "at most 5 (typ), 50 (slow)", "io_clamp_na"),
-    ("ramp", "ev_clamp_rc_dh_ipk_ua", "peak supply current, 0 to vdd in 10 us", "uA", "at most 1", None),
-    ("pulse", "ev_clamp_rc_dh_ion_ma", "peak current in the first 30 ns, 10 ns edge", "mA", "at least 10", None),
-    ("pulse", "ev_clamp_rc_dh_hold_ns", "time above 5 mA, 10 ns edge", "ns", "", None),
-    ("pulse", "ev_clamp_rc_dh_vpk_v", "peak VDD, 10 ns edge", "V", "", None),
-    ("edge", "ev_clamp_rc_dh_ion_ma", "peak current in the first 30 ns, 1 ns edge", "mA", "at least 10", None),
-    ("edge", "ev_clamp_rc_dh_hold_ns", "time above 5 mA, 1 ns edge", "ns", "", None),
-    ("edge", "ev_clamp_rc_dh_vpk_v", "peak VDD, 1 ns edge", "V", "", None),
+    ("leak", "ev_clamp_rc_dh_na", "off-state supply current at 1.2 V", "nA", "io_clamp_na"),
+    ("ramp", "ev_clamp_rc_dh_ipk_ua", "peak supply current, 0 to vdd in 10 us", "uA", None),
+    ("pulse", "ev_clamp_rc_dh_ion_ma", "peak current in the first 30 ns, 10 ns edge", "mA", None),
+    ("pulse", "ev_clamp_rc_dh_hold_ns", "time above 5 mA, 10 ns edge", "ns", None),
+    ("pulse", "ev_clamp_rc_dh_vpk_v", "peak VDD, 10 ns edge", "V", None),
+    ("edge", "ev_clamp_rc_dh_ion_ma", "peak current in the first 30 ns, 1 ns edge", "mA", None),
+    ("edge", "ev_clamp_rc_dh_hold_ns", "time above 5 mA, 1 ns edge", "ns", None),
+    ("edge", "ev_clamp_rc_dh_vpk_v", "peak VDD, 1 ns edge", "V", None),
 )
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(" + handcheck.FIGURE + r")", re.M)
+
+
+def number(value):
+    return f"{value:.3g}" if abs(value) < 100 else f"{value:.0f}"
+
+
+def limits(figure, path=handcheck.LIMITS):
+    """The locked rows' bounds on a figure, as words, with the corners a row is limited to."""
+    path = Path(path)
+    if not path.is_file():
+        raise tech.EvracError(f"limits: {path} is missing, allowed: the project's signoff/evrac.limits.toml")
+    try:
+        rows = [row for row in tomllib.loads(path.read_text()).get("spec", []) if row.get("figure") == figure]
+        words = []
+        for row in rows:
+            bounds = [f"{side} {number(row[key])}" for key, side in (("min", "at least"), ("max", "at most")) if key in row]
+            where = f" ({', '.join(corner.split('_')[0] for corner in row['corners'])})" if "corners" in row else ""
+            words.append(" and ".join(bounds) + where)
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, AttributeError) as error:
+        raise tech.EvracError(f"limits: {path} cannot be read ({type(error).__name__}: {error}), allowed: signoff's limits file")
+    return ", ".join(words) or "none"
 
 
 def run_folder(bench, corner, runs=RUNS):
@@ -129,10 +151,6 @@ def plot(waves, target):
     plt.close(figure_)
 
 
-def number(value):
-    return f"{value:.3g}" if abs(value) < 100 else f"{value:.0f}"
-
-
 def schematic_devices(path=ROOT / "cells" / f"{CELL}.spice"):
     """Each device of the schematic as its name, model and size, in the schematic's order."""
     text = handcheck.read_netlist(path)
@@ -151,9 +169,9 @@ def report(values, pad, run, size, hand, devices):
     width, height = size
     site = 0.48
     rows = []
-    for (bench, name, words, unit, bound, pad_name), corner_values in zip(ROWS, values):
+    for (bench, name, words, unit, pad_name), corner_values in zip(ROWS, values):
         pad_values = pad if pad_name else ("not run", "not run")
-        rows.append((words, unit, bound or "none", *(number(value) for value in corner_values),
+        rows.append((words, unit, limits(f"{bench}.{name}"), *(number(value) for value in corner_values),
                      *(number(value) if isinstance(value, float) else value for value in pad_values)))
     header = ("figure", "unit", "limit", "typ", "slow", "pad clamp, typ", "pad clamp, slow")
     lines = [
@@ -177,7 +195,7 @@ def report(values, pad, run, size, hand, devices):
         "LEF lists as obstruction.",
         "",
     ]
-    lines += _table(("device", "schematic", "size"), [(name, model, shape) for name, model, shape in devices] + [
+    lines += handcheck.table(("device", "schematic", "size"), [(name, model, shape) for name, model, shape in devices] + [
         ("trigger", "", f"tau {hand:.1f} ns by hand, at the capacitor's depletion value (doc/hand_checks.rst)"),
         ("cell", "", f"{width:g} by {height:g} um, {round(width / site)} sites of ev_dh_site, {width * height:.1f} um2"),
     ])
@@ -202,7 +220,7 @@ def report(values, pad, run, size, hand, devices):
         "stalled at 9.16 ns, and a scratch run of 2026-12-19 did not finish in 300 s.",
         "",
     ]
-    lines += _table(header, rows)
+    lines += handcheck.table(header, rows)
     lines += [
         "The peak VDD of both edges is the source's own 2.5 V: the clamp has turned off before the pulse ends,",
         "as rc reaches the inverter's switching point, and the supply returns to the open-circuit level.",
@@ -214,17 +232,6 @@ def report(values, pad, run, size, hand, devices):
         "",
     ]
     return "\n".join(lines)
-
-
-def _table(header, rows):
-    columns = list(zip(header, *rows))
-    widths = [max(len(cell) for cell in column) for column in columns]
-    rule = " ".join("=" * width for width in widths)
-
-    def line(cells):
-        return " ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
-    return [rule, line(header), rule] + [line(row) for row in rows] + [rule, ""]
 
 
 def main(runs=RUNS):

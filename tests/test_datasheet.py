@@ -90,3 +90,21 @@ def test_schematic_without_devices_fails(tmp_path):
     spice.write_text(".subckt ev_clamp_rc_dh VDD VSS\n.ends\n")
     with pytest.raises(EvracError, match="^schematic: "):
         datasheet.schematic_devices(spice)
+
+
+def test_limits_of_the_locked_rows():
+    assert datasheet.limits("leak.ev_clamp_rc_dh_na") == "at most 5 (typ), at most 50 (slow)"
+    assert datasheet.limits("pulse.ev_clamp_rc_dh_ion_ma") == "at least 10"
+    assert datasheet.limits("pulse.ev_clamp_rc_dh_hold_ns") == "none"
+
+
+def test_limits_missing_file_fails(tmp_path):
+    with pytest.raises(EvracError, match="^limits: "):
+        datasheet.limits("leak.ev_clamp_rc_dh_na", tmp_path / "none.toml")
+
+
+def test_limits_garbled_file_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nfigure = "leak.ev_clamp_rc_dh_na"\nmax = \n')
+    with pytest.raises(EvracError, match="^limits: "):
+        datasheet.limits("leak.ev_clamp_rc_dh_na", path)

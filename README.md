@@ -73,8 +73,8 @@ The times below are from one run of `.ci/run` on a clean clone with an empty HOM
 |---|---|
 | install | 4 s |
 | make cells | 9 s |
-| pytest | 39 s |
-| signoff run | 27 s |
+| pytest | 44 s |
+| signoff run | 59 s |
 
 ## Folders
 

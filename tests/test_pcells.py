@@ -257,3 +257,9 @@ def test_mos_refuses_bad_strap(values):
 def test_mos_gate_column_needs_room_for_a_contact():
     message = refusal("mos", w="0.2u", source_contacts="0", drain_contacts="0", gate_contact="top", gate_strap="right")
     assert message.startswith("w:")
+
+
+def test_mos_gate_column_meets_the_metal_area():
+    info = pcells.geometry("mos", w="0.3u", gate_contact="top", gate_strap="left")
+    x1, y1, x2, y2 = info["gate_metal"][0]
+    assert (x2 - x1) * (y2 - y1) >= tech.rule("M1_d") - 1e-9

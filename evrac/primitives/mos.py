@@ -187,8 +187,11 @@ def mos(cell, **given):
             for row in range(pad_rows):
                 bottom = tech.snap(first + row * (cont + cont_space))
                 draw.rect(cell, "Cont", cont_left, bottom, cont_left + cont, bottom + cont)
-            box = (cont_left, tech.snap(first - metal_end), tech.snap(cont_left + cont),
-                   tech.snap(first + pad_rows * cont + (pad_rows - 1) * cont_space + metal_end))
+            column = (tech.snap(first - metal_end), tech.snap(first + pad_rows * cont + (pad_rows - 1) * cont_space + metal_end))
+            short = tech.snap_up(least_area / cont) - (column[1] - column[0])
+            if short > 1e-9:
+                column = (tech.snap(column[0] - tech.snap_up(short / 2)), tech.snap(column[1] + tech.snap_up(short / 2)))
+            box = (cont_left, column[0], tech.snap(cont_left + cont), column[1])
             draw.rect(cell, "Metal1", *box)
             gate_metal.append(box)
         draw.rect(cell, "GatPoly", span[0], bar[0], span[1], bar[1])

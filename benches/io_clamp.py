@@ -21,15 +21,30 @@ Xio 0 vdd_io 0 iovdd sg13g2_IOPadVdd
 .end
 """
 
-# the corner's models, temperature and vdd, as signoff wrote them for the leak deck
-run = Path(os.environ["SIGNOFF_DIR"])
-header, found, _ = (run / "run.sp").read_text().partition("\n.include cells.spice\n")
-if not found:
-    sys.exit(f"{run / 'run.sp'} has no '.include cells.spice' line to take the corner's header from")
+ALLOWED = {"SIGNOFF_DIR": "the run folder that signoff gives a post step", "PDK_ROOT": "the folder holding ihp-sg13g2"}
 
-deck = run / "io_clamp.sp"
-deck.write_text(header + CIRCUIT.format(pdk=os.environ["PDK_ROOT"]))
-done = subprocess.run(["ngspice", "-b", deck.name], cwd=run, capture_output=True, text=True)
-(run / "io_clamp.log").write_text(done.stdout + done.stderr)
-print(done.stdout + done.stderr)
-sys.exit(done.returncode)
+
+def main():
+    for name, allowed in ALLOWED.items():
+        if not os.environ.get(name):
+            sys.exit(f"error: {name}: not set, allowed: {allowed}")
+
+    # the corner's models, temperature and vdd, as signoff wrote them for the leak deck
+    run = Path(os.environ["SIGNOFF_DIR"])
+    deck = run / "run.sp"
+    if not deck.is_file():
+        sys.exit(f"error: SIGNOFF_DIR: {run} holds no run.sp, allowed: the folder of a leak run")
+    header, found, _ = deck.read_text().partition("\n.include cells.spice\n")
+    if not found:
+        sys.exit(f"error: SIGNOFF_DIR: {deck} has no '.include cells.spice' line, allowed: a deck that signoff wrote")
+
+    pad = run / "io_clamp.sp"
+    pad.write_text(header + CIRCUIT.format(pdk=os.environ["PDK_ROOT"]))
+    done = subprocess.run(["ngspice", "-b", pad.name], cwd=run, capture_output=True, text=True)
+    (run / "io_clamp.log").write_text(done.stdout + done.stderr)
+    print(done.stdout + done.stderr)
+    return done.returncode
+
+
+if __name__ == "__main__":
+    sys.exit(main())

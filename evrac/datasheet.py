@@ -196,7 +196,7 @@ def report(values, pad, run, size, hand, devices):
         "",
     ]
     lines += handcheck.table(("device", "schematic", "size"), [(name, model, shape) for name, model, shape in devices] + [
-        ("trigger", "", f"tau {hand:.1f} ns by hand, at the capacitor's depletion value (doc/hand_checks.rst)"),
+        ("trigger", "", f"tau {hand:.1f} ns from the drawn R and C at the capacitor's depletion value (doc/hand_checks.rst)"),
         ("cell", "", f"{width:g} by {height:g} um, {round(width / site)} sites of ev_dh_site, {width * height:.1f} um2"),
     ])
     lines += [

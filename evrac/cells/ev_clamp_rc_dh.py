@@ -173,7 +173,7 @@ def inverter(cell, left, stage, figures):
     _metal(cell, (drain[0], tech.snap(bus_high - wire), max(drains), bus_high))
 
     pad = pcells.moved(pmos, pmos["gate_metal"][0])
-    return {"input": pad, "output": drain, "left": nmos_activ[0], "right": pad[2],
+    return {"input": pad, "output": drain, "right": pad[2],
             "well_right": tech.snap(pcells.moved(pmos, pmos["activ"])[2] + tech.rule("NW_c"))}
 
 
@@ -181,7 +181,7 @@ def _bus(cell, figures, pad, drain):
     """Bottom bus from a drain column left to a gate column, and up into it."""
     low, wire = figures["bus_low"], figures["wire"]
     _metal(cell, (pad[0], low, drain[2], tech.snap(low + wire)))
-    _metal(cell, (pad[0], low, pad[2], pad[1] + wire))
+    _metal(cell, (pad[0], low, pad[2], tech.snap(pad[1] + wire)))
 
 
 def resistor(cell, left, figures):

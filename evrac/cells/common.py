@@ -7,6 +7,18 @@ def sites(name, text, least, most=1000):
     return params.count(name, text, least, most)
 
 
+def by_sites(defaults, least_width_sites):
+    """least() and width_sites() of a cell whose width is its width_sites parameter."""
+
+    def least():
+        return {"width_sites": str(least_width_sites())}
+
+    def width_sites(values):
+        return sites("width_sites", dict(defaults, **values)["width_sites"], least_width_sites())
+
+    return least, width_sites
+
+
 def least_sites(width):
     """Sites needed for a drawn width."""
     return max(1, math.ceil(width / template.site_width() - 1e-9))

@@ -12,6 +12,9 @@ def least_width_sites():
     return common.least_sites(2 * _margin() + tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c"))
 
 
+least, width_sites = common.by_sites(DEFAULTS, least_width_sites)
+
+
 def device(width):
     """The pmos of each half, gates running along the row."""
     figures = template.frame_figures()
@@ -27,14 +30,6 @@ def device(width):
     length = tech.snap(activ_top - activ_bottom - 2 * end)
     w = tech.snap(width - 2 * _margin())
     return {"w": w, "l": length, "activ_bottom": activ_bottom, "activ_top": activ_top}
-
-
-def least():
-    return {"width_sites": str(least_width_sites())}
-
-
-def width_sites(values):
-    return common.sites("width_sites", dict(DEFAULTS, **values)["width_sites"], least_width_sites())
 
 
 def build(layout, name, values):

@@ -10,12 +10,7 @@ def least_width_sites():
     return common.least_sites(inner)
 
 
-def least():
-    return {"width_sites": str(least_width_sites())}
-
-
-def width_sites(values):
-    return common.sites("width_sites", dict(DEFAULTS, **values)["width_sites"], least_width_sites())
+least, width_sites = common.by_sites(DEFAULTS, least_width_sites)
 
 
 def build(layout, name, values):

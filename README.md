@@ -8,7 +8,7 @@ Evrac is a library of double-height core cells for IHP SG13G2 that keep the core
 |---|---|---|---|
 | ev_tap_dh | well and substrate tie, dense ntap1 and ptap1 | 4 sites | drawn |
 | ev_decap_dh | decoupling capacitor, sg13_lv_pmos gates in inversion | 8 sites | drawn |
-| ev_clamp_rc_dh | RC-triggered rail clamp, rppd and thick-oxide trigger, three-stage driver, sg13_lv_nmos clamp | nf = 24, 181 sites | drawn |
+| ev_clamp_rc_dh | RC-triggered rail clamp, rppd and thick-oxide trigger, one skewed inverter, sg13_lv_nmos clamp | nf = 24, 180 sites | drawn |
 | ev_guard_dh | guard-ring spacer between a clamp and logic | 11 sites | planned |
 | ev_clamp_rc_dh_x2, ev_clamp_ggn_dh, ev_clamp_fb_dh, ev_scr_qn_dh | further clamps and an SCR | | planned |
 

@@ -1,4 +1,4 @@
-CELLS := ev_tap_dh ev_decap_dh ev_clamp_rc_dh
+CELLS := ev_tap_dh ev_decap_dh ev_guard_dh ev_clamp_rc_dh
 PYTHON ?= python3
 KLAYOUT ?= klayout
 

@@ -3,6 +3,9 @@
 Vtap vdd_tap 0 pwl(0 0 100u {vdd})
 Xtap vdd_tap 0 ev_tap_dh
 
+Vguard vdd_guard 0 pwl(0 0 100u {vdd})
+Xguard vdd_guard 0 ev_guard_dh
+
 Vdecap vdd_decap 0 pwl(0 0 100u {vdd})
 Xdecap vdd_decap 0 ev_decap_dh
 
@@ -11,9 +14,11 @@ Xrc vdd_rc 0 ev_clamp_rc_dh
 
 .tran 1u 1m
 .meas tran itap find i(Vtap) at=1m
+.meas tran iguard find i(Vguard) at=1m
 .meas tran idecap find i(Vdecap) at=1m
 .meas tran irc find i(Vrc) at=1m
 .meas tran ev_tap_dh_na param='-itap*1e9'
+.meas tran ev_guard_dh_na param='-iguard*1e9'
 .meas tran ev_decap_dh_na param='-idecap*1e9'
 .meas tran ev_clamp_rc_dh_na param='-irc*1e9'
 .end

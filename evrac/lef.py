@@ -14,7 +14,7 @@ from evrac.cells import CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
 
-CLASSES = {"ev_tap_dh": "CORE WELLTAP", "ev_decap_dh": "CORE SPACER"}
+CLASSES = {"ev_tap_dh": "CORE WELLTAP", "ev_decap_dh": "CORE SPACER", "ev_guard_dh": "CORE SPACER"}
 OBSTRUCTED = ("Metal2",)
 USES = {"VDD": "POWER", "VSS": "GROUND"}
 

@@ -18,6 +18,7 @@ DEFAULTS = {
     "mos": mos.DEFAULTS,
     "ntap1": taps.DEFAULTS,
     "ptap1": taps.DEFAULTS,
+    "guard_ring": taps.RING_DEFAULTS,
     "contact_array": arrays.DEFAULTS,
     "via_array": arrays.VIA_DEFAULTS,
     "rppd": rppd.DEFAULTS,

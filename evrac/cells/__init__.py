@@ -1,7 +1,8 @@
-from evrac.cells import ev_clamp_rc_dh, ev_decap_dh, ev_tap_dh
+from evrac.cells import ev_clamp_rc_dh, ev_decap_dh, ev_guard_dh, ev_tap_dh
 
 CELLS = {
     "ev_tap_dh": ev_tap_dh,
     "ev_decap_dh": ev_decap_dh,
+    "ev_guard_dh": ev_guard_dh,
     "ev_clamp_rc_dh": ev_clamp_rc_dh,
 }

@@ -4,6 +4,7 @@ PRIMITIVES = {
     "mos": mos.mos,
     "ntap1": taps.ntap1,
     "ptap1": taps.ptap1,
+    "guard_ring": taps.guard_ring,
     "contact_array": arrays.contact_array,
     "via_array": arrays.via_array,
     "rppd": rppd.rppd,

@@ -67,3 +67,66 @@ def ntap1(cell, **given):
 
 def ptap1(cell, **given):
     return tap(cell, "ptap1", **given)
+
+
+RING_DEFAULTS = {"kind": "ptap1", "width": "2.0u", "height": "2.0u", "ring_width": "0.3u"}
+
+
+def least_ring(ring_width):
+    """Outer width or height that still leaves an opening between two legs."""
+    return tech.snap(2 * ring_width + tech.rule("Act_b"))
+
+
+def _ring_side(name, text, least, ring):
+    value = tech.snap(params.number(name, text, 0, 10000))
+    if value < least - 1e-9:
+        raise tech.EvracError(f"{name}: {value:g}u cannot close a ring of {ring:g}u legs, allowed: {least:g}u to 10000u")
+    return value
+
+
+def guard_ring(cell, **given):
+    """A closed ptap1 or ntap1 ring, lower-left Activ corner at the origin."""
+    values = dict(RING_DEFAULTS, **given)
+    params.known(given, RING_DEFAULTS, "guard_ring")
+    kind = params.choice("kind", values["kind"], ("ptap1", "ntap1"))
+    size, enclosure = tech.rule("Cnt_a"), tech.rule("Cnt_c")
+    ring = tech.snap(params.number("ring_width", values["ring_width"], size + 2 * enclosure, 100))
+    least = least_ring(ring)
+    width, height = (_ring_side(name, values[name], least, ring) for name in ("width", "height"))
+    space = tech.rule("Cnt_b")
+
+    # legs: full-width bottom and top, sides between
+    legs = [(0, 0, width, ring), (0, height - ring, width, height),
+            (0, ring, ring, height - ring), (width - ring, ring, width, height - ring)]
+    for name in ("Activ", "Metal1"):
+        for leg in legs:
+            draw.rect(cell, name, *leg)
+
+    # one contact row along each leg, corners taken by the bottom and top rows
+    offset = tech.snap((ring - size) / 2)
+    count = 0
+    columns = arrays.fit(width, enclosure)
+    first = tech.snap((width - columns * size - (columns - 1) * space) / 2)
+    for y in (offset, height - ring + offset):
+        for column in range(columns):
+            x = tech.snap(first + column * (size + space))
+            draw.rect(cell, "Cont", x, y, x + size, y + size)
+            count += 1
+    low = tech.snap(offset + size + space)
+    rows = arrays.fit(height - 2 * low, 0)
+    start = tech.snap((height - rows * size - (rows - 1) * space) / 2)
+    for x in (offset, width - ring + offset):
+        for row in range(rows):
+            y = tech.snap(start + row * (size + space))
+            draw.rect(cell, "Cont", x, y, x + size, y + size)
+            count += 1
+
+    # implant or well over the whole ring
+    if kind == "ptap1":
+        grow = tech.rule("pSD_c1")
+        draw.rect(cell, "pSD", -grow, -grow, width + grow, height + grow)
+    else:
+        grow = tech.rule("NW_e")
+        draw.rect(cell, "NWell", -grow, -grow, width + grow, height + grow)
+    return {"activ": (0, 0, width, height), "hole": (ring, ring, width - ring, height - ring),
+            "metal": (0, 0, width, height), "contacts": count}

@@ -1,0 +1,5 @@
+module ev_guard_dh (
+    inout VDD,
+    inout VSS
+);
+endmodule

@@ -5,7 +5,7 @@ KLAYOUT ?= klayout
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard evrac/*.py evrac/primitives/*.py evrac/cells/*.py)
 
-.PHONY: cells lef template handcheck corners drc lvs pex test pytest signoff deps clean
+.PHONY: cells lef template handcheck corners drc lvs pex spacing test pytest signoff deps clean
 
 cells: deps $(GDS) build/lef/evrac.lef
 
@@ -40,6 +40,11 @@ lvs: cells
 
 pex: cells
 	signoff extract signoff/evrac.toml
+
+# the own spacing check on a placed clamp group
+spacing: deps
+	$(PYTHON) evrac/placement.py tests/cases/spacing/clamp_group.place build/spacing/clamp_group.gds
+	$(PYTHON) evrac/spacing.py build/spacing/clamp_group.gds
 
 test: cells
 	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; status=$$?; echo "== pytest: $$(( $$(date +%s) - start )) s"; exit $$status

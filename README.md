@@ -9,10 +9,10 @@ Evrac is a library of double-height core cells for IHP SG13G2 that keep the core
 | ev_tap_dh | well and substrate tie, dense ntap1 and ptap1 | 4 sites | drawn |
 | ev_decap_dh | decoupling capacitor, sg13_lv_pmos gates in inversion | 8 sites | drawn |
 | ev_clamp_rc_dh | RC-triggered rail clamp, rppd and thick-oxide trigger, one skewed inverter, sg13_lv_nmos clamp | nf = 24, 180 sites | drawn |
-| ev_guard_dh | guard-ring spacer between a clamp and logic | 11 sites | planned |
+| ev_guard_dh | guard-ring spacer between a clamp and logic, closed ptap1 rings on VSS and ntap1 rings on VDD | 11 sites, at least 4 | drawn |
 | ev_clamp_rc_dh_x2, ev_clamp_ggn_dh, ev_clamp_fb_dh, ev_scr_qn_dh | further clamps and an SCR | | planned |
 
-Every cell has two ports, VDD and VSS, and sits on the site ev_dh_site (0.48 by 7.56 um, CLASS CORE, SYMMETRY X Y). The clamp's trigger node and clamp gate carry the labels `rc` and `gate` in the top cell, so benches probe them as `v(xdut.rc)` and `v(xdut.gate)`. doc/datasheet.rst lists the clamp's figures. The template figures are measured from the kit's own cells and listed in doc/template.rst. Planned parts and every figure not yet met stand in signoff/pending.
+Every cell has two ports, VDD and VSS, and sits on the site ev_dh_site (0.48 by 7.56 um, CLASS CORE, SYMMETRY X Y). The clamp's trigger node and clamp gate carry the labels `rc` and `gate` in the top cell, so benches probe them as `v(xdut.rc)` and `v(xdut.gate)`. ev_guard_dh holds four closed rings, each contacted and joined to its rail on Metal1: a ptap1 ring around the substrate of each half, and an ntap1 ring on each side of the VDD rail's tap strip in the NWell band. That strip runs edge to edge, so a single ring around the band would merge with it and could no longer be checked as a closed loop. doc/datasheet.rst lists the clamp's figures. The template figures are measured from the kit's own cells and listed in doc/template.rst. Planned parts and every figure not yet met stand in signoff/pending.
 
 ## Set-up
 
@@ -43,6 +43,10 @@ The project needs these tools on `PATH`:
 | `klayout -zz -r evrac/build.py -rd cell=ev_clamp_rc_dh -rd nf=24` | writes build/gds/ev_clamp_rc_dh.gds; nf sets the clamp fingers, split between both halves |
 | `klayout -zz -r evrac/pcells.py -rd list=1` | prints every PCell of the library Evrac with its parameters and defaults |
 | `evrac.place(layout, "ev_decap_dh", width_sites="8")` | builds the cell into a klayout.db layout and returns it |
+| `evrac.place(layout, "ev_guard_dh", width_sites="11")` | builds a guard of 11 sites; fewer than 4 sites cannot hold closed rings and are refused |
+| `python3 evrac/placement.py LIST OUT.gds` | builds a placement list (`cell x y orientation [name=value ...]`, orientation R0, MX, MY or R180) into a layout |
+| `python3 evrac/spacing.py LAYOUT.gds [TOP]` | the spacing rule below, on a placed layout |
+| `make spacing` | builds tests/cases/spacing/clamp_group.place and runs the spacing rule on it |
 | `make lef` | copies the built LEF to lef/evrac.lef, the committed view |
 | `make template` | measures sg13g2_stdcell and writes doc/template.rst |
 | `make handcheck` | compares the decap's capacitance and the RC clamp's rppd resistance, trigger time constant and leakage with hand figures, into doc/hand_checks.rst |
@@ -60,12 +64,42 @@ A wrong cell name, an unknown parameter, a value that is not a number, a value b
 | contact_array | cut (Cont, Via1 to Via4), rows, columns, or width and height to fill |
 | via_array | as contact_array, from Via1 |
 | rppd | w, l, segments, space |
+| guard_ring | kind (ptap1, ntap1), width and height of the outer Activ, ring_width |
 
 Parameters are strings, as in the kit's PCells ("0.13u", "24"). drain_gate_space and drain_salblock give each drain finger a silicide-blocked ballast between gate and contact. With gate_strap left or right, the gate bar carries no contacts, so source and drain metal can cross it to the rails, and the gates are contacted in a poly column beside the outer diffusion. An rppd is drawn as straight bodies, each l long under SalBlock, stacked at a pitch of w + space and joined in series by Metal1 at alternate ends. Magic extracts each body with its SalBlock length, heads excluded, and LVS merges the bodies into one resistor whose length is segments times l.
+
+## Spacing rule
+
+evrac/spacing.py holds the project's own layout rule around the clamps. It reads a placed layout and works instance by instance on the top cell's instances, because a flat Activ layer merges the rail taps of neighbours. Device diffusion is N+ Activ outside NWell and P+ Activ inside NWell, as the kit marks them with pSD and NWell, so taps, the rail tap strips among them, are left out.
+
+| check | rule |
+|---|---|
+| spacing | the device diffusion of every clamp (ev_clamp_*, ev_scr_*) lies at least 5 um, in every direction, from the device diffusion of every cell that is not an Evrac cell; kit fill cells (sg13g2_fill_*) are left out |
+| guard | an ev_guard_dh stands between a clamp and every such cell in each row that they share |
+| ring | every ring in an ev_guard_dh is one Activ loop with one opening inside |
+
+Each violation is printed on one line with both instances, as cell, lower-left corner and orientation, and the distance. The last lines give the nearest clamp-to-cell pair and the counts. The command exits with 1 on any violation and with 2 on a missing or unreadable layout, an unknown top cell or a layout with more than one top cell and none named. Cells are recognised by name, and instances below the top cell's children are not seen.
+
+With ev_clamp_rc_dh on the right, a guard and sg13g2_inv_1 abutting on the left, the distance is 0.79 um inside the clamp, the guard's width and 0.32 um inside the inverter. The placement lists in tests/cases/spacing hold these cases, and tests/test_spacing.py checks that evrac/spacing.py reports the same figures.
+
+| guard | distance | rule |
+|---|---|---|
+| 8 sites | 4.95 um | fails |
+| 9 sites | 5.43 um | met |
+| 10 sites | 5.91 um | met |
+| 11 sites, the default | 6.39 um | met |
+
+The default leaves 1.39 um for kit cells whose diffusion lies nearer their edge than the inverter's. A cell in the row above or below a clamp shares no row with it, so only the 5 um distance applies there.
 
 ## Test
 
 `make test` is the test command, and `.ci/run` runs it on a clean clone after installing what it uses. The CI log prints the wall time of each step. The cases of the project's own code are in tests/, its inputs in tests/cases and files taken from elsewhere in tests/fixtures. tests/faults holds planted faults, patches that signoff applies to a copy of the project through the `[[fault]]` entries of signoff/evrac.toml. Each must fail the check that its entry names.
+
+| fault | patch | caught by |
+|---|---|---|
+| rc_node_cut | removes the Metal2 jumper from the rppd to the trigger node rc | lvs of ev_clamp_rc_dh; the typical leak row |
+| rail_to_vdd | labels the template's top rail VDD over its ptap1 strip | lvs of ev_guard_dh; lef of ev_guard_dh, pins |
+| guard_ring_gap | stops one leg of every guard_ring halfway | `make spacing`, which reports the open ring |
 
 The times below are from one run of `.ci/run` on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`, on 2026-12-19.
 
@@ -80,10 +114,10 @@ The times below are from one run of `.ci/run` on a clean clone with an empty HOM
 
 | folder | holds |
 |---|---|
-| evrac/ | the package: tech.py, stdcell.py, template.py, primitives/, cells/, pcells.py, build.py, lef.py, handcheck.py, datasheet.py |
+| evrac/ | the package: tech.py, stdcell.py, template.py, primitives/, cells/, pcells.py, build.py, lef.py, handcheck.py, datasheet.py, placement.py, spacing.py |
 | cells/ | schematics (CELL.spice, written apart from the layout) and Verilog (CELL.v) |
 | lef/ | lef/evrac.lef, generated from the drawn layouts by evrac/lef.py |
 | benches/ | ngspice decks run by signoff, and io_clamp.py, which runs the kit's pad clamp after each leak run |
 | signoff/ | evrac.toml, the locked evrac.limits.toml, pending |
 | doc/ | template.rst, design_review.rst, hand_checks.rst, datasheet.rst and its plot |
-| tests/ | pytest, and faults/ with the planted faults |
+| tests/ | pytest, cases/spacing with the placement lists of the spacing rule, and faults/ with the planted faults |

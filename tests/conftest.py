@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from evrac import stdcell, tech
-from evrac.cells import ev_decap_dh, ev_tap_dh
+from evrac.cells import ev_decap_dh, ev_guard_dh, ev_tap_dh
 
 BAD_INPUTS = (
     "unknown cell",
@@ -16,6 +16,8 @@ BAD_INPUTS = (
     "not whole sites",
     "tap below least",
     "decap below least",
+    "guard below least",
+    "guard of one site",
     "clamp nf below one",
     "clamp nf not whole",
 )
@@ -31,6 +33,7 @@ def bad_inputs():
     """Cell, parameters and the parameter the refusal must name."""
     tap_least = ev_tap_dh.least_width_sites()
     decap_least = ev_decap_dh.least_width_sites()
+    guard_least = ev_guard_dh.least_width_sites()
     return {
         "unknown cell": ("ev_nothing", {}, "cell"),
         "unknown parameter": ("ev_decap_dh", {"foo": "1"}, "foo"),
@@ -38,6 +41,8 @@ def bad_inputs():
         "not whole sites": ("ev_tap_dh", {"width_sites": "4.5"}, "width_sites"),
         "tap below least": ("ev_tap_dh", {"width_sites": str(tap_least - 1)}, "width_sites"),
         "decap below least": ("ev_decap_dh", {"width_sites": str(decap_least - 1)}, "width_sites"),
+        "guard below least": ("ev_guard_dh", {"width_sites": str(guard_least - 1)}, "width_sites"),
+        "guard of one site": ("ev_guard_dh", {"width_sites": "1"}, "width_sites"),
         "clamp nf below one": ("ev_clamp_rc_dh", {"nf": "0"}, "nf"),
         "clamp nf not whole": ("ev_clamp_rc_dh", {"nf": "2.5"}, "nf"),
     }

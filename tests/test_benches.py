@@ -62,8 +62,8 @@ def test_ramp_peak_either_side_of_1_ua(tmp_path, resistance, peak):
 
 
 def test_leak_reads_each_cell_on_its_own_source(tmp_path):
-    _, figures = run(tmp_path, "leak", 240e6, cells=("ev_tap_dh", "ev_decap_dh", "ev_clamp_rc_dh"))
-    for cell in ("ev_tap_dh", "ev_decap_dh", "ev_clamp_rc_dh"):
+    _, figures = run(tmp_path, "leak", 240e6, cells=("ev_tap_dh", "ev_guard_dh", "ev_decap_dh", "ev_clamp_rc_dh"))
+    for cell in ("ev_tap_dh", "ev_guard_dh", "ev_decap_dh", "ev_clamp_rc_dh"):
         assert figures[f"{cell}_na"] == pytest.approx(5.0, rel=1e-3)
 
 

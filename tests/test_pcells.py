@@ -1,3 +1,4 @@
+import math
 import subprocess
 from pathlib import Path
 
@@ -219,7 +220,10 @@ def contacts(name, **values):
     layout.dbu = tech.DBU
     cell = layout.create_cell(name)
     info = PRIMITIVES[name](cell, **values)
-    return info, db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("Cont"))))
+    # copied out, as a region on the iterator reads nothing once the layout is gone
+    cuts = db.Region()
+    cuts.insert(cell.begin_shapes_rec(layout.layer(*tech.layer("Cont"))))
+    return info, cuts
 
 
 @pytest.mark.parametrize("side", ["left", "right"])
@@ -238,7 +242,7 @@ def test_mos_gate_column_beside_the_diffusion(side):
 
 def test_mos_strapped_bar_has_no_contacts_over_the_gates():
     info, cuts = contacts("mos", w="2.6u", nf="4", gate_contact="top", gate_strap="none")
-    assert info["gate_metal"] == []
+    assert info["gate_metal"] == [] and not cuts.is_empty()
     above = [box for box in cuts.each() if box.bbox().bottom * tech.DBU > info["w"]]
     assert above == []
 
@@ -270,23 +274,30 @@ def ring_least(ring_width):
     return round(2 * ring_width + tech.rule("Act_b"), 3)
 
 
+def ring_least_wide(ring_width):
+    """Least width at the least height, where the opening must still meet Act_e."""
+    opening = ring_least(ring_width) - 2 * ring_width
+    return math.ceil(round((2 * ring_width + tech.rule("Act_e") / opening) / 0.005, 6)) * 0.005
+
+
 @pytest.mark.parametrize("ring_width", [0.3, 0.5])
 @pytest.mark.parametrize("side", ["width", "height"])
 def test_guard_ring_side_below_least_refused(side, ring_width):
-    least = ring_least(ring_width)
-    sizes = {"width": f"{least}u", "height": f"{least}u", "ring_width": f"{ring_width}u"}
-    sizes[side] = f"{least - 0.01:.2f}u"
-    message = refusal("guard_ring", **sizes)
+    least = {"width": ring_least_wide(ring_width), "height": ring_least(ring_width)}
+    sizes = {name: f"{value:.3f}u" for name, value in least.items()}
+    sizes[side] = f"{least[side] - 0.01:.3f}u"
+    message = refusal("guard_ring", ring_width=f"{ring_width}u", **sizes)
     assert message.startswith(f"{side}:")
     assert "allowed:" in message
 
 
 @pytest.mark.parametrize("ring_width", [0.3, 0.5])
 def test_guard_ring_accepts_least(ring_width):
-    least = ring_least(ring_width)
-    assert taps.least_ring(ring_width) == pytest.approx(least)
-    info = pcells.geometry("guard_ring", width=f"{least}u", height=f"{least}u", ring_width=f"{ring_width}u")
-    assert info["activ"] == pytest.approx((0, 0, least, least))
+    width, height = ring_least_wide(ring_width), ring_least(ring_width)
+    assert taps.least_ring(ring_width) == pytest.approx(height)
+    assert taps.least_ring(ring_width, height) == pytest.approx(width)
+    info = pcells.geometry("guard_ring", width=f"{width:.3f}u", height=f"{height}u", ring_width=f"{ring_width}u")
+    assert info["activ"] == pytest.approx((0, 0, width, height))
 
 
 def test_guard_ring_too_narrow_for_a_contact_refused():
@@ -317,7 +328,7 @@ def ring_layers(kind, width, height, ring_width="0.3u"):
 
 
 RINGS = [(kind, width, height) for kind in ("ptap1", "ntap1")
-         for width, height in ((f"{ring_least(0.3)}u", f"{ring_least(0.3)}u"), ("4.26u", "1.06u"), ("1.06u", "4.26u"))]
+         for width, height in ((f"{ring_least_wide(0.3):.3f}u", f"{ring_least(0.3)}u"), ("4.26u", "1.06u"), ("1.06u", "4.26u"))]
 
 
 @pytest.mark.parametrize("kind, width, height", RINGS)
@@ -362,10 +373,9 @@ def test_guard_ring_contacts_keep_their_space(kind, width, height):
     assert least_gap(boxes) * tech.DBU >= tech.rule("Cnt_b") - 1e-9
 
 
-@pytest.mark.xfail(strict=True, reason="least_ring takes only Act_b: its 0.21u square opening is under the kit's Act_e enclosed area of 0.15 um2")
 @pytest.mark.parametrize("ring_width", [0.3, 0.5])
 def test_guard_ring_least_opening_meets_enclosed_area(ring_width):
-    least = ring_least(ring_width)
-    _, found = ring_layers("ptap1", f"{least}u", f"{least}u", f"{ring_width}u")
+    width, height = ring_least_wide(ring_width), ring_least(ring_width)
+    _, found = ring_layers("ptap1", f"{width:.3f}u", f"{height}u", f"{ring_width}u")
     opening = found["Activ"].merged().holes()
     assert opening.area() * tech.DBU ** 2 >= tech.rule("Act_e") - 1e-9

@@ -123,14 +123,14 @@ def test_guard_default_is_eleven_sites():
     assert boundary(cell) == pytest.approx((0, 0, 5.28, HEIGHT))
 
 
-def test_guard_least_is_four_sites():
-    assert CELLS["ev_guard_dh"].least() == {"width_sites": "4"}
+def test_guard_least_is_five_sites():
+    assert CELLS["ev_guard_dh"].least() == {"width_sites": "5"}
     layout = fresh_layout()
-    cell = evrac.place(layout, "ev_guard_dh", width_sites="4")
-    assert boundary(cell) == pytest.approx((0, 0, 4 * SITE_WIDTH, HEIGHT))
+    cell = evrac.place(layout, "ev_guard_dh", width_sites="5")
+    assert boundary(cell) == pytest.approx((0, 0, 5 * SITE_WIDTH, HEIGHT))
 
 
-@pytest.mark.parametrize("width_sites", ["4", "5", "11", "20"])
+@pytest.mark.parametrize("width_sites", ["5", "6", "11", "20"])
 def test_guard_four_rings_of_one_hole(width_sites):
     layout = fresh_layout()
     cell = evrac.place(layout, "ev_guard_dh", width_sites=width_sites)
@@ -139,7 +139,7 @@ def test_guard_four_rings_of_one_hole(width_sites):
     assert [ring.holes() for ring in rings] == [1, 1, 1, 1]
 
 
-@pytest.mark.parametrize("width_sites", ["4", "11"])
+@pytest.mark.parametrize("width_sites", ["5", "11"])
 def test_guard_ring_kinds_by_well(width_sites):
     layout = fresh_layout()
     cell = evrac.place(layout, "ev_guard_dh", width_sites=width_sites)
@@ -153,7 +153,7 @@ def test_guard_ring_kinds_by_well(width_sites):
             assert (ring - implant).is_empty()
 
 
-@pytest.mark.parametrize("width_sites", ["4", "11", "20"])
+@pytest.mark.parametrize("width_sites", ["5", "11", "20"])
 def test_guard_ring_metal_reaches_its_own_rail(width_sites):
     layout = fresh_layout()
     cell = evrac.place(layout, "ev_guard_dh", width_sites=width_sites)
@@ -171,10 +171,7 @@ def test_guard_holds_no_gate_poly():
     assert merged(cell, "GatPoly").is_empty()
 
 
-NARROW_OPENING = pytest.mark.xfail(strict=True, reason="at 4 sites the ptap1 rings open 0.3u by 0.46u, 0.138 um2, under the kit's Act_e of 0.15 um2")
-
-
-@pytest.mark.parametrize("width_sites", [pytest.param("4", marks=NARROW_OPENING), "5", "11", "20"])
+@pytest.mark.parametrize("width_sites", ["5", "6", "11", "20"])
 def test_guard_ring_openings_meet_enclosed_area(width_sites):
     layout = fresh_layout()
     cell = evrac.place(layout, "ev_guard_dh", width_sites=width_sites)

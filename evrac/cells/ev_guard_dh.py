@@ -11,7 +11,8 @@ def _margin():
 
 def least_width_sites():
     ring = template.frame_figures()["tap_width"]
-    return common.least_sites(2 * _margin() + taps.least_ring(ring))
+    lowest = min(y2 - y1 for _, _, (_, y1, _, y2) in rings(10.0))
+    return common.least_sites(2 * _margin() + taps.least_ring(ring, lowest))
 
 
 least, width_sites = common.by_sites(DEFAULTS, least_width_sites)

@@ -72,9 +72,13 @@ def ptap1(cell, **given):
 RING_DEFAULTS = {"kind": "ptap1", "width": "2.0u", "height": "2.0u", "ring_width": "0.3u"}
 
 
-def least_ring(ring_width):
-    """Outer width or height that still leaves an opening between two legs."""
-    return tech.snap(2 * ring_width + tech.rule("Act_b"))
+def least_ring(ring_width, across=None):
+    """Least outer width or height of a ring; given the other side, its opening also meets Act_e."""
+    least = 2 * ring_width + tech.rule("Act_b")
+    opening = None if across is None else across - 2 * ring_width
+    if opening is not None and opening > 0:
+        least = max(least, 2 * ring_width + tech.rule("Act_e") / opening)
+    return tech.snap_up(least)
 
 
 def _ring_side(name, text, least, ring):
@@ -93,6 +97,10 @@ def guard_ring(cell, **given):
     ring = tech.snap(params.number("ring_width", values["ring_width"], size + 2 * enclosure, 100))
     least = least_ring(ring)
     width, height = (_ring_side(name, values[name], least, ring) for name in ("width", "height"))
+    wide = least_ring(ring, height)
+    if width < wide - 1e-9:
+        raise tech.EvracError(f"width: {width:g}u leaves an opening under the kit's Act_e at {height:g}u high, "
+                              f"allowed: {wide:g}u to 10000u")
     space = tech.rule("Cnt_b")
 
     # legs: full-width bottom and top, sides between

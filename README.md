@@ -9,7 +9,7 @@ Evrac is a library of double-height core cells for IHP SG13G2 that keep the core
 | ev_tap_dh | well and substrate tie, dense ntap1 and ptap1 | 4 sites | drawn |
 | ev_decap_dh | decoupling capacitor, sg13_lv_pmos gates in inversion | 8 sites | drawn |
 | ev_clamp_rc_dh | RC-triggered rail clamp, rppd and thick-oxide trigger, one skewed inverter, sg13_lv_nmos clamp | nf = 24, 180 sites | drawn |
-| ev_guard_dh | guard-ring spacer between a clamp and logic, closed ptap1 rings on VSS and ntap1 rings on VDD | 11 sites, at least 4 | drawn |
+| ev_guard_dh | guard-ring spacer between a clamp and logic, closed ptap1 rings on VSS and ntap1 rings on VDD | 11 sites, at least 5 | drawn |
 | ev_clamp_rc_dh_x2, ev_clamp_ggn_dh, ev_clamp_fb_dh, ev_scr_qn_dh | further clamps and an SCR | | planned |
 
 Every cell has two ports, VDD and VSS, and sits on the site ev_dh_site (0.48 by 7.56 um, CLASS CORE, SYMMETRY X Y). The clamp's trigger node and clamp gate carry the labels `rc` and `gate` in the top cell, so benches probe them as `v(xdut.rc)` and `v(xdut.gate)`. ev_guard_dh holds four closed rings, each contacted and joined to its rail on Metal1: a ptap1 ring around the substrate of each half, and an ntap1 ring on each side of the VDD rail's tap strip in the NWell band. That strip runs edge to edge, so a single ring around the band would merge with it and could no longer be checked as a closed loop. doc/datasheet.rst lists the clamp's figures. The template figures are measured from the kit's own cells and listed in doc/template.rst. Planned parts and every figure not yet met stand in signoff/pending.
@@ -43,7 +43,7 @@ The project needs these tools on `PATH`:
 | `klayout -zz -r evrac/build.py -rd cell=ev_clamp_rc_dh -rd nf=24` | writes build/gds/ev_clamp_rc_dh.gds; nf sets the clamp fingers, split between both halves |
 | `klayout -zz -r evrac/pcells.py -rd list=1` | prints every PCell of the library Evrac with its parameters and defaults |
 | `evrac.place(layout, "ev_decap_dh", width_sites="8")` | builds the cell into a klayout.db layout and returns it |
-| `evrac.place(layout, "ev_guard_dh", width_sites="11")` | builds a guard of 11 sites; fewer than 4 sites cannot hold closed rings and are refused |
+| `evrac.place(layout, "ev_guard_dh", width_sites="11")` | builds a guard of 11 sites; below 5 sites the openings of the ptap1 rings fall under the kit's least enclosed Activ area (Act.e), and the width is refused |
 | `python3 evrac/placement.py LIST OUT.gds` | builds a placement list (`cell x y orientation [name=value ...]`, orientation R0, MX, MY or R180) into a layout |
 | `python3 evrac/spacing.py LAYOUT.gds [TOP]` | the spacing rule below, on a placed layout |
 | `make spacing` | builds tests/cases/spacing/clamp_group.place and runs the spacing rule on it |
@@ -64,7 +64,7 @@ A wrong cell name, an unknown parameter, a value that is not a number, a value b
 | contact_array | cut (Cont, Via1 to Via4), rows, columns, or width and height to fill |
 | via_array | as contact_array, from Via1 |
 | rppd | w, l, segments, space |
-| guard_ring | kind (ptap1, ntap1), width and height of the outer Activ, ring_width |
+| guard_ring | kind (ptap1, ntap1), width and height of the outer Activ, ring_width; a size whose opening is narrower than Act.b or smaller than Act.e is refused |
 
 Parameters are strings, as in the kit's PCells ("0.13u", "24"). drain_gate_space and drain_salblock give each drain finger a silicide-blocked ballast between gate and contact. With gate_strap left or right, the gate bar carries no contacts, so source and drain metal can cross it to the rails, and the gates are contacted in a poly column beside the outer diffusion. An rppd is drawn as straight bodies, each l long under SalBlock, stacked at a pitch of w + space and joined in series by Metal1 at alternate ends. Magic extracts each body with its SalBlock length, heads excluded, and LVS merges the bodies into one resistor whose length is segments times l.
 

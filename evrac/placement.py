@@ -1,7 +1,6 @@
-"""Placement lists built into a layout: one cell a line, as `cell x y orientation [name=value ...]`.
+"""Placement lists, one `cell x y orientation [name=value ...]` a line, built into a layout.
 
-(x, y) is the lower-left corner of the placed boundary in um, as in DEF. Evrac cells are built by
-evrac.place with the given parameters; sg13g2_ cells are copied from the kit's sg13g2_stdcell GDS.
+(x, y) is the lower-left corner of the placed boundary in um, as in DEF.
 
     python3 evrac/placement.py LIST OUT.gds
 """

@@ -1,12 +1,4 @@
-"""Evrac's own spacing rule on a placed layout, instance by instance (architecture, Own checks).
-
-    spacing  the device diffusion of a clamp lies at least 5 um in every direction from the device
-             diffusion of any cell that is not an Evrac cell; kit fill cells are left out
-    guard    an ev_guard_dh stands between a clamp and such a cell in every row they share
-    ring     every guard ring of an ev_guard_dh is one closed loop
-
-Device diffusion is N+ Activ outside NWell and P+ Activ inside NWell, as the kit marks them with
-pSD and NWell; taps, the rail tap strips among them, are left out.
+"""The 5 um device-diffusion rule around Evrac clamps, and guard ring closure, on a placed layout.
 
     python3 evrac/spacing.py LAYOUT.gds [TOP]
 """

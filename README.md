@@ -105,10 +105,10 @@ The times below are from one run of `.ci/run` on a clean clone with an empty HOM
 
 | step | wall time |
 |---|---|
-| install | 4 s |
+| install | 3 s |
 | make cells | 9 s |
-| pytest | 44 s |
-| signoff run | 59 s |
+| pytest | 57 s |
+| signoff run | 74 s |
 
 ## Folders
 

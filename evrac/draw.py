@@ -32,3 +32,18 @@ def region(cell, name):
     found = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
     found.merge()
     return found
+
+
+def read_layout(path, parameter):
+    """A layout read from a file; a missing or unreadable file stops with one line naming the parameter."""
+    from pathlib import Path
+
+    path = Path(path)
+    if not path.is_file():
+        raise tech.EvracError(f"{parameter}: {path} is missing, allowed: a GDS or OASIS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise tech.EvracError(f"{parameter}: {path} is unreadable ({str(error).splitlines()[0]}), allowed: a GDS or OASIS file") from None
+    return layout

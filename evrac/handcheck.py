@@ -73,13 +73,7 @@ osdi {osdi}/mosvar.osdi
 
 def read_gds(gds, cell):
     path = Path(gds)
-    if not path.is_file():
-        raise tech.EvracError(f"gds: {path} is missing, allowed: a GDS written by make cells")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise tech.EvracError(f"gds: {path} cannot be read ({str(error).splitlines()[0]}), allowed: a GDS file")
+    layout = draw.read_layout(path, "gds")
     top = layout.cell(cell)
     if top is None:
         raise tech.EvracError(f"gds: {path} has no cell {cell}, allowed: the cell it was built for")

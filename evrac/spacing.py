@@ -14,7 +14,7 @@ try:
 except ImportError:
     import pya as db
 
-from evrac import tech
+from evrac import draw, tech
 
 LIMIT = 5.0
 CLAMPS = ("ev_clamp_", "ev_scr_")
@@ -208,13 +208,7 @@ def check(layout, top):
 
 def load(path, top_name=None):
     path = Path(path)
-    if not path.is_file():
-        raise tech.EvracError(f"layout: {path} is missing, allowed: a GDS or OASIS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise tech.EvracError(f"layout: {path} is unreadable ({str(error).splitlines()[0]}), allowed: a GDS or OASIS file") from None
+    layout = draw.read_layout(path, "layout")
     tops = [cell for cell in layout.top_cells()]
     if top_name is not None:
         top = layout.cell(top_name)

@@ -4,6 +4,12 @@ from evrac.primitives import arrays
 DEFAULTS = {"length": "1.0u", "width": "0.3u", "rows": "1", "pitch": "0"}
 
 
+def _implant(cell, kind, width, height):
+    """pSD over a ptap1, NWell around an ntap1, from the origin."""
+    name, grow = ("pSD", tech.rule("pSD_c1")) if kind == "ptap1" else ("NWell", tech.rule("NW_e"))
+    draw.rect(cell, name, -grow, -grow, width + grow, height + grow)
+
+
 def tap(cell, kind, **given):
     """An ntap1 or ptap1 strip, lower-left Activ corner at the origin."""
     values = dict(DEFAULTS, **given)
@@ -51,13 +57,7 @@ def tap(cell, kind, **given):
             draw.rect(cell, "Cont", x, y, x + size, y + size)
     draw.rect(cell, "Metal1", 0, 0, length, width)
 
-    # implant or well
-    if kind == "ptap1":
-        grow = tech.rule("pSD_c1")
-        draw.rect(cell, "pSD", -grow, -grow, length + grow, width + grow)
-    else:
-        grow = tech.rule("NW_e")
-        draw.rect(cell, "NWell", -grow, -grow, length + grow, width + grow)
+    _implant(cell, kind, length, width)
     return {"activ": (0, 0, length, width), "metal": (0, 0, length, width), "contacts": rows * columns}
 
 
@@ -111,30 +111,19 @@ def guard_ring(cell, **given):
             draw.rect(cell, name, *leg)
 
     # one contact row along each leg, corners taken by the bottom and top rows
-    offset = tech.snap((ring - size) / 2)
-    count = 0
-    columns = arrays.fit(width, enclosure)
-    first = tech.snap((width - columns * size - (columns - 1) * space) / 2)
-    for y in (offset, height - ring + offset):
-        for column in range(columns):
-            x = tech.snap(first + column * (size + space))
-            draw.rect(cell, "Cont", x, y, x + size, y + size)
-            count += 1
-    low = tech.snap(offset + size + space)
-    rows = arrays.fit(height - 2 * low, 0)
-    start = tech.snap((height - rows * size - (rows - 1) * space) / 2)
-    for x in (offset, width - ring + offset):
-        for row in range(rows):
-            y = tech.snap(start + row * (size + space))
-            draw.rect(cell, "Cont", x, y, x + size, y + size)
-            count += 1
+    def centred(length, count):
+        first = tech.snap((length - count * size - (count - 1) * space) / 2)
+        return [tech.snap(first + index * (size + space)) for index in range(count)]
 
-    # implant or well over the whole ring
-    if kind == "ptap1":
-        grow = tech.rule("pSD_c1")
-        draw.rect(cell, "pSD", -grow, -grow, width + grow, height + grow)
-    else:
-        grow = tech.rule("NW_e")
-        draw.rect(cell, "NWell", -grow, -grow, width + grow, height + grow)
+    offset = tech.snap((ring - size) / 2)
+    low = tech.snap(offset + size + space)
+    along = centred(width, arrays.fit(width, enclosure))
+    up = centred(height, arrays.fit(height - 2 * low, 0))
+    spots = [(x, y) for y in (offset, height - ring + offset) for x in along]
+    spots += [(x, y) for x in (offset, width - ring + offset) for y in up]
+    for x, y in spots:
+        draw.rect(cell, "Cont", x, y, x + size, y + size)
+
+    _implant(cell, kind, width, height)
     return {"activ": (0, 0, width, height), "hole": (ring, ring, width - ring, height - ring),
-            "metal": (0, 0, width, height), "contacts": count}
+            "metal": (0, 0, width, height), "contacts": len(spots)}

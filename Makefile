@@ -5,7 +5,7 @@ KLAYOUT ?= klayout
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard evrac/*.py evrac/primitives/*.py evrac/cells/*.py)
 
-.PHONY: cells lef template handcheck corners drc lvs pex spacing test pytest signoff deps clean
+.PHONY: cells lef lib template handcheck corners drc lvs pex spacing test pytest signoff deps clean
 
 cells: deps $(GDS) build/lef/evrac.lef
 
@@ -18,6 +18,16 @@ build/lef/evrac.lef: $(GDS) evrac/lef.py
 # committed abstract, compared with the built one by signoff's rebuilt check
 lef: build/lef/evrac.lef
 	cp build/lef/evrac.lef lef/evrac.lef
+
+# leakage of the extracted cells at the locked corners
+build/lib: $(GDS) build/lef/evrac.lef $(wildcard cells/*.spice) evrac/characterise.py evrac/spice.py signoff/evrac.limits.toml
+	signoff extract signoff/evrac.toml
+	$(PYTHON) evrac/characterise.py build/extracted build/lef/evrac.lef build/lib
+	touch $@
+
+# committed Liberty, compared with the built files by signoff's rebuilt check
+lib: build/lib
+	cp build/lib/*.lib lib/
 
 template:
 	$(KLAYOUT) -zz -r evrac/stdcell.py
@@ -53,7 +63,7 @@ test: cells
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells
+signoff: cells build/lib
 	signoff run signoff/evrac.toml
 
 deps:

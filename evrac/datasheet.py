@@ -10,7 +10,7 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from evrac import handcheck, tech
+from evrac import handcheck, spice, tech
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff" / "evrac"
@@ -115,7 +115,7 @@ def waveforms(folder, runs=RUNS):
         raise tech.EvracError(f"deck: {source}/run.sp has no quit line to write the waveforms before, allowed: the pulse bench")
     deck = deck.replace("\nquit\n", "\nwrdata waves.txt v(vdd_rc) v(xrc.rc) v(xrc.gate) i(Vsense_rc)\nquit\n")
     (folder / "run.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(handcheck.SPICEINIT.format(osdi=tech.kit_root() / "libs.tech/ngspice/osdi"))
+    (folder / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=tech.kit_root() / "libs.tech/ngspice/osdi"))
     run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "waves.log").write_text(run.stdout + run.stderr)
     data = folder / "waves.txt"

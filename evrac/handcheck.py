@@ -4,7 +4,6 @@ import re
 import subprocess
 import sys
 import textwrap
-import tomllib
 from collections import Counter
 from pathlib import Path
 
@@ -17,9 +16,9 @@ except ImportError:
     import pya as db
 
 from evrac import draw, tech
+from evrac.spice import FIGURE, MODELS, corner_models, leak, ngspice, parse_figure, read_limits, read_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = "libs.tech/ngspice/models"
 PMOS_PARAMETERS = "sg13g2_moslv_parm.lib"
 RESISTOR_MODELS = "resistors_mod.lib"
 EPSILON0 = 8.8541878128e-12
@@ -27,6 +26,7 @@ EPSILON0 = 8.8541878128e-12
 CLAMP = "ev_clamp_rc_dh"
 LIMITS = ROOT / "signoff" / "evrac.limits.toml"
 VALUES = ROOT / "build" / "signoff" / "evrac" / "spec" / "values.csv"
+LIBRARIES = ROOT / "lib"
 LEAK_FIGURE = f"leak.{CLAMP}_na"
 
 # inversion capacitance of a thin oxide lies below eps/tox, never near half or twice it
@@ -45,8 +45,11 @@ DEPLETION_BIASES = tuple(round(0.05 * step, 2) for step in range(11))
 # the driver's off pmos and gate current add to the clamp's, never take from it
 LEAK_BAND = (1.0, 1.5)
 
+# the characteriser runs the leak bench's stimulus on the same netlist, so only rounding parts the two
+LIBERTY_BAND = (0.95, 1.05)
+POWER_UNITS = {"pW": 1e-12, "nW": 1e-9, "uW": 1e-6, "mW": 1e-3, "W": 1.0}
+
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-FIGURE = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 DECK = """* hand check: small-signal capacitance of {cell} at tt, {vdd} V, 25 C
 .lib {models}/cornerMOSlv.lib mos_tt
@@ -61,15 +64,6 @@ Hsense sense 0 Vdd 1
 .meas ac cap_ff param='-isense/(2*3.14159265358979*1e6)*1e15'
 .end
 """
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-osdi {osdi}/psp103.osdi
-osdi {osdi}/psp103_nqs.osdi
-osdi {osdi}/r3_cmc.osdi
-osdi {osdi}/mosvar.osdi
-"""
-
 
 def read_gds(gds, cell):
     path = Path(gds)
@@ -154,13 +148,6 @@ def spice_number(text):
     return float(found.group(1)) * SUFFIXES.get(found.group(2), 1.0)
 
 
-def read_netlist(netlist):
-    path = Path(netlist)
-    if not path.is_file():
-        raise tech.EvracError(f"netlist: {path} is missing, allowed: the output of signoff extract")
-    return path.read_text()
-
-
 def devices(text, model):
     """Instances of one subcircuit model: name, nodes, w and l in um, and fingers."""
     found = []
@@ -212,33 +199,6 @@ def clamp_fingers(text, source="netlist"):
         raise tech.EvracError(f"netlist: {source} has {len(shapes)} finger shapes of clamp sg13_lv_nmos, allowed: 1")
     width, length = shapes.pop()
     return sum(part["fingers"] for part in parts), width, length
-
-
-def corner_models(root, process="tt", res="typ", temp=25):
-    models = root / MODELS
-    return (f".lib {models}/cornerMOSlv.lib mos_{process}\n"
-            f".lib {models}/cornerMOShv.lib mos_{process}\n"
-            f".lib {models}/cornerRES.lib res_{res}\n"
-            f".temp {temp}\n")
-
-
-def ngspice(folder, name, deck, kit=tech.DEFAULT_KIT):
-    """Runs one deck with one thread in its own folder; returns the output and exit code."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    root = tech.kit_root(kit)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=root / "libs.tech/ngspice/osdi"))
-    (folder / f"{name}.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    return run.stdout, run.returncode
-
-
-def parse_figure(output, name, returncode=0):
-    found = re.search(r"^" + re.escape(name) + r"\s*=\s*(" + FIGURE + r")\s*$", output, re.M)
-    if returncode != 0 or not found:
-        raise tech.EvracError(f"ngspice: no '{name} = number' line (exit {returncode}), allowed: a finished run")
-    return float(found.group(1))
 
 
 def simulate(netlist, cell, vdd=1.2, folder=None, kit=tech.DEFAULT_KIT):
@@ -313,10 +273,8 @@ def check_tau(tau_ns):
 def leak_corners(limits=LIMITS):
     """Corners of the leak figure's spec rows, by name: row, process, res, temp and the bench's vdd."""
     path = Path(limits)
-    if not path.is_file():
-        raise tech.EvracError(f"limits: {path} is missing, allowed: the project's signoff/evrac.limits.toml")
+    table = read_limits(path)
     try:
-        table = tomllib.loads(path.read_text())
         corners = {corner["name"]: corner for corner in table.get("corner", [])}
         found = {}
         for row in table.get("spec", []):
@@ -326,7 +284,7 @@ def leak_corners(limits=LIMITS):
                 corner = corners[name]
                 found[name] = {"row": row["name"], "process": corner["process"], "res": corner.get("res", "typ"),
                                "temp": corner["temp"], "vdd": row.get("at", {}).get("vdd", corner["vdd"])}
-    except (tomllib.TOMLDecodeError, KeyError, TypeError, AttributeError) as error:
+    except (KeyError, TypeError, AttributeError) as error:
         raise tech.EvracError(f"limits: {path} cannot be read ({type(error).__name__}: {error}), allowed: signoff's limits file")
     if not found:
         raise tech.EvracError(f"limits: {path} has no spec row for {LEAK_FIGURE}, allowed: a file with its leak rows")
@@ -352,19 +310,7 @@ def signoff_leak(corners, values=VALUES):
 
 def simulate_leak(netlist, corner, folder, kit=tech.DEFAULT_KIT):
     """The leak bench's stimulus on the extracted clamp at one corner, in nA."""
-    netlist = Path(netlist)
-    read_netlist(netlist)
-    deck = f"""* hand check: leak bench stimulus on {CLAMP} at {corner['process']}, {corner['vdd']} V, {corner['temp']} C
-{corner_models(tech.kit_root(kit), corner['process'], corner['res'], corner['temp'])}.include {netlist.resolve()}
-Vdd vdd 0 pwl(0 0 100u {corner['vdd']})
-Xdut vdd 0 {CLAMP}
-.tran 1u 1m
-.meas tran isupply find i(Vdd) at=1m
-.meas tran leak_na param='-isupply*1e9'
-.end
-"""
-    output, returncode = ngspice(folder, "leak", deck, kit)
-    return parse_figure(output, "leak_na", returncode)
+    return leak(netlist, CLAMP, corner, folder, kit)
 
 
 def off_current(width, length, corner, folder, kit=tech.DEFAULT_KIT):
@@ -380,6 +326,32 @@ Xoff drain 0 0 0 sg13_lv_nmos w={width:g}u l={length:g}u ng=1
 """
     output, returncode = ngspice(folder, "off", deck, kit)
     return parse_figure(output, "off_na", returncode)
+
+
+def liberty_leakage(path, cell):
+    """A cell's cell_leakage_power in W and its library's nom_voltage in V."""
+    path = Path(path)
+    if not path.is_file():
+        raise tech.EvracError(f"liberty: {path} is missing, allowed: the output of make lib")
+    text = path.read_text()
+    unit = re.search(r'^\s*leakage_power_unit\s*:\s*"(\d+)\s*(' + "|".join(POWER_UNITS) + r')"\s*;', text, re.M)
+    voltage = re.search(r"^\s*nom_voltage\s*:\s*(" + FIGURE + r")\s*;", text, re.M)
+    groups = {chunk.split(")", 1)[0].strip(' "'): chunk for chunk in re.split(r"^\s*cell\s*\(", text, flags=re.M)[1:]}
+    found = re.search(r"^\s*cell_leakage_power\s*:\s*(" + FIGURE + r")\s*;", groups.get(cell, ""), re.M)
+    if not unit or not voltage or not found:
+        raise tech.EvracError(f"liberty: {path} gives no leakage_power_unit, nom_voltage and cell_leakage_power of {cell}, "
+                              "allowed: a library written by evrac/characterise.py")
+    return float(found.group(1)) * int(unit.group(1)) * POWER_UNITS[unit.group(2)], float(voltage.group(1))
+
+
+def check_liberty(path, corner, bench_na):
+    """The library's leakage of the clamp over its supply, against the leak bench's current at that corner."""
+    watts, volts = liberty_leakage(path, CLAMP)
+    if abs(volts - corner["vdd"]) > 1e-6:
+        raise tech.EvracError(f"liberty: {path} has nom_voltage {volts:g} V, allowed: the leak bench's {corner['vdd']:g} V")
+    current = watts / volts * 1e9
+    return {"path": path, "pw": watts * 1e12, "vdd": volts, "liberty_na": current, "bench_na": bench_na,
+            "ratio": compare(current, bench_na, "leakage", "nA", LIBERTY_BAND)}
 
 
 def compare(simulated, hand, quantity="capacitance", unit="fF", band=CAPACITANCE_BAND):
@@ -411,7 +383,7 @@ def decap(extract=True):
             "ratio": compare(simulated, hand)}
 
 
-def clamp(extract=True, folder=None, values=VALUES, limits=LIMITS, kit=tech.DEFAULT_KIT):
+def clamp(extract=True, folder=None, values=VALUES, limits=LIMITS, libraries=LIBRARIES, kit=tech.DEFAULT_KIT):
     if extract:
         signoff_extract(CLAMP)
     gds = ROOT / "build" / "gds" / f"{CLAMP}.gds"
@@ -463,6 +435,13 @@ def clamp(extract=True, folder=None, values=VALUES, limits=LIMITS, kit=tech.DEFA
                          "ratio": compare(cell_leak[name], hand, "leakage", "nA", LEAK_BAND)}
     figures["leakage"] = {"fingers": count, "finger_um": (finger_width, finger_length), "source": source,
                           "corners": leakage}
+
+    # the typical library against the leak bench
+    typical = next((name for name, corner in corners.items() if corner["process"] == "tt"), None)
+    if typical is None:
+        raise tech.EvracError(f"limits: {limits} has no tt corner in the leak rows, allowed: a typical and a slow corner")
+    path = Path(libraries) / f"evrac_{typical}.lib"
+    figures["liberty"] = {"corner": typical, **check_liberty(path, corners[typical], cell_leak[typical])}
     return figures
 
 
@@ -582,6 +561,25 @@ def leakage_section(figures):
     return section("Off-state leakage", text, ("figure", *names), rows)
 
 
+def liberty_section(figures):
+    path = figures["path"].relative_to(ROOT) if figures["path"].is_relative_to(ROOT) else figures["path"]
+    text = f"""
+        The typical library, {path}, is written by evrac/characterise.py (make lib), which runs the
+        leak bench's stimulus on the netlist of signoff extract at the library's nom_voltage. Its cell_leakage_power of {CLAMP}
+        over that supply is set against the leak bench's {CLAMP}_na at {figures['corner']} above. The two
+        differ only by rounding, so a factor of 2 or a wrong unit falls outside the band, and a library of
+        another nom_voltage, such as the slow one, is refused before the comparison."""
+    rows = [
+        ("nom_voltage", f"{figures['vdd']:g} V"),
+        (f"cell_leakage_power of {CLAMP}", f"{figures['pw']:.6g} pW"),
+        ("over nom_voltage", f"{figures['liberty_na']:.4f} nA"),
+        (f"leak bench, {CLAMP}_na", f"{figures['bench_na']:.4f} nA"),
+        ("ratio, Liberty to leak bench", f"{figures['ratio']:.4f}"),
+        ("band", band(LIBERTY_BAND)),
+    ]
+    return section("Liberty leakage", text, ("figure", "value"), rows)
+
+
 def report(decap_figures, clamp_figures):
     text = """
         Two Evrac cells are checked here: ev_decap_dh, a MOS decoupling capacitor, and ev_clamp_rc_dh,
@@ -597,6 +595,7 @@ def report(decap_figures, clamp_figures):
     lines += resistor_section(clamp_figures["resistor"])
     lines += trigger_section(clamp_figures["trigger"], clamp_figures["resistor"])
     lines += leakage_section(clamp_figures["leakage"])
+    lines += liberty_section(clamp_figures["liberty"])
     return "\n".join(lines)
 
 
@@ -610,6 +609,7 @@ def main():
     print(f"tau ratio = {clamp_figures['trigger']['ratio']:.4f}")
     for name, corner in clamp_figures["leakage"]["corners"].items():
         print(f"leak ratio {name} = {corner['ratio']:.4f}")
+    print(f"liberty ratio {clamp_figures['liberty']['corner']} = {clamp_figures['liberty']['ratio']:.4f}")
     print(f"wrote {target}")
 
 

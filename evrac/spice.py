@@ -1,0 +1,84 @@
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+from evrac import tech
+
+MODELS = "libs.tech/ngspice/models"
+FIGURE = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+osdi {osdi}/psp103.osdi
+osdi {osdi}/psp103_nqs.osdi
+osdi {osdi}/r3_cmc.osdi
+osdi {osdi}/mosvar.osdi
+"""
+
+# the stimulus of benches/leak.sp, since a clamp's DC operating point is not trusted
+LEAK_DECK = """* leakage of {cell} at {process}, {vdd} V, {temp} C
+{models}.include {netlist}
+Vdd vdd 0 pwl(0 0 100u {vdd})
+Xdut vdd 0 {cell}
+.tran 1u 1m
+.meas tran isupply find i(Vdd) at=1m
+.meas tran leak_na param='-isupply*1e9'
+.end
+"""
+
+
+def corner_models(root, process="tt", res="typ", temp=25, cap="typ"):
+    models = root / MODELS
+    return (f".lib {models}/cornerMOSlv.lib mos_{process}\n"
+            f".lib {models}/cornerMOShv.lib mos_{process}\n"
+            f".lib {models}/cornerRES.lib res_{res}\n"
+            f".lib {models}/cornerCAP.lib cap_{cap}\n"
+            f".temp {temp}\n")
+
+
+def ngspice(folder, name, deck, kit=tech.DEFAULT_KIT):
+    """Runs one deck with one thread in its own folder; returns the output and exit code."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    root = tech.kit_root(kit)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=root / "libs.tech/ngspice/osdi"))
+    (folder / f"{name}.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    return run.stdout, run.returncode
+
+
+def parse_figure(output, name, returncode=0):
+    found = re.search(r"^" + re.escape(name) + r"\s*=\s*(" + FIGURE + r")\s*$", output, re.M)
+    if returncode != 0 or not found:
+        raise tech.EvracError(f"ngspice: no '{name} = number' line (exit {returncode}), allowed: a finished run")
+    return float(found.group(1))
+
+
+def read_netlist(netlist):
+    path = Path(netlist)
+    if not path.is_file():
+        raise tech.EvracError(f"netlist: {path} is missing, allowed: the output of signoff extract")
+    return path.read_text()
+
+
+def read_limits(limits):
+    path = Path(limits)
+    if not path.is_file():
+        raise tech.EvracError(f"limits: {path} is missing, allowed: the project's signoff/evrac.limits.toml")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise tech.EvracError(f"limits: {path} cannot be read ({type(error).__name__}: {error}), allowed: signoff's limits file")
+
+
+def leak(netlist, cell, corner, folder, kit=tech.DEFAULT_KIT):
+    """Supply current of an extracted cell held at the corner's vdd, in nA."""
+    netlist = Path(netlist)
+    read_netlist(netlist)
+    models = corner_models(tech.kit_root(kit), corner["process"], corner["res"], corner["temp"], corner.get("cap", "typ"))
+    deck = LEAK_DECK.format(cell=cell, process=corner["process"], vdd=corner["vdd"], temp=corner["temp"],
+                            models=models, netlist=netlist.resolve())
+    output, returncode = ngspice(folder, "leak", deck, kit)
+    return parse_figure(output, "leak_na", returncode)

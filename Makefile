@@ -1,11 +1,12 @@
 CELLS := ev_tap_dh ev_decap_dh ev_guard_dh ev_clamp_rc_dh
 PYTHON ?= python3
 KLAYOUT ?= klayout
+FLOW_HOME ?= /opt/orfs/flow
 
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard evrac/*.py evrac/primitives/*.py evrac/cells/*.py)
 
-.PHONY: cells lef lib template handcheck corners drc lvs pex spacing test pytest signoff deps clean
+.PHONY: cells lef lib template handcheck corners drc lvs pex spacing block test pytest signoff deps clean
 
 cells: deps $(GDS) build/lef/evrac.lef
 
@@ -56,7 +57,19 @@ spacing: deps
 	$(PYTHON) evrac/placement.py tests/cases/spacing/clamp_group.place build/spacing/clamp_group.gds
 	$(PYTHON) evrac/spacing.py build/spacing/clamp_group.gds
 
+# the test block from a clean folder, then the own spacing rule on its GDS
+BLOCK_RESULTS := build/block/results/ihp-sg13g2/evrac_block/base
+
+block: cells
+	rm -rf build/block
+	mkdir -p build/block
+	cd build/block && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+		NUM_CORES=$$(nproc) > flow.log 2>&1 || { tail -40 flow.log; exit 1; }
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
+	$(PYTHON) evrac/spacing.py build/block/6_final.gds
+
 test: cells
+	@start=$$(date +%s); $(MAKE) --no-print-directory block; status=$$?; echo "== block: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; status=$$?; echo "== pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; echo "== signoff: $$(( $$(date +%s) - start )) s"; exit $$status
 

@@ -34,7 +34,7 @@ First review
      - A 6-site guard could not meet the 5 um rule, a flat Activ check measures nothing, and one site cannot hold a closed ring.
      - high
      - The rule is on device diffusion, instance by instance and in every direction. The guard is 11 sites, and too narrow a ring is refused.
-     - evrac/spacing.py on the placement lists of tests/cases/spacing, run by tests/test_spacing.py: sg13g2_inv_1 at 4.99 and 5.01 um from ev_clamp_rc_dh sideways, diagonally in the row pair above and below, and straight above and below, the first of each pair reported and the second not; guards of 8, 9, 10 and 11 sites at 4.95, 5.43, 5.91 and 6.39 um, only the first reported; a guard ring with and without a gap; nearer cells on either side in both orders, the nearer one named. tests/conftest.py refuses ev_guard_dh at 1 and at 4 sites, below its least of 5, where the ptap1 rings' openings first meet the kit's Act.e area. Fault guard_ring_gap was caught by make spacing in signoff run signoff/evrac.toml --only faults of 2026-12-19. Logic kept out of the row pairs above and below a clamp in a block is pending: plan:view:block
+     - evrac/spacing.py on the placement lists of tests/cases/spacing, run by tests/test_spacing.py: sg13g2_inv_1 at 4.99 and 5.01 um from ev_clamp_rc_dh sideways, diagonally in the row pair above and below, and straight above and below, the first of each pair reported and the second not; guards of 8, 9, 10 and 11 sites at 4.95, 5.43, 5.91 and 6.39 um, only the first reported; a guard ring with and without a gap; nearer cells on either side in both orders, the nearer one named. tests/conftest.py refuses ev_guard_dh at 1 and at 4 sites, below its least of 5, where the ptap1 rings' openings first meet the kit's Act.e area. Fault guard_ring_gap was caught by make spacing in signoff run signoff/evrac.toml --only faults of 2026-12-19. In the routed test block, block/place_clamps.tcl fills the row pairs above and below each clamp group with ev_tap_dh and ev_decap_dh, evrac/spacing.py passes on its GDS in make block, and tests/test_block.py moves one group onto logic and sees the rule fail
    * - 5
      - The no-latch row could never fail for the RC clamps in the kit's models.
      - medium

@@ -25,7 +25,7 @@ On a fresh machine with the kit under `$PDK_ROOT`, two commands build and test t
     make cells
     make test
 
-`make cells` writes every cell's GDS to build/gds/ and the LEF of the library to build/lef/evrac.lef. `make test` runs pytest, then `signoff run signoff/evrac.toml`. Both install the Python packages they use (pytest and the klayout module) when missing.
+`make cells` writes every cell's GDS to build/gds/ and the LEF of the library to build/lef/evrac.lef. `make test` routes the test block with `make block`, runs pytest, then `signoff run signoff/evrac.toml`. Both install the Python packages they use (pytest and the klayout module) when missing.
 
 The project needs these tools on `PATH`:
 
@@ -34,7 +34,7 @@ The project needs these tools on `PATH`:
 | KLayout 0.30 | layout generation (`klayout -zz`), the kit's DRC deck |
 | ngspice 45 | benches on the extracted netlists |
 | Magic and Netgen | extraction and LVS, run by signoff |
-| OpenROAD | the routed test block |
+| OpenROAD, Yosys and OpenROAD-flow-scripts | the routed test block |
 | signoff | the sign-off of the library |
 
 `signoff` is the project's sign-off. It runs the kit's DRC, abutment, LVS, extraction, LEF, originality and bench checks and compares the specification in signoff/evrac.limits.toml. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
@@ -51,6 +51,7 @@ The project needs these tools on `PATH`:
 | `python3 evrac/placement.py LIST OUT.gds` | builds a placement list (`cell x y orientation [name=value ...]`, orientation R0, MX, MY or R180) into a layout |
 | `python3 evrac/spacing.py LAYOUT.gds [TOP]` | the spacing rule below, on a placed layout |
 | `make spacing` | builds tests/cases/spacing/clamp_group.place and runs the spacing rule on it |
+| `make block` | routes the test block of block/ with OpenROAD-flow-scripts ($FLOW_HOME, /opt/orfs/flow by default) into build/block/ and runs the spacing rule on its GDS (block/README.md) |
 | `make lef` | copies the built LEF to lef/evrac.lef, the committed view |
 | `make lib` | runs `signoff extract` and evrac/characterise.py into build/lib/, and copies both libraries to lib/, the committed views |
 | `make template` | measures sg13g2_stdcell and writes doc/template.rst |
@@ -126,4 +127,5 @@ The times below are from one run of `.ci/run` on a clean clone with an empty HOM
 | benches/ | ngspice decks run by signoff, and io_clamp.py, which runs the kit's pad clamp after each leak run |
 | signoff/ | evrac.toml, the locked evrac.limits.toml, pending |
 | doc/ | template.rst, design_review.rst, hand_checks.rst, datasheet.rst and its plot |
+| block/ | the routed test block: RTL, SDC, the flow's config.mk and the clamp placement script |
 | tests/ | pytest, cases/spacing with the placement lists of the spacing rule, and faults/ with the planted faults |

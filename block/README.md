@@ -19,7 +19,7 @@ Global placement knows nothing of the 5 um rule, so the clamp groups are not lef
 
 ## Results
 
-From `make block` on 2026-12-19, on the machine's four cores:
+From `make block` on 2026-12-19, with NUM_CORES = 8:
 
 | figure | value |
 |---|---|

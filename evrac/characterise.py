@@ -175,8 +175,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except tech.EvracError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    tech.command(lambda: main(sys.argv[1:]))

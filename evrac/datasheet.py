@@ -256,8 +256,4 @@ def hand_tau():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except tech.EvracError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    tech.command(main)

@@ -241,8 +241,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except tech.EvracError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(2)
+    tech.command(lambda: main(sys.argv[1:]), status=2)

@@ -1,6 +1,7 @@
 import json
 import os
 import re
+import sys
 from functools import lru_cache
 from pathlib import Path
 
@@ -15,6 +16,16 @@ STDCELL_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 class EvracError(ValueError):
     pass
+
+
+def command(run, status=1):
+    """Runs a script's entry; an EvracError stops it with one line on stderr and the given status."""
+    try:
+        code = run()
+    except EvracError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(status)
+    sys.exit(code or 0)
 
 
 def kit_root(kit=DEFAULT_KIT):

@@ -111,10 +111,12 @@ The times below are from one run of `.ci/run` on a clean clone with an empty HOM
 
 | step | wall time |
 |---|---|
-| install | 3 s |
-| make cells | 9 s |
-| pytest | 57 s |
-| signoff run | 74 s |
+| install | 2 s |
+| make cells | 8 s |
+| make block, with the spacing rule on its GDS | 146 s |
+| pytest | 52 s |
+| signoff run, with signoff extract and the Liberty characterisation before it | 122 s |
+| whole run | 331 s |
 
 ## Folders
 

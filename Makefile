@@ -6,7 +6,7 @@ FLOW_HOME ?= /opt/orfs/flow
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard evrac/*.py evrac/primitives/*.py evrac/cells/*.py)
 
-.PHONY: cells lef lib template handcheck corners drc lvs pex spacing block test pytest signoff deps clean
+.PHONY: cells lef lib template handcheck corners tlu drc lvs pex spacing block test pytest signoff deps clean
 
 cells: deps $(GDS) build/lef/evrac.lef
 
@@ -42,6 +42,12 @@ corners: cells
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	signoff run signoff/evrac.toml --only spec
 	$(PYTHON) evrac/datasheet.py
+
+# the transient-latchup study: five resistances, bisection, and the planted feedback fault
+tlu: cells
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	signoff extract signoff/evrac.toml
+	$(PYTHON) evrac/tlu.py study
 
 drc: cells
 	signoff run signoff/evrac.toml --only drc

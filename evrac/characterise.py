@@ -45,22 +45,6 @@ def library_cells(config=CONFIG):
     return cells
 
 
-def corners(limits=LIMITS):
-    """The locked corners by name: process, res, cap, temp and vdd."""
-    path = Path(limits)
-    table = spice.read_limits(path)
-    try:
-        found = {corner["name"]: {"process": corner["process"], "res": corner.get("res", "typ"),
-                                  "cap": corner.get("cap", "typ"), "temp": corner["temp"], "vdd": float(corner["vdd"])}
-                 for corner in table["corner"]}
-    except (KeyError, TypeError, ValueError) as error:
-        raise tech.EvracError(f"limits: {path} has a corner that cannot be read ({type(error).__name__}: {error}), "
-                              "allowed: name, process, vdd and temp in each")
-    if not found:
-        raise tech.EvracError(f"limits: {path} has no corner, allowed: the locked typical and slow corners")
-    return found
-
-
 def leakage_pw(current_na, volts):
     return current_na * volts * PICOWATTS_PER_NANOWATT
 
@@ -129,7 +113,7 @@ def characterise(netlists, lef, out, cells=None, corner_table=None, runs=RUNS):
     """Simulates every cell at every corner, then writes one library a corner; nothing is written on an error."""
     netlists, lef, out = Path(netlists), Path(lef), Path(out)
     cells = cells or library_cells()
-    corner_table = corner_table or corners()
+    corner_table = corner_table or spice.corners(LIMITS)
     for cell in cells:
         spice.read_netlist(netlists / f"{cell}.spice")
     if not lef.is_file():
@@ -166,7 +150,7 @@ def main(argv):
     if len(argv) not in (0, 3):
         raise tech.EvracError(f"arguments: {len(argv)} given, allowed: none or NETLISTS LEF OUT")
     netlists, lef, out = (Path(arg) for arg in argv) if argv else DEFAULTS
-    table = corners()
+    table = spice.corners(LIMITS)
     currents = characterise(netlists, lef, out, corner_table=table)
     for name, cells in currents.items():
         for cell, current in cells.items():

@@ -10,7 +10,7 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from evrac import handcheck, spice, tech
+from evrac import handcheck, spice, tech, tlu
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff" / "evrac"
@@ -28,6 +28,10 @@ ROWS = (
     ("edge", "ev_clamp_rc_dh_ion_ma", "peak current in the first 30 ns, 1 ns edge", "mA", None),
     ("edge", "ev_clamp_rc_dh_hold_ns", "time above 5 mA, 1 ns edge", "ns", None),
     ("edge", "ev_clamp_rc_dh_vpk_v", "peak VDD, 1 ns edge", "V", None),
+    ("tlu", "ev_clamp_rc_dh_latched", "grid points latched, 200 pF through 5 ohm", "runs", None),
+    ("tlu", "ev_clamp_rc_dh_pos_v", "lowest latching level, positive", "V", None),
+    ("tlu", "ev_clamp_rc_dh_neg_v", "lowest latching level, negative", "V", None),
+    ("tlu", "ev_clamp_rc_dh_vddpk_v", "highest VDD over the grid", "V", None),
 )
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(" + handcheck.FIGURE + r")", re.M)
@@ -63,9 +67,11 @@ def run_folder(bench, corner, runs=RUNS):
 
 
 def bench_figures(bench, corner, runs=RUNS):
-    """Figures that a deck and its post step printed."""
+    """Figures that a deck and its post step, or a command, printed."""
     folder = run_folder(bench, corner, runs)
     log = folder / "run.log"
+    if not log.is_file() and (folder / "command.log").is_file():
+        log = folder / "command.log"
     if not log.is_file():
         raise tech.EvracError(f"runs: {log} is missing, allowed: the log of a finished signoff run")
     text = log.read_text()
@@ -222,6 +228,10 @@ def report(values, pad, run, size, hand, devices):
     ]
     lines += handcheck.table(header, rows)
     lines += [
+        f"The transient-latchup bench gives {tlu.NO_LATCH_V:.0f} V as the lowest latching level of a polarity",
+        f"in which no grid point up to 1 kV latched, and -{tlu.NO_LATCH_V:.0f} V for the negative one. The bench",
+        "and its study at five resistances are described in doc/tlu.rst.",
+        "",
         "The peak VDD of both edges is the source's own 2.5 V: the clamp has turned off before the pulse ends,",
         "as rc reaches the inverter's switching point, and the supply returns to the open-circuit level.",
         "",

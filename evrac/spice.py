@@ -73,6 +73,22 @@ def read_limits(limits):
         raise tech.EvracError(f"limits: {path} cannot be read ({type(error).__name__}: {error}), allowed: signoff's limits file")
 
 
+def corners(limits):
+    """The locked corners by name: process, res, cap, temp and vdd."""
+    path = Path(limits)
+    table = read_limits(path)
+    try:
+        found = {corner["name"]: {"process": corner["process"], "res": corner.get("res", "typ"),
+                                  "cap": corner.get("cap", "typ"), "temp": corner["temp"], "vdd": float(corner["vdd"])}
+                 for corner in table["corner"]}
+    except (KeyError, TypeError, ValueError) as error:
+        raise tech.EvracError(f"limits: {path} has a corner that cannot be read ({type(error).__name__}: {error}), "
+                              "allowed: name, process, vdd and temp in each")
+    if not found:
+        raise tech.EvracError(f"limits: {path} has no corner, allowed: the locked typical and slow corners")
+    return found
+
+
 def leak(netlist, cell, corner, folder, kit=tech.DEFAULT_KIT):
     """Supply current of an extracted cell held at the corner's vdd, in nA."""
     netlist = Path(netlist)

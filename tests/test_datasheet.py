@@ -34,6 +34,13 @@ def test_corners_are_not_mixed(tmp_path):
     assert datasheet.figure("edge", "ev_clamp_rc_dh_hold_ns", "typ_1p20V_25C", tmp_path) == pytest.approx(98.2)
 
 
+def test_figures_of_a_command_bench(tmp_path):
+    folder = tmp_path / "spec" / "tlu" / "typ_1p20V_25C_vdd_1.2"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("ev_clamp_rc_dh_latched = 0\nev_clamp_rc_dh_pos_v = 10000\n")
+    assert datasheet.figure("tlu", "ev_clamp_rc_dh_pos_v", "typ_1p20V_25C", tmp_path) == 10000
+
+
 def test_missing_run_fails(tmp_path):
     with pytest.raises(EvracError, match="^runs: 0 folders"):
         datasheet.figure("pulse", "ev_clamp_rc_dh_ion_ma", "typ_1p20V_25C", tmp_path)

@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+import textwrap
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -305,17 +306,14 @@ def study(designs, corners, ohms=STUDY_OHMS, runs=RUNS, workers=None, progress=N
     results = run_all(points, workers, progress)
 
     # four bisection steps below each lowest latching level, all groups at once
-    templates = {key: members[0] for key, members in groups(results).items()}
     brackets = {key: found for key, members in groups(results).items() if (found := bracket(members))}
     for _ in range(BISECTIONS):
         probes = []
         for key, (low, high) in brackets.items():
-            point = {name: value for name, value in templates[key].items()}
-            point.update(level=round((low + high) / 2, 4), header=header(corners[key[1]]),
-                         netlist=str(dict(designs)[key[0]][1]))
-            point["netlist"] = str(Path(point["netlist"]).resolve())
-            point["folder"] = str(Path(runs) / folder_name(point))
-            probes.append((key, point))
+            label, corner_name, resistance, _ = key
+            cell, netlist = designs[label]
+            probes += [(key, point) for point in grid_points(cell, Path(netlist).resolve(), corner_name, header(corners[corner_name]),
+                                                            VDD, resistance, runs, levels=[round((low + high) / 2, 4)], label=label)]
         for (key, _), result in zip(probes, run_all([point for _, point in probes], workers, progress)):
             results.append(result)
             low, high = brackets[key]
@@ -353,21 +351,13 @@ def rows(results, brackets):
     return table
 
 
-def rst_table(header, lines):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
-    rule = " ".join("=" * width for width in widths)
-
-    def line(cells):
-        return " ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
-    return [rule, line(header), rule] + [line(cells) for cells in lines] + [rule, ""]
-
-
 def table_lines(table, label):
     header = ("corner", "R (ohm)", "polarity", "lowest latching level, grid", "after bisection", "highest VDD", "lowest VDD")
     lines = [(row["corner"], f"{row['ohms']:g}", row["polarity"], level_text(row["grid"]), level_text(row["bisected"]),
               f"{row['vddmax']:.3g} V", f"{row['vddmin']:.3g} V")
              for row in table if row["label"] == label]
+    # handcheck imports this module, so its table writer is taken at call time
+    from evrac.handcheck import table as rst_table
     return rst_table(header, lines)
 
 
@@ -400,7 +390,7 @@ def plot(latched_run, unlatched_run, target):
     plt.close(figure)
 
 
-def report(table, results, brackets, run, plot_name):
+def report(table, results, run, plot_name):
     runs = len(results)
     largest = max(abs(result["inom"]) for result in results) * 1e9
     text = f"""
@@ -422,8 +412,10 @@ def report(table, results, brackets, run, plot_name):
     bisection = """
         signoff runs the grid at R = 5 ohm as the spec rows tlu_*. This study adds R = 0, 10, 20 and
         30 ohm and four bisection steps between the highest level that did not latch and the lowest
-        that did, of each polarity. With R = 0 the switch's 1 mohm is the only series resistance. The
-        highest and lowest VDD are taken over every run of a row."""
+        that did, of each polarity. Below the first grid level the bisection starts from 0 V, a
+        discharged capacitor, so a level between 0 and 1.2 V is a step below the supply. With R = 0
+        the switch's 1 mohm is the only series resistance. The highest and lowest VDD are taken over
+        every run of a row."""
     fault = f"""
         The planted fault {FAULT} (tests/faults/{FAULT}.patch) gives ev_clamp_rc_dh a feedback nmos from
         rc to VSS, gated by gate. Once the clamp gate rises, that nmos holds rc low, so the clamp stays
@@ -439,7 +431,6 @@ def report(table, results, brackets, run, plot_name):
         run_text = run_text.replace("No run was refused", f"{refused} runs were refused")
 
     def wrap(words):
-        import textwrap
         return [*textwrap.wrap(" ".join(words.split()), 95), ""]
 
     lines = ["Transient latchup", "=================", "",
@@ -468,6 +459,9 @@ def main(argv):
         spice.read_netlist(netlist)
     designs[FAULT_LABEL] = ("ev_clamp_rc_dh", fault_netlist())
 
+    # the run is named by the tree it started from
+    run = {"date": datetime.date.today().isoformat(), "commit": commit()}
+
     def progress(count, total, result):
         state = "refused" if result.get("refused") else ("latched" if result["latched"] else "not latched")
         print(f"[{count}/{total}] {result['label']} {result['corner']} {result['ohms']:g} ohm "
@@ -492,9 +486,8 @@ def main(argv):
         pair.append(run_point(point))
     plot(pair[0], pair[1], ROOT / "doc" / PLOT)
 
-    run = {"date": datetime.date.today().isoformat(), "commit": commit(),
-           "plot": f"{level:+g} V through {BENCH_OHMS} ohm at {typical}"}
-    REPORT.write_text(report(table, results, brackets, run, PLOT))
+    run["plot"] = f"{level:+g} V through {BENCH_OHMS} ohm at {typical}"
+    REPORT.write_text(report(table, results, run, PLOT))
     (RUNS / "results.json").write_text(json.dumps(results, indent=1))
     print(f"wrote {REPORT.relative_to(ROOT)} and doc/{PLOT} from {len(results)} runs")
     return 0

@@ -207,3 +207,36 @@ def test_bench_without_its_netlist_variable_fails(tmp_path):
     done = bench(tmp_path, LATCHING, {"SIGNOFF_NETLIST": ""})
     assert done.returncode != 0
     assert done.stderr.strip().splitlines()[-1].startswith("error: SIGNOFF_NETLIST: not set, allowed:")
+
+
+# study
+
+def judged(level, latched):
+    return {"level": level, "latched": latched}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bracket_below_the_lowest_latch_in_either_order(order):
+    results = [judged(2, False), judged(3, True), judged(10, True), judged(1.5, False)][::order]
+    assert tlu.bracket(results) == (2, 3)
+    assert tlu.bracket([judged(-5, True), judged(-1.5, True), judged(-20, True)][::order]) == (0.0, -1.5)
+    assert tlu.bracket([judged(5, False), judged(3, False)][::order]) is None
+
+
+def test_study_bisects_below_each_lowest_latch(tmp_path):
+    netlist = tmp_path / "stand_in.spice"
+    netlist.write_text(LATCHING)
+    corners = {"typ": {"process": "tt", "res": "typ", "temp": 25}}
+    results, brackets = tlu.study({"stand_in": ("stand_in", netlist)}, corners, ohms=(5,), runs=tmp_path / "runs")
+    assert len(results) == 2 * len(tlu.GRID_V) + 2 * tlu.BISECTIONS
+    low, high = brackets["stand_in", "typ", 5, 1]
+    # each step halves the bracket from 2 to 3 V
+    assert 2 < low < high < 3 and high - low == pytest.approx(1 / 2 ** tlu.BISECTIONS, abs=1e-3)
+    low, high = brackets["stand_in", "typ", 5, -1]
+    assert -1.5 < high < low <= 0 and low - high == pytest.approx(1.5 / 2 ** tlu.BISECTIONS, abs=1e-3)
+    table = tlu.rows(results, brackets)
+    assert {(row["polarity"], row["grid"], row["bisected"]) for row in table} == {("+", 3, high_of(brackets, 1)), ("-", -1.5, high_of(brackets, -1))}
+
+
+def high_of(brackets, sign):
+    return brackets["stand_in", "typ", 5, sign][1]

@@ -297,6 +297,15 @@ def bracket(results):
 
 def study(designs, corners, ohms=STUDY_OHMS, runs=RUNS, workers=None, progress=None):
     """Every design at every corner and resistance, the grid of both polarities, then bisection below each latch."""
+
+    # own copies, so that a later signoff extract cannot change a netlist under the runs
+    copies = Path(runs) / "netlists"
+    copies.mkdir(parents=True, exist_ok=True)
+    for label, (cell, netlist) in list(designs.items()):
+        copy = copies / f"{label.replace(' ', '_')}.spice"
+        copy.write_text(spice.read_netlist(netlist))
+        designs = {**designs, label: (cell, copy)}
+
     points = []
     for label, (cell, netlist) in designs.items():
         for corner_name, corner in corners.items():

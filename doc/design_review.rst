@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from the design review of the plan, made before any layout was drawn, and from a second reading of the plan that added one case. Each finding below names the case that failed, the fix taken into the design, and the test or run that covers it. Where the part it concerns is not built yet, the row of signoff/pending that stands for it is named instead.
+The findings below come from the design review of the plan, made before any layout was drawn, from a second reading of the plan that added one case, and from a review of the transient-latchup bench and the x2 and feedback clamps before either was built. Each finding names the case that failed, the fix taken into the design, and the test or run that covers it. Where the part it concerns is not built yet, the row of signoff/pending that stands for it is named instead.
 
 First review
 ------------
@@ -29,7 +29,7 @@ First review
      - Without a power-up the feedback clamp starts latched, so the latch result followed the start and not the stimulus.
      - high
      - VDD ramps over 10 us, the switch closes at 30 us and the current is read at 50 us. A run with Inom above 1 uA fails.
-     - pending: evrac:spec:tlu_* and plan:bench:tlu
+     - The tlu bench (python3 evrac/tlu.py bench) ramps VDD over 10 us, closes the switch at 30 us and reads at 50 us, and prints no figure for a cell with a run whose Inom exceeds 1 uA. In signoff run signoff/evrac.toml of 2026-12-19 every one of the 44 runs of ev_clamp_rc_dh started off, the largest |Inom| being 17.1 nA. tests/test_tlu.py judges Inom of 0.5 uA and refuses 2 uA of either sense, runs resistor stand-ins of 1.1 and 1.3 Mohm either side of 1 uA through ngspice, and checks that the bench prints no figure for a stand-in that draws 12 uA. The feedback clamp, whose start the finding is about, is pending: evrac:spec:tlu_fb
    * - 4
      - A 6-site guard could not meet the 5 um rule, a flat Activ check measures nothing, and one site cannot hold a closed ring.
      - high
@@ -39,17 +39,17 @@ First review
      - The no-latch row could never fail for the RC clamps in the kit's models.
      - medium
      - A planted feedback NMOS in the RC clamp must fail the tlu row. The ggn clamp runs through the bench as a study only.
-     - pending: plan:fault:rc_with_feedback
+     - Fault entry rc_with_feedback (tests/faults/rc_with_feedback.patch, a 1 by 0.13 um feedback nmos from rc to VSS in layout and schematic) was caught by spec:tlu_rc in signoff run signoff/evrac.toml of 2026-12-19, with 20 of 22 grid points latched. doc/tlu.rst says that the RC clamps have no latching path in the kit's models, and gives the fault's rows beside the clean clamp's. The ggn clamp's study is pending: plan:cell:ev_clamp_ggn_dh and plan:view:models
    * - 6
      - The latch grid started above the feedback clamp's latch level.
      - medium
      - The grid runs from 1.5 V to 1 kV in each polarity, with bisection in make tlu.
-     - pending: plan:bench:tlu and plan:doc:tlu
+     - The tlu bench's grid at both corners, and make tlu (doc/tlu.rst, with its run named there), which bisects four steps below each lowest latching level at five resistances. The planted fault latches at the grid's first negative level, -1.5 V, and bisection places its negative level between 0 and -1 V at every resistance. The feedback clamp's rows are pending: evrac:spec:tlu_fb and plan:doc:tlu
    * - 7
      - The latch bench drove the cells far outside the models' range.
      - medium
      - VDD carries 1 nF of on-chip decoupling, and the peak VDD of each run is reported.
-     - pending: plan:bench:tlu
+     - The tlu deck puts 1 nF on VDD, and the bench prints ev_clamp_rc_dh_vddpk_v. In signoff run signoff/evrac.toml of 2026-12-19 the highest VDD over the grid was 12.52 V at tt and 14.15 V at ss, at 1 kV. doc/tlu.rst gives the highest and lowest VDD of every row, and doc/hand_checks.rst compares the ring's frequency and its first dip with hand figures
 
 Second review
 -------------
@@ -68,5 +68,38 @@ Second review
      - high
      - The mos primitive takes drain_gate_space and drain_salblock, which block silicide between the gate and the drain contact. Every finger of the ggn clamp must use them, and its macromodel must hold the ballast and at least two unequal fingers.
      - tests/test_pcells.py for the primitive's options; pending: plan:cell:ev_clamp_ggn_dh and plan:view:models
+
+Review of the transient-latchup bench and the x2 and feedback clamps
+-------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 8
+     - One inverter cannot give the x2 its 20 mA from a powered start. VDD cannot fall below rc plus the pmos's drive, which caps the current from 2.5 V behind 50 ohm near 16 mA whatever the clamp width.
+     - high
+     - The benches keep the powered start. The x2 is drawn only after stand-ins show whether a stable trigger reaches 20 mA at both corners and both edges. After three recorded attempts that do not, the best stable design is drawn and its ion rows stay pending with the measured figures.
+     - pending: plan:cell:ev_clamp_rc_dh_x2, evrac:spec:pulse_rc_x2 and evrac:spec:edge_rc_x2
+   * - 9
+     - The pulse and edge decks start from the DC operating point, which for the bistable feedback clamp is the latch's middle state, so a clamp with no trigger capacitor still turns on.
+     - high
+     - The pulse and edge decks ramp VDD from 0 over 10 us, apply the edge at 20 us and refuse a run that draws more than 1 uA before it. A planted fault cuts the feedback clamp's trigger capacitor and must fail its typical pulse row.
+     - pending: plan:bench:powered_start and plan:fault:fb_trigger_cut
+   * - 10
+     - Only the clamp was sized, but the feedback devices decide two locked rows. A weak feedback nmos loses the latch at ss, and a minimum-length feedback pmos shunts the trigger resistor.
+     - medium
+     - The feedback nmos must sink at least ten times the rppd's pull-up current at ss with the worst-case resistor, and the feedback pmos's on-conductance must stay below a tenth of 1/R, both checked at ss before drawing.
+     - pending: plan:cell:ev_clamp_fb_dh and evrac:spec:tlu_fb
+   * - 11
+     - The time step decided the feedback clamp's lowest latching level. At +3 V and 5 ohm it latched with a maximum step of 5 ns or less and not with 10 ns.
+     - medium
+     - The tlu bench fixes its maximum step at 5 ns, and each clamp's lowest latching level is confirmed with a 1 ns step. Every ngspice run is set to one thread.
+     - The tlu deck's .tran holds a maximum step of 5 ns and sets num_threads=1 in its control block, and signoff/evrac.toml sets it for every bench through [spice] init. tests/test_tlu.py refuses a step above 5 ns. doc/hand_checks.rst runs the planted fault's grid again at a 1 ns step at both corners and finds the same lowest latching level of each polarity (make handcheck, with its run named there). The feedback clamp's confirmation is pending: plan:cell:ev_clamp_fb_dh
 
 The case of the second review was not simulated. The kit's models hold no snapback and the ESD macromodel is not written yet, so no run can show it before the ggn clamp and its model exist.

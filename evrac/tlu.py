@@ -88,7 +88,7 @@ class NotOff(tech.EvracError):
 
 def deck(cell, netlist, level, ohms, header, vdd=VDD, step_ns=MAX_STEP_NS, waves=False):
     if not level or abs(level) > GRID_V[-1]:
-        raise tech.EvracError(f"level: {level!r} V, allowed: {GRID_V[0]:g} to {GRID_V[-1]:g} V of either sign")
+        raise tech.EvracError(f"level: {level!r} V, allowed: not 0, up to {GRID_V[-1]:g} V of either sign")
     if not 0 <= ohms <= 1e3:
         raise tech.EvracError(f"ohms: {ohms!r}, allowed: 0 to 1000")
     if not 0 < step_ns <= MAX_STEP_NS:

@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 import sys
@@ -179,7 +180,7 @@ def test_missing_netlist_fails(tmp_path):
 def bench(tmp_path, netlist_text, env=None):
     (tmp_path / "cells.spice").write_text(netlist_text)
     (tmp_path / "header.spice").write_text("* no models\n")
-    environment = {"PATH": "/usr/local/bin:/usr/bin:/bin", "PDK_ROOT": "/opt/pdk", "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+    environment = {**os.environ, "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
                    "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_DIR": str(tmp_path / "runs"),
                    "SIGNOFF_CORNER": "typ", "SIGNOFF_VDD": "1.2"} | (env or {})
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")

@@ -717,8 +717,8 @@ def ring_section(figures):
         resistance over that half period. The simulated figures come from one run of the bench's deck on
         the extracted {CLAMP} at tt, 25 C, with the capacitor at {RING_LEVEL:+g} V, where the clamp stays off.
         The frequency is read from the first three periods of the ring current and the dip from the
-        lowest VDD. The supply's 1 uH carries part of the ring, which lifts the frequency a little and
-        makes the dip shallower. A factor of 2 in either figure falls outside its band."""
+        lowest VDD. The supply's 1 uH feeds VDD during the first swing, which makes the dip shallower
+        than the ring alone gives. A factor of 2 in either figure falls outside its band."""
     rows = [
         ("series capacitance, 200 pF with 1 nF", f"{figures['series_pf']:.1f} pF"),
         ("hand ring frequency", f"{figures['mhz']:.2f} MHz"),
@@ -771,7 +771,8 @@ def report(decap_figures, clamp_figures, tlu_figures):
     text = """
         Two Evrac cells are checked here: ev_decap_dh, a MOS decoupling capacitor, and ev_clamp_rc_dh,
         an RC-triggered rail clamp whose rppd resistor and sg13_hv_nmos capacitor hold its sg13_lv_nmos
-        clamp on through a fast edge. Each check sets a figure of an extracted Evrac cell against a hand calculation from the drawn
+        clamp on through a fast edge. The last three sections check the transient-latchup bench on
+        ev_clamp_rc_dh and on its planted feedback fault. Each check sets a figure of an extracted Evrac cell against a hand calculation from the drawn
         layout and the kit's own parameters, or against a second simulation. These tables were written on {date} by
         python3 evrac/handcheck.py, which make handcheck runs after the cells and signoff's spec run. It
         extracted each cell again with signoff extract, and every ngspice deck and log of its run is kept

@@ -110,16 +110,19 @@ The default leaves 1.39 um for kit cells whose diffusion lies nearer their edge 
 | rc_with_feedback | adds a feedback sg13_lv_nmos (1 by 0.13 um) from rc to VSS, gated by gate, to ev_clamp_rc_dh in layout and schematic | the tlu row of ev_clamp_rc_dh, tlu_rc |
 | guard_ring_gap | stops one leg of every guard_ring halfway | `make spacing`, which reports the open ring |
 
-The times below are from one run of `.ci/run` on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`, on 2026-12-19.
+The times below are from one run of `.ci/run` on a clean clone of commit 072265a with an empty HOME, held to two cores with `taskset -c 0,1`, on 2026-12-20. The signoff run holds the tlu bench, whose command prints its own time at each corner after the test step, and the faults check, which runs the tlu row again on the planted feedback fault.
 
 | step | wall time |
 |---|---|
-| install | 2 s |
-| make cells | 8 s |
-| make block, with the spacing rule on its GDS | 146 s |
-| pytest | 52 s |
-| signoff run, with signoff extract and the Liberty characterisation before it | 122 s |
-| whole run | 331 s |
+| install | 5 s |
+| make cells | 14 s |
+| make block, with the spacing rule on its GDS | 316 s |
+| pytest | 112 s |
+| signoff run, with signoff extract and the Liberty characterisation before it | 649 s |
+| of which the spec check | 372 s |
+| of which the tlu bench, 22 runs at each corner, both corners at once | 190 s |
+| of which the faults check | 269 s |
+| whole run | 1098 s |
 
 ## Folders
 

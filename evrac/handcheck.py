@@ -516,12 +516,14 @@ def tlu_log(folder):
 
 def study_against_signoff(corner_name, study=tlu.RUNS, signoff_runs=SIGNOFF_TLU):
     """One point of make tlu against the same point of signoff's tlu bench."""
-    name = f"r{tlu.BENCH_OHMS}_p{POINT_LEVEL:g}"
-    found = sorted(Path(signoff_runs).glob(f"{corner_name}*/{CLAMP}/{corner_name}*/{name}"))
+    name = tlu.folder_name({"label": CLAMP, "corner": corner_name, "ohms": tlu.BENCH_OHMS, "level": POINT_LEVEL,
+                            "step_ns": tlu.MAX_STEP_NS})
+    # signoff's corner folders carry the bench's vdd after the corner's name
+    found = sorted(Path(signoff_runs).glob(f"{corner_name}*/{name}"))
     if len(found) != 1:
-        raise tech.EvracError(f"tlu: {len(found)} signoff runs of {name} at {corner_name} in {signoff_runs}, "
+        raise tech.EvracError(f"tlu: {len(found)} signoff runs of {name} in {signoff_runs}, "
                               "allowed: 1, from signoff run --only spec")
-    ours = tlu_log(Path(study) / CLAMP / corner_name / name)
+    ours = tlu_log(Path(study) / name)
     theirs = tlu_log(found[0])
     ours["swing"], theirs["swing"] = (log["vddmax"] - log["vddmin"] for log in (ours, theirs))
     ratios = {key: compare(ours[key], theirs[key], key, "V", POINT_BAND) for key in ("vddmax", "swing")}

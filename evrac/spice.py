@@ -37,12 +37,15 @@ def corner_models(root, process="tt", res="typ", temp=25, cap="typ"):
             f".temp {temp}\n")
 
 
-def ngspice(folder, name, deck, kit=tech.DEFAULT_KIT):
-    """Runs one deck with one thread in its own folder; returns the output and exit code."""
+def ngspice(folder, name, deck, kit=tech.DEFAULT_KIT, init=True):
+    """Runs one deck with one thread in its own folder; returns the output and exit code.
+
+    Without init the start-up file is the caller's, as under signoff, which points ngspice at its own."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    root = tech.kit_root(kit)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=root / "libs.tech/ngspice/osdi"))
+    if init:
+        root = tech.kit_root(kit)
+        (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=root / "libs.tech/ngspice/osdi"))
     (folder / f"{name}.sp").write_text(deck)
     run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(run.stdout + run.stderr)

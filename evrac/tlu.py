@@ -171,14 +171,7 @@ def run_point(point, own_init=True):
                 point["step_ns"], point.get("waves", False))
     if folder.exists():
         shutil.rmtree(folder)
-    if own_init:
-        output, code = spice.ngspice(folder, "tlu", text)
-    else:
-        folder.mkdir(parents=True)
-        (folder / "tlu.sp").write_text(text)
-        done = subprocess.run(["ngspice", "-b", "tlu.sp"], cwd=folder, capture_output=True, text=True)
-        output, code = done.stdout, done.returncode
-        (folder / "tlu.log").write_text(done.stdout + done.stderr)
+    output, code = spice.ngspice(folder, "tlu", text, init=own_init)
     if code != 0:
         raise tech.EvracError(f"ngspice: exit {code} in {folder}, allowed: a finished run")
     measured = read_log(output, folder / "tlu.log")
@@ -353,7 +346,6 @@ def rows(results, brackets):
             "label": label, "corner": corner, "ohms": ohms, "polarity": "+" if sign > 0 else "-",
             "grid": lowest(member["level"] for member in grid if member["latched"]),
             "bisected": bisected[1] if bisected else None,
-            "refused": sum(1 for member in members if member.get("refused")),
             "vddmax": max(member["vddmax"] for member in members),
             "vddmin": min(member["vddmin"] for member in members),
         })

@@ -1,7 +1,16 @@
 CELLS := ev_tap_dh ev_decap_dh ev_guard_dh ev_clamp_rc_dh
-PYTHON ?= python3
 KLAYOUT ?= klayout
 FLOW_HOME ?= /opt/orfs/flow
+
+# python3 on PATH serves as it is when it has every package, otherwise the project's own venv goes first on PATH,
+# so that recipes, scripts and signoff's bench commands all start the same interpreter
+VENV := build/venv
+BASE_PYTHON := $(shell command -v python3)
+READY := $(shell python3 -c "import klayout.db, pytest, matplotlib" 2>/dev/null && echo yes)
+ifneq ($(READY),yes)
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+VENV_STAMP := $(VENV)/installed
+endif
 
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard evrac/*.py evrac/primitives/*.py evrac/cells/*.py)
@@ -14,7 +23,7 @@ build/gds/%.gds: $(SOURCES)
 	$(KLAYOUT) -zz -r evrac/build.py -rd cell=$*
 
 build/lef/evrac.lef: $(GDS) evrac/lef.py
-	$(PYTHON) evrac/lef.py build/gds $@
+	python3 evrac/lef.py build/gds $@
 
 # committed abstract, compared with the built one by signoff's rebuilt check
 lef: build/lef/evrac.lef
@@ -23,7 +32,7 @@ lef: build/lef/evrac.lef
 # leakage of the extracted cells at the locked corners
 build/lib: $(GDS) build/lef/evrac.lef $(wildcard cells/*.spice) evrac/characterise.py evrac/spice.py signoff/evrac.limits.toml
 	signoff extract signoff/evrac.toml
-	$(PYTHON) evrac/characterise.py build/extracted build/lef/evrac.lef build/lib
+	python3 evrac/characterise.py build/extracted build/lef/evrac.lef build/lib
 	touch $@
 
 # committed Liberty, compared with the built files by signoff's rebuilt check
@@ -35,19 +44,17 @@ template:
 
 handcheck: cells
 	signoff run signoff/evrac.toml --only spec
-	$(PYTHON) evrac/handcheck.py
+	python3 evrac/handcheck.py
 
 # the datasheet's figures and plot, from a spec run of the current cells
 corners: cells
-	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	signoff run signoff/evrac.toml --only spec
-	$(PYTHON) evrac/datasheet.py
+	python3 evrac/datasheet.py
 
 # the transient-latchup study: five resistances, bisection, and the planted feedback fault
 tlu: cells
-	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	signoff extract signoff/evrac.toml
-	$(PYTHON) evrac/tlu.py study
+	python3 evrac/tlu.py study
 
 drc: cells
 	signoff run signoff/evrac.toml --only drc
@@ -60,8 +67,8 @@ pex: cells
 
 # the own spacing check on a placed clamp group
 spacing: deps
-	$(PYTHON) evrac/placement.py tests/cases/spacing/clamp_group.place build/spacing/clamp_group.gds
-	$(PYTHON) evrac/spacing.py build/spacing/clamp_group.gds
+	python3 evrac/placement.py tests/cases/spacing/clamp_group.place build/spacing/clamp_group.gds
+	python3 evrac/spacing.py build/spacing/clamp_group.gds
 
 # the test block from a clean folder, then the own spacing rule on its GDS
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/evrac_block/base
@@ -72,7 +79,7 @@ block: cells
 	cd build/block && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 		NUM_CORES=$$(nproc) > flow.log 2>&1 || { tail -40 flow.log; exit 1; }
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
-	$(PYTHON) evrac/spacing.py build/block/6_final.gds
+	python3 evrac/spacing.py build/block/6_final.gds
 
 test: cells
 	@start=$$(date +%s); $(MAKE) --no-print-directory block; status=$$?; echo "== block: $$(( $$(date +%s) - start )) s"; exit $$status
@@ -80,16 +87,22 @@ test: cells
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; echo "== signoff: $$(( $$(date +%s) - start )) s"; exit $$status
 
 pytest: deps
-	$(PYTHON) -m pytest -q tests
+	python3 -m pytest -q tests
 
 signoff: cells build/lib
 	signoff run signoff/evrac.toml
 
-deps:
-	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet klayout
-	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+deps: $(VENV_STAMP)
 	@command -v $(KLAYOUT) >/dev/null || { echo "error: klayout: not on PATH, allowed: KLayout 0.30 or newer"; exit 1; }
 	@command -v signoff >/dev/null || { echo "error: signoff: not on PATH, allowed: the machine's sign-off command"; exit 1; }
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	@test -n "$(BASE_PYTHON)" || { echo "error: python3: not on PATH, allowed: Python 3.11 or newer"; exit 1; }
+	@$(BASE_PYTHON) -m venv $(VENV) || { echo "error: venv: $(BASE_PYTHON) cannot make $(VENV), allowed: a python3 with its venv module (Debian's python3-venv)"; exit 1; }
+	@$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt \
+		|| { echo "error: pip: requirements.txt did not install into $(VENV), allowed: a machine that reaches PyPI"; exit 1; }
+	touch $@
 
 clean:
 	rm -rf build

@@ -25,12 +25,13 @@ On a fresh machine with the kit under `$PDK_ROOT`, two commands build and test t
     make cells
     make test
 
-`make cells` writes every cell's GDS to build/gds/ and the LEF of the library to build/lef/evrac.lef. `make test` routes the test block with `make block`, runs pytest, then `signoff run signoff/evrac.toml`. Both install the Python packages they use (pytest and the klayout module) when missing.
+`make cells` writes every cell's GDS to build/gds/ and the LEF of the library to build/lef/evrac.lef. `make test` routes the test block with `make block`, runs pytest, then `signoff run signoff/evrac.toml`. When the python3 on `PATH` lacks klayout, pytest or matplotlib, make creates a virtual environment in build/venv from it, installs requirements.txt there and puts build/venv/bin first on `PATH`, so every Python command of the project, signoff's bench commands included, runs in that interpreter; a failed install stops make with its reason.
 
 The project needs these tools on `PATH`:
 
 | tool | use |
 |---|---|
+| Python 3.11 or newer, with its venv module | the package, the bench commands and the tests |
 | KLayout 0.30 | layout generation (`klayout -zz`), the kit's DRC deck |
 | ngspice 45 | benches on the extracted netlists |
 | Magic and Netgen | extraction and LVS, run by signoff |
@@ -59,6 +60,7 @@ The project needs these tools on `PATH`:
 | `make handcheck` | after `make tlu`: compares the decap's capacitance and the RC clamp's rppd resistance, trigger time constant and leakage with hand figures, the typical library's leakage with the leak bench, the latchup ring's frequency and dip with hand figures, one point of the study with signoff's tlu bench, and the planted fault's lowest latching levels at a 1 ns step, into doc/hand_checks.rst |
 | `make corners` | runs the spec benches at both corners and writes doc/datasheet.rst with its pulse plot (needs matplotlib, which it installs) |
 | `python3 evrac/tlu.py bench` | the tlu bench that signoff runs at each corner: the grid at R = 5 ohm for every cell of `$SIGNOFF_NETLIST`, each run in its own folder under `$SIGNOFF_DIR` |
+| `make deps` | makes build/venv from requirements.txt when the python3 on `PATH` lacks a package, and checks that klayout and signoff are on `PATH` |
 | `make drc`, `make lvs`, `make pex` | `signoff run --only drc`, `--only lvs` and `signoff extract` |
 
 A wrong cell name, an unknown parameter, a value that is not a number, a value below its minimum, a width that is no whole number of sites or a finger count nf that is below 1 or not whole stops build.py and place() with a one-line error that names the parameter and the allowed range, and no file is written.

@@ -44,7 +44,7 @@ template:
 
 handcheck: cells
 	signoff run signoff/evrac.toml --only spec
-	python3 evrac/handcheck.py
+	python3 -m evrac.handcheck
 
 # the datasheet's figures and plot, from a spec run of the current cells
 corners: cells

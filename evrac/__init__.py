@@ -1,10 +1,9 @@
+from evrac.build import make_cell
 from evrac.tech import EvracError
 
 
 def place(layout, cell, **values):
     """Builds one Evrac cell into a klayout.db layout and returns it, flat."""
-    from evrac.build import make_cell
-
     return make_cell(layout, cell, values)
 
 

@@ -4,18 +4,18 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from evrac import handcheck, spice, tech, tlu
+from evrac import rst, spice, tech, tlu
+from evrac.handcheck.trigger import check_tau
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff" / "evrac"
 CELL = "ev_clamp_rc_dh"
-CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+LIMITS = ROOT / "signoff" / "evrac.limits.toml"
 PLOT = "ev_clamp_rc_dh_pulse.png"
 
 # bench, figure, words, unit, the pad clamp's figure
@@ -34,26 +34,24 @@ ROWS = (
     ("tlu", "ev_clamp_rc_dh_vddpk_v", "highest VDD over the grid", "V", None),
 )
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*(" + handcheck.FIGURE + r")", re.M)
+FIGURE = re.compile(r"^(\w+)\s*=\s*(" + spice.FIGURE + r")", re.M)
 
 
 def number(value):
     return f"{value:.3g}" if abs(value) < 100 else f"{value:.0f}"
 
 
-def limits(figure, path=handcheck.LIMITS):
+def limits(figure, path=LIMITS):
     """The locked rows' bounds on a figure, as words, with the corners a row is limited to."""
-    path = Path(path)
-    if not path.is_file():
-        raise tech.EvracError(f"limits: {path} is missing, allowed: the project's signoff/evrac.limits.toml")
+    table = spice.read_limits(path)
     try:
-        rows = [row for row in tomllib.loads(path.read_text()).get("spec", []) if row.get("figure") == figure]
+        rows = [row for row in table.get("spec", []) if row.get("figure") == figure]
         words = []
         for row in rows:
             bounds = [f"{side} {number(row[key])}" for key, side in (("min", "at least"), ("max", "at most")) if key in row]
             where = f" ({', '.join(corner.split('_')[0] for corner in row['corners'])})" if "corners" in row else ""
             words.append(" and ".join(bounds) + where)
-    except (tomllib.TOMLDecodeError, KeyError, TypeError, AttributeError) as error:
+    except (KeyError, TypeError, AttributeError) as error:
         raise tech.EvracError(f"limits: {path} cannot be read ({type(error).__name__}: {error}), allowed: signoff's limits file")
     return ", ".join(words) or "none"
 
@@ -111,7 +109,7 @@ def macro_size(lef, cell=CELL):
 
 def waveforms(folder, runs=RUNS):
     """Reruns signoff's own pulse deck at the typical corner, writing VDD, rc, gate and the supply current."""
-    source = run_folder("pulse", CORNERS[0], runs)
+    source = run_folder("pulse", spice.typical(spice.corners(LIMITS)), runs)
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -159,10 +157,10 @@ def plot(waves, target):
 
 def schematic_devices(path=ROOT / "cells" / f"{CELL}.spice"):
     """Each device of the schematic as its name, model and size, in the schematic's order."""
-    text = handcheck.read_netlist(path)
+    text = spice.read_netlist(path)
     found = []
     for model in ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "rppd"):
-        for part in handcheck.devices(text, model):
+        for part in spice.devices(text, model):
             fingers = f", {part['fingers']} fingers" if part["fingers"] > 1 else ""
             found.append((part["name"], model, f"w {part['w']:g} um, l {part['l']:g} um{fingers}"))
     if not found:
@@ -201,7 +199,7 @@ def report(values, pad, run, size, hand, devices):
         "LEF lists as obstruction.",
         "",
     ]
-    lines += handcheck.table(("device", "schematic", "size"), [(name, model, shape) for name, model, shape in devices] + [
+    lines += rst.table(("device", "schematic", "size"), [(name, model, shape) for name, model, shape in devices] + [
         ("trigger", "", f"tau {hand:.1f} ns from the drawn R and C at the capacitor's depletion value (doc/hand_checks.rst)"),
         ("cell", "", f"{width:g} by {height:g} um, {round(width / site)} sites of ev_dh_site, {width * height:.1f} um2"),
     ])
@@ -226,7 +224,7 @@ def report(values, pad, run, size, hand, devices):
         "stalled at 9.16 ns, and a scratch run of 2026-12-19 did not finish in 300 s.",
         "",
     ]
-    lines += handcheck.table(header, rows)
+    lines += rst.table(header, rows)
     lines += [
         f"The transient-latchup bench gives {tlu.NO_LATCH_V:.0f} V as the lowest latching level of a polarity",
         f"in which no grid point up to 1 kV latched, and -{tlu.NO_LATCH_V:.0f} V for the negative one. The bench",
@@ -245,11 +243,12 @@ def report(values, pad, run, size, hand, devices):
 
 
 def main(runs=RUNS):
-    values = [[figure(bench, name, corner, runs) for corner in CORNERS] for bench, name, *_ in ROWS]
-    pad = [figure("leak", "io_clamp_na", corner, runs) for corner in CORNERS]
+    corners = list(spice.corners(LIMITS))
+    values = [[figure(bench, name, corner, runs) for corner in corners] for bench, name, *_ in ROWS]
+    pad = [figure("leak", "io_clamp_na", corner, runs) for corner in corners]
     run = signoff_run(runs)
     size = macro_size(ROOT / "lef" / "evrac.lef")
-    hand = handcheck.check_tau(hand_tau())
+    hand = check_tau(hand_tau())
     plot(waveforms(ROOT / "build" / "datasheet" / "pulse", runs), ROOT / "doc" / PLOT)
     target = ROOT / "doc" / "datasheet.rst"
     target.write_text(report(values, pad, run, size, hand, schematic_devices()))
@@ -259,7 +258,7 @@ def main(runs=RUNS):
 def hand_tau():
     """The hand time constant that doc/hand_checks.rst gives."""
     text = (ROOT / "doc" / "hand_checks.rst").read_text()
-    found = re.search(r"^hand time constant\s+(" + handcheck.FIGURE + r") ns", text, re.M)
+    found = re.search(r"^hand time constant\s+(" + spice.FIGURE + r") ns", text, re.M)
     if not found:
         raise tech.EvracError("hand checks: doc/hand_checks.rst gives no hand time constant, allowed: the output of make handcheck")
     return float(found.group(1))

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 try:
     import klayout.db as db
 except ImportError:
@@ -36,8 +38,6 @@ def region(cell, name):
 
 def read_layout(path, parameter):
     """A layout read from a file; a missing or unreadable file stops with one line naming the parameter."""
-    from pathlib import Path
-
     path = Path(path)
     if not path.is_file():
         raise tech.EvracError(f"{parameter}: {path} is missing, allowed: a GDS or OASIS file")

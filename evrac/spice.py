@@ -7,6 +7,7 @@ from evrac import tech
 
 MODELS = "libs.tech/ngspice/models"
 FIGURE = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -78,17 +79,56 @@ def read_limits(limits):
 
 def corners(limits):
     """The locked corners by name: process, res, cap, temp and vdd."""
-    path = Path(limits)
-    table = read_limits(path)
+    return corners_of(read_limits(limits), limits)
+
+
+def corners_of(table, source="limits"):
+    """The corners of a limits table already read, as corners() gives them."""
     try:
         found = {corner["name"]: {"process": corner["process"], "res": corner.get("res", "typ"),
                                   "cap": corner.get("cap", "typ"), "temp": corner["temp"], "vdd": float(corner["vdd"])}
                  for corner in table["corner"]}
     except (KeyError, TypeError, ValueError) as error:
-        raise tech.EvracError(f"limits: {path} has a corner that cannot be read ({type(error).__name__}: {error}), "
+        raise tech.EvracError(f"limits: {source} has a corner that cannot be read ({type(error).__name__}: {error}), "
                               "allowed: name, process, vdd and temp in each")
     if not found:
-        raise tech.EvracError(f"limits: {path} has no corner, allowed: the locked typical and slow corners")
+        raise tech.EvracError(f"limits: {source} has no corner, allowed: the locked typical and slow corners")
+    return found
+
+
+def typical(corners):
+    """The name of the tt corner."""
+    found = [name for name, corner in corners.items() if corner["process"] == "tt"]
+    if len(found) != 1:
+        raise tech.EvracError(f"corners: {len(found)} with process tt, allowed: exactly 1")
+    return found[0]
+
+
+def spice_number(text):
+    found = re.fullmatch(r"(" + FIGURE + r")(meg|[fpnumkgt])?", text.strip().lower())
+    if not found:
+        raise tech.EvracError(f"netlist: '{text}' is not a number, allowed: a SPICE value such as 0.5u")
+    return float(found.group(1)) * SUFFIXES.get(found.group(2), 1.0)
+
+
+def devices(text, model):
+    """Instances of one subcircuit model: name, nodes, w and l in um, and fingers."""
+    found = []
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        if not nodes or nodes[-1] != model:
+            continue
+        values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        found.append({
+            "name": words[0],
+            "nodes": nodes[:-1],
+            "w": spice_number(values.get("w", "0")) * 1e6,
+            "l": spice_number(values.get("l", "0")) * 1e6,
+            "fingers": int(spice_number(values.get("ng", "1"))),
+        })
     return found
 
 

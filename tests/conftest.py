@@ -8,6 +8,7 @@ sys.path.insert(0, str(ROOT))
 
 from evrac import stdcell, tech
 from evrac.cells import ev_decap_dh, ev_guard_dh, ev_tap_dh
+from evrac.handcheck import common, leakage, trigger
 
 BAD_INPUTS = (
     "unknown cell",
@@ -81,3 +82,29 @@ def kit_tree(tmp_path, real_kit, monkeypatch, fresh_caches):
         return kit
 
     return make
+
+
+@pytest.fixture(scope="session")
+def extracted():
+    """Extracts a cell with signoff extract once a session and gives its netlist."""
+    done = {}
+
+    def extract(cell):
+        if cell not in done:
+            common.signoff_extract(cell)
+            done[cell] = ROOT / "build" / "extracted" / f"{cell}.spice"
+        return done[cell]
+
+    return extract
+
+
+@pytest.fixture(scope="session")
+def trigger_figures(extracted, tmp_path_factory):
+    extracted(common.CLAMP)
+    return trigger.run(tmp_path_factory.mktemp("trigger"))
+
+
+@pytest.fixture(scope="session")
+def leakage_figures(extracted, tmp_path_factory):
+    extracted(common.CLAMP)
+    return leakage.run(tmp_path_factory.mktemp("leakage"))

@@ -1,0 +1,87 @@
+import tomllib
+
+import pytest
+
+from evrac import spice, tech
+
+
+# figures of a log
+
+def test_ngspice_output_without_figure_fails():
+    with pytest.raises(tech.EvracError, match="^ngspice: "):
+        spice.parse_figure("isense = -5.3e-07\n", "cap_ff", 0)
+
+
+def test_ngspice_failed_run_fails():
+    with pytest.raises(tech.EvracError):
+        spice.parse_figure("cap_ff = 84.8\n", "cap_ff", 1)
+
+
+def test_ngspice_output_parsed():
+    assert spice.parse_figure("cap_ff              =  8.48350e+01\n", "cap_ff") == pytest.approx(84.835)
+
+
+# netlists
+
+def test_resistor_missing_netlist_fails(tmp_path):
+    with pytest.raises(tech.EvracError, match="^netlist: .*missing"):
+        spice.read_netlist(tmp_path / "none.spice")
+
+
+def test_spice_numbers():
+    assert spice.spice_number("0.5u") == pytest.approx(0.5e-6)
+    assert spice.spice_number("2.6U") == pytest.approx(2.6e-6)
+    assert spice.spice_number("1meg") == pytest.approx(1e6)
+    assert spice.spice_number("0.51815m") == pytest.approx(0.51815e-3)
+    with pytest.raises(tech.EvracError, match="^netlist: 'abc'"):
+        spice.spice_number("abc")
+
+
+def test_devices_of_one_model():
+    text = "X1 d g s b sg13_lv_nmos w=2.6u l=0.13u ng=2\n+ m=1\nX2 a b rppd w=0.5u l=76u\n"
+    assert spice.devices(text, "sg13_lv_nmos") == [
+        {"name": "X1", "nodes": ["d", "g", "s", "b"], "w": pytest.approx(2.6), "l": pytest.approx(0.13), "fingers": 2}]
+    assert [part["name"] for part in spice.devices(text, "rppd")] == ["X2"]
+
+
+# locked corners
+
+CORNERS = """
+[[corner]]
+name = "typ_1p20V_25C"
+process = "tt"
+vdd = 1.2
+temp = 25
+
+[[corner]]
+name = "slow_1p08V_125C"
+process = "ss"
+vdd = 1.08
+temp = 125
+res = "wcs"
+cap = "wcs"
+"""
+
+
+def test_corners_of_a_table_read_once():
+    corners = spice.corners_of(tomllib.loads(CORNERS))
+    assert corners["slow_1p08V_125C"] == {"process": "ss", "res": "wcs", "cap": "wcs", "temp": 125, "vdd": 1.08}
+    assert corners["typ_1p20V_25C"]["res"] == "typ"
+
+
+def test_corners_of_a_garbled_table_fail():
+    with pytest.raises(tech.EvracError, match="^limits: .*allowed: name, process, vdd and temp in each$"):
+        spice.corners_of(tomllib.loads(CORNERS.replace('vdd = 1.08', 'vdd = "high"')))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_typical_corner_in_either_order(order):
+    corners = dict(list(spice.corners_of(tomllib.loads(CORNERS)).items())[::order])
+    assert spice.typical(corners) == "typ_1p20V_25C"
+
+
+@pytest.mark.parametrize("processes", [("ss", "ff"), ("tt", "tt")])
+def test_typical_corner_missing_or_twice_fails(processes):
+    corners = {f"corner{index}": {"process": process} for index, process in enumerate(processes)}
+    with pytest.raises(tech.EvracError, match="^corners: .* with process tt, allowed: exactly 1$"):
+        spice.typical(corners)

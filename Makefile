@@ -2,8 +2,8 @@ CELLS := ev_tap_dh ev_decap_dh ev_guard_dh ev_clamp_rc_dh
 KLAYOUT ?= klayout
 FLOW_HOME ?= /opt/orfs/flow
 
-# python3 on PATH serves as it is when it has every package, otherwise the project's own venv goes first on PATH,
-# so that recipes, scripts and signoff's bench commands all start the same interpreter
+# python3 on PATH is used as it is when it has every package. Otherwise build/venv goes first on PATH, so that
+# recipes, scripts and signoff's bench commands all start the same interpreter.
 VENV := build/venv
 BASE_PYTHON := $(shell command -v python3)
 READY := $(shell python3 -c "import klayout.db, pytest, matplotlib" 2>/dev/null && echo yes)

@@ -5,7 +5,7 @@ from evrac import rst, tech
 from evrac.handcheck import decap, latchup, leakage, trigger
 from evrac.handcheck.common import ROOT, RUNS, signoff_extract
 
-# in the report's order; a subject has CELLS, run(folder), sections(figures) and ratios(figures)
+# in the report's order, each with CELLS, run, sections and ratios
 SUBJECTS = (decap, trigger, leakage, latchup)
 REPORT = ROOT / "doc" / "hand_checks.rst"
 

@@ -25,7 +25,7 @@ On a fresh machine with the kit under `$PDK_ROOT`, two commands build and test t
     make cells
     make test
 
-`make cells` writes every cell's GDS to build/gds/ and the LEF of the library to build/lef/evrac.lef. `make test` routes the test block with `make block`, runs pytest, then `signoff run signoff/evrac.toml`. When the python3 on `PATH` lacks klayout, pytest or matplotlib, make creates a virtual environment in build/venv from it, installs requirements.txt there and puts build/venv/bin first on `PATH`, so every Python command of the project, signoff's bench commands included, runs in that interpreter; a failed install stops make with its reason.
+`make cells` writes every cell's GDS to build/gds/ and the LEF of the library to build/lef/evrac.lef. `make test` routes the test block with `make block`, runs pytest, then `signoff run signoff/evrac.toml`. When the python3 on `PATH` lacks klayout, pytest or matplotlib, make creates a virtual environment in build/venv from it, installs requirements.txt there and puts build/venv/bin first on `PATH`, so every Python command of the project, signoff's bench commands included, runs in that interpreter. A failed install stops make with its reason.
 
 The project needs these tools on `PATH`:
 

@@ -12,7 +12,6 @@ from evrac.datasheet import macro_size
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "evrac.toml"
-LIMITS = ROOT / "signoff" / "evrac.limits.toml"
 RUNS = ROOT / "build" / "characterise"
 DEFAULTS = (ROOT / "build" / "extracted", ROOT / "build" / "lef" / "evrac.lef", ROOT / "build" / "lib")
 
@@ -113,7 +112,7 @@ def characterise(netlists, lef, out, cells=None, corner_table=None, runs=RUNS):
     """Simulates every cell at every corner, then writes one library a corner; nothing is written on an error."""
     netlists, lef, out = Path(netlists), Path(lef), Path(out)
     cells = cells or library_cells()
-    corner_table = corner_table or spice.corners(LIMITS)
+    corner_table = corner_table or spice.corners()
     for cell in cells:
         spice.read_netlist(netlists / f"{cell}.spice")
     if not lef.is_file():
@@ -150,7 +149,7 @@ def main(argv):
     if len(argv) not in (0, 3):
         raise tech.EvracError(f"arguments: {len(argv)} given, allowed: none or NETLISTS LEF OUT")
     netlists, lef, out = (Path(arg) for arg in argv) if argv else DEFAULTS
-    table = spice.corners(LIMITS)
+    table = spice.corners()
     currents = characterise(netlists, lef, out, corner_table=table)
     for name, cells in currents.items():
         for cell, current in cells.items():

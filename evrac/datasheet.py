@@ -15,7 +15,6 @@ from evrac.handcheck.trigger import check_tau
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff" / "evrac"
 CELL = "ev_clamp_rc_dh"
-LIMITS = ROOT / "signoff" / "evrac.limits.toml"
 PLOT = "ev_clamp_rc_dh_pulse.png"
 
 # bench, figure, words, unit, the pad clamp's figure
@@ -41,7 +40,7 @@ def number(value):
     return f"{value:.3g}" if abs(value) < 100 else f"{value:.0f}"
 
 
-def limits(figure, path=LIMITS):
+def limits(figure, path=spice.LIMITS):
     """The locked rows' bounds on a figure, as words, with the corners a row is limited to."""
     table = spice.read_limits(path)
     try:
@@ -109,7 +108,7 @@ def macro_size(lef, cell=CELL):
 
 def waveforms(folder, runs=RUNS):
     """Reruns signoff's own pulse deck at the typical corner, writing VDD, rc, gate and the supply current."""
-    source = run_folder("pulse", spice.typical(spice.corners(LIMITS)), runs)
+    source = run_folder("pulse", spice.typical(spice.corners()), runs)
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -243,7 +242,7 @@ def report(values, pad, run, size, hand, devices):
 
 
 def main(runs=RUNS):
-    corners = list(spice.corners(LIMITS))
+    corners = list(spice.corners())
     values = [[figure(bench, name, corner, runs) for corner in corners] for bench, name, *_ in ROWS]
     pad = [figure("leak", "io_clamp_na", corner, runs) for corner in corners]
     run = signoff_run(runs)

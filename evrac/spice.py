@@ -5,6 +5,7 @@ from pathlib import Path
 
 from evrac import tech
 
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "evrac.limits.toml"
 MODELS = "libs.tech/ngspice/models"
 FIGURE = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -67,7 +68,7 @@ def read_netlist(netlist):
     return path.read_text()
 
 
-def read_limits(limits):
+def read_limits(limits=LIMITS):
     path = Path(limits)
     if not path.is_file():
         raise tech.EvracError(f"limits: {path} is missing, allowed: the project's signoff/evrac.limits.toml")
@@ -77,7 +78,7 @@ def read_limits(limits):
         raise tech.EvracError(f"limits: {path} cannot be read ({type(error).__name__}: {error}), allowed: signoff's limits file")
 
 
-def corners(limits):
+def corners(limits=LIMITS):
     """The locked corners by name: process, res, cap, temp and vdd."""
     return corners_of(read_limits(limits), limits)
 

@@ -15,7 +15,6 @@ from evrac import rst, spice, tech
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "tlu"
-LIMITS = ROOT / "signoff" / "evrac.limits.toml"
 REPORT = ROOT / "doc" / "tlu.rst"
 PLOT = "tlu_waves.png"
 
@@ -448,7 +447,7 @@ def main(argv):
     if argv[:1] != ["study"] or len(argv) != 1:
         raise tech.EvracError(f"arguments: {' '.join(argv) or 'none'}, allowed: bench or study")
 
-    corners = spice.corners(LIMITS)
+    corners = spice.corners()
     designs = {cell: (cell, ROOT / "build" / "extracted" / f"{cell}.spice") for cell in CLAMPS}
     for cell, netlist in designs.values():
         spice.read_netlist(netlist)

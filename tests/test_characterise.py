@@ -6,8 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from evrac import characterise, spice, tech
-from evrac.tech import EvracError
+from evrac import characterise, tech
 
 ROOT = Path(__file__).resolve().parent.parent
 LEF = ROOT / "lef" / "evrac.lef"
@@ -132,28 +131,3 @@ def test_yosys_reads_without_warning(path):
     assert run.returncode == 0, output
     assert not re.search(r"(?im)^\s*(warning|error)", output), output
     assert "Imported 4 cell types" in output
-
-
-# locked corners
-
-def test_locked_corners_are_read():
-    found = spice.corners(ROOT / "signoff" / "evrac.limits.toml")
-    assert found["typ_1p20V_25C"] == {"process": "tt", "res": "typ", "cap": "typ", "temp": 25, "vdd": 1.2}
-    assert found["slow_1p08V_125C"] == {"process": "ss", "res": "wcs", "cap": "wcs", "temp": 125, "vdd": 1.08}
-
-
-@pytest.mark.parametrize("text, words", [
-    ('[[corner]]\nname = "typ"\nvdd = 1.2\ntemp = 25\n', "cannot be read"),
-    ('[[corner]]\nname = "typ"\nprocess = "tt"\nvdd = "high"\ntemp = 25\n', "cannot be read"),
-    ('kind = "cells"\n', "cannot be read"),
-    ("corner = [\n", "cannot be read"),
-])
-def test_garbled_corners_fail(tmp_path, text, words):
-    (tmp_path / "limits.toml").write_text(text)
-    with pytest.raises(EvracError, match=f"^limits: .*{words}"):
-        spice.corners(tmp_path / "limits.toml")
-
-
-def test_missing_limits_fail(tmp_path):
-    with pytest.raises(EvracError, match="^limits: .* is missing"):
-        spice.corners(tmp_path / "none.toml")

@@ -1,8 +1,10 @@
-import tomllib
+from pathlib import Path
 
 import pytest
 
 from evrac import spice, tech
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 # figures of a log
@@ -46,37 +48,33 @@ def test_devices_of_one_model():
 
 # locked corners
 
-CORNERS = """
-[[corner]]
-name = "typ_1p20V_25C"
-process = "tt"
-vdd = 1.2
-temp = 25
-
-[[corner]]
-name = "slow_1p08V_125C"
-process = "ss"
-vdd = 1.08
-temp = 125
-res = "wcs"
-cap = "wcs"
-"""
+def test_locked_corners_are_read():
+    assert spice.LIMITS == ROOT / "signoff" / "evrac.limits.toml"
+    found = spice.corners(ROOT / "signoff" / "evrac.limits.toml")
+    assert found["typ_1p20V_25C"] == {"process": "tt", "res": "typ", "cap": "typ", "temp": 25, "vdd": 1.2}
+    assert found["slow_1p08V_125C"] == {"process": "ss", "res": "wcs", "cap": "wcs", "temp": 125, "vdd": 1.08}
 
 
-def test_corners_of_a_table_read_once():
-    corners = spice.corners_of(tomllib.loads(CORNERS))
-    assert corners["slow_1p08V_125C"] == {"process": "ss", "res": "wcs", "cap": "wcs", "temp": 125, "vdd": 1.08}
-    assert corners["typ_1p20V_25C"]["res"] == "typ"
+@pytest.mark.parametrize("text, words", [
+    ('[[corner]]\nname = "typ"\nvdd = 1.2\ntemp = 25\n', "cannot be read"),
+    ('[[corner]]\nname = "typ"\nprocess = "tt"\nvdd = "high"\ntemp = 25\n', "cannot be read"),
+    ('kind = "cells"\n', "cannot be read"),
+    ("corner = [\n", "cannot be read"),
+])
+def test_garbled_corners_fail(tmp_path, text, words):
+    (tmp_path / "limits.toml").write_text(text)
+    with pytest.raises(tech.EvracError, match=f"^limits: .*{words}"):
+        spice.corners(tmp_path / "limits.toml")
 
 
-def test_corners_of_a_garbled_table_fail():
-    with pytest.raises(tech.EvracError, match="^limits: .*allowed: name, process, vdd and temp in each$"):
-        spice.corners_of(tomllib.loads(CORNERS.replace('vdd = 1.08', 'vdd = "high"')))
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(tech.EvracError, match="^limits: .* is missing"):
+        spice.corners(tmp_path / "none.toml")
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_typical_corner_in_either_order(order):
-    corners = dict(list(spice.corners_of(tomllib.loads(CORNERS)).items())[::order])
+    corners = dict(list(spice.corners().items())[::order])
     assert spice.typical(corners) == "typ_1p20V_25C"
 
 

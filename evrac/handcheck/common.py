@@ -5,7 +5,6 @@ from evrac import draw, tech
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 CLAMP = "ev_clamp_rc_dh"
-LIMITS = ROOT / "signoff" / "evrac.limits.toml"
 VALUES = ROOT / "build" / "signoff" / "evrac" / "spec" / "values.csv"
 LIBRARIES = ROOT / "lib"
 RUNS = ROOT / "build" / "handcheck"

@@ -3,7 +3,7 @@ import math
 from pathlib import Path
 
 from evrac import rst, spice, tech, tlu
-from evrac.handcheck.common import CLAMP, LIMITS, ROOT, RUNS, band, compare, shown
+from evrac.handcheck.common import CLAMP, ROOT, RUNS, band, compare, shown
 from evrac.spice import read_netlist
 
 CELLS = (CLAMP,)
@@ -137,7 +137,7 @@ def compare_steps(coarse, fine, corners, label=None):
     return found
 
 
-def run(folder=RUNS, limits=LIMITS):
+def run(folder=RUNS, limits=spice.LIMITS):
     corners = spice.corners(limits)
     typical = spice.typical(corners)
     netlist = ROOT / "build" / "extracted" / f"{CLAMP}.spice"

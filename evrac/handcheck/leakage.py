@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 from evrac import rst, spice, tech
-from evrac.handcheck.common import CLAMP, LIBRARIES, LIMITS, ROOT, RUNS, VALUES, band, compare, shown
+from evrac.handcheck.common import CLAMP, LIBRARIES, ROOT, RUNS, VALUES, band, compare, shown
 from evrac.spice import FIGURE, corner_models, devices, leak, ngspice, parse_figure, read_netlist
 
 CELLS = (CLAMP,)
@@ -28,7 +28,7 @@ def clamp_fingers(text, source="netlist"):
     return sum(part["fingers"] for part in parts), width, length
 
 
-def leak_corners(limits=LIMITS):
+def leak_corners(limits=spice.LIMITS):
     """The locked corners of the leak figure's spec rows, by name, each with its row and the bench's vdd."""
     table = spice.read_limits(limits)
     corners = spice.corners_of(table, limits)
@@ -109,7 +109,7 @@ def check_liberty(path, corner, bench_na):
             "ratio": compare(current, bench_na, "leakage", "nA", LIBERTY_BAND)}
 
 
-def run(folder=RUNS, values=VALUES, limits=LIMITS, libraries=LIBRARIES, kit=tech.DEFAULT_KIT):
+def run(folder=RUNS, values=VALUES, limits=spice.LIMITS, libraries=LIBRARIES, kit=tech.DEFAULT_KIT):
     gds = ROOT / "build" / "gds" / f"{CLAMP}.gds"
     netlist = ROOT / "build" / "extracted" / f"{CLAMP}.spice"
     text = read_netlist(netlist)

@@ -1,4 +1,4 @@
-CELLS := ev_tap_dh ev_decap_dh ev_guard_dh ev_clamp_rc_dh
+CELLS := ev_tap_dh ev_decap_dh ev_guard_dh ev_clamp_rc_dh ev_clamp_rc_dh_x2 ev_clamp_fb_dh
 KLAYOUT ?= klayout
 FLOW_HOME ?= /opt/orfs/flow
 

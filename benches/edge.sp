@@ -1,24 +1,50 @@
-* edge: clamp turn-on under a 2.5 V, 1 ns edge behind 50 ohm, 200 ns wide
+* edge: clamp turn-on under a 2.5 V, 1 ns edge behind 50 ohm, from a powered supply
 
-* the pulse rises from the corner's supply, as on a powered chip, so the clamp
-* meets the edge from its off state
-Vrc esd_rc 0 pulse({vdd} 2.5 0 1n 1n 200n)
-Rrc esd_rc src_rc 50
-Vsense_rc src_rc vdd_rc 0
-Xrc vdd_rc 0 ev_clamp_rc_dh
+* VDD ramps from 0 to vdd in 10 us and the edge comes at 20 us, so each clamp meets it from its
+* powered off state; a bistable clamp started at its DC operating point sits half on
+.param edge=20u rise=1n width=200n
 
-.tran 20p 400n
-.meas tran ev_clamp_rc_dh_ion_ma max par('i(Vsense_rc)*1e3') from=0 to=30n
-.meas tran ev_clamp_rc_dh_vpk_v max v(vdd_rc)
+Vev_clamp_rc_dh esd_ev_clamp_rc_dh 0 pwl(0 0 10u {vdd} {edge} {vdd} {edge+rise} 2.5 {edge+rise+width} 2.5 {edge+2*rise+width} {vdd})
+Rev_clamp_rc_dh esd_ev_clamp_rc_dh source_ev_clamp_rc_dh 50
+Vsense_ev_clamp_rc_dh source_ev_clamp_rc_dh vdd_ev_clamp_rc_dh 0
+Xev_clamp_rc_dh vdd_ev_clamp_rc_dh 0 ev_clamp_rc_dh
 
-* hold counts every interval above 5 mA, so a clamp that toggles is not credited
-* with the gaps, and one that never reaches 5 mA holds for 0 ns
+Vev_clamp_rc_dh_x2 esd_ev_clamp_rc_dh_x2 0 pwl(0 0 10u {vdd} {edge} {vdd} {edge+rise} 2.5 {edge+rise+width} 2.5 {edge+2*rise+width} {vdd})
+Rev_clamp_rc_dh_x2 esd_ev_clamp_rc_dh_x2 source_ev_clamp_rc_dh_x2 50
+Vsense_ev_clamp_rc_dh_x2 source_ev_clamp_rc_dh_x2 vdd_ev_clamp_rc_dh_x2 0
+Xev_clamp_rc_dh_x2 vdd_ev_clamp_rc_dh_x2 0 ev_clamp_rc_dh_x2
+
+Vev_clamp_fb_dh esd_ev_clamp_fb_dh 0 pwl(0 0 10u {vdd} {edge} {vdd} {edge+rise} 2.5 {edge+rise+width} 2.5 {edge+2*rise+width} {vdd})
+Rev_clamp_fb_dh esd_ev_clamp_fb_dh source_ev_clamp_fb_dh 50
+Vsense_ev_clamp_fb_dh source_ev_clamp_fb_dh vdd_ev_clamp_fb_dh 0
+Xev_clamp_fb_dh vdd_ev_clamp_fb_dh 0 ev_clamp_fb_dh
+
+.tran 0.1n 20.4u 0 1n
+
+* a cell drawing over 1 uA in the last 5 us before the edge gets no figure; hold counts every
+* interval above 5 mA, so a clamp that toggles is not credited with the gaps, and
+* crossings.py counts the passes through 5 mA from the current written out
 .control
 run
-let above = i(Vsense_rc) gt 5e-3
-meas tran rc_hold integ above from=0 to=400n
-let rc_hold_ns = rc_hold*1e9
-echo ev_clamp_rc_dh_hold_ns = $&rc_hold_ns
+foreach cell ev_clamp_rc_dh ev_clamp_rc_dh_x2 ev_clamp_fb_dh
+  let drawn = abs(i(Vsense_$cell))
+  meas tran {$cell}_before_a max drawn from=15u to=20u
+  let before = {$cell}_before_a
+  if before > 1e-6
+    echo $cell draws over 1 uA before the edge: no figure
+  else
+    meas tran {$cell}_ion_a max i(Vsense_$cell) from=20u to=20.03u
+    meas tran {$cell}_vpk_v max v(vdd_$cell) from=20u to=20.4u
+    let above = i(Vsense_$cell) gt 5e-3
+    meas tran {$cell}_hold_s integ above from=20u to=20.4u
+    let ion_ma = {$cell}_ion_a*1e3
+    let hold_ns = {$cell}_hold_s*1e9
+    echo {$cell}_ion_ma = $&ion_ma
+    echo {$cell}_hold_ns = $&hold_ns
+    let written = i(Vsense_$cell) * (time ge 20u)
+    wrdata {$cell}.current written
+  end
+end
 * without quit, batch mode runs the transient a second time
 quit
 .endc

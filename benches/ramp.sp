@@ -3,7 +3,17 @@
 Vrc vdd_rc 0 pwl(0 0 10u {vdd})
 Xrc vdd_rc 0 ev_clamp_rc_dh
 
+Vx2 vdd_x2 0 pwl(0 0 10u {vdd})
+Xx2 vdd_x2 0 ev_clamp_rc_dh_x2
+
+Vfb vdd_fb 0 pwl(0 0 10u {vdd})
+Xfb vdd_fb 0 ev_clamp_fb_dh
+
 .tran 10n 20u
 .meas tran irc min i(Vrc) from=0 to=20u
+.meas tran ix2 min i(Vx2) from=0 to=20u
+.meas tran ifb min i(Vfb) from=0 to=20u
 .meas tran ev_clamp_rc_dh_ipk_ua param='-irc*1e6'
+.meas tran ev_clamp_rc_dh_x2_ipk_ua param='-ix2*1e6'
+.meas tran ev_clamp_fb_dh_ipk_ua param='-ifb*1e6'
 .end

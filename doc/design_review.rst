@@ -19,7 +19,7 @@ First review
      - The trigger of ev_clamp_rc_dh was too slow for a 10 ns edge, so the clamp drew about 1 mA against 10 mA.
      - high
      - Trigger tau of at least 25 ns at the hv capacitor's low-voltage value, a skewed first stage, ion read as the peak in the first 30 ns, and a second bench with a 1 ns edge. The cell has one skewed inverter, because a chain of three oscillated behind the pulse bench's 50 ohm source (doc/datasheet.rst).
-     - Spec rows pulse_rc and edge_rc of ev_clamp_rc_dh at both corners, in signoff run signoff/evrac.toml of 2026-12-19: 14.7 and 17.7 mA under the 10 ns edge, 15.5 and 18.4 mA under the 1 ns edge, against 10 mA. The trigger's hand time constant is 28.9 ns (doc/hand_checks.rst). The x2 and feedback clamps are pending: evrac:spec:pulse_rc_x2, evrac:spec:pulse_fb*, evrac:spec:edge_rc_x2 and evrac:spec:edge_fb
+     - Spec rows pulse and edge of the three RC clamps at both corners, in signoff run signoff/evrac.toml --only spec of 2026-12-20, from a powered start. ev_clamp_rc_dh gives 14.7 and 17.7 mA under the 10 ns edge and 15.5 and 18.4 mA under the 1 ns edge against 10 mA, and ev_clamp_fb_dh 26.3 and 23.9 mA under both. The trigger's hand time constant is 28.9 ns (doc/hand_checks.rst). ev_clamp_rc_dh_x2 gives 18.4 and 21.7 mA and 18.5 and 21.8 mA against 20 mA, so its rows stay open at tt for the reason of finding 8: evrac:spec:pulse_rc_x2 and evrac:spec:edge_rc_x2
    * - 2
      - Planted faults named checks that cannot fire. A cut trigger leaves the clamp on, so its pulse row passes, and abutment never sees a rail moved to VDD.
      - high
@@ -29,7 +29,7 @@ First review
      - Without a power-up the feedback clamp starts latched, so the latch result followed the start and not the stimulus.
      - high
      - VDD ramps over 10 us, the switch closes at 30 us and the current is read at 50 us. A run with Inom above 1 uA fails.
-     - The tlu bench (python3 evrac/tlu.py bench) ramps VDD over 10 us, closes the switch at 30 us and reads at 50 us, and prints no figure for a cell with a run whose Inom exceeds 1 uA. In signoff run signoff/evrac.toml of 2026-12-19 every one of the 44 runs of ev_clamp_rc_dh started off, the largest |Inom| being 17.1 nA. tests/test_tlu.py judges Inom of 0.5 uA and refuses 2 uA of either sense, runs resistor stand-ins of 1.1 and 1.3 Mohm either side of 1 uA through ngspice, and checks that the bench prints no figure for a stand-in that draws 12 uA. The feedback clamp, whose start the finding is about, is pending: evrac:spec:tlu_fb
+     - The tlu bench (python3 evrac/tlu.py bench) ramps VDD over 10 us, closes the switch at 30 us and reads at 50 us, and prints no figure for a cell with a run whose Inom exceeds 1 uA. In signoff run signoff/evrac.toml of 2026-12-19 every one of the 44 runs of ev_clamp_rc_dh started off, the largest |Inom| being 17.1 nA. In signoff run signoff/evrac.toml --only spec of 2026-12-20 the 44 runs of each of ev_clamp_rc_dh, ev_clamp_rc_dh_x2 and ev_clamp_fb_dh started off, the largest |Inom| being 17.1, 59.9 and 17.6 nA. tests/test_tlu.py judges Inom of 0.5 uA and refuses 2 uA of either sense, runs resistor stand-ins of 1.1 and 1.3 Mohm either side of 1 uA through ngspice, and checks that the bench prints no figure for a stand-in that draws 12 uA. ev_clamp_fb_dh, whose start the finding is about, latched at 20 of 22 grid points at both corners in that run, each from a start under 1 uA
    * - 4
      - A 6-site guard could not meet the 5 um rule, a flat Activ check measures nothing, and one site cannot hold a closed ring.
      - high
@@ -44,7 +44,7 @@ First review
      - The latch grid started above the feedback clamp's latch level.
      - medium
      - The grid runs from 1.5 V to 1 kV in each polarity, with bisection in make tlu.
-     - The tlu bench's grid at both corners, and make tlu (doc/tlu.rst, with its run named there), which bisects four steps below each lowest latching level at five resistances. The planted fault latches at the grid's first negative level, -1.5 V, and bisection places its negative level between 0 and -1 V at every resistance. The feedback clamp's rows are pending: evrac:spec:tlu_fb and plan:doc:tlu
+     - The tlu bench's grid at both corners, and make tlu (doc/tlu.rst, with its run named there), which bisects four steps below each lowest latching level at five resistances. The planted fault latches at the grid's first negative level, -1.5 V, and bisection places its negative level between 0 and -1 V at every resistance. ev_clamp_fb_dh latches at the grid's +3 V and -1.5 V at both corners, and bisection places its levels between +2.5 and +4.125 V and between -0.094 and -0.94 V over the five resistances (doc/tlu.rst)
    * - 7
      - The latch bench drove the cells far outside the models' range.
      - medium
@@ -85,21 +85,21 @@ Review of the transient-latchup bench and the x2 and feedback clamps
      - One inverter cannot give the x2 its 20 mA from a powered start. VDD cannot fall below rc plus the pmos's drive, which caps the current from 2.5 V behind 50 ohm near 16 mA whatever the clamp width.
      - high
      - The benches keep the powered start. The x2 is drawn only after stand-ins show whether a stable trigger reaches 20 mA at both corners and both edges. After three recorded attempts that do not, the best stable design is drawn and its ion rows stay pending with the measured figures.
-     - pending: plan:cell:ev_clamp_rc_dh_x2, evrac:spec:pulse_rc_x2 and evrac:spec:edge_rc_x2
+     - Six trigger stand-ins of the x2, kept in benches/stand_ins and run through signoff's pulse and edge benches on schematics by make corners on 2026-12-20, reached 15.75 to 18.45 mA at tt and 18.78 to 21.86 mA at ss, each crossing 5 mA twice (doc/datasheet.rst). The best, with twice the trigger and an inverter pmos eight times that of ev_clamp_rc_dh, is drawn. In signoff run signoff/evrac.toml --only spec of 2026-12-20 it gives 18.4 and 21.7 mA under the 10 ns edge and 18.5 and 21.8 mA under the 1 ns edge, so pulse_rc_x2 and edge_rc_x2 stay open at tt with these figures: evrac:spec:pulse_rc_x2 and evrac:spec:edge_rc_x2
    * - 9
      - The pulse and edge decks start from the DC operating point, which for the bistable feedback clamp is the latch's middle state, so a clamp with no trigger capacitor still turns on.
      - high
      - The pulse and edge decks ramp VDD from 0 over 10 us, apply the edge at 20 us and refuse a run that draws more than 1 uA before it. A planted fault cuts the feedback clamp's trigger capacitor and must fail its typical pulse row.
-     - pending: plan:bench:powered_start and plan:fault:fb_trigger_cut
+     - benches/pulse.sp and benches/edge.sp ramp VDD over 10 us and apply the edge at 20 us, and print no figure for a clamp that draws over 1 uA from 15 to 20 us. tests/test_benches.py runs stand-ins of 1.19 and 1.21 Mohm, each cell in turn refused beside the others. Rerun on ev_clamp_rc_dh in signoff run signoff/evrac.toml --only spec of 2026-12-20, its figures moved by under 0.5 % from the DC start of 2026-12-19 (14.72 against 14.7 mA and 17.67 against 17.7 mA under the 10 ns edge). Fault entry fb_trigger_cut (tests/faults/fb_trigger_cut.patch, the trigger capacitor left out of layout and schematic) is caught by pulse_fb in the faults check of signoff run signoff/evrac.toml
    * - 10
      - Only the clamp was sized, but the feedback devices decide two locked rows. A weak feedback nmos loses the latch at ss, and a minimum-length feedback pmos shunts the trigger resistor.
      - medium
      - The feedback nmos must sink at least ten times the rppd's pull-up current at ss with the worst-case resistor, and the feedback pmos's on-conductance must stay below a tenth of 1/R, both checked at ss before drawing.
-     - pending: plan:cell:ev_clamp_fb_dh and evrac:spec:tlu_fb
+     - doc/hand_checks.rst (make handcheck of 2026-12-20), section Feedback pair sizing, on the extracted ev_clamp_fb_dh: its 2 by 0.13 um feedback nmos sinks 2.9 times ten times the worst-case rppd's pull-up at ss and 3.3 times at tt, and its 0.3 by 15 um hv feedback pmos conducts 0.59 and 0.72 of a tenth of 1/R at ss and tt. tlu_fb is met with 20 of 22 grid points latched at both corners in signoff run signoff/evrac.toml --only spec of 2026-12-20
    * - 11
      - The time step decided the feedback clamp's lowest latching level. At +3 V and 5 ohm it latched with a maximum step of 5 ns or less and not with 10 ns.
      - medium
      - The tlu bench fixes its maximum step at 5 ns, and each clamp's lowest latching level is confirmed with a 1 ns step. Every ngspice run is set to one thread.
-     - The tlu deck's .tran holds a maximum step of 5 ns and sets num_threads=1 in its control block, and signoff/evrac.toml sets it for every bench through [spice] init. tests/test_tlu.py refuses a step above 5 ns. doc/hand_checks.rst runs the planted fault's grid again at a 1 ns step at both corners and finds the same lowest latching level of each polarity (make handcheck, with its run named there). The feedback clamp's confirmation is pending: plan:cell:ev_clamp_fb_dh
+     - The tlu deck's .tran holds a maximum step of 5 ns and sets num_threads=1 in its control block, and signoff/evrac.toml sets it for every bench through [spice] init. tests/test_tlu.py refuses a step above 5 ns. doc/hand_checks.rst runs the planted fault's grid again at a 1 ns step at both corners and finds the same lowest latching level of each polarity (make handcheck, with its run named there). The same section runs ev_clamp_fb_dh's grid again at 1 ns on signoff's netlist at both corners and finds +3 V and -1.5 V, as at 5 ns
 
 The case of the second review was not simulated. The kit's models hold no snapback and the ESD macromodel is not written yet, so no run can show it before the ggn clamp and its model exist.

@@ -30,6 +30,8 @@ CLASSES = {
     "ev_decap_dh": ["is_decap_cell : true;"],
     "ev_guard_dh": [],
     "ev_clamp_rc_dh": [],
+    "ev_clamp_rc_dh_x2": [],
+    "ev_clamp_fb_dh": [],
 }
 
 

@@ -107,4 +107,5 @@ def trigger_figures(extracted, tmp_path_factory):
 @pytest.fixture(scope="session")
 def leakage_figures(extracted, tmp_path_factory):
     extracted(common.CLAMP)
+    extracted(leakage.DOUBLE)
     return leakage.run(tmp_path_factory.mktemp("leakage"))

@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 LEF = ROOT / "lef" / "evrac.lef"
 LIBRARIES = sorted((ROOT / "lib").glob("*.lib"))
 TYPICAL = {"process": "tt", "res": "typ", "cap": "typ", "temp": 25, "vdd": 1.2}
-CELLS = ["ev_tap_dh", "ev_decap_dh", "ev_guard_dh", "ev_clamp_rc_dh"]
+CELLS = characterise.library_cells()
+CLAMPS = [cell for cell in CELLS if cell.startswith("ev_clamp_")]
 
 
 def netlists(folder, cells=CELLS):
@@ -46,7 +47,8 @@ def test_missing_netlist(tmp_path):
     out = tmp_path / "lib"
     with pytest.raises(tech.EvracError) as error:
         characterise.characterise(folder, LEF, out, runs=tmp_path / "runs")
-    assert re.fullmatch(r"netlist: .*ev_clamp_rc_dh\.spice is missing, allowed: the output of signoff extract", str(error.value))
+    assert re.fullmatch(r"netlist: .*" + re.escape(CELLS[-1]) + r"\.spice is missing, allowed: the output of signoff extract",
+                        str(error.value))
     assert not out.exists()
 
 
@@ -65,6 +67,20 @@ def test_negative_leakage(tmp_path, monkeypatch):
     with pytest.raises(tech.EvracError, match=r"^leakage: ev_tap_dh at \S+ draws -3.5 nA, allowed: 0 nA or more$"):
         characterise.characterise(netlists(tmp_path / "extracted"), LEF, out, runs=tmp_path / "runs")
     assert not out.exists()
+
+
+@pytest.mark.parametrize("cells, named", [('["ev_tap_dh", "ev_nothing"]', "ev_nothing"), ("[]", "none")])
+def test_config_with_unknown_or_no_cells(tmp_path, cells, named):
+    config = tmp_path / "evrac.toml"
+    config.write_text(f"[library]\ncells = {cells}\n")
+    with pytest.raises(tech.EvracError) as error:
+        characterise.library_cells(config)
+    assert str(error.value) == f"cells: {named} in {config}, allowed: {', '.join(characterise.CLASSES)}"
+
+
+def test_missing_config(tmp_path):
+    with pytest.raises(tech.EvracError, match=r"^config: .*evrac\.toml is missing, allowed: the project's signoff/evrac\.toml$"):
+        characterise.library_cells(tmp_path / "evrac.toml")
 
 
 def test_wrong_arguments():
@@ -96,6 +112,17 @@ def test_each_cell_keeps_its_figures(order, tmp_path, monkeypatch):
     assert figures(slow, "ev_clamp_rc_dh") == pytest.approx((86.4 * 7.56, 2700, 2700))
 
 
+def test_every_library_cell_has_a_group():
+    cells = {cell: {"area": 1.0, "leakage": 1.0} for cell in CELLS}
+    text = characterise.library_text("typ_1p20V_25C", TYPICAL, cells)
+    assert re.findall(r"cell \((\w+)\)", text) == CELLS
+    assert {"ev_clamp_rc_dh", "ev_clamp_rc_dh_x2", "ev_clamp_fb_dh"} <= set(CLAMPS)
+    for clamp in CLAMPS:
+        group = re.search(r"cell \(" + clamp + r"\) \{(.*?)\n  \}", text, re.S).group(1)
+        assert "dont_use : true;" in group and "dont_touch : true;" in group
+        assert "is_decap_cell" not in group
+
+
 def test_header_is_deterministic():
     cells = {"ev_clamp_rc_dh": {"area": 653.184, "leakage": 2971.88}}
     first = characterise.library_text("typ_1p20V_25C", TYPICAL, cells)
@@ -121,7 +148,7 @@ def test_opensta_reads_without_warning(path, tmp_path):
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert not re.search(r"(?im)^\[?(warning|error)", output), output
-    assert "CELLS 4" in output
+    assert f"CELLS {len(CELLS)}" in output
 
 
 @pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.name)
@@ -130,4 +157,4 @@ def test_yosys_reads_without_warning(path):
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert not re.search(r"(?im)^\s*(warning|error)", output), output
-    assert "Imported 4 cell types" in output
+    assert f"Imported {len(CELLS)} cell types" in output

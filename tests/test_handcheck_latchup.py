@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -82,6 +83,21 @@ def test_study_point_off_by_more_than_1_percent_fails(tmp_path, study_vddmax, si
         latchup.study_against_signoff("typ_1p20V_25C", study, signoff)
 
 
+STALLED = "doAnalyses: TRAN:  Timestep too small; time = 3.00015e-05\nrun simulation(s) aborted\n"
+
+
+def test_study_point_reads_the_run_made_again_after_a_stall(tmp_path):
+    study, signoff = point_logs(tmp_path, 2.0428, 2.0430)
+    stalled = signoff / "typ_1p20V_25C_vdd_1.2" / "ev_clamp_rc_dh" / "typ_1p20V_25C" / "r5_p10"
+    (stalled / "tlu.log").write_text(STALLED)
+    with pytest.raises(tech.EvracError, match="r5_p10_step2.5ns/tlu.log is missing"):
+        latchup.study_against_signoff("typ_1p20V_25C", study, signoff)
+    retry = stalled.parent / "r5_p10_step2.5ns"
+    retry.mkdir()
+    (retry / "tlu.log").write_text(LOG.format(vddmax=2.0431))
+    assert latchup.study_against_signoff("typ_1p20V_25C", study, signoff)["signoff"]["vddmax"] == 2.0431
+
+
 def test_study_point_without_signoff_run_fails(tmp_path):
     study, signoff = point_logs(tmp_path, 2.0, 2.0)
     with pytest.raises(tech.EvracError, match="signoff runs"):
@@ -114,3 +130,211 @@ def test_fault_steps_that_differ_fail(coarse, fine):
 def test_fault_steps_missing_runs_fail():
     with pytest.raises(tech.EvracError, match="grid runs"):
         latchup.compare_steps(grid(5, 3, -1.5)[:-1], grid(1, 3, -1.5), {"typ": {}})
+
+
+# the feedback clamp against signoff's tlu run
+
+FEEDBACK_LOG = """inom                =  {inom:e}
+ilate               =  {ilate:e}
+vddmax              =  2.5e+00 at=  3.003143e-05
+vddmin              =  -1.0e+00 at=  3.009143e-05
+"""
+
+
+def signoff_runs(tmp_path, lowest_positive=3, lowest_negative=-1.5, corners=("typ_1p20V_25C",), inom=-2.5e-9, skip=None):
+    """signoff's tlu folders of the feedback clamp, with a latch from the given levels outwards."""
+    runs = tmp_path / "signoff"
+    for corner in corners:
+        top = runs / f"{corner}_vdd_1.2"
+        top.mkdir(parents=True)
+        (top / "cells.spice").write_text(".subckt ev_clamp_fb_dh VDD VSS\nX1 VDD VSS part\nX2 VDD VSS part\n.ends\n")
+        (top / tlu.BENCH_NETLIST).write_text(".subckt ev_clamp_fb_dh VDD VSS\nX1 VDD VSS part m=2\n.ends\n")
+        (top / "header.spice").write_text(".temp 25\n")
+        for point in tlu.grid_points("ev_clamp_fb_dh", top / "cells.spice", corner, "", 1.2, 5, top):
+            if point["level"] == skip:
+                continue
+            level = point["level"]
+            latched = level >= lowest_positive if level > 0 else level <= lowest_negative
+            folder = Path(point["folder"])
+            folder.mkdir(parents=True)
+            (folder / "tlu.log").write_text(FEEDBACK_LOG.format(inom=inom, ilate=27e-3 if latched else inom))
+    return runs
+
+
+def feedback_grid(step, lowest_positive, lowest_negative):
+    results = grid(step, lowest_positive, lowest_negative, corner="typ_1p20V_25C")
+    for result in results:
+        result["label"] = "ev_clamp_fb_dh"
+    return results
+
+
+def test_signoff_grid_of_feedback_clamp(tmp_path):
+    runs = signoff_runs(tmp_path)
+    results, inputs = latchup.signoff_grid("ev_clamp_fb_dh", {"typ_1p20V_25C": {}}, runs)
+    assert len(results) == 2 * len(tlu.GRID_V)
+    assert inputs["typ_1p20V_25C"]["vdd"] == 1.2
+    assert inputs["typ_1p20V_25C"]["netlist"] == runs / "typ_1p20V_25C_vdd_1.2" / tlu.BENCH_NETLIST
+    assert inputs["typ_1p20V_25C"]["extracted"] == runs / "typ_1p20V_25C_vdd_1.2" / "cells.spice"
+    found = latchup.compare_steps(results, feedback_grid(1, 3, -1.5), {"typ_1p20V_25C": {}}, "ev_clamp_fb_dh")
+    assert found == {("typ_1p20V_25C", 1): [3, 3], ("typ_1p20V_25C", -1): [-1.5, -1.5]}
+
+
+@pytest.mark.parametrize("coarse, fine", [((3, -1.5), (5, -1.5)), ((5, -1.5), (3, -1.5)), ((3, -2), (3, -1.5))])
+def test_feedback_steps_that_differ_fail(tmp_path, coarse, fine):
+    results, _ = latchup.signoff_grid("ev_clamp_fb_dh", {"typ_1p20V_25C": {}}, signoff_runs(tmp_path, *coarse))
+    with pytest.raises(tech.EvracError, match="^step: lowest latching level"):
+        latchup.compare_steps(results, feedback_grid(1, *fine), {"typ_1p20V_25C": {}}, "ev_clamp_fb_dh")
+
+
+def test_feedback_run_not_off_before_the_switch_fails(tmp_path):
+    results, _ = latchup.signoff_grid("ev_clamp_fb_dh", {"typ_1p20V_25C": {}}, signoff_runs(tmp_path, inom=-2e-6))
+    assert all(result["refused"] for result in results)
+    with pytest.raises(tech.EvracError, match="not off before the switch"):
+        latchup.compare_steps(results, feedback_grid(1, 3, -1.5), {"typ_1p20V_25C": {}}, "ev_clamp_fb_dh")
+
+
+def test_signoff_grid_reads_the_runs_made_again_after_a_stall(tmp_path):
+    runs = signoff_runs(tmp_path, lowest_positive=5)
+    corner = runs / "typ_1p20V_25C_vdd_1.2" / "ev_clamp_fb_dh" / "typ_1p20V_25C"
+    (corner / "r5_p3" / "tlu.log").write_text(STALLED)
+    (corner / "r5_p3_step2.5ns").mkdir()
+    (corner / "r5_p3_step2.5ns" / "tlu.log").write_text(STALLED)
+    (corner / "r5_p3_step1ns").mkdir()
+    (corner / "r5_p3_step1ns" / "tlu.log").write_text(FEEDBACK_LOG.format(inom=-2.5e-9, ilate=27e-3))
+    results, _ = latchup.signoff_grid("ev_clamp_fb_dh", {"typ_1p20V_25C": {}}, runs)
+    found = next(result for result in results if result["level"] == 3)
+    assert found["latched"] is True and found["log_folder"] == corner / "r5_p3_step1ns"
+    assert latchup.compare_steps(results, feedback_grid(1, 3, -1.5), {"typ_1p20V_25C": {}}, "ev_clamp_fb_dh")
+
+
+def test_signoff_grid_without_corner_run_fails(tmp_path):
+    runs = signoff_runs(tmp_path)
+    with pytest.raises(tech.EvracError, match="^tlu: 0 signoff runs at slow_1p08V_125C in .*, allowed: 1, from signoff run --only spec$"):
+        latchup.signoff_grid("ev_clamp_fb_dh", {"typ_1p20V_25C": {}, "slow_1p08V_125C": {}}, runs)
+
+
+def test_signoff_grid_with_missing_log_fails(tmp_path):
+    runs = signoff_runs(tmp_path, skip=-20)
+    with pytest.raises(tech.EvracError, match="^tlu: .*r5_n20/tlu.log is missing"):
+        latchup.signoff_grid("ev_clamp_fb_dh", {"typ_1p20V_25C": {}}, runs)
+
+
+def test_signoff_grid_with_garbled_log_fails(tmp_path):
+    runs = signoff_runs(tmp_path)
+    log = runs / "typ_1p20V_25C_vdd_1.2" / "ev_clamp_fb_dh" / "typ_1p20V_25C" / "r5_p3" / "tlu.log"
+    log.write_text("inom = -2.5e-09\nilate = failed\n")
+    with pytest.raises(tech.EvracError, match="no 'ilate = number' line"):
+        latchup.signoff_grid("ev_clamp_fb_dh", {"typ_1p20V_25C": {}}, runs)
+
+
+def test_fine_run_without_signoff_netlist_fails(tmp_path):
+    runs = signoff_runs(tmp_path)
+    (runs / "typ_1p20V_25C_vdd_1.2" / tlu.BENCH_NETLIST).unlink()
+    with pytest.raises(tech.EvracError, match=f"^tlu: .*{tlu.BENCH_NETLIST} is missing, allowed: the netlist and header of signoff's tlu run$"):
+        latchup.fine_signoff("ev_clamp_fb_dh", {"typ_1p20V_25C": {}}, tmp_path / "fine", runs)
+    assert not (tmp_path / "fine").exists()
+
+
+def test_fine_run_without_the_cell_in_signoff_netlist_fails(tmp_path):
+    runs = signoff_runs(tmp_path)
+    (runs / "typ_1p20V_25C_vdd_1.2" / tlu.BENCH_NETLIST).write_text(".subckt ev_clamp_rc_dh VDD VSS\n.ends\n")
+    with pytest.raises(tech.EvracError, match=f"^tlu: .*{tlu.BENCH_NETLIST} has no top cell ev_clamp_fb_dh"):
+        latchup.fine_signoff("ev_clamp_fb_dh", {"typ_1p20V_25C": {}}, tmp_path / "fine", runs)
+    assert not (tmp_path / "fine").exists()
+
+
+def test_step_section_holds_both_designs():
+    figures = {tlu.FAULT_LABEL: {("typ_1p20V_25C", 1): [3, 3]}, "ev_clamp_fb_dh": {("typ_1p20V_25C", -1): [-1.5, -1.5]}}
+    text = "\n".join(latchup.step_section(figures))
+    assert "Feedback clamps at a 1 ns step" in text
+    assert f"{tlu.FAULT_LABEL} typ_1p20V_25C +" in " ".join(text.split())
+    assert "ev_clamp_fb_dh typ_1p20V_25C -" in " ".join(text.split())
+
+
+# merged netlist against the netlist as extracted
+
+MERGED_LOG = """inom                =  -1.351363e-09
+ilate               =  2.549992e-02
+vddmax              =  1.654342e+00 at=  3.021740e-05
+vddmin              =  6.327844e-01 at=  3.009740e-05
+"""
+
+AS_EXTRACTED = {"inom": -1.351329e-09, "ilate": 2.549992e-02, "vddmax": 1.654342, "vddmin": 0.6327844}
+
+
+def merge_runs(tmp_path, monkeypatch, extracted=None, latched=True, refused=False):
+    """signoff's tlu folders of the feedback clamp, latching from +3 V, and a run_point that gives the figures
+    of the netlist as extracted."""
+    runs = signoff_runs(tmp_path)
+    log = runs / "typ_1p20V_25C_vdd_1.2" / "ev_clamp_fb_dh" / "typ_1p20V_25C" / "r5_p3" / "tlu.log"
+    log.write_text(MERGED_LOG)
+    calls = []
+
+    def run_point(point, own_init=True):
+        calls.append(point)
+        result = {**point, **AS_EXTRACTED, **(extracted or {}), "latched": latched}
+        if refused:
+            result.update(latched=None, refused="inom: 2 uA, allowed: up to 1 uA in either sense")
+        return result
+
+    monkeypatch.setattr(tlu, "run_point", run_point)
+    return runs, calls
+
+
+def test_merged_netlist_matches_the_netlist_as_extracted(tmp_path, monkeypatch):
+    runs, calls = merge_runs(tmp_path, monkeypatch)
+    found = latchup.merged_against_extracted("typ_1p20V_25C", tmp_path / "check", runs)
+    assert found["level"] == 3 and found["instances"] == (1, 2)
+    assert found["merged"]["inom"] == -1.351363e-09 and found["extracted"]["ilate"] == 2.549992e-02
+    assert found["ratios"]["inom"] == pytest.approx(1.351363 / 1.351329)
+    assert len(calls) == 1 and calls[0]["netlist"] == str((runs / "typ_1p20V_25C_vdd_1.2" / "cells.spice").resolve())
+    assert calls[0]["level"] == 3 and calls[0]["header"].startswith(".include ") and calls[0]["vdd"] == 1.2
+    text = " ".join("\n".join(latchup.merge_section(found)).split())
+    assert "Merged parallel fingers" in text and "from 2 instances to 1" in text
+    assert "first at +3 V of the positive grid" in text
+
+
+@pytest.mark.parametrize("name, factor", [("inom", 2.0), ("ilate", 0.5), ("vddmax", 2.0), ("vddmin", 0.5),
+                                          ("ilate", 1.0 / 1.011), ("vddmax", 1.0 / 0.989), ("inom", -1.0)])
+def test_merged_netlist_off_the_band_fails(tmp_path, monkeypatch, name, factor):
+    runs, _ = merge_runs(tmp_path, monkeypatch, {name: AS_EXTRACTED[name] * factor})
+    with pytest.raises(tech.EvracError, match=f"^ratio: .* of merged to extracted {name}, allowed: 0.99 to 1.01$"):
+        latchup.merged_against_extracted("typ_1p20V_25C", tmp_path / "check", runs)
+
+
+@pytest.mark.parametrize("factor", [1.009, 0.991])
+def test_merged_netlist_just_inside_the_band_passes(tmp_path, monkeypatch, factor):
+    runs, _ = merge_runs(tmp_path, monkeypatch, {"ilate": 2.549992e-02 / factor})
+    assert latchup.merged_against_extracted("typ_1p20V_25C", tmp_path / "check", runs)["ratios"]["ilate"] == pytest.approx(factor)
+
+
+@pytest.mark.parametrize("latched, refused, state", [(False, False, "did not latch"), (None, True, "was not off")])
+def test_merged_netlist_whose_extracted_run_does_not_latch_fails(tmp_path, monkeypatch, latched, refused, state):
+    runs, _ = merge_runs(tmp_path, monkeypatch, latched=latched, refused=refused)
+    with pytest.raises(tech.EvracError, match=f"^tlu: ev_clamp_fb_dh at \\+3 V latched on the merged netlist and {state}"):
+        latchup.merged_against_extracted("typ_1p20V_25C", tmp_path / "check", runs)
+
+
+def test_merged_netlist_without_a_latch_in_the_bench_fails(tmp_path, monkeypatch):
+    runs, calls = merge_runs(tmp_path, monkeypatch)
+    for folder in (runs / "typ_1p20V_25C_vdd_1.2" / "ev_clamp_fb_dh" / "typ_1p20V_25C").iterdir():
+        if folder.name.startswith("r5_p"):
+            (folder / "tlu.log").write_text(FEEDBACK_LOG.format(inom=-2.5e-9, ilate=-2.5e-9))
+    with pytest.raises(tech.EvracError, match="^tlu: no positive grid level latched ev_clamp_fb_dh"):
+        latchup.merged_against_extracted("typ_1p20V_25C", tmp_path / "check", runs)
+    assert not calls
+
+
+def test_merged_netlist_without_signoffs_own_netlist_fails(tmp_path, monkeypatch):
+    runs, calls = merge_runs(tmp_path, monkeypatch)
+    (runs / "typ_1p20V_25C_vdd_1.2" / "cells.spice").unlink()
+    with pytest.raises(tech.EvracError, match="^tlu: .*/cells.spice is missing, allowed: the netlists and header"):
+        latchup.merged_against_extracted("typ_1p20V_25C", tmp_path / "check", runs)
+    assert not calls and not (tmp_path / "check").exists()
+
+
+def test_instances_are_counted_in_the_cell_alone():
+    text = ".subckt part a b\nX1 a b x\n.ends\n.subckt cell VDD VSS\nX1 VDD\n+ VSS part\nX2 VDD VSS part\nC1 VDD VSS 1f\n.ends\n"
+    assert latchup.instance_count(text, "cell") == 2
+    with pytest.raises(tech.EvracError, match="^netlist: no instance in other"):
+        latchup.instance_count(text, "other")

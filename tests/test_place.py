@@ -75,11 +75,17 @@ def test_default_labels_one_vdd_two_vss(name):
     assert [text for text in labels(cell) if text in ("VDD", "VSS")] == ["VDD", "VSS", "VSS"]
 
 
+@pytest.mark.parametrize("name", ["ev_clamp_rc_dh", "ev_clamp_rc_dh_x2", "ev_clamp_fb_dh"])
 @pytest.mark.parametrize("nf", ["1", "24"])
-def test_clamp_labels_its_probes(nf):
+def test_clamp_labels_its_probes(name, nf):
     layout = fresh_layout()
-    cell = evrac.place(layout, "ev_clamp_rc_dh", nf=nf)
+    cell = evrac.place(layout, name, nf=nf)
     assert labels(cell) == ["VDD", "VSS", "VSS", "gate", "rc"]
+
+
+@pytest.mark.parametrize("name, sites", [("ev_clamp_rc_dh", 180), ("ev_clamp_rc_dh_x2", 372), ("ev_clamp_fb_dh", 218)])
+def test_clamp_default_width(name, sites):
+    assert CELLS[name].width_sites({}) == sites
 
 
 @pytest.mark.parametrize("name", CELLS)

@@ -4,17 +4,19 @@ from evrac import draw, params, pcells, tech, template
 
 DEFAULTS = {"nf": "24"}
 
-# trigger, sized for tau of at least 25 ns at the hv capacitor's depletion value
 RESISTOR_WIDTH = 0.5
 RESISTOR_SEGMENTS = 4
-RESISTOR_LENGTH = 76.0
 CAPACITOR_LENGTH = 4.0
 
-# one inverter from rc to the clamp gate, skewed to a high switching point; a chain of three
-# gains enough through VDD that the clamp oscillates behind a 50 ohm source
-STAGES = (
-    {"pmos_nf": 4, "nmos_w": 0.3, "nmos_l": 1.0},
-)
+# trigger sized for tau of at least 25 ns at the hv capacitor's depletion value, and one inverter
+# from rc to the clamp gate, skewed to a high switching point; a chain of three gains enough
+# through VDD that the clamp oscillates behind a 50 ohm source
+DESIGN = {
+    "resistor_length": 76.0,
+    "capacitor_fingers": 16,
+    "stages": ({"pmos_nf": 4, "nmos_w": 0.3, "nmos_l": 1.0},),
+    "feedback": None,
+}
 
 CLAMP_L = 0.13
 MOST_FINGERS = 400
@@ -58,6 +60,9 @@ def rows():
         "clamp": (clamp_low, clamp_high),
         "driver_top": driver_top,
         "pmos_low": tech.snap(vdd_y + tap_half + tech.rule("pSD_d1") + tech.rule("pSD_i")),
+        # hv feedback pmos: implant and oxide clear of the VDD tap, well merged with the tap's
+        "feedback_low": tech.snap(vdd_y + tap_half + max(tech.rule("pSD_d1") + tech.rule("pSD_i1"),
+                                                         tech.rule("TGO_b") + tech.rule("TGO_c"))),
         "capacitor": (capacitor_low, capacitor_high),
         "resistor_low": tech.snap(tap_half + spacing),
         "bus_low": tech.snap(vdd_y + rail_half + tech.rule("M1_e")),
@@ -125,7 +130,7 @@ def clamp(cell, left, fingers, figures):
             _via(cell, top_pad[0], tech.snap((top_pad[1] + top_pad[3] - size) / 2))]
     _metal(cell, (vias[0][0], vias[0][1], vias[0][2], vias[1][3]), "Metal2")
     right = max(max(pcells.moved(info, info["activ"])[2] for info in halves.values()), vias[0][2])
-    return {"right": right, "top_pad": top_pad}
+    return {"right": right, "top_pad": top_pad, "top_via": vias[1]}
 
 
 def _mirror_box(box, top):
@@ -184,10 +189,14 @@ def _bus(cell, figures, pad, drain):
     _metal(cell, (pad[0], low, pad[2], tech.snap(pad[1] + wire)))
 
 
-def resistor(cell, left, figures):
+def resistor_values(design):
+    return dict(w=f"{RESISTOR_WIDTH}u", l=f"{design['resistor_length']}u", segments=str(RESISTOR_SEGMENTS))
+
+
+def resistor(cell, left, figures, design):
     """rppd serpentine of the lower half, both terminals on the right."""
     low = figures["resistor_low"]
-    values = dict(w=f"{RESISTOR_WIDTH}u", l=f"{RESISTOR_LENGTH}u", segments=str(RESISTOR_SEGMENTS))
+    values = resistor_values(design)
     extent = pcells.geometry("rppd", **values)["extent"]
 
     # mirrored about the y axis, so both terminals land on the right
@@ -196,43 +205,89 @@ def resistor(cell, left, figures):
     return {"terminals": terminals, "psd": pcells.moved(info, info["psd"])}
 
 
+def feedback_nmos(cell, left, device, figures):
+    """Feedback nmos with its gate column on the left, sources to the outer rail."""
+    values = dict(type="nmos", flavour="lv", w=f"{device['w']}u", l=f"{device['l']}u", nf=str(device["nf"]),
+                  gate_contact="top", gate_strap="left")
+    info = pcells.instance(cell, "mos", left, tech.snap(figures["driver_top"] - device["w"]), **values)
+    drains = []
+    for region in info["regions"]:
+        x1, y1, x2, y2 = pcells.moved(info, region["metal"])
+        if region["role"] == "source":
+            _metal(cell, (x1, y1, x2, figures["top"]))
+        else:
+            drains.append((x1, y1, x2, y2))
+    return {"drains": drains, "column": pcells.moved(info, info["gate_metal"][0]),
+            "right": pcells.moved(info, info["activ"])[2]}
+
+
+def feedback_nmos_reach(device):
+    """Extent of the feedback nmos left of its Activ: gate column, poly pad and via cover."""
+    probe = pcells.geometry("mos", type="nmos", flavour="lv", w=f"{device['w']}u", l=f"{device['l']}u",
+                            nf=str(device["nf"]), gate_contact="top", gate_strap="left")
+    column = probe["gate_metal"][0]
+    return tech.snap(max(-column[0] + tech.rule("Cnt_d"), -column[2] + via_size()))
+
+
+def feedback_pmos(cell, left, device, figures):
+    """hv feedback pmos over the VDD tap's well, gate bar above."""
+    values = dict(type="pmos", flavour="hv", w=f"{device['w']}u", l=f"{device['l']}u", gate_contact="top")
+    length = pcells.geometry("mos", **values)["activ"][2]
+
+    # mirrored, so the drain faces the rc bar and the source the cell edge
+    info = pcells.instance(cell, "mos", tech.snap(left + length), figures["feedback_low"], orient="M90", **values)
+    source, drain = (pcells.moved(info, region["metal"]) for region in info["regions"])
+    _metal(cell, (source[0], figures["vdd"], source[2], source[3]))
+    return {"drain": drain, "bar": pcells.moved(info, info["gate_metal"][0]),
+            "right": tech.snap(left + length)}
+
+
 def least():
     return {"nf": "1"}
 
 
-def floorplan(fingers):
-    """Clamp and resistor positions and the cell width in sites."""
+def floorplan(fingers, design=DESIGN):
+    """Clamp and resistor positions, and the least cell width in sites that the resistor sets."""
     figures = rows()
     clamp_left = tech.snap(template.EDGE_BAND + tech.rule("NW_d"))
     probe = pcells.geometry("mos", **clamp_device(tech.snap(figures["clamp"][1] - figures["clamp"][0]), fingers[0]))
     pad_right = tech.snap(clamp_left + probe["gate_metal"][0][0] + via_size())
     resistor_left = tech.snap(pad_right + tech.rule("Sal_c") + tech.rule("Sal_d"))
-    sample = pcells.geometry("rppd", w=f"{RESISTOR_WIDTH}u", l=f"{RESISTOR_LENGTH}u", segments=str(RESISTOR_SEGMENTS))
+    sample = pcells.geometry("rppd", **resistor_values(design))
     resistor_right = resistor_left + sample["extent"][2] - sample["extent"][0]
-    sites = math.ceil((resistor_right + template.EDGE_BAND + tech.rule("EXTB_c")) / template.site_width() - 1e-9)
-    return {"figures": figures, "clamp_left": clamp_left, "resistor_left": resistor_left, "width_sites": sites}
+    return {"figures": figures, "clamp_left": clamp_left, "resistor_left": resistor_left,
+            "width_sites": sites_for(resistor_right + tech.rule("EXTB_c"))}
 
 
-def width_sites(values):
-    return floorplan(clamp_fingers(dict(DEFAULTS, **values)))["width_sites"]
+def sites_for(right):
+    """Sites for a cell whose drawing ends at right, inside the edge band."""
+    return math.ceil((right + template.EDGE_BAND) / template.site_width() - 1e-9)
 
 
-def build(layout, name, values):
-    fingers = clamp_fingers(values)
-    plan = floorplan(fingers)
+def width_sites(values, defaults=DEFAULTS, design=DESIGN):
+    scratch = pcells.db.Layout()
+    scratch.dbu = tech.DBU
+    return draw_devices(scratch.create_cell("probe"), clamp_fingers(dict(defaults, **values)), design)
+
+
+def build(layout, name, values, design=DESIGN):
+    cell = layout.create_cell(name)
+    template.draw_frame(cell, draw_devices(cell, clamp_fingers(values), design))
+    return cell
+
+
+def draw_devices(cell, fingers, design):
+    """Everything inside the frame; returns the cell width in sites."""
+    plan = floorplan(fingers, design)
     figures = plan["figures"]
     top = figures["top"]
-    clamp_left, resistor_left, width_sites = plan["clamp_left"], plan["resistor_left"], plan["width_sites"]
-
-    cell = layout.create_cell(name)
-    frame = template.draw_frame(cell, width_sites)
-    width = frame["width"]
+    clamp_left, resistor_left = plan["clamp_left"], plan["resistor_left"]
 
     # clamp in both halves
     clamp_info = clamp(cell, clamp_left, fingers, figures)
 
     # resistor from VDD to rc
-    res = resistor(cell, resistor_left, figures)
+    res = resistor(cell, resistor_left, figures, design)
     first, last = res["terminals"]
     vdd_end, rc_end = (first, last) if first[1] > last[1] else (last, first)
     _metal(cell, (vdd_end[0], vdd_end[1], vdd_end[2], figures["vdd"]))
@@ -242,7 +297,7 @@ def build(layout, name, values):
     # driver, last stage next to the clamp
     x = tech.snap(clamp_info["right"] + tech.rule("M1_e"))
     stages = []
-    for stage in reversed(STAGES):
+    for stage in reversed(design["stages"]):
         built = inverter(cell, x, stage, figures)
         stages.append(built)
         x = tech.snap(built["right"] + tech.rule("NW_d") + tech.rule("M1_e"))
@@ -251,17 +306,12 @@ def build(layout, name, values):
     for stage, pad in zip(stages, inputs):
         _bus(cell, figures, pad, stage["output"])
 
-    # hv capacitor from rc to VSS, filling the upper half
+    # hv capacitor from rc to VSS in the upper half
     cap_low, cap_high = figures["capacitor"]
     cap_w = tech.snap(cap_high - cap_low)
     cap_left = tech.snap(max(stages[0]["right"], stages[0]["well_right"]) + tech.rule("NW_d1"))
-    cap_right = tech.snap(width - template.EDGE_BAND - tech.rule("NW_d1"))
-    one = pcells.geometry("mos", type="nmos", flavour="hv", w=f"{cap_w}u", l=f"{CAPACITOR_LENGTH}u", nf="1")
-    two = pcells.geometry("mos", type="nmos", flavour="hv", w=f"{cap_w}u", l=f"{CAPACITOR_LENGTH}u", nf="2")
-    pitch = two["activ"][2] - one["activ"][2]
-    cap_nf = max(1, int((cap_right - cap_left - one["activ"][2]) / pitch + 1e-9) + 1)
     cap = pcells.instance(cell, "mos", cap_left, cap_low, type="nmos", flavour="hv", w=f"{cap_w}u",
-                          l=f"{CAPACITOR_LENGTH}u", nf=str(cap_nf), gate_contact="bottom")
+                          l=f"{CAPACITOR_LENGTH}u", nf=str(design["capacitor_fingers"]), gate_contact="bottom")
     for region in cap["regions"]:
         x1, y1, x2, y2 = pcells.moved(cap, region["metal"])
         _metal(cell, (x1, y1, x2, top))
@@ -269,17 +319,40 @@ def build(layout, name, values):
     pad = stages[0]["input"]
     _metal(cell, (pad[0], rc_bar[1], rc_bar[2], rc_bar[3]))
     _metal(cell, (pad[0], rc_bar[1], pad[2], max(pad[1], rc_bar[3])))
+    right = tech.snap(pcells.moved(cap, cap["activ"])[2] + tech.rule("NW_d1"))
 
     # rc jumper from the resistor over the VDD rail
     size = via_size()
     via_x = tech.snap(rc_end[2] - size)
-    _metal(cell, (rc_bar[0], rc_bar[1], via_x + size, rc_bar[3]))
+    rc_right = max(rc_bar[2], via_x + size)
     low_via = _via(cell, via_x, tech.snap((rc_end[1] + rc_end[3] - size) / 2))
     high_via = _via(cell, via_x, tech.snap((rc_bar[1] + rc_bar[3] - size) / 2))
     _metal(cell, (via_x, low_via[1], low_via[2], high_via[3]), "Metal2")
+
+    # feedback pair right of the capacitor, gates on one Metal2 line from the clamp gate
+    feedback = design["feedback"]
+    if feedback:
+        oxide_edge = tech.snap(pcells.moved(cap, cap["activ"])[2] + tech.rule("TGO_a") + tech.rule("TGO_b"))
+        nmos_left = tech.snap(oxide_edge + feedback_nmos_reach(feedback["nmos"]))
+        nmos = feedback_nmos(cell, nmos_left, feedback["nmos"], figures)
+        for drain in nmos["drains"]:
+            _metal(cell, (drain[0], rc_bar[1], drain[2], drain[3]))
+        pmos_left = tech.snap(nmos["right"] + tech.rule("NW_d") + tech.rule("NW_c1"))
+        pmos = feedback_pmos(cell, pmos_left, feedback["pmos"], figures)
+        drain = pmos["drain"]
+        rc_right = max(rc_right, drain[2])
+
+        line = clamp_info["top_via"]
+        _via(cell, tech.snap(nmos["column"][2] - size), line[1])
+        bar = pmos["bar"]
+        _metal(cell, (bar[0], bar[1], tech.snap(bar[0] + size), line[3]))
+        _via(cell, bar[0], line[1])
+        _metal(cell, (line[0], line[1], tech.snap(bar[0] + size), line[3]), "Metal2")
+        right = tech.snap(pmos["right"] + tech.rule("NW_c1") + tech.rule("NW_b"))
+    _metal(cell, (rc_bar[0], rc_bar[1], rc_right, rc_bar[3]))
 
     # probe labels
     draw.label(cell, "Metal1.text", "rc", (rc_bar[0] + rc_bar[2]) / 2, (rc_bar[1] + rc_bar[3]) / 2)
     gate_pad = clamp_info["top_pad"]
     draw.label(cell, "Metal1.text", "gate", (gate_pad[0] + gate_pad[2]) / 2, (gate_pad[1] + gate_pad[3]) / 2)
-    return cell
+    return max(plan["width_sites"], sites_for(right))

@@ -1,12 +1,14 @@
 import json
 import math
+import re
 from pathlib import Path
 
 from evrac import rst, spice, tech, tlu
 from evrac.handcheck.common import CLAMP, ROOT, RUNS, band, compare, shown
 from evrac.spice import read_netlist
 
-CELLS = (CLAMP,)
+FEEDBACK = "ev_clamp_fb_dh"
+CELLS = (CLAMP, FEEDBACK)
 
 # the ring of the transient-latchup bench
 RING_PF = 200.0
@@ -23,6 +25,9 @@ POINT_LEVEL = 10.0
 POINT_BAND = (0.99, 1.01)
 FINE_STEP_NS = 1.0
 SIGNOFF_TLU = ROOT / "build" / "signoff" / "evrac" / "spec" / "tlu"
+
+# the bench's merged netlist against signoff's as extracted, at one latching point
+MERGE_BAND = (0.99, 1.01)
 
 
 def ring_hand(ohms=tlu.BENCH_OHMS, level=RING_LEVEL, vdd=tlu.VDD):
@@ -69,13 +74,6 @@ def ring(netlist, corner, folder):
             "dip_ratio": compare(dip, hand["dip_v"], "VDD dip", "V", DIP_BAND)}
 
 
-def tlu_log(folder):
-    path = Path(folder) / "tlu.log"
-    if not path.is_file():
-        raise tech.EvracError(f"tlu: {path} is missing, allowed: the runs of make tlu and of signoff's tlu bench")
-    return tlu.read_log(path.read_text(), path)
-
-
 def study_against_signoff(corner_name, study=tlu.RUNS, signoff_runs=SIGNOFF_TLU):
     """One point of make tlu against the same point of signoff's tlu bench."""
     name = tlu.folder_name({"label": CLAMP, "corner": corner_name, "ohms": tlu.BENCH_OHMS, "level": POINT_LEVEL,
@@ -85,8 +83,8 @@ def study_against_signoff(corner_name, study=tlu.RUNS, signoff_runs=SIGNOFF_TLU)
     if len(found) != 1:
         raise tech.EvracError(f"tlu: {len(found)} signoff runs of {name} in {signoff_runs}, "
                               "allowed: 1, from signoff run --only spec")
-    ours = tlu_log(Path(study) / name)
-    theirs = tlu_log(found[0])
+    ours, _ = tlu.finished_log(Path(study) / name)
+    theirs, _ = tlu.finished_log(found[0])
     ours["swing"], theirs["swing"] = (log["vddmax"] - log["vddmin"] for log in (ours, theirs))
     ratios = {key: compare(ours[key], theirs[key], key, "V", POINT_BAND) for key in ("vddmax", "swing")}
     return {"corner": corner_name, "level": POINT_LEVEL, "study": ours, "signoff": theirs, "ratios": ratios,
@@ -94,7 +92,7 @@ def study_against_signoff(corner_name, study=tlu.RUNS, signoff_runs=SIGNOFF_TLU)
             "signoff_folder": found[0]}
 
 
-def fine_step(corners, study=tlu.RUNS):
+def fine_step(corners, study=tlu.RUNS, workers=None):
     """The planted fault's grid at the bench's step, from make tlu, against a fresh run at a 1 ns step."""
     results_path = Path(study) / "results.json"
     if not results_path.is_file():
@@ -109,7 +107,110 @@ def fine_step(corners, study=tlu.RUNS):
     for corner_name, corner in corners.items():
         points += tlu.grid_points(CLAMP, netlist.resolve(), corner_name, tlu.header(corner), tlu.VDD, tlu.BENCH_OHMS,
                                   Path(study) / "fine", step_ns=FINE_STEP_NS, label=tlu.FAULT_LABEL)
-    return compare_steps(coarse, tlu.run_all(points), corners)
+    return compare_steps(coarse, tlu.run_all(points, workers), corners)
+
+
+def signoff_grid(cell, corners, signoff_runs=SIGNOFF_TLU):
+    """signoff's tlu grid of one cell at each corner, judged from its logs, with the netlists, header and vdd of each run.
+
+    The bench ran on its merged netlist, and signoff's own netlist as extracted lies beside it."""
+    results, inputs = [], {}
+    for corner_name in corners:
+        found = sorted(path for path in Path(signoff_runs).glob(f"{corner_name}_vdd_*") if path.is_dir())
+        if len(found) != 1:
+            raise tech.EvracError(f"tlu: {len(found)} signoff runs at {corner_name} in {signoff_runs}, "
+                                  "allowed: 1, from signoff run --only spec")
+        folder = found[0]
+        vdd = float(re.fullmatch(r".*_vdd_(" + spice.FIGURE + ")", folder.name).group(1))
+        inputs[corner_name] = {"netlist": folder / tlu.BENCH_NETLIST, "extracted": folder / "cells.spice",
+                               "header": folder / "header.spice", "vdd": vdd}
+        for point in tlu.grid_points(cell, inputs[corner_name]["netlist"], corner_name, "", vdd, tlu.BENCH_OHMS, folder):
+            log, place = tlu.finished_log(point["folder"])
+            result = {key: point[key] for key in ("label", "corner", "ohms", "level", "step_ns")}
+            result.update(log, log_folder=place)
+            try:
+                result["latched"] = tlu.judge(log["inom"], log["ilate"])
+            except tlu.NotOff as error:
+                result["latched"], result["refused"] = None, str(error)
+            results.append(result)
+    return results, inputs
+
+
+def fine_signoff(cell, corners, folder, signoff_runs=SIGNOFF_TLU, workers=None):
+    """A cell's grid from signoff's tlu run against a fresh run at a 1 ns step on the same netlist and header."""
+    coarse, inputs = signoff_grid(cell, corners, signoff_runs)
+    points = []
+    for corner_name, found in inputs.items():
+        for path in (found["netlist"], found["header"]):
+            if not path.is_file():
+                raise tech.EvracError(f"tlu: {path} is missing, allowed: the netlist and header of signoff's tlu run")
+        cells = tlu.top_cells(read_netlist(found["netlist"]), found["netlist"])
+        if cell not in cells:
+            raise tech.EvracError(f"tlu: {found['netlist']} has no top cell {cell}, allowed: the cells of signoff's tlu run")
+        head = f".include {found['header'].resolve()}\n"
+        points += tlu.grid_points(cell, found["netlist"].resolve(), corner_name, head, found["vdd"], tlu.BENCH_OHMS,
+                                  Path(folder) / "tlu" / "fine", step_ns=FINE_STEP_NS, nodes=tlu.supply_nodes(cell, cells[cell]))
+    return compare_steps(coarse, tlu.run_all(points, workers), corners, cell)
+
+
+def instance_count(text, cell):
+    """The X lines in a cell's own subcircuit."""
+    count, inside = 0, False
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if not words:
+            continue
+        first = words[0].lower()
+        if first == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+        elif first.startswith(".ends"):
+            inside = False
+        elif inside and first.startswith("x"):
+            count += 1
+    if not count:
+        raise tech.EvracError(f"netlist: no instance in {cell}, allowed: a netlist that holds the cell's devices")
+    return count
+
+
+def agreement(merged, extracted, quantity):
+    """Ratio of the merged netlist's figure to that of the netlist as extracted, refused outside MERGE_BAND."""
+    ratio = merged / extracted if extracted else math.inf
+    low, high = MERGE_BAND
+    if not low <= ratio <= high:
+        raise tech.EvracError(f"ratio: {ratio:.4f} of merged to extracted {quantity}, allowed: {low} to {high}")
+    return ratio
+
+
+def merged_against_extracted(typical, folder, signoff_runs=SIGNOFF_TLU):
+    """The feedback clamp's lowest latching positive grid point of signoff's tlu bench, read from the bench's run on
+    the merged netlist, against a second run on signoff's netlist as extracted with the same header and vdd."""
+    results, inputs = signoff_grid(FEEDBACK, {typical: None}, signoff_runs)
+    found = inputs[typical]
+    for path in (found["extracted"], found["netlist"], found["header"]):
+        if not path.is_file():
+            raise tech.EvracError(f"tlu: {path} is missing, allowed: the netlists and header of signoff's tlu run")
+    level = tlu.lowest(result["level"] for result in results if result["latched"] and result["level"] > 0)
+    if level is None:
+        raise tech.EvracError(f"tlu: no positive grid level latched {FEEDBACK} at {typical} in signoff's tlu run, "
+                              "allowed: a feedback clamp that latches")
+    bench_run = next(result for result in results if result["level"] == level)
+    merged = {name: bench_run[name] for name in tlu.MEASURES}
+    extracted_text = read_netlist(found["extracted"])
+    cells = tlu.top_cells(extracted_text, found["extracted"])
+    if FEEDBACK not in cells:
+        raise tech.EvracError(f"tlu: {found['extracted']} has no top cell {FEEDBACK}, allowed: the cells of signoff's tlu run")
+    head = f".include {found['header'].resolve()}\n"
+    point = tlu.grid_points(FEEDBACK, found["extracted"].resolve(), typical, head, found["vdd"], tlu.BENCH_OHMS,
+                            Path(folder) / "tlu" / "merge", levels=[level], nodes=tlu.supply_nodes(FEEDBACK, cells[FEEDBACK]))[0]
+    again = tlu.run_point(point)
+    if again["latched"] is not True:
+        state = "was not off before the switch" if again.get("refused") else "did not latch"
+        raise tech.EvracError(f"tlu: {FEEDBACK} at {level:+g} V latched on the merged netlist and {state} as extracted, "
+                              "allowed: both latched")
+    ratios = {name: agreement(merged[name], again[name], name) for name in tlu.MEASURES}
+    return {"corner": typical, "level": level, "merged": merged, "extracted": {name: again[name] for name in tlu.MEASURES},
+            "ratios": ratios, "bench_folder": bench_run["log_folder"], "folder": Path(again["folder"]),
+            "instances": (instance_count(read_netlist(found["netlist"]), FEEDBACK), instance_count(extracted_text, FEEDBACK))}
 
 
 def compare_steps(coarse, fine, corners, label=None):
@@ -137,13 +238,15 @@ def compare_steps(coarse, fine, corners, label=None):
     return found
 
 
-def run(folder=RUNS, limits=spice.LIMITS):
+def run(folder=RUNS, limits=spice.LIMITS, workers=None):
     corners = spice.corners(limits)
     typical = spice.typical(corners)
     netlist = ROOT / "build" / "extracted" / f"{CLAMP}.spice"
     read_netlist(netlist)
     return {"ring": ring(netlist, corners[typical], Path(folder) / "tlu" / "ring"), "point": study_against_signoff(typical),
-            "step": fine_step(corners)}
+            "merge": merged_against_extracted(typical, folder),
+            "step": {tlu.FAULT_LABEL: fine_step(corners, workers=workers),
+                     FEEDBACK: fine_signoff(FEEDBACK, corners, folder, workers=workers)}}
 
 
 def ring_section(figures):
@@ -192,22 +295,53 @@ def point_section(figures):
     return rst.section("Transient-latchup study against signoff", text, ("figure", "make tlu", "signoff", "ratio"), rows)
 
 
+def merge_section(figures):
+    merged, extracted = figures["merged"], figures["extracted"]
+    text = f"""
+        signoff extract writes every finger as a device of its own, so the tlu bench merges the fingers
+        of one model with the same nodes and parameters into one instance of m = N before its decks
+        include the netlist. A merged instance takes the mean drain and source areas and perimeters of
+        its fingers, which keeps their sums, and capacitors and series rppd bodies are kept as extracted.
+        This takes {FEEDBACK} from {figures['instances'][1]} instances to {figures['instances'][0]}. The bench
+        latched {FEEDBACK} first at {figures['level']:+g} V of the positive grid through {tlu.BENCH_OHMS} ohm at
+        {figures['corner']}. That point is read from the bench's log in {shown(figures['bench_folder'])} and
+        simulated again on signoff's netlist as extracted, with the same header, in
+        {shown(figures['folder'])}. The ratio of each measure, merged to extracted, must lie between
+        {MERGE_BAND[0]} and {MERGE_BAND[1]}, and both runs must latch. A factor of 2 in any measure falls far
+        outside that band. The table shows that the merged netlist gives the latch, its current at 50 us and
+        the VDD extremes that the bench reports within that band."""
+    rows = [
+        ("instances in the cell", f"{figures['instances'][0]}", f"{figures['instances'][1]}", ""),
+        ("Inom", f"{merged['inom'] * 1e9:.4f} nA", f"{extracted['inom'] * 1e9:.4f} nA", f"{figures['ratios']['inom']:.5f}"),
+        ("current at 50 us", f"{merged['ilate'] * 1e3:.4f} mA", f"{extracted['ilate'] * 1e3:.4f} mA",
+         f"{figures['ratios']['ilate']:.5f}"),
+        ("highest VDD", f"{merged['vddmax']:.4f} V", f"{extracted['vddmax']:.4f} V", f"{figures['ratios']['vddmax']:.5f}"),
+        ("lowest VDD", f"{merged['vddmin']:.4f} V", f"{extracted['vddmin']:.4f} V", f"{figures['ratios']['vddmin']:.5f}"),
+        ("latched", "yes", "yes", ""),
+    ]
+    return rst.section("Merged parallel fingers", text, ("figure", "merged, bench", "as extracted", "ratio"), rows)
+
+
 def step_section(figures):
     text = f"""
-        The planted fault {tlu.FAULT} gives {CLAMP} a feedback nmos, so it latches. Its grid at
-        {tlu.BENCH_OHMS} ohm is run again with a maximum step of {FINE_STEP_NS:g} ns against the bench's
-        {tlu.MAX_STEP_NS} ns, on the netlist that make tlu extracted from the patched copy, and the lowest
-        latching level of each polarity must be the same grid level. A step coarse enough to miss the
-        latch moves that level up the grid."""
-    rows = [(corner, "+" if sign > 0 else "-", tlu.level_text(levels[0]), tlu.level_text(levels[1]))
-            for (corner, sign), levels in figures.items()]
-    header = ("corner", "polarity", f"{tlu.MAX_STEP_NS} ns step", f"{FINE_STEP_NS:g} ns step")
-    return rst.section("Planted feedback fault at a 1 ns step", text, header, rows)
+        The planted fault {tlu.FAULT} gives {CLAMP} a feedback nmos, so it latches, and {FEEDBACK}
+        latches by design. The grid of each at {tlu.BENCH_OHMS} ohm is run again with a maximum step of
+        {FINE_STEP_NS:g} ns against the bench's {tlu.MAX_STEP_NS} ns. The fault runs on the netlist that
+        make tlu extracted from the patched copy and is set against make tlu's grid. {FEEDBACK} runs on
+        the merged netlist and the model header of signoff's tlu run at each corner and is set against
+        that run's grid. The lowest latching level of each polarity must be the same grid level at both steps. A
+        step coarse enough to miss the latch moves that level up the grid."""
+    rows = [(label, corner, "+" if sign > 0 else "-", tlu.level_text(levels[0]), tlu.level_text(levels[1]))
+            for label, found in figures.items() for (corner, sign), levels in found.items()]
+    header = ("design", "corner", "polarity", f"{tlu.MAX_STEP_NS} ns step", f"{FINE_STEP_NS:g} ns step")
+    return rst.section("Feedback clamps at a 1 ns step", text, header, rows)
 
 
 def sections(figures):
-    return ring_section(figures["ring"]) + point_section(figures["point"]) + step_section(figures["step"])
+    return (ring_section(figures["ring"]) + point_section(figures["point"]) + merge_section(figures["merge"])
+            + step_section(figures["step"]))
 
 
 def ratios(figures):
-    return [f"ring ratio = {figures['ring']['ratio']:.4f}, dip ratio = {figures['ring']['dip_ratio']:.4f}"]
+    return [f"ring ratio = {figures['ring']['ratio']:.4f}, dip ratio = {figures['ring']['dip_ratio']:.4f}",
+            f"merged to extracted ilate ratio = {figures['merge']['ratios']['ilate']:.5f}"]

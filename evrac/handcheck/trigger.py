@@ -18,6 +18,7 @@ TAU_LEAST_NS = 25.0
 TRIGGER_STEP = 0.4
 TRIGGER_FRACTION = 0.632
 DEPLETION_BIASES = tuple(round(0.05 * step, 2) for step in range(11))
+TYPICAL = {"process": "tt", "res": "typ", "cap": "typ", "temp": 25}
 
 
 def resistor_bodies(gds, cell):
@@ -57,11 +58,11 @@ def hand_resistance(bodies, kit=tech.DEFAULT_KIT):
     return sum(sheet * body["squares"] + 2 * head / (body["width"] * 1e-6) for body in bodies)
 
 
-def resistor_chain(text, source="netlist"):
+def resistor_chain(text, source="netlist", cell=CLAMP):
     """The rppd devices and the two outer nodes of the chain they form."""
     parts = devices(text, "rppd")
     if not parts:
-        raise tech.EvracError(f"netlist: {source} holds no rppd device, allowed: an extracted {CLAMP}")
+        raise tech.EvracError(f"netlist: {source} holds no rppd device, allowed: an extracted {cell}")
     ends = Counter(node for part in parts for node in part["nodes"][:2])
     outer = sorted(node for node, count in ends.items() if count == 1)
     if len(outer) != 2 or any(count > 2 for count in ends.values()):
@@ -78,17 +79,18 @@ def capacitor_finger(text, source="netlist"):
     return shapes.pop()
 
 
-def simulate_resistance(parts, outer, folder, kit=tech.DEFAULT_KIT):
-    """DC resistance of the rppd chain alone at tt, 25 C, in ohm."""
-    lines = [f"* hand check: rppd chain of {CLAMP} from {outer[0]} to {outer[1]} at tt, 25 C",
-             corner_models(tech.kit_root(kit))]
+def simulate_resistance(parts, outer, folder, kit=tech.DEFAULT_KIT, corner=TYPICAL, volts=0.1, cell=CLAMP):
+    """DC resistance of the rppd chain alone at one corner, volts over the current they drive, in ohm."""
+    models = corner_models(tech.kit_root(kit), corner["process"], corner["res"], corner["temp"], corner.get("cap", "typ"))
+    lines = [f"* hand check: rppd chain of {cell} from {outer[0]} to {outer[1]} at {corner['process']}, "
+             f"{corner['temp']} C, res_{corner['res']}", models]
     lines += [f"{part['name']} {part['nodes'][0]} {part['nodes'][1]} 0 rppd w={part['w']:g}u l={part['l']:g}u"
               for part in parts]
-    lines += [f"Vtest {outer[0]} 0 dc 0.1",
+    lines += [f"Vtest {outer[0]} 0 dc {volts:g}",
               f"Vreturn {outer[1]} 0 dc 0",
-              ".dc Vtest 0 0.1 0.05",
-              ".meas dc itest find i(Vtest) at=0.1",
-              ".meas dc resistance_ohm param='-0.1/itest'",
+              f".dc Vtest 0 {volts:g} {volts / 2:g}",
+              f".meas dc itest find i(Vtest) at={volts:g}",
+              f".meas dc resistance_ohm param='-{volts:g}/itest'",
               ".end", ""]
     output, returncode = ngspice(folder, "resistor", "\n".join(lines), kit)
     return parse_figure(output, "resistance_ohm", returncode)

@@ -1,0 +1,8 @@
+* x2 attempt 1: trigger of ev_clamp_rc_dh, inverter pmos doubled
+.subckt ev_clamp_rc_dh_x2 VDD VSS
+XR1 VDD rc VSS rppd w=0.5u l=304u
+XC1 VSS rc VSS VSS sg13_hv_nmos w=32u l=4u ng=16 m=1
+XMp1 gate rc VDD VDD sg13_lv_pmos w=16.72u l=0.13u ng=8 m=1
+XMn1 gate rc VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 m=1
+XMclamp VDD gate VSS VSS sg13_lv_nmos w=124.8u l=0.13u ng=48 m=1
+.ends ev_clamp_rc_dh_x2

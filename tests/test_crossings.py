@@ -1,0 +1,122 @@
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from test_benches import CLAMPS, run, switched
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "benches" / "crossings.py"
+ALLOWED = "allowed: lines of time and current as wrdata writes them"
+
+spec = importlib.util.spec_from_file_location("crossings", SCRIPT)
+crossings = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(crossings)
+
+
+def post(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+
+
+def wave(folder, cell, text):
+    path = folder / f"{cell}.current"
+    path.write_text(text)
+    return path
+
+
+# 100 ohm behind the switch still draws 1.2 V / 150 ohm = 8 mA once the pulse is over
+ONCE = switched(100, 0)
+TWICE = switched(440, 0)
+THRICE = switched(100, 0, 100e-9, 300e-9)
+
+
+@pytest.mark.parametrize("bench", ["pulse", "edge"])
+@pytest.mark.parametrize("netlists", [(ONCE, TWICE, THRICE), (THRICE, ONCE, TWICE)])
+def test_counts_each_cell_on_its_own(tmp_path, bench, netlists):
+    deck, _ = run(tmp_path, bench, dict(zip(CLAMPS, netlists)))
+    assert deck.returncode == 0, deck.stderr
+
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    counts = {ONCE: 1, TWICE: 2, THRICE: 3}
+    assert sorted(result.stdout.splitlines()) == sorted(f"{cell}_crossings = {counts[netlist]}" for cell, netlist in zip(CLAMPS, netlists))
+
+
+def test_passes_before_the_guard_window_are_not_counted(tmp_path):
+    # 8 mA from 10 to 14.9 us, then on at the edge and off 100 ns later
+    run(tmp_path, "pulse", {cell: switched(100, -10e-6, -5.1e-6, 0, 100e-9) for cell in CLAMPS})
+    result = post(tmp_path)
+    assert result.stdout.splitlines() == [f"{cell}_crossings = 2" for cell in sorted(CLAMPS)]
+
+
+def test_reads_wrdata_lines(tmp_path):
+    path = wave(tmp_path, "ev_clamp_rc_dh", " 0.00000000e+00  1.20000000e-12 \n 2.00000100e-05  6.00000000e-03 \n")
+    assert crossings.read(path) == [[0.0, 1.2e-12], [2.000001e-05, 6e-3]]
+
+
+@pytest.mark.parametrize("current, count", [("5.00000000e-03", 0), ("5.00000100e-03", 2)])
+def test_level_itself_is_not_above(tmp_path, current, count):
+    path = wave(tmp_path, "ev_clamp_rc_dh", f"0 0\n1e-9 {current}\n2e-9 0\n")
+    assert crossings.crossings(crossings.read(path)) == count
+
+
+def test_counts_a_fall_from_above(tmp_path):
+    assert crossings.crossings([[0, 6e-3], [1e-9, 6e-3], [2e-9, 1e-3]]) == 1
+
+
+GARBLED = {
+    "text line": ("time current\n0 0\n1e-9 1e-3\n", "line 1 is not two numbers"),
+    "three columns": ("0 0\n1e-9 1e-3 7\n", "line 2 is not two numbers"),
+    "one column": ("0 0\n1e-9\n", "line 2 is not two numbers"),
+    "blank line": ("0 0\n\n1e-9 1e-3\n", "line 2 is not two numbers"),
+    "not finite": ("0 0\n1e-9 nan\n", "line 2 holds a value that is not finite"),
+    "time going back": ("0 0\n2e-9 1e-3\n1e-9 0\n", "line 3 goes back in time"),
+    "one point": ("0 0\n", "holds fewer than two points"),
+    "empty": ("", "holds fewer than two points"),
+}
+
+
+@pytest.mark.parametrize("case", GARBLED)
+def test_garbled_file_fails_in_one_line(tmp_path, case):
+    text, problem = GARBLED[case]
+    path = wave(tmp_path, "ev_clamp_rc_dh", text)
+    with pytest.raises(crossings.Garbled, match=problem):
+        crossings.read(path)
+
+    # a good file sorted ahead of the garbled one must not get its figure printed either
+    wave(tmp_path, "ev_clamp_fb_dh", "0 0\n1e-9 6e-3\n")
+    result = post(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.splitlines() == [f"error: ev_clamp_rc_dh.current: {problem}, {ALLOWED}"]
+
+
+def test_unreadable_file_fails_in_one_line(tmp_path):
+    (tmp_path / "ev_clamp_rc_dh.current").mkdir()
+    result = post(tmp_path)
+    assert result.returncode != 0
+    assert result.stderr.splitlines() == [f"error: ev_clamp_rc_dh.current: can't be read (IsADirectoryError), {ALLOWED}"]
+
+
+def test_empty_run_folder_fails(tmp_path):
+    result = post(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.splitlines() == [f"error: SIGNOFF_DIR: {tmp_path} holds no CELL.current, allowed: the folder of a pulse or edge run"]
+
+
+def test_missing_run_folder_fails(tmp_path):
+    result = post(tmp_path / "none")
+    assert result.returncode != 0
+    assert result.stderr.splitlines() == [f"error: SIGNOFF_DIR: {tmp_path / 'none'} is not a folder, allowed: the run folder that signoff gives a post step"]
+
+
+def test_unset_run_folder_fails():
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert result.stderr.splitlines() == ["error: SIGNOFF_DIR: not set, allowed: the run folder that signoff gives a post step"]

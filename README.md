@@ -10,13 +10,29 @@ Evrac is a library of double-height core cells for IHP SG13G2 that keep the core
 | ev_decap_dh | decoupling capacitor, sg13_lv_pmos gates in inversion | 8 sites | drawn |
 | ev_clamp_rc_dh | RC-triggered rail clamp, rppd and thick-oxide trigger, one skewed inverter, sg13_lv_nmos clamp | nf = 24, 180 sites | drawn |
 | ev_guard_dh | guard-ring spacer between a clamp and logic, closed ptap1 rings on VSS and ntap1 rings on VDD | 11 sites, at least 5 | drawn |
-| ev_clamp_rc_dh_x2, ev_clamp_ggn_dh, ev_clamp_fb_dh, ev_scr_qn_dh | further clamps and an SCR | | planned |
+| ev_clamp_rc_dh_x2 | RC-triggered rail clamp of twice the clamp width, with twice the trigger and an inverter pmos eight times that of ev_clamp_rc_dh | nf = 48, 372 sites | drawn |
+| ev_clamp_fb_dh | ev_clamp_rc_dh with a feedback sg13_lv_nmos from rc to VSS and a feedback sg13_hv_pmos from VDD to rc, both gated by the clamp gate, which hold the clamp on after an edge | nf = 24, 218 sites | drawn |
+| ev_clamp_ggn_dh, ev_scr_qn_dh | grounded-gate clamp and an SCR | | planned |
 
-Every cell has two ports, VDD and VSS, and sits on the site ev_dh_site (0.48 by 7.56 um, CLASS CORE, SYMMETRY X Y). The clamp's trigger node and clamp gate carry the labels `rc` and `gate` in the top cell, so benches probe them as `v(xdut.rc)` and `v(xdut.gate)`. ev_guard_dh holds four closed rings, each contacted and joined to its rail on Metal1: a ptap1 ring around the substrate of each half, and an ntap1 ring on each side of the VDD rail's tap strip in the NWell band. That strip runs edge to edge, so a single ring around the band would merge with it and could no longer be checked as a closed loop. doc/datasheet.rst lists the clamp's figures. The template figures are measured from the kit's own cells and listed in doc/template.rst. Planned parts and every figure not yet met stand in signoff/pending.
+Every cell has two ports, VDD and VSS, and sits on the site ev_dh_site (0.48 by 7.56 um, CLASS CORE, SYMMETRY X Y). Each clamp's trigger node and clamp gate carry the labels `rc` and `gate` in the top cell, so benches probe them as `v(xdut.rc)` and `v(xdut.gate)`. ev_guard_dh holds four closed rings, each contacted and joined to its rail on Metal1: a ptap1 ring around the substrate of each half, and an ntap1 ring on each side of the VDD rail's tap strip in the NWell band. That strip runs edge to edge, so a single ring around the band would merge with it and could no longer be checked as a closed loop. doc/datasheet.rst lists the clamps' figures, and the six trigger stand-ins that were tried for ev_clamp_rc_dh_x2 before it was drawn. The template figures are measured from the kit's own cells and listed in doc/template.rst. Planned parts and every figure not yet met stand in signoff/pending.
 
 ## Liberty
 
-lib/evrac_typ_1p20V_25C.lib and lib/evrac_slow_1p08V_125C.lib describe ev_tap_dh, ev_decap_dh, ev_guard_dh and ev_clamp_rc_dh at the two signed-off corners, each at its own corner's supply as nom_voltage. Each cell has its area, the pg_pins VDD (primary_power) and VSS (primary_ground) with their voltage_map, and its leakage in pW as cell_leakage_power and one leakage_power group. evrac/characterise.py measures the leakage on the netlists that `signoff extract` writes, with the leak bench's stimulus. VDD ramps to the supply over 100 us and the current is read at 1 ms, because the clamp's DC operating point is not trusted. Every cell is dont_use and dont_touch, so synthesis never picks one and resizing never changes one, and ev_decap_dh is marked is_decap_cell as the kit marks sg13g2_decap_4. The cells have no signal pins and so no timing arcs.
+lib/evrac_typ_1p20V_25C.lib and lib/evrac_slow_1p08V_125C.lib describe ev_tap_dh, ev_decap_dh, ev_guard_dh, ev_clamp_rc_dh, ev_clamp_rc_dh_x2 and ev_clamp_fb_dh at the two signed-off corners, each at its own corner's supply as nom_voltage. Each cell has its area, the pg_pins VDD (primary_power) and VSS (primary_ground) with their voltage_map, and its leakage in pW as cell_leakage_power and one leakage_power group. evrac/characterise.py measures the leakage on the netlists that `signoff extract` writes, with the leak bench's stimulus. VDD ramps to the supply over 100 us and the current is read at 1 ms, because a clamp's DC operating point is not trusted, and that of ev_clamp_fb_dh is the latch's middle state. Every cell is dont_use and dont_touch, so synthesis never picks one and resizing never changes one, and ev_decap_dh is marked is_decap_cell as the kit marks sg13g2_decap_4. The cells have no signal pins and so no timing arcs.
+
+## Benches
+
+signoff runs every bench at both locked corners on the netlists that `signoff extract` writes, one ngspice thread a run.
+
+| bench | stimulus | figures for each clamp |
+|---|---|---|
+| leak | VDD ramped to 1.2 V over 100 us, current read at 1 ms | CELL_na, and io_clamp_na for the kit's sg13g2_IOPadVdd |
+| ramp | VDD from 0 to 1.2 V in 10 us | CELL_ipk_ua |
+| pulse | VDD ramped from 0 to vdd over 10 us, then at 20 us a source from vdd to 2.5 V behind 50 ohm, 10 ns rise, 200 ns wide | CELL_ion_ma in the first 30 ns after the edge, CELL_hold_ns above 5 mA, CELL_vpk_v, CELL_crossings |
+| edge | as pulse, 1 ns rise | as pulse |
+| tlu | 200 pF charged to each of 22 levels from -1 kV to 1 kV, switched onto VDD through 5 ohm and 1.3 uH at 30 us, read at 50 us | CELL_latched, CELL_pos_v, CELL_neg_v, CELL_vddpk_v |
+
+The pulse and edge decks start from a powered supply, because the DC operating point of ev_clamp_fb_dh is the latch's middle state. A clamp that draws more than 1 uA in the last 5 us before the edge gets no figure, and its row fails. Each deck writes the current of every clamp from the edge on, and benches/crossings.py counts how often it passes 5 mA, either way. The tlu bench merges the parallel fingers that `signoff extract` writes as devices of their own into one instance with m set to their count and their mean drain and source areas and perimeters, and writes that netlist as cells_merged.spice beside signoff's cells.spice. A run then takes 2 to 3 s instead of 9 to 28 s.
 
 ## Set-up
 
@@ -45,7 +61,7 @@ The project needs these tools on `PATH`:
 | command | does |
 |---|---|
 | `klayout -zz -r evrac/build.py -rd cell=ev_decap_dh -rd width_sites=8` | writes build/gds/ev_decap_dh.gds |
-| `klayout -zz -r evrac/build.py -rd cell=ev_clamp_rc_dh -rd nf=24` | writes build/gds/ev_clamp_rc_dh.gds; nf sets the clamp fingers, split between both halves |
+| `klayout -zz -r evrac/build.py -rd cell=ev_clamp_rc_dh -rd nf=24` | writes build/gds/ev_clamp_rc_dh.gds; nf sets the clamp fingers, split between both halves, as for ev_clamp_rc_dh_x2 and ev_clamp_fb_dh |
 | `klayout -zz -r evrac/pcells.py -rd list=1` | prints every PCell of the library Evrac with its parameters and defaults |
 | `evrac.place(layout, "ev_decap_dh", width_sites="8")` | builds the cell into a klayout.db layout and returns it |
 | `evrac.place(layout, "ev_guard_dh", width_sites="11")` | builds a guard of 11 sites; below 5 sites the openings of the ptap1 rings fall under the kit's least enclosed Activ area (Act.e), and the width is refused |
@@ -58,8 +74,8 @@ The project needs these tools on `PATH`:
 | `make template` | measures sg13g2_stdcell and writes doc/template.rst |
 | `make tlu` | the transient-latchup study: every drawn clamp and the planted fault rc_with_feedback at R = 0, 5, 10, 20 and 30 ohm, both polarities and both corners, with four bisection steps below each lowest latching level, into doc/tlu.rst and doc/tlu_waves.png; its runs are spread over `nproc` workers, one ngspice thread each |
 | `make handcheck` | after `make tlu`: runs every subject of evrac/handcheck/ (`python3 -m evrac.handcheck`), which compares the decap's capacitance and the RC clamp's rppd resistance, trigger time constant and leakage with hand figures, the typical library's leakage with the leak bench, the latchup ring's frequency and dip with hand figures, one point of the study with signoff's tlu bench, and the planted fault's lowest latching levels at a 1 ns step, into doc/hand_checks.rst |
-| `make corners` | runs the spec benches at both corners and writes doc/datasheet.rst with its pulse plot (needs matplotlib, which it installs) |
-| `python3 evrac/tlu.py bench` | the tlu bench that signoff runs at each corner: the grid at R = 5 ohm for every cell of `$SIGNOFF_NETLIST`, each run in its own folder under `$SIGNOFF_DIR` |
+| `make corners` | runs the spec benches at both corners, reruns the pulse deck with the waveforms written out and the x2's trigger stand-ins of benches/stand_ins through the pulse and edge benches, and writes doc/datasheet.rst with its pulse plots |
+| `python3 evrac/tlu.py bench` | the tlu bench that signoff runs at each corner: the grid at R = 5 ohm for every top cell of `$SIGNOFF_NETLIST`, ports taken by name, each run in its own folder under `$SIGNOFF_DIR`; a run that stops with a time step too small is repeated at 2.5 ns and then 1 ns |
 | `make deps` | makes build/venv from requirements.txt when the python3 on `PATH` lacks a package, and checks that klayout and signoff are on `PATH` |
 | `make drc`, `make lvs`, `make pex` | `signoff run --only drc`, `--only lvs` and `signoff extract` |
 
@@ -107,9 +123,10 @@ The default leaves 1.39 um for kit cells whose diffusion lies nearer their edge 
 
 | fault | patch | caught by |
 |---|---|---|
-| rc_node_cut | removes the Metal2 jumper from the rppd to the trigger node rc | lvs of ev_clamp_rc_dh; the typical leak row |
+| rc_node_cut | removes the Metal2 jumper from the rppd to the trigger node rc, in the code that draws the three RC clamps | lvs of ev_clamp_rc_dh; the typical leak row |
 | rail_to_vdd | labels the template's top rail VDD over its ptap1 strip | lvs of ev_guard_dh; lef of ev_guard_dh, pins |
 | rc_with_feedback | adds a feedback sg13_lv_nmos (1 by 0.13 um) from rc to VSS, gated by gate, to ev_clamp_rc_dh in layout and schematic | the tlu row of ev_clamp_rc_dh, tlu_rc |
+| fb_trigger_cut | leaves the trigger capacitor out of ev_clamp_fb_dh in layout and schematic | the pulse row of ev_clamp_fb_dh, pulse_fb, at tt |
 | guard_ring_gap | stops one leg of every guard_ring halfway | `make spacing`, which reports the open ring |
 
 The times below are from one run of `.ci/run` on a clean clone of commit 072265a with an empty HOME, held to two cores with `taskset -c 0,1`, on 2026-12-20. The signoff run holds the tlu bench, whose command prints its own time at each corner after the test step, and the faults check, which runs the tlu row again on the planted feedback fault.
@@ -135,7 +152,7 @@ The times below are from one run of `.ci/run` on a clean clone of commit 072265a
 | cells/ | schematics (CELL.spice, written apart from the layout) and Verilog (CELL.v) |
 | lef/ | lef/evrac.lef, generated from the drawn layouts by evrac/lef.py |
 | lib/ | the Liberty libraries evrac_typ_1p20V_25C.lib and evrac_slow_1p08V_125C.lib, generated by evrac/characterise.py |
-| benches/ | ngspice decks run by signoff, and io_clamp.py, which runs the kit's pad clamp after each leak run; the tlu bench is a command, evrac/tlu.py |
+| benches/ | ngspice decks run by signoff; io_clamp.py, which runs the kit's pad clamp after each leak run; crossings.py, which counts the passes of each clamp's current through 5 mA after each pulse and edge run; stand_ins/, the trigger stand-ins tried for ev_clamp_rc_dh_x2; the tlu bench is a command, evrac/tlu.py |
 | signoff/ | evrac.toml, the locked evrac.limits.toml, pending |
 | doc/ | template.rst, design_review.rst, hand_checks.rst, datasheet.rst and tlu.rst, with their plots |
 | block/ | the routed test block: RTL, SDC, the flow's config.mk and the clamp placement script |

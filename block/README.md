@@ -1,6 +1,6 @@
 # Test block
 
-evrac_block is a small logic design routed with every central Evrac cell, so that the cells are shown to place, connect to the power grid and pass DRC and LVS in a real block. The logic holds a 32-bit and a 16-bit LFSR, a 24-bit counter and an 8-bit signature register (src/evrac_block.v), constrained to a 10 ns clock (constraint.sdc). `make block` runs OpenROAD-flow-scripts on config.mk for the ihp-sg13g2 platform into build/block/, with NUM_CORES from nproc and OR_SEED = 1, and copies 6_final.odb and 6_final.gds to build/block/, where signoff's routed check reads them.
+evrac_block is a small logic design routed with every row cell of the Evrac library, so that the cells are shown to place, connect to the power grid and pass DRC and LVS in a real block. The logic holds a 32-bit and a 16-bit LFSR, a 24-bit counter and an 8-bit signature register (src/evrac_block.v), constrained to a 10 ns clock (constraint.sdc). `make block` runs OpenROAD-flow-scripts on config.mk for the ihp-sg13g2 platform into build/block/, with NUM_CORES from nproc and OR_SEED = 1, and copies 6_final.odb and 6_final.gds to build/block/, where signoff's routed check reads them.
 
 | file | holds |
 |---|---|
@@ -15,20 +15,46 @@ The die is 345.6 by 190 um and the core 305.28 by 143.64 um, which holds 38 rows
 
 ## Clamp groups
 
-Global placement knows nothing of the 5 um rule, so the clamp groups are not left to it. place_clamps.tcl places them fixed after `cut_rows` and before global placement, as tap insertion does. A group is ev_guard_dh, ev_clamp_rc_dh and ev_guard_dh (202 sites) on one double-height row. The double-height rows above and below hold ev_tap_dh and ev_decap_dh across the same width and one site past each end (three taps and 24 decaps), so no logic lands within 5 um of the clamp. Groups stand on double-height rows 3 and 11, starting 20.16 um into the core and repeating every 151.2 um, which is twice the pitch of the TopMetal1 stripes. Every group thus sits alike under the stripes, and the stripes' via stacks stay clear of the clamp's two Metal2 jumpers. The block holds four groups.
+Global placement knows nothing of the 5 um rule, so the clamp groups are not left to it. place_clamps.tcl places them fixed after `cut_rows` and before global placement, as tap insertion does. A group is ev_guard_dh, a clamp and ev_guard_dh on one double-height row. The double-height rows above and below hold ev_tap_dh and ev_decap_dh across the same width, from one site before the left guard to at least one site past the right guard, so no logic lands within 5 um of the clamp. The run is rounded up to whole taps, with a tap at each end and a third in the middle where the count of sites needs it.
+
+Each clamp row names its clamp master, and the width of a group is taken from that master in the LEF.
+
+| double-height row | clamp | clamp width | groups | tap and decap run |
+|---|---|---|---|---|
+| 3 | ev_clamp_rc_dh | 180 sites (86.4 um) | 2 | 204 sites, 3 taps and 24 decaps |
+| 9 | ev_clamp_fb_dh | 218 sites (104.64 um) | 2 | 244 sites, 3 taps and 29 decaps |
+| 15 | ev_clamp_rc_dh_x2 | 372 sites (178.56 um) | 1 | 396 sites, 3 taps and 48 decaps |
+
+The first group of a row starts 20.16 um into the core, and further groups follow at the smallest multiple of 75.6 um that clears the run, so that every group of a master sits alike under the TopMetal1 stripes. The stripes of the platform's power grid are 2.2 um wide, VSS centred 13.6 um into the core and VDD 37.8 um on, and each one drops a via stack onto every rail it crosses, with pads on Metal2 to Metal5 up to 0.31 um either side of the rail's centre line. A clamp's own shapes on Metal2 and above that come within 0.81 um of a rail's centre line (the clamps' Metal2 jumpers) must stay 0.5 um clear of every stripe. Where they would not, the group moves by whole sites to the nearest clear position within one stripe pitch.
+
+The script stops the flow with one of these errors instead of dropping a group:
+
+| error | cause |
+|---|---|
+| FLW-0901 | the master is not in the LEF |
+| FLW-0902 | the floorplan has no ev_dh_site rows |
+| FLW-0903 | a clamp row is not 1 to 17, so it lacks a row on one side |
+| FLW-0905 | a double-height row starts on no VSS rail |
+| FLW-0906 | two clamp rows are less than 3 apart and share a neighbouring row |
+| FLW-0907 | the clamp is not whole sites wide |
+| FLW-0908 | the group does not fit the core, which allows a clamp of at most 612 sites (293.76 um) |
+| FLW-0909 | no position keeps the clamp's upper shapes clear of the stripes |
+| FLW-0910 | the list of clamp rows is not pairs of row and master |
+| FLW-0911 | the master is not a clamp (ev_clamp_* or ev_scr_*), which evrac/spacing.py would not check |
 
 ## Results
 
-From `make block` on 2026-12-19, with NUM_CORES = 8:
+From `make block` on 2026-12-20, with NUM_CORES = 8 on a shared machine (load average 27 at the end of the run):
 
 | figure | value |
 |---|---|
 | logic cells after synthesis | 383 |
-| Evrac cells | 4 ev_clamp_rc_dh, 8 ev_guard_dh, 192 ev_decap_dh, 24 ev_tap_dh |
-| worst setup slack, typical corner | 6.78 ns at 10 ns |
-| nearest logic to a clamp, by the spacing rule | 6.315 um (sg13g2_xnor2_1 beyond a guard) |
-| flow wall time | 82 s |
+| Evrac cells | 2 ev_clamp_rc_dh, 2 ev_clamp_fb_dh, 1 ev_clamp_rc_dh_x2, 10 ev_guard_dh, 308 ev_decap_dh, 30 ev_tap_dh |
+| worst setup slack, typical corner | 6.70 ns at 10 ns |
+| detailed routing violations | 0 |
+| nearest logic to a clamp, by the spacing rule | 7.014 um (sg13g2_dfrbpq_1 on the row above an ev_clamp_fb_dh, left of its tap and decap run) |
+| flow wall time | 418 s, of which global and detailed routing 261 s |
 
 ## Checks
 
-signoff's routed check runs DRC and LVS on the block, and evrac/spacing.py checks the spacing rule on build/block/6_final.gds in `make block`. tests/test_block.py moves one group two row pairs up, onto logic, and expects the spacing rule to fail. The flow's fill step uses sg13g2_fill_1 and sg13g2_fill_2 only, because the kit's decap cells carry device diffusion, which the spacing rule counts. The flow's own `make lvs` fails as installed, so the block's LVS is signoff's.
+signoff's routed check runs DRC and LVS on the block, and evrac/spacing.py checks the spacing rule on build/block/6_final.gds in `make block`. tests/test_block.py checks that a clamp of each master is placed between two guards, with taps and decaps on both neighbouring rows and its device diffusion 5 um from logic, and that no via stack of the power grid comes within the Metal2 to Metal5 spacing (0.21 um) of a clamp's upper shapes. It moves the lowest group of each master two row pairs onto logic and expects the spacing rule to fail. It also runs place_clamps.tcl on the block's floorplan with stand-in clamps, at and just past each limit of the table above. The flow's fill step uses sg13g2_fill_1 and sg13g2_fill_2 only, because the kit's decap cells carry device diffusion, which the spacing rule counts. The flow's own `make lvs` fails as installed, so the block's LVS is signoff's.

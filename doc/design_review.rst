@@ -24,7 +24,7 @@ First review
      - Planted faults named checks that cannot fire. A cut trigger leaves the clamp on, so its pulse row passes, and abutment never sees a rail moved to VDD.
      - high
      - A cut trigger is caught by lvs and the typical leak row, a moved rail by lvs and lef. No pulse row is a catch.
-     - Fault entries rc_node_cut_lvs and rc_node_cut_leak, both caught in signoff run signoff/evrac.toml --only faults of 2026-12-19: lvs found rc split from the resistor's end, and leak_rc_typ read 2.7e7 nA against 5 nA. No pulse row is a catch. The moved rail is planted by tests/faults/rail_to_vdd.patch, and in the same run rail_to_vdd_lvs was caught by lvs of ev_guard_dh (VDD and VSS shorted through the substrate) and rail_to_vdd_lef by lef of ev_guard_dh (a VSS pin off its net's Metal1)
+     - Fault entries rc_node_cut_lvs and rc_node_cut_leak, both caught in signoff run signoff/evrac.toml --only faults of 2026-12-19 and again in .ci/run at 707ec9e: lvs found rc split from the resistor's end, and leak_rc_typ read 2.7e7 nA against 5 nA. No pulse row is a catch. The moved rail is planted by tests/faults/rail_to_vdd.patch, and in the same run rail_to_vdd_lvs was caught by lvs of ev_guard_dh (VDD and VSS shorted through the substrate) and rail_to_vdd_lef by lef of ev_guard_dh (a VSS pin off its net's Metal1)
    * - 3
      - Without a power-up the feedback clamp starts latched, so the latch result followed the start and not the stimulus.
      - high
@@ -39,7 +39,7 @@ First review
      - The no-latch row could never fail for the RC clamps in the kit's models.
      - medium
      - A planted feedback NMOS in the RC clamp must fail the tlu row. The ggn clamp runs through the bench as a study only.
-     - Fault entry rc_with_feedback (tests/faults/rc_with_feedback.patch, a 1 by 0.13 um feedback nmos from rc to VSS in layout and schematic) was caught by spec:tlu_rc in signoff run signoff/evrac.toml of 2026-12-19, with 20 of 22 grid points latched. doc/tlu.rst says that the RC clamps have no latching path in the kit's models, and gives the fault's rows beside the clean clamp's. The ggn clamp's study is pending: plan:cell:ev_clamp_ggn_dh and plan:view:models
+     - Fault entry rc_with_feedback (tests/faults/rc_with_feedback.patch, a 1 by 0.13 um feedback nmos from rc to VSS in layout and schematic) was caught by spec:tlu_rc in signoff run signoff/evrac.toml of 2026-12-19 and again in .ci/run at 707ec9e, with 20 of 22 grid points latched. doc/tlu.rst says that the RC clamps have no latching path in the kit's models, and gives the fault's rows beside the clean clamp's. The ggn clamp's study is pending: plan:cell:ev_clamp_ggn_dh and plan:view:models
    * - 6
      - The latch grid started above the feedback clamp's latch level.
      - medium
@@ -90,7 +90,7 @@ Review of the transient-latchup bench and the x2 and feedback clamps
      - The pulse and edge decks start from the DC operating point, which for the bistable feedback clamp is the latch's middle state, so a clamp with no trigger capacitor still turns on.
      - high
      - The pulse and edge decks ramp VDD from 0 over 10 us, apply the edge at 20 us and refuse a run that draws more than 1 uA before it. A planted fault cuts the feedback clamp's trigger capacitor and must fail its typical pulse row.
-     - benches/pulse.sp and benches/edge.sp ramp VDD over 10 us and apply the edge at 20 us, and print no figure for a clamp that draws over 1 uA from 15 to 20 us. tests/test_benches.py runs stand-ins of 1.19 and 1.21 Mohm, each cell in turn refused beside the others. Rerun on ev_clamp_rc_dh in signoff run signoff/evrac.toml --only spec of 2026-12-20, its figures moved by under 0.5 % from the DC start of 2026-12-19 (14.72 against 14.7 mA and 17.67 against 17.7 mA under the 10 ns edge). Fault entry fb_trigger_cut (tests/faults/fb_trigger_cut.patch, the trigger capacitor left out of layout and schematic) is caught by pulse_fb in the faults check of signoff run signoff/evrac.toml
+     - benches/pulse.sp and benches/edge.sp ramp VDD over 10 us and apply the edge at 20 us, and print no figure for a clamp that draws over 1 uA from 15 to 20 us. tests/test_benches.py runs stand-ins of 1.19 and 1.21 Mohm, each cell in turn refused beside the others. Rerun on ev_clamp_rc_dh in signoff run signoff/evrac.toml --only spec of 2026-12-20, its figures moved by under 0.5 % from the DC start of 2026-12-19 (14.72 against 14.7 mA and 17.67 against 17.7 mA under the 10 ns edge). Fault entry fb_trigger_cut (tests/faults/fb_trigger_cut.patch, the trigger capacitor left out of layout and schematic) is not caught by pulse_fb on the extracted layout. In .ci/run at 707ec9e the cut clamp gave 27.1 mA at tt and 23.9 mA at ss, because the 4.9 fF of wiring capacitance from rc to VSS holds rc behind VDD long enough to start the clamp, and the feedback then latches it. Without that capacitance the same netlist gives 0.06 mA. The fault stands open: evrac:faults:fb_trigger_cut
    * - 10
      - Only the clamp was sized, but the feedback devices decide two locked rows. A weak feedback nmos loses the latch at ss, and a minimum-length feedback pmos shunts the trigger resistor.
      - medium

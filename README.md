@@ -126,22 +126,22 @@ The default leaves 1.39 um for kit cells whose diffusion lies nearer their edge 
 | rc_node_cut | removes the Metal2 jumper from the rppd to the trigger node rc, in the code that draws the three RC clamps | lvs of ev_clamp_rc_dh; the typical leak row |
 | rail_to_vdd | labels the template's top rail VDD over its ptap1 strip | lvs of ev_guard_dh; lef of ev_guard_dh, pins |
 | rc_with_feedback | adds a feedback sg13_lv_nmos (1 by 0.13 um) from rc to VSS, gated by gate, to ev_clamp_rc_dh in layout and schematic | the tlu row of ev_clamp_rc_dh, tlu_rc |
-| fb_trigger_cut | leaves the trigger capacitor out of ev_clamp_fb_dh in layout and schematic | the pulse row of ev_clamp_fb_dh, pulse_fb, at tt |
+| fb_trigger_cut | leaves the trigger capacitor out of ev_clamp_fb_dh in layout and schematic | meant for the pulse row of ev_clamp_fb_dh, pulse_fb, at tt, which it does not fail on the extracted layout: the wiring capacitance of rc and the feedback still turn the clamp on (signoff/pending) |
 | guard_ring_gap | stops one leg of every guard_ring halfway | `make spacing`, which reports the open ring |
 
-The times below are from one run of `.ci/run` on a clean clone of commit 072265a with an empty HOME, held to two cores with `taskset -c 0,1`, on 2026-12-20. The signoff run holds the tlu bench, whose command prints its own time at each corner after the test step, and the faults check, which runs the tlu row again on the planted feedback fault.
+The times below are from one run of `.ci/run` on a clean clone of commit 707ec9e with an empty HOME, held to two cores with `taskset -c 0,1`, on 2026-12-20, while other jobs ran on the machine's remaining cores. The signoff run holds the tlu bench, whose command prints its own time at each corner, and the faults check, which runs the tlu row again on the planted feedback fault and the pulse row on the cut feedback trigger. That run ended in SIGNOFF FAIL because fb_trigger_cut was not caught, and the fault now stands in signoff/pending.
 
 | step | wall time |
 |---|---|
-| install | 5 s |
-| make cells | 14 s |
-| make block, with the spacing rule on its GDS | 316 s |
-| pytest | 112 s |
-| signoff run, with signoff extract and the Liberty characterisation before it | 649 s |
-| of which the spec check | 372 s |
-| of which the tlu bench, 22 runs at each corner, both corners at once | 190 s |
-| of which the faults check | 269 s |
-| whole run | 1098 s |
+| install | 34 s |
+| make cells | 27 s |
+| make block, with the spacing rule on its GDS | 740 s |
+| pytest | 274 s |
+| signoff run, with signoff extract and the Liberty characterisation before it | 1548 s |
+| of which the spec check | 935 s |
+| of which the tlu bench, 66 runs at each corner, both corners at once | 155 s |
+| of which the faults check | 596 s |
+| whole run | 2625 s |
 
 ## Folders
 

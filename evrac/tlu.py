@@ -517,11 +517,14 @@ def own_copies(designs, folder):
     folder.mkdir(parents=True, exist_ok=True)
     copies = {}
     for label, (text, merged) in texts.items():
-        name = label.replace(" ", "_")
-        (folder / f"{name}.spice").write_text(text)
-        (folder / f"{name}_merged.spice").write_text(merged)
-        copies[label] = designs[label][0], (folder / f"{name}_merged.spice").resolve()
+        copy_path(folder, label).write_text(text)
+        copy_path(folder, label, "_merged").write_text(merged)
+        copies[label] = designs[label][0], copy_path(folder, label, "_merged").resolve()
     return copies, wiring
+
+
+def copy_path(folder, label, suffix=""):
+    return Path(folder) / f"{label.replace(' ', '_')}{suffix}.spice"
 
 
 def study(designs, corners, ohms=STUDY_OHMS, runs=RUNS, workers=None, progress=None):
@@ -841,7 +844,10 @@ def main(argv):
 
     results, brackets = study(designs, corners, progress=progress)
     table = rows(results, brackets)
-    latched, clean = plot_pair(table, designs, corners, typical)
+
+    # the plot runs on the study's own copies, never on a netlist extracted since
+    copies = {label: (cell, copy_path(RUNS / "netlists", label)) for label, (cell, _) in designs.items()}
+    latched, clean = plot_pair(table, copies, corners, typical)
     plot(latched, clean, ROOT / "doc" / PLOT)
 
     run.update({"plot": f"{latched['level']:+g} V through {BENCH_OHMS} ohm at {typical}",

@@ -1,4 +1,4 @@
-CELLS := ev_tap_dh ev_decap_dh ev_guard_dh ev_clamp_rc_dh ev_clamp_rc_dh_x2 ev_clamp_fb_dh
+CELLS := ev_tap_dh ev_decap_dh ev_guard_dh ev_clamp_rc_dh ev_clamp_rc_dh_x2 ev_clamp_fb_dh ev_clamp_ggn_dh
 KLAYOUT ?= klayout
 FLOW_HOME ?= /opt/orfs/flow
 
@@ -15,7 +15,7 @@ endif
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard evrac/*.py evrac/primitives/*.py evrac/cells/*.py)
 
-.PHONY: cells lef lib template handcheck corners tlu drc lvs pex spacing block test pytest signoff deps clean
+.PHONY: cells lef lib template handcheck corners tlu macromodel drc lvs pex spacing block test pytest signoff deps clean
 
 cells: deps $(GDS) build/lef/evrac.lef
 
@@ -55,6 +55,11 @@ corners: cells
 tlu: cells
 	signoff extract signoff/evrac.toml
 	python3 evrac/tlu.py study
+
+# the ESD macromodel study of ev_clamp_ggn_dh: tlp sweeps, the ballast case and the assumed parameters halved
+# and doubled, into doc/macromodel.rst and its plot
+macromodel: deps
+	python3 -m evrac.macromodel
 
 drc: cells
 	signoff run signoff/evrac.toml --only drc

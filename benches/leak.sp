@@ -18,6 +18,9 @@ Xx2 vdd_x2 0 ev_clamp_rc_dh_x2
 Vfb vdd_fb 0 pwl(0 0 100u {vdd})
 Xfb vdd_fb 0 ev_clamp_fb_dh
 
+Vggn vdd_ggn 0 pwl(0 0 100u {vdd})
+Xggn vdd_ggn 0 ev_clamp_ggn_dh
+
 .tran 1u 1m
 .meas tran itap find i(Vtap) at=1m
 .meas tran iguard find i(Vguard) at=1m
@@ -25,10 +28,12 @@ Xfb vdd_fb 0 ev_clamp_fb_dh
 .meas tran irc find i(Vrc) at=1m
 .meas tran ix2 find i(Vx2) at=1m
 .meas tran ifb find i(Vfb) at=1m
+.meas tran iggn find i(Vggn) at=1m
 .meas tran ev_tap_dh_na param='-itap*1e9'
 .meas tran ev_guard_dh_na param='-iguard*1e9'
 .meas tran ev_decap_dh_na param='-idecap*1e9'
 .meas tran ev_clamp_rc_dh_na param='-irc*1e9'
 .meas tran ev_clamp_rc_dh_x2_na param='-ix2*1e9'
 .meas tran ev_clamp_fb_dh_na param='-ifb*1e9'
+.meas tran ev_clamp_ggn_dh_na param='-iggn*1e9'
 .end

@@ -19,6 +19,11 @@ Rev_clamp_fb_dh esd_ev_clamp_fb_dh source_ev_clamp_fb_dh 50
 Vsense_ev_clamp_fb_dh source_ev_clamp_fb_dh vdd_ev_clamp_fb_dh 0
 Xev_clamp_fb_dh vdd_ev_clamp_fb_dh 0 ev_clamp_fb_dh
 
+Vev_clamp_ggn_dh esd_ev_clamp_ggn_dh 0 pwl(0 0 10u {vdd} {edge} {vdd} {edge+rise} 2.5 {edge+rise+width} 2.5 {edge+2*rise+width} {vdd})
+Rev_clamp_ggn_dh esd_ev_clamp_ggn_dh source_ev_clamp_ggn_dh 50
+Vsense_ev_clamp_ggn_dh source_ev_clamp_ggn_dh vdd_ev_clamp_ggn_dh 0
+Xev_clamp_ggn_dh vdd_ev_clamp_ggn_dh 0 ev_clamp_ggn_dh
+
 .tran 0.1n 20.4u 0 1n
 
 * a cell drawing over 1 uA in the last 5 us before the edge gets no figure; hold counts every
@@ -26,7 +31,7 @@ Xev_clamp_fb_dh vdd_ev_clamp_fb_dh 0 ev_clamp_fb_dh
 * crossings.py counts the passes through 5 mA from the current written out
 .control
 run
-foreach cell ev_clamp_rc_dh ev_clamp_rc_dh_x2 ev_clamp_fb_dh
+foreach cell ev_clamp_rc_dh ev_clamp_rc_dh_x2 ev_clamp_fb_dh ev_clamp_ggn_dh
   let drawn = abs(i(Vsense_$cell))
   meas tran {$cell}_before_a max drawn from=15u to=20u
   let before = {$cell}_before_a

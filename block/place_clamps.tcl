@@ -10,7 +10,7 @@ set dbu [$block getDbUnitsPerMicron]
 
 # clamp master of each clamp row, rows counted from 0 at the bottom, unless the caller names its own
 if { ![info exists clamp_rows] } {
-  set clamp_rows {3 ev_clamp_rc_dh 9 ev_clamp_fb_dh 15 ev_clamp_rc_dh_x2}
+  set clamp_rows {3 ev_clamp_rc_dh 9 ev_clamp_fb_dh 12 ev_clamp_ggn_dh 15 ev_clamp_rc_dh_x2}
 }
 
 # group layout in sites
@@ -177,8 +177,12 @@ foreach {index master} $clamp_rows {
     utl::error FLW 909 "place_clamps: $master has Metal2 or above under a stripe's via stack wherever it stands, allowed: upper shapes near a rail that leave [expr {double($stripe_width + 2 * $stripe_clearance) / $dbu}] um free every [expr {double($stripe_pitch) / 2 / $dbu}] um"
   }
 
-  # further groups whole stripe pitches on, so every group of a master sits alike under the stripes
+  # further groups whole stripe pitches on, so every group of a master sits alike under the stripes;
+  # one pitch of 75.6 um is 157.5 sites, so the pitch is taken whole in sites as well
   set group_pitch [expr {(($span * $site + $stripe_pitch - 1) / $stripe_pitch) * $stripe_pitch}]
+  while { $group_pitch % $site != 0 } {
+    incr group_pitch $stripe_pitch
+  }
 
   set group 0
   for {set x $start} {$x - $site + $span * $site <= [$core xMax]} {set x [expr {$x + $group_pitch}]} {

@@ -67,7 +67,7 @@ Second review
      - The fingers of ev_clamp_ggn_dh have silicided drains with no ballast. The first finger to snap back holds VDD below the trigger voltage of the others and takes the whole discharge.
      - high
      - The mos primitive takes drain_gate_space and drain_salblock, which block silicide between the gate and the drain contact. Every finger of the ggn clamp must use them, and its macromodel must hold the ballast and at least two unequal fingers.
-     - tests/test_pcells.py for the primitive's options; pending: plan:cell:ev_clamp_ggn_dh and plan:view:models
+     - tests/test_pcells.py for the primitive's options. ev_clamp_ggn_dh draws 3.0 um of SalBlock on every drain (drain_gate_space 3.4 um), and models/ev_clamp_ggn_dh_npn.lib holds one finger whose avalanche voltage lies 0.2 V below that of the other 23, each finger with the ballast of its drawn SalBlock. In make macromodel of 2026-12-20 (doc/macromodel.rst, section Ballast) the other fingers trigger when the first carries 26.7 mA, 0.90 of its failure current of 29.7 mA, and with the drains silicided in a copy of the model the first finger takes the whole 0.75 A of the sweep. The cell was first drawn with 2.2 um of SalBlock, with which the first finger reached 37.0 mA, 1.25 times its failure current, in the same study, and was redrawn. tests/test_macromodel.py holds both runs as cases
 
 Review of the transient-latchup bench and the x2 and feedback clamps
 -------------------------------------------------------------------
@@ -102,4 +102,4 @@ Review of the transient-latchup bench and the x2 and feedback clamps
      - The tlu bench fixes its maximum step at 5 ns, and each clamp's lowest latching level is confirmed with a 1 ns step. Every ngspice run is set to one thread.
      - The tlu deck's .tran holds a maximum step of 5 ns and sets num_threads=1 in its control block, and signoff/evrac.toml sets it for every bench through [spice] init. tests/test_tlu.py refuses a step above 5 ns. doc/hand_checks.rst runs the planted fault's grid again at a 1 ns step at both corners and finds the same lowest latching level of each polarity (make handcheck, with its run named there). The same section runs ev_clamp_fb_dh's grid again at 1 ns on signoff's netlist at both corners and finds +3 V and -1.5 V, as at 5 ns
 
-The case of the second review was not simulated. The kit's models hold no snapback and the ESD macromodel is not written yet, so no run can show it before the ggn clamp and its model exist.
+The case of the second review rests on the macromodel. The kit's models hold no snapback, and the model's avalanche voltage, gains and PWell resistance are assumed, so doc/macromodel.rst gives how the first finger's current at the second trigger moves when each of them is halved and doubled.

@@ -13,6 +13,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from evrac import rst, spice, tech, tlu
+from evrac.cells import ev_clamp_ggn_dh
 from evrac.handcheck.trigger import check_tau
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,6 +30,7 @@ CELL = "ev_clamp_rc_dh"
 X2 = "ev_clamp_rc_dh_x2"
 FEEDBACK = "ev_clamp_fb_dh"
 CLAMPS = (CELL, X2, FEEDBACK)
+GROUNDED = "ev_clamp_ggn_dh"
 PAD = "sg13g2_IOPadVdd"
 PLOTS = {CELL: "ev_clamp_rc_dh_pulse.png", FEEDBACK: "ev_clamp_fb_dh_pulse.png"}
 SITE_UM = 0.48
@@ -55,6 +57,16 @@ ROWS = (
     ("tlu", "vddpk_v", "highest VDD over the grid", "V"),
 )
 PAD_FIGURES = {("leak", "na"): "io_clamp_na"}
+
+# the grounded-gate clamp's figures on the kit's models; its turn-on rests on the macromodel
+GROUNDED_ROWS = (
+    ("leak", "na", "leakage at 1.2 V", "nA"),
+    ("ramp", "ipk_ua", "ramp peak, 0 to vdd in 10 us", "uA"),
+    ("pulse", "ion_ma", "kit models: current in 30 ns, 10 ns edge", "mA"),
+    ("pulse", "vpk_v", "kit models: VDD peak, 10 ns edge", "V"),
+    ("edge", "ion_ma", "kit models: current in 30 ns, 1 ns edge", "mA"),
+    ("edge", "vpk_v", "kit models: VDD peak, 1 ns edge", "V"),
+)
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(" + spice.FIGURE + r")(?=\s|$)", re.M)
 GUARD = re.compile(r"^(\w+) draws over 1 uA before the edge: no figure", re.M)
@@ -677,6 +689,29 @@ def study_section(study, corners):
     return lines
 
 
+def grounded_section(values, devices, size, corners, salblock):
+    """ev_clamp_ggn_dh with its figures on the kit's models, which hold no avalanche or parasitic bipolar."""
+    lines = device_section(GROUNDED, [
+        "ev_clamp_ggn_dh is a grounded-gate rail clamp with no trigger circuit. The gates of its sg13_lv_nmos "
+        "fingers are tied to VSS through rppd, so the clamp stays off in normal operation and conducts only by "
+        "drain avalanche and the parasitic lateral NPN under each finger. Every drain finger carries "
+        f"{salblock:g} um of SalBlock between gate and contact, which gives each finger its own ballast resistance, so that the "
+        "first finger to snap back cannot hold VDD below the trigger voltage of the others.",
+        "The fingers are split between both halves as in ev_clamp_rc_dh, with the drains on the middle VDD rail "
+        "and the sources on the outer VSS rails, and the gate resistor lies beside them in the lower half.",
+    ], devices, size)
+    rows = [(words, unit, *(shown(values[bench, suffix][corner]) for corner in corners))
+            for bench, suffix, words, unit in GROUNDED_ROWS]
+    lines += rst.paragraph(
+        "The kit's models hold no avalanche and no parasitic bipolar, so the cell's pulse and edge figures below "
+        "are the displacement and off currents of its fingers on the kit's models, and are no pass mark for its "
+        "turn-on. Its leakage and ramp figures are judged by the rows below. Its turn-on is studied with the NPN "
+        "macromodel of models/ in doc/macromodel.rst, and in the transient-latchup study of doc/tlu.rst. The "
+        "figures come from the same signoff run as those above.")
+    lines += rst.table(("quantity", "unit", *(corner_word(corner) for corner in corners)), rows)
+    return lines
+
+
 def report(data):
     """The datasheet's text from every figure read, run and rerun."""
     values, sizes, devices, corners = data["values"], data["sizes"], data["devices"], data["corners"]
@@ -770,6 +805,8 @@ def report(data):
     lines += rst.paragraph(
         f"The plots show {CELL} and {FEEDBACK} at tt from the second run of the pulse deck, over 400 ns from the "
         "edge at 20 us. The plot of the feedback clamp shows how long its feedback holds it on.")
+    lines += grounded_section(data["grounded"], data["grounded_devices"], data["grounded_size"], corners,
+                              data["grounded_salblock"])
     lines += ["Limits", "------", ""]
     lines += rst.paragraph(
         "These rows of the specification judge the figures above. Locked rows come from signoff/evrac.limits.toml "
@@ -815,7 +852,12 @@ def main(argv=()):
     data["run"] = signoff_run(runs)
     data["sources"] = {cell: {corner: netlist_source(run_folder("pulse", corner, runs), cell) for corner in corners}
                        for cell in CLAMPS}
-    data["limits"] = limit_rows()
+    data["limits"] = limit_rows(CLAMPS + (GROUNDED,))
+    data["grounded"] = {(bench, suffix): {corner: cell_figure(bench, GROUNDED, suffix, corner, runs) for corner in corners}
+                        for bench, suffix, _, _ in GROUNDED_ROWS}
+    data["grounded_size"] = macro_size(LEF, GROUNDED)
+    data["grounded_salblock"] = ev_clamp_ggn_dh.ballast()["salblock_length"]
+    data["grounded_devices"] = schematic_devices(ROOT / "cells" / f"{GROUNDED}.spice", GROUNDED)
     data["target_ma"] = x2_target()
 
     # sizes and devices

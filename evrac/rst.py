@@ -4,8 +4,10 @@ WIDTH = 95
 
 
 def paragraph(text):
-    """One paragraph of reStructuredText from loosely spaced words, and the blank line after it."""
-    return [*textwrap.wrap(" ".join(text.split()), WIDTH), ""]
+    """One paragraph of reStructuredText from loosely spaced words, and the blank line after it.
+
+    A line never ends in a hyphen, which reST would read as a hyphen and a space."""
+    return [*textwrap.wrap(" ".join(text.split()), WIDTH, break_on_hyphens=False), ""]
 
 
 def table(header, rows):

@@ -44,10 +44,17 @@ BENCH_NETLIST = "cells_merged.spice"
 
 # the two RC clamps have no feedback path; the feedback clamp is the latch of the book's Table 8.1
 FEEDBACK_CLAMP = "ev_clamp_fb_dh"
-CLAMPS = ("ev_clamp_rc_dh", "ev_clamp_rc_dh_x2", FEEDBACK_CLAMP)
+CLAMPS = ("ev_clamp_rc_dh", "ev_clamp_rc_dh_x2", FEEDBACK_CLAMP, "ev_clamp_ggn_dh")
+GROUNDED_GATE = "ev_clamp_ggn_dh"
 FAULT = "rc_with_feedback"
 FAULT_PATCH = ROOT / "tests" / "faults" / f"{FAULT}.patch"
 FAULT_LABEL = f"ev_clamp_rc_dh with {FAULT}"
+
+# the grounded-gate clamp conducts only through the parasitic NPN that the kit's models lack, so the study
+# runs it a second time with the macromodel of models/ beside the extracted cell
+MACROMODEL = ROOT / "models" / "ev_clamp_ggn_dh_npn.lib"
+MACROMODEL_CELL = "ev_clamp_ggn_dh_npn"
+MACROMODEL_LABEL = f"{GROUNDED_GATE} with its NPN macromodel"
 
 DECK = """* tlu: {cell}, 200 pF at {level:g} V through {ohms:g} ohm and 1.3 uH onto VDD
 {header}
@@ -478,6 +485,25 @@ def fault_netlist(runs=RUNS, patch=FAULT_PATCH, cell="ev_clamp_rc_dh"):
     return copy / "build" / "extracted" / f"{cell}.spice"
 
 
+def with_macromodel(netlist, folder, cell=GROUNDED_GATE, model=MACROMODEL, model_cell=MACROMODEL_CELL):
+    """A netlist holding the extracted cell and the macromodel side by side in one subcircuit; its cell and path."""
+    model = Path(model)
+    if not model.is_file():
+        raise tech.EvracError(f"macromodel: {model} is missing, allowed: the ESD macromodel in models/")
+    if not re.search(r"^\s*\.subckt\s+" + re.escape(model_cell) + r"\s+VDD\s+VSS\s*$", model.read_text(), re.I | re.M):
+        raise tech.EvracError(f"macromodel: {model} defines no subcircuit '{model_cell} VDD VSS', allowed: the clamp's macromodel")
+    text = spice.read_netlist(netlist)
+    if cell not in top_cells(text, netlist):
+        raise tech.EvracError(f"netlist: {netlist} has no top cell {cell}, allowed: a netlist whose top cells include {cell}")
+    combined = f"{cell}_esd"
+    wrapper = (f"{text.rstrip()}\n\n* the parasitic NPN beside the kit's devices\n.include {model.resolve()}\n"
+               f".subckt {combined} VDD VSS\nXcell VDD VSS {cell}\nXnpn VDD VSS {model_cell}\n.ends {combined}\n")
+    path = Path(folder) / f"{combined}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(wrapper)
+    return combined, path
+
+
 def groups(results):
     """Results by cell, corner, resistance and polarity."""
     found = {}
@@ -641,7 +667,7 @@ def find_row(table, label, corner, ohms, polarity):
     return found[0]
 
 
-def no_latch_text(table, label):
+def no_latch_text(table, label, cause="so its netlist must be checked for a feedback path"):
     """What the rows of a clamp without feedback show, in the report's words."""
     mine = [row for row in table if row["label"] == label]
     latched = sum(1 for row in mine if row["grid"] is not None)
@@ -650,7 +676,7 @@ def no_latch_text(table, label):
         return "Its rows read none up to 1 kV at every corner and resistance."
     words = []
     if latched:
-        words.append(f"{latched} of its {len(mine)} rows show a latch, so its netlist must be checked for a feedback path.")
+        words.append(f"{latched} of its {len(mine)} rows show a latch, {cause}.")
     if refused:
         words.append(f"{refused} of its {len(mine)} rows hold runs that did not start off.")
     return " ".join(words)
@@ -755,7 +781,22 @@ def report(table, results, run, plot_name):
                  ("NMOS + PMOS feedback", "book, Table 8.1", "+12 V", "-4 V")]
     book_rows += [(label, f"this bench, {BENCH_OHMS} ohm, {typical}",
                    *(row_text(find_row(table, label, typical, BENCH_OHMS, polarity), "bisected") for polarity in "+-"))
-                  for label in CLAMPS]
+                  for label in CLAMPS if label != GROUNDED_GATE]
+    grounded = f"""
+        ev_clamp_ggn_dh is a grounded-gate clamp with no trigger circuit. Its gate is tied to VSS through
+        rppd, and the kit's models hold no avalanche, so in them it carries only its off current and the
+        displacement current of its junctions, and it has no latching path. {no_latch_text(table, GROUNDED_GATE)} Its highest VDD at
+        R = {BENCH_OHMS} ohm and {typical} is {peak_vdd(table, GROUNDED_GATE, typical):.3g} V."""
+    macromodel = f"""
+        In silicon the same clamp turns on by drain avalanche and its parasitic lateral NPN. The rows
+        below run the extracted cell with the NPN macromodel of models/ beside it (doc/macromodel.rst),
+        which adds the avalanche source, the drain ballast and the substrate resistance of every finger.
+        These rows are a study of that model, never a pass mark. A latch needs the NPN to hold with VDD
+        at the supply, so it needs a holding voltage below 1.2 V.
+        {no_latch_text(table, MACROMODEL_LABEL, "so the model's NPN holds at the supply")}
+        Its highest VDD at R = {BENCH_OHMS} ohm and {typical} is
+        {peak_vdd(table, MACROMODEL_LABEL, typical):.3g} V, against
+        {peak_vdd(table, GROUNDED_GATE, typical):.3g} V with the kit's models alone."""
     caption = f"""
         VDD and supply current of ev_clamp_fb_dh and ev_clamp_rc_dh at the same point, {run['plot']}.
         At 50 us the feedback clamp draws {run['plot_ma']:.3g} mA and ev_clamp_rc_dh {run['plot_na']:.3g} nA."""
@@ -784,9 +825,11 @@ def report(table, results, run, plot_name):
     lines += rst.paragraph(text) + rst.paragraph(models) + rst.paragraph(bisection)
     for label, words in (("ev_clamp_rc_dh", rc), ("ev_clamp_rc_dh_x2", x2), (FEEDBACK_CLAMP, feedback)):
         lines += [label, "-" * len(label), ""] + rst.paragraph(words) + table_lines(table, label)
-    lines += rst.paragraph(book)
-    lines += rst.table(("clamp", "source", "positive TLU level", "negative TLU level"), book_rows)
     lines += [f".. image:: {plot_name}", ""] + rst.paragraph(caption)
+    lines += [GROUNDED_GATE, "-" * len(GROUNDED_GATE), ""] + rst.paragraph(grounded) + table_lines(table, GROUNDED_GATE)
+    lines += rst.paragraph(macromodel) + table_lines(table, MACROMODEL_LABEL)
+    lines += ["Beside the book", "---------------", ""] + rst.paragraph(book)
+    lines += rst.table(("clamp", "source", "positive TLU level", "negative TLU level"), book_rows)
     lines += [f"Planted fault {FAULT}", "-" * len(f"Planted fault {FAULT}"), ""] + rst.paragraph(fault)
     lines += table_lines(table, FAULT_LABEL)
     lines += ["Run", "---", ""] + rst.paragraph(run_text)
@@ -834,6 +877,7 @@ def main(argv):
     for cell, netlist in designs.values():
         spice.read_netlist(netlist)
     designs[FAULT_LABEL] = ("ev_clamp_rc_dh", fault_netlist())
+    designs[MACROMODEL_LABEL] = with_macromodel(designs[GROUNDED_GATE][1], RUNS / "macromodel")
 
     # the run is named by the tree it started from
     run = {"date": datetime.date.today().isoformat(), "commit": commit(), "typical": typical}

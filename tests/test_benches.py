@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
-CLAMPS = ("ev_clamp_rc_dh", "ev_clamp_rc_dh_x2", "ev_clamp_fb_dh")
+CLAMPS = ("ev_clamp_rc_dh", "ev_clamp_rc_dh_x2", "ev_clamp_fb_dh", "ev_clamp_ggn_dh")
 EDGE = 20e-6
 
 
@@ -109,7 +109,7 @@ def test_before_the_edge_is_read_from_15_us(tmp_path, bench, stops, refused):
         assert (tmp_path / f"{cell}.current").exists() != refused
 
 
-@pytest.mark.parametrize("resistances", [(1.19e6, 1.21e6, 1.19e6), (1.21e6, 1.19e6, 1.21e6)])
+@pytest.mark.parametrize("resistances", [(1.19e6, 1.21e6, 1.19e6, 1.21e6), (1.21e6, 1.19e6, 1.21e6, 1.19e6)])
 def test_ramp_peak_either_side_of_1_ua(tmp_path, resistances):
     _, figures = run(tmp_path, "ramp", {cell: resistor(value) for cell, value in zip(CLAMPS, resistances)})
     for cell, resistance in zip(CLAMPS, resistances):
@@ -118,7 +118,7 @@ def test_ramp_peak_either_side_of_1_ua(tmp_path, resistances):
 
 def test_leak_reads_each_cell_on_its_own_source(tmp_path):
     cells = ("ev_tap_dh", "ev_guard_dh", "ev_decap_dh") + CLAMPS
-    # 1 to 6 nA at 1.2 V, a different current for each cell
+    # 1 to 7 nA at 1.2 V, a different current for each cell
     resistances = {cell: 1.2 / (index * 1e-9) for index, cell in enumerate(cells, 1)}
     _, figures = run(tmp_path, "leak", {cell: resistor(value) for cell, value in resistances.items()})
     for index, cell in enumerate(cells, 1):

@@ -17,11 +17,12 @@ FLOORPLAN = ROOT / "build" / "block" / "results" / "ihp-sg13g2" / "evrac_block" 
 PLACE_CLAMPS = ROOT / "block" / "place_clamps.tcl"
 ROW_PAIR = 7.56
 SITE = 0.48
-MASTERS = ("ev_clamp_rc_dh", "ev_clamp_fb_dh", "ev_clamp_rc_dh_x2")
+MASTERS = ("ev_clamp_rc_dh", "ev_clamp_fb_dh", "ev_clamp_ggn_dh", "ev_clamp_rc_dh_x2")
 NEIGHBOURS = ("ev_tap_dh", "ev_decap_dh")
 
-# the moved group lands on logic two row pairs away; ev_clamp_rc_dh_x2 has logic below, not above
-MOVES = {"ev_clamp_rc_dh": 2, "ev_clamp_fb_dh": 2, "ev_clamp_rc_dh_x2": -2}
+# the moved group lands on logic: two row pairs away, or six down from ev_clamp_ggn_dh, whose neighbours
+# above and below are clamp groups; ev_clamp_rc_dh_x2 has logic below, not above
+MOVES = {"ev_clamp_rc_dh": 2, "ev_clamp_fb_dh": 2, "ev_clamp_ggn_dh": -6, "ev_clamp_rc_dh_x2": -2}
 
 
 @pytest.fixture(scope="module")
@@ -198,6 +199,8 @@ STAND_INS = {
     "ev_clamp_wide_dh": (293.76, None),
     "ev_clamp_wider_dh": (294.24, None),
     "ev_clamp_odd_dh": (86.5, None),
+    # a group that fits one stripe pitch of 157.5 sites
+    "ev_clamp_narrow_dh": (50.4, None),
     # across the VDD rail, the gap between stripes less the clearance either side is 34.6 um
     "ev_clamp_gap_dh": (86.4, (1.0, 3.0, 35.0, 4.5)),
     "ev_clamp_nogap_dh": (86.4, (1.0, 3.0, 35.7, 4.5)),
@@ -252,6 +255,15 @@ def test_place_clamps_places(tmp_path, clamp_rows, placed):
     returncode, errors, found, output = place_clamps(tmp_path, clamp_rows)
     assert returncode == 0 and errors == [], output
     assert found[:len(placed)] == placed
+
+
+def test_place_clamps_steps_groups_by_whole_sites(tmp_path):
+    returncode, errors, found, output = place_clamps(tmp_path, "3 ev_clamp_narrow_dh")
+    assert returncode == 0 and errors == [], output
+    assert found == [("3", "ev_clamp_narrow_dh", "105", "2", "20.16")]
+    apart = float(re.search(r"ev_clamp_narrow_dh .* (\S+) um apart", output).group(1))
+    assert apart == pytest.approx(151.2)
+    assert (apart / SITE) == pytest.approx(round(apart / SITE))
 
 
 @pytest.mark.parametrize("clamp_rows, code, message", [

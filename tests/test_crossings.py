@@ -35,7 +35,7 @@ THRICE = switched(100, 0, 100e-9, 300e-9)
 
 
 @pytest.mark.parametrize("bench", ["pulse", "edge"])
-@pytest.mark.parametrize("netlists", [(ONCE, TWICE, THRICE), (THRICE, ONCE, TWICE)])
+@pytest.mark.parametrize("netlists", [(ONCE, TWICE, THRICE, TWICE), (THRICE, ONCE, TWICE, ONCE)])
 def test_counts_each_cell_on_its_own(tmp_path, bench, netlists):
     deck, _ = run(tmp_path, bench, dict(zip(CLAMPS, netlists)))
     assert deck.returncode == 0, deck.stderr

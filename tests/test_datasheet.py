@@ -579,6 +579,10 @@ def report_data():
         "states": states, "limits": [("pulse_rc_x2", "pulse.ev_clamp_rc_dh_x2_ion_ma", "at least 20", "locked")],
         "attempts": attempts, "drawn": 6, "version": "1.6c", "dates": "2026-12-20", "target_ma": 20.0,
         "study": {corner: {cell: {"ion_ma": 30.0, "hold_ns": 120.0} for cell in datasheet.CLAMPS} for corner in corners},
+        "grounded": {(bench, suffix): {TYP: 1.0 + index, SLOW: 5.0 + index}
+                     for index, (bench, suffix, _, _) in enumerate(datasheet.GROUNDED_ROWS)},
+        "grounded_size": (60.0, 7.56), "grounded_salblock": 3.0,
+        "grounded_devices": [("XMclamp", "sg13_lv_nmos", "w 52.8 um, l 0.13 um, 24 fingers")],
     }
 
 
@@ -653,3 +657,20 @@ def test_report_says_when_the_drawn_attempt_is_not_the_best():
 def test_unknown_argument_fails():
     with pytest.raises(EvracError, match="^argument: '--lef', allowed: --runs FOLDER"):
         datasheet.arguments(["--lef", "x.lef"])
+
+
+def test_grounded_gate_figures_stand_in_their_corner_columns():
+    text = datasheet.report(report_data())
+    assert table_row(text, "leakage at 1.2 V") == ["leakage at 1.2 V", "nA", "1", "5"]
+    assert table_row(text, "kit models: VDD peak, 1 ns edge") == ["kit models: VDD peak, 1 ns edge", "V", "6", "10"]
+    assert "ev_clamp_ggn_dh" in text and "125 sites of ev_dh_site" in text
+    assert "Every drain finger carries 3 um of SalBlock" in " ".join(text.split())
+
+
+def test_grounded_gate_without_a_figure_fails(monkeypatch, tmp_path):
+    folder = tmp_path / "spec" / "leak" / f"{TYP}_vdd_1.2"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("ev_clamp_rc_dh_na = 2.5\n")
+    with pytest.raises(EvracError, match="^runs: bench leak at .* printed no ev_clamp_ggn_dh_na"):
+        datasheet.cell_figure("leak", datasheet.GROUNDED, "na", TYP, tmp_path)
+

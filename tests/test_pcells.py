@@ -89,6 +89,16 @@ def test_salblock_default_drain_space_is_the_least():
     assert drain_gap(info) == pytest.approx(ballast_least())
 
 
+@pytest.mark.parametrize("side", ["top", "bottom"])
+def test_salblock_keeps_the_uncontacted_bar_clear(side):
+    info = pcells.geometry("mos", nf="2", w="2u", drain_salblock="1", gate_contact=side, gate_strap="right")
+    low, high = info["poly_y"]
+    clearance = tech.rule("Sal_c") + tech.rule("Sal_d")
+    bar_edge = high - (tech.rule("Cnt_a") + 2 * tech.rule("Cnt_d")) if side == "top" else low + tech.rule("Cnt_a") + 2 * tech.rule("Cnt_d")
+    gap = bar_edge - info["w"] if side == "top" else -bar_edge
+    assert gap == pytest.approx(clearance)
+
+
 def test_default_drain_space_is_contact_to_gate():
     assert drain_gap(pcells.geometry("mos")) == pytest.approx(tech.rule("Cnt_f"))
 

@@ -25,3 +25,9 @@ def test_section_has_title_rule_text_and_table():
     lines = rst.section("Trigger resistor", "  The   chain. ", ("figure", "value"), [("hand", "1")])
     assert lines[:5] == ["Trigger resistor", "----------------", "", "The chain.", ""]
     assert lines[5].startswith("=")
+
+
+def test_paragraph_never_ends_a_line_in_a_hyphen():
+    # a plain wrap at 95 columns would end the first line in 'quasi-'
+    lines = rst.paragraph("x" * 83 + " quasi-static point")
+    assert lines == ["x" * 83, "quasi-static point", ""]

@@ -452,6 +452,57 @@ def test_supply_nodes_refuse_other_ports(ports):
 
 
 
+# the grounded-gate clamp beside its macromodel
+
+MODEL = ".subckt ev_clamp_ggn_dh_npn VDD VSS\nRnpn VDD VSS {ohms}\n.ends ev_clamp_ggn_dh_npn\n"
+CELL = ".subckt ev_clamp_ggn_dh VDD VSS\nRcell VDD VSS 1.2g\n.ends ev_clamp_ggn_dh\n"
+
+
+def macromodel_pair(tmp_path, model=MODEL.format(ohms="1.2g"), cell=CELL):
+    (tmp_path / "model.lib").write_text(model)
+    (tmp_path / "cell.spice").write_text(cell)
+    return tlu.with_macromodel(tmp_path / "cell.spice", tmp_path / "runs", model=tmp_path / "model.lib")
+
+
+def test_macromodel_stands_beside_the_extracted_cell(tmp_path):
+    combined, path = macromodel_pair(tmp_path)
+    text = path.read_text()
+    assert combined == "ev_clamp_ggn_dh_esd"
+    assert tlu.top_cells(text) == {"ev_clamp_ggn_dh_esd": ["VDD", "VSS"]}
+    assert "Xcell VDD VSS ev_clamp_ggn_dh\nXnpn VDD VSS ev_clamp_ggn_dh_npn" in text
+    assert tlu.merge_parallel(text).count("Rcell") == 1
+
+
+@pytest.mark.parametrize("ohms, latched", [(125, True), (1.2e9, False)])
+def test_the_macromodel_decides_the_latch_beside_a_cell_that_cannot(tmp_path, ohms, latched):
+    # a model that switches on above 1.5 V latches; a high resistor does not
+    model = LATCHING.replace("stand_in", "ev_clamp_ggn_dh_npn") if ohms < 1e3 else MODEL.format(ohms=ohms)
+    combined, path = macromodel_pair(tmp_path, model=model)
+    point = tlu.grid_points(combined, path, "typ", "", tlu.VDD, tlu.BENCH_OHMS, tmp_path / "points", levels=[10])[0]
+    assert tlu.run_point(point)["latched"] is latched
+
+
+def test_missing_macromodel_fails(tmp_path):
+    (tmp_path / "cell.spice").write_text(CELL)
+    with pytest.raises(tech.EvracError, match="^macromodel: .* is missing"):
+        tlu.with_macromodel(tmp_path / "cell.spice", tmp_path / "runs", model=tmp_path / "none.lib")
+    assert not (tmp_path / "runs").exists()
+
+
+@pytest.mark.parametrize("model", ["* empty\n", MODEL.format(ohms=1).replace("VDD VSS\nR", "VDD VSS OUT\nR"),
+                                   MODEL.format(ohms=1).replace("ev_clamp_ggn_dh_npn", "other_npn")])
+def test_macromodel_without_its_subcircuit_fails(tmp_path, model):
+    with pytest.raises(tech.EvracError, match="^macromodel: .* defines no subcircuit 'ev_clamp_ggn_dh_npn VDD VSS'"):
+        macromodel_pair(tmp_path, model=model)
+    assert not (tmp_path / "runs").exists()
+
+
+def test_netlist_without_the_grounded_gate_clamp_fails(tmp_path):
+    with pytest.raises(tech.EvracError, match="^netlist: .* has no top cell ev_clamp_ggn_dh"):
+        macromodel_pair(tmp_path, cell=CELL.replace("ev_clamp_ggn_dh", "ev_clamp_rc_dh"))
+    assert not (tmp_path / "runs").exists()
+
+
 # parallel devices
 
 FINGER = "X{index} VSS gate VDD VSS sg13_lv_nmos ad={ad}p pd={pd}u as=0.494p ps=2.98u w=2.6u l=0.13u pre_layout=0"
@@ -721,6 +772,7 @@ def study_of(tmp_path, monkeypatch, thresholds, refused_levels=(), labels=None):
     monkeypatch.setattr(tlu, "header", lambda corner: "")
     designs = designs_in(tmp_path, [label for label in labels or tlu.CLAMPS])
     designs[tlu.FAULT_LABEL] = designs_in(tmp_path, ["ev_clamp_rc_dh"])["ev_clamp_rc_dh"]
+    designs[tlu.MACROMODEL_LABEL] = designs_in(tmp_path, ["ev_clamp_ggn_dh_esd"])["ev_clamp_ggn_dh_esd"]
     results, brackets = tlu.study(designs, CORNERS, runs=tmp_path / "runs")
     return tlu.rows(results, brackets), results
 
@@ -741,12 +793,28 @@ def section(text, title):
 
 def test_report_has_the_sections_in_order(tmp_path, monkeypatch):
     text, _ = report_of(tmp_path, monkeypatch, LATCHES)
-    titles = ["ev_clamp_rc_dh", "ev_clamp_rc_dh_x2", "ev_clamp_fb_dh", f"Planted fault {tlu.FAULT}", "Run"]
+    titles = ["ev_clamp_rc_dh", "ev_clamp_rc_dh_x2", "ev_clamp_fb_dh", "ev_clamp_ggn_dh", "Beside the book",
+              f"Planted fault {tlu.FAULT}", "Run"]
     places = [text.index(f"\n{title}\n{'-' * len(title)}\n") for title in titles]
     assert places == sorted(places)
-    assert text.index(".. image:: tlu_waves.png") < places[3]
-    # 4 designs, 2 corners, 5 resistances and 22 levels, then 4 probes in each of the 40 latching rows
-    assert "from 1040 ngspice runs and two more for the figure" in " ".join(text.split())
+    assert places[2] < text.index(".. image:: tlu_waves.png") < places[3]
+    # 6 designs, 2 corners, 5 resistances and 22 levels, then 4 probes in each of the 40 latching rows
+    assert "from 1480 ngspice runs and two more for the figure" in " ".join(text.split())
+
+
+def test_report_of_the_grounded_gate_clamp_gives_both_models(tmp_path, monkeypatch):
+    text, _ = report_of(tmp_path, monkeypatch, LATCHES)
+    words = " ".join(section(text, "ev_clamp_ggn_dh").split())
+    assert "and it has no latching path. Its rows read none up to 1 kV" in words
+    assert "a holding voltage below 1.2 V. Its rows read none up to 1 kV" in words
+    assert words.count("none up to 1 kV none up to 1 kV") == 40
+
+
+def test_report_names_a_latch_of_the_macromodel(tmp_path, monkeypatch):
+    text, _ = report_of(tmp_path, monkeypatch, {**LATCHES, tlu.MACROMODEL_LABEL: (3, -3)})
+    words = " ".join(section(text, "ev_clamp_ggn_dh").split())
+    assert "20 of its 20 rows show a latch, so the model's NPN holds at the supply." in words
+    assert "and it has no latching path. Its rows read none up to 1 kV" in words
 
 
 def test_report_of_the_rc_clamps_says_they_read_no_latch(tmp_path, monkeypatch):
@@ -763,7 +831,8 @@ def test_report_of_the_rc_clamps_says_they_read_no_latch(tmp_path, monkeypatch):
 def test_report_of_the_feedback_clamp_gives_its_levels_and_the_book(tmp_path, monkeypatch):
     text, table = report_of(tmp_path, monkeypatch, LATCHES)
     words = " ".join(section(text, "ev_clamp_fb_dh").split())
-    assert "section 8.1.1.3" in words and "section 8.1.2" in words and "Table 8.1" in words
+    assert "section 8.1.1.3" in words and "section 8.1.2" in words
+    assert "Table 8.1 of the book" in " ".join(section(text, "Beside the book").split())
     at_bench = [tlu.find_row(table, "ev_clamp_fb_dh", TYPICAL, 5, polarity)["bisected"] for polarity in "+-"]
     assert f"At R = 5 ohm and {TYPICAL} its bisected levels are {at_bench[0]:+.4g} V and {at_bench[1]:+.4g} V." in words
     positive = sorted(row["bisected"] for row in table if row["label"] == "ev_clamp_fb_dh" and row["polarity"] == "+")
@@ -788,10 +857,10 @@ def test_report_shows_refused_rows(tmp_path, monkeypatch):
     text, _ = report_of(tmp_path, monkeypatch, LATCHES, refused_levels=(1000, -1000))
     words = " ".join(text.split())
     assert "20 of its 20 rows hold runs that did not start off." in words
-    # every row of the four tables, and the three clamps' rows of the book's table
-    assert words.count("1 run refused 1 run refused") == 80 + 3
+    # every row of the six tables, and the three clamps' rows of the book's table
+    assert words.count("1 run refused 1 run refused") == 120 + 3
     assert "No positive row latched without a refused run." in words
-    assert "80 runs were refused" in words and "No run was refused" not in words
+    assert "120 runs were refused" in words and "No run was refused" not in words
 
 
 def test_report_names_the_runs_made_again(tmp_path, monkeypatch):

@@ -86,12 +86,12 @@ def _via(cell, x, y):
     return (x, y, tech.snap(x + via_size()), tech.snap(y + via_size()))
 
 
-def clamp_device(w, nf):
+def clamp_device(w, nf, **options):
     return dict(type="nmos", flavour="lv", w=f"{w}u", l=f"{CLAMP_L}u", nf=str(nf), gate_contact="top",
-                gate_strap="right")
+                gate_strap="right", **options)
 
 
-def clamp(cell, left, fingers, figures):
+def clamp(cell, left, fingers, figures, **options):
     """Clamp nmos in both halves, gate columns on the right joined by a Metal2 jumper."""
     low, high = figures["clamp"]
     w = tech.snap(high - low)
@@ -101,13 +101,13 @@ def clamp(cell, left, fingers, figures):
         if nf < 1:
             continue
         if side == "bottom":
-            info = pcells.instance(cell, "mos", left, low, **clamp_device(w, nf))
+            info = pcells.instance(cell, "mos", left, low, **clamp_device(w, nf, **options))
             length = info["activ"][2]
         else:
             # right-aligned with the lower half, so both gate columns line up
-            shift = tech.snap(length - pcells.geometry("mos", **clamp_device(w, nf))["activ"][2])
+            shift = tech.snap(length - pcells.geometry("mos", **clamp_device(w, nf, **options))["activ"][2])
             info = pcells.instance(cell, "mos", tech.snap(left + shift), tech.snap(top - low), orient="M0",
-                                   **clamp_device(w, nf))
+                                   **clamp_device(w, nf, **options))
         halves[side] = info
 
         # sources to the outer rail, drains to VDD
@@ -130,7 +130,7 @@ def clamp(cell, left, fingers, figures):
             _via(cell, top_pad[0], tech.snap((top_pad[1] + top_pad[3] - size) / 2))]
     _metal(cell, (vias[0][0], vias[0][1], vias[0][2], vias[1][3]), "Metal2")
     right = max(max(pcells.moved(info, info["activ"])[2] for info in halves.values()), vias[0][2])
-    return {"right": right, "top_pad": top_pad, "top_via": vias[1]}
+    return {"right": right, "top_pad": top_pad, "bottom_pad": bottom_pad, "top_via": vias[1], "halves": halves}
 
 
 def _mirror_box(box, top):

@@ -2,22 +2,23 @@ import datetime
 import sys
 
 from evrac import rst, tech, tlu
-from evrac.handcheck import decap, feedback, latchup, leakage, trigger
+from evrac.handcheck import decap, feedback, latchup, leakage, macromodel, trigger
 from evrac.handcheck.common import ROOT, RUNS, signoff_extract
 
 # in the report's order, each with CELLS, run, sections and ratios
-SUBJECTS = (decap, trigger, leakage, feedback, latchup)
+SUBJECTS = (decap, trigger, leakage, feedback, latchup, macromodel)
 REPORT = ROOT / "doc" / "hand_checks.rst"
 
 INTRO = """
-    Four Evrac cells are checked here. ev_decap_dh is a MOS decoupling capacitor. ev_clamp_rc_dh is an
+    Five Evrac cells are checked here. ev_decap_dh is a MOS decoupling capacitor. ev_clamp_rc_dh is an
     RC-triggered rail clamp whose rppd resistor and sg13_hv_nmos capacitor hold its sg13_lv_nmos clamp on
     through a fast edge, and ev_clamp_rc_dh_x2 is the same circuit with twice the clamp. ev_clamp_fb_dh adds
-    a feedback nmos and pmos that latch its clamp on. The last four sections check the transient-latchup
-    bench on ev_clamp_rc_dh, on its planted feedback fault and on ev_clamp_fb_dh, and the bench's merge of
-    parallel fingers. Each check sets a figure
-    of an extracted Evrac cell against a hand calculation from the drawn layout and the kit's own
-    parameters, or against a second simulation. These tables were written on {date} by
+    a feedback nmos and pmos that latch its clamp on. Four sections check the transient-latchup bench on
+    ev_clamp_rc_dh, on its planted feedback fault and on ev_clamp_fb_dh, and the bench's merge of parallel
+    fingers. The last two check the NPN macromodel of the grounded-gate clamp ev_clamp_ggn_dh, its drain
+    ballast against the drawn SalBlock and its holding current against a hand calculation. Each check sets
+    a figure of an extracted Evrac cell or of the macromodel against a hand calculation from the drawn
+    layout and the kit's own parameters, or against a second simulation. These tables were written on {date} by
     python3 -m evrac.handcheck at commit {commit}, which make handcheck runs after the cells and signoff's spec run. It
     extracted each cell again with signoff extract, and every ngspice deck and log of its run is kept
     under build/handcheck/, except the 1 ns runs of the planted fault, which are kept under build/tlu/fine/."""

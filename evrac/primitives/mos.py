@@ -163,6 +163,8 @@ def mos(cell, **given):
     elif bars:
         bar_width = cont + 2 * poly_cont
         field_space = tech.rule("Gat_d")
+        if salblock:
+            field_space = max(field_space, extension + gate_clearance)
         bar = (tech.snap(-field_space - bar_width), -field_space) if gate_side == "bottom" else (
             tech.snap(w + field_space), tech.snap(w + field_space + bar_width))
         low, high = min(low, bar[0]), max(high, bar[1])

@@ -1,0 +1,5 @@
+module ev_clamp_ggn_dh (
+    inout VDD,
+    inout VSS
+);
+endmodule

@@ -12,13 +12,14 @@ Evrac is a library of double-height core cells for IHP SG13G2 that keep the core
 | ev_guard_dh | guard-ring spacer between a clamp and logic, closed ptap1 rings on VSS and ntap1 rings on VDD | 11 sites, at least 5 | drawn |
 | ev_clamp_rc_dh_x2 | RC-triggered rail clamp of twice the clamp width, with twice the trigger and an inverter pmos eight times that of ev_clamp_rc_dh | nf = 48, 372 sites | drawn |
 | ev_clamp_fb_dh | ev_clamp_rc_dh with a feedback sg13_lv_nmos from rc to VSS and a feedback sg13_hv_pmos from VDD to rc, both gated by the clamp gate, which hold the clamp on after an edge | nf = 24, 218 sites | drawn |
-| ev_clamp_ggn_dh, ev_scr_qn_dh | grounded-gate clamp and an SCR | | planned |
+| ev_clamp_ggn_dh | grounded-gate rail clamp, sg13_lv_nmos fingers whose gates are tied to VSS through rppd, with silicide-blocked drain ballast on every finger and no trigger circuit | nf = 24, 125 sites | drawn |
+| ev_scr_qn_dh | SCR with an inserted NPN | | planned |
 
-Every cell has two ports, VDD and VSS, and sits on the site ev_dh_site (0.48 by 7.56 um, CLASS CORE, SYMMETRY X Y). Each clamp's trigger node and clamp gate carry the labels `rc` and `gate` in the top cell, so benches probe them as `v(xdut.rc)` and `v(xdut.gate)`. ev_guard_dh holds four closed rings, each contacted and joined to its rail on Metal1: a ptap1 ring around the substrate of each half, and an ntap1 ring on each side of the VDD rail's tap strip in the NWell band. That strip runs edge to edge, so a single ring around the band would merge with it and could no longer be checked as a closed loop. doc/datasheet.rst lists the clamps' figures, and the six trigger stand-ins that were tried for ev_clamp_rc_dh_x2 before it was drawn. The template figures are measured from the kit's own cells and listed in doc/template.rst. Planned parts and every figure not yet met stand in signoff/pending.
+Every cell has two ports, VDD and VSS, and sits on the site ev_dh_site (0.48 by 7.56 um, CLASS CORE, SYMMETRY X Y). Each clamp's trigger node and clamp gate carry the labels `rc` and `gate` in the top cell, so benches probe them as `v(xdut.rc)` and `v(xdut.gate)`, and ev_clamp_ggn_dh, which has no trigger, carries `gate` only. Its drains hold 3.0 um of SalBlock between gate and contact (the mos primitive's drain_gate_space of 3.4 um with drain_salblock), so that every finger carries its own ballast resistance; its fingers are 2.2 um wide, where those of the RC clamps are 2.6 um, because the SalBlock must clear the rail's tap strip and pushes the gate bar out. ev_guard_dh holds four closed rings, each contacted and joined to its rail on Metal1: a ptap1 ring around the substrate of each half, and an ntap1 ring on each side of the VDD rail's tap strip in the NWell band. That strip runs edge to edge, so a single ring around the band would merge with it and could no longer be checked as a closed loop. doc/datasheet.rst lists the clamps' figures, and the six trigger stand-ins that were tried for ev_clamp_rc_dh_x2 before it was drawn. The template figures are measured from the kit's own cells and listed in doc/template.rst. Planned parts and every figure not yet met stand in signoff/pending.
 
 ## Liberty
 
-lib/evrac_typ_1p20V_25C.lib and lib/evrac_slow_1p08V_125C.lib describe ev_tap_dh, ev_decap_dh, ev_guard_dh, ev_clamp_rc_dh, ev_clamp_rc_dh_x2 and ev_clamp_fb_dh at the two signed-off corners, each at its own corner's supply as nom_voltage. Each cell has its area, the pg_pins VDD (primary_power) and VSS (primary_ground) with their voltage_map, and its leakage in pW as cell_leakage_power and one leakage_power group. evrac/characterise.py measures the leakage on the netlists that `signoff extract` writes, with the leak bench's stimulus. VDD ramps to the supply over 100 us and the current is read at 1 ms, because a clamp's DC operating point is not trusted, and that of ev_clamp_fb_dh is the latch's middle state. Every cell is dont_use and dont_touch, so synthesis never picks one and resizing never changes one, and ev_decap_dh is marked is_decap_cell as the kit marks sg13g2_decap_4. The cells have no signal pins and so no timing arcs.
+lib/evrac_typ_1p20V_25C.lib and lib/evrac_slow_1p08V_125C.lib describe ev_tap_dh, ev_decap_dh, ev_guard_dh, ev_clamp_rc_dh, ev_clamp_rc_dh_x2, ev_clamp_fb_dh and ev_clamp_ggn_dh at the two signed-off corners, each at its own corner's supply as nom_voltage. Each cell has its area, the pg_pins VDD (primary_power) and VSS (primary_ground) with their voltage_map, and its leakage in pW as cell_leakage_power and one leakage_power group. evrac/characterise.py measures the leakage on the netlists that `signoff extract` writes, with the leak bench's stimulus. VDD ramps to the supply over 100 us and the current is read at 1 ms, because a clamp's DC operating point is not trusted, and that of ev_clamp_fb_dh is the latch's middle state. Every cell is dont_use and dont_touch, so synthesis never picks one and resizing never changes one, and ev_decap_dh is marked is_decap_cell as the kit marks sg13g2_decap_4. The cells have no signal pins and so no timing arcs.
 
 ## Benches
 
@@ -72,8 +73,10 @@ The project needs these tools on `PATH`:
 | `make lef` | copies the built LEF to lef/evrac.lef, the committed view |
 | `make lib` | runs `signoff extract` and evrac/characterise.py into build/lib/, and copies both libraries to lib/, the committed views |
 | `make template` | measures sg13g2_stdcell and writes doc/template.rst |
-| `make tlu` | the transient-latchup study: every drawn clamp and the planted fault rc_with_feedback at R = 0, 5, 10, 20 and 30 ohm, both polarities and both corners, with four bisection steps below each lowest latching level, into doc/tlu.rst and doc/tlu_waves.png; its runs are spread over `nproc` workers, one ngspice thread each |
-| `make handcheck` | after `make tlu`: runs every subject of evrac/handcheck/ (`python3 -m evrac.handcheck`), which compares the decap's capacitance and the RC clamp's rppd resistance, trigger time constant and leakage with hand figures, the x2's leakage with twice the single clamp's, the feedback pair's sizing at ss and the feedback clamp's latched current with hand figures, the typical library's leakage with the leak bench, the latchup ring's frequency and dip with hand figures, one point of the study with signoff's tlu bench, one latched point on merged and unmerged fingers, and the lowest latching levels of the planted fault and of ev_clamp_fb_dh at a 1 ns step, into doc/hand_checks.rst |
+| `make tlu` | the transient-latchup study: every drawn clamp, ev_clamp_ggn_dh a second time with the NPN macromodel of models/ beside it, and the planted fault rc_with_feedback at R = 0, 5, 10, 20 and 30 ohm, both polarities and both corners, with four bisection steps below each lowest latching level, into doc/tlu.rst and doc/tlu_waves.png; its runs are spread over `nproc` workers, one ngspice thread each |
+| `make handcheck` | after `make tlu`: runs every subject of evrac/handcheck/ (`python3 -m evrac.handcheck`), which compares the decap's capacitance and the RC clamp's rppd resistance, trigger time constant and leakage with hand figures, the x2's leakage with twice the single clamp's, the feedback pair's sizing at ss and the feedback clamp's latched current with hand figures, the typical library's leakage with the leak bench, the latchup ring's frequency and dip with hand figures, one point of the study with signoff's tlu bench, one latched point on merged and unmerged fingers, the lowest latching levels of the planted fault and of ev_clamp_fb_dh at a 1 ns step, and the ggn macromodel's ballast resistance against the drawn SalBlock squares and its holding current against a hand calculation, into doc/hand_checks.rst |
+| `make macromodel` | the study of ev_clamp_ggn_dh's NPN macromodel: the TLP-like sweep of benches/tlp.sp as drawn and with silicided drains in a copy of the model, the ballast case of its two unequal finger groups, the least SalBlock length that makes it and every assumed parameter halved and doubled, into doc/macromodel.rst and doc/macromodel_tlp.png |
+| `python3 benches/tlp.py [MODEL SUBCKT]` | the TLP-like bench alone: 100 ns current pulses with a 10 ns rise into a macromodel, by default ev_clamp_ggn_dh_npn, and its trigger voltage, holding voltage and current and on-resistance |
 | `make corners` | runs the spec benches at both corners, reruns the pulse deck with the waveforms written out and the x2's trigger stand-ins of benches/stand_ins through the pulse and edge benches, and writes doc/datasheet.rst with its pulse plots |
 | `python3 evrac/tlu.py bench` | the tlu bench that signoff runs at each corner: the grid at R = 5 ohm for every top cell of `$SIGNOFF_NETLIST`, ports taken by name, each run in its own folder under `$SIGNOFF_DIR`; a run that stops with a time step too small is repeated at 2.5 ns and then 1 ns |
 | `make deps` | makes build/venv from requirements.txt when the python3 on `PATH` lacks a package, and checks that klayout and signoff are on `PATH` |
@@ -147,13 +150,14 @@ The times below are from one run of `.ci/run` on a clean clone of commit 707ec9e
 
 | folder | holds |
 |---|---|
-| evrac/ | the package: tech.py, stdcell.py, template.py, primitives/, cells/, pcells.py, build.py, lef.py, spice.py, rst.py, characterise.py, handcheck/, datasheet.py, tlu.py, placement.py, spacing.py |
-| evrac/handcheck/ | the hand checks by subject: decap.py (capacitance), trigger.py (rppd and time constant), leakage.py (leakage of the clamps and the x2, and Liberty), feedback.py (the feedback pair's sizing and the latched current), latchup.py (ring, study, merged fingers and the 1 ns step), each with CELLS, run, sections and ratios, and common.py beneath them |
+| evrac/ | the package: tech.py, stdcell.py, template.py, primitives/, cells/, pcells.py, build.py, lef.py, spice.py, rst.py, characterise.py, handcheck/, datasheet.py, tlu.py, macromodel.py, placement.py, spacing.py |
+| evrac/handcheck/ | the hand checks by subject: decap.py (capacitance), trigger.py (rppd and time constant), leakage.py (leakage of the clamps and the x2, and Liberty), feedback.py (the feedback pair's sizing and the latched current), latchup.py (ring, study, merged fingers and the 1 ns step), macromodel.py (the ggn macromodel's ballast and holding current), each with CELLS, run, sections and ratios, and common.py beneath them |
 | cells/ | schematics (CELL.spice, written apart from the layout) and Verilog (CELL.v) |
 | lef/ | lef/evrac.lef, generated from the drawn layouts by evrac/lef.py |
 | lib/ | the Liberty libraries evrac_typ_1p20V_25C.lib and evrac_slow_1p08V_125C.lib, generated by evrac/characterise.py |
-| benches/ | ngspice decks run by signoff; io_clamp.py, which runs the kit's pad clamp after each leak run; crossings.py, which counts the passes of each clamp's current through 5 mA after each pulse and edge run; stand_ins/, the trigger stand-ins tried for ev_clamp_rc_dh_x2; the tlu bench is a command, evrac/tlu.py |
+| models/ | ev_clamp_ggn_dh_npn.lib, the lateral NPN macromodel of ev_clamp_ggn_dh with its avalanche source, drain ballast and body resistance, for studies only (doc/macromodel.rst) |
+| benches/ | ngspice decks run by signoff; tlp.sp and tlp.py, the TLP-like bench of the macromodel study; io_clamp.py, which runs the kit's pad clamp after each leak run; crossings.py, which counts the passes of each clamp's current through 5 mA after each pulse and edge run; stand_ins/, the trigger stand-ins tried for ev_clamp_rc_dh_x2; the tlu bench is a command, evrac/tlu.py |
 | signoff/ | evrac.toml, the locked evrac.limits.toml, pending |
-| doc/ | template.rst, design_review.rst, hand_checks.rst, datasheet.rst and tlu.rst, with their plots |
+| doc/ | template.rst, design_review.rst, hand_checks.rst, datasheet.rst, tlu.rst and macromodel.rst, with their plots |
 | block/ | the routed test block: RTL, SDC, the flow's config.mk and the clamp placement script |
 | tests/ | pytest, cases/spacing with the placement lists of the spacing rule, and faults/ with the planted faults |

@@ -23,9 +23,10 @@ Each clamp row names its clamp master, and the width of a group is taken from th
 |---|---|---|---|---|
 | 3 | ev_clamp_rc_dh | 180 sites (86.4 um) | 2 | 204 sites, 3 taps and 24 decaps |
 | 9 | ev_clamp_fb_dh | 218 sites (104.64 um) | 2 | 244 sites, 3 taps and 29 decaps |
+| 12 | ev_clamp_ggn_dh | 125 sites (60 um) | 2 | 152 sites, 2 taps and 18 decaps |
 | 15 | ev_clamp_rc_dh_x2 | 372 sites (178.56 um) | 1 | 396 sites, 3 taps and 48 decaps |
 
-The first group of a row starts 20.16 um into the core, and further groups follow at the smallest multiple of 75.6 um that clears the run, so that every group of a master sits alike under the TopMetal1 stripes. The stripes of the platform's power grid are 2.2 um wide, VSS centred 13.6 um into the core and VDD 37.8 um on, and each one drops a via stack onto every rail it crosses, with pads on Metal2 to Metal5 up to 0.31 um either side of the rail's centre line. A clamp's own shapes on Metal2 and above that come within 0.81 um of a rail's centre line (the clamps' Metal2 jumpers) must stay 0.5 um clear of every stripe. Where they would not, the group moves by whole sites to the nearest clear position within one stripe pitch.
+The first group of a row starts 20.16 um into the core, and further groups follow at the smallest multiple of 75.6 um that clears the run and is a whole number of sites, so that every group of a master sits alike under the TopMetal1 stripes. One pitch of 75.6 um is 157.5 sites, so the groups of ev_clamp_ggn_dh, whose run of 152 sites would fit one pitch, stand two pitches (151.2 um) apart. The stripes of the platform's power grid are 2.2 um wide, VSS centred 13.6 um into the core and VDD 37.8 um on, and each one drops a via stack onto every rail it crosses, with pads on Metal2 to Metal5 up to 0.31 um either side of the rail's centre line. A clamp's own shapes on Metal2 and above that come within 0.81 um of a rail's centre line (the clamps' Metal2 jumpers) must stay 0.5 um clear of every stripe. Where they would not, the group moves by whole sites to the nearest clear position within one stripe pitch.
 
 The script stops the flow with one of these errors instead of dropping a group:
 
@@ -44,17 +45,17 @@ The script stops the flow with one of these errors instead of dropping a group:
 
 ## Results
 
-From `make block` on 2026-12-20, with NUM_CORES = 8 on a shared machine (load average 27 at the end of the run):
+From `make block` on 2026-12-20 with ev_clamp_ggn_dh added, NUM_CORES = 8:
 
 | figure | value |
 |---|---|
 | logic cells after synthesis | 383 |
-| Evrac cells | 2 ev_clamp_rc_dh, 2 ev_clamp_fb_dh, 1 ev_clamp_rc_dh_x2, 10 ev_guard_dh, 308 ev_decap_dh, 30 ev_tap_dh |
-| worst setup slack, typical corner | 6.70 ns at 10 ns |
+| Evrac cells | 2 ev_clamp_rc_dh, 2 ev_clamp_fb_dh, 2 ev_clamp_ggn_dh, 1 ev_clamp_rc_dh_x2, 14 ev_guard_dh, 380 ev_decap_dh, 38 ev_tap_dh |
+| worst setup slack, typical corner | 6.73 ns at 10 ns |
 | detailed routing violations | 0 |
-| nearest logic to a clamp, by the spacing rule | 7.014 um (sg13g2_dfrbpq_1 on the row above an ev_clamp_fb_dh, left of its tap and decap run) |
-| flow wall time | 418 s, of which global and detailed routing 261 s |
+| nearest logic to a clamp, by the spacing rule | 6.85 um (sg13g2_inv_1 right of the ev_clamp_rc_dh_x2's guard, on the same double-height row) |
+| flow wall time | 94 s by the flow's own step times, of which global and detailed routing 82 s |
 
 ## Checks
 
-signoff's routed check runs DRC and LVS on the block, and evrac/spacing.py checks the spacing rule on build/block/6_final.gds in `make block`. tests/test_block.py checks that a clamp of each master is placed between two guards, with taps and decaps on both neighbouring rows and its device diffusion 5 um from logic, and that no via stack of the power grid comes within the Metal2 to Metal5 spacing (0.21 um) of a clamp's upper shapes. It moves the lowest group of each master two row pairs onto logic and expects the spacing rule to fail. It also runs place_clamps.tcl on the block's floorplan with stand-in clamps, at and just past each limit of the table above. The flow's fill step uses sg13g2_fill_1 and sg13g2_fill_2 only, because the kit's decap cells carry device diffusion, which the spacing rule counts. The flow's own `make lvs` fails as installed, so the block's LVS is signoff's.
+signoff's routed check runs DRC and LVS on the block, and evrac/spacing.py checks the spacing rule on build/block/6_final.gds in `make block`. tests/test_block.py checks that a clamp of each master is placed between two guards, with taps and decaps on both neighbouring rows and its device diffusion 5 um from logic, and that no via stack of the power grid comes within the Metal2 to Metal5 spacing (0.21 um) of a clamp's upper shapes. It moves the lowest group of each master onto logic, two row pairs up or down, or six down for ev_clamp_ggn_dh, whose neighbouring row pairs hold clamp groups, and expects the spacing rule to fail. It also runs place_clamps.tcl on the block's floorplan with stand-in clamps, at and just past each limit of the table above. The flow's fill step uses sg13g2_fill_1 and sg13g2_fill_2 only, because the kit's decap cells carry device diffusion, which the spacing rule counts. The flow's own `make lvs` fails as installed, so the block's LVS is signoff's.

@@ -67,7 +67,7 @@ Second review
      - The fingers of ev_clamp_ggn_dh have silicided drains with no ballast. The first finger to snap back holds VDD below the trigger voltage of the others and takes the whole discharge.
      - high
      - The mos primitive takes drain_gate_space and drain_salblock, which block silicide between the gate and the drain contact. Every finger of the ggn clamp must use them, and its macromodel must hold the ballast and at least two unequal fingers.
-     - tests/test_pcells.py for the primitive's options. ev_clamp_ggn_dh draws 3.0 um of SalBlock on every drain (drain_gate_space 3.4 um), and models/ev_clamp_ggn_dh_npn.lib holds one finger whose avalanche voltage lies 0.2 V below that of the other 23, each finger with the ballast of its drawn SalBlock. In make macromodel of 2026-12-20 (doc/macromodel.rst, section Ballast) the other fingers trigger when the first carries 26.7 mA, 0.90 of its failure current of 29.7 mA, and with the drains silicided in a copy of the model the first finger takes the whole 0.75 A of the sweep. The cell was first drawn with 2.2 um of SalBlock, with which the first finger reached 37.0 mA, 1.25 times its failure current, in the same study, and was redrawn. tests/test_macromodel.py holds both runs as cases
+     - tests/test_pcells.py for the primitive's options. ev_clamp_ggn_dh draws 3.0 um of SalBlock on every drain (drain_gate_space 3.4 um), and models/ev_clamp_ggn_dh_npn.lib holds one finger whose avalanche voltage lies 0.2 V below that of the other 23, each finger with the ballast of its drawn SalBlock. In make macromodel of 2026-12-20 at commit 386fc32 (doc/macromodel.rst, section Ballast) the other fingers trigger when the first carries 26.7 mA, 0.90 of its failure current of 29.7 mA, and with the drains silicided in a copy of the model the first finger takes the whole 0.75 A of the sweep. The cell was first drawn with 2.2 um of SalBlock, with which the first finger reached 37.0 mA, 1.25 times its failure current, in the same study, and was redrawn. tests/test_macromodel.py holds both runs as cases
 
 Review of the transient-latchup bench and the x2 and feedback clamps
 -------------------------------------------------------------------

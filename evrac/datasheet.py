@@ -70,7 +70,7 @@ GROUNDED_ROWS = (
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(" + spice.FIGURE + r")(?=\s|$)", re.M)
 GUARD = re.compile(r"^(\w+) draws over 1 uA before the edge: no figure", re.M)
-NOT_OFF = re.compile(r"^(\w+): (\d+) runs not off before the switch", re.M)
+NOT_OFF = re.compile(r"^(\w+): (\d+) runs refused, first at \S+ V \((\w+):", re.M)
 WAVES = ("time", "vdd", "current", "gate", "rc")
 
 STUDY = """* unpowered turn-on: 0 to 2.5 V in 10 ns behind 50 ohm, 200 ns wide
@@ -185,9 +185,10 @@ def refusals(text, bench, corner, values):
         found[cell] = Refusal(cell, bench, corner, f"At {corner}, {cell} drew {amount} in the 5 us before the edge "
                                                     f"of the {bench} bench, so the bench printed no figure for it.")
     for match in NOT_OFF.finditer(text):
-        cell, count = match.group(1), match.group(2)
-        found[cell] = Refusal(cell, bench, corner, f"At {corner}, {count} transient-latchup runs of {cell} drew over "
-                                                    "1 uA before the switch closed, so the bench printed no figure for it.")
+        cell, count, measure = match.groups()
+        why = "still rang when the current was read" if measure == "iswing" else "drew over 1 uA before the switch closed"
+        found[cell] = Refusal(cell, bench, corner, f"At {corner}, {count} transient-latchup runs of {cell} {why}, "
+                                                    "so the bench printed no figure for it.")
     return found
 
 

@@ -36,6 +36,11 @@ LATCH_MARGIN_A = 10e-3
 # a run that draws more before the switch did not start from the off state
 NOMINAL_LIMIT_A = 1e-6
 
+# a cell that damps nothing leaves the ring of R = 0 running at 50 us, so the current read there swings by more
+# than the latch margin with the ring's phase; a run whose current still swings by over a tenth of that margin
+# in its last microsecond is refused
+RING_LIMIT_A = 1e-3
+
 # stands for "no latch up to 1 kV", beyond the grid so that no reader takes it for a level
 NO_LATCH_V = 10000.0
 
@@ -80,6 +85,7 @@ Sring charge {ring} close 0 ring_switch
 .meas tran ilate find par('-i(Vsupply)') at=50u
 .meas tran vddmax max v(vdd) from=29.99u to=50u
 .meas tran vddmin min v(vdd) from=29.99u to=50u
+.meas tran iswing pp par('-i(Vsupply)') from=49u to=50u
 
 .control
 set num_threads=1
@@ -91,14 +97,17 @@ run
 
 WAVES = "let isupply = -i(Vsupply)\nlet iring = i(Lring)\nwrdata waves.txt v(vdd) isupply iring\n"
 
-MEASURES = ("inom", "ilate", "vddmax", "vddmin")
+# the four figures of a run, and the swing of its current in the last microsecond, which only judges it
+FIGURES = ("inom", "ilate", "vddmax", "vddmin")
+MEASURES = FIGURES + ("iswing",)
 STALLED = re.compile(r"timestep too small", re.I)
 ERRORS = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|timestep too small"
                     r"|unknown subckt|could not find|no such command", re.I | re.M)
 
 
 class NotOff(tech.EvracError):
-    """A run whose supply current before the switch says the cell was not off."""
+    """A run whose supply current before the switch says the cell was not off, or whose ring has not died away
+    when the current is read, so that its read says nothing either way."""
 
 
 def deck(cell, netlist, level, ohms, header, vdd=VDD, step_ns=MAX_STEP_NS, waves=False, nodes="vdd 0"):
@@ -120,7 +129,7 @@ def header(corner):
 
 
 def read_log(text, source="log"):
-    """The four measures of one run, in A and V; an empty, failed or garbled log is refused."""
+    """The measures of one run, in A and V; an empty, failed or garbled log is refused."""
     if not text or not text.strip():
         raise tech.EvracError(f"{source}: empty, allowed: the log of a finished tlu run")
     failed = ERRORS.search(text)
@@ -143,10 +152,12 @@ def latched(inom, ilate):
     return ilate >= threshold(inom)
 
 
-def judge(inom, ilate):
-    """Latched or not; a run that was not off before the switch counts as neither."""
+def judge(inom, ilate, iswing):
+    """Latched or not; a run that was not off before the switch, or still rings when it is read, counts as neither."""
     if abs(inom) > NOMINAL_LIMIT_A:
         raise NotOff(f"inom: {inom * 1e6:.4g} uA, allowed: up to {NOMINAL_LIMIT_A * 1e6:g} uA in either sense")
+    if iswing > RING_LIMIT_A:
+        raise NotOff(f"iswing: {iswing * 1e3:.4g} mA from 49 to 50 us, allowed: up to {RING_LIMIT_A * 1e3:g} mA")
     return latched(inom, ilate)
 
 
@@ -224,7 +235,7 @@ def run_point(point, own_init=True):
     if step != point["step_ns"]:
         result.update(retry_step_ns=step, folder=str(folder))
     try:
-        result["latched"] = judge(measured["inom"], measured["ilate"])
+        result["latched"] = judge(measured["inom"], measured["ilate"], measured["iswing"])
     except NotOff as error:
         result["latched"], result["refused"] = None, str(error)
     return result
@@ -415,7 +426,7 @@ def cell_lines(cells, results):
             raise tech.EvracError(f"results: none of {cell}, allowed: the grid of every cell")
         refused = [result for result in mine if result.get("refused")]
         if refused:
-            lines.append(f"{cell}: {len(refused)} runs not off before the switch, first at {refused[0]['level']:+g} V "
+            lines.append(f"{cell}: {len(refused)} runs refused, first at {refused[0]['level']:+g} V "
                          f"({refused[0]['refused']}), so no figure is printed")
             continue
         lines += [f"{name} = {value:.6g}" for name, value in figures(cell, mine).items()]
@@ -516,7 +527,7 @@ def groups(results):
 def bracket(results):
     """Highest unlatched and lowest latching level of one polarity's grid, or None where nothing latched.
 
-    A grid with a refused run has no bracket, since a run that did not start off says nothing either way."""
+    A grid with a refused run has no bracket, since a refused run says nothing either way."""
     if any(result.get("refused") for result in results):
         return None
     hit = lowest(result["level"] for result in results if result["latched"])
@@ -574,7 +585,7 @@ def study(designs, corners, ohms=STUDY_OHMS, runs=RUNS, workers=None, progress=N
         for (key, _), result in zip(probes, run_all([point for _, point in probes], workers, progress)):
             results.append(result)
 
-            # a probe that did not start off ends the bisection of its row, and the row shows the refusal
+            # a refused probe ends the bisection of its row, and the row shows the refusal
             if result.get("refused"):
                 del brackets[key]
                 continue
@@ -678,7 +689,7 @@ def no_latch_text(table, label, cause="so its netlist must be checked for a feed
     if latched:
         words.append(f"{latched} of its {len(mine)} rows show a latch, {cause}.")
     if refused:
-        words.append(f"{refused} of its {len(mine)} rows hold runs that did not start off.")
+        words.append(f"{refused} of its {len(mine)} rows hold refused runs.")
     return " ".join(words)
 
 
@@ -734,7 +745,9 @@ def report(table, results, run, plot_name):
         again at 50 us, after the ring has died away. A cell counts as latched when that current is at
         least max(1.4 x Inom, Inom + 10 mA), the JEDEC criterion as the book quotes it (sections 6.2.2
         and 6.2.3). A run whose Inom exceeds 1 uA in either sense did not start from the off state and is
-        refused. The grid is 1.5, 2, 3, 5, 10, 20, 50, 100, 200, 500 and 1000 V of each polarity, the
+        refused. A run whose supply current still swings by more than 1 mA from 49 to 50 us, a tenth of
+        the latch margin, is refused as well, because its ring has not died away and the read at 50 us
+        then depends on the ring's phase. The grid is 1.5, 2, 3, 5, 10, 20, 50, 100, 200, 500 and 1000 V of each polarity, the
         maximum time step is {MAX_STEP_NS} ns, and every ngspice run uses one thread in its own folder.
         signoff extract writes every finger as a device of its own, so the bench merges the fingers of one
         model with the same nodes and parameters into one instance of m = N before a deck includes the
@@ -819,6 +832,7 @@ def report(table, results, run, plot_name):
     refused = sum(1 for result in results if result.get("refused"))
     if refused:
         run_text = run_text.replace("No run was refused", f"{refused} run{'s were' if refused > 1 else ' was'} refused")
+        run_text += " " + refusal_text(results)
 
     lines = ["Transient latchup", "=================", "",
              ".. generated by evrac/tlu.py (make tlu); do not edit", ""]
@@ -834,6 +848,21 @@ def report(table, results, run, plot_name):
     lines += table_lines(table, FAULT_LABEL)
     lines += ["Run", "---", ""] + rst.paragraph(run_text)
     return "\n".join(lines)
+
+
+def refusal_text(results):
+    """The refused runs by cause, and where the ringing ones lie."""
+    ringing = [result for result in results if str(result.get("refused", "")).startswith("iswing")]
+    others = sum(1 for result in results if result.get("refused")) - len(ringing)
+    words = []
+    if ringing:
+        labels = sorted({result["label"] for result in ringing})
+        ohms = sorted({result["ohms"] for result in ringing})
+        words.append(f"{len(ringing)} still rang at 50 us, all at R = {' and '.join(f'{value:g}' for value in ohms)} ohm, "
+                     f"in the rows of {', '.join(labels)}.")
+    if others:
+        words.append(f"{others} {'were' if others > 1 else 'was'} not off before the switch.")
+    return " ".join(words)
 
 
 def state_text(result):

@@ -81,14 +81,16 @@ def test_guard_gives_the_reason(tmp_path):
     assert datasheet.cell_figure("pulse", "ev_clamp_rc_dh", "ion_ma", SLOW, tmp_path) == pytest.approx(17.71)
 
 
-def test_tlu_guard_gives_the_reason(tmp_path):
+@pytest.mark.parametrize("reason, words", [
+    ("inom: 2.1 uA, allowed: up to 1 uA in either sense", "drew over 1 uA before the switch closed"),
+    ("iswing: 9.93 mA from 49 to 50 us, allowed: up to 1 mA", "still rang when the current was read")])
+def test_tlu_guard_gives_the_reason(tmp_path, reason, words):
     folder = tmp_path / "spec" / "tlu" / "slow_1p08V_125C_vdd_1.2"
     folder.mkdir(parents=True)
-    (folder / "command.log").write_text("ev_clamp_fb_dh: 3 runs not off before the switch, first at +1.5 V "
-                                        "(inom: 2.1 uA, allowed: up to 1 uA in either sense), so no figure is printed\n")
+    (folder / "command.log").write_text(f"ev_clamp_fb_dh: 3 runs refused, first at +1.5 V ({reason}), so no figure is printed\n")
     refused = datasheet.cell_figure("tlu", "ev_clamp_fb_dh", "latched", SLOW, tmp_path)
     assert isinstance(refused, Refusal)
-    assert "3 transient-latchup runs of ev_clamp_fb_dh drew over 1 uA" in refused.sentence
+    assert f"3 transient-latchup runs of ev_clamp_fb_dh {words}, so the bench" in refused.sentence
 
 
 def test_missing_run_fails(tmp_path):

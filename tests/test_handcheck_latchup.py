@@ -56,6 +56,7 @@ LOG = """inom                =  -1.449107e-09
 ilate               =  -2.304386e-08
 vddmax              =  {vddmax:e} at=  3.003143e-05
 vddmin              =  -9.477480e-01 at=  3.009143e-05
+iswing              =  2.489751e-07 from=  4.900000e-05 to=  5.000000e-05
 """
 
 
@@ -138,6 +139,7 @@ FEEDBACK_LOG = """inom                =  {inom:e}
 ilate               =  {ilate:e}
 vddmax              =  2.5e+00 at=  3.003143e-05
 vddmin              =  -1.0e+00 at=  3.009143e-05
+iswing              =  3.0e-13 from=  4.900000e-05 to=  5.000000e-05
 """
 
 
@@ -189,7 +191,7 @@ def test_feedback_steps_that_differ_fail(tmp_path, coarse, fine):
 def test_feedback_run_not_off_before_the_switch_fails(tmp_path):
     results, _ = latchup.signoff_grid("ev_clamp_fb_dh", {"typ_1p20V_25C": {}}, signoff_runs(tmp_path, inom=-2e-6))
     assert all(result["refused"] for result in results)
-    with pytest.raises(tech.EvracError, match="not off before the switch"):
+    with pytest.raises(tech.EvracError, match="was refused, allowed: runs that started off and settled"):
         latchup.compare_steps(results, feedback_grid(1, 3, -1.5), {"typ_1p20V_25C": {}}, "ev_clamp_fb_dh")
 
 
@@ -257,6 +259,7 @@ MERGED_LOG = """inom                =  -1.351363e-09
 ilate               =  2.549992e-02
 vddmax              =  1.654342e+00 at=  3.021740e-05
 vddmin              =  6.327844e-01 at=  3.009740e-05
+iswing              =  3.053113e-13 from=  4.900000e-05 to=  5.000000e-05
 """
 
 AS_EXTRACTED = {"inom": -1.351329e-09, "ilate": 2.549992e-02, "vddmax": 1.654342, "vddmin": 0.6327844}
@@ -308,7 +311,7 @@ def test_merged_netlist_just_inside_the_band_passes(tmp_path, monkeypatch, facto
     assert latchup.merged_against_extracted("typ_1p20V_25C", tmp_path / "check", runs)["ratios"]["ilate"] == pytest.approx(factor)
 
 
-@pytest.mark.parametrize("latched, refused, state", [(False, False, "did not latch"), (None, True, "was not off")])
+@pytest.mark.parametrize("latched, refused, state", [(False, False, "did not latch"), (None, True, "was refused")])
 def test_merged_netlist_whose_extracted_run_does_not_latch_fails(tmp_path, monkeypatch, latched, refused, state):
     runs, _ = merge_runs(tmp_path, monkeypatch, latched=latched, refused=refused)
     with pytest.raises(tech.EvracError, match=f"^tlu: ev_clamp_fb_dh at \\+3 V latched on the merged netlist and {state}"):

@@ -83,7 +83,21 @@ def test_clamp_labels_its_probes(name, nf):
     assert labels(cell) == ["VDD", "VSS", "VSS", "gate", "rc"]
 
 
-@pytest.mark.parametrize("name, sites", [("ev_clamp_rc_dh", 180), ("ev_clamp_rc_dh_x2", 372), ("ev_clamp_fb_dh", 218)])
+@pytest.mark.parametrize("nf", ["1", "2", "24"])
+def test_grounded_gate_clamp_labels_its_gate(nf):
+    layout = fresh_layout()
+    cell = evrac.place(layout, "ev_clamp_ggn_dh", nf=nf)
+    assert labels(cell) == ["VDD", "VSS", "VSS", "gate"]
+
+
+@pytest.mark.parametrize("nf", ["0", "401", "2.5", "x"])
+def test_grounded_gate_clamp_refuses_a_finger_count(nf):
+    with pytest.raises(EvracError, match="^nf: "):
+        evrac.place(fresh_layout(), "ev_clamp_ggn_dh", nf=nf)
+
+
+@pytest.mark.parametrize("name, sites", [("ev_clamp_rc_dh", 180), ("ev_clamp_rc_dh_x2", 372), ("ev_clamp_fb_dh", 218),
+                                         ("ev_clamp_ggn_dh", 125)])
 def test_clamp_default_width(name, sites):
     assert CELLS[name].width_sites({}) == sites
 

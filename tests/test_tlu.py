@@ -17,6 +17,7 @@ inom                =  -1.449107e-09
 ilate               =  -2.304386e-08
 vddmax              =  2.042830e+00 at=  3.003143e-05
 vddmin              =  -9.477480e-01 at=  3.009143e-05
+iswing              =  2.489751e-07 from=  4.900000e-05 to=  5.000000e-05
 
 ngspice-45 done
 """
@@ -50,13 +51,28 @@ def stand_in(tmp_path, text, level, ohms=tlu.BENCH_OHMS):
 # criterion
 
 def test_nominal_current_half_a_microamp_is_judged():
-    assert tlu.judge(0.5e-6, 0.5e-6) is False
+    assert tlu.judge(0.5e-6, 0.5e-6, 0.0) is False
 
 
 @pytest.mark.parametrize("inom", [2e-6, -2e-6])
 def test_nominal_current_of_two_microamps_is_refused(inom):
     with pytest.raises(tlu.NotOff, match="inom"):
-        tlu.judge(inom, 1.0)
+        tlu.judge(inom, 1.0, 0.0)
+
+
+@pytest.mark.parametrize("ilate", [20e-3, 1e-9])
+def test_current_still_swinging_by_over_1_ma_is_refused(ilate):
+    assert tlu.judge(1e-9, ilate, 0.99e-3) is (ilate > 10e-3)
+    with pytest.raises(tlu.NotOff, match=r"^iswing: 1.01 mA from 49 to 50 us, allowed: up to 1 mA$"):
+        tlu.judge(1e-9, ilate, 1.01e-3)
+
+
+@pytest.mark.parametrize("ohms, refused", [(0, True), (5, False)])
+def test_an_undamped_ring_is_refused_at_zero_ohm(tmp_path, ohms, refused):
+    # a capacitor alone damps nothing, so the ring of R = 0 still runs at 50 us
+    result = stand_in(tmp_path, ".subckt stand_in VDD VSS\nCstand VDD VSS 1p\n.ends\n", 50, ohms)
+    assert (result.get("refused") is not None) == refused
+    assert (result["iswing"] > tlu.RING_LIMIT_A) == refused
 
 
 @pytest.mark.parametrize("inom, limit", [(0.0, 10e-3), (20e-3, 30e-3), (25e-3, 35e-3), (30e-3, 42e-3)])
@@ -100,13 +116,15 @@ def test_figures_pick_lowest_levels_and_highest_vdd_in_either_order(order):
 # log reading
 
 def test_log_is_read():
-    assert tlu.read_log(LOG) == {"inom": -1.449107e-09, "ilate": -2.304386e-08, "vddmax": 2.04283, "vddmin": -0.947748}
+    assert tlu.read_log(LOG) == {"inom": -1.449107e-09, "ilate": -2.304386e-08, "vddmax": 2.04283, "vddmin": -0.947748,
+                                 "iswing": 2.489751e-07}
 
 
 @pytest.mark.parametrize("text", [
     "",
     "   \n",
     LOG.replace("ilate               =  -2.304386e-08\n", ""),
+    LOG.replace("iswing", "swing"),
     LOG.replace("-2.304386e-08", "nan"),
     LOG.replace("inom                =  -1.449107e-09", "inom = 1.4.4e-09x"),
     LOG + "Error: measure ilate failed\n",
@@ -309,7 +327,7 @@ def test_bench_refuses_the_cell_that_was_on_and_prints_its_neighbour(tmp_path, o
     figures = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
     assert done.returncode == 0, done.stderr
     assert figures["stand_in_latched"] == "20" and "on_latched" not in figures
-    assert re.search(r"^on: 22 runs not off before the switch, first at \+1\.5 V .*no figure is printed$", done.stdout, re.M)
+    assert re.search(r"^on: 22 runs refused, first at \+1\.5 V \(inom: .*no figure is printed$", done.stdout, re.M)
 
 
 def test_bench_runs_top_cells_only_and_wires_ports_by_name(tmp_path):
@@ -414,7 +432,7 @@ def test_cell_lines_refuse_one_cell_and_keep_the_other_in_either_order(order):
     assert [line for line in lines if line.startswith("good_")] == [
         "good_latched = 3", "good_pos_v = 3", "good_neg_v = -1.5", "good_vddpk_v = 1.3"]
     refusal = [line for line in lines if line.startswith("on")]
-    assert len(refusal) == 1 and refusal[0].startswith("on: 2 runs not off before the switch, first at ")
+    assert len(refusal) == 1 and refusal[0].startswith("on: 2 runs refused, first at ")
     assert refusal[0].endswith("so no figure is printed") and not any(line.startswith("on_") for line in lines)
     assert lines[0].startswith(cells[0])
 
@@ -856,11 +874,12 @@ def test_report_names_a_latch_in_a_clamp_without_feedback(tmp_path, monkeypatch)
 def test_report_shows_refused_rows(tmp_path, monkeypatch):
     text, _ = report_of(tmp_path, monkeypatch, LATCHES, refused_levels=(1000, -1000))
     words = " ".join(text.split())
-    assert "20 of its 20 rows hold runs that did not start off." in words
+    assert "20 of its 20 rows hold refused runs." in words
     # every row of the six tables, and the three clamps' rows of the book's table
     assert words.count("1 run refused 1 run refused") == 120 + 3
     assert "No positive row latched without a refused run." in words
     assert "120 runs were refused" in words and "No run was refused" not in words
+    assert "120 were not off before the switch." in words
 
 
 def test_report_names_the_runs_made_again(tmp_path, monkeypatch):
@@ -935,3 +954,14 @@ def test_plot_pair_needs_a_latch_of_the_feedback_clamp(tmp_path, table):
     with pytest.raises(tech.EvracError, match="^ev_clamp_fb_dh: no latch at typ and 5 ohm"):
         tlu.plot_pair(table, designs, {"typ": CORNERS["typ_1p20V_25C"]}, "typ", tmp_path / "plot")
     assert not (tmp_path / "plot").exists()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_refusals_are_told_by_cause_in_either_order(order):
+    results = [{"label": "ggn", "ohms": 0, "refused": "iswing: 33 mA from 49 to 50 us, allowed: up to 1 mA"},
+               {"label": "rc", "ohms": 0, "refused": "iswing: 9.9 mA from 49 to 50 us, allowed: up to 1 mA"},
+               {"label": "fb", "ohms": 5, "refused": "inom: 2 uA, allowed: up to 1 uA in either sense"},
+               {"label": "fb", "ohms": 5, "latched": True}][::order]
+    assert tlu.refusal_text(results) == ("2 still rang at 50 us, all at R = 0 ohm, in the rows of ggn, rc. "
+                                         "1 was not off before the switch.")
+

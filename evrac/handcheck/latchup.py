@@ -129,7 +129,7 @@ def signoff_grid(cell, corners, signoff_runs=SIGNOFF_TLU):
             result = {key: point[key] for key in ("label", "corner", "ohms", "level", "step_ns")}
             result.update(log, log_folder=place)
             try:
-                result["latched"] = tlu.judge(log["inom"], log["ilate"])
+                result["latched"] = tlu.judge(log["inom"], log["ilate"], log["iswing"])
             except tlu.NotOff as error:
                 result["latched"], result["refused"] = None, str(error)
             results.append(result)
@@ -194,7 +194,7 @@ def merged_against_extracted(typical, folder, signoff_runs=SIGNOFF_TLU):
         raise tech.EvracError(f"tlu: no positive grid level latched {FEEDBACK} at {typical} in signoff's tlu run, "
                               "allowed: a feedback clamp that latches")
     bench_run = next(result for result in results if result["level"] == level)
-    merged = {name: bench_run[name] for name in tlu.MEASURES}
+    merged = {name: bench_run[name] for name in tlu.FIGURES}
     extracted_text = read_netlist(found["extracted"])
     cells = tlu.top_cells(extracted_text, found["extracted"])
     if FEEDBACK not in cells:
@@ -204,11 +204,11 @@ def merged_against_extracted(typical, folder, signoff_runs=SIGNOFF_TLU):
                             Path(folder) / "tlu" / "merge", levels=[level], nodes=tlu.supply_nodes(FEEDBACK, cells[FEEDBACK]))[0]
     again = tlu.run_point(point)
     if again["latched"] is not True:
-        state = "was not off before the switch" if again.get("refused") else "did not latch"
+        state = "was refused" if again.get("refused") else "did not latch"
         raise tech.EvracError(f"tlu: {FEEDBACK} at {level:+g} V latched on the merged netlist and {state} as extracted, "
                               "allowed: both latched")
-    ratios = {name: agreement(merged[name], again[name], name) for name in tlu.MEASURES}
-    return {"corner": typical, "level": level, "merged": merged, "extracted": {name: again[name] for name in tlu.MEASURES},
+    ratios = {name: agreement(merged[name], again[name], name) for name in tlu.FIGURES}
+    return {"corner": typical, "level": level, "merged": merged, "extracted": {name: again[name] for name in tlu.FIGURES},
             "ratios": ratios, "bench_folder": bench_run["log_folder"], "folder": Path(again["folder"]),
             "instances": (instance_count(read_netlist(found["netlist"]), FEEDBACK), instance_count(extracted_text, FEEDBACK))}
 
@@ -228,8 +228,8 @@ def compare_steps(coarse, fine, corners, label=None):
                     raise tech.EvracError(f"tlu: {len(mine)} grid runs of {label} at {corner_name} and {step:g} ns, "
                                           f"allowed: {len(tlu.GRID_V)}")
                 if any(result.get("refused") for result in mine):
-                    raise tech.EvracError(f"tlu: a grid run of {label} at {corner_name} was not off before the switch, "
-                                          "allowed: runs that started off")
+                    raise tech.EvracError(f"tlu: a grid run of {label} at {corner_name} was refused, "
+                                          "allowed: runs that started off and settled")
                 levels.append(tlu.lowest(result["level"] for result in mine if result["latched"]))
             if levels[0] != levels[1]:
                 raise tech.EvracError(f"step: lowest latching level {tlu.level_text(levels[0])} at {tlu.MAX_STEP_NS} ns and "

@@ -31,7 +31,7 @@ signoff runs every bench at both locked corners on the netlists that `signoff ex
 | ramp | VDD from 0 to 1.2 V in 10 us | CELL_ipk_ua |
 | pulse | VDD ramped from 0 to vdd over 10 us, then at 20 us a source from vdd to 2.5 V behind 50 ohm, 10 ns rise, 200 ns wide | CELL_ion_ma in the first 30 ns after the edge, CELL_hold_ns above 5 mA, CELL_vpk_v, CELL_crossings |
 | edge | as pulse, 1 ns rise | as pulse |
-| tlu | 200 pF charged to each of 22 levels from -1 kV to 1 kV, switched onto VDD through 5 ohm and 1.3 uH at 30 us, read at 50 us | CELL_latched, CELL_pos_v, CELL_neg_v, CELL_vddpk_v |
+| tlu | 200 pF charged to each of 22 levels from -1 kV to 1 kV, switched onto VDD through 5 ohm and 1.3 uH at 30 us, read at 50 us; a run that drew over 1 uA before the switch, or whose current still swings by over 1 mA from 49 to 50 us, is refused | CELL_latched, CELL_pos_v, CELL_neg_v, CELL_vddpk_v |
 
 The pulse and edge decks start from a powered supply, because the DC operating point of ev_clamp_fb_dh is the latch's middle state. A clamp that draws more than 1 uA in the last 5 us before the edge gets no figure, and its row fails. Each deck writes the current of every clamp from the edge on, and benches/crossings.py counts how often it passes 5 mA, either way. The tlu bench merges the parallel fingers that `signoff extract` writes as devices of their own into one instance with m set to their count and their mean drain and source areas and perimeters, and writes that netlist as cells_merged.spice beside signoff's cells.spice. In single runs at tt, 5 ohm and one thread on 2026-12-20, a run took 2.3 to 3.1 s merged against 8.7 to 28.2 s as extracted.
 

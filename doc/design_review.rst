@@ -29,7 +29,7 @@ First review
      - Without a power-up the feedback clamp starts latched, so the latch result followed the start and not the stimulus.
      - high
      - VDD ramps over 10 us, the switch closes at 30 us and the current is read at 50 us. A run with Inom above 1 uA fails.
-     - The tlu bench (python3 evrac/tlu.py bench) ramps VDD over 10 us, closes the switch at 30 us and reads at 50 us, and prints no figure for a cell with a run whose Inom exceeds 1 uA. In signoff run signoff/evrac.toml of 2026-12-19 every one of the 44 runs of ev_clamp_rc_dh started off, the largest |Inom| being 17.1 nA. In signoff run signoff/evrac.toml --only spec of 2026-12-20 the 44 runs of each of ev_clamp_rc_dh, ev_clamp_rc_dh_x2 and ev_clamp_fb_dh started off, the largest |Inom| being 17.1, 59.9 and 17.6 nA. tests/test_tlu.py judges Inom of 0.5 uA and refuses 2 uA of either sense, runs resistor stand-ins of 1.1 and 1.3 Mohm either side of 1 uA through ngspice, and checks that the bench prints no figure for a stand-in that draws 12 uA. ev_clamp_fb_dh, whose start the finding is about, latched at 20 of 22 grid points at both corners in that run, each from a start under 1 uA
+     - The tlu bench (python3 evrac/tlu.py bench) ramps VDD over 10 us, closes the switch at 30 us and reads at 50 us, and prints no figure for a cell with a run whose Inom exceeds 1 uA. In signoff run signoff/evrac.toml of 2026-12-19 every one of the 44 runs of ev_clamp_rc_dh started off, the largest |Inom| being 17.1 nA. In signoff run signoff/evrac.toml --only spec of 2026-12-20 the 44 runs of each of ev_clamp_rc_dh, ev_clamp_rc_dh_x2 and ev_clamp_fb_dh started off, the largest |Inom| being 17.1, 59.9 and 17.6 nA. tests/test_tlu.py judges Inom of 0.5 uA and refuses 2 uA of either sense, runs resistor stand-ins of 1.1 and 1.3 Mohm either side of 1 uA through ngspice, and checks that the bench prints no figure for a stand-in that draws 12 uA. ev_clamp_fb_dh, whose start the finding is about, latched at 20 of 22 grid points at both corners in that run, each from a start under 1 uA. The bench also refuses a run whose supply current still swings by more than 1 mA from 49 to 50 us, because at R = 0 the ring of a cell that damps little runs on at 50 us and the read follows its phase: ev_clamp_ggn_dh counted as latched at +50 V and -10 V on the kit's models before. tests/test_tlu.py runs a 1 pF stand-in that is refused at R = 0 and judged at 5 ohm, and in make tlu at commit 05218db 186 runs were refused so, all at R = 0
    * - 4
      - A 6-site guard could not meet the 5 um rule, a flat Activ check measures nothing, and one site cannot hold a closed ring.
      - high

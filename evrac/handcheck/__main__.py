@@ -15,8 +15,9 @@ INTRO = """
     through a fast edge, and ev_clamp_rc_dh_x2 is the same circuit with twice the clamp. ev_clamp_fb_dh adds
     a feedback nmos and pmos that latch its clamp on. Four sections check the transient-latchup bench on
     ev_clamp_rc_dh, on its planted feedback fault and on ev_clamp_fb_dh, and the bench's merge of parallel
-    fingers. The last two check the NPN macromodel of the grounded-gate clamp ev_clamp_ggn_dh, its drain
-    ballast against the drawn SalBlock and its holding current against a hand calculation. Each check sets
+    fingers. The last three check the NPN macromodel of the grounded-gate clamp ev_clamp_ggn_dh, its drain
+    ballast against the drawn SalBlock, and its holding current and on-resistance against hand
+    calculations. Each check sets
     a figure of an extracted Evrac cell or of the macromodel against a hand calculation from the drawn
     layout and the kit's own parameters, or against a second simulation. These tables were written on {date} by
     python3 -m evrac.handcheck at commit {commit}, which make handcheck runs after the cells and signoff's spec run. It

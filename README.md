@@ -15,7 +15,7 @@ Evrac is a library of double-height core cells for IHP SG13G2 that keep the core
 | ev_clamp_ggn_dh | grounded-gate rail clamp, sg13_lv_nmos fingers whose gates are tied to VSS through rppd, with silicide-blocked drain ballast on every finger and no trigger circuit | nf = 24, 125 sites | drawn |
 | ev_scr_qn_dh | SCR with an inserted NPN | | planned |
 
-Every cell has two ports, VDD and VSS, and sits on the site ev_dh_site (0.48 by 7.56 um, CLASS CORE, SYMMETRY X Y). Each clamp's trigger node and clamp gate carry the labels `rc` and `gate` in the top cell, so benches probe them as `v(xdut.rc)` and `v(xdut.gate)`, and ev_clamp_ggn_dh, which has no trigger, carries `gate` only. Its drains hold 3.0 um of SalBlock between gate and contact (the mos primitive's drain_gate_space of 3.4 um with drain_salblock), so that every finger carries its own ballast resistance; its fingers are 2.2 um wide, where those of the RC clamps are 2.6 um, because the SalBlock must clear the rail's tap strip and pushes the gate bar out. ev_guard_dh holds four closed rings, each contacted and joined to its rail on Metal1: a ptap1 ring around the substrate of each half, and an ntap1 ring on each side of the VDD rail's tap strip in the NWell band. That strip runs edge to edge, so a single ring around the band would merge with it and could no longer be checked as a closed loop. doc/datasheet.rst lists the clamps' figures, and the six trigger stand-ins that were tried for ev_clamp_rc_dh_x2 before it was drawn. The template figures are measured from the kit's own cells and listed in doc/template.rst. Planned parts and every figure not yet met stand in signoff/pending.
+Every cell has two ports, VDD and VSS, and sits on the site ev_dh_site (0.48 by 7.56 um, CLASS CORE, SYMMETRY X Y). Each clamp's trigger node and clamp gate carry the labels `rc` and `gate` in the top cell, so benches probe them as `v(xdut.rc)` and `v(xdut.gate)`, and ev_clamp_ggn_dh, which has no trigger, carries `gate` only. Its drains hold 3.0 um of SalBlock between gate and contact (the mos primitive's drain_gate_space of 3.4 um with drain_salblock), so that every finger carries its own ballast resistance. Its fingers are 2.2 um wide, against 2.6 um in the RC clamps, because the SalBlock must clear the rail's tap strip and pushes the gate bar out. ev_guard_dh holds four closed rings, each contacted and joined to its rail on Metal1: a ptap1 ring around the substrate of each half, and an ntap1 ring on each side of the VDD rail's tap strip in the NWell band. That strip runs edge to edge, so a single ring around the band would merge with it and could no longer be checked as a closed loop. doc/datasheet.rst lists the clamps' figures, and the six trigger stand-ins that were tried for ev_clamp_rc_dh_x2 before it was drawn. The template figures are measured from the kit's own cells and listed in doc/template.rst. Planned parts and every figure not yet met stand in signoff/pending.
 
 ## Liberty
 

@@ -1,4 +1,4 @@
-CELLS := ev_tap_dh ev_decap_dh ev_guard_dh ev_clamp_rc_dh ev_clamp_rc_dh_x2 ev_clamp_fb_dh ev_clamp_ggn_dh
+CELLS := ev_tap_dh ev_decap_dh ev_guard_dh ev_clamp_rc_dh ev_clamp_rc_dh_x2 ev_clamp_fb_dh ev_clamp_ggn_dh ev_scr_qn_dh
 KLAYOUT ?= klayout
 FLOW_HOME ?= /opt/orfs/flow
 
@@ -56,8 +56,8 @@ tlu: cells
 	signoff extract signoff/evrac.toml
 	python3 evrac/tlu.py study
 
-# the ESD macromodel study of ev_clamp_ggn_dh: tlp sweeps, the ballast case and the assumed parameters halved
-# and doubled, into doc/macromodel.rst and its plot
+# the ESD macromodel studies: tlp sweeps and the ballast case of ev_clamp_ggn_dh, scr_hold sweeps of ev_scr_qn_dh,
+# and every assumed parameter halved and doubled, into doc/macromodel.rst and its plots
 macromodel: deps
 	python3 -m evrac.macromodel
 

@@ -21,6 +21,9 @@ Xfb vdd_fb 0 ev_clamp_fb_dh
 Vggn vdd_ggn 0 pwl(0 0 100u {vdd})
 Xggn vdd_ggn 0 ev_clamp_ggn_dh
 
+Vscr vdd_scr 0 pwl(0 0 100u {vdd})
+Xscr vdd_scr 0 ev_scr_qn_dh
+
 .tran 1u 1m
 .meas tran itap find i(Vtap) at=1m
 .meas tran iguard find i(Vguard) at=1m
@@ -29,6 +32,7 @@ Xggn vdd_ggn 0 ev_clamp_ggn_dh
 .meas tran ix2 find i(Vx2) at=1m
 .meas tran ifb find i(Vfb) at=1m
 .meas tran iggn find i(Vggn) at=1m
+.meas tran iscr find i(Vscr) at=1m
 .meas tran ev_tap_dh_na param='-itap*1e9'
 .meas tran ev_guard_dh_na param='-iguard*1e9'
 .meas tran ev_decap_dh_na param='-idecap*1e9'
@@ -36,4 +40,5 @@ Xggn vdd_ggn 0 ev_clamp_ggn_dh
 .meas tran ev_clamp_rc_dh_x2_na param='-ix2*1e9'
 .meas tran ev_clamp_fb_dh_na param='-ifb*1e9'
 .meas tran ev_clamp_ggn_dh_na param='-iggn*1e9'
+.meas tran ev_scr_qn_dh_na param='-iscr*1e9'
 .end

@@ -80,11 +80,7 @@ def deck(model, subckt, values, probes=None):
 def read_log(text, values, probes=(), source="log"):
     """One point for each pulse in the order given, from a log that is neither failed, short nor garbled."""
     values = check_amplitudes(values)
-    if not text or not text.strip():
-        raise tech.EvracError(f"{source}: empty, allowed: the log of a finished tlp run")
-    failed = ERRORS.search(text)
-    if failed:
-        raise tech.EvracError(f"{source}: ngspice printed '{failed.group(0).strip()}', allowed: a run with no error")
+    spice.refuse_failed_log(text, ERRORS, source, "tlp")
     if not re.search(r"^tlp_done\s*$", text, re.M):
         raise tech.EvracError(f"{source}: no tlp_done line, allowed: a tlp run that went through every pulse")
     lines = re.findall(r"^tlp_point\b(.*)$", text, re.M)

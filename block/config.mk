@@ -7,7 +7,7 @@ export VERILOG_FILES = $(EVRAC_ROOT)/block/src/evrac_block.v
 export SDC_FILE = $(EVRAC_ROOT)/block/constraint.sdc
 
 # evrac cells: committed LEF and Liberty, GDS from make cells
-EVRAC_CELLS = ev_tap_dh ev_decap_dh ev_guard_dh ev_clamp_rc_dh ev_clamp_rc_dh_x2 ev_clamp_fb_dh ev_clamp_ggn_dh
+EVRAC_CELLS = ev_tap_dh ev_decap_dh ev_guard_dh ev_clamp_rc_dh ev_clamp_rc_dh_x2 ev_clamp_fb_dh ev_clamp_ggn_dh ev_scr_qn_dh
 export ADDITIONAL_LEFS = $(EVRAC_ROOT)/lef/evrac.lef
 export ADDITIONAL_LIBS = $(EVRAC_ROOT)/lib/evrac_typ_1p20V_25C.lib
 export ADDITIONAL_TYP_LIBS = $(EVRAC_ROOT)/lib/evrac_typ_1p20V_25C.lib

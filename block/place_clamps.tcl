@@ -10,7 +10,7 @@ set dbu [$block getDbUnitsPerMicron]
 
 # clamp master of each clamp row, rows counted from 0 at the bottom, unless the caller names its own
 if { ![info exists clamp_rows] } {
-  set clamp_rows {3 ev_clamp_rc_dh 9 ev_clamp_fb_dh 12 ev_clamp_ggn_dh 15 ev_clamp_rc_dh_x2}
+  set clamp_rows {3 ev_clamp_rc_dh 6 ev_scr_qn_dh 9 ev_clamp_fb_dh 12 ev_clamp_ggn_dh 15 ev_clamp_rc_dh_x2}
 }
 
 # group layout in sites

@@ -33,6 +33,7 @@ CLASSES = {
     "ev_clamp_rc_dh_x2": [],
     "ev_clamp_fb_dh": [],
     "ev_clamp_ggn_dh": [],
+    "ev_scr_qn_dh": [],
 }
 
 

@@ -31,6 +31,7 @@ X2 = "ev_clamp_rc_dh_x2"
 FEEDBACK = "ev_clamp_fb_dh"
 CLAMPS = (CELL, X2, FEEDBACK)
 GROUNDED = "ev_clamp_ggn_dh"
+SCR = "ev_scr_qn_dh"
 PAD = "sg13g2_IOPadVdd"
 PLOTS = {CELL: "ev_clamp_rc_dh_pulse.png", FEEDBACK: "ev_clamp_fb_dh_pulse.png"}
 SITE_UM = 0.48
@@ -58,7 +59,7 @@ ROWS = (
 )
 PAD_FIGURES = {("leak", "na"): "io_clamp_na"}
 
-# the grounded-gate clamp's figures on the kit's models; its turn-on rests on the macromodel
+# the figures of the cells without a trigger on the kit's models; their turn-on rests on the macromodels
 GROUNDED_ROWS = (
     ("leak", "na", "leakage at 1.2 V", "nA"),
     ("ramp", "ipk_ua", "ramp peak, 0 to vdd in 10 us", "uA"),
@@ -690,9 +691,9 @@ def study_section(study, corners):
     return lines
 
 
-def grounded_section(values, devices, size, corners, salblock):
-    """ev_clamp_ggn_dh with its figures on the kit's models, which hold no avalanche or parasitic bipolar."""
-    lines = device_section(GROUNDED, [
+def grounded_section(devices, size, salblock):
+    """ev_clamp_ggn_dh, which conducts only by avalanche and its parasitic NPN."""
+    return device_section(GROUNDED, [
         "ev_clamp_ggn_dh is a grounded-gate rail clamp with no trigger circuit. The gates of its sg13_lv_nmos "
         "fingers are tied to VSS through rppd, so the clamp stays off in normal operation and conducts only by "
         "drain avalanche and the parasitic lateral NPN under each finger. Every drain finger carries "
@@ -701,16 +702,40 @@ def grounded_section(values, devices, size, corners, salblock):
         "The fingers are split between both halves as in ev_clamp_rc_dh, with the drains on the middle VDD rail "
         "and the sources on the outer VSS rails, and the gate resistor lies beside them in the lower half.",
     ], devices, size)
-    rows = [(words, unit, *(shown(values[bench, suffix][corner]) for corner in corners))
-            for bench, suffix, words, unit in GROUNDED_ROWS]
-    lines += rst.paragraph(
-        "The kit's models hold no avalanche and no parasitic bipolar, so the cell's pulse and edge figures below "
-        "are the displacement and off currents of its fingers on the kit's models, and are no pass mark for its "
-        "turn-on. Its leakage and ramp figures are judged by the rows below. Its turn-on is studied with the NPN "
-        "macromodel of models/ in doc/macromodel.rst, and in the transient-latchup study of doc/tlu.rst. The "
-        "figures come from the same signoff run as those above.")
-    lines += rst.table(("quantity", "unit", *(corner_word(corner) for corner in corners)), rows)
-    return lines
+
+
+def scr_section(devices, size):
+    """ev_scr_qn_dh, whose SCR is parasitic and whose only device is its dummy gate."""
+    return device_section(SCR, [
+        "ev_scr_qn_dh is the SCR with an inserted NPN of the letter (A Latchup-Immune and Robust SCR Device for "
+        "ESD Protection, section II). In each half the NWell holds the P+ anode, and the VDD rail's ntap1 strip "
+        "is its well tie. The substrate holds the N+ cathode on VSS, tied by the outer rail's ptap1 strip. A "
+        "dummy lv nmos gate tied to the cathode separates it from the inserted N+, which metal joins to the "
+        "anode. The inserted NPN carries current from the anode to the cathode past the NWell resistance, so it "
+        "weakens the SCR's regenerative loop.",
+        "The SCR is parasitic and is not extracted. The kit's LVS sees only the dummy gate, as an sg13_lv_nmos "
+        "with its drain on VDD and its gate, source and bulk on VSS, one in each half.",
+    ], devices, size)
+
+
+def untriggered_table(values, corners):
+    """The figures of the two cells without a trigger, on the kit's models, with the reason they gate nothing."""
+    lines = rst.paragraph(
+        "The kit's models hold no avalanche and no parasitic bipolar. The pulse and edge figures of ev_clamp_ggn_dh "
+        "below are the displacement and off currents of its fingers on the kit's models, and are no pass mark for "
+        "its turn-on, and the pulse and edge benches do not run the SCR. The leakage and ramp figures of both cells "
+        "are judged by the rows below. Their turn-on and holding are studied with the macromodels of models/ in "
+        "doc/macromodel.rst, and in the transient-latchup study of doc/tlu.rst. The figures come from the same "
+        "signoff run as those above.")
+    rows = []
+    for bench, suffix, words, unit in GROUNDED_ROWS:
+        row = [words, unit]
+        for cell in (GROUNDED, SCR):
+            found = values[cell].get((bench, suffix))
+            row += [shown(found[corner]) if found else "not run" for corner in corners]
+        rows.append(tuple(row))
+    header = ("quantity", "unit", *(f"{cell}, {corner_word(corner)}" for cell in (GROUNDED, SCR) for corner in corners))
+    return lines + rst.table(header, rows)
 
 
 def report(data):
@@ -806,8 +831,9 @@ def report(data):
     lines += rst.paragraph(
         f"The plots show {CELL} and {FEEDBACK} at tt from the second run of the pulse deck, over 400 ns from the "
         "edge at 20 us. The plot of the feedback clamp shows how long its feedback holds it on.")
-    lines += grounded_section(data["grounded"], data["grounded_devices"], data["grounded_size"], corners,
-                              data["grounded_salblock"])
+    lines += grounded_section(data["grounded_devices"], data["grounded_size"], data["grounded_salblock"])
+    lines += scr_section(data["scr_devices"], data["scr_size"])
+    lines += untriggered_table(data["untriggered"], corners)
     lines += ["Limits", "------", ""]
     lines += rst.paragraph(
         "These rows of the specification judge the figures above. Locked rows come from signoff/evrac.limits.toml "
@@ -853,10 +879,13 @@ def main(argv=()):
     data["run"] = signoff_run(runs)
     data["sources"] = {cell: {corner: netlist_source(run_folder("pulse", corner, runs), cell) for corner in corners}
                        for cell in CLAMPS}
-    data["limits"] = limit_rows(CLAMPS + (GROUNDED,))
-    data["grounded"] = {(bench, suffix): {corner: cell_figure(bench, GROUNDED, suffix, corner, runs) for corner in corners}
-                        for bench, suffix, _, _ in GROUNDED_ROWS}
+    data["limits"] = limit_rows(CLAMPS + (GROUNDED, SCR))
+    data["untriggered"] = {cell: {(bench, suffix): {corner: cell_figure(bench, cell, suffix, corner, runs) for corner in corners}
+                                  for bench, suffix, _, _ in GROUNDED_ROWS if cell == GROUNDED or bench in ("leak", "ramp")}
+                           for cell in (GROUNDED, SCR)}
     data["grounded_size"] = macro_size(LEF, GROUNDED)
+    data["scr_size"] = macro_size(LEF, SCR)
+    data["scr_devices"] = schematic_devices(ROOT / "cells" / f"{SCR}.spice", SCR)
     data["grounded_salblock"] = ev_clamp_ggn_dh.ballast()["salblock_length"]
     data["grounded_devices"] = schematic_devices(ROOT / "cells" / f"{GROUNDED}.spice", GROUNDED)
     data["target_ma"] = x2_target()

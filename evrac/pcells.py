@@ -10,7 +10,7 @@ except ImportError:
     import pya as db
 
 from evrac import draw, tech
-from evrac.primitives import PRIMITIVES, arrays, mos, rppd, taps
+from evrac.primitives import PRIMITIVES, arrays, dummy_gate, mos, rppd, taps
 
 LIBRARY = "Evrac"
 
@@ -22,6 +22,7 @@ DEFAULTS = {
     "contact_array": arrays.DEFAULTS,
     "via_array": arrays.VIA_DEFAULTS,
     "rppd": rppd.DEFAULTS,
+    "dummy_gate": dummy_gate.DEFAULTS,
 }
 
 

@@ -61,6 +61,15 @@ def parse_figure(output, name, returncode=0):
     return float(found.group(1))
 
 
+def refuse_failed_log(text, errors, source, bench):
+    """Refuses an empty log, or one in which ngspice printed a line that the errors pattern finds."""
+    if not text or not text.strip():
+        raise tech.EvracError(f"{source}: empty, allowed: the log of a finished {bench} run")
+    failed = errors.search(text)
+    if failed:
+        raise tech.EvracError(f"{source}: ngspice printed '{failed.group(0).strip()}', allowed: a run with no error")
+
+
 def read_netlist(netlist):
     path = Path(netlist)
     if not path.is_file():

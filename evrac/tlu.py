@@ -11,7 +11,7 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from evrac import rst, spice, tech
+from evrac import macromodel, rst, spice, tech
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "tlu"
@@ -49,7 +49,8 @@ BENCH_NETLIST = "cells_merged.spice"
 
 # the two RC clamps have no feedback path; the feedback clamp is the latch of the book's Table 8.1
 FEEDBACK_CLAMP = "ev_clamp_fb_dh"
-CLAMPS = ("ev_clamp_rc_dh", "ev_clamp_rc_dh_x2", FEEDBACK_CLAMP, "ev_clamp_ggn_dh")
+SCR = "ev_scr_qn_dh"
+CLAMPS = ("ev_clamp_rc_dh", "ev_clamp_rc_dh_x2", FEEDBACK_CLAMP, "ev_clamp_ggn_dh", SCR)
 GROUNDED_GATE = "ev_clamp_ggn_dh"
 FAULT = "rc_with_feedback"
 FAULT_PATCH = ROOT / "tests" / "faults" / f"{FAULT}.patch"
@@ -57,9 +58,12 @@ FAULT_LABEL = f"ev_clamp_rc_dh with {FAULT}"
 
 # the grounded-gate clamp conducts only through the parasitic NPN that the kit's models lack, so the study
 # runs it a second time with the macromodel of models/ beside the extracted cell
-MACROMODEL = ROOT / "models" / "ev_clamp_ggn_dh_npn.lib"
-MACROMODEL_CELL = "ev_clamp_ggn_dh_npn"
+MACROMODEL = macromodel.MODEL
+MACROMODEL_CELL = macromodel.SUBCKT
 MACROMODEL_LABEL = f"{GROUNDED_GATE} with its NPN macromodel"
+
+# the SCR runs with its two-transistor model at the model's own share of the inserted NPN
+SCR_LABEL = f"{SCR} with its SCR macromodel"
 
 DECK = """* tlu: {cell}, 200 pF at {level:g} V through {ohms:g} ohm and 1.3 uH onto VDD
 {header}
@@ -130,11 +134,7 @@ def header(corner):
 
 def read_log(text, source="log"):
     """The measures of one run, in A and V; an empty, failed or garbled log is refused."""
-    if not text or not text.strip():
-        raise tech.EvracError(f"{source}: empty, allowed: the log of a finished tlu run")
-    failed = ERRORS.search(text)
-    if failed:
-        raise tech.EvracError(f"{source}: ngspice printed '{failed.group(0).strip()}', allowed: a run with no error")
+    spice.refuse_failed_log(text, ERRORS, source, "tlu")
     found = {}
     for name in MEASURES:
         match = re.search(r"^\s*" + name + r"\s*=\s*(" + spice.FIGURE + r")(?:\s|$)", text, re.M)
@@ -496,23 +496,48 @@ def fault_netlist(runs=RUNS, patch=FAULT_PATCH, cell="ev_clamp_rc_dh"):
     return copy / "build" / "extracted" / f"{cell}.spice"
 
 
-def with_macromodel(netlist, folder, cell=GROUNDED_GATE, model=MACROMODEL, model_cell=MACROMODEL_CELL):
-    """A netlist holding the extracted cell and the macromodel side by side in one subcircuit; its cell and path."""
+def with_macromodel(netlist, folder, cell=GROUNDED_GATE, model=MACROMODEL, model_cell=MACROMODEL_CELL, combined=None,
+                    parameters=""):
+    """A netlist holding the extracted cell and the macromodel side by side in one subcircuit; its cell and path.
+
+    parameters are given to the macromodel's instance, as name=value words."""
     model = Path(model)
     if not model.is_file():
         raise tech.EvracError(f"macromodel: {model} is missing, allowed: the ESD macromodel in models/")
-    if not re.search(r"^\s*\.subckt\s+" + re.escape(model_cell) + r"\s+VDD\s+VSS\s*$", model.read_text(), re.I | re.M):
+    if not re.search(r"^\s*\.subckt\s+" + re.escape(model_cell) + r"\s+VDD\s+VSS(\s+\w+=\S+)*\s*$", model.read_text(), re.I | re.M):
         raise tech.EvracError(f"macromodel: {model} defines no subcircuit '{model_cell} VDD VSS', allowed: the clamp's macromodel")
     text = spice.read_netlist(netlist)
     if cell not in top_cells(text, netlist):
         raise tech.EvracError(f"netlist: {netlist} has no top cell {cell}, allowed: a netlist whose top cells include {cell}")
-    combined = f"{cell}_esd"
-    wrapper = (f"{text.rstrip()}\n\n* the parasitic NPN beside the kit's devices\n.include {model.resolve()}\n"
-               f".subckt {combined} VDD VSS\nXcell VDD VSS {cell}\nXnpn VDD VSS {model_cell}\n.ends {combined}\n")
+    words = parameters.split()
+    if any(not PARAMETER.fullmatch(word) for word in words):
+        raise tech.EvracError(f"parameters: '{parameters}', allowed: name=value words")
+    combined = combined or f"{cell}_esd"
+    instance = " ".join(["Xnpn", "VDD", "VSS", model_cell, *words])
+    wrapper = (f"{text.rstrip()}\n\n* the parasitic bipolars beside the kit's devices\n.include {model.resolve()}\n"
+               f".subckt {combined} VDD VSS\nXcell VDD VSS {cell}\n{instance}\n.ends {combined}\n")
     path = Path(folder) / f"{combined}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(wrapper)
     return combined, path
+
+
+def scr_shares(runs=RUNS / "scr_hold", model=macromodel.SCR_MODEL, workers=None):
+    """Report rows of the plain SCR, the model's own share and each listed share, each against the tlu supply."""
+    hold = macromodel.scr_hold
+    table = macromodel.params(macromodel.read_model(model))
+    cases = {"plain": (hold.PLAIN, None), "default": (hold.INSERTED, None)}
+    cases.update({share: (hold.INSERTED, share) for share in hold.SHARES})
+
+    def one(key):
+        folder = Path(runs) / (key if isinstance(key, str) else f"share_{key:g}")
+        return macromodel.scr_sweep(model, folder, *cases[key])
+
+    with ThreadPoolExecutor(max_workers=max(1, min(workers or len(os.sched_getaffinity(0)), len(cases)))) as pool:
+        found = dict(zip(cases, pool.map(one, cases)))
+    study = {"results": {("model", 1.0, "plain"): found["plain"], ("model", 1.0, "default"): found["default"]},
+             "shares": {share: found[share] for share in hold.SHARES}}
+    return macromodel.share_rows(study, macromodel.default_share(table))
 
 
 def groups(results):
@@ -732,7 +757,7 @@ def feedback_levels_text(table, typical):
     return text
 
 
-def report(table, results, run, plot_name):
+def report(table, results, run, plot_name, shares):
     runs = len(results)
     largest = max(abs(result["inom"]) for result in results) * 1e9
     typical = run["typical"]
@@ -794,13 +819,13 @@ def report(table, results, run, plot_name):
                  ("NMOS + PMOS feedback", "book, Table 8.1", "+12 V", "-4 V")]
     book_rows += [(label, f"this bench, {BENCH_OHMS} ohm, {typical}",
                    *(row_text(find_row(table, label, typical, BENCH_OHMS, polarity), "bisected") for polarity in "+-"))
-                  for label in CLAMPS if label != GROUNDED_GATE]
+                  for label in CLAMPS if label not in (GROUNDED_GATE, SCR)]
     grounded = f"""
         ev_clamp_ggn_dh is a grounded-gate clamp with no trigger circuit. Its gate is tied to VSS through
         rppd, and the kit's models hold no avalanche, so in them it carries only its off current and the
         displacement current of its junctions, and it has no latching path. {no_latch_text(table, GROUNDED_GATE)} Its highest VDD at
         R = {BENCH_OHMS} ohm and {typical} is {peak_vdd(table, GROUNDED_GATE, typical):.3g} V."""
-    macromodel = f"""
+    macromodel_words = f"""
         In silicon the same clamp turns on by drain avalanche and its parasitic lateral NPN. The rows
         below run the extracted cell with the NPN macromodel of models/ beside it (doc/macromodel.rst),
         which adds the avalanche source, the drain ballast and the substrate resistance of every finger.
@@ -810,6 +835,31 @@ def report(table, results, run, plot_name):
         Its highest VDD at R = {BENCH_OHMS} ohm and {typical} is
         {peak_vdd(table, MACROMODEL_LABEL, typical):.3g} V, against
         {peak_vdd(table, GROUNDED_GATE, typical):.3g} V with the kit's models alone."""
+    scr = f"""
+        ev_scr_qn_dh is the SCR with an inserted NPN of the letter (A Latchup-Immune and Robust SCR Device
+        for ESD Protection, section II). Its SCR is parasitic, and in the kit's models its only device is the
+        dummy-gate nmos, held off with its gate on VSS, so it has no latching path in them.
+        {no_latch_text(table, SCR)} Its highest VDD at R = {BENCH_OHMS} ohm and {typical} is
+        {peak_vdd(table, SCR, typical):.3g} V."""
+    scr_model = f"""
+        The rows below run the extracted cell with the two-transistor model of models/ev_scr_qn_dh_scr.lib
+        beside it, {macromodel.scr_hold.INSERTED} at the model's own share of the inserted NPN
+        (doc/macromodel.rst). They are a study of that model, never a pass mark.
+        {no_latch_text(table, SCR_LABEL, "so the model's SCR holds at the supply")} Its highest VDD at
+        R = {BENCH_OHMS} ohm and {typical} is {peak_vdd(table, SCR_LABEL, typical):.3g} V."""
+    share_words = f"""
+        The next table gives the holding point of the plain SCR and of the model at each share of the
+        cathode's electron current that the inserted N+ collects, from a DC current sweep to
+        {macromodel.scr_hold.TOP_A:g} A (benches/scr_hold.py), and sets it against the tlu supply of each
+        corner behind {macromodel.SUPPLY_OHM:g} ohm: first the current that the supply can deliver at the
+        holding voltage, then whether the load line crosses the swept on-branch, which is where a latch
+        holds. A lumped two-transistor model holds near V_EB + V_CE,sat once both transistors saturate, so
+        the inserted NPN moves its holding current far more than its holding voltage (design review, finding
+        12). Whether the SCR can latch on a 1.2 V rail therefore rests on the share, on the NWell sheet
+        resistance, which the kit's documents do not give and the model assumes, on the nBuLay that the kit
+        derives under the wide NWell and the model leaves out, on the PWell sheet resistance, which the kit
+        gives for voltage drops in its isolated PWell, and on the gains of both transistors
+        (doc/macromodel.rst)."""
     caption = f"""
         VDD and supply current of ev_clamp_fb_dh and ev_clamp_rc_dh at the same point, {run['plot']}.
         At 50 us the feedback clamp draws {run['plot_ma']:.3g} mA and ev_clamp_rc_dh {run['plot_na']:.3g} nA."""
@@ -841,7 +891,12 @@ def report(table, results, run, plot_name):
         lines += [label, "-" * len(label), ""] + rst.paragraph(words) + table_lines(table, label)
     lines += [f".. image:: {plot_name}", ""] + rst.paragraph(caption)
     lines += [GROUNDED_GATE, "-" * len(GROUNDED_GATE), ""] + rst.paragraph(grounded) + table_lines(table, GROUNDED_GATE)
-    lines += rst.paragraph(macromodel) + table_lines(table, MACROMODEL_LABEL)
+    lines += rst.paragraph(macromodel_words) + table_lines(table, MACROMODEL_LABEL)
+    lines += [SCR, "-" * len(SCR), ""] + rst.paragraph(scr) + table_lines(table, SCR)
+    lines += rst.paragraph(scr_model) + table_lines(table, SCR_LABEL)
+    lines += rst.paragraph(share_words)
+    lines += rst.table(("share", "trigger", "holding point", *(f"supply at {vdd:g} V" for vdd in macromodel.supplies())),
+                       shares)
     lines += ["Beside the book", "---------------", ""] + rst.paragraph(book)
     lines += rst.table(("clamp", "source", "positive TLU level", "negative TLU level"), book_rows)
     lines += [f"Planted fault {FAULT}", "-" * len(f"Planted fault {FAULT}"), ""] + rst.paragraph(fault)
@@ -907,6 +962,8 @@ def main(argv):
         spice.read_netlist(netlist)
     designs[FAULT_LABEL] = ("ev_clamp_rc_dh", fault_netlist())
     designs[MACROMODEL_LABEL] = with_macromodel(designs[GROUNDED_GATE][1], RUNS / "macromodel")
+    designs[SCR_LABEL] = with_macromodel(designs[SCR][1], RUNS / "macromodel", cell=SCR, model=macromodel.SCR_MODEL,
+                                         model_cell=macromodel.scr_hold.INSERTED, combined=f"{SCR}_esd")
 
     # the run is named by the tree it started from
     run = {"date": datetime.date.today().isoformat(), "commit": commit(), "typical": typical}
@@ -925,7 +982,7 @@ def main(argv):
 
     run.update({"plot": f"{latched['level']:+g} V through {BENCH_OHMS} ohm at {typical}",
                 "plot_ma": latched["ilate"] * 1e3, "plot_na": clean["ilate"] * 1e9})
-    REPORT.write_text(report(table, results, run, PLOT))
+    REPORT.write_text(report(table, results, run, PLOT, scr_shares()))
     (RUNS / "results.json").write_text(json.dumps(results, indent=1))
     print(f"wrote {REPORT.relative_to(ROOT)} and doc/{PLOT} from {len(results)} runs")
     return 0

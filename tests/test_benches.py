@@ -7,6 +7,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 CLAMPS = ("ev_clamp_rc_dh", "ev_clamp_rc_dh_x2", "ev_clamp_fb_dh", "ev_clamp_ggn_dh")
+# the SCR meets the leak and ramp benches only
+RAMPED = CLAMPS + ("ev_scr_qn_dh",)
 EDGE = 20e-6
 
 
@@ -109,26 +111,26 @@ def test_before_the_edge_is_read_from_15_us(tmp_path, bench, stops, refused):
         assert (tmp_path / f"{cell}.current").exists() != refused
 
 
-@pytest.mark.parametrize("resistances", [(1.19e6, 1.21e6, 1.19e6, 1.21e6), (1.21e6, 1.19e6, 1.21e6, 1.19e6)])
+@pytest.mark.parametrize("resistances", [(1.19e6, 1.21e6, 1.19e6, 1.21e6, 1.19e6), (1.21e6, 1.19e6, 1.21e6, 1.19e6, 1.21e6)])
 def test_ramp_peak_either_side_of_1_ua(tmp_path, resistances):
-    _, figures = run(tmp_path, "ramp", {cell: resistor(value) for cell, value in zip(CLAMPS, resistances)})
-    for cell, resistance in zip(CLAMPS, resistances):
+    _, figures = run(tmp_path, "ramp", {cell: resistor(value) for cell, value in zip(RAMPED, resistances)})
+    for cell, resistance in zip(RAMPED, resistances):
         assert figures[f"{cell}_ipk_ua"] == pytest.approx(1.2 / resistance * 1e6, rel=1e-3)
 
 
 def test_leak_reads_each_cell_on_its_own_source(tmp_path):
-    cells = ("ev_tap_dh", "ev_guard_dh", "ev_decap_dh") + CLAMPS
-    # 1 to 7 nA at 1.2 V, a different current for each cell
+    cells = ("ev_tap_dh", "ev_guard_dh", "ev_decap_dh") + RAMPED
+    # 1 to 8 nA at 1.2 V, a different current for each cell
     resistances = {cell: 1.2 / (index * 1e-9) for index, cell in enumerate(cells, 1)}
     _, figures = run(tmp_path, "leak", {cell: resistor(value) for cell, value in resistances.items()})
     for index, cell in enumerate(cells, 1):
         assert figures[f"{cell}_na"] == pytest.approx(index, rel=1e-3)
 
 
-@pytest.mark.parametrize("bench", ["pulse", "edge", "ramp"])
-@pytest.mark.parametrize("missing", CLAMPS)
+@pytest.mark.parametrize("bench, missing", [(bench, cell) for bench in ("pulse", "edge") for cell in CLAMPS]
+                         + [("ramp", cell) for cell in RAMPED])
 def test_bench_without_its_cell_fails(tmp_path, bench, missing):
-    result, figures = run(tmp_path, bench, {cell: switched(440, 0) for cell in CLAMPS if cell != missing})
+    result, figures = run(tmp_path, bench, {cell: switched(440, 0) for cell in RAMPED if cell != missing})
     assert result.returncode != 0
     assert not [name for name in figures if name.startswith("ev_")]
     assert re.search(rf"(?im)unknown subckt:.* {missing}$", result.stdout + result.stderr)

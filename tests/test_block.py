@@ -17,12 +17,14 @@ FLOORPLAN = ROOT / "build" / "block" / "results" / "ihp-sg13g2" / "evrac_block" 
 PLACE_CLAMPS = ROOT / "block" / "place_clamps.tcl"
 ROW_PAIR = 7.56
 SITE = 0.48
-MASTERS = ("ev_clamp_rc_dh", "ev_clamp_fb_dh", "ev_clamp_ggn_dh", "ev_clamp_rc_dh_x2")
+MASTERS = ("ev_clamp_rc_dh", "ev_scr_qn_dh", "ev_clamp_fb_dh", "ev_clamp_ggn_dh", "ev_clamp_rc_dh_x2")
 NEIGHBOURS = ("ev_tap_dh", "ev_decap_dh")
 
-# the moved group lands on logic: two row pairs away, or six down from ev_clamp_ggn_dh, whose neighbours
-# above and below are clamp groups; ev_clamp_rc_dh_x2 has logic below, not above
-MOVES = {"ev_clamp_rc_dh": 2, "ev_clamp_fb_dh": 2, "ev_clamp_ggn_dh": -6, "ev_clamp_rc_dh_x2": -2}
+# row pairs and sites by which the lowest group moves onto logic, found by trying moves on the routed block: the
+# groups of ev_clamp_ggn_dh have clamp groups above and below, and the lowest of ev_scr_qn_dh has no logic on its
+# left or in its column, so it moves right along its own row
+MOVES = {"ev_clamp_rc_dh": (2, 0), "ev_scr_qn_dh": (0, 12), "ev_clamp_fb_dh": (2, 0), "ev_clamp_ggn_dh": (-6, 0),
+         "ev_clamp_rc_dh_x2": (-2, 0)}
 
 
 @pytest.fixture(scope="module")
@@ -44,12 +46,12 @@ def group_of(layout, top, master):
     return clamp, guards, placed
 
 
-def moved_group(layout, top, master, rows):
-    """The group's three instances shifted by whole row pairs."""
+def moved_group(layout, top, master, rows, sites=0):
+    """The group's three instances shifted by whole row pairs and sites."""
     clamp, guards, _ = group_of(layout, top, master)
     members = {(p.name, p.boundary.left, p.boundary.bottom) for p in [clamp] + guards}
     layers = spacing.Layers(layout)
-    shift = db.Trans(db.Vector(0, round(rows * ROW_PAIR / layout.dbu)))
+    shift = db.Trans(db.Vector(round(sites * SITE / layout.dbu), round(rows * ROW_PAIR / layout.dbu)))
     for inst in list(top.each_inst()):
         cell = layout.cell(inst.cell_index)
         box = layers.of(cell)[2].transformed(inst.cplx_trans)
@@ -135,7 +137,7 @@ foreach net [$block getNets] {{
 }}
 foreach inst [$block getInsts] {{
   set master [$inst getMaster]
-  if {{ ![string match ev_clamp_* [$master getName]] }} {{ continue }}
+  if {{ ![string match ev_clamp_* [$master getName]] && ![string match ev_scr_* [$master getName]] }} {{ continue }}
   puts "clamp [$master getName] [$inst getOrient] [$inst getLocation] [$master getHeight]"
   set boxes [$master getObstructions]
   foreach mterm [$master getMTerms] {{
@@ -182,7 +184,7 @@ def test_group_moved_next_to_logic_fails(routed, tmp_path, master):
     copy = db.Layout()
     copy.assign(layout)
     top_copy = copy.cell(top.name)
-    moved_group(copy, top_copy, master, MOVES[master])
+    moved_group(copy, top_copy, master, *MOVES[master])
     path = tmp_path / "moved.gds"
     copy.write(str(path))
     run = subprocess.run([sys.executable, "evrac/spacing.py", str(path)], cwd=ROOT, capture_output=True, text=True,

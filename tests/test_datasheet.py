@@ -581,10 +581,13 @@ def report_data():
         "states": states, "limits": [("pulse_rc_x2", "pulse.ev_clamp_rc_dh_x2_ion_ma", "at least 20", "locked")],
         "attempts": attempts, "drawn": 6, "version": "1.6c", "dates": "2026-12-20", "target_ma": 20.0,
         "study": {corner: {cell: {"ion_ma": 30.0, "hold_ns": 120.0} for cell in datasheet.CLAMPS} for corner in corners},
-        "grounded": {(bench, suffix): {TYP: 1.0 + index, SLOW: 5.0 + index}
-                     for index, (bench, suffix, _, _) in enumerate(datasheet.GROUNDED_ROWS)},
+        "untriggered": {
+            "ev_clamp_ggn_dh": {(bench, suffix): {TYP: 1.0 + index, SLOW: 5.0 + index}
+                                for index, (bench, suffix, _, _) in enumerate(datasheet.GROUNDED_ROWS)},
+            "ev_scr_qn_dh": {("leak", "na"): {TYP: 1.06, SLOW: 8.6}, ("ramp", "ipk_ua"): {TYP: 0.003, SLOW: 0.01}}},
         "grounded_size": (60.0, 7.56), "grounded_salblock": 3.0,
         "grounded_devices": [("XMclamp", "sg13_lv_nmos", "w 52.8 um, l 0.13 um, 24 fingers")],
+        "scr_size": (11.52, 7.56), "scr_devices": [("XMdummy", "sg13_lv_nmos", "w 18.98 um, l 0.13 um, 2 fingers")],
     }
 
 
@@ -663,8 +666,10 @@ def test_unknown_argument_fails():
 
 def test_grounded_gate_figures_stand_in_their_corner_columns():
     text = datasheet.report(report_data())
-    assert table_row(text, "leakage at 1.2 V") == ["leakage at 1.2 V", "nA", "1", "5"]
-    assert table_row(text, "kit models: VDD peak, 1 ns edge") == ["kit models: VDD peak, 1 ns edge", "V", "6", "10"]
+    assert table_row(text, "leakage at 1.2 V") == ["leakage at 1.2 V", "nA", "1", "5", "1.06", "8.6"]
+    assert table_row(text, "kit models: VDD peak, 1 ns edge") == ["kit models: VDD peak, 1 ns edge", "V", "6", "10",
+                                                                  "not run", "not run"]
+    assert "24 sites of ev_dh_site" in text and "\nev_scr_qn_dh\n------------\n" in text
     assert "ev_clamp_ggn_dh" in text and "125 sites of ev_dh_site" in text
     assert "Every drain finger carries 3 um of SalBlock" in " ".join(text.split())
 

@@ -20,6 +20,7 @@ LISTED = {
     "contact_array": ("cut='Cont'", "rows='1'", "columns='1'", "width='0'", "height='0'"),
     "via_array": ("cut='Via1'", "rows='1'", "columns='1'", "width='0'", "height='0'"),
     "rppd": ("w='0.5u'", "l='0.5u'", "segments='1'", "space='0.18u'"),
+    "dummy_gate": ("l='0.13u'", "w='1.0u'", "gate_contact='left'"),
 }
 
 
@@ -389,3 +390,38 @@ def test_guard_ring_least_opening_meets_enclosed_area(ring_width):
     _, found = ring_layers("ptap1", f"{width:.3f}u", f"{height}u", f"{ring_width}u")
     opening = found["Activ"].merged().holes()
     assert opening.area() * tech.DBU ** 2 >= tech.rule("Act_e") - 1e-9
+
+
+# dummy gate
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_dummy_gate_runs_along_x_between_its_two_n_plus_sides(side):
+    info = pcells.geometry("dummy_gate", w="9u", gate_contact=side)
+    left, bottom, right, top = info["activ"]
+    assert (left, bottom, right) == (0.0, 0.0, 9.0) and info["model"] == "sg13_lv_nmos"
+    low_gate, high_gate = info["gate"]
+    assert high_gate - low_gate == pytest.approx(0.13)
+    assert info["low_metal"][3] < low_gate < high_gate < info["high_metal"][1] < top
+    pad = info["gate_metal"]
+    assert (pad[2] < left) if side == "left" else (pad[0] > right)
+    assert pad[1] < high_gate and pad[3] > low_gate
+
+
+@pytest.mark.parametrize("values, name", [({"l": "0.12u"}, "l:"), ({"w": "0.2u"}, "w:"), ({"gate_contact": "top"}, "gate_contact:"),
+                                          ({"nf": "2"}, "nf:")])
+def test_dummy_gate_refusals(values, name):
+    assert refusal("dummy_gate", **values).startswith(name)
+
+
+def test_dummy_gate_draws_one_gate_over_n_plus_only(tmp_path):
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell("probe")
+    pcells.instance(cell, "dummy_gate", 0, 0, w="3u")
+    cell.flatten(True)
+    gates = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("GatPoly")))) & \
+        db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("Activ"))))
+    assert gates.count() == 1
+    for layer in ("pSD", "NWell", "SalBlock", "ThickGateOx"):
+        assert cell.bbox_per_layer(layout.layer(*tech.layer(layer))).empty(), layer
+

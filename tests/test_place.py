@@ -96,8 +96,19 @@ def test_grounded_gate_clamp_refuses_a_finger_count(nf):
         evrac.place(fresh_layout(), "ev_clamp_ggn_dh", nf=nf)
 
 
+@pytest.mark.parametrize("sites, refused", [("6", True), ("7", False), ("24", False)])
+def test_scr_width_either_side_of_its_least(sites, refused):
+    if refused:
+        with pytest.raises(EvracError, match="^width_sites: "):
+            evrac.place(fresh_layout(), "ev_scr_qn_dh", width_sites=sites)
+    else:
+        layout = fresh_layout()
+        cell = evrac.place(layout, "ev_scr_qn_dh", width_sites=sites)
+        assert boundary(cell)[2] == pytest.approx(int(sites) * SITE_WIDTH)
+
+
 @pytest.mark.parametrize("name, sites", [("ev_clamp_rc_dh", 180), ("ev_clamp_rc_dh_x2", 372), ("ev_clamp_fb_dh", 218),
-                                         ("ev_clamp_ggn_dh", 125)])
+                                         ("ev_clamp_ggn_dh", 125), ("ev_scr_qn_dh", 24)])
 def test_clamp_default_width(name, sites):
     assert CELLS[name].width_sites({}) == sites
 

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -83,3 +84,15 @@ def test_typical_corner_missing_or_twice_fails(processes):
     corners = {f"corner{index}": {"process": process} for index, process in enumerate(processes)}
     with pytest.raises(tech.EvracError, match="^corners: .* with process tt, allowed: exactly 1$"):
         spice.typical(corners)
+
+
+@pytest.mark.parametrize("text, message", [("", "^run.log: empty, allowed: the log of a finished tlu run$"),
+                                           ("  \n", "^run.log: empty, allowed: "),
+                                           ("x = 1\nError: no such vector\n", "^run.log: ngspice printed 'Error:'")])
+def test_a_failed_log_is_refused(text, message):
+    with pytest.raises(tech.EvracError, match=message):
+        spice.refuse_failed_log(text, re.compile(r"^error:", re.I | re.M), "run.log", "tlu")
+
+
+def test_a_clean_log_passes():
+    assert spice.refuse_failed_log("x = 1\n", re.compile(r"^error:", re.I | re.M), "run.log", "tlu") is None

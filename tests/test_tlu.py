@@ -500,6 +500,24 @@ def test_the_macromodel_decides_the_latch_beside_a_cell_that_cannot(tmp_path, oh
     assert tlu.run_point(point)["latched"] is latched
 
 
+def test_macromodel_takes_its_parameters_and_own_name(tmp_path):
+    (tmp_path / "model.lib").write_text(MODEL.format(ohms="{1e6 / share}").replace("VDD VSS\nR", "VDD VSS share=1\nR"))
+    (tmp_path / "cell.spice").write_text(CELL)
+    combined, path = tlu.with_macromodel(tmp_path / "cell.spice", tmp_path / "runs", model=tmp_path / "model.lib",
+                                         combined="plain", parameters="share=2")
+    assert combined == "plain" and path.name == "plain.spice"
+    assert "Xnpn VDD VSS ev_clamp_ggn_dh_npn share=2\n" in path.read_text()
+
+
+@pytest.mark.parametrize("parameters", ["share", "share=", "=2", "share=2 0.5"])
+def test_macromodel_refuses_garbled_parameters(tmp_path, parameters):
+    with pytest.raises(tech.EvracError, match="^parameters: .* allowed: name=value words$"):
+        (tmp_path / "model.lib").write_text(MODEL.format(ohms=1))
+        (tmp_path / "cell.spice").write_text(CELL)
+        tlu.with_macromodel(tmp_path / "cell.spice", tmp_path / "runs", model=tmp_path / "model.lib", parameters=parameters)
+    assert not (tmp_path / "runs").exists()
+
+
 def test_missing_macromodel_fails(tmp_path):
     (tmp_path / "cell.spice").write_text(CELL)
     with pytest.raises(tech.EvracError, match="^macromodel: .* is missing"):
@@ -653,10 +671,14 @@ def test_a_garbled_instance_fails_naming_its_line(line):
 
 
 def test_the_extracted_clamps_keep_their_sums(extracted):
+    # the SCR holds only its dummy gate, one instance a half, which merge into one
     for cell in tlu.CLAMPS:
         text = extracted(cell).read_text()
         merged = tlu.merge_parallel(text)
-        assert len(instances(merged)) <= 12 < len(instances(text))
+        if cell == tlu.SCR:
+            assert len(instances(merged)) == 1 < len(instances(text)) == 2
+        else:
+            assert len(instances(merged)) <= 12 < len(instances(text))
         assert totals(merged) == pytest.approx(totals(text))
         assert [line for line in merged.splitlines() if line[:1] in "CR"] == [line for line in text.splitlines() if line[:1] in "CR"]
 
@@ -791,13 +813,18 @@ def study_of(tmp_path, monkeypatch, thresholds, refused_levels=(), labels=None):
     designs = designs_in(tmp_path, [label for label in labels or tlu.CLAMPS])
     designs[tlu.FAULT_LABEL] = designs_in(tmp_path, ["ev_clamp_rc_dh"])["ev_clamp_rc_dh"]
     designs[tlu.MACROMODEL_LABEL] = designs_in(tmp_path, ["ev_clamp_ggn_dh_esd"])["ev_clamp_ggn_dh_esd"]
+    designs[tlu.SCR_LABEL] = designs_in(tmp_path, ["ev_scr_qn_dh_esd"])["ev_scr_qn_dh_esd"]
     results, brackets = tlu.study(designs, CORNERS, runs=tmp_path / "runs")
     return tlu.rows(results, brackets), results
 
 
+SHARES = [("plain SCR", "7.42 V at 0.1 mA", "0.977 V at 34.3 mA", "223 mA at Vh, holds at 188 mA", "103 mA at Vh, holds at 86.9 mA"),
+          ("0.857, the model's own", "7.4 V at 0.1 mA", "1.019 V at 213.6 mA", "181 mA at Vh, holds at 180 mA", "61 mA at Vh, drops")]
+
+
 def report_of(tmp_path, monkeypatch, thresholds, refused_levels=(), labels=None):
     table, results = study_of(tmp_path, monkeypatch, thresholds, refused_levels, labels)
-    return tlu.report(table, results, RUN, "tlu_waves.png"), table
+    return tlu.report(table, results, RUN, "tlu_waves.png", SHARES), table
 
 
 LATCHES = {"ev_clamp_fb_dh": (2.7, -0.4), tlu.FAULT_LABEL: (2.7, -0.1)}
@@ -811,13 +838,13 @@ def section(text, title):
 
 def test_report_has_the_sections_in_order(tmp_path, monkeypatch):
     text, _ = report_of(tmp_path, monkeypatch, LATCHES)
-    titles = ["ev_clamp_rc_dh", "ev_clamp_rc_dh_x2", "ev_clamp_fb_dh", "ev_clamp_ggn_dh", "Beside the book",
+    titles = ["ev_clamp_rc_dh", "ev_clamp_rc_dh_x2", "ev_clamp_fb_dh", "ev_clamp_ggn_dh", "ev_scr_qn_dh", "Beside the book",
               f"Planted fault {tlu.FAULT}", "Run"]
     places = [text.index(f"\n{title}\n{'-' * len(title)}\n") for title in titles]
     assert places == sorted(places)
     assert places[2] < text.index(".. image:: tlu_waves.png") < places[3]
-    # 6 designs, 2 corners, 5 resistances and 22 levels, then 4 probes in each of the 40 latching rows
-    assert "from 1480 ngspice runs and two more for the figure" in " ".join(text.split())
+    # 8 designs, 2 corners, 5 resistances and 22 levels, then 4 probes in each of the 40 latching rows
+    assert "from 1920 ngspice runs and two more for the figure" in " ".join(text.split())
 
 
 def test_report_of_the_grounded_gate_clamp_gives_both_models(tmp_path, monkeypatch):
@@ -875,22 +902,22 @@ def test_report_shows_refused_rows(tmp_path, monkeypatch):
     text, _ = report_of(tmp_path, monkeypatch, LATCHES, refused_levels=(1000, -1000))
     words = " ".join(text.split())
     assert "20 of its 20 rows hold refused runs." in words
-    # every row of the six tables, and the three clamps' rows of the book's table
-    assert words.count("1 run refused 1 run refused") == 120 + 3
+    # every row of the eight tables, and the three clamps' rows of the book's table
+    assert words.count("1 run refused 1 run refused") == 160 + 3
     assert "No positive row latched without a refused run." in words
-    assert "120 runs were refused" in words and "No run was refused" not in words
-    assert "120 were not off before the switch." in words
+    assert "160 runs were refused" in words and "No run was refused" not in words
+    assert "160 were not off before the switch." in words
 
 
 def test_report_names_the_runs_made_again(tmp_path, monkeypatch):
     table, results = study_of(tmp_path, monkeypatch, LATCHES)
-    assert "stopped with a time step" not in tlu.report(table, results, RUN, "tlu_waves.png")
+    assert "stopped with a time step" not in tlu.report(table, results, RUN, "tlu_waves.png", SHARES)
     for result, step in zip(results[::100], (2.5, 1.0, 2.5)):
         result["retry_step_ns"] = step
-    words = " ".join(tlu.report(table, results, RUN, "tlu_waves.png").split())
+    words = " ".join(tlu.report(table, results, RUN, "tlu_waves.png", SHARES).split())
     assert "3 runs stopped with a time step too small at 5 ns and were made again at 2.5 and 1 ns." in words
     results[100]["retry_step_ns"] = None
-    words = " ".join(tlu.report(table, results, RUN, "tlu_waves.png").split())
+    words = " ".join(tlu.report(table, results, RUN, "tlu_waves.png", SHARES).split())
     assert "2 runs stopped with a time step too small at 5 ns and were made again at 2.5 ns." in words
 
 
@@ -964,4 +991,14 @@ def test_refusals_are_told_by_cause_in_either_order(order):
                {"label": "fb", "ohms": 5, "latched": True}][::order]
     assert tlu.refusal_text(results) == ("2 still rang at 50 us, all at R = 0 ohm, in the rows of ggn, rc. "
                                          "1 was not off before the switch.")
+
+
+def test_report_of_the_scr_gives_its_shares_against_the_supply(tmp_path, monkeypatch):
+    text, _ = report_of(tmp_path, monkeypatch, {**LATCHES, tlu.SCR_LABEL: (20, -50)})
+    words = " ".join(section(text, "ev_scr_qn_dh").split())
+    assert "dummy-gate nmos, held off with its gate on VSS, so it has no latching path in them. Its rows read none" in words
+    assert "20 of its 20 rows show a latch, so the model's SCR holds at the supply." in words
+    assert "finding 12" in words
+    assert re.search(r"0\.857, the model's own +7\.4 V at 0\.1 mA +1\.019 V at 213\.6 mA +181 mA at Vh, holds at 180 mA", text)
+    assert "supply at 1.2 V" in text and "supply at 1.08 V" in text
 

@@ -10,14 +10,16 @@ SUBJECTS = (decap, trigger, leakage, feedback, latchup, macromodel)
 REPORT = ROOT / "doc" / "hand_checks.rst"
 
 INTRO = """
-    Five Evrac cells are checked here. ev_decap_dh is a MOS decoupling capacitor. ev_clamp_rc_dh is an
+    Six Evrac cells are checked here. ev_decap_dh is a MOS decoupling capacitor. ev_clamp_rc_dh is an
     RC-triggered rail clamp whose rppd resistor and sg13_hv_nmos capacitor hold its sg13_lv_nmos clamp on
     through a fast edge, and ev_clamp_rc_dh_x2 is the same circuit with twice the clamp. ev_clamp_fb_dh adds
     a feedback nmos and pmos that latch its clamp on. Four sections check the transient-latchup bench on
     ev_clamp_rc_dh, on its planted feedback fault and on ev_clamp_fb_dh, and the bench's merge of parallel
-    fingers. The last three check the NPN macromodel of the grounded-gate clamp ev_clamp_ggn_dh, its drain
+    fingers. Three more check the NPN macromodel of the grounded-gate clamp ev_clamp_ggn_dh, its drain
     ballast against the drawn SalBlock, and its holding current and on-resistance against hand
-    calculations. Each check sets
+    calculations. The last two check the two-transistor model of the SCR ev_scr_qn_dh, its well and
+    substrate resistances against the drawn layout and its holding current against a hand estimate from
+    its own resistances and gains. Each check sets
     a figure of an extracted Evrac cell or of the macromodel against a hand calculation from the drawn
     layout and the kit's own parameters, or against a second simulation. These tables were written on {date} by
     python3 -m evrac.handcheck at commit {commit}, which make handcheck runs after the cells and signoff's spec run. It

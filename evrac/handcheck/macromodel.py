@@ -5,12 +5,15 @@ from evrac import draw, macromodel, rst, spice, tech
 from evrac.handcheck.common import ROOT, RUNS, band, compare, read_gds, shown
 
 CELL = "ev_clamp_ggn_dh"
+SCR_CELL = "ev_scr_qn_dh"
 
 # the checks read the built GDS and the model, so no cell is extracted for them
 CELLS = ()
 
 GDS = ROOT / "build" / "gds" / f"{CELL}.gds"
 BUILD = f"klayout -zz -r evrac/build.py -rd cell={CELL}"
+SCR_GDS = ROOT / "build" / "gds" / f"{SCR_CELL}.gds"
+SCR_BUILD = f"klayout -zz -r evrac/build.py -rd cell={SCR_CELL}"
 
 # ngspice evaluates the same sheet resistance and length, so only a wrong count of strips or squares moves it
 BALLAST_BAND = (0.98, 1.02)
@@ -26,6 +29,20 @@ ON_POINTS = 200
 
 # kT/q at ngspice's default 27 C
 THERMAL_V = 1.380649e-23 * 300.15 / 1.602176634e-19
+
+# the same sheet resistances and distances, so only a wrong count of halves or squares moves it
+WELL_BAND = (0.98, 1.02)
+
+# the scr_hold sweep steps by 0.6 % of its current, and the hand curve solves the model's own equations
+SCR_HOLD_BAND = (0.97, 1.03)
+
+# the hand curve follows the NPN's base voltage down the on-branch past the holding point
+SCR_BASE_TOP_V = 1.0
+SCR_BASE_LOW_V = 0.7
+SCR_BASE_STEP_V = 0.5e-3
+SCR_RISE_V = 0.05
+NEWTON_STEPS = 60
+NEWTON_LIMIT_V = 0.02
 
 
 def salblock_strips(gds=GDS, cell=CELL):
@@ -129,10 +146,176 @@ def simulated_hold(model, folder):
     return holding_point(sorted(curve), path)
 
 
-def run(folder=RUNS, gds=GDS, model=macromodel.MODEL):
+def boxes(region, layout, what, gds):
+    """The rectangles of a merged region, as (left, bottom, right, top) in um."""
+    found = []
+    for polygon in region.each():
+        box = polygon.bbox()
+        if polygon.area() != box.area():
+            raise tech.EvracError(f"gds: the {what} at {box.left * layout.dbu:g}, {box.bottom * layout.dbu:g} um in {gds} "
+                                  "is not a rectangle, allowed: rectangular SCR regions")
+        found.append(tuple(value * layout.dbu for value in (box.left, box.bottom, box.right, box.top)))
+    return found
+
+
+def scr_regions(gds=SCR_GDS, cell=SCR_CELL):
+    """Each half's ptap1 strip, cathode and anode and the shared well tie, mirrored into the lower half's coordinates."""
+    layout, top = read_gds(gds, cell)
+    activ, psd, nwell, poly = (draw.region(top, name) for name in ("Activ", "pSD", "NWell", "GatPoly"))
+    ties = boxes((activ - psd) & nwell, layout, "well tie", gds)
+    if len(ties) != 1:
+        raise tech.EvracError(f"gds: {len(ties)} N+ Activ regions in NWell in {gds}, allowed: the one well tie under the VDD rail")
+    tie = ties[0]
+    axis = (tie[1] + tie[3]) / 2
+    kinds = {"ptap1": (activ & psd) - nwell, "anode": activ & psd & nwell, "n_plus": activ - psd - nwell - poly}
+    found = {kind: boxes(region, layout, kind, gds) for kind, region in kinds.items()}
+    halves = []
+    for side in (-1, 1):
+        def mirrored(box):
+            return box if side < 0 else (box[0], 2 * axis - box[3], box[2], 2 * axis - box[1])
+
+        mine = {kind: sorted(mirrored(box) for box in shapes if side * ((box[1] + box[3]) / 2 - axis) > 0)
+                for kind, shapes in found.items()}
+        counts = {kind: len(shapes) for kind, shapes in mine.items()}
+        if counts != {"ptap1": 1, "anode": 1, "n_plus": 2}:
+            where = "lower" if side < 0 else "upper"
+            raise tech.EvracError(f"gds: the {where} half of {cell} in {gds} holds {counts}, allowed: one ptap1 strip, one "
+                                  "anode and two N+ regions beside the dummy gate")
+        cathode = min(mine["n_plus"], key=lambda box: box[1])
+        halves.append({"ptap1": mine["ptap1"][0], "cathode": cathode, "anode": mine["anode"][0], "tie": tie})
+    return halves
+
+
+def scr_squares(half):
+    """Squares of substrate and of NWell in one half, each from the emitter's inner edge to its tie along its length."""
+    cathode, anode = half["cathode"], half["anode"]
+    return ((cathode[3] - half["ptap1"][3]) / (cathode[2] - cathode[0]),
+            (half["tie"][1] - anode[1]) / (anode[2] - anode[0]))
+
+
+def hand_scr_resistances(halves, pwell_sheet, nwell_sheet):
+    """Substrate and NWell resistance of all halves in parallel, sheet resistance times squares, in ohm."""
+    squares = [scr_squares(half) for half in halves]
+    return (parallel(*(pwell_sheet * substrate for substrate, _ in squares)),
+            parallel(*(nwell_sheet * well for _, well in squares)))
+
+
+def scr_device(table):
+    """The plain SCR's resistances, saturation currents and gains, from the model's parameters."""
+    for name in ("scr_halves", "scr_width", "scr_pwell_sheet", "scr_nwell_sheet", "scr_npn_is", "scr_npn_width", "scr_npn_beta",
+                 "scr_npn_reverse_beta", "scr_pnp_is", "scr_pnp_beta", "scr_pnp_reverse_beta"):
+        if not macromodel.value(table, name, "model", macromodel.scr_hold.PLAIN) > 0:
+            raise tech.EvracError(f"model: {name} = {table[name]:g}, allowed: above 0")
+    length = table["scr_halves"] * table["scr_width"]
+    well, substrate = macromodel.scr_resistances(table)
+    return {"well_ohm": well, "substrate_ohm": substrate,
+            "npn_is": table["scr_npn_is"] / table["scr_npn_width"] * length, "npn_beta": table["scr_npn_beta"],
+            "npn_reverse_beta": table["scr_npn_reverse_beta"],
+            "pnp_is": table["scr_pnp_is"] * length * (table["scr_anode_high"] - table["scr_anode_low"]),
+            "pnp_beta": table["scr_pnp_beta"], "pnp_reverse_beta": table["scr_pnp_reverse_beta"]}
+
+
+def transistor(saturation, beta, reverse_beta, forward, reverse):
+    """Collector and base current of a transistor from its junction voltages, ngspice's model without its extras."""
+    forward_part = math.expm1(min(forward / THERMAL_V, 200.0))
+    reverse_part = math.expm1(min(reverse / THERMAL_V, 200.0))
+    collector = saturation * (forward_part - reverse_part) - saturation / reverse_beta * reverse_part
+    return collector, saturation / beta * forward_part + saturation / reverse_beta * reverse_part
+
+
+def scr_balance(device, base, well, anode):
+    """Currents left over at the NWell and at the substrate, and the anode current, for the three node voltages."""
+    npn_collector, npn_base = transistor(device["npn_is"], device["npn_beta"], device["npn_reverse_beta"], base, base - well)
+    pnp_collector, pnp_base = transistor(device["pnp_is"], device["pnp_beta"], device["pnp_reverse_beta"], anode - well,
+                                         base - well)
+    drop = (anode - well) / device["well_ohm"]
+    return (drop + pnp_base - npn_collector, pnp_collector - npn_base - base / device["substrate_ohm"],
+            drop + pnp_collector + pnp_base)
+
+
+def scr_solve(device, base, well, anode):
+    """NWell and anode voltage for a base voltage, by Newton steps from a guess."""
+    step = 1e-8
+    for _ in range(NEWTON_STEPS):
+        first, second, _ = scr_balance(device, base, well, anode)
+        by_well = [(value - own) / step for value, own in zip(scr_balance(device, base, well + step, anode), (first, second))]
+        by_anode = [(value - own) / step for value, own in zip(scr_balance(device, base, well, anode + step), (first, second))]
+        determinant = by_well[0] * by_anode[1] - by_anode[0] * by_well[1]
+        if determinant == 0 or not math.isfinite(determinant):
+            break
+        well_move = (-first * by_anode[1] + second * by_anode[0]) / determinant
+        anode_move = (-second * by_well[0] + first * by_well[1]) / determinant
+        largest = max(abs(well_move), abs(anode_move))
+        scale = min(1.0, NEWTON_LIMIT_V / largest) if largest else 1.0
+        well, anode = well + well_move * scale, anode + anode_move * scale
+        if largest < 1e-10:
+            return well, anode
+    raise tech.EvracError(f"hand curve: no solution at a base of {base:.4f} V in {NEWTON_STEPS} Newton steps, "
+                          "allowed: a model whose on-branch reaches that base voltage")
+
+
+def hand_scr_hold(table):
+    """Holding current and voltage of the plain SCR by hand, down its on-branch in steps of the NPN's base voltage.
+
+    The walk stops once the anode has risen by SCR_RISE_V above its least voltage, or where the branch turns
+    too steep to follow after it has risen at all, which is past the holding point either way."""
+    device = scr_device(table)
+    well, anode = 0.1, 1.0
+    curve = []
+    steps = int(round((SCR_BASE_TOP_V - SCR_BASE_LOW_V) / SCR_BASE_STEP_V))
+    for index in range(steps + 1):
+        base = SCR_BASE_TOP_V - SCR_BASE_STEP_V * index
+        try:
+            well, anode = scr_solve(device, base, well, anode)
+        except tech.EvracError:
+            if curve and curve[-1][1] > min(volts for _, volts in curve):
+                break
+            raise
+        curve.append((scr_balance(device, base, well, anode)[2], anode))
+        if anode > min(volts for _, volts in curve) + SCR_RISE_V:
+            break
+    return holding_point(curve[::-1], "hand curve")
+
+
+def scr_run(folder, gds=SCR_GDS, model=macromodel.SCR_MODEL):
+    """The SCR model's resistances against the built layout and its holding current against the hand curve."""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise tech.EvracError(f"gds: {gds} is missing, allowed: the built cell ({SCR_BUILD})")
+    table = macromodel.params(macromodel.read_model(model))
+
+    # NWell and substrate
+    halves = scr_regions(gds)
+    pwell_sheet = macromodel.value(table, "scr_pwell_sheet")
+    nwell_sheet = macromodel.value(table, "scr_nwell_sheet")
+    hand_substrate, hand_well = hand_scr_resistances(halves, pwell_sheet, nwell_sheet)
+    elements = macromodel.evaluated(model, Path(folder) / "scr_evaluated", macromodel.scr_hold.INSERTED, macromodel.SCR_ELEMENTS)
+    wells = {"gds": shown(gds), "halves": len(halves), "squares": [scr_squares(half) for half in halves],
+             "pwell_sheet": pwell_sheet, "nwell_sheet": nwell_sheet, "hand_substrate": hand_substrate, "hand_well": hand_well,
+             "substrate": elements["substrate"], "well": elements["well"],
+             "substrate_ratio": compare(elements["substrate"], hand_substrate, "substrate resistance", "ohm", WELL_BAND),
+             "well_ratio": compare(elements["well"], hand_well, "NWell resistance", "ohm", WELL_BAND)}
+
+    # holding point of the plain SCR
+    hand_current, hand_voltage = hand_scr_hold(table)
+    found = macromodel.scr_hold.figures(macromodel.scr_hold.run(Path(folder) / "scr_hold", model))
+    if not found["latched"]:
+        raise tech.EvracError(f"plain SCR: {macromodel.scr_hold.text(found)}, allowed: a model that latches")
+    device = scr_device(table)
+    resistances = {factor: hand_scr_hold(dict(table, scr_pwell_sheet=table["scr_pwell_sheet"] * factor,
+                                              scr_nwell_sheet=table["scr_nwell_sheet"] * factor)) for factor in (0.5, 2.0)}
+    hold = {**{name: device[name] for name in ("well_ohm", "substrate_ohm", "npn_beta", "pnp_beta")}, "resistances": resistances,
+            "hand_a": hand_current, "hand_v": hand_voltage, "simulated_a": found["hold_a"], "simulated_v": found["hold_v"],
+            "ratio": compare(found["hold_a"], hand_current, "SCR holding current", "A", SCR_HOLD_BAND)}
+    return {"wells": wells, "hold": hold}
+
+
+def run(folder=RUNS, gds=GDS, model=macromodel.MODEL, scr_gds=SCR_GDS, scr_model=macromodel.SCR_MODEL):
     gds = Path(gds)
     if not gds.is_file():
         raise tech.EvracError(f"gds: {gds} is missing, allowed: the built cell ({BUILD})")
+    if not Path(scr_gds).is_file():
+        raise tech.EvracError(f"gds: {scr_gds} is missing, allowed: the built cell ({SCR_BUILD})")
     folder = Path(folder) / "macromodel"
     table = macromodel.params(macromodel.read_model(model))
 
@@ -161,7 +344,7 @@ def run(folder=RUNS, gds=GDS, model=macromodel.MODEL):
           "simulated_ohm": found["on_ohm"], "parallel_ballast": table["ggn_drain_sheet"] * table["ggn_salblock_length"]
           / table["ggn_finger_width"] / table["ggn_nf"],
           "ratio": compare(found["on_ohm"], hand_ohm, "on-resistance", "ohm", ON_BAND)}
-    return {"ballast": ballast, "hold": hold, "on": on}
+    return {"ballast": ballast, "hold": hold, "on": on, "scr": scr_run(folder, scr_gds, scr_model)}
 
 
 def ballast_section(figures):
@@ -226,10 +409,67 @@ def on_section(figures):
     return rst.section("On-resistance of the ggn macromodel", text, ("figure", "value"), rows)
 
 
+def scr_well_section(figures):
+    squares = figures["squares"]
+    text = f"""
+        The SCR macromodel of {SCR_CELL} (models/ev_scr_qn_dh_scr.lib) lumps both halves of the cell into one
+        NWell resistance, from the anode's outer edge to the well tie, and one substrate resistance, from the
+        ptap1 strip to the cathode's edge at the dummy gate. The hand figures count these squares in
+        {figures['gds']}, half by half, from the Activ, pSD, NWell and GatPoly shapes: the cathode is the N+
+        Activ outside NWell and off the gate that lies nearer the outer rail, the anode the P+ Activ in NWell,
+        the well tie the N+ Activ in NWell and the ptap1 strip the P+ Activ outside it. Each distance is
+        divided by the length of its emitter, the sheet resistances are the model's own, and the halves are
+        in parallel. The simulated figures are both resistors as ngspice evaluates the model's parameters. A
+        half missed or counted twice, or a factor of 2 in a drawn distance that the model holds, falls
+        outside the band."""
+    rows = [
+        ("halves found", f"{figures['halves']}"),
+        ("substrate squares, each half", ", ".join(f"{substrate:.4f}" for substrate, _ in squares)),
+        ("NWell squares, each half", ", ".join(f"{well:.4f}" for _, well in squares)),
+        ("substrate, hand and model", f"{figures['hand_substrate']:.4g} ohm at {figures['pwell_sheet']:g} ohm/sq, "
+                                      f"{figures['substrate']:.4g} ohm"),
+        ("NWell, hand and model", f"{figures['hand_well']:.4g} ohm at {figures['nwell_sheet']:g} ohm/sq, {figures['well']:.4g} ohm"),
+        ("ratios, model to hand", f"{figures['substrate_ratio']:.4f}, {figures['well_ratio']:.4f}"),
+        ("band", band(WELL_BAND)),
+    ]
+    return rst.section("Well and substrate resistance of the SCR macromodel", text, ("figure", "value"), rows)
+
+
+def scr_hold_section(figures):
+    text = f"""
+        The holding current of the plain SCR (ev_scr_qn_dh_scr) is worked out by hand in Python from the
+        model's own resistances, saturation currents and gains, and not its holding voltage, which moves
+        far less than the current when both resistances are halved or doubled and so could not catch a
+        factor of 2 (design review, finding 14, and the hand rows below). Each transistor carries the transport
+        currents of ngspice's model without its extras, Ic = IS (e^(Vbe/Vt) - e^(Vbc/Vt)) - IS / beta_r
+        (e^(Vbc/Vt) - 1) and Ib = IS / beta (e^(Vbe/Vt) - 1) + IS / beta_r (e^(Vbc/Vt) - 1), at 27 C. For each
+        base voltage of the NPN, stepped down by {SCR_BASE_STEP_V * 1e3:g} mV from {SCR_BASE_TOP_V:g} V, Newton
+        steps solve the currents at the NWell and the substrate for the NWell and anode voltages. The holding
+        point is the least anode voltage on that curve. The simulated figure is the scr_hold bench's holding
+        point on the plain SCR. A factor of 2 in either resistance or in either gain moves the holding current
+        by 4 % or more, outside the band, while a factor of 2 in a saturation current or a reverse gain moves it
+        by 1 % or less and is not caught."""
+    rows = [
+        ("NWell and substrate resistance", f"{figures['well_ohm']:.4g} ohm, {figures['substrate_ohm']:.4g} ohm"),
+        ("NPN and PNP gain", f"{figures['npn_beta']:g}, {figures['pnp_beta']:g}"),
+        ("hand holding point", f"{figures['hand_a'] * 1e3:.3f} mA at {figures['hand_v']:.4f} V"),
+        *((f"hand, both resistances x {factor:g}", f"{current * 1e3:.3f} mA at {volts:.4f} V")
+          for factor, (current, volts) in figures["resistances"].items()),
+        ("model, scr_hold bench", f"{figures['simulated_a'] * 1e3:.3f} mA at {figures['simulated_v']:.4f} V"),
+        ("ratio of holding currents, model to hand", f"{figures['ratio']:.4f}"),
+        ("band", band(SCR_HOLD_BAND)),
+    ]
+    return rst.section("Holding current of the SCR macromodel", text, ("figure", "value"), rows)
+
+
 def sections(figures):
-    return ballast_section(figures["ballast"]) + hold_section(figures["hold"]) + on_section(figures["on"])
+    return (ballast_section(figures["ballast"]) + hold_section(figures["hold"]) + on_section(figures["on"])
+            + scr_well_section(figures["scr"]["wells"]) + scr_hold_section(figures["scr"]["hold"]))
 
 
 def ratios(figures):
+    scr = figures["scr"]
     return [f"ggn ballast ratio = {figures['ballast']['ratio']:.4f}", f"ggn hold ratio = {figures['hold']['ratio']:.4f}",
-            f"ggn on-resistance ratio = {figures['on']['ratio']:.4f}"]
+            f"ggn on-resistance ratio = {figures['on']['ratio']:.4f}",
+            f"scr substrate ratio = {scr['wells']['substrate_ratio']:.4f}", f"scr well ratio = {scr['wells']['well_ratio']:.4f}",
+            f"scr hold ratio = {scr['hold']['ratio']:.4f}"]

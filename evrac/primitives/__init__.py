@@ -1,4 +1,4 @@
-from evrac.primitives import arrays, mos, rppd, taps
+from evrac.primitives import arrays, dummy_gate, mos, rppd, taps
 
 PRIMITIVES = {
     "mos": mos.mos,
@@ -8,4 +8,5 @@ PRIMITIVES = {
     "contact_array": arrays.contact_array,
     "via_array": arrays.via_array,
     "rppd": rppd.rppd,
+    "dummy_gate": dummy_gate.dummy_gate,
 }

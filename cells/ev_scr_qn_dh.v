@@ -1,0 +1,5 @@
+module ev_scr_qn_dh (
+    inout VDD,
+    inout VSS
+);
+endmodule

@@ -13,13 +13,13 @@ Evrac is a library of double-height core cells for IHP SG13G2 that keep the core
 | ev_clamp_rc_dh_x2 | RC-triggered rail clamp of twice the clamp width, with twice the trigger and an inverter pmos eight times that of ev_clamp_rc_dh | nf = 48, 372 sites | drawn |
 | ev_clamp_fb_dh | ev_clamp_rc_dh with a feedback sg13_lv_nmos from rc to VSS and a feedback sg13_hv_pmos from VDD to rc, both gated by the clamp gate, which hold the clamp on after an edge | nf = 24, 218 sites | drawn |
 | ev_clamp_ggn_dh | grounded-gate rail clamp, sg13_lv_nmos fingers whose gates are tied to VSS through rppd, with silicide-blocked drain ballast on every finger and no trigger circuit | nf = 24, 125 sites | drawn |
-| ev_scr_qn_dh | SCR with an inserted NPN | | planned |
+| ev_scr_qn_dh | SCR with an inserted NPN: P+ anode in NWell, N+ cathode, and an inserted N+ joined to the anode, parted from the cathode by a dummy lv nmos gate tied to VSS; the SCR is parasitic and LVS sees only the dummy gate | 24 sites, at least 7 | drawn |
 
 Every cell has two ports, VDD and VSS, and sits on the site ev_dh_site (0.48 by 7.56 um, CLASS CORE, SYMMETRY X Y). Each clamp's trigger node and clamp gate carry the labels `rc` and `gate` in the top cell, so benches probe them as `v(xdut.rc)` and `v(xdut.gate)`, and ev_clamp_ggn_dh, which has no trigger, carries `gate` only. Its drains hold 3.0 um of SalBlock between gate and contact (the mos primitive's drain_gate_space of 3.4 um with drain_salblock), so that every finger carries its own ballast resistance. Its fingers are 2.2 um wide, against 2.6 um in the RC clamps, because the SalBlock must clear the rail's tap strip and pushes the gate bar out. ev_guard_dh holds four closed rings, each contacted and joined to its rail on Metal1: a ptap1 ring around the substrate of each half, and an ntap1 ring on each side of the VDD rail's tap strip in the NWell band. That strip runs edge to edge, so a single ring around the band would merge with it and could no longer be checked as a closed loop. doc/datasheet.rst lists the clamps' figures, and the six trigger stand-ins that were tried for ev_clamp_rc_dh_x2 before it was drawn. The template figures are measured from the kit's own cells and listed in doc/template.rst. Planned parts and every figure not yet met stand in signoff/pending.
 
 ## Liberty
 
-lib/evrac_typ_1p20V_25C.lib and lib/evrac_slow_1p08V_125C.lib describe ev_tap_dh, ev_decap_dh, ev_guard_dh, ev_clamp_rc_dh, ev_clamp_rc_dh_x2, ev_clamp_fb_dh and ev_clamp_ggn_dh at the two signed-off corners, each at its own corner's supply as nom_voltage. Each cell has its area, the pg_pins VDD (primary_power) and VSS (primary_ground) with their voltage_map, and its leakage in pW as cell_leakage_power and one leakage_power group. evrac/characterise.py measures the leakage on the netlists that `signoff extract` writes, with the leak bench's stimulus. VDD ramps to the supply over 100 us and the current is read at 1 ms, because a clamp's DC operating point is not trusted, and that of ev_clamp_fb_dh is the latch's middle state. Every cell is dont_use and dont_touch, so synthesis never picks one and resizing never changes one, and ev_decap_dh is marked is_decap_cell as the kit marks sg13g2_decap_4. The cells have no signal pins and so no timing arcs.
+lib/evrac_typ_1p20V_25C.lib and lib/evrac_slow_1p08V_125C.lib describe ev_tap_dh, ev_decap_dh, ev_guard_dh, ev_clamp_rc_dh, ev_clamp_rc_dh_x2, ev_clamp_fb_dh, ev_clamp_ggn_dh and ev_scr_qn_dh at the two signed-off corners, each at its own corner's supply as nom_voltage. Each cell has its area, the pg_pins VDD (primary_power) and VSS (primary_ground) with their voltage_map, and its leakage in pW as cell_leakage_power and one leakage_power group. evrac/characterise.py measures the leakage on the netlists that `signoff extract` writes, with the leak bench's stimulus. VDD ramps to the supply over 100 us and the current is read at 1 ms, because a clamp's DC operating point is not trusted, and that of ev_clamp_fb_dh is the latch's middle state. Every cell is dont_use and dont_touch, so synthesis never picks one and resizing never changes one, and ev_decap_dh is marked is_decap_cell as the kit marks sg13g2_decap_4. The cells have no signal pins and so no timing arcs.
 
 ## Benches
 
@@ -73,9 +73,10 @@ The project needs these tools on `PATH`:
 | `make lef` | copies the built LEF to lef/evrac.lef, the committed view |
 | `make lib` | runs `signoff extract` and evrac/characterise.py into build/lib/, and copies both libraries to lib/, the committed views |
 | `make template` | measures sg13g2_stdcell and writes doc/template.rst |
-| `make tlu` | the transient-latchup study: every drawn clamp, ev_clamp_ggn_dh a second time with the NPN macromodel of models/ beside it, and the planted fault rc_with_feedback at R = 0, 5, 10, 20 and 30 ohm, both polarities and both corners, with four bisection steps below each lowest latching level, into doc/tlu.rst and doc/tlu_waves.png; its runs are spread over `nproc` workers, one ngspice thread each |
-| `make handcheck` | after `make tlu`: runs every subject of evrac/handcheck/ (`python3 -m evrac.handcheck`), which compares the decap's capacitance and the RC clamp's rppd resistance, trigger time constant and leakage with hand figures, the x2's leakage with twice the single clamp's, the feedback pair's sizing at ss and the feedback clamp's latched current with hand figures, the typical library's leakage with the leak bench, the latchup ring's frequency and dip with hand figures, one point of the study with signoff's tlu bench, one latched point on merged and unmerged fingers, the lowest latching levels of the planted fault and of ev_clamp_fb_dh at a 1 ns step, and the ggn macromodel's ballast resistance against the drawn SalBlock squares and its holding current against a hand calculation, into doc/hand_checks.rst |
-| `make macromodel` | the study of ev_clamp_ggn_dh's NPN macromodel: the TLP-like sweep of benches/tlp.sp as drawn and with silicided drains in a copy of the model, the ballast case of its two unequal finger groups, the least SalBlock length that makes it and every assumed parameter halved and doubled, into doc/macromodel.rst and doc/macromodel_tlp.png |
+| `make tlu` | the transient-latchup study: every drawn clamp and the SCR, ev_clamp_ggn_dh and ev_scr_qn_dh a second time with their macromodels of models/ beside them, and the planted fault rc_with_feedback at R = 0, 5, 10, 20 and 30 ohm, both polarities and both corners, with four bisection steps below each lowest latching level, into doc/tlu.rst and doc/tlu_waves.png; its runs are spread over `nproc` workers, one ngspice thread each |
+| `make handcheck` | after `make tlu`: runs every subject of evrac/handcheck/ (`python3 -m evrac.handcheck`), which compares the decap's capacitance and the RC clamp's rppd resistance, trigger time constant and leakage with hand figures, the x2's leakage with twice the single clamp's, the feedback pair's sizing at ss and the feedback clamp's latched current with hand figures, the typical library's leakage with the leak bench, the latchup ring's frequency and dip with hand figures, one point of the study with signoff's tlu bench, one latched point on merged and unmerged fingers, the lowest latching levels of the planted fault and of ev_clamp_fb_dh at a 1 ns step, the ggn macromodel's ballast resistance against the drawn SalBlock squares and its holding current and on-resistance against hand calculations, and the SCR macromodel's well and substrate resistances against the drawn layout and its holding current against a hand estimate, into doc/hand_checks.rst |
+| `make macromodel` | the macromodel studies: for ev_clamp_ggn_dh the TLP-like sweep of benches/tlp.sp as drawn and with silicided drains in a copy of the model, the ballast case of its two unequal finger groups and the least SalBlock length that makes it; for ev_scr_qn_dh the scr_hold sweeps of the plain SCR and of each share of the inserted NPN against the tlu supply; every assumed parameter of both halved and doubled; into doc/macromodel.rst, doc/macromodel_tlp.png and doc/macromodel_scr.png |
+| `python3 benches/scr_hold.py [MODEL]` | the scr_hold bench alone: a DC current forced into the anode from 10 uA to 3 A and back, for the plain SCR and each listed share, with each holding voltage and current |
 | `python3 benches/tlp.py [MODEL SUBCKT]` | the TLP-like bench alone: 100 ns current pulses with a 10 ns rise into a macromodel, by default ev_clamp_ggn_dh_npn, and its trigger voltage, holding voltage and current and on-resistance |
 | `make corners` | runs the spec benches at both corners, reruns the pulse deck with the waveforms written out and the x2's trigger stand-ins of benches/stand_ins through the pulse and edge benches, and writes doc/datasheet.rst with its pulse plots |
 | `python3 evrac/tlu.py bench` | the tlu bench that signoff runs at each corner: the grid at R = 5 ohm for every top cell of `$SIGNOFF_NETLIST`, ports taken by name, each run in its own folder under `$SIGNOFF_DIR`; a run that stops with a time step too small is repeated at 2.5 ns and then 1 ns |
@@ -93,6 +94,7 @@ A wrong cell name, an unknown parameter, a value that is not a number, a value b
 | contact_array | cut (Cont, Via1 to Via4), rows, columns, or width and height to fill |
 | via_array | as contact_array, from Via1 |
 | rppd | w, l, segments, space |
+| dummy_gate | l, w, gate_contact (left, right): one lv nmos gate along x across w of N+ Activ, with contacted N+ below and above it and the gate contacted at the given end |
 | guard_ring | kind (ptap1, ntap1), width and height of the outer Activ, ring_width; a size whose opening is narrower than Act.b or smaller than Act.e is refused |
 
 Parameters are strings, as in the kit's PCells ("0.13u", "24"). drain_gate_space and drain_salblock give each drain finger a silicide-blocked ballast between gate and contact. With gate_strap left or right, the gate bar carries no contacts, so source and drain metal can cross it to the rails, and the gates are contacted in a poly column beside the outer diffusion. An rppd is drawn as straight bodies, each l long under SalBlock, stacked at a pitch of w + space and joined in series by Metal1 at alternate ends. Magic extracts each body with its SalBlock length, heads excluded, and LVS merges the bodies into one resistor whose length is segments times l.
@@ -130,6 +132,7 @@ The default leaves 1.39 um for kit cells whose diffusion lies nearer their edge 
 | rail_to_vdd | labels the template's top rail VDD over its ptap1 strip | lvs of ev_guard_dh; lef of ev_guard_dh, pins |
 | rc_with_feedback | adds a feedback sg13_lv_nmos (1 by 0.13 um) from rc to VSS, gated by gate, to ev_clamp_rc_dh in layout and schematic | the tlu row of ev_clamp_rc_dh, tlu_rc |
 | fb_trigger_cut | leaves the trigger capacitor out of ev_clamp_fb_dh in layout and schematic | meant for the pulse row of ev_clamp_fb_dh, pulse_fb, at tt, which it does not fail on the extracted layout: the wiring capacitance of rc and the feedback still turn the clamp on (signoff/pending) |
+| dummy_gate_to_anode | runs the dummy gate's Metal1 column of ev_scr_qn_dh up to the VDD rail instead of down to VSS, in layout only | lvs of ev_scr_qn_dh; the typical leak row of ev_scr_qn_dh, leak_scr_qn_typ |
 | guard_ring_gap | stops one leg of every guard_ring halfway | `make spacing`, which reports the open ring |
 
 The times below are from one run of `.ci/run` on a clean clone of commit 707ec9e with an empty HOME, held to two cores with `taskset -c 0,1`, on 2026-12-20, while other jobs ran on the machine's remaining cores. The signoff run holds the tlu bench, whose command prints its own time at each corner, and the faults check, which runs the tlu row again on the planted feedback fault and the pulse row on the cut feedback trigger. That run ended in SIGNOFF FAIL because fb_trigger_cut was not caught, and the fault now stands in signoff/pending.
@@ -151,12 +154,12 @@ The times below are from one run of `.ci/run` on a clean clone of commit 707ec9e
 | folder | holds |
 |---|---|
 | evrac/ | the package: tech.py, stdcell.py, template.py, primitives/, cells/, pcells.py, build.py, lef.py, spice.py, rst.py, characterise.py, handcheck/, datasheet.py, tlu.py, macromodel.py, placement.py, spacing.py |
-| evrac/handcheck/ | the hand checks by subject: decap.py (capacitance), trigger.py (rppd and time constant), leakage.py (leakage of the clamps and the x2, and Liberty), feedback.py (the feedback pair's sizing and the latched current), latchup.py (ring, study, merged fingers and the 1 ns step), macromodel.py (the ggn macromodel's ballast and holding current), each with CELLS, run, sections and ratios, and common.py beneath them |
+| evrac/handcheck/ | the hand checks by subject: decap.py (capacitance), trigger.py (rppd and time constant), leakage.py (leakage of the clamps and the x2, and Liberty), feedback.py (the feedback pair's sizing and the latched current), latchup.py (ring, study, merged fingers and the 1 ns step), macromodel.py (the ggn macromodel's ballast, holding current and on-resistance, the SCR model's resistances and holding current), each with CELLS, run, sections and ratios, and common.py beneath them |
 | cells/ | schematics (CELL.spice, written apart from the layout) and Verilog (CELL.v) |
 | lef/ | lef/evrac.lef, generated from the drawn layouts by evrac/lef.py |
 | lib/ | the Liberty libraries evrac_typ_1p20V_25C.lib and evrac_slow_1p08V_125C.lib, generated by evrac/characterise.py |
-| models/ | ev_clamp_ggn_dh_npn.lib, the lateral NPN macromodel of ev_clamp_ggn_dh with its avalanche source, drain ballast and body resistance, for studies only (doc/macromodel.rst) |
-| benches/ | ngspice decks run by signoff; tlp.sp and tlp.py, the TLP-like bench of the macromodel study; io_clamp.py, which runs the kit's pad clamp after each leak run; crossings.py, which counts the passes of each clamp's current through 5 mA after each pulse and edge run; stand_ins/, the trigger stand-ins tried for ev_clamp_rc_dh_x2; the tlu bench is a command, evrac/tlu.py |
+| models/ | ev_clamp_ggn_dh_npn.lib, the lateral NPN macromodel of ev_clamp_ggn_dh with its avalanche source, drain ballast and body resistance, and ev_scr_qn_dh_scr.lib, the two-transistor SCR of ev_scr_qn_dh with and without its inserted NPN, for studies only (doc/macromodel.rst) |
+| benches/ | ngspice decks run by signoff; tlp.sp and tlp.py, the TLP-like bench of the macromodel study; scr_hold.sp and scr_hold.py, the SCR's holding sweep; io_clamp.py, which runs the kit's pad clamp after each leak run; crossings.py, which counts the passes of each clamp's current through 5 mA after each pulse and edge run; stand_ins/, the trigger stand-ins tried for ev_clamp_rc_dh_x2; the tlu bench is a command, evrac/tlu.py |
 | signoff/ | evrac.toml, the locked evrac.limits.toml, pending |
 | doc/ | template.rst, design_review.rst, hand_checks.rst, datasheet.rst, tlu.rst and macromodel.rst, with their plots |
 | block/ | the routed test block: RTL, SDC, the flow's config.mk and the clamp placement script |

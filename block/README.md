@@ -22,6 +22,7 @@ Each clamp row names its clamp master, and the width of a group is taken from th
 | double-height row | clamp | clamp width | groups | tap and decap run |
 |---|---|---|---|---|
 | 3 | ev_clamp_rc_dh | 180 sites (86.4 um) | 2 | 204 sites, 3 taps and 24 decaps |
+| 6 | ev_scr_qn_dh | 24 sites (11.52 um) | 2 | 48 sites, 2 taps and 5 decaps |
 | 9 | ev_clamp_fb_dh | 218 sites (104.64 um) | 2 | 244 sites, 3 taps and 29 decaps |
 | 12 | ev_clamp_ggn_dh | 125 sites (60 um) | 2 | 152 sites, 2 taps and 18 decaps |
 | 15 | ev_clamp_rc_dh_x2 | 372 sites (178.56 um) | 1 | 396 sites, 3 taps and 48 decaps |
@@ -45,17 +46,17 @@ The script stops the flow with one of these errors instead of dropping a group:
 
 ## Results
 
-From `make block` on 2026-12-20 with ev_clamp_ggn_dh added, NUM_CORES = 8:
+From `make block` on 2026-12-20 with ev_clamp_ggn_dh and ev_scr_qn_dh added, NUM_CORES = 6 beside a CI run on the other two cores:
 
 | figure | value |
 |---|---|
 | logic cells after synthesis | 383 |
-| Evrac cells | 2 ev_clamp_rc_dh, 2 ev_clamp_fb_dh, 2 ev_clamp_ggn_dh, 1 ev_clamp_rc_dh_x2, 14 ev_guard_dh, 380 ev_decap_dh, 38 ev_tap_dh |
-| worst setup slack, typical corner | 6.73 ns at 10 ns |
+| Evrac cells | 2 ev_clamp_rc_dh, 2 ev_scr_qn_dh, 2 ev_clamp_fb_dh, 2 ev_clamp_ggn_dh, 1 ev_clamp_rc_dh_x2, 18 ev_guard_dh, 400 ev_decap_dh, 46 ev_tap_dh |
+| worst setup slack, typical corner | 6.68 ns at 10 ns |
 | detailed routing violations | 0 |
-| nearest logic to a clamp, by the spacing rule | 6.85 um (sg13g2_inv_1 right of the ev_clamp_rc_dh_x2's guard, on the same double-height row) |
-| flow wall time | 94 s by the flow's own step times, of which global and detailed routing 82 s |
+| nearest logic to a clamp, by the spacing rule | 6.76 um (sg13g2_buf_16 left of an ev_scr_qn_dh's guard, on the same double-height row) |
+| flow wall time | 169 s by the flow's own step times, of which global and detailed routing 147 s |
 
 ## Checks
 
-signoff's routed check runs DRC and LVS on the block, and evrac/spacing.py checks the spacing rule on build/block/6_final.gds in `make block`. tests/test_block.py checks that a clamp of each master is placed between two guards, with taps and decaps on both neighbouring rows and its device diffusion 5 um from logic, and that no via stack of the power grid comes within the Metal2 to Metal5 spacing (0.21 um) of a clamp's upper shapes. It moves the lowest group of each master onto logic, two row pairs up or down, or six down for ev_clamp_ggn_dh, whose neighbouring row pairs hold clamp groups, and expects the spacing rule to fail. It also runs place_clamps.tcl on the block's floorplan with stand-in clamps, at and just past each limit of the table above. The flow's fill step uses sg13g2_fill_1 and sg13g2_fill_2 only, because the kit's decap cells carry device diffusion, which the spacing rule counts. The flow's own `make lvs` fails as installed, so the block's LVS is signoff's.
+signoff's routed check runs DRC and LVS on the block, and evrac/spacing.py checks the spacing rule on build/block/6_final.gds in `make block`. tests/test_block.py checks that a clamp of each master is placed between two guards, with taps and decaps on both neighbouring rows and its device diffusion 5 um from logic, and that no via stack of the power grid comes within the Metal2 to Metal5 spacing (0.21 um) of a clamp's upper shapes. It moves the lowest group of each master onto logic, two row pairs up or down, six down for ev_clamp_ggn_dh, whose neighbouring row pairs hold clamp groups, and 12 sites right along its own row for ev_scr_qn_dh, whose lowest group has no logic on its left or in its column, and expects the spacing rule to fail. It also runs place_clamps.tcl on the block's floorplan with stand-in clamps, at and just past each limit of the table above. The flow's fill step uses sg13g2_fill_1 and sg13g2_fill_2 only, because the kit's decap cells carry device diffusion, which the spacing rule counts. The flow's own `make lvs` fails as installed, so the block's LVS is signoff's.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from the design review of the plan, made before any layout was drawn, from a second reading of the plan that added one case, and from a review of the transient-latchup bench and the x2 and feedback clamps before either was built. Each finding names the case that failed, the fix taken into the design, and the test or run that covers it. Where the part it concerns is not built yet, the row of signoff/pending that stands for it is named instead.
+The findings below come from the design review of the plan, made before any layout was drawn, from a second reading of the plan that added one case, from a review of the transient-latchup bench and the x2 and feedback clamps before either was built, and from a review of the SCR and its macromodel before the SCR was drawn. Each finding names the case that failed, the fix taken into the design, and the test or run that covers it. Where the part it concerns is not built yet, the row of signoff/pending that stands for it is named instead.
 
 First review
 ------------
@@ -103,3 +103,36 @@ Review of the transient-latchup bench and the x2 and feedback clamps
      - The tlu deck's .tran holds a maximum step of 5 ns and sets num_threads=1 in its control block, and signoff/evrac.toml sets it for every bench through [spice] init. tests/test_tlu.py refuses a step above 5 ns. doc/hand_checks.rst runs the planted fault's grid again at a 1 ns step at both corners and finds the same lowest latching level of each polarity (make handcheck, with its run named there). The same section runs ev_clamp_fb_dh's grid again at 1 ns on signoff's netlist at both corners and finds +3 V and -1.5 V, as at 5 ns
 
 The case of the second review rests on the macromodel. The kit's models hold no snapback, and the model's avalanche voltage, gains and PWell resistance are assumed, so doc/macromodel.rst gives how the first finger's current at the second trigger moves when each of them is halved and doubled.
+
+Review of the SCR and its macromodel
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 12
+     - A with-and-without comparison cannot show a raised holding voltage. A lumped two-transistor SCR holds near V_EB + V_CE,sat, so the inserted NPN moves its holding current far more than its holding voltage, and a sweep that stops at 300 mA reads a breakdown voltage as a holding voltage.
+     - high
+     - scr_hold sweeps the inserted NPN's share of the cathode's electron current and reports the holding voltage and current of each share from a current-forced sweep to at least 3 A. doc/tlu.rst compares each holding current with what the tlu supply can deliver and says that the lumped model moves the holding current, not the holding voltage.
+     - benches/scr_hold.py sweeps a DC current from 10 uA to 3 A and back. In make macromodel and make tlu at commit 8b32696 (doc/macromodel.rst, section Holding point against the share, and doc/tlu.rst, section ev_scr_qn_dh), the holding voltage rises by 15 % from the plain SCR to the largest share that latches by 3 A, between 0.9755 and 0.9756, while the holding current rises by a factor of 77. At the model's own share of 0.857 the SCR holds at 1.019 V and 213.6 mA, and the 1.2 V supply behind 1 ohm holds it at 179.7 mA, so the model latches in the transient-latchup study at R = 5 to 30 ohm
+   * - 13
+     - A voltage-forced DC sweep of the anode lands on whichever branch of the S-shaped characteristic the solver finds.
+     - high
+     - The anode is driven by a current sweep, and the holding voltage is the least voltage on the on-branch, given with its current.
+     - benches/scr_hold.sp forces a current, never a voltage, and reads the holding point on the way back down from 3 A. tests/test_scr_hold.py reads a stand-in whose holding point is known, a sweep that never latches, which reads as no latch, and a garbled log, which is refused
+   * - 14
+     - The hand check of the plain SCR's holding voltage cannot catch a factor of 2, because the voltage moves about 5 % when both resistances are halved or doubled.
+     - medium
+     - The hand check compares the holding current with an estimate from the model's resistances and gains.
+     - doc/hand_checks.rst (make handcheck at commit 72c973b), section Holding current of the SCR macromodel: the plain SCR's holding current from scr_hold against a hand solution of the model's own transistor equations, with a band of 0.97 to 1.03 that a factor of 2 in either resistance or either gain leaves. The section before it sets the model's NWell and substrate resistances against sheet resistance times the squares counted in the built GDS
+   * - 15
+     - No primitive could draw N+ in the substrate without a gate of its own, so a dummy gate over an existing diffusion had nothing to sit on.
+     - high
+     - dummy_gate draws one lv nmos gate of length l with contacted N+ on both sides and its gate contact on the given side. In the SCR one side is the cathode and the other the inserted N+.
+     - evrac/primitives/dummy_gate.py and its cases in tests/test_pcells.py, one gate over N+ only, with no pSD, NWell, SalBlock or ThickGateOx. signoff's lvs of ev_scr_qn_dh matches the dummy gate to the schematic's sg13_lv_nmos with drain on VDD and gate, source and bulk on VSS, and the planted fault dummy_gate_to_anode, which runs the gate to VDD in layout only, fails that lvs and the typical leak row leak_scr_qn_typ in signoff run signoff/evrac.toml of 2026-12-20

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import re
 import sys
@@ -36,14 +35,7 @@ LATCH_DROP_V = 0.5
 FORCED_FRACTION = 1e-3
 
 
-def load_tlp():
-    found = importlib.util.spec_from_file_location("tlp", Path(__file__).resolve().with_name("tlp.py"))
-    module = importlib.util.module_from_spec(found)
-    found.loader.exec_module(module)
-    return module
-
-
-tlp = load_tlp()
+tlp = spice.bench_module("tlp")
 
 # the tlp bench's errors, and a DC point that no stepping could reach
 ERRORS = re.compile(tlp.ERRORS.pattern + r"|gmin stepping failed", re.I | re.M)

@@ -1,5 +1,4 @@
 import datetime
-import importlib.util
 import os
 import re
 import sys
@@ -46,16 +45,8 @@ BISECTIONS = 8
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.M | re.I)
 
 
-def load_bench(name):
-    path = ROOT / "benches" / f"{name}.py"
-    found = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(found)
-    found.loader.exec_module(module)
-    return module
-
-
-tlp = load_bench("tlp")
-scr_hold = load_bench("scr_hold")
+tlp = spice.bench_module("tlp")
+scr_hold = spice.bench_module("scr_hold")
 
 
 def drawn_figures():
@@ -774,6 +765,23 @@ def share_rows(study_figures, share):
         words = "plain SCR" if key is None else f"{key:.3f}, the model's own" if key == share else f"{key:g}"
         rows.append((words, trigger_words(found), scr_hold.text(found), *(supply_text(found, vdd) for vdd in supplies())))
     return rows
+
+
+def share_table(runs, model=SCR_MODEL, count=None):
+    """Rows of the plain SCR, the model's own share and each listed share, each set against the tlu supply."""
+    table = params(read_model(model))
+    cases = {"plain": (scr_hold.PLAIN, None), "default": (scr_hold.INSERTED, None)}
+    cases.update({share: (scr_hold.INSERTED, share) for share in scr_hold.SHARES})
+
+    def one(key):
+        folder = Path(runs) / (key if isinstance(key, str) else f"share_{key:g}")
+        return scr_sweep(model, folder, *cases[key])
+
+    with ThreadPoolExecutor(max_workers=max(1, min(count or workers(), len(cases)))) as pool:
+        found = dict(zip(cases, pool.map(one, cases)))
+    study = {"results": {("model", 1.0, "plain"): found["plain"], ("model", 1.0, "default"): found["default"]},
+             "shares": {share: found[share] for share in scr_hold.SHARES}}
+    return share_rows(study, default_share(table))
 
 
 def verdict(found, vdd):

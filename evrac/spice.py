@@ -1,11 +1,14 @@
+import importlib.util
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
 from evrac import tech
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "evrac.limits.toml"
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
 MODELS = "libs.tech/ngspice/models"
 FIGURE = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -59,6 +62,20 @@ def parse_figure(output, name, returncode=0):
     if returncode != 0 or not found:
         raise tech.EvracError(f"ngspice: no '{name} = number' line (exit {returncode}), allowed: a finished run")
     return float(found.group(1))
+
+
+def bench_module(name, folder=BENCHES):
+    """A bench script of benches/ as a module, loaded once for the whole process."""
+    key = f"evrac_bench_{name}"
+    if key not in sys.modules:
+        path = Path(folder) / f"{name}.py"
+        if not path.is_file():
+            raise tech.EvracError(f"bench: {path} is missing, allowed: a bench script in {folder}")
+        found = importlib.util.spec_from_file_location(key, path)
+        module = importlib.util.module_from_spec(found)
+        sys.modules[key] = module
+        found.loader.exec_module(module)
+    return sys.modules[key]
 
 
 def refuse_failed_log(text, errors, source, bench):

@@ -496,11 +496,8 @@ def fault_netlist(runs=RUNS, patch=FAULT_PATCH, cell="ev_clamp_rc_dh"):
     return copy / "build" / "extracted" / f"{cell}.spice"
 
 
-def with_macromodel(netlist, folder, cell=GROUNDED_GATE, model=MACROMODEL, model_cell=MACROMODEL_CELL, combined=None,
-                    parameters=""):
-    """A netlist holding the extracted cell and the macromodel side by side in one subcircuit; its cell and path.
-
-    parameters are given to the macromodel's instance, as name=value words."""
+def with_macromodel(netlist, folder, cell=GROUNDED_GATE, model=MACROMODEL, model_cell=MACROMODEL_CELL, combined=None):
+    """A netlist holding the extracted cell and the macromodel side by side in one subcircuit; its cell and path."""
     model = Path(model)
     if not model.is_file():
         raise tech.EvracError(f"macromodel: {model} is missing, allowed: the ESD macromodel in models/")
@@ -509,35 +506,13 @@ def with_macromodel(netlist, folder, cell=GROUNDED_GATE, model=MACROMODEL, model
     text = spice.read_netlist(netlist)
     if cell not in top_cells(text, netlist):
         raise tech.EvracError(f"netlist: {netlist} has no top cell {cell}, allowed: a netlist whose top cells include {cell}")
-    words = parameters.split()
-    if any(not PARAMETER.fullmatch(word) for word in words):
-        raise tech.EvracError(f"parameters: '{parameters}', allowed: name=value words")
     combined = combined or f"{cell}_esd"
-    instance = " ".join(["Xnpn", "VDD", "VSS", model_cell, *words])
     wrapper = (f"{text.rstrip()}\n\n* the parasitic bipolars beside the kit's devices\n.include {model.resolve()}\n"
-               f".subckt {combined} VDD VSS\nXcell VDD VSS {cell}\n{instance}\n.ends {combined}\n")
+               f".subckt {combined} VDD VSS\nXcell VDD VSS {cell}\nXnpn VDD VSS {model_cell}\n.ends {combined}\n")
     path = Path(folder) / f"{combined}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(wrapper)
     return combined, path
-
-
-def scr_shares(runs=RUNS / "scr_hold", model=macromodel.SCR_MODEL, workers=None):
-    """Report rows of the plain SCR, the model's own share and each listed share, each against the tlu supply."""
-    hold = macromodel.scr_hold
-    table = macromodel.params(macromodel.read_model(model))
-    cases = {"plain": (hold.PLAIN, None), "default": (hold.INSERTED, None)}
-    cases.update({share: (hold.INSERTED, share) for share in hold.SHARES})
-
-    def one(key):
-        folder = Path(runs) / (key if isinstance(key, str) else f"share_{key:g}")
-        return macromodel.scr_sweep(model, folder, *cases[key])
-
-    with ThreadPoolExecutor(max_workers=max(1, min(workers or len(os.sched_getaffinity(0)), len(cases)))) as pool:
-        found = dict(zip(cases, pool.map(one, cases)))
-    study = {"results": {("model", 1.0, "plain"): found["plain"], ("model", 1.0, "default"): found["default"]},
-             "shares": {share: found[share] for share in hold.SHARES}}
-    return macromodel.share_rows(study, macromodel.default_share(table))
 
 
 def groups(results):
@@ -982,7 +957,7 @@ def main(argv):
 
     run.update({"plot": f"{latched['level']:+g} V through {BENCH_OHMS} ohm at {typical}",
                 "plot_ma": latched["ilate"] * 1e3, "plot_na": clean["ilate"] * 1e9})
-    REPORT.write_text(report(table, results, run, PLOT, scr_shares()))
+    REPORT.write_text(report(table, results, run, PLOT, macromodel.share_table(RUNS / "scr_hold")))
     (RUNS / "results.json").write_text(json.dumps(results, indent=1))
     print(f"wrote {REPORT.relative_to(ROOT)} and doc/{PLOT} from {len(results)} runs")
     return 0

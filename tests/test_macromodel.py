@@ -383,3 +383,11 @@ def test_changes_that_turn_the_verdict():
             results[(name, factor, "default")] = hold(1.0, 0.25 if (name, factor) == ("scr_pnp_beta", 0.5) else 0.15)
     assert macromodel.turning({"results": results}, 1.2) == ["scr_pnp_beta x 0.5"]
     assert macromodel.listing(["a x 2", "b x 0.5", "c x 2"]) == "a x 2, b x 0.5 or c x 2"
+
+
+def test_share_table_holds_the_plain_scr_first_and_the_models_own_share_in_order(tmp_path):
+    rows = macromodel.share_table(tmp_path)
+    assert len(rows) == len(macromodel.scr_hold.SHARES) + 2
+    assert rows[0][0] == "plain SCR" and sum(row[0].endswith("the model's own") for row in rows) == 1
+    shares = [float(row[0].split(",")[0]) for row in rows[1:]]
+    assert shares == sorted(shares)

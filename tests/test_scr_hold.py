@@ -1,19 +1,16 @@
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from evrac import tech
+from evrac import spice, tech
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "scr_hold.py"
 CASES = ROOT / "tests" / "cases" / "scr_hold"
 
-spec = importlib.util.spec_from_file_location("scr_hold", SCRIPT)
-scr_hold = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(scr_hold)
+scr_hold = spice.bench_module("scr_hold")
 
 SHORT = {"low": 1e-4, "top": 3.0, "steps": 100}
 

@@ -96,3 +96,13 @@ def test_a_failed_log_is_refused(text, message):
 
 def test_a_clean_log_passes():
     assert spice.refuse_failed_log("x = 1\n", re.compile(r"^error:", re.I | re.M), "run.log", "tlu") is None
+
+
+def test_a_bench_script_is_loaded_once():
+    assert spice.bench_module("tlp") is spice.bench_module("tlp")
+    assert spice.bench_module("scr_hold").tlp is spice.bench_module("tlp")
+
+
+def test_a_missing_bench_script_fails(tmp_path):
+    with pytest.raises(tech.EvracError, match="^bench: .*none.py is missing, allowed: a bench script in "):
+        spice.bench_module("none", tmp_path)

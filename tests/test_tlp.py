@@ -1,20 +1,17 @@
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from evrac import tech
+from evrac import spice, tech
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "tlp.py"
 CASES = ROOT / "tests" / "cases" / "macromodel"
 PULSES = [2e-4, 5e-4, 1e-3, 1.5e-3, 2e-3, 5e-3, 0.1, 0.2, 0.3, 0.4]
 
-spec = importlib.util.spec_from_file_location("tlp", SCRIPT)
-tlp = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(tlp)
+tlp = spice.bench_module("tlp")
 
 
 def point(current, volts, **extra):

@@ -500,22 +500,13 @@ def test_the_macromodel_decides_the_latch_beside_a_cell_that_cannot(tmp_path, oh
     assert tlu.run_point(point)["latched"] is latched
 
 
-def test_macromodel_takes_its_parameters_and_own_name(tmp_path):
+def test_macromodel_with_a_parameter_takes_its_default_and_the_given_name(tmp_path):
     (tmp_path / "model.lib").write_text(MODEL.format(ohms="{1e6 / share}").replace("VDD VSS\nR", "VDD VSS share=1\nR"))
     (tmp_path / "cell.spice").write_text(CELL)
     combined, path = tlu.with_macromodel(tmp_path / "cell.spice", tmp_path / "runs", model=tmp_path / "model.lib",
-                                         combined="plain", parameters="share=2")
+                                         combined="plain")
     assert combined == "plain" and path.name == "plain.spice"
-    assert "Xnpn VDD VSS ev_clamp_ggn_dh_npn share=2\n" in path.read_text()
-
-
-@pytest.mark.parametrize("parameters", ["share", "share=", "=2", "share=2 0.5"])
-def test_macromodel_refuses_garbled_parameters(tmp_path, parameters):
-    with pytest.raises(tech.EvracError, match="^parameters: .* allowed: name=value words$"):
-        (tmp_path / "model.lib").write_text(MODEL.format(ohms=1))
-        (tmp_path / "cell.spice").write_text(CELL)
-        tlu.with_macromodel(tmp_path / "cell.spice", tmp_path / "runs", model=tmp_path / "model.lib", parameters=parameters)
-    assert not (tmp_path / "runs").exists()
+    assert "Xnpn VDD VSS ev_clamp_ggn_dh_npn\n" in path.read_text()
 
 
 def test_missing_macromodel_fails(tmp_path):

@@ -13,10 +13,7 @@ DESIGN = {
 }
 
 least = rc.least
-
-
-def clamp_fingers(values):
-    return rc.clamp_fingers(values)
+clamp_fingers = rc.clamp_fingers
 
 
 def ballast_options(design=DESIGN):
@@ -46,12 +43,12 @@ def finger_width():
 def width_sites(values, design=DESIGN):
     scratch = pcells.db.Layout()
     scratch.dbu = tech.DBU
-    return draw_devices(scratch.create_cell("probe"), clamp_fingers(dict(DEFAULTS, **values)), design)["sites"]
+    return draw_devices(scratch.create_cell("probe"), clamp_fingers(dict(DEFAULTS, **values)), design)
 
 
 def build(layout, name, values, design=DESIGN):
     cell = layout.create_cell(name)
-    template.draw_frame(cell, draw_devices(cell, clamp_fingers(values), design)["sites"])
+    template.draw_frame(cell, draw_devices(cell, clamp_fingers(values), design))
     return cell
 
 
@@ -87,19 +84,13 @@ def ballast(values=None, design=DESIGN):
     }
 
 
-def floorplan(fingers, design):
-    figures = rows()
-    clamp_left = tech.snap(template.EDGE_BAND + tech.rule("NW_d"))
-    return {"figures": figures, "clamp_left": clamp_left}
-
-
 def draw_devices(cell, fingers, design):
-    """Everything inside the frame; returns the cell width in sites and the nets' pads."""
-    plan = floorplan(fingers, design)
-    figures = plan["figures"]
+    """Everything inside the frame; returns the cell width in sites."""
+    figures = rows()
 
     # clamp in both halves, sources out, drains on VDD, ballast on every drain
-    clamp_info = rc.clamp(cell, plan["clamp_left"], fingers, figures, **ballast_options(design))
+    left = tech.snap(template.EDGE_BAND + tech.rule("NW_d"))
+    clamp_info = rc.clamp(cell, left, fingers, figures, **ballast_options(design))
 
     # gate resistor right of the clamp, terminals facing the gate column
     values = resistor_values(design)
@@ -120,4 +111,4 @@ def draw_devices(cell, fingers, design):
     gate_pad = clamp_info["top_pad"]
     draw.label(cell, "Metal1.text", "gate", (gate_pad[0] + gate_pad[2]) / 2, (gate_pad[1] + gate_pad[3]) / 2)
     right = tech.snap(resistor_left + extent[2] - extent[0] + tech.rule("EXTB_c"))
-    return {"sites": rc.sites_for(max(right, clamp_info["right"]))}
+    return rc.sites_for(max(right, clamp_info["right"]))

@@ -130,7 +130,7 @@ def clamp(cell, left, fingers, figures, **options):
             _via(cell, top_pad[0], tech.snap((top_pad[1] + top_pad[3] - size) / 2))]
     _metal(cell, (vias[0][0], vias[0][1], vias[0][2], vias[1][3]), "Metal2")
     right = max(max(pcells.moved(info, info["activ"])[2] for info in halves.values()), vias[0][2])
-    return {"right": right, "top_pad": top_pad, "bottom_pad": bottom_pad, "top_via": vias[1], "halves": halves}
+    return {"right": right, "top_pad": top_pad, "bottom_pad": bottom_pad, "top_via": vias[1]}
 
 
 def _mirror_box(box, top):

@@ -97,7 +97,7 @@ def holding_point(curve, source="curve"):
 
 
 def hand_hold(table):
-    """Holding current and voltage of the first finger by hand, on a grid of 2000 collector currents a decade."""
+    """Hand holding current and voltage of the first finger, on a grid of 2000 collector currents a decade."""
     bv = table["ggn_bv"] - table["ggn_spread"]
     currents = [10 ** (exponent / 2000) for exponent in range(-9 * 2000, 1)]
     return holding_point(finger_curve(table, bv, currents), "hand curve")
@@ -255,7 +255,7 @@ def scr_solve(device, base, well, anode):
 
 
 def hand_scr_hold(table):
-    """Holding current and voltage of the plain SCR by hand, down its on-branch in steps of the NPN's base voltage.
+    """Hand holding current and voltage of the plain SCR, down its on-branch in steps of the NPN's base voltage.
 
     The walk stops once the anode has risen by SCR_RISE_V above its least voltage, or where the branch turns
     too steep to follow after it has risen at all, which is past the holding point either way."""
@@ -370,7 +370,7 @@ def ballast_section(figures):
 
 def hold_section(figures):
     text = f"""
-        The holding current of the macromodel's first finger is worked out by hand in Python from the
+        The hand figure of the holding current of the macromodel's first finger is calculated in Python from the
         model's own parameters. For each collector current the NPN's base takes Ic / beta and the body
         resistor takes Vbe / Rbody, with Vbe = kT/q ln(1 + Ic / IS) at 27 C. The avalanche current must
         supply both, which sets M - 1 = (Ib + Vbe / Rbody) / (Ic + seed) and so
@@ -437,7 +437,7 @@ def scr_well_section(figures):
 
 def scr_hold_section(figures):
     text = f"""
-        The holding current of the plain SCR (ev_scr_qn_dh_scr) is worked out by hand in Python from the
+        The hand figure of the holding current of the plain SCR (ev_scr_qn_dh_scr) is calculated in Python from the
         model's own resistances, saturation currents and gains, and not its holding voltage, which moves
         far less than the current when both resistances are halved or doubled and so could not catch a
         factor of 2 (design review, finding 14, and the hand rows below). Each transistor carries the transport

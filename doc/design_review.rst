@@ -130,7 +130,7 @@ Review of the SCR and its macromodel
      - The hand check of the plain SCR's holding voltage cannot catch a factor of 2, because the voltage moves about 5 % when both resistances are halved or doubled.
      - medium
      - The hand check compares the holding current with an estimate from the model's resistances and gains.
-     - doc/hand_checks.rst (make handcheck at commit 72c973b), section Holding current of the SCR macromodel: the plain SCR's holding current from scr_hold against a hand solution of the model's own transistor equations, with a band of 0.97 to 1.03 that a factor of 2 in either resistance or either gain leaves. The section before it sets the model's NWell and substrate resistances against sheet resistance times the squares counted in the built GDS
+     - doc/hand_checks.rst (make handcheck at commit b346265), section Holding current of the SCR macromodel: the plain SCR's holding current from scr_hold against a hand solution of the model's own transistor equations, with a band of 0.97 to 1.03 that a factor of 2 in either resistance or either gain leaves. The section before it sets the model's NWell and substrate resistances against sheet resistance times the squares counted in the built GDS
    * - 15
      - No primitive could draw N+ in the substrate without a gate of its own, so a dummy gate over an existing diffusion had nothing to sit on.
      - high

@@ -49,12 +49,12 @@ handcheck: cells
 # the datasheet's figures and plot, from a spec run of the current cells
 corners: cells
 	signoff run signoff/evrac.toml --only spec
-	python3 evrac/datasheet.py
+	python3 -m evrac.datasheet
 
 # the transient-latchup study: five resistances, bisection, and the planted feedback fault
 tlu: cells
 	signoff extract signoff/evrac.toml
-	python3 evrac/tlu.py study
+	python3 -m evrac.tlu
 
 # the ESD macromodel studies: tlp sweeps and the ballast case of ev_clamp_ggn_dh, scr_hold sweeps of ev_scr_qn_dh,
 # and every assumed parameter halved and doubled, into doc/macromodel.rst and its plots

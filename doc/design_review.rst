@@ -29,7 +29,7 @@ First review
      - Without a power-up the feedback clamp starts latched, so the latch result followed the start and not the stimulus.
      - high
      - VDD ramps over 10 us, the switch closes at 30 us and the current is read at 50 us. A run with Inom above 1 uA fails.
-     - The tlu bench (python3 evrac/tlu.py bench) ramps VDD over 10 us, closes the switch at 30 us and reads at 50 us, and prints no figure for a cell with a run whose Inom exceeds 1 uA. In signoff run signoff/evrac.toml of 2026-12-19 every one of the 44 runs of ev_clamp_rc_dh started off, the largest |Inom| being 17.1 nA. In signoff run signoff/evrac.toml --only spec of 2026-12-20 the 44 runs of each of ev_clamp_rc_dh, ev_clamp_rc_dh_x2 and ev_clamp_fb_dh started off, the largest |Inom| being 17.1, 59.9 and 17.6 nA. tests/test_tlu.py judges Inom of 0.5 uA and refuses 2 uA of either sense, runs resistor stand-ins of 1.1 and 1.3 Mohm either side of 1 uA through ngspice, and checks that the bench prints no figure for a stand-in that draws 12 uA. ev_clamp_fb_dh, whose start the finding is about, latched at 20 of 22 grid points at both corners in that run, each from a start under 1 uA. The bench also refuses a run whose supply current still swings by more than 1 mA from 49 to 50 us, because at R = 0 the ring of a cell that damps little runs on at 50 us and the read follows its phase: ev_clamp_ggn_dh counted as latched at +50 V and -10 V on the kit's models before. tests/test_tlu.py runs a 1 pF stand-in that is refused at R = 0 and judged at 5 ohm, and in make tlu at commit 05218db 186 runs were refused so, all at R = 0
+     - The tlu bench (python3 -m evrac.tlu.bench) ramps VDD over 10 us, closes the switch at 30 us and reads at 50 us, and prints no figure for a cell with a run whose Inom exceeds 1 uA. In signoff run signoff/evrac.toml of 2026-12-19 every one of the 44 runs of ev_clamp_rc_dh started off, the largest |Inom| being 17.1 nA. In signoff run signoff/evrac.toml --only spec of 2026-12-20 the 44 runs of each of ev_clamp_rc_dh, ev_clamp_rc_dh_x2 and ev_clamp_fb_dh started off, the largest |Inom| being 17.1, 59.9 and 17.6 nA. tests/test_tlu_bench.py judges Inom of 0.5 uA and refuses 2 uA of either sense, runs resistor stand-ins of 1.1 and 1.3 Mohm either side of 1 uA through ngspice, and checks that the bench prints no figure for a stand-in that draws 12 uA. ev_clamp_fb_dh, whose start the finding is about, latched at 20 of 22 grid points at both corners in that run, each from a start under 1 uA. The bench also refuses a run whose supply current still swings by more than 1 mA from 49 to 50 us, because at R = 0 the ring of a cell that damps little runs on at 50 us and the read follows its phase: ev_clamp_ggn_dh counted as latched at +50 V and -10 V on the kit's models before. tests/test_tlu_bench.py runs a 1 pF stand-in that is refused at R = 0 and judged at 5 ohm, and in make tlu at commit 05218db 186 runs were refused so, all at R = 0
    * - 4
      - A 6-site guard could not meet the 5 um rule, a flat Activ check measures nothing, and one site cannot hold a closed ring.
      - high
@@ -67,7 +67,7 @@ Second review
      - The fingers of ev_clamp_ggn_dh have silicided drains with no ballast. The first finger to snap back holds VDD below the trigger voltage of the others and takes the whole discharge.
      - high
      - The mos primitive takes drain_gate_space and drain_salblock, which block silicide between the gate and the drain contact. Every finger of the ggn clamp must use them, and its macromodel must hold the ballast and at least two unequal fingers.
-     - tests/test_pcells.py for the primitive's options. ev_clamp_ggn_dh draws 3.0 um of SalBlock on every drain (drain_gate_space 3.4 um), and models/ev_clamp_ggn_dh_npn.lib holds one finger whose avalanche voltage lies 0.2 V below that of the other 23, each finger with the ballast of its drawn SalBlock. In make macromodel of 2026-12-20 at commit 386fc32 (doc/macromodel.rst, section Ballast) the other fingers trigger when the first carries 26.7 mA, 0.90 of its failure current of 29.7 mA, and with the drains silicided in a copy of the model the first finger takes the whole 0.75 A of the sweep. The cell was first drawn with 2.2 um of SalBlock, with which the first finger reached 37.0 mA, 1.25 times its failure current, in the same study, and was redrawn. tests/test_macromodel.py holds both runs as cases
+     - tests/test_pcells.py for the primitive's options. ev_clamp_ggn_dh draws 3.0 um of SalBlock on every drain (drain_gate_space 3.4 um), and models/ev_clamp_ggn_dh_npn.lib holds one finger whose avalanche voltage lies 0.2 V below that of the other 23, each finger with the ballast of its drawn SalBlock. In make macromodel of 2026-12-20 at commit 386fc32 (doc/macromodel.rst, section Ballast) the other fingers trigger when the first carries 26.7 mA, 0.90 of its failure current of 29.7 mA, and with the drains silicided in a copy of the model the first finger takes the whole 0.75 A of the sweep. The cell was first drawn with 2.2 um of SalBlock, with which the first finger reached 37.0 mA, 1.25 times its failure current, in the same study, and was redrawn. tests/test_macromodel_ggn.py holds both runs as cases
 
 Review of the transient-latchup bench and the x2 and feedback clamps
 -------------------------------------------------------------------
@@ -100,7 +100,7 @@ Review of the transient-latchup bench and the x2 and feedback clamps
      - The time step decided the feedback clamp's lowest latching level. At +3 V and 5 ohm it latched with a maximum step of 5 ns or less and not with 10 ns.
      - medium
      - The tlu bench fixes its maximum step at 5 ns, and each clamp's lowest latching level is confirmed with a 1 ns step. Every ngspice run is set to one thread.
-     - The tlu deck's .tran holds a maximum step of 5 ns and sets num_threads=1 in its control block, and signoff/evrac.toml sets it for every bench through [spice] init. tests/test_tlu.py refuses a step above 5 ns. doc/hand_checks.rst runs the planted fault's grid again at a 1 ns step at both corners and finds the same lowest latching level of each polarity (make handcheck, with its run named there). The same section runs ev_clamp_fb_dh's grid again at 1 ns on signoff's netlist at both corners and finds +3 V and -1.5 V, as at 5 ns
+     - The tlu deck's .tran holds a maximum step of 5 ns and sets num_threads=1 in its control block, and signoff/evrac.toml sets it for every bench through [spice] init. tests/test_tlu_bench.py refuses a step above 5 ns. doc/hand_checks.rst runs the planted fault's grid again at a 1 ns step at both corners and finds the same lowest latching level of each polarity (make handcheck, with its run named there). The same section runs ev_clamp_fb_dh's grid again at 1 ns on signoff's netlist at both corners and finds +3 V and -1.5 V, as at 5 ns
 
 The case of the second review rests on the macromodel. The kit's models hold no snapback, and the model's avalanche voltage, gains and PWell resistance are assumed, so doc/macromodel.rst gives how the first finger's current at the second trigger moves when each of them is halved and doubled.
 

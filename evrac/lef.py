@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -133,6 +134,15 @@ def library(gds_folder):
         parts.append(macro(cell))
     parts.append("END LIBRARY\n")
     return "\n".join(parts)
+
+
+def macro_size(path, cell):
+    """Width and height of a macro in a LEF file, in um."""
+    text = Path(path).read_text()
+    found = re.search(r"MACRO " + re.escape(cell) + r"\b.*?SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.S)
+    if not found:
+        raise tech.EvracError(f"lef: {path} has no SIZE for {cell}, allowed: the library LEF with the cell")
+    return float(found.group(1)), float(found.group(2))
 
 
 def main(argv):

@@ -9,6 +9,8 @@ sys.path.insert(0, str(ROOT))
 from evrac import stdcell, tech
 from evrac.cells import ev_decap_dh, ev_guard_dh, ev_tap_dh
 from evrac.handcheck import common, leakage, trigger
+from evrac.macromodel import ggn
+from macromodel_cases import COARSE
 
 BAD_INPUTS = (
     "unknown cell",
@@ -109,3 +111,9 @@ def leakage_figures(extracted, tmp_path_factory):
     extracted(common.CLAMP)
     extracted(leakage.DOUBLE)
     return leakage.run(tmp_path_factory.mktemp("leakage"))
+
+
+@pytest.fixture(scope="session")
+def drawn_points(tmp_path_factory):
+    """The drawn ggn macromodel through the tlp bench at the tests' coarse pulses."""
+    return ggn.sweep(ggn.MODEL, tmp_path_factory.mktemp("drawn"), COARSE)

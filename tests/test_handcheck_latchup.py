@@ -3,7 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from evrac import tech, tlu
+from evrac import tech
+from evrac.tlu import bench as tlu_bench
+from evrac.tlu import study as tlu_study
 from evrac.handcheck import latchup
 from evrac.handcheck.common import compare
 
@@ -109,10 +111,10 @@ def test_study_point_without_signoff_run_fails(tmp_path):
 
 def grid(step, lowest_positive, lowest_negative, corner="typ"):
     results = []
-    for level in tlu.GRID_V:
-        results.append({"label": tlu.FAULT_LABEL, "corner": corner, "ohms": 5, "step_ns": step, "level": level,
+    for level in tlu_bench.GRID_V:
+        results.append({"label": tlu_study.FAULT_LABEL, "corner": corner, "ohms": 5, "step_ns": step, "level": level,
                         "latched": lowest_positive is not None and level >= lowest_positive})
-        results.append({"label": tlu.FAULT_LABEL, "corner": corner, "ohms": 5, "step_ns": step, "level": -level,
+        results.append({"label": tlu_study.FAULT_LABEL, "corner": corner, "ohms": 5, "step_ns": step, "level": -level,
                         "latched": lowest_negative is not None and level >= -lowest_negative})
     return results
 
@@ -150,9 +152,9 @@ def signoff_runs(tmp_path, lowest_positive=3, lowest_negative=-1.5, corners=("ty
         top = runs / f"{corner}_vdd_1.2"
         top.mkdir(parents=True)
         (top / "cells.spice").write_text(".subckt ev_clamp_fb_dh VDD VSS\nX1 VDD VSS part\nX2 VDD VSS part\n.ends\n")
-        (top / tlu.BENCH_NETLIST).write_text(".subckt ev_clamp_fb_dh VDD VSS\nX1 VDD VSS part m=2\n.ends\n")
+        (top / tlu_bench.BENCH_NETLIST).write_text(".subckt ev_clamp_fb_dh VDD VSS\nX1 VDD VSS part m=2\n.ends\n")
         (top / "header.spice").write_text(".temp 25\n")
-        for point in tlu.grid_points("ev_clamp_fb_dh", top / "cells.spice", corner, "", 1.2, 5, top):
+        for point in tlu_bench.grid_points("ev_clamp_fb_dh", top / "cells.spice", corner, "", 1.2, 5, top):
             if point["level"] == skip:
                 continue
             level = point["level"]
@@ -173,9 +175,9 @@ def feedback_grid(step, lowest_positive, lowest_negative):
 def test_signoff_grid_of_feedback_clamp(tmp_path):
     runs = signoff_runs(tmp_path)
     results, inputs = latchup.signoff_grid("ev_clamp_fb_dh", {"typ_1p20V_25C": {}}, runs)
-    assert len(results) == 2 * len(tlu.GRID_V)
+    assert len(results) == 2 * len(tlu_bench.GRID_V)
     assert inputs["typ_1p20V_25C"]["vdd"] == 1.2
-    assert inputs["typ_1p20V_25C"]["netlist"] == runs / "typ_1p20V_25C_vdd_1.2" / tlu.BENCH_NETLIST
+    assert inputs["typ_1p20V_25C"]["netlist"] == runs / "typ_1p20V_25C_vdd_1.2" / tlu_bench.BENCH_NETLIST
     assert inputs["typ_1p20V_25C"]["extracted"] == runs / "typ_1p20V_25C_vdd_1.2" / "cells.spice"
     found = latchup.compare_steps(results, feedback_grid(1, 3, -1.5), {"typ_1p20V_25C": {}}, "ev_clamp_fb_dh")
     assert found == {("typ_1p20V_25C", 1): [3, 3], ("typ_1p20V_25C", -1): [-1.5, -1.5]}
@@ -231,25 +233,25 @@ def test_signoff_grid_with_garbled_log_fails(tmp_path):
 
 def test_fine_run_without_signoff_netlist_fails(tmp_path):
     runs = signoff_runs(tmp_path)
-    (runs / "typ_1p20V_25C_vdd_1.2" / tlu.BENCH_NETLIST).unlink()
-    with pytest.raises(tech.EvracError, match=f"^tlu: .*{tlu.BENCH_NETLIST} is missing, allowed: the netlist and header of signoff's tlu run$"):
+    (runs / "typ_1p20V_25C_vdd_1.2" / tlu_bench.BENCH_NETLIST).unlink()
+    with pytest.raises(tech.EvracError, match=f"^tlu: .*{tlu_bench.BENCH_NETLIST} is missing, allowed: the netlist and header of signoff's tlu run$"):
         latchup.fine_signoff("ev_clamp_fb_dh", {"typ_1p20V_25C": {}}, tmp_path / "fine", runs)
     assert not (tmp_path / "fine").exists()
 
 
 def test_fine_run_without_the_cell_in_signoff_netlist_fails(tmp_path):
     runs = signoff_runs(tmp_path)
-    (runs / "typ_1p20V_25C_vdd_1.2" / tlu.BENCH_NETLIST).write_text(".subckt ev_clamp_rc_dh VDD VSS\n.ends\n")
-    with pytest.raises(tech.EvracError, match=f"^tlu: .*{tlu.BENCH_NETLIST} has no top cell ev_clamp_fb_dh"):
+    (runs / "typ_1p20V_25C_vdd_1.2" / tlu_bench.BENCH_NETLIST).write_text(".subckt ev_clamp_rc_dh VDD VSS\n.ends\n")
+    with pytest.raises(tech.EvracError, match=f"^tlu: .*{tlu_bench.BENCH_NETLIST} has no top cell ev_clamp_fb_dh"):
         latchup.fine_signoff("ev_clamp_fb_dh", {"typ_1p20V_25C": {}}, tmp_path / "fine", runs)
     assert not (tmp_path / "fine").exists()
 
 
 def test_step_section_holds_both_designs():
-    figures = {tlu.FAULT_LABEL: {("typ_1p20V_25C", 1): [3, 3]}, "ev_clamp_fb_dh": {("typ_1p20V_25C", -1): [-1.5, -1.5]}}
+    figures = {tlu_study.FAULT_LABEL: {("typ_1p20V_25C", 1): [3, 3]}, "ev_clamp_fb_dh": {("typ_1p20V_25C", -1): [-1.5, -1.5]}}
     text = "\n".join(latchup.step_section(figures))
     assert "Feedback clamps at a 1 ns step" in text
-    assert f"{tlu.FAULT_LABEL} typ_1p20V_25C +" in " ".join(text.split())
+    assert f"{tlu_study.FAULT_LABEL} typ_1p20V_25C +" in " ".join(text.split())
     assert "ev_clamp_fb_dh typ_1p20V_25C -" in " ".join(text.split())
 
 
@@ -280,7 +282,7 @@ def merge_runs(tmp_path, monkeypatch, extracted=None, latched=True, refused=Fals
             result.update(latched=None, refused="inom: 2 uA, allowed: up to 1 uA in either sense")
         return result
 
-    monkeypatch.setattr(tlu, "run_point", run_point)
+    monkeypatch.setattr(tlu_bench, "run_point", run_point)
     return runs, calls
 
 

@@ -2,14 +2,16 @@ import math
 
 import pytest
 
-from evrac import draw, macromodel, tech
+from evrac import draw, tech
 from evrac.build import db, write_gds
 from evrac.handcheck import common
 from evrac.handcheck import macromodel as check
 from evrac.handcheck.macromodel import BALLAST_BAND, HOLD_BAND, ON_BAND, SCR_HOLD_BAND, WELL_BAND
+from evrac.macromodel import common as model_common
+from evrac.macromodel import ggn, scr
 
-TABLE = macromodel.params(macromodel.read_model())
-SCR_TABLE = macromodel.params(macromodel.read_model(macromodel.SCR_MODEL))
+TABLE = model_common.params(model_common.read_model(ggn.MODEL))
+SCR_TABLE = model_common.params(model_common.read_model(scr.MODEL))
 
 
 @pytest.fixture(scope="module")

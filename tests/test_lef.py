@@ -66,3 +66,20 @@ def test_rails_joined_on_metal1_are_refused(cell):
 
 def test_committed_lef_matches_fresh_build(library):
     assert (ROOT / "lef" / "evrac.lef").read_text() == library
+
+
+# macro sizes
+
+def test_macro_size_of_the_named_cell(tmp_path):
+    path = tmp_path / "lib.lef"
+    path.write_text("MACRO ev_tap_dh\n  SIZE 1.92 BY 7.56 ;\nEND ev_tap_dh\nMACRO ev_clamp_rc_dh\n  SIZE 86.4 BY 7.56 ;\n"
+                    "END ev_clamp_rc_dh\nMACRO ev_clamp_rc_dh_x2\n  SIZE 172.8 BY 7.56 ;\n")
+    assert lef.macro_size(path, "ev_clamp_rc_dh") == (86.4, 7.56)
+    assert lef.macro_size(path, "ev_clamp_rc_dh_x2") == (172.8, 7.56)
+
+
+def test_macro_missing_fails(tmp_path):
+    path = tmp_path / "lib.lef"
+    path.write_text("MACRO ev_tap_dh\n  SIZE 1.92 BY 7.56 ;\nEND ev_tap_dh\n")
+    with pytest.raises(EvracError, match="^lef: "):
+        lef.macro_size(path, "ev_clamp_rc_dh")

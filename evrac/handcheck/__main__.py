@@ -1,7 +1,6 @@
-import datetime
 import sys
 
-from evrac import rst, tech, tlu
+from evrac import record, rst, tech
 from evrac.handcheck import decap, feedback, latchup, leakage, macromodel, trigger
 from evrac.handcheck.common import ROOT, RUNS, signoff_extract
 
@@ -41,7 +40,7 @@ def main(argv=()):
         raise tech.EvracError(f"arguments: {' '.join(argv)}, allowed: none")
     for cell in dict.fromkeys(cell for subject in SUBJECTS for cell in subject.CELLS):
         signoff_extract(cell)
-    run = {"date": datetime.date.today().isoformat(), "commit": tlu.commit()}
+    run = record.run()
     results = [(subject, subject.run(RUNS)) for subject in SUBJECTS]
     REPORT.write_text(report(results, run))
     for subject, figures in results:

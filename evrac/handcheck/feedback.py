@@ -1,10 +1,12 @@
 from pathlib import Path
 
-from evrac import rst, spice, tech, tlu
+from evrac import rst, spice, tech
 from evrac.handcheck.common import ROOT, RUNS, band, compare
 from evrac.handcheck.leakage import clamp_fingers
 from evrac.handcheck.trigger import resistor_chain, simulate_resistance
 from evrac.spice import corner_models, devices, ngspice, parse_figure, read_netlist
+from evrac.tlu import bench
+from evrac.tlu.netlist import supply_nodes, top_cells
 
 CELL = "ev_clamp_fb_dh"
 CELLS = (CELL,)
@@ -139,13 +141,13 @@ def on_current(length, corner, folder, kit=tech.DEFAULT_KIT):
 def latched_current(netlist, corner, folder, kit=tech.DEFAULT_KIT):
     """Supply current of the cell held at 1.2 V in its latched state, from a DC operating point, in A, with gate and rc."""
     netlist = Path(netlist)
-    cells = tlu.top_cells(read_netlist(netlist), netlist)
+    cells = top_cells(read_netlist(netlist), netlist)
     if CELL not in cells:
         raise tech.EvracError(f"netlist: {netlist} has no top cell {CELL}, allowed: an extracted {CELL}")
     deck = f"""* hand check: {CELL} latched at {SUPPLY_V:g} V, {corner['process']}, {corner['temp']} C
 {models(corner, kit)}.include {netlist.resolve()}
 Vdd vdd 0 dc {SUPPLY_V:g}
-Xdut {tlu.supply_nodes(CELL, cells[CELL])} {CELL}
+Xdut {supply_nodes(CELL, cells[CELL])} {CELL}
 .nodeset v(xdut.gate)={SUPPLY_V:g} v(xdut.rc)=0
 .control
 op
@@ -165,9 +167,9 @@ def check_latched(figures, corner):
     if figures["gate_v"] < LATCHED_GATE * SUPPLY_V or figures["rc_v"] > LATCHED_RC * SUPPLY_V:
         raise tech.EvracError(f"latch: gate at {figures['gate_v']:.3g} V and rc at {figures['rc_v']:.3g} V at {corner['process']}, "
                               f"allowed: gate above {LATCHED_GATE * SUPPLY_V:g} V and rc below {LATCHED_RC * SUPPLY_V:g} V")
-    if figures["latched_a"] < tlu.LATCH_MARGIN_A:
+    if figures["latched_a"] < bench.LATCH_MARGIN_A:
         raise tech.EvracError(f"latched current: {figures['latched_a'] * 1e3:.4g} mA at {corner['process']}, "
-                              f"allowed: above the latch criterion's {tlu.LATCH_MARGIN_A * 1e3:g} mA")
+                              f"allowed: above the latch criterion's {bench.LATCH_MARGIN_A * 1e3:g} mA")
     return figures
 
 
@@ -264,7 +266,7 @@ def latch_section(figures):
         simulated at each corner. The simulated figure is a DC operating point of the extracted cell held
         at {SUPPLY_V:g} V, with a nodeset of gate at {SUPPLY_V:g} V and rc at 0 V to start it in the
         latched state. The solution must keep gate above {LATCHED_GATE * SUPPLY_V:g} V and rc below
-        {LATCHED_RC * SUPPLY_V:g} V, and its current must exceed the {tlu.LATCH_MARGIN_A * 1e3:g} mA of
+        {LATCHED_RC * SUPPLY_V:g} V, and its current must exceed the {bench.LATCH_MARGIN_A * 1e3:g} mA of
         the transient-latchup bench's latch criterion. A finger of {width:g} um carries a little more per
         micron than the 1 um reference, which sets the ratio a little above 1, while the rppd's current
         through the feedback nmos adds only microamperes. A factor of 2 either way falls outside the band

@@ -3,9 +3,13 @@ import math
 import re
 from pathlib import Path
 
-from evrac import rst, spice, tech, tlu
+from evrac import rst, spice, tech
 from evrac.handcheck.common import CLAMP, ROOT, RUNS, band, compare, shown
 from evrac.spice import read_netlist
+from evrac.tlu import bench
+from evrac.tlu import report as tlu_report
+from evrac.tlu import study as tlu_study
+from evrac.tlu.netlist import supply_nodes, top_cells
 
 FEEDBACK = "ev_clamp_fb_dh"
 CELLS = (CLAMP, FEEDBACK)
@@ -30,7 +34,7 @@ SIGNOFF_TLU = ROOT / "build" / "signoff" / "evrac" / "spec" / "tlu"
 MERGE_BAND = (0.99, 1.01)
 
 
-def ring_hand(ohms=tlu.BENCH_OHMS, level=RING_LEVEL, vdd=tlu.VDD):
+def ring_hand(ohms=bench.BENCH_OHMS, level=RING_LEVEL, vdd=bench.VDD):
     """Ring frequency of 200 pF in series with 1 nF against 1.3 uH, and the lowest VDD after half a period."""
     series = RING_PF * DECOUPLING_PF / (RING_PF + DECOUPLING_PF) * 1e-12
     inductance = RING_UH * 1e-6
@@ -62,37 +66,37 @@ def ring_period(path, start_us=30.0, cycles=3):
 def ring(netlist, corner, folder):
     """The bench's ring on the extracted clamp against the hand figures."""
     hand = ring_hand()
-    point = tlu.grid_points(CLAMP, Path(netlist).resolve(), "typ", tlu.header(corner), tlu.VDD, tlu.BENCH_OHMS, folder,
+    point = bench.grid_points(CLAMP, Path(netlist).resolve(), "typ", bench.header(corner), bench.VDD, bench.BENCH_OHMS, folder,
                             levels=[RING_LEVEL])[0]
     point["waves"] = True
-    result = tlu.run_point(point)
+    result = bench.run_point(point)
     period = ring_period(Path(result["folder"]) / "waves.txt")
     simulated_mhz = 1e3 / period
-    dip = tlu.VDD - result["vddmin"]
+    dip = bench.VDD - result["vddmin"]
     return {**hand, "simulated_mhz": simulated_mhz, "simulated_vdd_v": result["vddmin"], "simulated_dip_v": dip,
             "ratio": compare(simulated_mhz, hand["mhz"], "ring frequency", "MHz", RING_BAND),
             "dip_ratio": compare(dip, hand["dip_v"], "VDD dip", "V", DIP_BAND)}
 
 
-def study_against_signoff(corner_name, study=tlu.RUNS, signoff_runs=SIGNOFF_TLU):
+def study_against_signoff(corner_name, study=tlu_study.RUNS, signoff_runs=SIGNOFF_TLU):
     """One point of make tlu against the same point of signoff's tlu bench."""
-    name = tlu.folder_name({"label": CLAMP, "corner": corner_name, "ohms": tlu.BENCH_OHMS, "level": POINT_LEVEL,
-                            "step_ns": tlu.MAX_STEP_NS})
+    name = bench.folder_name({"label": CLAMP, "corner": corner_name, "ohms": bench.BENCH_OHMS, "level": POINT_LEVEL,
+                            "step_ns": bench.MAX_STEP_NS})
     # signoff's corner folders carry the bench's vdd after the corner's name
     found = sorted(Path(signoff_runs).glob(f"{corner_name}*/{name}"))
     if len(found) != 1:
         raise tech.EvracError(f"tlu: {len(found)} signoff runs of {name} in {signoff_runs}, "
                               "allowed: 1, from signoff run --only spec")
-    ours, _ = tlu.finished_log(Path(study) / name)
-    theirs, _ = tlu.finished_log(found[0])
+    ours, _ = bench.finished_log(Path(study) / name)
+    theirs, _ = bench.finished_log(found[0])
     ours["swing"], theirs["swing"] = (log["vddmax"] - log["vddmin"] for log in (ours, theirs))
     ratios = {key: compare(ours[key], theirs[key], key, "V", POINT_BAND) for key in ("vddmax", "swing")}
     return {"corner": corner_name, "level": POINT_LEVEL, "study": ours, "signoff": theirs, "ratios": ratios,
-            "latched": (tlu.latched(ours["inom"], ours["ilate"]), tlu.latched(theirs["inom"], theirs["ilate"])),
+            "latched": (bench.latched(ours["inom"], ours["ilate"]), bench.latched(theirs["inom"], theirs["ilate"])),
             "signoff_folder": found[0]}
 
 
-def fine_step(corners, study=tlu.RUNS, workers=None):
+def fine_step(corners, study=tlu_study.RUNS, workers=None):
     """The planted fault's grid at the bench's step, from make tlu, against a fresh run at a 1 ns step."""
     results_path = Path(study) / "results.json"
     if not results_path.is_file():
@@ -101,13 +105,13 @@ def fine_step(corners, study=tlu.RUNS, workers=None):
         coarse = json.loads(results_path.read_text())
     except ValueError as error:
         raise tech.EvracError(f"tlu: {results_path} cannot be read ({error}), allowed: the output of make tlu")
-    netlist = Path(study) / "fault" / tlu.FAULT / "build" / "extracted" / f"{CLAMP}.spice"
+    netlist = Path(study) / "fault" / tlu_study.FAULT / "build" / "extracted" / f"{CLAMP}.spice"
     read_netlist(netlist)
     points = []
     for corner_name, corner in corners.items():
-        points += tlu.grid_points(CLAMP, netlist.resolve(), corner_name, tlu.header(corner), tlu.VDD, tlu.BENCH_OHMS,
-                                  Path(study) / "fine", step_ns=FINE_STEP_NS, label=tlu.FAULT_LABEL)
-    return compare_steps(coarse, tlu.run_all(points, workers), corners)
+        points += bench.grid_points(CLAMP, netlist.resolve(), corner_name, bench.header(corner), bench.VDD, bench.BENCH_OHMS,
+                                  Path(study) / "fine", step_ns=FINE_STEP_NS, label=tlu_study.FAULT_LABEL)
+    return compare_steps(coarse, bench.run_all(points, workers), corners)
 
 
 def signoff_grid(cell, corners, signoff_runs=SIGNOFF_TLU):
@@ -122,15 +126,15 @@ def signoff_grid(cell, corners, signoff_runs=SIGNOFF_TLU):
                                   "allowed: 1, from signoff run --only spec")
         folder = found[0]
         vdd = float(re.fullmatch(r".*_vdd_(" + spice.FIGURE + ")", folder.name).group(1))
-        inputs[corner_name] = {"netlist": folder / tlu.BENCH_NETLIST, "extracted": folder / "cells.spice",
+        inputs[corner_name] = {"netlist": folder / bench.BENCH_NETLIST, "extracted": folder / "cells.spice",
                                "header": folder / "header.spice", "vdd": vdd}
-        for point in tlu.grid_points(cell, inputs[corner_name]["netlist"], corner_name, "", vdd, tlu.BENCH_OHMS, folder):
-            log, place = tlu.finished_log(point["folder"])
+        for point in bench.grid_points(cell, inputs[corner_name]["netlist"], corner_name, "", vdd, bench.BENCH_OHMS, folder):
+            log, place = bench.finished_log(point["folder"])
             result = {key: point[key] for key in ("label", "corner", "ohms", "level", "step_ns")}
             result.update(log, log_folder=place)
             try:
-                result["latched"] = tlu.judge(log["inom"], log["ilate"], log["iswing"])
-            except tlu.NotOff as error:
+                result["latched"] = bench.judge(log["inom"], log["ilate"], log["iswing"])
+            except bench.NotOff as error:
                 result["latched"], result["refused"] = None, str(error)
             results.append(result)
     return results, inputs
@@ -144,13 +148,13 @@ def fine_signoff(cell, corners, folder, signoff_runs=SIGNOFF_TLU, workers=None):
         for path in (found["netlist"], found["header"]):
             if not path.is_file():
                 raise tech.EvracError(f"tlu: {path} is missing, allowed: the netlist and header of signoff's tlu run")
-        cells = tlu.top_cells(read_netlist(found["netlist"]), found["netlist"])
+        cells = top_cells(read_netlist(found["netlist"]), found["netlist"])
         if cell not in cells:
             raise tech.EvracError(f"tlu: {found['netlist']} has no top cell {cell}, allowed: the cells of signoff's tlu run")
         head = f".include {found['header'].resolve()}\n"
-        points += tlu.grid_points(cell, found["netlist"].resolve(), corner_name, head, found["vdd"], tlu.BENCH_OHMS,
-                                  Path(folder) / "tlu" / "fine", step_ns=FINE_STEP_NS, nodes=tlu.supply_nodes(cell, cells[cell]))
-    return compare_steps(coarse, tlu.run_all(points, workers), corners, cell)
+        points += bench.grid_points(cell, found["netlist"].resolve(), corner_name, head, found["vdd"], bench.BENCH_OHMS,
+                                  Path(folder) / "tlu" / "fine", step_ns=FINE_STEP_NS, nodes=supply_nodes(cell, cells[cell]))
+    return compare_steps(coarse, bench.run_all(points, workers), corners, cell)
 
 
 def instance_count(text, cell):
@@ -189,51 +193,51 @@ def merged_against_extracted(typical, folder, signoff_runs=SIGNOFF_TLU):
     for path in (found["extracted"], found["netlist"], found["header"]):
         if not path.is_file():
             raise tech.EvracError(f"tlu: {path} is missing, allowed: the netlists and header of signoff's tlu run")
-    level = tlu.lowest(result["level"] for result in results if result["latched"] and result["level"] > 0)
+    level = bench.lowest(result["level"] for result in results if result["latched"] and result["level"] > 0)
     if level is None:
         raise tech.EvracError(f"tlu: no positive grid level latched {FEEDBACK} at {typical} in signoff's tlu run, "
                               "allowed: a feedback clamp that latches")
     bench_run = next(result for result in results if result["level"] == level)
-    merged = {name: bench_run[name] for name in tlu.FIGURES}
+    merged = {name: bench_run[name] for name in bench.FIGURES}
     extracted_text = read_netlist(found["extracted"])
-    cells = tlu.top_cells(extracted_text, found["extracted"])
+    cells = top_cells(extracted_text, found["extracted"])
     if FEEDBACK not in cells:
         raise tech.EvracError(f"tlu: {found['extracted']} has no top cell {FEEDBACK}, allowed: the cells of signoff's tlu run")
     head = f".include {found['header'].resolve()}\n"
-    point = tlu.grid_points(FEEDBACK, found["extracted"].resolve(), typical, head, found["vdd"], tlu.BENCH_OHMS,
-                            Path(folder) / "tlu" / "merge", levels=[level], nodes=tlu.supply_nodes(FEEDBACK, cells[FEEDBACK]))[0]
-    again = tlu.run_point(point)
+    point = bench.grid_points(FEEDBACK, found["extracted"].resolve(), typical, head, found["vdd"], bench.BENCH_OHMS,
+                            Path(folder) / "tlu" / "merge", levels=[level], nodes=supply_nodes(FEEDBACK, cells[FEEDBACK]))[0]
+    again = bench.run_point(point)
     if again["latched"] is not True:
         state = "was refused" if again.get("refused") else "did not latch"
         raise tech.EvracError(f"tlu: {FEEDBACK} at {level:+g} V latched on the merged netlist and {state} as extracted, "
                               "allowed: both latched")
-    ratios = {name: agreement(merged[name], again[name], name) for name in tlu.FIGURES}
-    return {"corner": typical, "level": level, "merged": merged, "extracted": {name: again[name] for name in tlu.FIGURES},
+    ratios = {name: agreement(merged[name], again[name], name) for name in bench.FIGURES}
+    return {"corner": typical, "level": level, "merged": merged, "extracted": {name: again[name] for name in bench.FIGURES},
             "ratios": ratios, "bench_folder": bench_run["log_folder"], "folder": Path(again["folder"]),
             "instances": (instance_count(read_netlist(found["netlist"]), FEEDBACK), instance_count(extracted_text, FEEDBACK))}
 
 
 def compare_steps(coarse, fine, corners, label=None):
     """Lowest latching grid level of each corner and polarity at both steps; they must be equal."""
-    label = label or tlu.FAULT_LABEL
+    label = label or tlu_study.FAULT_LABEL
     found = {}
     for corner_name in corners:
         for sign in (1, -1):
             levels = []
-            for results, step in ((coarse, tlu.MAX_STEP_NS), (fine, FINE_STEP_NS)):
+            for results, step in ((coarse, bench.MAX_STEP_NS), (fine, FINE_STEP_NS)):
                 mine = [result for result in results if result.get("label") == label and result.get("corner") == corner_name
-                        and result.get("ohms") == tlu.BENCH_OHMS and result.get("step_ns") == step
-                        and result["level"] * sign > 0 and abs(result["level"]) in tlu.GRID_V]
-                if len(mine) != len(tlu.GRID_V):
+                        and result.get("ohms") == bench.BENCH_OHMS and result.get("step_ns") == step
+                        and result["level"] * sign > 0 and abs(result["level"]) in bench.GRID_V]
+                if len(mine) != len(bench.GRID_V):
                     raise tech.EvracError(f"tlu: {len(mine)} grid runs of {label} at {corner_name} and {step:g} ns, "
-                                          f"allowed: {len(tlu.GRID_V)}")
+                                          f"allowed: {len(bench.GRID_V)}")
                 if any(result.get("refused") for result in mine):
                     raise tech.EvracError(f"tlu: a grid run of {label} at {corner_name} was refused, "
                                           "allowed: runs that started off and settled")
-                levels.append(tlu.lowest(result["level"] for result in mine if result["latched"]))
+                levels.append(bench.lowest(result["level"] for result in mine if result["latched"]))
             if levels[0] != levels[1]:
-                raise tech.EvracError(f"step: lowest latching level {tlu.level_text(levels[0])} at {tlu.MAX_STEP_NS} ns and "
-                                      f"{tlu.level_text(levels[1])} at {FINE_STEP_NS:g} ns, {corner_name}, allowed: the same grid level")
+                raise tech.EvracError(f"step: lowest latching level {tlu_report.level_text(levels[0])} at {bench.MAX_STEP_NS} ns and "
+                                      f"{tlu_report.level_text(levels[1])} at {FINE_STEP_NS:g} ns, {corner_name}, allowed: the same grid level")
             found[corner_name, sign] = levels
     return found
 
@@ -245,13 +249,13 @@ def run(folder=RUNS, limits=spice.LIMITS, workers=None):
     read_netlist(netlist)
     return {"ring": ring(netlist, corners[typical], Path(folder) / "tlu" / "ring"), "point": study_against_signoff(typical),
             "merge": merged_against_extracted(typical, folder),
-            "step": {tlu.FAULT_LABEL: fine_step(corners, workers=workers),
+            "step": {tlu_study.FAULT_LABEL: fine_step(corners, workers=workers),
                      FEEDBACK: fine_signoff(FEEDBACK, corners, folder, workers=workers)}}
 
 
 def ring_section(figures):
     text = f"""
-        The transient-latchup bench switches 200 pF onto VDD through {tlu.BENCH_OHMS} ohm and
+        The transient-latchup bench switches 200 pF onto VDD through {bench.BENCH_OHMS} ohm and
         {RING_UH:g} uH, against the 1 nF of decoupling on VDD. The hand frequency is that of the series
         capacitance against the inductance, and the hand dip is the charge that one half period moves
         onto the decoupling, 2 (V0 - VDD) Cs / Cdec, scaled by (1 + d)/2 for the decay d of the series
@@ -277,8 +281,8 @@ def ring_section(figures):
 
 def point_section(figures):
     text = f"""
-        make tlu (python3 evrac/tlu.py study) and signoff's tlu bench write the same deck, with the
-        study's own model header and signoff's. The point at {figures['level']:+g} V and {tlu.BENCH_OHMS} ohm
+        make tlu (python3 -m evrac.tlu) and signoff's tlu bench write the same deck, with the
+        study's own model header and signoff's. The point at {figures['level']:+g} V and {bench.BENCH_OHMS} ohm
         at {figures['corner']} is read from both runs' logs, build/tlu/{CLAMP}/{figures['corner']} and
         {shown(figures['signoff_folder'])}.
         The highest VDD and the swing from the highest to the lowest must agree within 1%, and both runs
@@ -303,7 +307,7 @@ def merge_section(figures):
         include the netlist. A merged instance takes the mean drain and source areas and perimeters of
         its fingers, which keeps their sums, and capacitors and series rppd bodies are kept as extracted.
         This takes {FEEDBACK} from {figures['instances'][1]} instances to {figures['instances'][0]}. The bench
-        latched {FEEDBACK} first at {figures['level']:+g} V of the positive grid through {tlu.BENCH_OHMS} ohm at
+        latched {FEEDBACK} first at {figures['level']:+g} V of the positive grid through {bench.BENCH_OHMS} ohm at
         {figures['corner']}. That point is read from the bench's log in {shown(figures['bench_folder'])} and
         simulated again on signoff's netlist as extracted, with the same header, in
         {shown(figures['folder'])}. The ratio of each measure, merged to extracted, must lie between
@@ -324,16 +328,16 @@ def merge_section(figures):
 
 def step_section(figures):
     text = f"""
-        The planted fault {tlu.FAULT} gives {CLAMP} a feedback nmos, so it latches, and {FEEDBACK}
-        latches by design. The grid of each at {tlu.BENCH_OHMS} ohm is run again with a maximum step of
-        {FINE_STEP_NS:g} ns against the bench's {tlu.MAX_STEP_NS} ns. The fault runs on the netlist that
+        The planted fault {tlu_study.FAULT} gives {CLAMP} a feedback nmos, so it latches, and {FEEDBACK}
+        latches by design. The grid of each at {bench.BENCH_OHMS} ohm is run again with a maximum step of
+        {FINE_STEP_NS:g} ns against the bench's {bench.MAX_STEP_NS} ns. The fault runs on the netlist that
         make tlu extracted from the patched copy and is set against make tlu's grid. {FEEDBACK} runs on
         the merged netlist and the model header of signoff's tlu run at each corner and is set against
         that run's grid. The lowest latching level of each polarity must be the same grid level at both steps. A
         step coarse enough to miss the latch moves that level up the grid."""
-    rows = [(label, corner, "+" if sign > 0 else "-", tlu.level_text(levels[0]), tlu.level_text(levels[1]))
+    rows = [(label, corner, "+" if sign > 0 else "-", tlu_report.level_text(levels[0]), tlu_report.level_text(levels[1]))
             for label, found in figures.items() for (corner, sign), levels in found.items()]
-    header = ("design", "corner", "polarity", f"{tlu.MAX_STEP_NS} ns step", f"{FINE_STEP_NS:g} ns step")
+    header = ("design", "corner", "polarity", f"{bench.MAX_STEP_NS} ns step", f"{FINE_STEP_NS:g} ns step")
     return rst.section("Feedback clamps at a 1 ns step", text, header, rows)
 
 

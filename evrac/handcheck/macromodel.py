@@ -1,8 +1,9 @@
 import math
 from pathlib import Path
 
-from evrac import draw, macromodel, rst, spice, tech
+from evrac import draw, rst, spice, tech
 from evrac.handcheck.common import ROOT, RUNS, band, compare, read_gds, shown
+from evrac.macromodel import common, ggn, scr
 
 CELL = "ev_clamp_ggn_dh"
 SCR_CELL = "ev_scr_qn_dh"
@@ -123,16 +124,16 @@ def simulated_hold(model, folder):
     """Holding current and voltage of the model's first finger from a DC current sweep down its on-branch."""
     step = SWEEP_TOP_A / SWEEP_STEPS
     deck = "\n".join([
-        f"* hand check: {macromodel.FINGER} of the first finger, current swept down from {SWEEP_TOP_A:g} A",
+        f"* hand check: {ggn.FINGER} of the first finger, current swept down from {SWEEP_TOP_A:g} A",
         f".include {Path(model).resolve()}",
         ".option seed=1",
         "Iforce 0 drain dc 0",
-        f"Xfinger drain 0 {macromodel.FINGER} count=1 bv={{ggn_bv - ggn_spread}}",
+        f"Xfinger drain 0 {ggn.FINGER} count=1 bv={{ggn_bv - ggn_spread}}",
         ".control", "set num_threads=1",
         f"dc Iforce {SWEEP_TOP_A:g} {step:g} {-step:g}",
         "wrdata hold.txt v(drain)",
         "quit", ".endc", ".end", ""])
-    macromodel.read_model(model)
+    common.read_model(model)
     _, code = spice.ngspice(folder, "hold", deck, init=False)
     path = Path(folder) / "hold.txt"
     if code != 0 or not path.is_file():
@@ -204,10 +205,10 @@ def scr_device(table):
     """The plain SCR's resistances, saturation currents and gains, from the model's parameters."""
     for name in ("scr_halves", "scr_width", "scr_pwell_sheet", "scr_nwell_sheet", "scr_npn_is", "scr_npn_width", "scr_npn_beta",
                  "scr_npn_reverse_beta", "scr_pnp_is", "scr_pnp_beta", "scr_pnp_reverse_beta"):
-        if not macromodel.value(table, name, "model", macromodel.scr_hold.PLAIN) > 0:
+        if not common.value(table, name, "model", scr.scr_hold.PLAIN) > 0:
             raise tech.EvracError(f"model: {name} = {table[name]:g}, allowed: above 0")
     length = table["scr_halves"] * table["scr_width"]
-    well, substrate = macromodel.scr_resistances(table)
+    well, substrate = scr.resistances(table)
     return {"well_ohm": well, "substrate_ohm": substrate,
             "npn_is": table["scr_npn_is"] / table["scr_npn_width"] * length, "npn_beta": table["scr_npn_beta"],
             "npn_reverse_beta": table["scr_npn_reverse_beta"],
@@ -277,19 +278,19 @@ def hand_scr_hold(table):
     return holding_point(curve[::-1], "hand curve")
 
 
-def scr_run(folder, gds=SCR_GDS, model=macromodel.SCR_MODEL):
+def scr_run(folder, gds=SCR_GDS, model=scr.MODEL):
     """The SCR model's resistances against the built layout and its holding current against the hand curve."""
     gds = Path(gds)
     if not gds.is_file():
         raise tech.EvracError(f"gds: {gds} is missing, allowed: the built cell ({SCR_BUILD})")
-    table = macromodel.params(macromodel.read_model(model))
+    table = common.params(common.read_model(model))
 
     # NWell and substrate
     halves = scr_regions(gds)
-    pwell_sheet = macromodel.value(table, "scr_pwell_sheet")
-    nwell_sheet = macromodel.value(table, "scr_nwell_sheet")
+    pwell_sheet = scr.value(table, "scr_pwell_sheet")
+    nwell_sheet = scr.value(table, "scr_nwell_sheet")
     hand_substrate, hand_well = hand_scr_resistances(halves, pwell_sheet, nwell_sheet)
-    elements = macromodel.evaluated(model, Path(folder) / "scr_evaluated", macromodel.scr_hold.INSERTED, macromodel.SCR_ELEMENTS)
+    elements = common.evaluated(model, Path(folder) / "scr_evaluated", scr.scr_hold.INSERTED, scr.ELEMENTS)
     wells = {"gds": shown(gds), "halves": len(halves), "squares": [scr_squares(half) for half in halves],
              "pwell_sheet": pwell_sheet, "nwell_sheet": nwell_sheet, "hand_substrate": hand_substrate, "hand_well": hand_well,
              "substrate": elements["substrate"], "well": elements["well"],
@@ -298,9 +299,9 @@ def scr_run(folder, gds=SCR_GDS, model=macromodel.SCR_MODEL):
 
     # holding point of the plain SCR
     hand_current, hand_voltage = hand_scr_hold(table)
-    found = macromodel.scr_hold.figures(macromodel.scr_hold.run(Path(folder) / "scr_hold", model))
+    found = scr.scr_hold.figures(scr.scr_hold.run(Path(folder) / "scr_hold", model))
     if not found["latched"]:
-        raise tech.EvracError(f"plain SCR: {macromodel.scr_hold.text(found)}, allowed: a model that latches")
+        raise tech.EvracError(f"plain SCR: {scr.scr_hold.text(found)}, allowed: a model that latches")
     device = scr_device(table)
     resistances = {factor: hand_scr_hold(dict(table, scr_pwell_sheet=table["scr_pwell_sheet"] * factor,
                                               scr_nwell_sheet=table["scr_nwell_sheet"] * factor)) for factor in (0.5, 2.0)}
@@ -310,24 +311,24 @@ def scr_run(folder, gds=SCR_GDS, model=macromodel.SCR_MODEL):
     return {"wells": wells, "hold": hold}
 
 
-def run(folder=RUNS, gds=GDS, model=macromodel.MODEL, scr_gds=SCR_GDS, scr_model=macromodel.SCR_MODEL):
+def run(folder=RUNS, gds=GDS, model=ggn.MODEL, scr_gds=SCR_GDS, scr_model=scr.MODEL):
     gds = Path(gds)
     if not gds.is_file():
         raise tech.EvracError(f"gds: {gds} is missing, allowed: the built cell ({BUILD})")
     if not Path(scr_gds).is_file():
         raise tech.EvracError(f"gds: {scr_gds} is missing, allowed: the built cell ({SCR_BUILD})")
     folder = Path(folder) / "macromodel"
-    table = macromodel.params(macromodel.read_model(model))
+    table = common.params(common.read_model(model))
 
     # ballast
     strips = salblock_strips(gds)
-    sheet = macromodel.value(table, "ggn_drain_sheet")
-    elements = macromodel.evaluated(model, folder / "evaluated")
+    sheet = ggn.value(table, "ggn_drain_sheet")
+    elements = ggn.evaluated(folder / "evaluated", model)
     simulated = parallel(elements["ballast_first"], elements["ballast_rest"])
     hand = hand_ballast(strips, sheet)
     ballast = {"gds": shown(gds), "strips": len(strips), "squares": sum(strip["length"] / strip["width"] for strip in strips),
                "sheet_ohm": sheet, "first_ohm": elements["ballast_first"], "rest_ohm": elements["ballast_rest"],
-               "nf": macromodel.value(table, "ggn_nf"), "hand_ohm": hand, "simulated_ohm": simulated,
+               "nf": ggn.value(table, "ggn_nf"), "hand_ohm": hand, "simulated_ohm": simulated,
                "ratio": compare(simulated, hand, "ballast resistance", "ohm", BALLAST_BAND)}
 
     # holding point of the first finger
@@ -338,7 +339,7 @@ def run(folder=RUNS, gds=GDS, model=macromodel.MODEL, scr_gds=SCR_GDS, scr_model
             "ratio": compare(simulated_current, hand_current, "holding current", "A", HOLD_BAND)}
 
     # on-resistance of the whole clamp
-    found = macromodel.tlp.figures(macromodel.tlp.run(folder / "tlp", model))
+    found = ggn.tlp.figures(ggn.tlp.run(folder / "tlp", model))
     hand_ohm = hand_on_resistance(table, *found["fit_a"])
     on = {"span": found["fit_a"], "pulses": found["fit_points"], "nf": table["ggn_nf"], "hand_ohm": hand_ohm,
           "simulated_ohm": found["on_ohm"], "parallel_ballast": table["ggn_drain_sheet"] * table["ggn_salblock_length"]

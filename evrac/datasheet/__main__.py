@@ -1,0 +1,88 @@
+import sys
+from pathlib import Path
+
+from evrac import lef, record, spice, tech
+from evrac.cells import ev_clamp_ggn_dh
+from evrac.datasheet.attempts import drawn_attempt, run_attempts
+from evrac.datasheet.figures import (CLAMPS, GROUNDED, GROUNDED_ROWS, PAD, PAD_FIGURES, ROOT, ROWS, RUNS, SCR, SCRATCH,
+                                     Refusal, cell_figure, figure, hand_tau, limit_rows, netlist_source, run_folder,
+                                     schematic_devices, x2_target)
+from evrac.datasheet.report import DOC, LEF, PAD_LEF, PLOTS, report
+from evrac.datasheet.waves import agree, on_state, plot, unpowered, waveforms
+from evrac.handcheck.trigger import check_tau
+
+
+def arguments(argv):
+    options = {"--runs": RUNS, "--doc": DOC}
+    words = list(argv)
+    while words:
+        key = words.pop(0)
+        if key not in options or not words:
+            raise tech.EvracError(f"argument: '{key}', allowed: --runs FOLDER (default {RUNS}), --doc FOLDER (default {DOC})")
+        options[key] = Path(words.pop(0))
+    return options["--runs"], options["--doc"]
+
+
+def main(argv=()):
+    runs, doc = arguments(argv)
+    corners = list(spice.corners())
+    typical = spice.typical(spice.corners())
+    data = {"runs": runs, "corners": corners}
+
+    # bench figures
+    values = {cell: {(bench, suffix): {corner: cell_figure(bench, cell, suffix, corner, runs) for corner in corners}
+                     for bench, suffix, _, _ in ROWS} for cell in CLAMPS}
+    data["values"] = values
+    data["pad"] = {key: {corner: figure(key[0], name, corner, runs) for corner in corners} for key, name in PAD_FIGURES.items()}
+    data["run"] = record.signoff_run(runs)
+    data["sources"] = {cell: {corner: netlist_source(run_folder("pulse", corner, runs), cell) for corner in corners}
+                       for cell in CLAMPS}
+    data["limits"] = limit_rows(CLAMPS + (GROUNDED, SCR))
+    data["untriggered"] = {cell: {(bench, suffix): {corner: cell_figure(bench, cell, suffix, corner, runs) for corner in corners}
+                                  for bench, suffix, _, _ in GROUNDED_ROWS if cell == GROUNDED or bench in ("leak", "ramp")}
+                           for cell in (GROUNDED, SCR)}
+    data["grounded_size"] = lef.macro_size(LEF, GROUNDED)
+    data["scr_size"] = lef.macro_size(LEF, SCR)
+    data["scr_devices"] = schematic_devices(ROOT / "cells" / f"{SCR}.spice", SCR)
+    data["grounded_salblock"] = ev_clamp_ggn_dh.ballast()["salblock_length"]
+    data["grounded_devices"] = schematic_devices(ROOT / "cells" / f"{GROUNDED}.spice", GROUNDED)
+    data["target_ma"] = x2_target()
+
+    # sizes and devices
+    data["sizes"] = {cell: lef.macro_size(LEF, cell) for cell in CLAMPS}
+    data["pad_size"] = lef.macro_size(tech.kit_file(PAD_LEF), PAD)
+    data["devices"] = {cell: schematic_devices(ROOT / "cells" / f"{cell}.spice", cell) for cell in CLAMPS}
+    data["hand"] = check_tau(hand_tau())
+
+    # on-state at the pulse's peak
+    states, waves, edges = {cell: {} for cell in CLAMPS}, {}, {}
+    for corner in corners:
+        waves[corner], edges[corner] = waveforms(corner, SCRATCH / "pulse" / corner, runs)
+        for cell in CLAMPS:
+            ion = values[cell]["pulse", "ion_ma"][corner]
+            if isinstance(ion, Refusal):
+                states[cell][corner] = ion
+                continue
+            state = on_state(waves[corner][cell], edges[corner])
+            states[cell][corner] = agree(state, figure("pulse", f"{cell}_ion_a", corner, runs), cell, corner)
+    data["states"] = states
+
+    # unpowered study and the x2 attempts
+    data["study"] = {corner: unpowered(corner, SCRATCH / "unpowered" / corner, runs) for corner in corners}
+    data["attempts"], data["dates"] = run_attempts(corners)
+    data["drawn"] = drawn_attempt(data["attempts"])
+    data["version"] = record.signoff_version()
+
+    text = report(data)
+    doc.mkdir(parents=True, exist_ok=True)
+    for cell, name in PLOTS.items():
+        setting = spice.corners()[typical]
+        words = f"{setting['process']}, {setting['temp']} C, {data['sources'][cell][typical]} netlist"
+        plot(waves[typical][cell], edges[typical], cell, words, doc / name)
+    target = doc / "datasheet.rst"
+    target.write_text(text)
+    print(f"wrote {target}")
+
+
+if __name__ == "__main__":
+    tech.command(lambda: main(sys.argv[1:]))

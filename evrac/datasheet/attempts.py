@@ -1,0 +1,180 @@
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+from evrac import record, rst, spice, tech
+from evrac.datasheet.figures import (CONFIG, INCLUDE, ROOT, SCRATCH, X2, cell_figure, corner_word, listed, number,
+                                     run_folder, shown)
+
+STAND_INS = ROOT / "benches" / "stand_ins"
+
+
+def attempt_list(folder=STAND_INS):
+    """The x2's stand-ins by number, each with the change that its first line names."""
+    found = []
+    for path in sorted(Path(folder).glob(f"{X2}_attempt*.spice")):
+        name = re.fullmatch(re.escape(X2) + r"_attempt(\d+)\.spice", path.name)
+        first = path.read_text().partition("\n")[0]
+        words = re.fullmatch(r"\*\s*x2 attempt (\d+):\s*(\S.*?)\s*", first)
+        if not name or not words or words.group(1) != name.group(1):
+            raise tech.EvracError(f"attempts: {path} does not begin with '* x2 attempt N: change', allowed: its own number N")
+        found.append({"number": int(name.group(1)), "path": path, "change": words.group(2)})
+    if not found:
+        raise tech.EvracError(f"attempts: {folder} holds no {X2}_attemptN.spice, allowed: the x2's stand-ins")
+    return sorted(found, key=lambda attempt: attempt["number"])
+
+
+def body(text):
+    """A schematic's lines without comments and blank lines, for comparing two of them."""
+    return [" ".join(line.split()) for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+
+
+def drawn_attempt(attempts, schematic=ROOT / "cells" / f"{X2}.spice"):
+    drawn = body(spice.read_netlist(schematic))
+    found = [attempt["number"] for attempt in attempts if body(attempt["path"].read_text()) == drawn]
+    if len(found) != 1:
+        raise tech.EvracError(f"attempts: {len(found)} stand-ins match {schematic}, allowed: exactly 1, the attempt drawn")
+    return found[0]
+
+
+def toml_blocks(text):
+    """The lines of a TOML file cut where each table begins, each with its header."""
+    blocks = [["", []]]
+    for line in text.splitlines():
+        header = re.fullmatch(r"\s*(\[\[?\s*[\w.]+\s*\]\]?)\s*(#.*)?", line)
+        if header:
+            blocks.append([re.sub(r"\s", "", header.group(1)), []])
+        blocks[-1][1].append(line)
+    return blocks
+
+
+def attempt_config(number, stand_in, folder, base=CONFIG, cells=ROOT / "cells"):
+    """A scratch copy of the project's configuration that simulates one stand-in as the x2, without the faults."""
+    base, folder = Path(base), Path(folder)
+    try:
+        library = tomllib.loads(base.read_text())["library"]["cells"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise tech.EvracError(f"config: {base} cannot be read ({type(error).__name__}: {error}), allowed: signoff/evrac.toml")
+    if X2 not in library:
+        raise tech.EvracError(f"config: {base} does not list {X2} in [library] cells, allowed: the project's cells")
+    schematics = folder / "cells"
+    if schematics.exists():
+        shutil.rmtree(schematics)
+    schematics.mkdir(parents=True)
+    for cell in library:
+        source = Path(stand_in) if cell == X2 else cells / f"{cell}.spice"
+        if not source.is_file():
+            raise tech.EvracError(f"schematic: {source} is missing, allowed: a schematic for every cell of {base}")
+        shutil.copy(source, schematics / f"{cell}.spice")
+
+    name = f"evrac_x2_attempt{number}"
+    pattern = os.path.relpath(schematics, ROOT) + "/{cell}.spice"
+    lines = []
+    for header, block in toml_blocks(base.read_text()):
+        if header == "[[fault]]":
+            continue
+        if header == "":
+            block = [f'name = "{name}"' if re.match(r"\s*name\s*=", line) else line for line in block]
+        if header == "[library]":
+            block = [f'schematic = "{pattern}"' if re.match(r"\s*schematic\s*=", line) else line for line in block]
+        lines += block
+    config = folder / "attempt.toml"
+    config.write_text("\n".join(lines) + "\n")
+
+    written = tomllib.loads(config.read_text())
+    wanted = {"name": name, "include": INCLUDE, "schematic": pattern}
+    seen = {"name": written.get("name"), "include": written.get("include"), "schematic": written["library"].get("schematic")}
+    if seen != wanted or "fault" in written:
+        raise tech.EvracError(f"config: {config} holds {seen}, allowed: {wanted} and no [[fault]]")
+    return config
+
+
+def simulate(config, bench, log):
+    """signoff sim of one bench on the schematics; returns the folder that holds its spec runs."""
+    run = subprocess.run(["signoff", "sim", str(config), bench, "--schematic"], cwd=ROOT, capture_output=True, text=True)
+    Path(log).write_text(run.stdout + run.stderr)
+    found = re.search(r"runs in (\S+?)/spec\s*$", run.stdout, re.M)
+    if not found:
+        raise tech.EvracError(f"signoff: sim {bench} of {config} named no runs (exit {run.returncode}, see {log}), "
+                              "allowed: a finished signoff sim")
+    return ROOT / found.group(1)
+
+
+def attempt_figures(runs, corners, cell=X2):
+    """ion of both edge benches at every corner and the most passes through 5 mA, from one attempt's runs."""
+    ion, passes = {}, []
+    for bench in ("pulse", "edge"):
+        for corner in corners:
+            ion[bench, corner] = cell_figure(bench, cell, "ion_ma", corner, runs[bench])
+            passes.append(cell_figure(bench, cell, "crossings", corner, runs[bench]))
+    counted = [value for value in passes if isinstance(value, float)]
+    refused = [value for value in passes if not isinstance(value, float)]
+    return {"ion": ion, "crossings": refused[0] if refused else max(counted)}
+
+
+def least_ion(figures):
+    values = list(figures["ion"].values())
+    return min(values) if values and all(isinstance(value, float) for value in values) else None
+
+
+def best_attempt(attempts):
+    """The attempt of the highest least ion over both edges and both corners, the lower number on a tie."""
+    scored = [(least_ion(attempt), -attempt["number"]) for attempt in attempts if least_ion(attempt) is not None]
+    if not scored:
+        raise tech.EvracError("attempts: none printed ion at every bench and corner, allowed: at least one")
+    return -max(scored)[1]
+
+
+def run_attempts(corners, folder=SCRATCH / "attempts", stand_ins=STAND_INS):
+    attempts = attempt_list(stand_ins)
+    dates = set()
+    for attempt in attempts:
+        scratch = Path(folder) / str(attempt["number"])
+        config = attempt_config(attempt["number"], attempt["path"], scratch)
+        runs = {bench: simulate(config, bench, scratch / f"{bench}.log") for bench in ("pulse", "edge")}
+        attempt.update(attempt_figures(runs, corners))
+        log = run_folder("pulse", corners[0], runs["pulse"]) / "run.log"
+        dates.add(record.day_of(log))
+        print(f"{X2} attempt {attempt['number']}: least ion {least_ion(attempt)} mA")
+    return attempts, " to ".join(sorted(dates))
+
+
+def attempt_section(attempts, drawn, corners, version, dates, target_ma):
+    best = best_attempt(attempts)
+    least = {attempt["number"]: least_ion(attempt) for attempt in attempts}
+    rows = []
+    for attempt in attempts:
+        ion = [f"{value:.2f}" if isinstance(value, float) else str(value) for value in attempt["ion"].values()]
+        mark = "yes" if attempt["number"] == drawn else "no"
+        if attempt["number"] == drawn and drawn == best:
+            mark = "yes, highest least ion"
+        rows.append((str(attempt["number"]), attempt["change"], *ion, shown(attempt["crossings"]),
+                     f"{least[attempt['number']]:.2f}" if least[attempt["number"]] is not None else "1 uA guard", mark))
+    header = ("attempt", "change", *(f"{bench} ion, {corner_word(corner)}, mA" for bench in ("pulse", "edge") for corner in corners),
+              "most passes", "least ion, mA", "drawn")
+    lines = ["Trigger attempts for ev_clamp_rc_dh_x2", "--------------------------------------", ""]
+    lines += rst.paragraph(
+        f"The trigger of ev_clamp_rc_dh_x2 was drawn after {len(attempts)} schematic stand-ins, each kept in "
+        "benches/stand_ins with its change from the others in its first line. Each attempt is run again through "
+        f"signoff's own pulse and edge benches with signoff sim on the schematics (signoff {version}, {dates}). "
+        "The scratch configuration is signoff/evrac.toml without its planted faults, with a schematic folder that "
+        "holds the attempt as ev_clamp_rc_dh_x2 and the other cells' own schematics, and it is kept with its logs "
+        "under build/datasheet/attempts. The passes through 5 mA are the most of the four runs of an attempt.")
+    lines += rst.table(header, rows)
+    met = [attempt["number"] for attempt in attempts if least[attempt["number"]] is not None and least[attempt["number"]] >= target_ma]
+    choice = (f"Attempt {best} gives the highest least ion over both edges and both corners, {least[best]:.2f} mA, "
+              f"and is the one drawn in cells/{X2}.spice.")
+    if drawn != best:
+        choice = (f"Attempt {best} gives the highest least ion over both edges and both corners, {least[best]:.2f} mA, "
+                  f"while cells/{X2}.spice holds attempt {drawn}.")
+    if met:
+        choice += (f" {'Attempt' if len(met) == 1 else 'Attempts'} {listed(met)} "
+                   f"{'reaches' if len(met) == 1 else 'reach'} {number(target_ma)} mA at every edge and corner.")
+    else:
+        choice += (f" None reaches {number(target_ma)} mA at every edge and corner, because from a powered start VDD "
+                   "cannot fall below rc plus the drive of the inverter's pmos (design review, finding 8).")
+    lines += rst.paragraph(choice)
+    return lines

@@ -1,0 +1,249 @@
+import os
+from pathlib import Path
+
+from evrac import rst
+from evrac.datasheet.attempts import attempt_section, best_attempt
+from evrac.datasheet.figures import (CELL, CLAMPS, FEEDBACK, GROUNDED, GROUNDED_ROWS, ROOT, ROWS, SCR, X2, Refusal,
+                                    corner_word, listed, shown)
+from evrac.datasheet.waves import AGREEMENT
+from evrac.tlu.bench import NO_LATCH_V
+
+DOC = ROOT / "doc"
+LEF = ROOT / "lef" / "evrac.lef"
+PAD_LEF = "libs.ref/sg13g2_io/lef/sg13g2_io.lef"
+PLOTS = {CELL: "ev_clamp_rc_dh_pulse.png", FEEDBACK: "ev_clamp_fb_dh_pulse.png"}
+SITE_UM = 0.48
+
+
+def comparison(values, pad, sizes, pad_size, sources, states, corners):
+    """The rows of the comparison table: the bench figures, then the cells' sizes and on-state."""
+    rows = []
+    for bench, suffix, words, unit in ROWS:
+        cells = [shown(values[cell][bench, suffix][corner]) for cell in CLAMPS for corner in corners]
+        pad_values = [shown(pad[bench, suffix][corner]) if (bench, suffix) in pad else "not run" for corner in corners]
+        rows.append((words, unit, *cells, *pad_values))
+
+    def each(what):
+        return [what(cell, corner) for cell in CLAMPS for corner in corners]
+
+    def at_peak(key, scale=1.0):
+        def read(cell, corner):
+            state = states[cell][corner]
+            return shown(state[key] * scale) if isinstance(state, dict) else str(state)
+        return read
+
+    def r_on_area(cell, corner):
+        state = states[cell][corner]
+        return shown(state["r_on"] * sizes[cell][0] * sizes[cell][1]) if isinstance(state, dict) else str(state)
+
+    width, height = pad_size
+    rows += [
+        ("netlist simulated", "", *each(lambda cell, corner: sources[cell][corner]), *["kit netlist"] * len(corners)),
+        ("width", "sites", *each(lambda cell, corner: f"{round(sizes[cell][0] / SITE_UM)}"), *["pad cell"] * len(corners)),
+        ("area", "um2", *each(lambda cell, corner: f"{sizes[cell][0] * sizes[cell][1]:.1f}"), *[f"{width * height:.0f}"] * len(corners)),
+        ("VDD at the 10 ns edge's peak current", "V", *each(at_peak("vdd")), *["not run"] * len(corners)),
+        ("R_on, VDD over the peak current", "ohm", *each(at_peak("r_on")), *["not run"] * len(corners)),
+        ("R_on times area", "ohm um2", *each(r_on_area), *["not run"] * len(corners)),
+        ("clamp gate at the peak current", "V", *each(at_peak("gate")), *["not run"] * len(corners)),
+    ]
+    header = ("figure", "unit", *(f"{cell}, {corner_word(corner)}" for cell in CLAMPS for corner in corners),
+              *(f"pad clamp, {corner_word(corner)}" for corner in corners))
+    return header, rows
+
+
+def sources_sentence(sources, runs):
+    where = os.path.relpath(Path(runs) / "spec", ROOT)
+    kinds = {cell: set(by_corner.values()) for cell, by_corner in sources.items()}
+    extracted = [cell for cell in CLAMPS if kinds[cell] == {"extracted"}]
+    schematic = [cell for cell in CLAMPS if kinds[cell] == {"schematic"}]
+    if len(extracted) == len(CLAMPS):
+        return f"read from the bench logs it kept under {where}, on the netlists that signoff extract wrote."
+    parts = []
+    if extracted:
+        parts.append(f"{listed(extracted)} on the netlist that signoff extract wrote")
+    if schematic:
+        parts.append(f"{listed(schematic)} on {'its schematic' if len(schematic) == 1 else 'their schematics'}")
+    mixed = [cell for cell in CLAMPS if len(kinds[cell]) > 1]
+    if mixed:
+        parts.append(f"{listed(mixed)} on different netlists at the two corners")
+    return f"read from the bench logs it kept under {where}, with {', and '.join(parts)}."
+
+
+def device_section(cell, words, devices, size, extra=()):
+    width, height = size
+    lines = [cell, "-" * len(cell), ""]
+    for paragraph in words:
+        lines += rst.paragraph(paragraph)
+    lines += rst.table(("device", "schematic", "size"), [*devices, *extra,
+                       ("cell", "", f"{width:g} by {height:g} um, {round(width / SITE_UM)} sites of ev_dh_site, {width * height:.1f} um2")])
+    return lines
+
+
+def study_section(study, corners):
+    rows = [(cell, *(shown(study[corner][cell][suffix]) for suffix in ("ion_ma", "hold_ns") for corner in corners))
+            for cell in CLAMPS]
+    header = ("cell", *(f"{words}, {corner_word(corner)}" for words in ("peak current in 30 ns, mA", "time above 5 mA, ns")
+                        for corner in corners))
+    lines = ["Unpowered turn-on", "-----------------", ""]
+    lines += rst.paragraph(
+        "The book verifies a clamp's turn-on with a 10 ns edge from 0 to 2.5 V behind 50 ohm on an unpowered supply "
+        "(Transient-Induced Latchup in CMOS Integrated Circuits, section 8.1.3.1). That case is run here as a study, "
+        "on the cells, models and corners of the pulse runs above, with a deck of the datasheet's own whose source "
+        "rises from 0 V at 0 s, holds 2.5 V for 200 ns and falls to 0 V. It gates nothing, because from an unpowered "
+        "start a feedback clamp without its trigger capacitor still turns on (design review, finding 8). The deck and "
+        "its logs are kept under build/datasheet/unpowered.")
+    lines += rst.table(header, rows)
+    return lines
+
+
+def grounded_section(devices, size, salblock):
+    """ev_clamp_ggn_dh, which conducts only by avalanche and its parasitic NPN."""
+    return device_section(GROUNDED, [
+        "ev_clamp_ggn_dh is a grounded-gate rail clamp with no trigger circuit. The gates of its sg13_lv_nmos "
+        "fingers are tied to VSS through rppd, so the clamp stays off in normal operation and conducts only by "
+        "drain avalanche and the parasitic lateral NPN under each finger. Every drain finger carries "
+        f"{salblock:g} um of SalBlock between gate and contact, which gives each finger its own ballast resistance, so that the "
+        "first finger to snap back cannot hold VDD below the trigger voltage of the others.",
+        "The fingers are split between both halves as in ev_clamp_rc_dh, with the drains on the middle VDD rail "
+        "and the sources on the outer VSS rails, and the gate resistor lies beside them in the lower half.",
+    ], devices, size)
+
+
+def scr_section(devices, size):
+    """ev_scr_qn_dh, whose SCR is parasitic and whose only device is its dummy gate."""
+    return device_section(SCR, [
+        "ev_scr_qn_dh is the SCR with an inserted NPN of the letter (A Latchup-Immune and Robust SCR Device for "
+        "ESD Protection, section II). In each half the NWell holds the P+ anode, and the VDD rail's ntap1 strip "
+        "is its well tie. The substrate holds the N+ cathode on VSS, tied by the outer rail's ptap1 strip. A "
+        "dummy lv nmos gate tied to the cathode separates it from the inserted N+, which metal joins to the "
+        "anode. The inserted NPN carries current from the anode to the cathode past the NWell resistance, so it "
+        "weakens the SCR's regenerative loop.",
+        "The SCR is parasitic and is not extracted. The kit's LVS sees only the dummy gate, as an sg13_lv_nmos "
+        "with its drain on VDD and its gate, source and bulk on VSS, one in each half.",
+    ], devices, size)
+
+
+def untriggered_table(values, corners):
+    """The figures of the two cells without a trigger, on the kit's models, with the reason they gate nothing."""
+    lines = rst.paragraph(
+        "The kit's models hold no avalanche and no parasitic bipolar. The pulse and edge figures of ev_clamp_ggn_dh "
+        "below are the displacement and off currents of its fingers on the kit's models, and are no pass mark for "
+        "its turn-on, and the pulse and edge benches do not run the SCR. The leakage and ramp figures of both cells "
+        "are judged by the rows below. Their turn-on and holding are studied with the macromodels of models/ in "
+        "doc/macromodel.rst, and in the transient-latchup study of doc/tlu.rst. The figures come from the same "
+        "signoff run as those above.")
+    rows = []
+    for bench, suffix, words, unit in GROUNDED_ROWS:
+        row = [words, unit]
+        for cell in (GROUNDED, SCR):
+            found = values[cell].get((bench, suffix))
+            row += [shown(found[corner]) if found else "not run" for corner in corners]
+        rows.append(tuple(row))
+    header = ("quantity", "unit", *(f"{cell}, {corner_word(corner)}" for cell in (GROUNDED, SCR) for corner in corners))
+    return lines + rst.table(header, rows)
+
+
+def report(data):
+    """The datasheet's text from every figure read, run and rerun."""
+    values, sizes, devices, corners = data["values"], data["sizes"], data["devices"], data["corners"]
+    run, attempts = data["run"], data["attempts"]
+    header, rows = comparison(values, data["pad"], sizes, data["pad_size"], data["sources"], data["states"], corners)
+    refused = sorted({value for by_figure in values.values() for by_corner in by_figure.values()
+                      for value in by_corner.values() if isinstance(value, Refusal)},
+                     key=lambda refusal: (CLAMPS.index(refusal.cell), refusal.bench, refusal.corner))
+    pad_width, pad_height = data["pad_size"]
+    lines = [
+        "Datasheet",
+        "=========",
+        "",
+        ".. generated by python3 -m evrac.datasheet (make corners); do not edit",
+        "",
+    ]
+    lines += device_section(CELL, [
+        "ev_clamp_rc_dh is an RC-triggered rail clamp. An rppd resistor from VDD charges the trigger node rc, "
+        "which a thick-oxide sg13_hv_nmos capacitor holds to VSS. One lv inverter, skewed to a high switching "
+        "point by a long, narrow nmos, drives the gate of the sg13_lv_nmos clamp. A fast edge on VDD leaves rc "
+        "behind, the inverter pulls the gate up and the clamp conducts until rc catches up. A power-on ramp of "
+        "microseconds is followed by rc, and the gate stays low.",
+        "The clamp is split between both halves of the double-height cell, with half of the nf fingers under "
+        "each outer VSS rail and the drains on the middle VDD rail. The resistor fills the lower half and the "
+        "capacitor the upper half, beside the inverter. The gate and rc cross the VDD rail on Metal2, which the "
+        "LEF lists as obstruction.",
+    ], devices[CELL], sizes[CELL],
+        [("trigger", "", f"tau {data['hand']:.1f} ns from the drawn R and C at the capacitor's depletion value (doc/hand_checks.rst)")])
+    lines += rst.paragraph(
+        "A chain of three inverters was drawn first, in commit de314ae. Behind the 50 ohm source of the pulse "
+        "bench it oscillated, because the loop from VDD through three gain stages and back through the clamp "
+        "has too much gain. In a rerun of signoff's pulse deck on that layout at tt, 25 C on 2026-12-19, the "
+        "supply current crossed 5 mA 1334 times and VDD swung between 1.17 and 2.45 V from 60 to 190 ns. That "
+        "deck started from the DC operating point at the corner's supply, before the benches ramped VDD. One "
+        "inverter gives a loop with a single gain stage, which settles, at the cost of a lower peak current "
+        "(26.6 mA with three stages in that deck).")
+    lines += device_section(X2, [
+        "ev_clamp_rc_dh_x2 is the circuit of ev_clamp_rc_dh with twice the clamp width, nf = 48, driven by one "
+        f"trigger and one inverter. Its trigger resistor, capacitor and inverter are those of attempt {data['drawn']} "
+        "below" + (", the stand-in that gave the highest least ion." if data["drawn"] == best_attempt(attempts) else "."),
+        "From a powered start the clamp regulates VDD rather than shorting it. The inverter's pmos needs about "
+        "0.46 V between VDD and rc to drive the gate, so VDD cannot fall below rc plus that drive, and a 2.5 V "
+        "source behind 50 ohm can then deliver only about 16 to 18 mA at tt, whatever the clamp width (design "
+        "review, finding 8).",
+    ], devices[X2], sizes[X2])
+    lines += device_section(FEEDBACK, [
+        "ev_clamp_fb_dh is ev_clamp_rc_dh with the NMOS and PMOS feedback of the book's power-rail clamp "
+        "(Transient-Induced Latchup in CMOS Integrated Circuits, section 8.1.1.3). Both feedback devices are "
+        "gated by the clamp gate. While the gate is high, the feedback nmos XMfn pulls rc to VSS, so the inverter "
+        "holds the clamp on after the trigger has timed out, which lengthens the on-time without a larger RC. "
+        "While the gate is low, the thick-oxide feedback pmos XMfp pulls rc to VDD and holds the clamp off.",
+        "XMfn must sink at least ten times the rppd's pull-up current at ss with the worst-case resistor, or the "
+        "latch is lost at the slow corner. The on-conductance of XMfp must stay below a tenth of 1/R, or it "
+        "shunts the trigger resistor and the clamp no longer turns on under a 10 ns edge at tt (design review, "
+        "finding 10). The same book reports that this circuit stays latched on after a supply transient "
+        "(section 8.1.2, Table 8.1), and the transient-latchup figures below give the result for this cell.",
+    ], devices[FEEDBACK], sizes[FEEDBACK])
+
+    lines += ["Figures", "-------", ""]
+    lines += rst.paragraph(
+        f"All figures come from signoff run signoff/evrac.toml (signoff {run['version']}) of {run['date']}, "
+        + sources_sentence(data["sources"], data["runs"])
+        + " The typical corner is tt at 25 C, the slow corner ss at 125 C with the worst-case resistor and wiring. "
+        "The leak and ramp benches hold VDD at 1.2 V at both corners. The pulse and edge benches ramp VDD from 0 to "
+        "the corner's supply over 10 us, and at 20 us a source rises from that supply to 2.5 V behind 50 ohm and "
+        "stays there for 200 ns, so each clamp meets the edge from its powered off state. A cell that draws over "
+        "1 uA in the 5 us before the edge gets no figure from these benches. The time above 5 mA and the peak VDD "
+        "are read over 400 ns from the edge, and the passes through 5 mA, either way, over the whole run.")
+    lines += rst.paragraph(
+        "The kit's pad clamp sg13g2_IOPadVdd runs from its own netlist in the leak bench only, with sub! tied to "
+        "VSS. Under the pulse bench's source its time step stalled at 9.16 ns, and a scratch run of 2026-12-19 did "
+        f"not finish in 300 s. Its area is that of the pad cell in the kit's LEF, {pad_width:g} by {pad_height:g} um.")
+    lines += rst.table(header, rows)
+    if refused:
+        lines += rst.paragraph("A figure marked 1 uA guard was withheld by its bench. " + " ".join(r.sentence for r in refused))
+    lines += rst.paragraph(
+        "R_on is VDD over the supply current at the instant of the greatest current in the first 30 ns after the "
+        "10 ns edge, and the clamp gate is v(xCELL.gate) at the same instant. Both come from a second run of "
+        "signoff's pulse deck at each corner with the waveforms written out, whose peak current must match the "
+        f"bench's own to {AGREEMENT:.0%}. The supply current includes the cell's own displacement current. R_on "
+        "times area multiplies R_on by the cell's area from the LEF.")
+    lines += rst.paragraph(
+        f"The transient-latchup bench gives {NO_LATCH_V:.0f} V as the lowest latching level of a polarity "
+        f"in which no grid point up to 1 kV latched, and -{NO_LATCH_V:.0f} V for the negative one. The bench "
+        "and its study at five resistances are described in doc/tlu.rst.")
+    lines += rst.paragraph(
+        "A clamp that has turned off before the 200 ns pulse ends lets VDD rise to the source's own 2.5 V, which "
+        "is then its peak VDD. A clamp that still conducts holds VDD lower for the whole pulse.")
+    for cell in (CELL, FEEDBACK):
+        lines += [f".. image:: {PLOTS[cell]}", ""]
+    lines += rst.paragraph(
+        f"The plots show {CELL} and {FEEDBACK} at tt from the second run of the pulse deck, over 400 ns from the "
+        "edge at 20 us. The plot of the feedback clamp shows how long its feedback holds it on.")
+    lines += grounded_section(data["grounded_devices"], data["grounded_size"], data["grounded_salblock"])
+    lines += scr_section(data["scr_devices"], data["scr_size"])
+    lines += untriggered_table(data["untriggered"], corners)
+    lines += ["Limits", "------", ""]
+    lines += rst.paragraph(
+        "These rows of the specification judge the figures above. Locked rows come from signoff/evrac.limits.toml "
+        "and the project's own from signoff/evrac.toml. Rows on cells that are not in this datasheet are left out.")
+    lines += rst.table(("row", "figure", "bound", "source"), data["limits"])
+    lines += attempt_section(attempts, data["drawn"], corners, data["version"], data["dates"], data["target_ma"])
+    lines += study_section(data["study"], corners)
+    return "\n".join(lines).rstrip("\n") + "\n"

@@ -1,0 +1,308 @@
+import datetime
+import os
+import re
+import shutil
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from evrac import spice, tech
+from evrac.tlu.netlist import merge_parallel, supply_nodes, top_cells
+
+GRID_V = (1.5, 2, 3, 5, 10, 20, 50, 100, 200, 500, 1000)
+BENCH_OHMS = 5
+VDD = 1.2
+MAX_STEP_NS = 5
+
+# ngspice can stop on the switch's edge with "timestep too small" at one maximum step and pass at
+# another, so such a run is made again at these finer steps, each in a folder of its own
+RETRY_STEPS_NS = (2.5, 1.0)
+
+# JEDEC criterion as the book quotes it; the factor only matters above 25 mA
+LATCH_FACTOR = 1.4
+LATCH_MARGIN_A = 10e-3
+
+# a run that draws more before the switch did not start from the off state
+NOMINAL_LIMIT_A = 1e-6
+
+# a cell that damps nothing leaves the ring of R = 0 running at 50 us, so the current read there swings by more
+# than the latch margin with the ring's phase; a run whose current still swings by over a tenth of that margin
+# in its last microsecond is refused
+RING_LIMIT_A = 1e-3
+
+# stands for "no latch up to 1 kV", beyond the grid so that no reader takes it for a level
+NO_LATCH_V = 10000.0
+
+# the bench's netlist with parallel devices merged, beside signoff's cells.spice in its run folder
+BENCH_NETLIST = "cells_merged.spice"
+
+DECK = """* tlu: {cell}, 200 pF at {level:g} V through {ohms:g} ohm and 1.3 uH onto VDD
+{header}
+.include {netlist}
+
+* supply behind 1 ohm and 1 uH, ramped from 0
+Vsupply supply 0 pwl(0 0 10u {vdd:g})
+Rsupply supply feed 1
+Lsupply feed vdd 1u
+Cdecouple vdd 0 1n
+Xdut {nodes} {cell}
+
+* charged capacitor, switched onto VDD at 30 us
+Ccharge charge 0 200p
+.ic v(charge)={level:g}
+Vclose close 0 pwl(0 0 30u 0 30.001u 1)
+Sring charge {ring} close 0 ring_switch
+.model ring_switch sw vt=0.5 vh=0.1 ron=1m roff=1e12
+{series}Lring coil vdd 1.3u
+
+.tran 1n 50u 0 {step:g}n
+.meas tran inom find par('-i(Vsupply)') at=29.99u
+.meas tran ilate find par('-i(Vsupply)') at=50u
+.meas tran vddmax max v(vdd) from=29.99u to=50u
+.meas tran vddmin min v(vdd) from=29.99u to=50u
+.meas tran iswing pp par('-i(Vsupply)') from=49u to=50u
+
+.control
+set num_threads=1
+run
+{waves}quit
+.endc
+.end
+"""
+
+WAVES = "let isupply = -i(Vsupply)\nlet iring = i(Lring)\nwrdata waves.txt v(vdd) isupply iring\n"
+
+# the four figures of a run, and the swing of its current in the last microsecond, which only judges it
+FIGURES = ("inom", "ilate", "vddmax", "vddmin")
+MEASURES = FIGURES + ("iswing",)
+STALLED = re.compile(r"timestep too small", re.I)
+ERRORS = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|timestep too small"
+                    r"|unknown subckt|could not find|no such command", re.I | re.M)
+
+
+class NotOff(tech.EvracError):
+    """A run whose supply current before the switch says the cell was not off, or whose ring has not died away
+    when the current is read, so that its read says nothing either way."""
+
+
+def deck(cell, netlist, level, ohms, header, vdd=VDD, step_ns=MAX_STEP_NS, waves=False, nodes="vdd 0"):
+    if not level or abs(level) > GRID_V[-1]:
+        raise tech.EvracError(f"level: {level!r} V, allowed: not 0, up to {GRID_V[-1]:g} V of either sign")
+    if not 0 <= ohms <= 1e3:
+        raise tech.EvracError(f"ohms: {ohms!r}, allowed: 0 to 1000")
+    if not 0 < step_ns <= MAX_STEP_NS:
+        raise tech.EvracError(f"step_ns: {step_ns!r}, allowed: above 0 up to {MAX_STEP_NS}")
+    series = f"Rring ring coil {ohms:g}\n" if ohms else ""
+    return DECK.format(cell=cell, netlist=netlist, level=level, ohms=ohms, header=header, vdd=vdd, step=step_ns,
+                       ring="ring" if ohms else "coil", series=series, waves=WAVES if waves else "", nodes=nodes)
+
+
+def header(corner):
+    """Models, seed and temperature of a locked corner, for runs outside signoff."""
+    models = spice.corner_models(tech.kit_root(), corner["process"], corner["res"], corner["temp"], corner.get("cap", "typ"))
+    return ".option seed=1\n" + models
+
+
+def read_log(text, source="log"):
+    """The measures of one run, in A and V; an empty, failed or garbled log is refused."""
+    spice.refuse_failed_log(text, ERRORS, source, "tlu")
+    found = {}
+    for name in MEASURES:
+        match = re.search(r"^\s*" + name + r"\s*=\s*(" + spice.FIGURE + r")(?:\s|$)", text, re.M)
+        if not match:
+            raise tech.EvracError(f"{source}: no '{name} = number' line, allowed: a finished tlu run")
+        found[name] = float(match.group(1))
+    return found
+
+
+def threshold(inom):
+    return max(LATCH_FACTOR * inom, inom + LATCH_MARGIN_A)
+
+
+def latched(inom, ilate):
+    return ilate >= threshold(inom)
+
+
+def judge(inom, ilate, iswing):
+    """Latched or not; a run that was not off before the switch, or still rings when it is read, counts as neither."""
+    if abs(inom) > NOMINAL_LIMIT_A:
+        raise NotOff(f"inom: {inom * 1e6:.4g} uA, allowed: up to {NOMINAL_LIMIT_A * 1e6:g} uA in either sense")
+    if iswing > RING_LIMIT_A:
+        raise NotOff(f"iswing: {iswing * 1e3:.4g} mA from 49 to 50 us, allowed: up to {RING_LIMIT_A * 1e3:g} mA")
+    return latched(inom, ilate)
+
+
+def lowest(levels):
+    """The latching level nearest 0 V of one polarity, or None."""
+    levels = list(levels)
+    if not levels:
+        return None
+    if len({level > 0 for level in levels}) > 1:
+        raise tech.EvracError(f"levels: {levels} mix both polarities, allowed: one polarity")
+    return min(levels, key=abs)
+
+
+def figures(cell, points):
+    """The bench's figures of one cell from its judged grid points."""
+    hits = [point["level"] for point in points if point["latched"]]
+    positive = lowest(level for level in hits if level > 0)
+    negative = lowest(level for level in hits if level < 0)
+    return {
+        f"{cell}_latched": len(hits),
+        f"{cell}_pos_v": NO_LATCH_V if positive is None else positive,
+        f"{cell}_neg_v": -NO_LATCH_V if negative is None else negative,
+        f"{cell}_vddpk_v": max(point["vddmax"] for point in points),
+    }
+
+
+def folder_name(point):
+    sign = "p" if point["level"] > 0 else "n"
+    step = "" if point["step_ns"] == MAX_STEP_NS else f"_step{point['step_ns']:g}ns"
+    return f"{point['label'].replace(' ', '_')}/{point['corner']}/r{point['ohms']:g}_{sign}{abs(point['level']):.4g}{step}"
+
+
+def tries(folder, step_ns):
+    """Each step a run may be made at, with its folder, in the order tried."""
+    steps = [step_ns, *(step for step in RETRY_STEPS_NS if step < step_ns)]
+    return [(step, Path(folder if step == step_ns else f"{folder}_step{step:g}ns")) for step in steps]
+
+
+def finished_log(folder, step_ns=MAX_STEP_NS):
+    """The measures of a run that run_point made, from the try that finished, and that try's folder."""
+    attempts = tries(folder, step_ns)
+    for step, place in attempts:
+        path = place / "tlu.log"
+        if not path.is_file():
+            raise tech.EvracError(f"tlu: {path} is missing, allowed: a run of the tlu bench or of make tlu")
+        text = path.read_text()
+        if step != attempts[-1][0] and STALLED.search(text):
+            continue
+        return read_log(text, path), place
+
+
+def run_point(point, own_init=True):
+    """One ngspice run in its own folder; returns the point with its measures and verdict.
+
+    A run that stalls is made again at each finer step of RETRY_STEPS_NS until one finishes; the result
+    then names that step and its folder."""
+    attempts = tries(point["folder"], point["step_ns"])
+    for step, folder in attempts:
+        text = deck(point["cell"], point["netlist"], point["level"], point["ohms"], point["header"], point["vdd"],
+                    step, point.get("waves", False), point.get("nodes", "vdd 0"))
+        if folder.exists():
+            shutil.rmtree(folder)
+        _, code = spice.ngspice(folder, "tlu", text, init=own_init)
+
+        # ngspice prints its errors on stderr, so the whole log is read
+        log = (folder / "tlu.log").read_text()
+        if step != attempts[-1][0] and STALLED.search(log):
+            continue
+        if code != 0:
+            raise tech.EvracError(f"ngspice: exit {code} in {folder}, allowed: a finished run")
+        measured = read_log(log, folder / "tlu.log")
+        break
+    result = {key: value for key, value in point.items() if key not in ("header", "netlist")}
+    result.update(measured)
+    if step != point["step_ns"]:
+        result.update(retry_step_ns=step, folder=str(folder))
+    try:
+        result["latched"] = judge(measured["inom"], measured["ilate"], measured["iswing"])
+    except NotOff as error:
+        result["latched"], result["refused"] = None, str(error)
+    return result
+
+
+def run_all(points, workers=None, progress=None, own_init=True):
+    """Every point, one ngspice thread a worker, in the order given."""
+    workers = workers or len(os.sched_getaffinity(0))
+    done = []
+
+    def one(point):
+        result = run_point(point, own_init)
+        done.append(result)
+        if progress:
+            progress(len(done), len(points), result)
+        return result
+
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(points)))) as pool:
+        return list(pool.map(one, points))
+
+
+def grid_points(cell, netlist, corner, head, vdd, ohms, runs, step_ns=MAX_STEP_NS, levels=None, label=None, nodes="vdd 0"):
+    points = []
+    for level in levels or [sign * level for sign in (1, -1) for level in GRID_V]:
+        point = {"cell": cell, "label": label or cell, "netlist": str(netlist), "corner": corner, "header": head,
+                 "vdd": vdd, "ohms": ohms, "level": level, "step_ns": step_ns, "nodes": nodes}
+        point["folder"] = str(Path(runs) / folder_name(point))
+        points.append(point)
+    return points
+
+
+def cell_lines(cells, results):
+    """What the bench prints: each cell's figures, or one line saying why it has none."""
+    lines = []
+    for cell in cells:
+        mine = [result for result in results if result["cell"] == cell]
+        if not mine:
+            raise tech.EvracError(f"results: none of {cell}, allowed: the grid of every cell")
+        refused = [result for result in mine if result.get("refused")]
+        if refused:
+            lines.append(f"{cell}: {len(refused)} runs refused, first at {refused[0]['level']:+g} V "
+                         f"({refused[0]['refused']}), so no figure is printed")
+            continue
+        lines += [f"{name} = {value:.6g}" for name, value in figures(cell, mine).items()]
+    return lines
+
+
+def retry_lines(results):
+    return [f"{result['label']} at {result['corner']}, {result['ohms']:g} ohm, {result['level']:+g} V: timestep too small "
+            f"at {result['step_ns']:g} ns, run again at {result['retry_step_ns']:g} ns in {result['folder']}"
+            for result in results if result.get("retry_step_ns")]
+
+
+def bench():
+    """The signoff command: the grid at R = 5 ohm for every cell of $SIGNOFF_NETLIST at one corner.
+
+    The decks include the netlist with its parallel devices merged, written beside signoff's own in $SIGNOFF_DIR."""
+    needed = {"SIGNOFF_NETLIST": "the cells' netlist that signoff writes", "SIGNOFF_HEADER": "the corner's header",
+              "SIGNOFF_DIR": "the run folder", "SIGNOFF_CORNER": "the corner's name", "SIGNOFF_VDD": "the supply in V"}
+    for name, allowed in needed.items():
+        if not os.environ.get(name):
+            raise tech.EvracError(f"{name}: not set, allowed: {allowed}")
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    head = f".include {Path(os.environ['SIGNOFF_HEADER']).resolve()}\n"
+    corner, runs = os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_DIR"])
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise tech.EvracError(f"SIGNOFF_VDD: {os.environ['SIGNOFF_VDD']!r}, allowed: a number in V")
+
+    text = spice.read_netlist(netlist)
+    cells = top_cells(text, netlist)
+    wiring = {cell: supply_nodes(cell, ports) for cell, ports in cells.items()}
+    merged = merge_parallel(text, netlist)
+    runs.mkdir(parents=True, exist_ok=True)
+    reduced = runs / BENCH_NETLIST
+    reduced.write_text(merged)
+    points = []
+    for cell, nodes in wiring.items():
+        points += grid_points(cell, reduced.resolve(), corner, head, vdd, BENCH_OHMS, runs, nodes=nodes)
+    started = datetime.datetime.now()
+    results = run_all(points, own_init=False)
+    for line in cell_lines(cells, results):
+        print(line)
+    for line in retry_lines(results):
+        print(line, file=sys.stderr)
+    seconds = (datetime.datetime.now() - started).total_seconds()
+    print(f"tlu at {corner}: {len(points)} runs in {seconds:.0f} s", file=sys.stderr)
+    return 0
+
+
+def main(argv):
+    if argv:
+        raise tech.EvracError(f"arguments: {' '.join(argv)}, allowed: none")
+    return bench()
+
+
+if __name__ == "__main__":
+    tech.command(lambda: main(sys.argv[1:]))

@@ -1,0 +1,188 @@
+import tomllib
+
+import pytest
+
+from evrac.datasheet import attempts as datasheet_attempts
+from evrac.datasheet import figures as datasheet_figures
+from evrac.datasheet.figures import Refusal
+from evrac.tech import EvracError
+from datasheet_cases import SLOW, TYP, attempt, write_run
+
+
+# x2 attempts
+
+
+def stand_in(folder, number, first, body="XR1 VDD rc VSS rppd w=0.5u l=304u\n"):
+    path = folder / f"ev_clamp_rc_dh_x2_attempt{number}.spice"
+    path.write_text(f"{first}\n.subckt ev_clamp_rc_dh_x2 VDD VSS\n{body}.ends ev_clamp_rc_dh_x2\n")
+    return path
+
+
+def test_attempts_in_number_order(tmp_path):
+    stand_in(tmp_path, 10, "* x2 attempt 10: ten")
+    stand_in(tmp_path, 2, "* x2 attempt 2: inverter pmos four times, nmos twice as long")
+    found = datasheet_attempts.attempt_list(tmp_path)
+    assert [(attempt["number"], attempt["change"]) for attempt in found] == [
+        (2, "inverter pmos four times, nmos twice as long"), (10, "ten")]
+
+
+@pytest.mark.parametrize("first", ["* x2 attempt 3: wrong number", "* the x2's second try", "* x2 attempt 2:"])
+def test_attempt_without_its_line_fails(tmp_path, first):
+    stand_in(tmp_path, 2, first)
+    with pytest.raises(EvracError, match="^attempts: .* does not begin with"):
+        datasheet_attempts.attempt_list(tmp_path)
+
+
+def test_no_attempts_fail(tmp_path):
+    with pytest.raises(EvracError, match="^attempts: .* holds no"):
+        datasheet_attempts.attempt_list(tmp_path)
+
+
+def test_drawn_attempt_ignores_comments(tmp_path):
+    stand_in(tmp_path, 1, "* x2 attempt 1: short", "XR1 VDD rc VSS rppd w=0.5u l=304u\n")
+    stand_in(tmp_path, 2, "* x2 attempt 2: long", "XR1 VDD rc VSS rppd w=0.5u l=608u\n")
+    schematic = tmp_path / "drawn.spice"
+    schematic.write_text("* ev_clamp_rc_dh_x2: drawn\n.subckt ev_clamp_rc_dh_x2 VDD VSS\nXR1  VDD rc VSS rppd w=0.5u l=608u\n\n"
+                         ".ends ev_clamp_rc_dh_x2\n")
+    assert datasheet_attempts.drawn_attempt(datasheet_attempts.attempt_list(tmp_path), schematic) == 2
+
+
+def test_drawn_attempt_missing_fails(tmp_path):
+    stand_in(tmp_path, 1, "* x2 attempt 1: short")
+    schematic = tmp_path / "drawn.spice"
+    schematic.write_text(".subckt ev_clamp_rc_dh_x2 VDD VSS\nXR1 VDD rc VSS rppd w=0.5u l=100u\n.ends ev_clamp_rc_dh_x2\n")
+    with pytest.raises(EvracError, match="^attempts: 0 stand-ins match"):
+        datasheet_attempts.drawn_attempt(datasheet_attempts.attempt_list(tmp_path), schematic)
+
+
+BASE = """include = "signoff/evrac.limits.toml"
+name = "evrac"
+
+[library]
+cells = ["ev_tap_dh", "ev_clamp_rc_dh", "ev_clamp_rc_dh_x2"]
+layout = "build/gds/{cell}.gds"
+schematic = "cells/{cell}.spice"
+
+[[bench]]
+name = "pulse"
+deck = "benches/pulse.sp"
+
+[[fault]]
+name = "rc_node_cut_lvs"
+patch = "tests/faults/rc_node_cut.patch"
+fails = "lvs:ev_clamp_rc_dh"
+
+[spice]
+init = ["set num_threads=1"]
+
+[[fault]]
+name = "guard_ring_gap"
+command = "make spacing"
+says = "is open"
+"""
+
+
+def test_attempt_config(tmp_path):
+    base, cells = tmp_path / "evrac.toml", tmp_path / "cells"
+    base.write_text(BASE)
+    cells.mkdir()
+    for cell in ("ev_tap_dh", "ev_clamp_rc_dh", "ev_clamp_rc_dh_x2"):
+        (cells / f"{cell}.spice").write_text(f"* {cell} as drawn\n")
+    attempt = stand_in(tmp_path, 4, "* x2 attempt 4: bootstrap")
+    config = datasheet_attempts.attempt_config(4, attempt, tmp_path / "attempts" / "4", base, cells)
+
+    table = tomllib.loads(config.read_text())
+    assert table["name"] == "evrac_x2_attempt4"
+    assert table["include"] == "signoff/evrac.limits.toml"
+    assert "fault" not in table
+    assert table["spice"]["init"] == ["set num_threads=1"]
+    assert [bench["name"] for bench in table["bench"]] == ["pulse"]
+    folder = (datasheet_figures.ROOT / table["library"]["schematic"].replace("/{cell}.spice", "")).resolve()
+    assert folder == (tmp_path / "attempts" / "4" / "cells").resolve()
+    assert (folder / "ev_clamp_rc_dh_x2.spice").read_text() == attempt.read_text()
+    assert (folder / "ev_clamp_rc_dh.spice").read_text() == "* ev_clamp_rc_dh as drawn\n"
+
+
+def test_attempt_config_of_the_project(tmp_path):
+    attempt = stand_in(tmp_path, 6, "* x2 attempt 6: as drawn")
+    config = datasheet_attempts.attempt_config(6, attempt, tmp_path / "6")
+    table = tomllib.loads(config.read_text())
+    assert table["include"] == "signoff/evrac.limits.toml" and "fault" not in table
+    assert table["library"]["cells"] == tomllib.loads(datasheet_figures.CONFIG.read_text())["library"]["cells"]
+
+
+def test_attempt_config_without_the_include_fails(tmp_path):
+    base, cells = tmp_path / "evrac.toml", tmp_path / "cells"
+    base.write_text(BASE.replace('include = "signoff/evrac.limits.toml"\n', ""))
+    cells.mkdir()
+    for cell in ("ev_tap_dh", "ev_clamp_rc_dh"):
+        (cells / f"{cell}.spice").write_text("*\n")
+    with pytest.raises(EvracError, match="^config: .* allowed: .*signoff/evrac.limits.toml"):
+        datasheet_attempts.attempt_config(1, stand_in(tmp_path, 1, "* x2 attempt 1: a"), tmp_path / "1", base, cells)
+
+
+def test_attempt_config_with_a_missing_schematic_fails(tmp_path):
+    base, cells = tmp_path / "evrac.toml", tmp_path / "cells"
+    base.write_text(BASE)
+    cells.mkdir()
+    with pytest.raises(EvracError, match="^schematic: .*ev_tap_dh.spice is missing"):
+        datasheet_attempts.attempt_config(1, stand_in(tmp_path, 1, "* x2 attempt 1: a"), tmp_path / "1", base, cells)
+
+
+def attempt_runs(root, ion, passes):
+    """Fake pulse and edge runs of the x2: ion and crossings by (bench, corner)."""
+    runs = {}
+    for bench in ("pulse", "edge"):
+        runs[bench] = root / bench
+        for corner in (TYP, SLOW):
+            value = ion[bench, corner]
+            text = (f"ev_clamp_rc_dh_x2_ion_ma = {value}\n" if value is not None else
+                    "ev_clamp_rc_dh_x2_before_a=  2.0e-06 at=  1.9e-05\nev_clamp_rc_dh_x2 draws over 1 uA before the edge: no figure\n")
+            write_run(runs[bench], bench, corner, text, post="" if value is None else f"ev_clamp_rc_dh_x2_crossings = {passes[bench, corner]}\n")
+    return runs
+
+
+@pytest.mark.parametrize("order", [(2, 4), (4, 2)])
+def test_attempt_figures_keep_the_most_passes(tmp_path, order):
+    ion = {("pulse", TYP): 18.44, ("pulse", SLOW): 21.72, ("edge", TYP): 18.59, ("edge", SLOW): 21.85}
+    passes = {("pulse", TYP): order[0], ("pulse", SLOW): 2, ("edge", TYP): order[1], ("edge", SLOW): 2}
+    found = datasheet_attempts.attempt_figures(attempt_runs(tmp_path, ion, passes), [TYP, SLOW])
+    assert found["ion"] == ion
+    assert found["crossings"] == 4
+    assert datasheet_attempts.least_ion(found) == 18.44
+
+
+def test_attempt_figures_with_a_refusal(tmp_path):
+    ion = {("pulse", TYP): 18.44, ("pulse", SLOW): None, ("edge", TYP): 18.59, ("edge", SLOW): 21.85}
+    found = datasheet_attempts.attempt_figures(attempt_runs(tmp_path, ion, dict.fromkeys(ion, 2)), [TYP, SLOW])
+    assert isinstance(found["ion"]["pulse", SLOW], Refusal)
+    assert isinstance(found["crossings"], Refusal)
+    assert datasheet_attempts.least_ion(found) is None
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_best_attempt_has_the_highest_least_ion(reverse):
+    # attempt 5 has the higher mean, attempt 6 the higher least
+    attempts = [attempt(5, 17.67, 25.0, 17.83, 25.0), attempt(6, 18.44, 21.72, 18.59, 21.85)]
+    assert datasheet_attempts.best_attempt(attempts[::-1] if reverse else attempts) == 6
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_best_attempt_least_is_over_both_edges_and_corners(reverse):
+    attempts = [attempt(1, 19.0, 21.0, 17.0, 21.0), attempt(2, 18.0, 21.0, 18.5, 21.0)]
+    assert datasheet_attempts.best_attempt(attempts[::-1] if reverse else attempts) == 2
+
+
+def test_best_attempt_skips_a_refused_one():
+    refused = Refusal("ev_clamp_rc_dh_x2", "edge", SLOW, "refused")
+    assert datasheet_attempts.best_attempt([attempt(1, 30.0, 30.0, 30.0, refused), attempt(2, 16.0, 19.0, 16.5, 19.5)]) == 2
+
+
+def test_best_attempt_tie_goes_to_the_lower_number():
+    assert datasheet_attempts.best_attempt([attempt(3, 18.0, 20.0, 18.5, 20.5), attempt(2, 18.0, 21.0, 18.2, 21.0)]) == 2
+
+
+def test_best_attempt_of_none_fails():
+    refused = Refusal("ev_clamp_rc_dh_x2", "edge", SLOW, "refused")
+    with pytest.raises(EvracError, match="^attempts: none printed ion"):
+        datasheet_attempts.best_attempt([attempt(1, 30.0, 30.0, 30.0, refused)])

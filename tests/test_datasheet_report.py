@@ -1,0 +1,139 @@
+import pytest
+
+from evrac.datasheet import __main__ as datasheet_main
+from evrac.datasheet import figures as datasheet_figures
+from evrac.datasheet import report as datasheet_report
+from evrac.datasheet.figures import Refusal
+from evrac.tech import EvracError
+from datasheet_cases import EDGE, SLOW, TYP, attempt
+
+
+# the report
+
+
+def report_data():
+    corners = [TYP, SLOW]
+    refused = Refusal("ev_clamp_fb_dh", "pulse", SLOW, f"At {SLOW}, ev_clamp_fb_dh drew 3.2 uA in the 5 us before the edge "
+                                                         "of the pulse bench, so the bench printed no figure for it.")
+    values = {}
+    for index, cell in enumerate(datasheet_figures.CLAMPS):
+        values[cell] = {(bench, suffix): {corner: 10.0 + index for corner in corners} for bench, suffix, _, _ in datasheet_figures.ROWS}
+    for bench, suffix, _, _ in datasheet_figures.ROWS:
+        if bench == "pulse":
+            values["ev_clamp_fb_dh"][bench, suffix][SLOW] = refused
+    states = {cell: {corner: {"time": EDGE, "current": 0.015, "vdd": 1.75, "gate": 0.95, "r_on": 116.7} for corner in corners}
+              for cell in datasheet_figures.CLAMPS}
+    states["ev_clamp_fb_dh"][SLOW] = refused
+    attempts = [attempt(number, 15.0 + number, 18.0 + number, 15.5 + number, 18.5 + number) for number in range(1, 7)]
+    for item in attempts:
+        item.update(change=f"change {item['number']}", crossings=2.0)
+    return {
+        "values": values, "pad": {("leak", "na"): {TYP: 0.0166, SLOW: 5.49}}, "corners": corners, "runs": datasheet_figures.RUNS,
+        "run": {"version": "1.6c", "verdict": "open", "date": "2026-12-20"},
+        "sources": {cell: {corner: "schematic" if cell != "ev_clamp_rc_dh" else "extracted" for corner in corners}
+                    for cell in datasheet_figures.CLAMPS},
+        "sizes": {"ev_clamp_rc_dh": (86.4, 7.56), "ev_clamp_rc_dh_x2": (172.8, 7.56), "ev_clamp_fb_dh": (90.24, 7.56)},
+        "pad_size": (80.0, 180.0), "hand": 28.92,
+        "devices": {cell: [("XMclamp", "sg13_lv_nmos", "w 62.4 um, l 0.13 um, 24 fingers")] for cell in datasheet_figures.CLAMPS},
+        "states": states, "limits": [("pulse_rc_x2", "pulse.ev_clamp_rc_dh_x2_ion_ma", "at least 20", "locked")],
+        "attempts": attempts, "drawn": 6, "version": "1.6c", "dates": "2026-12-20", "target_ma": 20.0,
+        "study": {corner: {cell: {"ion_ma": 30.0, "hold_ns": 120.0} for cell in datasheet_figures.CLAMPS} for corner in corners},
+        "untriggered": {
+            "ev_clamp_ggn_dh": {(bench, suffix): {TYP: 1.0 + index, SLOW: 5.0 + index}
+                                for index, (bench, suffix, _, _) in enumerate(datasheet_figures.GROUNDED_ROWS)},
+            "ev_scr_qn_dh": {("leak", "na"): {TYP: 1.06, SLOW: 8.6}, ("ramp", "ipk_ua"): {TYP: 0.003, SLOW: 0.01}}},
+        "grounded_size": (60.0, 7.56), "grounded_salblock": 3.0,
+        "grounded_devices": [("XMclamp", "sg13_lv_nmos", "w 52.8 um, l 0.13 um, 24 fingers")],
+        "scr_size": (11.52, 7.56), "scr_devices": [("XMdummy", "sg13_lv_nmos", "w 18.98 um, l 0.13 um, 2 fingers")],
+    }
+
+
+def table_row(text, first):
+    """The cells of the one table row that begins with the given words, cut where the rule above cuts."""
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.startswith(first)]
+    assert len(found) == 1, first
+    rule = next(lines[index] for index in range(found[0], -1, -1) if set(lines[index]) == {"=", " "})
+    starts = [index for index, mark in enumerate(rule) if mark == "=" and (index == 0 or rule[index - 1] == " ")]
+    ends = starts[1:] + [None]
+    return [lines[found[0]][start:end].strip() for start, end in zip(starts, ends)]
+
+
+def prose(text):
+    return " ".join(text.split())
+
+
+def test_report_holds_every_clamp_and_the_pad():
+    text = datasheet_report.report(report_data())
+    for cell in datasheet_figures.CLAMPS:
+        assert f"\n{cell}\n{'-' * len(cell)}\n" in text
+    assert table_row(text, "figure ")[2:] == [f"{cell}, {corner}" for cell in (*datasheet_figures.CLAMPS, "pad clamp")
+                                              for corner in ("typ", "slow")]
+    assert ("ev_clamp_rc_dh on the netlist that signoff extract wrote, and ev_clamp_rc_dh_x2 and ev_clamp_fb_dh on "
+            "their schematics") in prose(text)
+    assert ".. image:: ev_clamp_rc_dh_pulse.png" in text and ".. image:: ev_clamp_fb_dh_pulse.png" in text
+
+
+def test_report_gives_the_reason_in_place_of_a_figure():
+    text = datasheet_report.report(report_data())
+    assert table_row(text, "peak current in the first 30 ns, 10 ns edge")[2:] == [
+        "10", "10", "11", "11", "12", "1 uA guard", "not run", "not run"]
+    assert table_row(text, "R_on, VDD over the peak current")[2:] == [
+        "117", "117", "117", "117", "117", "1 uA guard", "not run", "not run"]
+    assert table_row(text, "off-state supply current at 1.2 V")[-2:] == ["0.0166", "5.49"]
+    assert "ev_clamp_fb_dh drew 3.2 uA in the 5 us before the edge of the pulse bench" in prose(text)
+    assert " nan" not in text
+
+
+def test_report_r_on_times_area():
+    text = datasheet_report.report(report_data())
+    assert table_row(text, "R_on times area")[2:6] == [f"{116.7 * area:.0f}" for area in (86.4 * 7.56, 86.4 * 7.56,
+                                                                                        172.8 * 7.56, 172.8 * 7.56)]
+
+
+def test_report_names_the_drawn_attempt():
+    text = datasheet_report.report(report_data())
+    assert "Attempt 6 gives the highest least ion over both edges and both corners, 21.00 mA, and is the one drawn" in prose(text)
+    assert "Attempts 5 and 6 reach 20 mA at every edge and corner." in prose(text)
+    assert table_row(text, "6 ") == ["6", "change 6", "21.00", "24.00", "21.50", "24.50", "2", "21.00", "yes, highest least ion"]
+    assert table_row(text, "5 ")[-1] == "no"
+    assert "are those of attempt 6 below, the stand-in that gave the highest least ion." in prose(text)
+
+
+def test_report_says_when_no_attempt_reaches_the_rows():
+    data = report_data()
+    data["target_ma"] = 21.5
+    assert "None reaches 21.5 mA at every edge and corner" in prose(datasheet_report.report(data))
+
+
+def test_report_says_when_the_drawn_attempt_is_not_the_best():
+    data = report_data()
+    data["drawn"] = 3
+    text = datasheet_report.report(data)
+    assert "while cells/ev_clamp_rc_dh_x2.spice holds attempt 3" in prose(text)
+    assert "are those of attempt 3 below." in prose(text)
+    assert table_row(text, "3 ")[-1] == "yes"
+    assert table_row(text, "6 ")[-1] == "no"
+
+
+def test_unknown_argument_fails():
+    with pytest.raises(EvracError, match="^argument: '--lef', allowed: --runs FOLDER"):
+        datasheet_main.arguments(["--lef", "x.lef"])
+
+
+def test_grounded_gate_figures_stand_in_their_corner_columns():
+    text = datasheet_report.report(report_data())
+    assert table_row(text, "leakage at 1.2 V") == ["leakage at 1.2 V", "nA", "1", "5", "1.06", "8.6"]
+    assert table_row(text, "kit models: VDD peak, 1 ns edge") == ["kit models: VDD peak, 1 ns edge", "V", "6", "10",
+                                                                  "not run", "not run"]
+    assert "24 sites of ev_dh_site" in text and "\nev_scr_qn_dh\n------------\n" in text
+    assert "ev_clamp_ggn_dh" in text and "125 sites of ev_dh_site" in text
+    assert "Every drain finger carries 3 um of SalBlock" in " ".join(text.split())
+
+
+def test_grounded_gate_without_a_figure_fails(monkeypatch, tmp_path):
+    folder = tmp_path / "spec" / "leak" / f"{TYP}_vdd_1.2"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("ev_clamp_rc_dh_na = 2.5\n")
+    with pytest.raises(EvracError, match="^runs: bench leak at .* printed no ev_clamp_ggn_dh_na"):
+        datasheet_figures.cell_figure("leak", datasheet_figures.GROUNDED, "na", TYP, tmp_path)

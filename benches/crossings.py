@@ -5,13 +5,16 @@ from pathlib import Path
 
 LEVEL = 5e-3
 
+# the decks' edge comes at 20 us, and their figures are read in the 400 ns after it
+WINDOW_END_S = 20.4e-6
+
 
 class Garbled(Exception):
     pass
 
 
 def read(path):
-    """Time and current pairs as ngspice's wrdata writes them."""
+    """Time and value pairs as ngspice's wrdata writes them."""
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as problem:
@@ -35,10 +38,34 @@ def read(path):
     return points
 
 
-def crossings(points, level=LEVEL):
-    """How often the current passes the level, either way; a current at the level is not above it."""
-    above = [current > level for _, current in points]
+def crossings(points, level=LEVEL, end=WINDOW_END_S):
+    """How often the current passes the level up to the window's end, either way; a current at the level is not above it."""
+    above = [current > level for time, current in points if time <= end]
     return sum(1 for before, after in zip(above, above[1:]) if before != after)
+
+
+def on_time(points, level=LEVEL):
+    """The time the current spends above the level over the whole run, each pass placed on a straight line between
+    the samples either side of it."""
+    total = 0.0
+    for (t0, i0), (t1, i1) in zip(points, points[1:]):
+        if i0 > level and i1 > level:
+            total += t1 - t0
+        elif (i0 > level) != (i1 > level):
+            passed = t0 + (level - i0) / (i1 - i0) * (t1 - t0)
+            total += (t1 - passed) if i1 > level else (passed - t0)
+    return total
+
+
+def release(points, vdd, level=LEVEL):
+    """The peak VDD from the last fall of the current through the level to the end of the run, or None where the
+    current never falls through it, or is still above it at the end."""
+    falls = [after[0] for before, after in zip(points, points[1:]) if before[1] > level >= after[1]]
+    if not falls or points[-1][1] > level:
+        return None
+    if [time for time, _ in vdd] != [time for time, _ in points]:
+        raise Garbled("its VDD is written at other times than its current")
+    return max(volts for time, volts in vdd if time >= falls[-1])
 
 
 def main():
@@ -52,14 +79,25 @@ def main():
         sys.exit(f"error: SIGNOFF_DIR: {folder} holds no CELL.current, allowed: the folder of a pulse or edge run")
 
     # every file is read before any figure is printed, so a garbled one leaves no partial set
-    counts = {}
+    counts, releases = {}, {}
     for path in waves:
         try:
-            counts[path.stem] = crossings(read(path))
+            points = read(path)
+            counts[path.stem] = crossings(points)
         except Garbled as problem:
             sys.exit(f"error: {path.name}: {problem}, allowed: lines of time and current as wrdata writes them")
+        volts = path.with_suffix(".vdd")
+        if volts.exists():
+            try:
+                releases[path.stem] = on_time(points), release(points, read(volts))
+            except Garbled as problem:
+                sys.exit(f"error: {volts.name}: {problem}, allowed: lines of time and VDD at the current's times")
     for cell, count in counts.items():
         print(f"{cell}_crossings = {count}")
+    for cell, (on, peak) in releases.items():
+        print(f"{cell}_on_ns = {on * 1e9:.6g}")
+        print(f"{cell}_release_v = {peak:.6g}" if peak is not None else f"{cell}: no release, its current never falls "
+              "through 5 mA or is still above it at the end of the run")
     return 0
 
 

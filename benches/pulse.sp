@@ -24,11 +24,14 @@ Rev_clamp_ggn_dh esd_ev_clamp_ggn_dh source_ev_clamp_ggn_dh 50
 Vsense_ev_clamp_ggn_dh source_ev_clamp_ggn_dh vdd_ev_clamp_ggn_dh 0
 Xev_clamp_ggn_dh vdd_ev_clamp_ggn_dh 0 ev_clamp_ggn_dh
 
-.tran 0.1n 20.4u 0 1n
+* the run goes on to 24 us, past the x2's timer at every corner, so that its release is seen;
+* every other figure is read in the 400 ns after the edge
+.tran 0.1n 24u 0 1n
 
 * a cell drawing over 1 uA in the last 5 us before the edge gets no figure; hold counts every
 * interval above 5 mA, so a clamp that toggles is not credited with the gaps, and
-* crossings.py counts the passes through 5 mA from the current written out
+* crossings.py counts the passes through 5 mA from the current written out, and reads the peak VDD
+* after the last fall through 5 mA, the release
 .control
 run
 foreach cell ev_clamp_rc_dh ev_clamp_rc_dh_x2 ev_clamp_fb_dh ev_clamp_ggn_dh
@@ -48,6 +51,7 @@ foreach cell ev_clamp_rc_dh ev_clamp_rc_dh_x2 ev_clamp_fb_dh ev_clamp_ggn_dh
     echo {$cell}_hold_ns = $&hold_ns
     let written = i(Vsense_$cell) * (time ge 20u)
     wrdata {$cell}.current written
+    wrdata {$cell}.vdd v(vdd_$cell)
   end
 end
 * without quit, batch mode runs the transient a second time

@@ -15,9 +15,9 @@ export ADDITIONAL_SLOW_LIBS = $(EVRAC_ROOT)/lib/evrac_slow_1p08V_125C.lib
 export ADDITIONAL_GDS = $(foreach cell,$(EVRAC_CELLS),$(EVRAC_ROOT)/build/gds/$(cell).gds)
 export ADDITIONAL_SITES = ev_dh_site
 
-# 39 rows of CoreSite, 19 double-height rows
-export DIE_AREA = 0 0 345.6 190
-export CORE_AREA = 20.16 22.68 325.44 166.32
+# 39 rows of CoreSite, 19 double-height rows, wide enough for the group of ev_clamp_rc_dh_x2
+export DIE_AREA = 0 0 432 190
+export CORE_AREA = 20.16 22.68 411.84 166.32
 
 # clamp groups go in before global placement
 export TAPCELL_TCL = $(EVRAC_ROOT)/block/place_clamps.tcl

@@ -21,10 +21,9 @@ MASTERS = ("ev_clamp_rc_dh", "ev_scr_qn_dh", "ev_clamp_fb_dh", "ev_clamp_ggn_dh"
 NEIGHBOURS = ("ev_tap_dh", "ev_decap_dh")
 
 # row pairs and sites by which the lowest group moves onto logic, found by trying moves on the routed block: the
-# groups of ev_clamp_ggn_dh have clamp groups above and below, and the lowest of ev_scr_qn_dh has no logic on its
-# left or in its column, so it moves right along its own row
-MOVES = {"ev_clamp_rc_dh": (2, 0), "ev_scr_qn_dh": (0, 12), "ev_clamp_fb_dh": (2, 0), "ev_clamp_ggn_dh": (-6, 0),
-         "ev_clamp_rc_dh_x2": (-2, 0)}
+# placer keeps the logic right of about 212 um, so every group but the x2's, which spans the core, moves right
+MOVES = {"ev_clamp_rc_dh": (2, 200), "ev_scr_qn_dh": (-2, 350), "ev_clamp_fb_dh": (-4, 150), "ev_clamp_ggn_dh": (-4, 300),
+         "ev_clamp_rc_dh_x2": (2, 0)}
 
 
 @pytest.fixture(scope="module")
@@ -197,9 +196,9 @@ def test_group_moved_next_to_logic_fails(routed, tmp_path, master):
 # place_clamps.tcl on the block's floorplan, with stand-in clamps
 
 STAND_INS = {
-    # 612 sites is the widest clamp whose group fits the 636-site core
-    "ev_clamp_wide_dh": (293.76, None),
-    "ev_clamp_wider_dh": (294.24, None),
+    # 792 sites is the widest clamp whose group fits the 816-site core
+    "ev_clamp_wide_dh": (380.16, None),
+    "ev_clamp_wider_dh": (380.64, None),
     "ev_clamp_odd_dh": (86.5, None),
     # a group that fits one stripe pitch of 157.5 sites
     "ev_clamp_narrow_dh": (50.4, None),
@@ -247,7 +246,7 @@ def place_clamps(tmp_path, clamp_rows):
                                           ("17", "ev_clamp_rc_dh", "180", "2", "20.16")]),
     ("3 ev_clamp_rc_dh 6 ev_clamp_rc_dh", [("3", "ev_clamp_rc_dh", "180", "2", "20.16"),
                                           ("6", "ev_clamp_rc_dh", "180", "2", "20.16")]),
-    ("3 ev_clamp_wide_dh", [("3", "ev_clamp_wide_dh", "612", "1", "0.48")]),
+    ("3 ev_clamp_wide_dh", [("3", "ev_clamp_wide_dh", "792", "1", "0.48")]),
     ("3 ev_clamp_gap_dh", [("3", "ev_clamp_gap_dh", "180", "2", "9.12")]),
     ("3 ev_clamp_apart_dh", [("3", "ev_clamp_apart_dh", "180", "2", "20.16")]),
     ("3 ev_clamp_low_dh", [("3", "ev_clamp_low_dh", "180", "2", "18.24")]),
@@ -262,7 +261,7 @@ def test_place_clamps_places(tmp_path, clamp_rows, placed):
 def test_place_clamps_steps_groups_by_whole_sites(tmp_path):
     returncode, errors, found, output = place_clamps(tmp_path, "3 ev_clamp_narrow_dh")
     assert returncode == 0 and errors == [], output
-    assert found == [("3", "ev_clamp_narrow_dh", "105", "2", "20.16")]
+    assert found == [("3", "ev_clamp_narrow_dh", "105", "3", "20.16")]
     apart = float(re.search(r"ev_clamp_narrow_dh .* (\S+) um apart", output).group(1))
     assert apart == pytest.approx(151.2)
     assert (apart / SITE) == pytest.approx(round(apart / SITE))
@@ -270,7 +269,7 @@ def test_place_clamps_steps_groups_by_whole_sites(tmp_path):
 
 @pytest.mark.parametrize("clamp_rows, code, message", [
     ("3 ev_clamp_wider_dh", "FLW-0908",
-     "place_clamps: ev_clamp_wider_dh is 613 sites wide, allowed: at most 612 sites (293.76 um) to fit the core with its guards"),
+     "place_clamps: ev_clamp_wider_dh is 793 sites wide, allowed: at most 792 sites (380.16 um) to fit the core with its guards"),
     ("3 ev_clamp_odd_dh", "FLW-0907", "place_clamps: ev_clamp_odd_dh is 86.5 um wide, allowed: whole sites of 0.48 um"),
     ("3 ev_clamp_nogap_dh", "FLW-0909",
      "place_clamps: ev_clamp_nogap_dh has Metal2 or above under a stripe's via stack wherever it stands, "

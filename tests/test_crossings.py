@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from test_benches import CLAMPS, run, switched
+from test_benches import CLAMPS, FIGURE, every, run, switched
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "crossings.py"
@@ -20,6 +20,10 @@ spec.loader.exec_module(crossings)
 def post(folder):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+
+
+def passes(result):
+    return [line for line in result.stdout.splitlines() if "_crossings = " in line]
 
 
 def wave(folder, cell, text):
@@ -43,14 +47,14 @@ def test_counts_each_cell_on_its_own(tmp_path, bench, netlists):
     result = post(tmp_path)
     assert result.returncode == 0, result.stderr
     counts = {ONCE: 1, TWICE: 2, THRICE: 3}
-    assert sorted(result.stdout.splitlines()) == sorted(f"{cell}_crossings = {counts[netlist]}" for cell, netlist in zip(CLAMPS, netlists))
+    assert sorted(passes(result)) == sorted(f"{cell}_crossings = {counts[netlist]}" for cell, netlist in zip(CLAMPS, netlists))
 
 
 def test_passes_before_the_guard_window_are_not_counted(tmp_path):
     # 8 mA from 10 to 14.9 us, then on at the edge and off 100 ns later
     run(tmp_path, "pulse", {cell: switched(100, -10e-6, -5.1e-6, 0, 100e-9) for cell in CLAMPS})
     result = post(tmp_path)
-    assert result.stdout.splitlines() == [f"{cell}_crossings = 2" for cell in sorted(CLAMPS)]
+    assert passes(result) == [f"{cell}_crossings = 2" for cell in sorted(CLAMPS)]
 
 
 def test_reads_wrdata_lines(tmp_path):
@@ -120,3 +124,73 @@ def test_unset_run_folder_fails():
     result = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert result.stderr.splitlines() == ["error: SIGNOFF_DIR: not set, allowed: the run folder that signoff gives a post step"]
+
+
+# the release and the on-time, read over the whole run
+
+def test_passes_after_the_window_are_not_counted():
+    points = [[20e-6, 6e-3], [20.39e-6, 6e-3], [20.41e-6, 1e-3], [21e-6, 6e-3]]
+    assert crossings.crossings(points) == 0
+    assert crossings.crossings(points, end=21e-6) == 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_release_is_the_peak_vdd_after_the_last_fall(order):
+    points = [[0, 0], [1e-9, 6e-3], [2e-9, 1e-3], [3e-9, 6e-3], [4e-9, 1e-3], [5e-9, 1e-3], [6e-9, 1e-3]]
+    after = [1.3, 1.25][::order]
+    vdd = [[0, 1.2], [1e-9, 2.0], [2e-9, 1.9], [3e-9, 1.0], [4e-9, 1.1], [5e-9, after[0]], [6e-9, after[1]]]
+    assert crossings.release(points, vdd) == 1.3
+
+
+@pytest.mark.parametrize("current, found", [("5e-3", 1.4), ("5.000001e-3", None)])
+def test_release_falls_to_the_level_itself(current, found):
+    points = [[0, 6e-3], [1e-9, float(current)], [2e-9, float(current)]]
+    assert crossings.release(points, [[0, 1.0], [1e-9, 1.4], [2e-9, 1.2]]) == found
+
+
+@pytest.mark.parametrize("points", [[[0, 1e-3], [1e-9, 2e-3]], [[0, 1e-3], [1e-9, 6e-3], [2e-9, 1e-3], [3e-9, 6e-3]]])
+def test_no_release_when_never_on_or_still_on(points):
+    assert crossings.release(points, [[time, 1.2] for time, _ in points]) is None
+
+
+def test_release_with_vdd_at_other_times_fails():
+    with pytest.raises(crossings.Garbled, match="its VDD is written at other times than its current"):
+        crossings.release([[0, 6e-3], [1e-9, 1e-3]], [[0, 1.2], [2e-9, 1.2]])
+
+
+def test_on_time_places_each_pass_between_its_samples():
+    # up through 5 mA a quarter into the first step, at 1 ns, down through it three quarters into the third, at 11 ns
+    points = [[0, 4e-3], [4e-9, 8e-3], [8e-9, 8e-3], [12e-9, 4e-3], [16e-9, 4e-3]]
+    assert crossings.on_time(points) == pytest.approx(10e-9)
+    assert crossings.on_time([[0, 5e-3], [1e-9, 5e-3]]) == 0.0
+    assert crossings.on_time([[0, 5.000001e-3], [1e-9, 5.000001e-3]]) == pytest.approx(1e-9)
+
+
+def test_pulse_post_step_against_the_decks_own_hold_and_the_source(tmp_path):
+    # on at the edge, off 300 ns later: once off, VDD is the source's 1.2 V, since no current crosses its 50 ohm
+    deck, figures = run(tmp_path, "pulse", every(switched(100, 0, 300e-9)))
+    assert deck.returncode == 0, deck.stderr
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    for cell in CLAMPS:
+        assert found[f"{cell}_on_ns"] == pytest.approx(figures[f"{cell}_hold_ns"], abs=1.0)
+        assert found[f"{cell}_release_v"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_pulse_post_step_names_a_clamp_still_on_at_the_end(tmp_path):
+    run(tmp_path, "pulse", every(switched(100, 0)))
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    for cell in CLAMPS:
+        assert f"{cell}: no release, its current never falls through 5 mA or is still above it at the end of the run" in result.stdout
+
+
+def test_garbled_vdd_file_fails_in_one_line(tmp_path):
+    wave(tmp_path, "ev_clamp_rc_dh", "0 6e-3\n1e-9 1e-3\n")
+    (tmp_path / "ev_clamp_rc_dh.vdd").write_text("0 1.2\n1e-9\n")
+    result = post(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.splitlines() == ["error: ev_clamp_rc_dh.vdd: line 2 is not two numbers, allowed: lines of time and "
+                                          "VDD at the current's times"]

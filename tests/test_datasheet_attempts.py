@@ -129,8 +129,8 @@ def test_attempt_config_with_a_missing_schematic_fails(tmp_path):
         datasheet_attempts.attempt_config(1, stand_in(tmp_path, 1, "* x2 attempt 1: a"), tmp_path / "1", base, cells)
 
 
-def attempt_runs(root, ion, passes):
-    """Fake pulse and edge runs of the x2: ion and crossings by (bench, corner)."""
+def attempt_runs(root, ion, passes, release="ev_clamp_rc_dh_x2_on_ns = 480\nev_clamp_rc_dh_x2_release_v = 1.2\n"):
+    """Fake pulse and edge runs of the x2: ion and crossings by (bench, corner), and the pulse's release."""
     runs = {}
     for bench in ("pulse", "edge"):
         runs[bench] = root / bench
@@ -138,7 +138,10 @@ def attempt_runs(root, ion, passes):
             value = ion[bench, corner]
             text = (f"ev_clamp_rc_dh_x2_ion_ma = {value}\n" if value is not None else
                     "ev_clamp_rc_dh_x2_before_a=  2.0e-06 at=  1.9e-05\nev_clamp_rc_dh_x2 draws over 1 uA before the edge: no figure\n")
-            write_run(runs[bench], bench, corner, text, post="" if value is None else f"ev_clamp_rc_dh_x2_crossings = {passes[bench, corner]}\n")
+            post = "" if value is None else f"ev_clamp_rc_dh_x2_crossings = {passes[bench, corner]}\n"
+            if bench == "pulse" and value is not None:
+                post += release
+            write_run(runs[bench], bench, corner, text, post=post)
     return runs
 
 
@@ -186,3 +189,66 @@ def test_best_attempt_of_none_fails():
     refused = Refusal("ev_clamp_rc_dh_x2", "edge", SLOW, "refused")
     with pytest.raises(EvracError, match="^attempts: none printed ion"):
         datasheet_attempts.best_attempt([attempt(1, 30.0, 30.0, 30.0, refused)])
+
+
+def test_attempt_without_a_release_reads_no_release(tmp_path):
+    ion = {("pulse", TYP): 30.2, ("pulse", SLOW): 28.6, ("edge", TYP): 30.2, ("edge", SLOW): 28.6}
+    words = "ev_clamp_rc_dh_x2: no release, its current never falls through 5 mA or is still above it at the end of the run\n"
+    found = datasheet_attempts.attempt_figures(attempt_runs(tmp_path, ion, dict.fromkeys(ion, 1), release=words), [TYP, SLOW])
+    assert found["values"]["pulse", "release_v", TYP] == datasheet_figures.NO_RELEASE
+    assert found["values"]["pulse", "release_v", SLOW] == datasheet_figures.NO_RELEASE
+
+
+def test_attempt_with_a_garbled_release_fails(tmp_path):
+    ion = {("pulse", TYP): 30.2, ("pulse", SLOW): 28.6, ("edge", TYP): 30.2, ("edge", SLOW): 28.6}
+    with pytest.raises(EvracError, match="printed ev_clamp_rc_dh_x2_release_v as 'high'"):
+        datasheet_attempts.attempt_figures(attempt_runs(tmp_path, ion, dict.fromkeys(ion, 1),
+                                                        release="ev_clamp_rc_dh_x2_release_v = high\n"), [TYP, SLOW])
+
+
+# rows that an attempt meets
+
+ROWS = {("pulse", "ion_ma"): [("pulse_rc_x2", 20, None, None)],
+        ("leak", "na"): [("leak_rc_x2_typ", None, 10, [TYP]), ("leak_rc_x2_slow", None, 100, [SLOW])]}
+
+
+def values_of(ion_typ=30.0, leak_typ=5.0, leak_slow=40.0):
+    return {("pulse", "ion_ma", TYP): ion_typ, ("pulse", "ion_ma", SLOW): 28.0,
+            ("leak", "na", TYP): leak_typ, ("leak", "na", SLOW): leak_slow}
+
+
+@pytest.mark.parametrize("ion, missed", [(20.0, []), (19.99, ["pulse_rc_x2"])])
+def test_misses_a_min_just_past_it(ion, missed):
+    assert datasheet_figures.misses(values_of(ion_typ=ion), ROWS, [TYP, SLOW]) == missed
+
+
+@pytest.mark.parametrize("leak_typ, leak_slow, missed", [(10.0, 100.0, []), (10.01, 40.0, ["leak_rc_x2_typ"]),
+                                                         (40.0, 5.0, ["leak_rc_x2_typ"]), (5.0, 100.01, ["leak_rc_x2_slow"])])
+def test_misses_a_max_at_its_own_corner_only(leak_typ, leak_slow, missed):
+    assert datasheet_figures.misses(values_of(leak_typ=leak_typ, leak_slow=leak_slow), ROWS, [TYP, SLOW]) == missed
+
+
+def test_a_withheld_or_missing_figure_misses():
+    values = values_of()
+    values["pulse", "ion_ma", SLOW] = Refusal("ev_clamp_rc_dh_x2", "pulse", SLOW, "refused")
+    del values["leak", "na", TYP]
+    assert datasheet_figures.misses(values, ROWS, [TYP, SLOW]) == ["leak_rc_x2_typ", "pulse_rc_x2"]
+
+
+def test_bounds_of_the_x2_leave_out_stretch_rows(tmp_path):
+    locked = tmp_path / "locked.toml"
+    locked.write_text('[[spec]]\nname = "pulse_rc_x2"\nfigure = "pulse.ev_clamp_rc_dh_x2_ion_ma"\nmin = 20\n'
+                      '[[spec]]\nname = "pulse_rc"\nfigure = "pulse.ev_clamp_rc_dh_ion_ma"\nmin = 10\n')
+    project = tmp_path / "project.toml"
+    project.write_text('[[spec]]\nname = "release_rc_x2"\nfigure = "pulse.ev_clamp_rc_dh_x2_release_v"\nstretch = true\n'
+                       '[[spec]]\nname = "leak_rc_x2_typ"\nfigure = "leak.ev_clamp_rc_dh_x2_na"\nmax = 10\n'
+                       'corners = ["typ_1p20V_25C"]\n')
+    assert datasheet_figures.bounds("ev_clamp_rc_dh_x2", locked, project) == {
+        ("pulse", "ion_ma"): [("pulse_rc_x2", 20, None, None)], ("leak", "na"): [("leak_rc_x2_typ", None, 10, [TYP])]}
+
+
+def test_bounds_of_a_garbled_row_fail(tmp_path):
+    locked = tmp_path / "locked.toml"
+    locked.write_text('[[spec]]\nname = "pulse_rc_x2"\nmin = 20\n')
+    with pytest.raises(EvracError, match="^limits: .* cannot be read"):
+        datasheet_figures.bounds("ev_clamp_rc_dh_x2", locked, locked)

@@ -26,7 +26,10 @@ def report_data():
     states["ev_clamp_fb_dh"][SLOW] = refused
     attempts = [attempt(number, 15.0 + number, 18.0 + number, 15.5 + number, 18.5 + number) for number in range(1, 7)]
     for item in attempts:
-        item.update(change=f"change {item['number']}", crossings=2.0)
+        figures = {("ramp", "ipk_ua"): 0.3, ("leak", "na"): 5.5, ("tlu", "latched"): 0.0, ("pulse", "release_v"): 1.2}
+        item.update(change=f"change {item['number']}", crossings=2.0,
+                    values={(bench, suffix, corner): value for (bench, suffix), value in figures.items() for corner in corners},
+                    misses=[] if item["number"] >= 5 else ["edge_rc_x2", "pulse_rc_x2"])
     return {
         "values": values, "pad": {("leak", "na"): {TYP: 0.0166, SLOW: 5.49}}, "corners": corners, "runs": datasheet_figures.RUNS,
         "run": {"version": "1.6c", "verdict": "open", "date": "2026-12-20"},
@@ -48,15 +51,20 @@ def report_data():
     }
 
 
-def table_row(text, first):
-    """The cells of the one table row that begins with the given words, cut where the rule above cuts."""
+def table_row(text, first, which=None):
+    """The cells of the one table row that begins with the given words, or of the which-th such row counted from 1,
+    cut where the rule above cuts."""
     lines = text.splitlines()
     found = [index for index, line in enumerate(lines) if line.startswith(first)]
-    assert len(found) == 1, first
-    rule = next(lines[index] for index in range(found[0], -1, -1) if set(lines[index]) == {"=", " "})
+    if which is None:
+        assert len(found) == 1, first
+        which = 1
+    assert len(found) >= which, first
+    row = found[which - 1]
+    rule = next(lines[index] for index in range(row, -1, -1) if set(lines[index]) == {"=", " "})
     starts = [index for index, mark in enumerate(rule) if mark == "=" and (index == 0 or rule[index - 1] == " ")]
     ends = starts[1:] + [None]
-    return [lines[found[0]][start:end].strip() for start, end in zip(starts, ends)]
+    return [lines[row][start:end].strip() for start, end in zip(starts, ends)]
 
 
 def prose(text):
@@ -93,27 +101,34 @@ def test_report_r_on_times_area():
 
 def test_report_names_the_drawn_attempt():
     text = datasheet_report.report(report_data())
-    assert "Attempt 6 gives the highest least ion over both edges and both corners, 21.00 mA, and is the one drawn" in prose(text)
-    assert "Attempts 5 and 6 reach 20 mA at every edge and corner." in prose(text)
-    assert table_row(text, "6 ") == ["6", "change 6", "21.00", "24.00", "21.50", "24.50", "2", "21.00", "yes, highest least ion"]
-    assert table_row(text, "5 ")[-1] == "no"
-    assert "are those of attempt 6 below, the stand-in that gave the highest least ion." in prose(text)
+    assert ("Attempts 5 and 6 meet every row of the x2 at both corners, and of them attempt 6 gives the highest least "
+            "ion, 21.00 mA. cells/ev_clamp_rc_dh_x2.spice holds attempt 6.") in prose(text)
+    assert table_row(text, "6 ", 1) == ["6", "change 6", "21.00", "24.00", "21.50", "24.50", "2", "21.00", "yes"]
+    assert table_row(text, "5 ", 1)[-1] == "no"
+    assert table_row(text, "6 ", 2)[-1] == "yes"
+    assert table_row(text, "4 ", 2) == ["4", "0.300", "0.300", "5.50", "5.50", "0", "0", "1.200", "1.200",
+                                        "no: edge_rc_x2, pulse_rc_x2"]
+    assert "It is attempt 6 below." in prose(text)
 
 
-def test_report_says_when_no_attempt_reaches_the_rows():
+def test_report_says_when_no_attempt_meets_the_rows():
     data = report_data()
-    data["target_ma"] = 21.5
-    assert "None reaches 21.5 mA at every edge and corner" in prose(datasheet_report.report(data))
+    for item in data["attempts"]:
+        item["misses"] = ["tlu_rc_x2"]
+    text = prose(datasheet_report.report(data))
+    assert "No attempt meets every row of the x2 at both corners, and cells/ev_clamp_rc_dh_x2.spice holds attempt 6." in text
+    assert "None of the stable triggers reaches 20 mA at every edge and corner" in text
 
 
-def test_report_says_when_the_drawn_attempt_is_not_the_best():
+def test_report_says_when_the_drawn_attempt_misses_a_row():
     data = report_data()
     data["drawn"] = 3
     text = datasheet_report.report(data)
-    assert "while cells/ev_clamp_rc_dh_x2.spice holds attempt 3" in prose(text)
-    assert "are those of attempt 3 below." in prose(text)
-    assert table_row(text, "3 ")[-1] == "yes"
-    assert table_row(text, "6 ")[-1] == "no"
+    assert "cells/ev_clamp_rc_dh_x2.spice holds attempt 3, which does not meet every row." in prose(text)
+    assert "It is attempt 3 below." in prose(text)
+    assert table_row(text, "3 ", 1)[-1] == "yes"
+    assert table_row(text, "6 ", 1)[-1] == "no"
+    assert table_row(text, "3 ", 2)[-1] == "no: edge_rc_x2, pulse_rc_x2"
 
 
 def test_unknown_argument_fails():

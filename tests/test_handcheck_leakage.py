@@ -173,7 +173,7 @@ def test_inverter_pmos():
 
 
 def test_inverter_pmos_of_schematic():
-    assert leakage.inverter_pmos((ROOT / "cells" / "ev_clamp_rc_dh_x2.spice").read_text()) == (32, 2.09, 0.13)
+    assert leakage.inverter_pmos((ROOT / "cells" / "ev_clamp_rc_dh_x2.spice").read_text()) == (8, 2.09, 0.13)
 
 
 def test_netlist_without_inverter_pmos_fails():
@@ -313,7 +313,7 @@ def test_clamp_liberty(leakage_figures):
 
 def test_clamp_x2_leakage(leakage_figures):
     figures = leakage_figures["double"]
-    assert figures["inverter"]["extra_um"] == pytest.approx(66.88 - 2 * 8.36)
+    assert figures["inverter"]["extra_um"] == pytest.approx(16.72 - 2 * 8.36)
     assert set(figures["corners"]) == {"typ_1p20V_25C", "slow_1p08V_125C"}
     for corner in figures["corners"].values():
         assert PAIR_BAND[0] <= corner["ratio"] <= PAIR_BAND[1]

@@ -75,12 +75,13 @@ def test_default_labels_one_vdd_two_vss(name):
     assert [text for text in labels(cell) if text in ("VDD", "VSS")] == ["VDD", "VSS", "VSS"]
 
 
-@pytest.mark.parametrize("name", ["ev_clamp_rc_dh", "ev_clamp_rc_dh_x2", "ev_clamp_fb_dh"])
+@pytest.mark.parametrize("name, probes", [("ev_clamp_rc_dh", ["gate", "rc"]), ("ev_clamp_rc_dh_x2", ["arm", "gate", "rc"]),
+                                          ("ev_clamp_fb_dh", ["gate", "rc"])])
 @pytest.mark.parametrize("nf", ["1", "24"])
-def test_clamp_labels_its_probes(name, nf):
+def test_clamp_labels_its_probes(name, probes, nf):
     layout = fresh_layout()
     cell = evrac.place(layout, name, nf=nf)
-    assert labels(cell) == ["VDD", "VSS", "VSS", "gate", "rc"]
+    assert labels(cell) == ["VDD", "VSS", "VSS", *probes]
 
 
 @pytest.mark.parametrize("nf", ["1", "2", "24"])
@@ -107,7 +108,7 @@ def test_scr_width_either_side_of_its_least(sites, refused):
         assert boundary(cell)[2] == pytest.approx(int(sites) * SITE_WIDTH)
 
 
-@pytest.mark.parametrize("name, sites", [("ev_clamp_rc_dh", 180), ("ev_clamp_rc_dh_x2", 372), ("ev_clamp_fb_dh", 218),
+@pytest.mark.parametrize("name, sites", [("ev_clamp_rc_dh", 180), ("ev_clamp_rc_dh_x2", 687), ("ev_clamp_fb_dh", 218),
                                          ("ev_clamp_ggn_dh", 125), ("ev_scr_qn_dh", 24)])
 def test_clamp_default_width(name, sites):
     assert CELLS[name].width_sites({}) == sites

@@ -393,3 +393,16 @@ def test_cell_lines_without_results_of_a_cell_fail():
 def test_bench_command_takes_no_arguments():
     with pytest.raises(tech.EvracError, match=r"^arguments: study, allowed: none$"):
         tlu_bench.main(["study"])
+
+
+# a release shorter than the supply's ring (design review, finding 16)
+
+@pytest.mark.parametrize("name, latched", [("short_release", True), ("long_release", False)])
+def test_release_shorter_than_the_ring_latches_again(tmp_path, name, latched):
+    corner = spice.corners()["typ_1p20V_25C"]
+    netlist = ROOT / "tests" / "cases" / "tlu" / f"{name}.spice"
+    point = tlu_bench.grid_points(name, netlist, "typ", tlu_bench.header(corner), corner["vdd"], tlu_bench.BENCH_OHMS,
+                                  tmp_path / "runs", levels=[3])[0]
+    result = tlu_bench.run_point(point)
+    assert result["latched"] is latched
+    assert result["vddmax"] > 2.0

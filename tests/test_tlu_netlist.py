@@ -166,6 +166,9 @@ def test_the_extracted_clamps_keep_their_sums(extracted):
         merged = tlu_netlist.merge_parallel(text)
         if cell == tlu_study.SCR:
             assert len(instances(merged)) == 1 < len(instances(text)) == 2
+        elif cell == "ev_clamp_rc_dh_x2":
+            # its monostable adds four transistors, a capacitor and the four bodies of its timer's rppd
+            assert len(instances(merged)) <= 18 < len(instances(text))
         else:
             assert len(instances(merged)) <= 12 < len(instances(text))
         assert totals(merged) == pytest.approx(totals(text))

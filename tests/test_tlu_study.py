@@ -283,9 +283,11 @@ def test_report_names_a_latch_of_the_macromodel(tmp_path, monkeypatch):
 
 def test_report_of_the_rc_clamps_says_they_read_no_latch(tmp_path, monkeypatch):
     text, _ = report_of(tmp_path, monkeypatch, LATCHES)
-    for title in ("ev_clamp_rc_dh", "ev_clamp_rc_dh_x2"):
+    for title, words_of in (("ev_clamp_rc_dh", "has no feedback path, so it has no latching path in the kit's models"),
+                            ("ev_clamp_rc_dh_x2", "so it has one DC state at 1.2 V and its rows show whether the timer "
+                                                  "lets go after each discharge (design review, finding 16)")):
         words = " ".join(section(text, title).split())
-        assert "has no feedback path, so it has no latching path in the kit's models" in words
+        assert words_of in words
         assert "Its rows read none up to 1 kV at every corner and resistance." in words
         assert words.count("none up to 1 kV none up to 1 kV") == 20
     words = " ".join(section(text, "ev_clamp_rc_dh_x2").split())
@@ -310,11 +312,18 @@ def test_report_of_the_feedback_clamp_gives_its_levels_and_the_book(tmp_path, mo
 
 
 def test_report_names_a_latch_in_a_clamp_without_feedback(tmp_path, monkeypatch):
-    text, _ = report_of(tmp_path, monkeypatch, {**LATCHES, "ev_clamp_rc_dh_x2": (200, -500)})
-    words = " ".join(section(text, "ev_clamp_rc_dh_x2").split())
+    text, _ = report_of(tmp_path, monkeypatch, {**LATCHES, "ev_clamp_rc_dh": (200, -500)})
+    words = " ".join(section(text, "ev_clamp_rc_dh").split())
     assert "20 of its 20 rows show a latch, so its netlist must be checked for a feedback path." in words
     assert "Its rows read none" not in words
-    assert "Its rows read none up to 1 kV" in " ".join(section(text, "ev_clamp_rc_dh").split())
+    assert "Its rows read none up to 1 kV" in " ".join(section(text, "ev_clamp_rc_dh_x2").split())
+
+
+def test_report_names_a_latch_that_the_x2_timer_did_not_release(tmp_path, monkeypatch):
+    text, _ = report_of(tmp_path, monkeypatch, {**LATCHES, "ev_clamp_rc_dh_x2": (200, -500)})
+    words = " ".join(section(text, "ev_clamp_rc_dh_x2").split())
+    assert "20 of its 20 rows show a latch, so its timer did not release it." in words
+    assert "Its rows read none" not in words
 
 
 def test_report_shows_refused_rows(tmp_path, monkeypatch):

@@ -148,7 +148,7 @@ def inverter(cell, left, stage, figures):
     pmos_w = tech.snap(top - figures["pmos_low"])
     pmos_left = tech.snap(nmos_activ[2] + tech.rule("NW_d") + tech.rule("NW_c"))
     pmos = pcells.instance(cell, "mos", pmos_left, figures["pmos_low"], type="pmos", flavour="lv",
-                           w=f"{pmos_w}u", l="0.13u", nf=str(stage["pmos_nf"]), gate_contact="top",
+                           w=f"{pmos_w}u", l=f"{stage.get('pmos_l', 0.13)}u", nf=str(stage["pmos_nf"]), gate_contact="top",
                            gate_strap="right")
 
     # bar joining both devices
@@ -278,6 +278,14 @@ def build(layout, name, values, design=DESIGN):
 
 def draw_devices(cell, fingers, design):
     """Everything inside the frame; returns the cell width in sites."""
+    parts = draw_trigger(cell, fingers, design)
+    if design["feedback"]:
+        draw_feedback(cell, parts, design["feedback"])
+    return finish(cell, parts)
+
+
+def draw_trigger(cell, fingers, design):
+    """Clamp, resistor, driver, capacitor and the rc jumper; returns what later parts join."""
     plan = floorplan(fingers, design)
     figures = plan["figures"]
     top = figures["top"]
@@ -319,40 +327,49 @@ def draw_devices(cell, fingers, design):
     pad = stages[0]["input"]
     _metal(cell, (pad[0], rc_bar[1], rc_bar[2], rc_bar[3]))
     _metal(cell, (pad[0], rc_bar[1], pad[2], max(pad[1], rc_bar[3])))
-    right = tech.snap(pcells.moved(cap, cap["activ"])[2] + tech.rule("NW_d1"))
 
     # rc jumper from the resistor over the VDD rail
     size = via_size()
     via_x = tech.snap(rc_end[2] - size)
-    rc_right = max(rc_bar[2], via_x + size)
     low_via = _via(cell, via_x, tech.snap((rc_end[1] + rc_end[3] - size) / 2))
     high_via = _via(cell, via_x, tech.snap((rc_bar[1] + rc_bar[3] - size) / 2))
     _metal(cell, (via_x, low_via[1], low_via[2], high_via[3]), "Metal2")
+    return {"plan": plan, "figures": figures, "clamp": clamp_info, "resistor": res, "stages": stages, "cap": cap,
+            "rc_bar": rc_bar, "rc_via": high_via, "rc_right": max(rc_bar[2], via_x + size),
+            "right": tech.snap(pcells.moved(cap, cap["activ"])[2] + tech.rule("NW_d1")),
+            "lower_right": res["psd"][2]}
 
-    # feedback pair right of the capacitor, gates on one Metal2 line from the clamp gate
-    feedback = design["feedback"]
-    if feedback:
-        oxide_edge = tech.snap(pcells.moved(cap, cap["activ"])[2] + tech.rule("TGO_a") + tech.rule("TGO_b"))
-        nmos_left = tech.snap(oxide_edge + feedback_nmos_reach(feedback["nmos"]))
-        nmos = feedback_nmos(cell, nmos_left, feedback["nmos"], figures)
-        for drain in nmos["drains"]:
-            _metal(cell, (drain[0], rc_bar[1], drain[2], drain[3]))
-        pmos_left = tech.snap(nmos["right"] + tech.rule("NW_d") + tech.rule("NW_c1"))
-        pmos = feedback_pmos(cell, pmos_left, feedback["pmos"], figures)
-        drain = pmos["drain"]
-        rc_right = max(rc_right, drain[2])
 
-        line = clamp_info["top_via"]
-        _via(cell, tech.snap(nmos["column"][2] - size), line[1])
-        bar = pmos["bar"]
-        _metal(cell, (bar[0], bar[1], tech.snap(bar[0] + size), line[3]))
-        _via(cell, bar[0], line[1])
-        _metal(cell, (line[0], line[1], tech.snap(bar[0] + size), line[3]), "Metal2")
-        right = tech.snap(pmos["right"] + tech.rule("NW_c1") + tech.rule("NW_b"))
-    _metal(cell, (rc_bar[0], rc_bar[1], rc_right, rc_bar[3]))
+def draw_feedback(cell, parts, feedback):
+    """Feedback pair right of the capacitor, gates on one Metal2 line from the clamp gate."""
+    figures, cap, rc_bar = parts["figures"], parts["cap"], parts["rc_bar"]
+    size = via_size()
+    oxide_edge = tech.snap(pcells.moved(cap, cap["activ"])[2] + tech.rule("TGO_a") + tech.rule("TGO_b"))
+    nmos_left = tech.snap(oxide_edge + feedback_nmos_reach(feedback["nmos"]))
+    nmos = feedback_nmos(cell, nmos_left, feedback["nmos"], figures)
+    for drain in nmos["drains"]:
+        _metal(cell, (drain[0], rc_bar[1], drain[2], drain[3]))
+    pmos_left = tech.snap(nmos["right"] + tech.rule("NW_d") + tech.rule("NW_c1"))
+    pmos = feedback_pmos(cell, pmos_left, feedback["pmos"], figures)
+    parts["rc_right"] = max(parts["rc_right"], pmos["drain"][2])
 
-    # probe labels
+    line = parts["clamp"]["top_via"]
+    _via(cell, tech.snap(nmos["column"][2] - size), line[1])
+    bar = pmos["bar"]
+    _metal(cell, (bar[0], bar[1], tech.snap(bar[0] + size), line[3]))
+    _via(cell, bar[0], line[1])
+    _metal(cell, (line[0], line[1], tech.snap(bar[0] + size), line[3]), "Metal2")
+    parts["right"] = tech.snap(pmos["right"] + tech.rule("NW_c1") + tech.rule("NW_b"))
+
+
+def finish(cell, parts, labels=()):
+    """The rc bar to its rightmost tap, the probe labels, and the cell width in sites."""
+    rc_bar = parts["rc_bar"]
+    _metal(cell, (rc_bar[0], rc_bar[1], parts["rc_right"], rc_bar[3]))
     draw.label(cell, "Metal1.text", "rc", (rc_bar[0] + rc_bar[2]) / 2, (rc_bar[1] + rc_bar[3]) / 2)
-    gate_pad = clamp_info["top_pad"]
+    gate_pad = parts["clamp"]["top_pad"]
     draw.label(cell, "Metal1.text", "gate", (gate_pad[0] + gate_pad[2]) / 2, (gate_pad[1] + gate_pad[3]) / 2)
-    return max(plan["width_sites"], sites_for(right))
+    for name, (x, y) in labels:
+        draw.label(cell, "Metal1.text", name, x, y)
+    right = max(parts["right"], parts["lower_right"] + tech.rule("EXTB_c"))
+    return max(parts["plan"]["width_sites"], sites_for(right))

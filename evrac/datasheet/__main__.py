@@ -7,8 +7,8 @@ from evrac.datasheet.attempts import drawn_attempt, run_attempts
 from evrac.datasheet.figures import (CLAMPS, GROUNDED, GROUNDED_ROWS, PAD, PAD_FIGURES, ROOT, ROWS, RUNS, SCR, SCRATCH,
                                      Refusal, cell_figure, figure, hand_tau, limit_rows, netlist_source, run_folder,
                                      schematic_devices, x2_target)
-from evrac.datasheet.report import DOC, LEF, PAD_LEF, PLOTS, report
-from evrac.datasheet.waves import agree, on_state, plot, unpowered, waveforms
+from evrac.datasheet.report import DOC, LEF, PAD_LEF, PLOT_SPANS, PLOTS, report
+from evrac.datasheet.waves import PLOT_WINDOW_S, agree, on_state, plot, unpowered, waveforms
 from evrac.handcheck.trigger import check_tau
 
 
@@ -78,7 +78,7 @@ def main(argv=()):
     for cell, name in PLOTS.items():
         setting = spice.corners()[typical]
         words = f"{setting['process']}, {setting['temp']} C, {data['sources'][cell][typical]} netlist"
-        plot(waves[typical][cell], edges[typical], cell, words, doc / name)
+        plot(waves[typical][cell], edges[typical], cell, words, doc / name, PLOT_SPANS.get(cell, PLOT_WINDOW_S))
     target = doc / "datasheet.rst"
     target.write_text(text)
     print(f"wrote {target}")

@@ -6,10 +6,14 @@ import tomllib
 from pathlib import Path
 
 from evrac import record, rst, spice, tech
-from evrac.datasheet.figures import (CONFIG, INCLUDE, ROOT, SCRATCH, X2, cell_figure, corner_word, listed, number,
-                                     run_folder, shown)
+from evrac.datasheet.figures import (CONFIG, INCLUDE, ROOT, SCRATCH, X2, bounds, cell_figure, corner_word, listed, misses,
+                                     number, run_folder, shown)
 
 STAND_INS = ROOT / "benches" / "stand_ins"
+
+# the benches that judge the x2, and the figures read from each
+READ = {"pulse": ("ion_ma", "crossings", "release_v"), "edge": ("ion_ma", "crossings"), "ramp": ("ipk_ua",),
+        "leak": ("na",), "tlu": ("latched",)}
 
 
 def attempt_list(folder=STAND_INS):
@@ -104,15 +108,15 @@ def simulate(config, bench, log):
 
 
 def attempt_figures(runs, corners, cell=X2):
-    """ion of both edge benches at every corner and the most passes through 5 mA, from one attempt's runs."""
-    ion, passes = {}, []
-    for bench in ("pulse", "edge"):
-        for corner in corners:
-            ion[bench, corner] = cell_figure(bench, cell, "ion_ma", corner, runs[bench])
-            passes.append(cell_figure(bench, cell, "crossings", corner, runs[bench]))
+    """Every figure that the benches run give, ion of both edge benches at every corner, and the most passes through
+    5 mA, from one attempt's runs."""
+    values = {(bench, suffix, corner): cell_figure(bench, cell, suffix, corner, runs[bench])
+              for bench, suffixes in READ.items() if bench in runs for suffix in suffixes for corner in corners}
+    ion = {(bench, corner): values[bench, "ion_ma", corner] for bench in ("pulse", "edge") for corner in corners}
+    passes = [values[bench, "crossings", corner] for bench in ("pulse", "edge") for corner in corners]
     counted = [value for value in passes if isinstance(value, float)]
     refused = [value for value in passes if not isinstance(value, float)]
-    return {"ion": ion, "crossings": refused[0] if refused else max(counted)}
+    return {"ion": ion, "crossings": refused[0] if refused else max(counted), "values": values}
 
 
 def least_ion(figures):
@@ -134,47 +138,63 @@ def run_attempts(corners, folder=SCRATCH / "attempts", stand_ins=STAND_INS):
     for attempt in attempts:
         scratch = Path(folder) / str(attempt["number"])
         config = attempt_config(attempt["number"], attempt["path"], scratch)
-        runs = {bench: simulate(config, bench, scratch / f"{bench}.log") for bench in ("pulse", "edge")}
+        runs = {bench: simulate(config, bench, scratch / f"{bench}.log") for bench in READ}
         attempt.update(attempt_figures(runs, corners))
+        attempt["misses"] = misses(attempt["values"], bounds(X2), corners)
         log = run_folder("pulse", corners[0], runs["pulse"]) / "run.log"
         dates.add(record.day_of(log))
-        print(f"{X2} attempt {attempt['number']}: least ion {least_ion(attempt)} mA")
+        print(f"{X2} attempt {attempt['number']}: least ion {least_ion(attempt)} mA, misses {listed(attempt['misses']) if attempt['misses'] else 'none'}")
     return attempts, " to ".join(sorted(dates))
 
 
+def shown_value(value, digits=2):
+    if isinstance(value, float):
+        return f"{value:.{digits}f}" if abs(value) < 100 else f"{value:.0f}"
+    return str(value)
+
+
 def attempt_section(attempts, drawn, corners, version, dates, target_ma):
-    best = best_attempt(attempts)
     least = {attempt["number"]: least_ion(attempt) for attempt in attempts}
-    rows = []
+    qualified = [attempt["number"] for attempt in attempts if not attempt["misses"]]
+    rows, others = [], []
     for attempt in attempts:
-        ion = [f"{value:.2f}" if isinstance(value, float) else str(value) for value in attempt["ion"].values()]
+        ion = [shown_value(value) for value in attempt["ion"].values()]
         mark = "yes" if attempt["number"] == drawn else "no"
-        if attempt["number"] == drawn and drawn == best:
-            mark = "yes, highest least ion"
         rows.append((str(attempt["number"]), attempt["change"], *ion, shown(attempt["crossings"]),
                      f"{least[attempt['number']]:.2f}" if least[attempt["number"]] is not None else "1 uA guard", mark))
+        values = attempt["values"]
+        others.append((str(attempt["number"]),
+                       *(shown_value(values[bench, suffix, corner], digits) for bench, suffix, digits in
+                         (("ramp", "ipk_ua", 3), ("leak", "na", 2), ("tlu", "latched", 0), ("pulse", "release_v", 3))
+                         for corner in corners),
+                       "yes" if not attempt["misses"] else f"no: {', '.join(attempt['misses'])}"))
     header = ("attempt", "change", *(f"{bench} ion, {corner_word(corner)}, mA" for bench in ("pulse", "edge") for corner in corners),
               "most passes", "least ion, mA", "drawn")
+    other_header = ("attempt", *(f"{words}, {corner_word(corner)}" for words in ("ramp peak, uA", "leakage, nA",
+                                                                                  "tlu points latched", "VDD after release, V")
+                                 for corner in corners), "meets every row")
     lines = ["Trigger attempts for ev_clamp_rc_dh_x2", "--------------------------------------", ""]
     lines += rst.paragraph(
         f"The trigger of ev_clamp_rc_dh_x2 was drawn after {len(attempts)} schematic stand-ins, each kept in "
         "benches/stand_ins with its change from the others in its first line. Each attempt is run again through "
-        f"signoff's own pulse and edge benches with signoff sim on the schematics (signoff {version}, {dates}). "
-        "The scratch configuration is signoff/evrac.toml without its planted faults, with a schematic folder that "
-        "holds the attempt as ev_clamp_rc_dh_x2 and the other cells' own schematics, and it is kept with its logs "
-        "under build/datasheet/attempts. The passes through 5 mA are the most of the four runs of an attempt.")
+        "signoff's own pulse, edge, ramp, leak and tlu benches with signoff sim on the schematics "
+        f"(signoff {version}, {dates}). The scratch configuration is signoff/evrac.toml without its planted faults, "
+        "with a schematic folder that holds the attempt as ev_clamp_rc_dh_x2 and the other cells' own schematics, and "
+        "it is kept with its logs under build/datasheet/attempts. The passes through 5 mA are the most of the four "
+        "runs of an attempt. The second table gives the other figures of every row of the x2 and the release, and "
+        "names each row that an attempt misses at either corner; a withheld figure misses its row.")
     lines += rst.table(header, rows)
-    met = [attempt["number"] for attempt in attempts if least[attempt["number"]] is not None and least[attempt["number"]] >= target_ma]
-    choice = (f"Attempt {best} gives the highest least ion over both edges and both corners, {least[best]:.2f} mA, "
-              f"and is the one drawn in cells/{X2}.spice.")
-    if drawn != best:
-        choice = (f"Attempt {best} gives the highest least ion over both edges and both corners, {least[best]:.2f} mA, "
-                  f"while cells/{X2}.spice holds attempt {drawn}.")
-    if met:
-        choice += (f" {'Attempt' if len(met) == 1 else 'Attempts'} {listed(met)} "
-                   f"{'reaches' if len(met) == 1 else 'reach'} {number(target_ma)} mA at every edge and corner.")
+    lines += rst.table(other_header, others)
+    if qualified:
+        best = max(qualified, key=lambda number: (least[number], -number))
+        choice = (f"{'Attempt' if len(qualified) == 1 else 'Attempts'} {listed(qualified)} "
+                  f"{'meets' if len(qualified) == 1 else 'meet'} every row of the x2 at both corners, and of them "
+                  f"attempt {best} gives the highest least ion, {least[best]:.2f} mA.")
+        choice += (f" cells/{X2}.spice holds attempt {drawn}." if drawn in qualified
+                   else f" cells/{X2}.spice holds attempt {drawn}, which does not meet every row.")
     else:
-        choice += (f" None reaches {number(target_ma)} mA at every edge and corner, because from a powered start VDD "
-                   "cannot fall below rc plus the drive of the inverter's pmos (design review, finding 8).")
+        choice = (f"No attempt meets every row of the x2 at both corners, and cells/{X2}.spice holds attempt {drawn}. "
+                  f"None of the stable triggers reaches {number(target_ma)} mA at every edge and corner, because from a "
+                  "powered start VDD cannot fall below rc plus the drive of the inverter's pmos (design review, finding 8).")
     lines += rst.paragraph(choice)
     return lines

@@ -27,6 +27,8 @@ ROWS = (
     ("pulse", "hold_ns", "time above 5 mA, 10 ns edge", "ns"),
     ("pulse", "crossings", "passes through 5 mA, 10 ns edge", "times"),
     ("pulse", "vpk_v", "peak VDD, 10 ns edge", "V"),
+    ("pulse", "on_ns", "time above 5 mA to 24 us, 10 ns edge", "ns"),
+    ("pulse", "release_v", "peak VDD after the release, 10 ns edge", "V"),
     ("edge", "ion_ma", "peak current in the first 30 ns, 1 ns edge", "mA"),
     ("edge", "hold_ns", "time above 5 mA, 1 ns edge", "ns"),
     ("edge", "crossings", "passes through 5 mA, 1 ns edge", "times"),
@@ -48,6 +50,7 @@ GROUNDED_ROWS = (
     ("edge", "vpk_v", "kit models: VDD peak, 1 ns edge", "V"),
 )
 
+NO_RELEASE = "no release"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(" + spice.FIGURE + r")(?=\s|$)", re.M)
 GUARD = re.compile(r"^(\w+) draws over 1 uA before the edge: no figure", re.M)
 NOT_OFF = re.compile(r"^(\w+): (\d+) runs refused, first at \S+ V \((\w+):", re.M)
@@ -89,6 +92,37 @@ def limit_rows(cells=CLAMPS, locked=spice.LIMITS, project=CONFIG):
         except (KeyError, TypeError, AttributeError) as error:
             raise tech.EvracError(f"limits: {path} cannot be read ({type(error).__name__}: {error}), allowed: a signoff specification")
     return found
+
+
+def bounds(cell, locked=spice.LIMITS, project=CONFIG):
+    """The bounds of every row on a cell's figures that gates, as (bench, suffix): [(name, min, max, corners)]."""
+    found = {}
+    for path in (locked, project):
+        table = spice.read_limits(path)
+        try:
+            for row in table.get("spec", []):
+                bench, _, name = row["figure"].partition(".")
+                if row.get("stretch") or not name.startswith(f"{cell}_"):
+                    continue
+                suffix = name[len(cell) + 1:]
+                found.setdefault((bench, suffix), []).append((row["name"], row.get("min"), row.get("max"),
+                                                              row.get("corners")))
+        except (KeyError, TypeError, AttributeError) as error:
+            raise tech.EvracError(f"limits: {path} cannot be read ({type(error).__name__}: {error}), allowed: a signoff specification")
+    return found
+
+
+def misses(values, rows, corners):
+    """The rows that a set of figures by (bench, suffix, corner) does not meet, by name; a withheld figure misses."""
+    missed = []
+    for (bench, suffix), entries in rows.items():
+        for name, low, high, only in entries:
+            for corner in only or corners:
+                value = values.get((bench, suffix, corner))
+                if not isinstance(value, float) or (low is not None and value < low) or (high is not None and value > high):
+                    missed.append(name)
+                    break
+    return sorted(set(missed))
 
 
 def run_folder(bench, corner, runs=RUNS):
@@ -147,13 +181,16 @@ def figure(bench, name, corner, runs=RUNS):
 
 
 def cell_figure(bench, cell, suffix, corner, runs=RUNS):
-    """One cell's figure, or the refusal that a 1 uA guard printed in its place."""
+    """One cell's figure, or the refusal that a 1 uA guard printed in its place, or NO_RELEASE where the post step saw
+    no release."""
     text = bench_log(bench, corner, runs)
     values = {key: float(value) for key, value in FIGURE.findall(text)}
     refused = refusals(text, bench, corner, values)
     name = f"{cell}_{suffix}"
     if name not in values and cell in refused:
         return refused[cell]
+    if name not in values and suffix == "release_v" and re.search(r"^" + re.escape(cell) + r": no release\b", text, re.M):
+        return NO_RELEASE
     return lookup(text, values, name, bench, corner)
 
 

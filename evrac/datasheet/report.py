@@ -2,7 +2,7 @@ import os
 from pathlib import Path
 
 from evrac import rst
-from evrac.datasheet.attempts import attempt_section, best_attempt
+from evrac.datasheet.attempts import attempt_section
 from evrac.datasheet.figures import (CELL, CLAMPS, FEEDBACK, GROUNDED, GROUNDED_ROWS, ROOT, ROWS, SCR, X2, Refusal,
                                     corner_word, listed, shown)
 from evrac.datasheet.waves import AGREEMENT
@@ -11,7 +11,10 @@ from evrac.tlu.bench import NO_LATCH_V
 DOC = ROOT / "doc"
 LEF = ROOT / "lef" / "evrac.lef"
 PAD_LEF = "libs.ref/sg13g2_io/lef/sg13g2_io.lef"
-PLOTS = {CELL: "ev_clamp_rc_dh_pulse.png", FEEDBACK: "ev_clamp_fb_dh_pulse.png"}
+PLOTS = {CELL: "ev_clamp_rc_dh_pulse.png", X2: "ev_clamp_rc_dh_x2_pulse.png", FEEDBACK: "ev_clamp_fb_dh_pulse.png"}
+
+# the x2's plot runs past its timer's release
+PLOT_SPANS = {X2: 1e-6}
 SITE_UM = 0.48
 
 
@@ -180,13 +183,19 @@ def report(data):
         "inverter gives a loop with a single gain stage, which settles, at the cost of a lower peak current "
         "(26.6 mA with three stages in that deck).")
     lines += device_section(X2, [
-        "ev_clamp_rc_dh_x2 is the circuit of ev_clamp_rc_dh with twice the clamp width, nf = 48, driven by one "
-        f"trigger and one inverter. Its trigger resistor, capacitor and inverter are those of attempt {data['drawn']} "
-        "below" + (", the stand-in that gave the highest least ion." if data["drawn"] == best_attempt(attempts) else "."),
-        "From a powered start the clamp regulates VDD rather than shorting it. The inverter's pmos needs about "
-        "0.46 V between VDD and rc to drive the gate, so VDD cannot fall below rc plus that drive, and a 2.5 V "
-        "source behind 50 ohm can then deliver only about 16 to 18 mA at tt, whatever the clamp width (design "
-        "review, finding 8).",
+        "ev_clamp_rc_dh_x2 has twice the clamp width of ev_clamp_rc_dh, nf = 48, and a monostable trigger, in the "
+        "manner of the book's power-rail clamp with NMOS reset (Transient-Induced Latchup in CMOS Integrated "
+        f"Circuits, section 8.1.3). It is attempt {data['drawn']} below. One inverter drives the clamp gate from rc, as "
+        "in ev_clamp_rc_dh. From a powered start that alone cannot pass 20 mA, because the inverter's pmos needs "
+        "about 0.46 V between VDD and rc, so the clamp settles where VDD is rc plus that drive (design review, "
+        "finding 8).",
+        "The feedback nmos XMfn therefore pulls rc to VSS while the clamp gate is high, through the release nmos "
+        "XMrel in series, so the gate latches at VDD. XMrel is gated by arm, which follows the clamp gate, inverted "
+        "by XMpt and XMnt, through the timer's rppd XRt and hv capacitor XCt. Once the gate is high, arm falls, XMrel "
+        "opens the feedback, and rc recharges through XR1, so the timer releases the clamp whatever the feedback "
+        "holds. The timer's inverter switches low, so a gate that is partly on keeps arm low and the trigger "
+        "disarmed, and the clamp lets go gradually as rc recovers rather than at once. A release that is short and "
+        "sudden rings the supply's inductance and fires the feedback again (design review, finding 16).",
     ], devices[X2], sizes[X2])
     lines += device_section(FEEDBACK, [
         "ev_clamp_fb_dh is ev_clamp_rc_dh with the NMOS and PMOS feedback of the book's power-rail clamp "
@@ -231,11 +240,12 @@ def report(data):
     lines += rst.paragraph(
         "A clamp that has turned off before the 200 ns pulse ends lets VDD rise to the source's own 2.5 V, which "
         "is then its peak VDD. A clamp that still conducts holds VDD lower for the whole pulse.")
-    for cell in (CELL, FEEDBACK):
+    for cell in PLOTS:
         lines += [f".. image:: {PLOTS[cell]}", ""]
     lines += rst.paragraph(
-        f"The plots show {CELL} and {FEEDBACK} at tt from the second run of the pulse deck, over 400 ns from the "
-        "edge at 20 us. The plot of the feedback clamp shows how long its feedback holds it on.")
+        f"The plots show {CELL}, {X2} and {FEEDBACK} at tt from the second run of the pulse deck, over 400 ns from "
+        f"the edge at 20 us, and over {PLOT_SPANS[X2] * 1e9:.0f} ns for {X2}, so that its release is seen. The plot of "
+        "the feedback clamp shows how long its feedback holds it on.")
     lines += grounded_section(data["grounded_devices"], data["grounded_size"], data["grounded_salblock"])
     lines += scr_section(data["scr_devices"], data["scr_size"])
     lines += untriggered_table(data["untriggered"], corners)

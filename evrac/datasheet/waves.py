@@ -169,8 +169,8 @@ def unpowered(corner, folder, runs=RUNS, cells=CLAMPS):
             for cell in cells}
 
 
-def plot(waves, edge, cell, words, target):
-    window = [index for index, time in enumerate(waves["time"]) if edge <= time <= edge + PLOT_WINDOW_S]
+def plot(waves, edge, cell, words, target, span=PLOT_WINDOW_S):
+    window = [index for index, time in enumerate(waves["time"]) if edge <= time <= edge + span]
     time = [(waves["time"][index] - edge) * 1e9 for index in window]
     figure_ = Figure(figsize=(8, 5.5))
     volts, amps = figure_.subplots(2, 1, sharex=True)

@@ -1,17 +1,18 @@
 import sys
 
 from evrac import record, rst, tech
-from evrac.handcheck import decap, feedback, latchup, leakage, macromodel, trigger
+from evrac.handcheck import decap, feedback, latchup, leakage, macromodel, timer, trigger
 from evrac.handcheck.common import ROOT, RUNS, signoff_extract
 
 # in the report's order, each with CELLS, run, sections and ratios
-SUBJECTS = (decap, trigger, leakage, feedback, latchup, macromodel)
+SUBJECTS = (decap, trigger, timer, leakage, feedback, latchup, macromodel)
 REPORT = ROOT / "doc" / "hand_checks.rst"
 
 INTRO = """
     Six Evrac cells are checked here. ev_decap_dh is a MOS decoupling capacitor. ev_clamp_rc_dh is an
     RC-triggered rail clamp whose rppd resistor and sg13_hv_nmos capacitor hold its sg13_lv_nmos clamp on
-    through a fast edge, and ev_clamp_rc_dh_x2 is the same circuit with twice the clamp. ev_clamp_fb_dh adds
+    through a fast edge, and ev_clamp_rc_dh_x2 has twice the clamp and a monostable trigger, whose timer's
+    time constant and whose peak current under the pulse deck's edge are checked. ev_clamp_fb_dh adds
     a feedback nmos and pmos that latch its clamp on. Four sections check the transient-latchup bench on
     ev_clamp_rc_dh, on its planted feedback fault and on ev_clamp_fb_dh, and the bench's merge of parallel
     fingers. Three more check the NPN macromodel of the grounded-gate clamp ev_clamp_ggn_dh, its drain

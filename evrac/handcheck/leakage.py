@@ -18,7 +18,8 @@ LEAK_BAND = (1.0, 1.5)
 LIBERTY_BAND = (0.95, 1.05)
 POWER_UNITS = {"pW": 1e-12, "nW": 1e-9, "uW": 1e-6, "mW": 1e-3, "W": 1.0}
 
-# the x2's inverter nmos is on in this state, and the gate current of its larger gate is left out of the hand figure
+# the x2's inverter nmos is on in this state, and the gate current of its larger gate and the off current of its
+# monostable's nmos are left out of the hand figure
 PAIR_BAND = (0.95, 1.25)
 
 # terminals of the off device on the swept supply: drain, gate, source, bulk
@@ -277,17 +278,18 @@ def double_section(figures):
                   "signoff's values.csv was missing or older than a layout"),
     }[figures["source"]]
     text = f"""
-        {DOUBLE} has twice the clamp, trigger resistor and trigger capacitor of {CLAMP}, but its
-        inverter pmos, which is off in this state, is more than twice as wide. The hand figure is
-        therefore I_x2 = 2 I_single + (W_x2 - 2 W_single) I_off, where I_single is the leak bench's
+        {DOUBLE} has twice the clamp, trigger resistor and trigger capacitor of {CLAMP}, and its
+        inverter pmos, which is off in this state, may differ from twice the single clamp's. The hand
+        figure is therefore I_x2 = 2 I_single + (W_x2 - 2 W_single) I_off, where I_single is the leak bench's
         figure of {CLAMP}, W_x2 and W_single are the inverter pmos widths of the two extracted
         netlists ({count * width:g} um in {count} fingers and {single_count * single_width:g} um in
         {single_count}), and I_off is the off current per width of one {width:g} by {length:g} um
         sg13_lv_pmos finger of the x2, with gate, source and bulk at the leak bench's supply and the
         drain at 0 V, simulated at each corner. Both cells' figures are the leak bench's, {source}.
         The x2's inverter nmos is on in this state, and the gate current of its larger gate is left out
-        of the hand figure, so the ratio lies a little above 1. A factor of 2 either way falls outside
-        the band at either corner."""
+        of the hand figure, as is the off current of its monostable's feedback nmos and timer inverter
+        nmos, 3 um of sg13_lv_nmos beside the clamp's 124.8 um, so the ratio lies a little above 1. A
+        factor of 2 either way falls outside the band at either corner."""
     rows = [
         ("corner", *(f"{corners[name]['process']}, {corners[name]['temp']} C, res_{corners[name]['res']}" for name in names)),
         (f"leak bench, {CLAMP}_na", *(f"{corners[name]['single_na']:.3f} nA" for name in names)),

@@ -173,9 +173,11 @@ def report(table, results, run, plot_name, shares):
         ev_clamp_rc_dh has no feedback path, so it has no latching path in the kit's models.
         {no_latch_text(table, "ev_clamp_rc_dh")}"""
     x2 = f"""
-        ev_clamp_rc_dh_x2 is ev_clamp_rc_dh with twice the clamp width (nf = 48). Like ev_clamp_rc_dh it
-        has no feedback path, so it has no latching path in the kit's models.
-        {no_latch_text(table, "ev_clamp_rc_dh_x2")} Its highest VDD at R = {BENCH_OHMS} ohm and
+        ev_clamp_rc_dh_x2 has twice the clamp width of ev_clamp_rc_dh (nf = 48) and a monostable trigger.
+        Its feedback nmos holds rc low while the clamp gate is high, through a release nmos that a timer
+        opens about half a microsecond later, whatever the feedback holds, so it has one DC state at 1.2 V
+        and its rows show whether the timer lets go after each discharge (design review, finding 16).
+        {no_latch_text(table, "ev_clamp_rc_dh_x2", "so its timer did not release it")} Its highest VDD at R = {BENCH_OHMS} ohm and
         {typical} is {peak_vdd(table, "ev_clamp_rc_dh_x2", typical):.3g} V, against
         {peak_vdd(table, "ev_clamp_rc_dh", typical):.3g} V for ev_clamp_rc_dh."""
     feedback = f"""

@@ -1,0 +1,263 @@
+from pathlib import Path
+
+from evrac import draw, rst, tech
+from evrac.handcheck.common import ROOT, RUNS, band, compare, read_gds
+from evrac.handcheck.trigger import hand_resistance, head_resistance
+from evrac.spice import corner_models, devices, ngspice, parse_figure, read_netlist
+
+CELL = "ev_clamp_rc_dh_x2"
+CELLS = (CELL,)
+SUPPLY_V = 1.2
+
+# the timer node arm charges from 0 toward VDD through the timer's rppd; the hand figure integrates the capacitor's
+# own curve over that swing, and the drive pmos, the release gate and the wiring add a little
+TIMER_FRACTION = 0.632
+TIMER_BAND = (0.9, 1.3)
+BIAS_STEP = 0.05
+
+# the peak of the pulse deck's 10 ns edge: the supply current includes the clamp gate's displacement current and
+# the cell's other devices, and the clamp's own wiring drops a little of VDD
+PEAK_BAND = (0.9, 1.2)
+EDGE_S = 20e-6
+ION_WINDOW_S = 30e-9
+TYPICAL = {"process": "tt", "res": "typ", "cap": "typ", "temp": 25}
+
+
+def timer_bodies(gds, cell=CELL):
+    """The rppd bodies of the upper half, the timer's, as their width in um and their squares."""
+    layout, top = read_gds(gds, cell)
+    middle = tech.snap(draw.region(top, "Metal1").bbox().center().y * layout.dbu)
+    bodies = []
+    for polygon in (draw.region(top, "PolyRes") & draw.region(top, "GatPoly")).each():
+        box = polygon.bbox()
+        if box.center().y * layout.dbu < middle:
+            continue
+        width = min(box.width(), box.height()) * layout.dbu
+        bodies.append({"width": width, "squares": polygon.area() * layout.dbu ** 2 / width ** 2})
+    if not bodies:
+        raise tech.EvracError(f"gds: {gds} holds no rppd body in the upper half of {cell}, allowed: the x2 with its timer")
+    return bodies
+
+
+def timer_area(gds, cell=CELL):
+    """The thick-oxide gate area of the lower half, the timer capacitor's, in um2."""
+    layout, top = read_gds(gds, cell)
+    middle = draw.region(top, "Metal1").bbox().center().y
+    lower = top.bbox()
+    lower.top = middle
+    gates = draw.region(top, "GatPoly") & draw.region(top, "Activ") & draw.region(top, "ThickGateOx")
+    area = (gates & draw.db.Region(lower)).area() * layout.dbu ** 2
+    if area <= 0:
+        raise tech.EvracError(f"gds: {gds} holds no thick-oxide gate in the lower half of {cell}, allowed: the x2 with its timer")
+    return area
+
+
+def capacitor_curve(width, length, folder, kit=tech.DEFAULT_KIT, top=SUPPLY_V, step=BIAS_STEP):
+    """Small-signal capacitance per area of one sg13_hv_nmos finger, gate against the rest, at tt from 0 to top, as
+    (bias, fF/um2) pairs."""
+    biases = [round(step * index, 4) for index in range(int(round(top / step)) + 1)]
+    lines = [f"* hand check: sg13_hv_nmos w={width:g}u l={length:g}u, gate against the rest, at tt, 25 C",
+             corner_models(tech.kit_root(kit))]
+    for index, bias in enumerate(biases):
+        lines += [f"Vgate{index} gate{index} 0 dc {bias} ac 1",
+                  f"Xcap{index} 0 gate{index} 0 0 sg13_hv_nmos w={width:g}u l={length:g}u ng=1",
+                  f"Hsense{index} sense{index} 0 Vgate{index} 1"]
+    lines += [".ac lin 3 0.5meg 1.5meg", ".save all"]
+    for index in range(len(biases)):
+        lines += [f".meas ac isense{index} find vi(sense{index}) at=1meg",
+                  f".meas ac cap{index}_ff param='-isense{index}/(2*3.14159265358979*1e6)*1e15'"]
+    lines += [".end", ""]
+    output, returncode = ngspice(folder, "capacitor", "\n".join(lines), kit)
+    return [(bias, parse_figure(output, f"cap{index}_ff", returncode) / (width * length)) for index, bias in enumerate(biases)]
+
+
+def charge_time(resistance, area, curve, supply=SUPPLY_V, fraction=TIMER_FRACTION):
+    """Time for a node of the curve's capacitance times area to charge from 0 to the fraction of the supply through the
+    resistance: the integral of R C(v) / (supply - v) over the swing, by the trapezoid rule on the curve's biases."""
+    end = fraction * supply
+    points = [(bias, per_area) for bias, per_area in curve if bias <= end]
+    if len(points) < 2 or curve[-1][0] < end:
+        raise tech.EvracError(f"curve: biases up to {curve[-1][0]:g} V, allowed: a curve from 0 past {end:.3g} V")
+    below, above = points[-1], next(point for point in curve if point[0] > end) if points[-1][0] < end else None
+    if above:
+        share = (end - below[0]) / (above[0] - below[0])
+        points.append((end, below[1] + share * (above[1] - below[1])))
+    total = 0.0
+    for (v0, c0), (v1, c1) in zip(points, points[1:]):
+        total += (v1 - v0) * (c0 / (supply - v0) + c1 / (supply - v1)) / 2
+    return resistance * area * 1e-15 * total
+
+
+def timer_finger(text, source="netlist"):
+    """Width and length in um of one finger of the sg13_hv_nmos gates on arm."""
+    shapes = {(round(part["w"] / part["fingers"], 4), round(part["l"], 4))
+              for part in devices(text, "sg13_hv_nmos") if part["nodes"][1:2] == ["arm"]}
+    if len(shapes) != 1:
+        raise tech.EvracError(f"netlist: {source} has {len(shapes)} finger shapes of sg13_hv_nmos on arm, allowed: 1")
+    return shapes.pop()
+
+
+def simulate_timer(netlist, hand_ns, folder, kit=tech.DEFAULT_KIT):
+    """Time in ns at which arm of the extracted cell, held at 0 V for its operating point, charges to 63.2% of VDD."""
+    netlist = Path(netlist)
+    read_netlist(netlist)
+    deck = f"""* hand check: arm of {CELL} charging from 0 V at {SUPPLY_V:g} V, tt, 25 C
+{corner_models(tech.kit_root(kit))}.include {netlist.resolve()}
+Vdd vdd 0 dc {SUPPLY_V:g}
+Xdut vdd 0 {CELL}
+.ic v(xdut.arm)=0
+.tran {hand_ns / 200:.4g}n {5 * hand_ns:.4g}n
+.meas tran crossing when v(xdut.arm)={TIMER_FRACTION * SUPPLY_V:.4f} rise=1
+.meas tran timer_ns param='crossing*1e9'
+.end
+"""
+    output, returncode = ngspice(folder, "timer", deck, kit)
+    return parse_figure(output, "timer_ns", returncode)
+
+
+def clamp_fingers(text, source="netlist"):
+    """Total width, finger width and length in um of the lv nmos from VDD to VSS gated by the clamp gate."""
+    parts = [part for part in devices(text, "sg13_lv_nmos")
+             if part["nodes"][1] == "gate" and sorted(part["nodes"][::2][:2]) == ["VDD", "VSS"]]
+    shapes = {(round(part["w"] / part["fingers"], 4), round(part["l"], 4)) for part in parts}
+    if len(shapes) != 1:
+        raise tech.EvracError(f"netlist: {source} has {len(shapes)} finger shapes of clamp nmos from VDD to VSS gated by "
+                              "gate, allowed: 1")
+    finger, length = shapes.pop()
+    return sum(part["w"] for part in parts), finger, length
+
+
+def simulate_peak(netlist, folder, kit=tech.DEFAULT_KIT):
+    """The greatest supply current of the extracted cell in 30 ns after the pulse deck's 10 ns edge, at tt, with VDD
+    and the clamp gate at that instant."""
+    netlist = Path(netlist)
+    read_netlist(netlist)
+    deck = f"""* hand check: {CELL} at the peak of the pulse deck's 10 ns edge, tt, 25 C
+{corner_models(tech.kit_root(kit))}.include {netlist.resolve()}
+Vsource esd 0 pwl(0 0 10u {SUPPLY_V:g} 20u {SUPPLY_V:g} 20.01u 2.5 20.21u 2.5 20.22u {SUPPLY_V:g})
+Rsource esd source 50
+Vsense source vdd 0
+Xdut vdd 0 {CELL}
+.tran 0.1n 20.04u 0 0.2n
+.control
+set num_threads=1
+run
+meas tran peak_a max i(Vsense) from={EDGE_S} to={EDGE_S + ION_WINDOW_S}
+meas tran peak_s when i(Vsense)=peak_a from={EDGE_S} to={EDGE_S + ION_WINDOW_S}
+meas tran vdd_v find v(vdd) at=peak_s
+meas tran gate_v find v(xdut.gate) at=peak_s
+echo "peak_current_a = $&peak_a"
+quit
+.endc
+.end
+"""
+    output, returncode = ngspice(folder, "peak", deck, kit)
+    found = {name: parse_figure(output, name, returncode) for name in ("vdd_v", "gate_v")}
+    return {"peak_a": parse_figure(output, "peak_current_a", returncode), **found}
+
+
+def drain_current(width, length, gate_v, vdd_v, folder, kit=tech.DEFAULT_KIT):
+    """The kit's drain current per um of one lv nmos finger of the clamp's shape at the given gate and drain voltage."""
+    deck = f"""* hand check: sg13_lv_nmos w={width:g}u l={length:g}u at vgs {gate_v:.4g} V, vds {vdd_v:.4g} V, tt, 25 C
+{corner_models(tech.kit_root(kit))}Vd d 0 dc {vdd_v:.6g}
+Vg g 0 dc {gate_v:.6g}
+Xn d g 0 0 sg13_lv_nmos w={width:g}u l={length:g}u ng=1
+.op
+.control
+set num_threads=1
+run
+let per_um = -i(Vd)/{width:g}
+echo "per_um_a = $&per_um"
+quit
+.endc
+.end
+"""
+    output, returncode = ngspice(folder, "drain", deck, kit)
+    return parse_figure(output, "per_um_a", returncode)
+
+
+def run(folder=RUNS, kit=tech.DEFAULT_KIT):
+    gds = ROOT / "build" / "gds" / f"{CELL}.gds"
+    netlist = ROOT / "build" / "extracted" / f"{CELL}.spice"
+    text = read_netlist(netlist)
+    folder = Path(folder) / CELL
+
+    # timer time constant from the drawn rppd and capacitor
+    bodies = timer_bodies(gds)
+    resistance = hand_resistance(bodies, kit)
+    area = timer_area(gds)
+    width, length = timer_finger(text, netlist)
+    curve = capacitor_curve(width, length, folder / "capacitor", kit)
+    hand_ns = charge_time(resistance, area, curve) * 1e9
+    simulated_ns = simulate_timer(netlist, hand_ns, folder / "timer", kit)
+    timer = {"bodies": len(bodies), "squares": sum(body["squares"] for body in bodies), "resistance_ohm": resistance,
+             "area_um2": area, "finger": (width, length), "low_ff_um2": curve[0][1], "high_ff_um2": curve[-1][1],
+             "rzspec_ohm_um": head_resistance(kit) * 1e6, "hand_ns": hand_ns, "simulated_ns": simulated_ns,
+             "ratio": compare(simulated_ns, hand_ns, "timer", "ns", TIMER_BAND)}
+
+    # the peak current against the clamp's width at the gate and VDD of that instant
+    total, finger, clamp_l = clamp_fingers(text, netlist)
+    peak = simulate_peak(netlist, folder / "peak", kit)
+    per_um = drain_current(finger, clamp_l, peak["gate_v"], peak["vdd_v"], folder / "drain", kit)
+    hand_a = total * per_um
+    current = {"width_um": total, "length_um": clamp_l, "finger_um": finger, **peak, "per_um_a": per_um,
+               "hand_a": hand_a, "ratio": compare(peak["peak_a"], hand_a, "peak current", "A", PEAK_BAND)}
+    return {"timer": timer, "current": current}
+
+
+def timer_section(figures):
+    width, length = figures["finger"]
+    text = f"""
+        The timer of {CELL} charges arm from the inverted clamp gate through an rppd serpentine in the
+        upper half onto the hv capacitor in the lower half. The hand resistance is the kit's sheet
+        resistance times the squares drawn in the upper half of build/gds/{CELL}.gds, plus two heads of
+        rzspec over the width for each body. The hand time is the integral of R C(v) / ({SUPPLY_V:g} V - v)
+        from 0 to {TIMER_FRACTION:.1%} of {SUPPLY_V:g} V, with C(v) the drawn thick-oxide gate area of the lower
+        half times the small-signal capacitance per area of one {width:g} by {length:g} um finger of
+        sg13_hv_nmos, simulated at tt, 25 C in steps of {BIAS_STEP * 1e3:g} mV. The extracted netlist is then
+        run at {SUPPLY_V:g} V with arm held at 0 V for its operating point, and the simulated figure is the
+        time at which arm reaches {TIMER_FRACTION:.1%} of {SUPPLY_V:g} V. The drive pmos, the release nmos's
+        gate and the wiring add a little. A factor of 2 either way, or a capacitance taken at one end of
+        the curve alone, falls outside the band."""
+    rows = [
+        ("rppd bodies of the upper half, drawn squares", f"{figures['bodies']}, {figures['squares']:.1f}"),
+        ("hand resistance", f"{figures['resistance_ohm'] / 1e3:.2f} kohm"),
+        ("thick-oxide gate area of the lower half", f"{figures['area_um2']:.2f} um2"),
+        ("capacitance per area at 0 and at 1.2 V",
+         f"{figures['low_ff_um2']:.3f} and {figures['high_ff_um2']:.3f} fF/um2"),
+        (f"hand time to {TIMER_FRACTION:.1%} of {SUPPLY_V:g} V", f"{figures['hand_ns']:.1f} ns"),
+        ("extracted netlist, arm from 0 V", f"{figures['simulated_ns']:.1f} ns"),
+        ("ratio, simulated to hand", f"{figures['ratio']:.3f}"),
+        ("band", band(TIMER_BAND)),
+    ]
+    return rst.section("Timer of the x2", text, ("figure", "value"), rows)
+
+
+def current_section(figures):
+    text = f"""
+        The extracted {CELL} is run through the pulse deck's stimulus at tt, 25 C: VDD ramped to
+        {SUPPLY_V:g} V in 10 us, then 2.5 V in 10 ns behind 50 ohm at 20 us. The simulated figure is the
+        greatest supply current in the 30 ns after the edge, and VDD and the clamp gate are read at that
+        instant. The hand figure is the clamp's extracted width times the kit's drain current per um of
+        one {figures['finger_um']:g} by {figures['length_um']:g} um finger of sg13_lv_nmos at that gate
+        voltage and VDD, from a DC operating point of the kit's model. The supply current also charges the
+        clamp gate and feeds the trigger, and the clamp's wiring drops a little of VDD. A factor of 2 either
+        way, or gate and VDD swapped, falls outside the band."""
+    rows = [
+        ("clamp width, extracted", f"{figures['width_um']:.1f} um"),
+        ("VDD and clamp gate at the peak", f"{figures['vdd_v']:.3f} V and {figures['gate_v']:.3f} V"),
+        ("kit's drain current per um at that bias", f"{figures['per_um_a'] * 1e6:.1f} uA/um"),
+        ("hand figure", f"{figures['hand_a'] * 1e3:.2f} mA"),
+        ("extracted netlist, peak supply current", f"{figures['peak_a'] * 1e3:.2f} mA"),
+        ("ratio, simulated to hand", f"{figures['ratio']:.3f}"),
+        ("band", band(PEAK_BAND)),
+    ]
+    return rst.section("Peak current of the x2", text, ("figure", "value"), rows)
+
+
+def sections(figures):
+    return timer_section(figures["timer"]) + current_section(figures["current"])
+
+
+def ratios(figures):
+    return [f"x2 timer ratio = {figures['timer']['ratio']:.4f}", f"x2 peak ratio = {figures['current']['ratio']:.4f}"]

@@ -10,12 +10,12 @@ Evrac is a library of double-height core cells for IHP SG13G2 that keep the core
 | ev_decap_dh | decoupling capacitor, sg13_lv_pmos gates in inversion | 8 sites | drawn |
 | ev_clamp_rc_dh | RC-triggered rail clamp, rppd and thick-oxide trigger, one skewed inverter, sg13_lv_nmos clamp | nf = 24, 180 sites | drawn |
 | ev_guard_dh | guard-ring spacer between a clamp and logic, closed ptap1 rings on VSS and ntap1 rings on VDD | 11 sites, at least 5 | drawn |
-| ev_clamp_rc_dh_x2 | RC-triggered rail clamp of twice the clamp width, with twice the trigger and an inverter pmos eight times that of ev_clamp_rc_dh | nf = 48, 372 sites | drawn |
+| ev_clamp_rc_dh_x2 | RC-triggered rail clamp of twice the clamp width with a monostable trigger: twice the trigger of ev_clamp_rc_dh, a feedback sg13_lv_nmos from rc in series with a release sg13_lv_nmos, and a timer of rppd and thick-oxide capacitor driven by an inverter of the clamp gate, which opens the feedback after about half a microsecond | nf = 48, 687 sites | drawn |
 | ev_clamp_fb_dh | ev_clamp_rc_dh with a feedback sg13_lv_nmos from rc to VSS and a feedback sg13_hv_pmos from VDD to rc, both gated by the clamp gate, which hold the clamp on after an edge | nf = 24, 218 sites | drawn |
 | ev_clamp_ggn_dh | grounded-gate rail clamp, sg13_lv_nmos fingers whose gates are tied to VSS through rppd, with silicide-blocked drain ballast on every finger and no trigger circuit | nf = 24, 125 sites | drawn |
 | ev_scr_qn_dh | SCR with an inserted NPN: P+ anode in NWell, N+ cathode, and an inserted N+ joined to the anode, parted from the cathode by a dummy lv nmos gate tied to VSS; the SCR is parasitic and LVS sees only the dummy gate | 24 sites, at least 7 | drawn |
 
-Every cell has two ports, VDD and VSS, and sits on the site ev_dh_site (0.48 by 7.56 um, CLASS CORE, SYMMETRY X Y). Each clamp's trigger node and clamp gate carry the labels `rc` and `gate` in the top cell, so benches probe them as `v(xdut.rc)` and `v(xdut.gate)`, and ev_clamp_ggn_dh, which has no trigger, carries `gate` only. Its drains hold 3.0 um of SalBlock between gate and contact (the mos primitive's drain_gate_space of 3.4 um with drain_salblock), so that every finger carries its own ballast resistance. Its fingers are 2.2 um wide, against 2.6 um in the RC clamps, because the SalBlock must clear the rail's tap strip and pushes the gate bar out. ev_guard_dh holds four closed rings, each contacted and joined to its rail on Metal1: a ptap1 ring around the substrate of each half, and an ntap1 ring on each side of the VDD rail's tap strip in the NWell band. That strip runs edge to edge, so a single ring around the band would merge with it and could no longer be checked as a closed loop. doc/datasheet.rst lists the clamps' figures, and the six trigger stand-ins that were tried for ev_clamp_rc_dh_x2 before it was drawn. The template figures are measured from the kit's own cells and listed in doc/template.rst. Planned parts and every figure not yet met stand in signoff/pending.
+Every cell has two ports, VDD and VSS, and sits on the site ev_dh_site (0.48 by 7.56 um, CLASS CORE, SYMMETRY X Y). Each clamp's trigger node and clamp gate carry the labels `rc` and `gate` in the top cell, so benches probe them as `v(xdut.rc)` and `v(xdut.gate)`, ev_clamp_rc_dh_x2 also labels its timer node `arm`, and ev_clamp_ggn_dh, which has no trigger, carries `gate` only. Its drains hold 3.0 um of SalBlock between gate and contact (the mos primitive's drain_gate_space of 3.4 um with drain_salblock), so that every finger carries its own ballast resistance. Its fingers are 2.2 um wide, against 2.6 um in the RC clamps, because the SalBlock must clear the rail's tap strip and pushes the gate bar out. ev_guard_dh holds four closed rings, each contacted and joined to its rail on Metal1: a ptap1 ring around the substrate of each half, and an ntap1 ring on each side of the VDD rail's tap strip in the NWell band. That strip runs edge to edge, so a single ring around the band would merge with it and could no longer be checked as a closed loop. doc/datasheet.rst lists the clamps' figures, and the ten trigger stand-ins that were tried for ev_clamp_rc_dh_x2 before it was drawn, each through the pulse, edge, ramp, leak and tlu benches. The template figures are measured from the kit's own cells and listed in doc/template.rst. Planned parts and every figure not yet met stand in signoff/pending.
 
 ## Liberty
 
@@ -29,11 +29,11 @@ signoff runs every bench at both locked corners on the netlists that `signoff ex
 |---|---|---|
 | leak | VDD ramped to 1.2 V over 100 us, current read at 1 ms | CELL_na, and io_clamp_na for the kit's sg13g2_IOPadVdd |
 | ramp | VDD from 0 to 1.2 V in 10 us | CELL_ipk_ua |
-| pulse | VDD ramped from 0 to vdd over 10 us, then at 20 us a source from vdd to 2.5 V behind 50 ohm, 10 ns rise, 200 ns wide | CELL_ion_ma in the first 30 ns after the edge, CELL_hold_ns above 5 mA, CELL_vpk_v, CELL_crossings |
-| edge | as pulse, 1 ns rise | as pulse |
+| pulse | VDD ramped from 0 to vdd over 10 us, then at 20 us a source from vdd to 2.5 V behind 50 ohm, 10 ns rise, 200 ns wide; the run ends at 24 us | CELL_ion_ma in the first 30 ns after the edge, CELL_hold_ns above 5 mA, CELL_vpk_v and CELL_crossings, all in the 400 ns after the edge; CELL_on_ns above 5 mA to the end of the run and CELL_release_v, the peak VDD after the last fall through 5 mA |
+| edge | as pulse, 1 ns rise, the run ending at 20.4 us | CELL_ion_ma, CELL_hold_ns, CELL_vpk_v, CELL_crossings |
 | tlu | 200 pF charged to each of 22 levels from -1 kV to 1 kV, switched onto VDD through 5 ohm and 1.3 uH at 30 us, read at 50 us; a run that drew over 1 uA before the switch, or whose current still swings by over 1 mA from 49 to 50 us, is refused | CELL_latched, CELL_pos_v, CELL_neg_v, CELL_vddpk_v |
 
-The pulse and edge decks start from a powered supply, because the DC operating point of ev_clamp_fb_dh is the latch's middle state. A clamp that draws more than 1 uA in the last 5 us before the edge gets no figure, and its row fails. Each deck writes the current of every clamp from the edge on, and benches/crossings.py counts how often it passes 5 mA, either way. The tlu bench merges the parallel fingers that `signoff extract` writes as devices of their own into one instance with m set to their count and their mean drain and source areas and perimeters, and writes that netlist as cells_merged.spice beside signoff's cells.spice. In single runs at tt, 5 ohm and one thread on 2026-12-20, a run took 2.3 to 3.1 s merged against 8.7 to 28.2 s as extracted.
+The pulse and edge decks start from a powered supply, because the DC operating point of ev_clamp_fb_dh is the latch's middle state. A clamp that draws more than 1 uA in the last 5 us before the edge gets no figure, and its row fails. Each deck writes the current of every clamp from the edge on, and benches/crossings.py counts how often it passes 5 mA, either way, in the 400 ns after the edge. From the pulse deck, which also writes each clamp's VDD, it adds the time above 5 mA to the end of the run, each pass placed on a straight line between the samples either side, and the peak VDD from the last fall through 5 mA to the end, or a line saying that the clamp never lets go. The tlu bench merges the parallel fingers that `signoff extract` writes as devices of their own into one instance with m set to their count and their mean drain and source areas and perimeters, and writes that netlist as cells_merged.spice beside signoff's cells.spice. In single runs at tt, 5 ohm and one thread on 2026-12-20, a run took 2.3 to 3.1 s merged against 8.7 to 28.2 s as extracted.
 
 ## Set-up
 
@@ -74,11 +74,11 @@ The project needs these tools on `PATH`:
 | `make lib` | runs `signoff extract` and evrac/characterise.py into build/lib/, and copies both libraries to lib/, the committed views |
 | `make template` | measures sg13g2_stdcell and writes doc/template.rst |
 | `make tlu` | the transient-latchup study (`python3 -m evrac.tlu`): every drawn clamp and the SCR, ev_clamp_ggn_dh and ev_scr_qn_dh a second time with their macromodels of models/ beside them, and the planted fault rc_with_feedback at R = 0, 5, 10, 20 and 30 ohm, both polarities and both corners, with four bisection steps below each lowest latching level, into doc/tlu.rst and doc/tlu_waves.png; its runs are spread over `nproc` workers, one ngspice thread each |
-| `make handcheck` | after `make tlu`: runs every subject of evrac/handcheck/ (`python3 -m evrac.handcheck`), which compares the decap's capacitance and the RC clamp's rppd resistance, trigger time constant and leakage with hand figures, the x2's leakage with twice the single clamp's, the feedback pair's sizing at ss and the feedback clamp's latched current with hand figures, the typical library's leakage with the leak bench, the latchup ring's frequency and dip with hand figures, one point of the study with signoff's tlu bench, one latched point on merged and unmerged fingers, the lowest latching levels of the planted fault and of ev_clamp_fb_dh at a 1 ns step, the ggn macromodel's ballast resistance against the drawn SalBlock squares and its holding current and on-resistance against hand calculations, and the SCR macromodel's well and substrate resistances against the drawn layout and its holding current against a hand estimate, into doc/hand_checks.rst |
+| `make handcheck` | after `make tlu`: runs every subject of evrac/handcheck/ (`python3 -m evrac.handcheck`), which compares the decap's capacitance and the RC clamp's rppd resistance, trigger time constant and leakage with hand figures, the x2's timer against its drawn rppd and capacitor and its peak current against its clamp width and the kit's drain current at the measured gate voltage and VDD, the x2's leakage with twice the single clamp's, the feedback pair's sizing at ss and the feedback clamp's latched current with hand figures, the typical library's leakage with the leak bench, the latchup ring's frequency and dip with hand figures, one point of the study with signoff's tlu bench, one latched point on merged and unmerged fingers, the lowest latching levels of the planted fault and of ev_clamp_fb_dh at a 1 ns step, the ggn macromodel's ballast resistance against the drawn SalBlock squares and its holding current and on-resistance against hand calculations, and the SCR macromodel's well and substrate resistances against the drawn layout and its holding current against a hand estimate, into doc/hand_checks.rst |
 | `make macromodel` | the macromodel studies: for ev_clamp_ggn_dh the TLP-like sweep of benches/tlp.sp as drawn and with silicided drains in a copy of the model, the ballast case of its two unequal finger groups and the least SalBlock length that makes it; for ev_scr_qn_dh the scr_hold sweeps of the plain SCR and of each share of the inserted NPN against the tlu supply; every assumed parameter of both halved and doubled; into doc/macromodel.rst, doc/macromodel_tlp.png and doc/macromodel_scr.png |
 | `python3 benches/scr_hold.py [MODEL]` | the scr_hold bench alone: a DC current forced into the anode from 10 uA to 3 A and back, for the plain SCR and each listed share, with each holding voltage and current |
 | `python3 benches/tlp.py [MODEL SUBCKT]` | the TLP-like bench alone: 100 ns current pulses with a 10 ns rise into a macromodel, by default ev_clamp_ggn_dh_npn, and its trigger voltage, holding voltage and current and on-resistance |
-| `make corners` | runs the spec benches at both corners, reruns the pulse deck with the waveforms written out and the x2's trigger stand-ins of benches/stand_ins through the pulse and edge benches, and writes doc/datasheet.rst with its pulse plots |
+| `make corners` | runs the spec benches at both corners, reruns the pulse deck with the waveforms written out and the x2's trigger stand-ins of benches/stand_ins through the pulse, edge, ramp, leak and tlu benches, and writes doc/datasheet.rst (`python3 -m evrac.datasheet`) with its pulse plots |
 | `python3 -m evrac.tlu.bench` | the tlu bench that signoff runs at each corner: the grid at R = 5 ohm for every top cell of `$SIGNOFF_NETLIST`, ports taken by name, each run in its own folder under `$SIGNOFF_DIR`; a run that stops with a time step too small is repeated at 2.5 ns and then 1 ns |
 | `make deps` | makes build/venv from requirements.txt when the python3 on `PATH` lacks a package, and checks that klayout and signoff are on `PATH` |
 | `make drc`, `make lvs`, `make pex` | `signoff run --only drc`, `--only lvs` and `signoff extract` |
@@ -131,6 +131,7 @@ The default leaves 1.39 um for kit cells whose diffusion lies nearer their edge 
 | rc_node_cut | removes the Metal2 jumper from the rppd to the trigger node rc, in the code that draws the three RC clamps | lvs of ev_clamp_rc_dh; the typical leak row |
 | rail_to_vdd | labels the template's top rail VDD over its ptap1 strip | lvs of ev_guard_dh; lef of ev_guard_dh, pins |
 | rc_with_feedback | adds a feedback sg13_lv_nmos (1 by 0.13 um) from rc to VSS, gated by gate, to ev_clamp_rc_dh in layout and schematic | the tlu row of ev_clamp_rc_dh, tlu_rc |
+| x2_release_shorted | runs the drain of the release nmos of ev_clamp_rc_dh_x2 up to the VSS rail, so its feedback nmos pulls rc straight to VSS whatever the timer does, in layout and schematic | the tlu row of ev_clamp_rc_dh_x2, tlu_rc_x2 |
 | fb_trigger_cut | leaves the trigger capacitor out of ev_clamp_fb_dh in layout and schematic | meant for the pulse row of ev_clamp_fb_dh, pulse_fb, at tt, which it does not fail on the extracted layout: the wiring capacitance of rc and the feedback still turn the clamp on (signoff/pending) |
 | dummy_gate_to_anode | runs the dummy gate's Metal1 column of ev_scr_qn_dh up to the VDD rail instead of down to VSS, in layout only | lvs of ev_scr_qn_dh; the typical leak row of ev_scr_qn_dh, leak_scr_qn_typ |
 | guard_ring_gap | stops one leg of every guard_ring halfway | `make spacing`, which reports the open ring |
@@ -166,4 +167,4 @@ The times below are from one run of `.ci/run` on a clean clone of commit 29e0235
 | signoff/ | evrac.toml, the locked evrac.limits.toml, pending |
 | doc/ | template.rst, design_review.rst, hand_checks.rst, datasheet.rst, tlu.rst and macromodel.rst, with their plots |
 | block/ | the routed test block: RTL, SDC, the flow's config.mk and the clamp placement script |
-| tests/ | pytest, each file named after the module or bench that it tests, tlu_cases.py and macromodel_cases.py with the stand-ins and figures that several of them share, cases/spacing with the placement lists of the spacing rule, and faults/ with the planted faults |
+| tests/ | pytest, each file named after the module or bench that it tests, tlu_cases.py, macromodel_cases.py and datasheet_cases.py with the stand-ins and figures that several of them share, cases/spacing with the placement lists of the spacing rule, cases/tlu with the stand-ins of a release shorter and longer than the supply's ring (design review, finding 16), and faults/ with the planted faults |

@@ -11,7 +11,7 @@ evrac_block is a small logic design routed with every row cell of the Evrac libr
 
 ## Floorplan
 
-The die is 345.6 by 190 um and the core 305.28 by 143.64 um, which holds 38 rows of CoreSite. `initialize_floorplan -additional_sites ev_dh_site` adds 19 double-height rows, one on every second CoreSite row, each starting on a VSS rail and alternating R0 and MX.
+The die is 432 by 190 um and the core 391.68 by 143.64 um, which holds 38 rows of CoreSite; it was widened from 345.6 um when ev_clamp_rc_dh_x2 gained its timer and grew to 687 sites. `initialize_floorplan -additional_sites ev_dh_site` adds 19 double-height rows, one on every second CoreSite row, each starting on a VSS rail and alternating R0 and MX.
 
 ## Clamp groups
 
@@ -39,7 +39,7 @@ The script stops the flow with one of these errors instead of dropping a group:
 | FLW-0905 | a double-height row starts on no VSS rail |
 | FLW-0906 | two clamp rows are less than 3 apart and share a neighbouring row |
 | FLW-0907 | the clamp is not whole sites wide |
-| FLW-0908 | the group does not fit the core, which allows a clamp of at most 612 sites (293.76 um) |
+| FLW-0908 | the group does not fit the core, which allows a clamp of at most 792 sites (380.16 um) |
 | FLW-0909 | no position keeps the clamp's upper shapes clear of the stripes |
 | FLW-0910 | the list of clamp rows is not pairs of row and master |
 | FLW-0911 | the master is not a clamp (ev_clamp_* or ev_scr_*), which evrac/spacing.py would not check |

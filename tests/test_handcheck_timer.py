@@ -1,24 +1,18 @@
 import math
 
-import klayout.db as db
 import pytest
 
-from evrac import draw, tech
+from evrac import tech
 from evrac.handcheck import timer
 from evrac.handcheck.common import compare
 from evrac.handcheck.timer import PEAK_BAND, TIMER_BAND
+import test_handcheck_trigger as trigger_cases
 
 CELL = "ev_clamp_rc_dh_x2"
 
 
 def write_gds(path, shapes):
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    top = layout.create_cell(CELL)
-    for name, box in shapes:
-        draw.rect(top, name, *box)
-    layout.write(str(path))
-    return path
+    return trigger_cases.write_gds(path, shapes, CELL)
 
 
 # rails on Metal1 at 0, 3.78 and 7.56 um, as the frame draws them

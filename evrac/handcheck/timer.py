@@ -2,7 +2,7 @@ from pathlib import Path
 
 from evrac import draw, rst, tech
 from evrac.handcheck.common import ROOT, RUNS, band, compare, read_gds
-from evrac.handcheck.trigger import hand_resistance, head_resistance
+from evrac.handcheck.trigger import capacitance_curve, hand_resistance, head_resistance
 from evrac.spice import corner_models, devices, ngspice, parse_figure, read_netlist
 
 CELL = "ev_clamp_rc_dh_x2"
@@ -53,22 +53,9 @@ def timer_area(gds, cell=CELL):
 
 
 def capacitor_curve(width, length, folder, kit=tech.DEFAULT_KIT, top=SUPPLY_V, step=BIAS_STEP):
-    """Small-signal capacitance per area of one sg13_hv_nmos finger, gate against the rest, at tt from 0 to top, as
-    (bias, fF/um2) pairs."""
+    """The capacitor's curve per area from 0 to top, as (bias, fF/um2) pairs."""
     biases = [round(step * index, 4) for index in range(int(round(top / step)) + 1)]
-    lines = [f"* hand check: sg13_hv_nmos w={width:g}u l={length:g}u, gate against the rest, at tt, 25 C",
-             corner_models(tech.kit_root(kit))]
-    for index, bias in enumerate(biases):
-        lines += [f"Vgate{index} gate{index} 0 dc {bias} ac 1",
-                  f"Xcap{index} 0 gate{index} 0 0 sg13_hv_nmos w={width:g}u l={length:g}u ng=1",
-                  f"Hsense{index} sense{index} 0 Vgate{index} 1"]
-    lines += [".ac lin 3 0.5meg 1.5meg", ".save all"]
-    for index in range(len(biases)):
-        lines += [f".meas ac isense{index} find vi(sense{index}) at=1meg",
-                  f".meas ac cap{index}_ff param='-isense{index}/(2*3.14159265358979*1e6)*1e15'"]
-    lines += [".end", ""]
-    output, returncode = ngspice(folder, "capacitor", "\n".join(lines), kit)
-    return [(bias, parse_figure(output, f"cap{index}_ff", returncode) / (width * length)) for index, bias in enumerate(biases)]
+    return capacitance_curve(width, length, biases, folder, kit)
 
 
 def charge_time(resistance, area, curve, supply=SUPPLY_V, fraction=TIMER_FRACTION):

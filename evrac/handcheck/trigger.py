@@ -96,24 +96,28 @@ def simulate_resistance(parts, outer, folder, kit=tech.DEFAULT_KIT, corner=TYPIC
     return parse_figure(output, "resistance_ohm", returncode)
 
 
-def depletion_capacitance(width, length, folder, kit=tech.DEFAULT_KIT):
-    """Least small-signal capacitance per area of one sg13_hv_nmos finger from 0 to 0.5 V at tt, in fF/um2, and its bias."""
+def capacitance_curve(width, length, biases, folder, kit=tech.DEFAULT_KIT):
+    """Small-signal capacitance per area of one sg13_hv_nmos finger, gate against the rest, at tt and each bias, as
+    (bias, fF/um2) pairs."""
     lines = [f"* hand check: sg13_hv_nmos w={width:g}u l={length:g}u, gate against the rest, at tt, 25 C",
              corner_models(tech.kit_root(kit))]
-    for index, bias in enumerate(DEPLETION_BIASES):
+    for index, bias in enumerate(biases):
         lines += [f"Vgate{index} gate{index} 0 dc {bias} ac 1",
                   f"Xcap{index} 0 gate{index} 0 0 sg13_hv_nmos w={width:g}u l={length:g}u ng=1",
                   f"Hsense{index} sense{index} 0 Vgate{index} 1"]
     lines += [".ac lin 3 0.5meg 1.5meg", ".save all"]
-    for index in range(len(DEPLETION_BIASES)):
+    for index in range(len(biases)):
         lines += [f".meas ac isense{index} find vi(sense{index}) at=1meg",
                   f".meas ac cap{index}_ff param='-isense{index}/(2*3.14159265358979*1e6)*1e15'"]
     lines += [".end", ""]
     output, returncode = ngspice(folder, "capacitor", "\n".join(lines), kit)
-    per_area = [parse_figure(output, f"cap{index}_ff", returncode) / (width * length)
-                for index in range(len(DEPLETION_BIASES))]
-    least = min(range(len(per_area)), key=per_area.__getitem__)
-    return per_area[least], DEPLETION_BIASES[least]
+    return [(bias, parse_figure(output, f"cap{index}_ff", returncode) / (width * length)) for index, bias in enumerate(biases)]
+
+
+def depletion_capacitance(width, length, folder, kit=tech.DEFAULT_KIT):
+    """Least small-signal capacitance per area of one sg13_hv_nmos finger from 0 to 0.5 V at tt, in fF/um2, and its bias."""
+    bias, per_area = min(capacitance_curve(width, length, DEPLETION_BIASES, folder, kit), key=lambda point: point[1])
+    return per_area, bias
 
 
 def simulate_trigger(netlist, tau_hand_ns, folder, kit=tech.DEFAULT_KIT):

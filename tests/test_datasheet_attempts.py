@@ -252,3 +252,10 @@ def test_bounds_of_a_garbled_row_fail(tmp_path):
     locked.write_text('[[spec]]\nname = "pulse_rc_x2"\nmin = 20\n')
     with pytest.raises(EvracError, match="^limits: .* cannot be read"):
         datasheet_figures.bounds("ev_clamp_rc_dh_x2", locked, locked)
+
+
+@pytest.mark.parametrize("release, missed", [((1.2, 1.08), []), (("no release", 1.08), ["never lets go at typ"]),
+                                             ((1.2, "no release"), ["never lets go at slow"])])
+def test_an_attempt_that_never_lets_go_is_named_by_corner(release, missed):
+    values = {("pulse", "release_v", TYP): release[0], ("pulse", "release_v", SLOW): release[1]}
+    assert datasheet_attempts.held_on(values, [TYP, SLOW]) == missed

@@ -132,6 +132,12 @@ def best_attempt(attempts):
     return -max(scored)[1]
 
 
+def held_on(values, corners):
+    """The corners at which the pulse run saw no release, as words of the attempts table."""
+    return [f"never lets go at {corner_word(corner)}" for corner in corners
+            if not isinstance(values.get(("pulse", "release_v", corner)), float)]
+
+
 def run_attempts(corners, folder=SCRATCH / "attempts", stand_ins=STAND_INS):
     attempts = attempt_list(stand_ins)
     dates = set()
@@ -140,7 +146,7 @@ def run_attempts(corners, folder=SCRATCH / "attempts", stand_ins=STAND_INS):
         config = attempt_config(attempt["number"], attempt["path"], scratch)
         runs = {bench: simulate(config, bench, scratch / f"{bench}.log") for bench in READ}
         attempt.update(attempt_figures(runs, corners))
-        attempt["misses"] = misses(attempt["values"], bounds(X2), corners)
+        attempt["misses"] = misses(attempt["values"], bounds(X2), corners) + held_on(attempt["values"], corners)
         log = run_folder("pulse", corners[0], runs["pulse"]) / "run.log"
         dates.add(record.day_of(log))
         print(f"{X2} attempt {attempt['number']}: least ion {least_ion(attempt)} mA, misses {listed(attempt['misses']) if attempt['misses'] else 'none'}")
@@ -172,7 +178,7 @@ def attempt_section(attempts, drawn, corners, version, dates, target_ma):
               "most passes", "least ion, mA", "drawn")
     other_header = ("attempt", *(f"{words}, {corner_word(corner)}" for words in ("ramp peak, uA", "leakage, nA",
                                                                                   "tlu points latched", "VDD after release, V")
-                                 for corner in corners), "meets every row")
+                                 for corner in corners), "meets every row and lets go")
     lines = ["Trigger attempts for ev_clamp_rc_dh_x2", "--------------------------------------", ""]
     lines += rst.paragraph(
         f"The trigger of ev_clamp_rc_dh_x2 was drawn after {len(attempts)} schematic stand-ins, each kept in "
@@ -182,18 +188,20 @@ def attempt_section(attempts, drawn, corners, version, dates, target_ma):
         "with a schematic folder that holds the attempt as ev_clamp_rc_dh_x2 and the other cells' own schematics, and "
         "it is kept with its logs under build/datasheet/attempts. The passes through 5 mA are the most of the four "
         "runs of an attempt. The second table gives the other figures of every row of the x2 and the release, and "
-        "names each row that an attempt misses at either corner; a withheld figure misses its row.")
+        "names each row that an attempt misses at either corner, where a withheld figure misses its row, and each "
+        "corner at which its current never falls back through 5 mA by the pulse run's end at 24 us.")
     lines += rst.table(header, rows)
     lines += rst.table(other_header, others)
     if qualified:
         best = max(qualified, key=lambda number: (least[number], -number))
         choice = (f"{'Attempt' if len(qualified) == 1 else 'Attempts'} {listed(qualified)} "
-                  f"{'meets' if len(qualified) == 1 else 'meet'} every row of the x2 at both corners, and of them "
-                  f"attempt {best} gives the highest least ion, {least[best]:.2f} mA.")
+                  f"{'meets' if len(qualified) == 1 else 'meet'} every row of the x2 and "
+                  f"{'lets' if len(qualified) == 1 else 'let'} go at both corners, and of them attempt {best} gives "
+                  f"the highest least ion, {least[best]:.2f} mA.")
         choice += (f" cells/{X2}.spice holds attempt {drawn}." if drawn in qualified
-                   else f" cells/{X2}.spice holds attempt {drawn}, which does not meet every row.")
+                   else f" cells/{X2}.spice holds attempt {drawn}, which does not meet every row or does not let go.")
     else:
-        choice = (f"No attempt meets every row of the x2 at both corners, and cells/{X2}.spice holds attempt {drawn}. "
+        choice = (f"No attempt meets every row of the x2 and lets go at both corners, and cells/{X2}.spice holds attempt {drawn}. "
                   f"None of the stable triggers reaches {number(target_ma)} mA at every edge and corner, because from a "
                   "powered start VDD cannot fall below rc plus the drive of the inverter's pmos (design review, finding 8).")
     lines += rst.paragraph(choice)

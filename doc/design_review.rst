@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from the design review of the plan, made before any layout was drawn, from a second reading of the plan that added one case, from a review of the transient-latchup bench and the x2 and feedback clamps before either was built, and from a review of the SCR and its macromodel before the SCR was drawn. Each finding names the case that failed, the fix taken into the design, and the test or run that covers it. Where the part it concerns is not built yet, the row of signoff/pending that stands for it is named instead.
+The findings below come from the design review of the plan, made before any layout was drawn, from a second reading of the plan that added one case, from a review of the transient-latchup bench and the x2 and feedback clamps before either was built, from a review of the SCR and its macromodel before the SCR was drawn, and from a stand-in of the x2's monostable trigger before it was drawn. Each finding names the case that failed, the fix taken into the design, and the test or run that covers it. Where the part it concerns is not built yet, the row of signoff/pending that stands for it is named instead.
 
 First review
 ------------
@@ -136,3 +136,21 @@ Review of the SCR and its macromodel
      - high
      - dummy_gate draws one lv nmos gate of length l with contacted N+ on both sides and its gate contact on the given side. In the SCR one side is the cathode and the other the inserted N+.
      - evrac/primitives/dummy_gate.py and its cases in tests/test_pcells.py, one gate over N+ only, with no pSD, NWell, SalBlock or ThickGateOx. signoff's lvs of ev_scr_qn_dh matches the dummy gate to the schematic's sg13_lv_nmos with drain on VDD and gate, source and bulk on VSS, and the planted fault dummy_gate_to_anode, which runs the gate to VDD in layout only, fails that lvs and the typical leak row leak_scr_qn_typ in signoff run signoff/evrac.toml of 2026-12-20
+
+Review of the x2's monostable trigger
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 16
+     - A monostable x2 trigger latches again on its own release. With the feedback pair of ev_clamp_fb_dh and an ideal timer that resets gate and rc at 36 us, in the tlu bench at +3 V (tt), a reset held 100 ns leaves 48.3 mA at 50 us, and a reset held 3 us leaves 0.014 mA. The 48 mA that the clamp lets go of rings the supply's 1 uH against 1 nF, and VDD overshoots to 2.41 V, which fires the feedback again.
+     - high
+     - The trigger stays disarmed until the ring has decayed, or turns the clamp off more slowly than its detection window. The x2's timer inverter switches low, so a clamp gate that is partly on keeps arm low and the feedback open, and the clamp lets go gradually as rc recovers through the trigger resistor. The peak VDD after the release is reported, and a stand-in with a too-short release is kept as a test case that latches.
+     - tests/test_tlu_bench.py runs the finding's stand-in through the tlu bench at tt, +3 V and 5 ohm: tests/cases/tlu/short_release.spice, reset held 100 ns, counts as latched, and long_release.spice, held 3 us, does not. Attempt 9 of the x2, whose timer inverter had a minimum pmos of 2.09 um, stayed half on after its release and swung by 8.2 mA from 49 to 50 us at +3 V in the tlu bench at tt, so 16 runs were refused; attempt 10, drawn, latched at no grid point at either corner (doc/datasheet.rst, section Trigger attempts for ev_clamp_rc_dh_x2, written by python3 -m evrac.datasheet at commit 3f789d8 after the spec run of make corners at commit 1eeb74d). In .ci/run at commit 3f789d8, tlu_rc_x2 reads 0 at both corners, release_rc_x2 reads 1.2 V at tt and 1.08 V at ss, the source's own level, because the clamp lets go after the 200 ns pulse, and the planted fault x2_release_shorted, which ties the release nmos's drain to VSS in layout and schematic, fails tlu_rc_x2.

@@ -6,6 +6,7 @@ from evrac import tech
 from evrac.handcheck import timer
 from evrac.handcheck.common import compare
 from evrac.handcheck.timer import PEAK_BAND, TIMER_BAND
+from evrac.handcheck.trigger import capacitor_finger
 import test_handcheck_trigger as trigger_cases
 
 CELL = "ev_clamp_rc_dh_x2"
@@ -95,6 +96,6 @@ def test_clamp_fingers_of_none_or_two_shapes_fail(text):
 
 def test_timer_finger():
     text = "X1 VSS arm VSS VSS sg13_hv_nmos w=2u l=4u\nX2 VSS rc VSS VSS sg13_hv_nmos w=2u l=4u\n"
-    assert timer.timer_finger(text) == (2.0, 4.0)
+    assert capacitor_finger(text, node="arm") == (2.0, 4.0)
     with pytest.raises(tech.EvracError, match="^netlist: .* 0 finger shapes of sg13_hv_nmos on arm"):
-        timer.timer_finger("X2 VSS rc VSS VSS sg13_hv_nmos w=2u l=4u\n")
+        capacitor_finger("X2 VSS rc VSS VSS sg13_hv_nmos w=2u l=4u\n", node="arm")

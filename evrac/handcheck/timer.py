@@ -2,7 +2,7 @@ from pathlib import Path
 
 from evrac import draw, rst, tech
 from evrac.handcheck.common import ROOT, RUNS, band, compare, read_gds
-from evrac.handcheck.trigger import capacitance_curve, hand_resistance, head_resistance
+from evrac.handcheck.trigger import capacitance_curve, capacitor_finger, hand_resistance, head_resistance
 from evrac.spice import corner_models, devices, ngspice, parse_figure, read_netlist
 
 CELL = "ev_clamp_rc_dh_x2"
@@ -73,15 +73,6 @@ def charge_time(resistance, area, curve, supply=SUPPLY_V, fraction=TIMER_FRACTIO
     for (v0, c0), (v1, c1) in zip(points, points[1:]):
         total += (v1 - v0) * (c0 / (supply - v0) + c1 / (supply - v1)) / 2
     return resistance * area * 1e-15 * total
-
-
-def timer_finger(text, source="netlist"):
-    """Width and length in um of one finger of the sg13_hv_nmos gates on arm."""
-    shapes = {(round(part["w"] / part["fingers"], 4), round(part["l"], 4))
-              for part in devices(text, "sg13_hv_nmos") if part["nodes"][1:2] == ["arm"]}
-    if len(shapes) != 1:
-        raise tech.EvracError(f"netlist: {source} has {len(shapes)} finger shapes of sg13_hv_nmos on arm, allowed: 1")
-    return shapes.pop()
 
 
 def simulate_timer(netlist, hand_ns, folder, kit=tech.DEFAULT_KIT):
@@ -173,7 +164,7 @@ def run(folder=RUNS, kit=tech.DEFAULT_KIT):
     bodies = timer_bodies(gds)
     resistance = hand_resistance(bodies, kit)
     area = timer_area(gds)
-    width, length = timer_finger(text, netlist)
+    width, length = capacitor_finger(text, netlist, "arm")
     curve = capacitor_curve(width, length, folder / "capacitor", kit)
     hand_ns = charge_time(resistance, area, curve) * 1e9
     simulated_ns = simulate_timer(netlist, hand_ns, folder / "timer", kit)

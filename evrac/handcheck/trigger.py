@@ -70,12 +70,12 @@ def resistor_chain(text, source="netlist", cell=CLAMP):
     return parts, outer
 
 
-def capacitor_finger(text, source="netlist"):
-    """Width and length in um of one finger of the sg13_hv_nmos gates on rc."""
+def capacitor_finger(text, source="netlist", node="rc"):
+    """Width and length in um of one finger of the sg13_hv_nmos gates on a node, rc by default."""
     shapes = {(round(part["w"] / part["fingers"], 4), round(part["l"], 4))
-              for part in devices(text, "sg13_hv_nmos") if part["nodes"][1:2] == ["rc"]}
+              for part in devices(text, "sg13_hv_nmos") if part["nodes"][1:2] == [node]}
     if len(shapes) != 1:
-        raise tech.EvracError(f"netlist: {source} has {len(shapes)} finger shapes of sg13_hv_nmos on rc, allowed: 1")
+        raise tech.EvracError(f"netlist: {source} has {len(shapes)} finger shapes of sg13_hv_nmos on {node}, allowed: 1")
     return shapes.pop()
 
 

@@ -60,11 +60,11 @@ def on_time(points, level=LEVEL):
 def release(points, vdd, level=LEVEL):
     """The peak VDD from the last fall of the current through the level to the end of the run, or None where the
     current never falls through it, or is still above it at the end."""
+    if [time for time, _ in vdd] != [time for time, _ in points]:
+        raise Garbled("its VDD is written at other times than its current")
     falls = [after[0] for before, after in zip(points, points[1:]) if before[1] > level >= after[1]]
     if not falls or points[-1][1] > level:
         return None
-    if [time for time, _ in vdd] != [time for time, _ in points]:
-        raise Garbled("its VDD is written at other times than its current")
     return max(volts for time, volts in vdd if time >= falls[-1])
 
 

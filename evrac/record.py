@@ -23,7 +23,7 @@ def today():
 
 
 def run(root=ROOT, **extra):
-    """The date and commit that a report names, with its run counts and any further entries."""
+    """The date and commit that a report names, with any further entries of the run."""
     return {"date": today(), "commit": commit(root), **extra}
 
 

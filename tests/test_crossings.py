@@ -153,9 +153,11 @@ def test_no_release_when_never_on_or_still_on(points):
     assert crossings.release(points, [[time, 1.2] for time, _ in points]) is None
 
 
-def test_release_with_vdd_at_other_times_fails():
+@pytest.mark.parametrize("points", [[[0, 6e-3], [1e-9, 1e-3]], [[0, 1e-3], [1e-9, 6e-3]]])
+def test_release_with_vdd_at_other_times_fails(points):
+    # with or without a release, a VDD file that does not match its current is refused
     with pytest.raises(crossings.Garbled, match="its VDD is written at other times than its current"):
-        crossings.release([[0, 6e-3], [1e-9, 1e-3]], [[0, 1.2], [2e-9, 1.2]])
+        crossings.release(points, [[0, 1.2], [2e-9, 1.2]])
 
 
 def test_on_time_places_each_pass_between_its_samples():

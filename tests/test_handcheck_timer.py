@@ -6,7 +6,8 @@ from evrac import tech
 from evrac.handcheck import timer
 from evrac.handcheck.common import compare
 from evrac.handcheck.timer import PEAK_BAND, TIMER_BAND
-from evrac.handcheck.trigger import capacitor_finger
+from evrac.handcheck import common
+from evrac.handcheck.trigger import capacitor_finger, resistor_bodies
 import test_handcheck_trigger as trigger_cases
 
 CELL = "ev_clamp_rc_dh_x2"
@@ -21,22 +22,28 @@ RAILS = [("Metal1", (0.0, -0.22, 20.0, 0.22)), ("Metal1", (0.0, 3.56, 20.0, 4.0)
 
 
 def test_timer_bodies_and_area_of_the_halves(tmp_path):
-    # a timer rppd of 20 squares above, the trigger's below, a 2 by 2 um thick-oxide gate below and one above
+    # a timer rppd of 20 squares above, the trigger's of 40 below, a 2 by 2 um thick-oxide gate below and one above
     shapes = RAILS + [("PolyRes", (1.0, 5.0, 11.0, 5.5)), ("GatPoly", (0.5, 5.0, 11.5, 5.5)),
                       ("PolyRes", (7.0, 1.0, 27.0, 1.5)), ("GatPoly", (6.5, 1.0, 27.5, 1.5)),
                       ("Activ", (1.0, 0.5, 5.0, 2.5)), ("GatPoly", (2.0, 0.3, 4.0, 2.7)), ("ThickGateOx", (0.5, 0.2, 5.5, 2.8)),
-                      ("Activ", (10.0, 5.0, 14.0, 7.0)), ("GatPoly", (11.0, 4.8, 13.0, 7.2)), ("ThickGateOx", (9.5, 4.7, 14.5, 7.3))]
+                      ("Activ", (14.0, 5.0, 18.0, 7.0)), ("GatPoly", (15.0, 4.8, 18.0, 7.2)), ("ThickGateOx", (13.5, 4.7, 18.5, 7.3))]
     path = write_gds(tmp_path / "x2.gds", shapes)
-    assert timer.timer_bodies(path) == [{"width": pytest.approx(0.5), "squares": pytest.approx(20.0)}]
-    assert timer.timer_area(path) == pytest.approx(4.0)
+    assert resistor_bodies(path, CELL, half="upper") == [{"width": pytest.approx(0.5), "squares": pytest.approx(20.0)}]
+    assert resistor_bodies(path, CELL, half="lower") == [{"width": pytest.approx(0.5), "squares": pytest.approx(40.0)}]
+    assert len(resistor_bodies(path, CELL)) == 2
+    assert common.gate_area(path, CELL, oxide="ThickGateOx", half="lower") == pytest.approx(4.0)
+    assert common.gate_area(path, CELL, oxide="ThickGateOx", half="upper") == pytest.approx(6.0)
+    assert common.gate_area(path, CELL, oxide="ThickGateOx") == pytest.approx(10.0)
 
 
 def test_no_timer_in_the_halves_fails(tmp_path):
     path = write_gds(tmp_path / "x2.gds", RAILS + [("PolyRes", (1.0, 1.0, 21.0, 1.5)), ("GatPoly", (0.5, 1.0, 21.5, 1.5))])
-    with pytest.raises(tech.EvracError, match="^gds: .* no rppd body in the upper half"):
-        timer.timer_bodies(path)
-    with pytest.raises(tech.EvracError, match="^gds: .* no thick-oxide gate in the lower half"):
-        timer.timer_area(path)
+    with pytest.raises(tech.EvracError, match="^gds: .* holds no PolyRes over GatPoly in the upper half of ev_clamp_rc_dh_x2"):
+        resistor_bodies(path, CELL, half="upper")
+    with pytest.raises(tech.EvracError, match="^gds: .* holds no gate inside ThickGateOx in the lower half in ev_clamp_rc_dh_x2"):
+        common.gate_area(path, CELL, oxide="ThickGateOx", half="lower")
+    with pytest.raises(tech.EvracError, match=r"^half: 'middle', allowed: upper, lower or None$"):
+        resistor_bodies(path, CELL, half="middle")
 
 
 # the integral of the charge

@@ -205,6 +205,20 @@ def resistor(cell, left, figures, design):
     return {"terminals": terminals, "psd": pcells.moved(info, info["psd"])}
 
 
+def capacitor(cell, left, fingers, figures, upper=True):
+    """hv nmos capacitor, the mirror of each other in either half: fingers to the outer rail, the gate bar toward
+    VDD; returns the instance and its bar."""
+    low, high = figures["capacitor"]
+    width = tech.snap(high - low)
+    y, contact, rail = (low, "bottom", figures["top"]) if upper else (tech.snap(figures["top"] - high), "top", 0.0)
+    cap = pcells.instance(cell, "mos", left, y, type="nmos", flavour="hv", w=f"{width}u", l=f"{CAPACITOR_LENGTH}u",
+                          nf=str(fingers), gate_contact=contact)
+    for region in cap["regions"]:
+        x1, y1, x2, y2 = pcells.moved(cap, region["metal"])
+        _metal(cell, (x1, y1, x2, rail) if upper else (x1, rail, x2, y2))
+    return cap, pcells.moved(cap, cap["gate_metal"][0])
+
+
 def feedback_nmos(cell, left, device, figures):
     """Feedback nmos with its gate column on the left, sources to the outer rail."""
     values = dict(type="nmos", flavour="lv", w=f"{device['w']}u", l=f"{device['l']}u", nf=str(device["nf"]),
@@ -246,17 +260,14 @@ def least():
     return {"nf": "1"}
 
 
-def floorplan(fingers, design=DESIGN):
-    """Clamp and resistor positions, and the least cell width in sites that the resistor sets."""
+def floorplan(fingers):
+    """Clamp and resistor positions."""
     figures = rows()
     clamp_left = tech.snap(template.EDGE_BAND + tech.rule("NW_d"))
     probe = pcells.geometry("mos", **clamp_device(tech.snap(figures["clamp"][1] - figures["clamp"][0]), fingers[0]))
     pad_right = tech.snap(clamp_left + probe["gate_metal"][0][0] + via_size())
     resistor_left = tech.snap(pad_right + tech.rule("Sal_c") + tech.rule("Sal_d"))
-    sample = pcells.geometry("rppd", **resistor_values(design))
-    resistor_right = resistor_left + sample["extent"][2] - sample["extent"][0]
-    return {"figures": figures, "clamp_left": clamp_left, "resistor_left": resistor_left,
-            "width_sites": sites_for(resistor_right + tech.rule("EXTB_c"))}
+    return {"figures": figures, "clamp_left": clamp_left, "resistor_left": resistor_left}
 
 
 def sites_for(right):
@@ -286,7 +297,7 @@ def draw_devices(cell, fingers, design):
 
 def draw_trigger(cell, fingers, design):
     """Clamp, resistor, driver, capacitor and the rc jumper; returns what later parts join."""
-    plan = floorplan(fingers, design)
+    plan = floorplan(fingers)
     figures = plan["figures"]
     top = figures["top"]
     clamp_left, resistor_left = plan["clamp_left"], plan["resistor_left"]
@@ -315,15 +326,8 @@ def draw_trigger(cell, fingers, design):
         _bus(cell, figures, pad, stage["output"])
 
     # hv capacitor from rc to VSS in the upper half
-    cap_low, cap_high = figures["capacitor"]
-    cap_w = tech.snap(cap_high - cap_low)
     cap_left = tech.snap(max(stages[0]["right"], stages[0]["well_right"]) + tech.rule("NW_d1"))
-    cap = pcells.instance(cell, "mos", cap_left, cap_low, type="nmos", flavour="hv", w=f"{cap_w}u",
-                          l=f"{CAPACITOR_LENGTH}u", nf=str(design["capacitor_fingers"]), gate_contact="bottom")
-    for region in cap["regions"]:
-        x1, y1, x2, y2 = pcells.moved(cap, region["metal"])
-        _metal(cell, (x1, y1, x2, top))
-    rc_bar = pcells.moved(cap, cap["gate_metal"][0])
+    cap, rc_bar = capacitor(cell, cap_left, design["capacitor_fingers"], figures)
     pad = stages[0]["input"]
     _metal(cell, (pad[0], rc_bar[1], rc_bar[2], rc_bar[3]))
     _metal(cell, (pad[0], rc_bar[1], pad[2], max(pad[1], rc_bar[3])))
@@ -337,7 +341,7 @@ def draw_trigger(cell, fingers, design):
     return {"plan": plan, "figures": figures, "clamp": clamp_info, "resistor": res, "stages": stages, "cap": cap,
             "rc_bar": rc_bar, "rc_via": high_via, "rc_right": max(rc_bar[2], via_x + size),
             "right": tech.snap(pcells.moved(cap, cap["activ"])[2] + tech.rule("NW_d1")),
-            "lower_right": res["psd"][2]}
+            "lower_right": tech.snap(res["psd"][2] + tech.rule("EXTB_c"))}
 
 
 def draw_feedback(cell, parts, feedback):
@@ -371,5 +375,4 @@ def finish(cell, parts, labels=()):
     draw.label(cell, "Metal1.text", "gate", (gate_pad[0] + gate_pad[2]) / 2, (gate_pad[1] + gate_pad[3]) / 2)
     for name, (x, y) in labels:
         draw.label(cell, "Metal1.text", name, x, y)
-    right = max(parts["right"], parts["lower_right"] + tech.rule("EXTB_c"))
-    return max(parts["plan"]["width_sites"], sites_for(right))
+    return sites_for(max(parts["right"], parts["lower_right"]))

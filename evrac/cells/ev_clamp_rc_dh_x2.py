@@ -45,15 +45,14 @@ def _series_nmos(cell, left, device, figures, mirrored):
     else:
         info = pcells.instance(cell, "mos", left, low, **values)
     regions = [(region["role"], pcells.moved(info, region["metal"])) for region in info["regions"]]
-    activ = pcells.moved(info, info["activ"])
-    return {"regions": regions, "column": pcells.moved(info, info["gate_metal"][0]), "left": activ[0],
-            "right": activ[2]}
+    return {"regions": regions, "column": pcells.moved(info, info["gate_metal"][0]),
+            "right": pcells.moved(info, info["activ"])[2]}
 
 
 def draw_timer(cell, parts, timer):
     """Feedback and release nmos, the timer inverter and rppd in the upper half, the timer capacitor in the lower."""
     figures = parts["figures"]
-    top, vdd_y = figures["top"], figures["vdd"]
+    top = figures["top"]
     size = single.via_size()
     m2_space = tech.rule("Mn_b")
     line = parts["clamp"]["top_via"]
@@ -131,16 +130,8 @@ def draw_timer(cell, parts, timer):
     _metal(cell, (output[0], drive_y, drive_end[2], tech.snap(drive_y + size)), "Metal2")
 
     # timer capacitor in the lower half right of the trigger resistor, bar toward the VDD rail
-    cap_low, cap_high = figures["capacitor"]
-    cap_w = tech.snap(cap_high - cap_low)
     cap_left = tech.snap(parts["resistor"]["psd"][2] + tech.rule("EXTB_c") + tech.rule("TGO_c"))
-    low = tech.snap(top - cap_high)
-    timer_cap = pcells.instance(cell, "mos", cap_left, low, type="nmos", flavour="hv", w=f"{cap_w}u",
-                                l=f"{single.CAPACITOR_LENGTH}u", nf=str(timer["capacitor_fingers"]), gate_contact="top")
-    for region in timer_cap["regions"]:
-        x1, y1, x2, y2 = pcells.moved(timer_cap, region["metal"])
-        _metal(cell, (x1, 0.0, x2, y2))
-    arm_bar = pcells.moved(timer_cap, timer_cap["gate_metal"][0])
+    timer_cap, arm_bar = single.capacitor(cell, cap_left, timer["capacitor_fingers"], figures, upper=False)
     low_via = single._via(cell, jumper_x, tech.snap((arm_bar[1] + arm_bar[3] - size) / 2))
     high_via = single._via(cell, jumper_x, tech.snap((bar_low + bar_high - size) / 2))
     _metal(cell, (jumper_x, low_via[1], low_via[2], high_via[3]), "Metal2")

@@ -193,7 +193,7 @@ def attempt_section(attempts, drawn, corners, version, dates, target_ma):
     lines += rst.table(header, rows)
     lines += rst.table(other_header, others)
     if qualified:
-        best = max(qualified, key=lambda number: (least[number], -number))
+        best = best_attempt([attempt for attempt in attempts if attempt["number"] in qualified])
         choice = (f"{'Attempt' if len(qualified) == 1 else 'Attempts'} {listed(qualified)} "
                   f"{'meets' if len(qualified) == 1 else 'meet'} every row of the x2 and "
                   f"{'lets' if len(qualified) == 1 else 'let'} go at both corners, and of them attempt {best} gives "

@@ -40,15 +40,30 @@ def read_gds(gds, cell):
     return layout, top
 
 
-def gate_area(gds, cell, oxide=None):
-    """Drawn gate area, GatPoly over Activ and inside the given oxide layer if any, in um2."""
+def of_half(region, top, half=None):
+    """The polygons of a region whose centre lies in the upper or the lower half of the cell, parted at the middle of
+    its Metal1, the VDD rail; the whole region for None."""
+    if half is None:
+        return region
+    if half not in ("upper", "lower"):
+        raise tech.EvracError(f"half: {half!r}, allowed: upper, lower or None")
+    middle = draw.region(top, "Metal1").bbox().center().y
+    found = draw.db.Region()
+    for polygon in region.each():
+        if (polygon.bbox().center().y >= middle) == (half == "upper"):
+            found.insert(polygon)
+    return found
+
+
+def gate_area(gds, cell, oxide=None, half=None):
+    """Drawn gate area, GatPoly over Activ and inside the given oxide layer if any, of one half if named, in um2."""
     layout, top = read_gds(gds, cell)
     gates = draw.region(top, "GatPoly") & draw.region(top, "Activ")
     if oxide:
         gates &= draw.region(top, oxide)
-    area = gates.area() * layout.dbu ** 2
+    area = of_half(gates, top, half).area() * layout.dbu ** 2
     if area <= 0:
-        where = f" inside {oxide}" if oxide else ""
+        where = (f" inside {oxide}" if oxide else "") + (f" in the {half} half" if half else "")
         raise tech.EvracError(f"gds: {gds} holds no gate{where} in {cell}, allowed: a cell with such MOS gates")
     return area
 

@@ -1,8 +1,9 @@
 from pathlib import Path
 
-from evrac import draw, rst, tech
-from evrac.handcheck.common import ROOT, RUNS, band, compare, read_gds
-from evrac.handcheck.trigger import capacitance_curve, capacitor_finger, hand_resistance, head_resistance
+from evrac import rst, tech
+from evrac.handcheck.common import ROOT, RUNS, band, compare, gate_area
+from evrac.handcheck.trigger import (capacitance_curve, capacitor_finger, hand_resistance, head_resistance,
+                                     resistor_bodies)
 from evrac.spice import corner_models, devices, ngspice, parse_figure, read_netlist
 
 CELL = "ev_clamp_rc_dh_x2"
@@ -21,35 +22,6 @@ PEAK_BAND = (0.9, 1.2)
 EDGE_S = 20e-6
 ION_WINDOW_S = 30e-9
 TYPICAL = {"process": "tt", "res": "typ", "cap": "typ", "temp": 25}
-
-
-def timer_bodies(gds, cell=CELL):
-    """The rppd bodies of the upper half, the timer's, as their width in um and their squares."""
-    layout, top = read_gds(gds, cell)
-    middle = tech.snap(draw.region(top, "Metal1").bbox().center().y * layout.dbu)
-    bodies = []
-    for polygon in (draw.region(top, "PolyRes") & draw.region(top, "GatPoly")).each():
-        box = polygon.bbox()
-        if box.center().y * layout.dbu < middle:
-            continue
-        width = min(box.width(), box.height()) * layout.dbu
-        bodies.append({"width": width, "squares": polygon.area() * layout.dbu ** 2 / width ** 2})
-    if not bodies:
-        raise tech.EvracError(f"gds: {gds} holds no rppd body in the upper half of {cell}, allowed: the x2 with its timer")
-    return bodies
-
-
-def timer_area(gds, cell=CELL):
-    """The thick-oxide gate area of the lower half, the timer capacitor's, in um2."""
-    layout, top = read_gds(gds, cell)
-    middle = draw.region(top, "Metal1").bbox().center().y
-    lower = top.bbox()
-    lower.top = middle
-    gates = draw.region(top, "GatPoly") & draw.region(top, "Activ") & draw.region(top, "ThickGateOx")
-    area = (gates & draw.db.Region(lower)).area() * layout.dbu ** 2
-    if area <= 0:
-        raise tech.EvracError(f"gds: {gds} holds no thick-oxide gate in the lower half of {cell}, allowed: the x2 with its timer")
-    return area
 
 
 def capacitor_curve(width, length, folder, kit=tech.DEFAULT_KIT, top=SUPPLY_V, step=BIAS_STEP):
@@ -161,9 +133,9 @@ def run(folder=RUNS, kit=tech.DEFAULT_KIT):
     folder = Path(folder) / CELL
 
     # timer time constant from the drawn rppd and capacitor
-    bodies = timer_bodies(gds)
+    bodies = resistor_bodies(gds, CELL, half="upper")
     resistance = hand_resistance(bodies, kit)
-    area = timer_area(gds)
+    area = gate_area(gds, CELL, oxide="ThickGateOx", half="lower")
     width, length = capacitor_finger(text, netlist, "arm")
     curve = capacitor_curve(width, length, folder / "capacitor", kit)
     hand_ns = charge_time(resistance, area, curve) * 1e9

@@ -3,7 +3,7 @@ from collections import Counter
 from pathlib import Path
 
 from evrac import draw, rst, tech
-from evrac.handcheck.common import CLAMP, ROOT, RUNS, band, compare, gate_area, read_gds
+from evrac.handcheck.common import CLAMP, ROOT, RUNS, band, compare, gate_area, of_half, read_gds
 from evrac.spice import FIGURE, MODELS, corner_models, devices, ngspice, parse_figure, read_netlist
 
 CELLS = (CLAMP,)
@@ -21,16 +21,17 @@ DEPLETION_BIASES = tuple(round(0.05 * step, 2) for step in range(11))
 TYPICAL = {"process": "tt", "res": "typ", "cap": "typ", "temp": 25}
 
 
-def resistor_bodies(gds, cell):
-    """Each rppd body, PolyRes over GatPoly, as its width in um and its squares."""
+def resistor_bodies(gds, cell, half=None):
+    """Each rppd body, PolyRes over GatPoly, of one half if named, as its width in um and its squares."""
     layout, top = read_gds(gds, cell)
     bodies = []
-    for polygon in (draw.region(top, "PolyRes") & draw.region(top, "GatPoly")).each():
+    for polygon in of_half(draw.region(top, "PolyRes") & draw.region(top, "GatPoly"), top, half).each():
         box = polygon.bbox()
         width = min(box.width(), box.height()) * layout.dbu
         bodies.append({"width": width, "squares": polygon.area() * layout.dbu ** 2 / width ** 2})
     if not bodies:
-        raise tech.EvracError(f"gds: {gds} holds no PolyRes over GatPoly in {cell}, allowed: a cell with an rppd")
+        where = f" in the {half} half of" if half else " in"
+        raise tech.EvracError(f"gds: {gds} holds no PolyRes over GatPoly{where} {cell}, allowed: a cell with an rppd")
     return bodies
 
 

@@ -10,7 +10,7 @@ Evrac is a library of double-height core cells for IHP SG13G2 that keep the core
 | ev_decap_dh | decoupling capacitor, sg13_lv_pmos gates in inversion | 8 sites | drawn |
 | ev_clamp_rc_dh | RC-triggered rail clamp, rppd and thick-oxide trigger, one skewed inverter, sg13_lv_nmos clamp | nf = 24, 180 sites | drawn |
 | ev_guard_dh | guard-ring spacer between a clamp and logic, closed ptap1 rings on VSS and ntap1 rings on VDD | 11 sites, at least 5 | drawn |
-| ev_clamp_rc_dh_x2 | RC-triggered rail clamp of twice the clamp width with a monostable trigger: twice the trigger of ev_clamp_rc_dh, a feedback sg13_lv_nmos from rc in series with a release sg13_lv_nmos, and a timer of rppd and thick-oxide capacitor driven by an inverter of the clamp gate, which opens the feedback after about half a microsecond | nf = 48, 687 sites | drawn |
+| ev_clamp_rc_dh_x2 | RC-triggered rail clamp of twice the clamp width with a monostable trigger: twice the trigger of ev_clamp_rc_dh, a feedback sg13_lv_nmos from rc in series with a release sg13_lv_nmos, and a timer of rppd and thick-oxide capacitor driven by an inverter of the clamp gate, which opens the feedback after the on-time that doc/datasheet.rst gives | nf = 48, 687 sites | drawn |
 | ev_clamp_fb_dh | ev_clamp_rc_dh with a feedback sg13_lv_nmos from rc to VSS and a feedback sg13_hv_pmos from VDD to rc, both gated by the clamp gate, which hold the clamp on after an edge | nf = 24, 218 sites | drawn |
 | ev_clamp_ggn_dh | grounded-gate rail clamp, sg13_lv_nmos fingers whose gates are tied to VSS through rppd, with silicide-blocked drain ballast on every finger and no trigger circuit | nf = 24, 125 sites | drawn |
 | ev_scr_qn_dh | SCR with an inserted NPN: P+ anode in NWell, N+ cathode, and an inserted N+ joined to the anode, parted from the cathode by a dummy lv nmos gate tied to VSS; the SCR is parasitic and LVS sees only the dummy gate | 24 sites, at least 7 | drawn |

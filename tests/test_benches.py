@@ -134,3 +134,49 @@ def test_bench_without_its_cell_fails(tmp_path, bench, missing):
     assert result.returncode != 0
     assert not [name for name in figures if name.startswith("ev_")]
     assert re.search(rf"(?im)unknown subckt:.* {missing}$", result.stdout + result.stderr)
+
+
+WINDOW_CLAMPS = ("ev_clamp_rc_dh", "ev_clamp_rc_dh_x2", "ev_clamp_fb_dh")
+
+
+def window_rises():
+    found = re.search(r"^\.param\s+(rise_.*)$", (ROOT / "benches" / "window.sp").read_text(), re.M)
+    words = dict(word.split("=") for word in found.group(1).split())
+    return {cell: float(words[f"rise_{cell}"].rstrip("n")) * 1e-9 for cell in WINDOW_CLAMPS}
+
+
+def test_window_reads_a_peak_long_after_30_ns(tmp_path):
+    # 100 ohm switched in 60 ns after the edge draws 2.5 V / 150 ohm on the pulse's top
+    _, figures = run(tmp_path, "window", every(switched(100, 60e-9)))
+    for cell, rise in window_rises().items():
+        assert figures[f"{cell}_window_ion_ma"] == pytest.approx(2.5 / 150 * 1e3, rel=1e-3)
+        assert figures[f"{cell}_window_rise_ns"] == pytest.approx(rise * 1e9)
+
+
+@pytest.mark.parametrize("offset, inside", [(-5e-9, True), (5e-9, False)])
+def test_window_ends_with_the_pulse(tmp_path, offset, inside):
+    # the switch closes just before or just after the source is back at vdd
+    stand_ins = {cell: switched(100, 2 * rise + 200e-9 + offset) for cell, rise in window_rises().items()}
+    _, figures = run(tmp_path, "window", stand_ins)
+    for cell, rise in window_rises().items():
+        top = 1.2 + 1.3 * 5e-9 / rise
+        expected = top / 150 * 1e3 if inside else 0.0
+        assert figures[f"{cell}_window_ion_ma"] == pytest.approx(expected, rel=2e-2, abs=0.05)
+
+
+@pytest.mark.parametrize("refused", WINDOW_CLAMPS)
+def test_window_cell_drawing_over_1_ua_before_the_edge_gets_no_figure(tmp_path, refused):
+    stand_ins = {cell: resistor(1.19e6 if cell == refused else 1.21e6) for cell in WINDOW_CLAMPS}
+    result, figures = run(tmp_path, "window", stand_ins)
+    assert f"{refused} draws over 1 uA before the edge: no figure" in result.stdout
+    assert f"{refused}_window_ion_ma" not in figures
+    for cell in WINDOW_CLAMPS:
+        if cell != refused:
+            assert figures[f"{cell}_window_ion_ma"] == pytest.approx(2.5 / (1.21e6 + 50) * 1e3, rel=1e-3)
+
+
+@pytest.mark.parametrize("missing", WINDOW_CLAMPS)
+def test_window_without_its_cell_fails(tmp_path, missing):
+    result, figures = run(tmp_path, "window", {cell: switched(440, 0) for cell in WINDOW_CLAMPS if cell != missing})
+    assert result.returncode != 0
+    assert not [name for name in figures if name.startswith("ev_")]

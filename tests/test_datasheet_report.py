@@ -48,6 +48,12 @@ def report_data():
         "grounded_size": (60.0, 7.56), "grounded_salblock": 3.0,
         "grounded_devices": [("XMclamp", "sg13_lv_nmos", "w 52.8 um, l 0.13 um, 24 fingers")],
         "scr_size": (11.52, 7.56), "scr_devices": [("XMdummy", "sg13_lv_nmos", "w 18.98 um, l 0.13 um, 2 fingers")],
+        "window": {corner: {rise: {"ev_clamp_rc_dh": 20.0 - rise / 10 - index, "ev_clamp_rc_dh_x2": 30.0,
+                                   "ev_clamp_fb_dh": 26.0 if rise < 300 else 0.01}
+                            for rise in (1, 3, 10, 30, 100, 300)} for index, corner in enumerate(corners)},
+        "least": {"ev_clamp_rc_dh": 10.0, "ev_clamp_rc_dh_x2": 20.0, "ev_clamp_fb_dh": 10.0},
+        "windows": {"ev_clamp_rc_dh": 30, "ev_clamp_rc_dh_x2": 300, "ev_clamp_fb_dh": 100},
+        "rises": {"ev_clamp_rc_dh": 30.0, "ev_clamp_rc_dh_x2": 300.0, "ev_clamp_fb_dh": 100.0},
     }
 
 
@@ -130,6 +136,17 @@ def test_report_says_when_the_drawn_attempt_misses_a_row():
     assert table_row(text, "3 ", 1)[-1] == "yes"
     assert table_row(text, "6 ", 1)[-1] == "no"
     assert table_row(text, "3 ", 2)[-1] == "no: edge_rc_x2, pulse_rc_x2"
+
+
+def test_report_gives_the_window_of_each_clamp():
+    text = datasheet_report.report(report_data())
+    text = text[text.index("Detection window"):]
+    assert table_row(text, "rise, ns")[1:3] == ["ev_clamp_rc_dh, typ, mA", "ev_clamp_rc_dh, slow, mA"]
+    assert table_row(text, "100 ")[1:] == ["10", "9", "30", "30", "26", "26"]
+    assert table_row(text, "300 ")[1:] == ["-10", "-11", "30", "30", "0.01", "0.01"]
+    assert table_row(text, "ev_clamp_fb_dh ", 1) == ["ev_clamp_fb_dh", "10", "100", "100"]
+    assert ".. image:: window.png" in text
+    assert "rises of 1, 3, 10, 30, 100 and 300 ns" in prose(text)
 
 
 def test_unknown_argument_fails():

@@ -3,11 +3,12 @@ from pathlib import Path
 
 from evrac import lef, record, spice, tech
 from evrac.cells import ev_clamp_ggn_dh
+from evrac.datasheet import window
 from evrac.datasheet.attempts import drawn_attempt, run_attempts
 from evrac.datasheet.figures import (CLAMPS, GROUNDED, GROUNDED_ROWS, PAD, PAD_FIGURES, ROOT, ROWS, RUNS, SCR, SCRATCH,
                                      Refusal, cell_figure, figure, hand_tau, limit_rows, netlist_source, run_folder,
                                      schematic_devices, x2_target)
-from evrac.datasheet.report import DOC, LEF, PAD_LEF, PLOT_SPANS, PLOTS, report
+from evrac.datasheet.report import DOC, LEF, PAD_LEF, PLOT_SPANS, PLOTS, WINDOW_PLOT, report
 from evrac.datasheet.waves import PLOT_WINDOW_S, agree, on_state, plot, unpowered, waveforms
 from evrac.handcheck.trigger import check_tau
 
@@ -67,6 +68,14 @@ def main(argv=()):
             states[cell][corner] = agree(state, figure("pulse", f"{cell}_ion_a", corner, runs), cell, corner)
     data["states"] = states
 
+    # detection window
+    data["window"] = window.study(corners, SCRATCH / "window", runs)
+    data["least"] = {cell: window.ion_row(cell) for cell in CLAMPS}
+    found = {cell: window.window(data["window"], cell, data["least"][cell]) for cell in CLAMPS}
+    deck = run_folder("window", typical, runs) / "run.sp"
+    data["rises"] = window.bench_rises(deck.read_text(), CLAMPS, deck)
+    data["windows"] = window.agreed(found, data["rises"])
+
     # unpowered study and the x2 attempts
     data["study"] = {corner: unpowered(corner, SCRATCH / "unpowered" / corner, runs) for corner in corners}
     data["attempts"], data["dates"] = run_attempts(corners)
@@ -79,6 +88,7 @@ def main(argv=()):
         setting = spice.corners()[typical]
         words = f"{setting['process']}, {setting['temp']} C, {data['sources'][cell][typical]} netlist"
         plot(waves[typical][cell], edges[typical], cell, words, doc / name, PLOT_SPANS.get(cell, PLOT_WINDOW_S))
+    window.plot(data["window"], CLAMPS, data["least"], doc / WINDOW_PLOT, f"{data['sources'][CELL][typical]} netlists")
     target = doc / "datasheet.rst"
     target.write_text(text)
     print(f"wrote {target}")

@@ -30,6 +30,7 @@ ROWS = (
     ("pulse", "on_ns", "time above 5 mA to 24 us, 10 ns edge", "ns"),
     ("pulse", "release_v", "peak VDD after the release, 10 ns edge", "V"),
     ("edge", "ion_ma", "peak current in the first 30 ns, 1 ns edge", "mA"),
+    ("window", "window_ion_ma", "peak current over the pulse, slowest rise of the window", "mA"),
     ("edge", "hold_ns", "time above 5 mA, 1 ns edge", "ns"),
     ("edge", "crossings", "passes through 5 mA, 1 ns edge", "times"),
     ("edge", "vpk_v", "peak VDD, 1 ns edge", "V"),

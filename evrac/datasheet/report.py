@@ -3,8 +3,8 @@ from pathlib import Path
 
 from evrac import rst
 from evrac.datasheet.attempts import attempt_section
-from evrac.datasheet.figures import (CELL, CLAMPS, FEEDBACK, GROUNDED, GROUNDED_ROWS, ROOT, ROWS, SCR, X2, Refusal,
-                                    corner_word, listed, shown)
+from evrac.datasheet.figures import (CELL, CLAMPS, FEEDBACK, GROUNDED, GROUNDED_ROWS, ROOT, ROWS, SCR, SCRATCH, X2,
+                                    Refusal, corner_word, listed, shown)
 from evrac.datasheet.waves import AGREEMENT
 from evrac.tlu.bench import NO_LATCH_V
 
@@ -12,6 +12,8 @@ DOC = ROOT / "doc"
 LEF = ROOT / "lef" / "evrac.lef"
 PAD_LEF = "libs.ref/sg13g2_io/lef/sg13g2_io.lef"
 PLOTS = {CELL: "ev_clamp_rc_dh_pulse.png", X2: "ev_clamp_rc_dh_x2_pulse.png", FEEDBACK: "ev_clamp_fb_dh_pulse.png"}
+
+WINDOW_PLOT = "window.png"
 
 # the x2's plot runs past its timer's release
 PLOT_SPANS = {X2: 1e-6}
@@ -96,6 +98,36 @@ def study_section(study, corners):
         "start a feedback clamp without its trigger capacitor still turns on (design review, finding 8). The deck and "
         "its logs are kept under build/datasheet/unpowered.")
     lines += rst.table(header, rows)
+    return lines
+
+
+def window_section(table, least, windows, rises, corners, folder):
+    """The window study: each clamp's peak current over the pulse against the rise, and the window it gives."""
+    cells = list(least)
+    lines = ["Detection window", "----------------", ""]
+    lines += rst.paragraph(
+        "An RC trigger sees an edge by how far rc lags VDD, so each RC clamp has a slowest rise that still turns it "
+        "on. The window study reruns signoff's window deck at each corner with every clamp at rises of "
+        f"{listed(sorted(table[corners[0]]))} ns, from the powered start of the pulse bench, 2.5 V behind 50 ohm for "
+        "200 ns. It reads the peak supply current over the whole pulse, from the edge to the end of its fall. The "
+        "first 30 ns that the pulse and edge benches read would miss a slow rise, because at a 100 ns rise the "
+        "source is still near 1.6 V when they end (design review, finding 19). The runs are kept under "
+        f"{folder}.")
+    header = ("rise, ns", *(f"{cell}, {corner_word(corner)}, mA" for cell in cells for corner in corners))
+    listed_rises = sorted(table[corners[0]])
+    lines += rst.table(header, [(f"{rise:g}", *(shown(table[corner][rise][cell]) for cell in cells for corner in corners))
+                                for rise in listed_rises])
+    lines += rst.paragraph(
+        "The window of a clamp is the slowest listed rise up to which every listed rise gives the current of its "
+        "ion rows at both corners. A window at the slowest listed rise may reach further. The window bench of "
+        "signoff holds each clamp at its window in the rows window_rc, window_rc_x2 and window_fb, and the "
+        "datasheet is not written when the bench's rise and the study's window differ.")
+    lines += rst.table(("cell", "ion row, mA", "window, ns", "rise of the window bench, ns"),
+                       [(cell, shown(least[cell]), "none" if windows[cell] is None else f"{windows[cell]:g}",
+                         f"{rises[cell]:g}") for cell in cells])
+    lines += [f".. image:: {WINDOW_PLOT}", ""]
+    lines += rst.paragraph("The plot gives the peak current against the rise at both corners, with each clamp's ion "
+                           "row dotted.")
     return lines
 
 
@@ -256,4 +288,6 @@ def report(data):
     lines += rst.table(("row", "figure", "bound", "source"), data["limits"])
     lines += attempt_section(attempts, data["drawn"], corners, data["version"], data["dates"], data["target_ma"])
     lines += study_section(data["study"], corners)
+    lines += window_section(data["window"], data["least"], data["windows"], data["rises"], corners,
+                            os.path.relpath(SCRATCH / "window", ROOT))
     return "\n".join(lines).rstrip("\n") + "\n"

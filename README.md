@@ -31,6 +31,7 @@ signoff runs every bench at both locked corners on the netlists that `signoff ex
 | ramp | VDD from 0 to 1.2 V in 10 us | CELL_ipk_ua |
 | pulse | VDD ramped from 0 to vdd over 10 us, then at 20 us a source from vdd to 2.5 V behind 50 ohm, 10 ns rise, 200 ns wide; the run ends at 24 us | CELL_ion_ma in the first 30 ns after the edge, CELL_hold_ns above 5 mA, CELL_vpk_v and CELL_crossings, all in the 400 ns after the edge; CELL_on_ns above 5 mA to the end of the run and CELL_release_v, the peak VDD after the last fall through 5 mA |
 | edge | as pulse, 1 ns rise, the run ending at 20.4 us | CELL_ion_ma, CELL_hold_ns, CELL_vpk_v, CELL_crossings |
+| window | as pulse, with each RC clamp at the slowest rise of its detection window (30 ns for ev_clamp_rc_dh, 100 ns for ev_clamp_fb_dh, 300 ns for ev_clamp_rc_dh_x2); the run ends at 21 us | CELL_window_ion_ma, the peak current from the edge to the end of the pulse's fall, and CELL_window_rise_ns |
 | tlu | 200 pF charged to each of 22 levels from -1 kV to 1 kV, switched onto VDD through 5 ohm and 1.3 uH at 30 us, read at 50 us; a run that drew over 1 uA before the switch, or whose current still swings by over 1 mA from 49 to 50 us, is refused | CELL_latched, CELL_pos_v, CELL_neg_v, CELL_vddpk_v |
 
 The pulse and edge decks start from a powered supply, because the DC operating point of ev_clamp_fb_dh is the latch's middle state. A clamp that draws more than 1 uA in the last 5 us before the edge gets no figure, and its row fails. Each deck writes the current of every clamp from the edge on, and benches/crossings.py counts how often it passes 5 mA, either way, in the 400 ns after the edge. From the pulse deck, which also writes each clamp's VDD, it adds the time above 5 mA to the end of the run, each pass placed on a straight line between the samples either side, and the peak VDD from the last fall through 5 mA to the end, or a line saying that the clamp never lets go. The tlu bench merges the parallel fingers that `signoff extract` writes as devices of their own into one instance with m set to their count and their mean drain and source areas and perimeters, and writes that netlist as cells_merged.spice beside signoff's cells.spice. In single runs at tt, 5 ohm and one thread on 2026-12-20, a run took 2.3 to 3.1 s merged against 8.7 to 28.2 s as extracted.
@@ -132,7 +133,7 @@ The default leaves 1.39 um for kit cells whose diffusion lies nearer their edge 
 | rail_to_vdd | labels the template's top rail VDD over its ptap1 strip | lvs of ev_guard_dh; lef of ev_guard_dh, pins |
 | rc_with_feedback | adds a feedback sg13_lv_nmos (1 by 0.13 um) from rc to VSS, gated by gate, to ev_clamp_rc_dh in layout and schematic | the tlu row of ev_clamp_rc_dh, tlu_rc |
 | x2_release_shorted | runs the drain of the release nmos of ev_clamp_rc_dh_x2 up to the VSS rail, so its feedback nmos pulls rc straight to VSS whatever the timer does, in layout and schematic | the tlu row of ev_clamp_rc_dh_x2, tlu_rc_x2 |
-| fb_trigger_cut | leaves the trigger capacitor out of ev_clamp_fb_dh in layout and schematic | meant for the pulse row of ev_clamp_fb_dh, pulse_fb, at tt, which it does not fail on the extracted layout: the wiring capacitance of rc and the feedback still turn the clamp on (signoff/pending) |
+| fb_trigger_cut | leaves the trigger capacitor out of ev_clamp_fb_dh in layout and schematic | the window row of ev_clamp_fb_dh, window_fb; under the 10 ns edge the wiring capacitance of rc and the feedback still turn the clamp on, so the pulse row passes |
 | dummy_gate_to_anode | runs the dummy gate's Metal1 column of ev_scr_qn_dh up to the VDD rail instead of down to VSS, in layout only | lvs of ev_scr_qn_dh; the typical leak row of ev_scr_qn_dh, leak_scr_qn_typ |
 | guard_ring_gap | stops one leg of every guard_ring halfway | `make spacing`, which reports the open ring |
 

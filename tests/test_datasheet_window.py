@@ -158,3 +158,29 @@ def test_ion_row_of_the_locked_rows():
 def test_cell_without_an_ion_row_fails():
     with pytest.raises(EvracError, match="limits: no min on pulse.cell_ion_ma"):
         datasheet_window.ion_row("cell", {("leak", "na"): [("leak_x", None, 5, None)]})
+
+
+# the study against the bench
+
+
+def study_table(typ, slow):
+    return {TYP: {30: {"cell": typ}}, SLOW: {30: {"cell": slow}}}
+
+
+@pytest.mark.parametrize("bench", [(12.0, 16.0), (12.11, 16.0), (12.0, 15.85)])
+def test_study_within_one_percent_of_the_bench_passes(bench):
+    table = study_table(12.0, 16.0)
+    assert datasheet_window.matches(table, {"cell": 30}, {"cell": {TYP: bench[0], SLOW: bench[1]}}) is table
+
+
+@pytest.mark.parametrize("bench, match", [((12.13, 16.0), "cell at typ_1p20V_25C gives 12 mA in the study and 12.13 mA"),
+                                          ((12.0, 15.83), "cell at slow_1p08V_125C gives 16 mA in the study and 15.83 mA")])
+def test_study_off_the_bench_fails(bench, match):
+    with pytest.raises(EvracError, match=match):
+        datasheet_window.matches(study_table(12.0, 16.0), {"cell": 30}, {"cell": {TYP: bench[0], SLOW: bench[1]}})
+
+
+def test_refusal_in_the_bench_only_fails():
+    refused = Refusal("cell", "window", TYP, "drew 2 uA")
+    with pytest.raises(EvracError, match="is 1 uA guard in the bench and 12.0 in the study"):
+        datasheet_window.matches(study_table(12.0, 16.0), {"cell": 30}, {"cell": {TYP: refused, SLOW: 16.0}})

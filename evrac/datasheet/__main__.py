@@ -75,6 +75,7 @@ def main(argv=()):
     deck = run_folder("window", typical, runs) / "run.sp"
     data["rises"] = window.bench_rises(deck.read_text(), CLAMPS, deck)
     data["windows"] = window.agreed(found, data["rises"])
+    window.matches(data["window"], data["rises"], {cell: values[cell]["window", "window_ion_ma"] for cell in CLAMPS})
 
     # unpowered study and the x2 attempts
     data["study"] = {corner: unpowered(corner, SCRATCH / "unpowered" / corner, runs) for corner in corners}

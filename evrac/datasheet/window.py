@@ -8,7 +8,7 @@ from matplotlib.figure import Figure
 
 from evrac import spice, tech
 from evrac.datasheet.figures import CLAMPS, FIGURE, RUNS, Refusal, bounds, corner_word, lookup, refusals, run_folder
-from evrac.datasheet.waves import ngspice, signoff_init
+from evrac.datasheet.waves import AGREEMENT, ngspice, signoff_init
 
 RISES_NS = (1, 3, 10, 30, 100, 300)
 
@@ -124,6 +124,22 @@ def agreed(windows, rises, source="window bench"):
             raise tech.EvracError(f"window: the {source} holds {cell} at {rises[cell]:g} ns and the study found "
                                   f"{widest:g} ns, allowed: the bench at the study's window")
     return windows
+
+
+def matches(table, rises, bench, agreement=AGREEMENT):
+    """The study at each bench rise against signoff's own window figure: {cell: {corner: mA or Refusal}}."""
+    for cell, by_corner in bench.items():
+        for corner, value in by_corner.items():
+            rerun = table[corner][rises[cell]][cell]
+            if isinstance(value, Refusal) or isinstance(rerun, Refusal):
+                if type(value) is not type(rerun):
+                    raise tech.EvracError(f"window: {cell} at {corner} is {value} in the bench and {rerun} in the study, "
+                                          "allowed: the same result")
+                continue
+            if abs(rerun - value) > agreement * abs(value):
+                raise tech.EvracError(f"window: {cell} at {corner} gives {rerun:.4g} mA in the study and {value:.4g} mA in "
+                                      f"the bench at {rises[cell]:g} ns, allowed: within {agreement:.0%}")
+    return table
 
 
 def plot(table, cells, least, target, words):

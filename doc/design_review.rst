@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from the design review of the plan, made before any layout was drawn, from a second reading of the plan that added one case, from a review of the transient-latchup bench and the x2 and feedback clamps before either was built, from a review of the SCR and its macromodel before the SCR was drawn, and from a stand-in of the x2's monostable trigger before it was drawn. Each finding names the case that failed, the fix taken into the design, and the test or run that covers it. Where the part it concerns is not built yet, the row of signoff/pending that stands for it is named instead.
+The findings below come from the design review of the plan, made before any layout was drawn, from a second reading of the plan that added one case, from a review of the transient-latchup bench and the x2 and feedback clamps before either was built, from a review of the SCR and its macromodel before the SCR was drawn, from a stand-in of the x2's monostable trigger before it was drawn, and from stand-ins of the detection window before its bench was written. Each finding names the case that failed, the fix taken into the design, and the test or run that covers it. Where the part it concerns is not built yet, the row of signoff/pending that stands for it is named instead.
 
 First review
 ------------
@@ -154,3 +154,21 @@ Review of the x2's monostable trigger
      - high
      - The trigger stays disarmed until the ring has decayed, or turns the clamp off more slowly than its detection window. The x2's timer inverter switches low, so a clamp gate that is partly on keeps arm low and the feedback open, and the clamp lets go gradually as rc recovers through the trigger resistor. The peak VDD after the release is reported, and a stand-in with a too-short release is kept as a test case that latches.
      - tests/test_tlu_bench.py runs the finding's stand-in through the tlu bench at tt, +3 V and 5 ohm: tests/cases/tlu/short_release.spice, reset held 100 ns, counts as latched, and long_release.spice, held 3 us, does not. Attempt 9 of the x2, whose timer inverter had a minimum pmos of 2.09 um, stayed half on after its release and swung by 8.2 mA from 49 to 50 us at +3 V in the tlu bench at tt, so 16 runs were refused; attempt 10, drawn, latched at no grid point at either corner (doc/datasheet.rst, section Trigger attempts for ev_clamp_rc_dh_x2, written by python3 -m evrac.datasheet at commit 3f789d8 after the spec run of make corners at commit 1eeb74d). In .ci/run at commit 3f789d8, tlu_rc_x2 reads 0 at both corners, release_rc_x2 reads 1.2 V at tt and 1.08 V at ss, the source's own level, because the clamp lets go after the 200 ns pulse, and the planted fault x2_release_shorted, which ties the release nmos's drain to VSS in layout and schematic, fails tlu_rc_x2.
+
+Review of the detection window
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 19
+     - A window study read in the pulse deck's first 30 ns sees nothing at slow rises. At a 100 ns rise the source is near 1.59 V when the 30 ns end, and the intact feedback clamp reads 0.005 mA there against 26.3 mA over the whole pulse. With the trigger capacitor left out, the feedback clamp's window falls from 100 ns to 3 ns (tt) and 10 ns (ss) on stand-ins, while a wire cut from rppd leaves the clamp on before any edge (7.48 mA at tt) and widens its window to 300 ns.
+     - medium
+     - The window's current is the peak from the edge to the end of the pulse's fall. The window bench holds each RC clamp at the slowest rise of its window, in the rows window_rc, window_rc_x2 and window_fb. The removed capacitor is caught by window_fb, and the cut wire stays with lvs and the leak row.
+     - tests/test_benches.py runs the window deck on a stand-in whose switch closes 60 ns after the edge, which reads the full 16.7 mA, and on one that closes 5 ns after the pulse has fallen, which reads nothing. tests/test_datasheet_window.py refuses garbled logs. On the extracted cells in a scratch window study of 2026-12-20 (commit afd0cb0), the windows are 30 ns for ev_clamp_rc_dh, 100 ns for ev_clamp_fb_dh and at least 300 ns for ev_clamp_rc_dh_x2 at both corners. With fb_trigger_cut applied to a copy of that commit, ev_clamp_fb_dh gives 0.0016 mA (tt) and 0.0018 mA (ss) in the window bench against 26.3 and 23.9 mA intact, and its window falls to 10 ns at both corners. The datasheet's section Detection window gives the table of make corners.

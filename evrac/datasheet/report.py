@@ -107,7 +107,8 @@ def window_section(table, least, windows, rises, corners, folder):
     lines = ["Detection window", "----------------", ""]
     lines += rst.paragraph(
         "An RC trigger sees an edge by how far rc lags VDD, so each RC clamp has a slowest rise that still turns it "
-        "on. The window study reruns signoff's window deck at each corner with every clamp at rises of "
+        "on. The window study reruns the window deck of the signoff run named under Figures, at each corner, with "
+        "every clamp at rises of "
         f"{listed(sorted(table[corners[0]]))} ns, from the powered start of the pulse bench, 2.5 V behind 50 ohm for "
         "200 ns. It reads the peak supply current over the whole pulse, from the edge to the end of its fall. The "
         "first 30 ns that the pulse and edge benches read would miss a slow rise, because at a 100 ns rise the "

@@ -1,0 +1,242 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from evrac import lef, spice, tech
+from evrac.datasheet.figures import PAD, RUNS, SCRATCH, Refusal, run_folder
+from evrac.datasheet.report import PAD_LEF
+from evrac.datasheet.waves import ION_WINDOW_S, PLOT_WINDOW_S, edge_time, on_state, signoff_init
+
+NETLIST = "libs.ref/sg13g2_io/spice/sg13g2_io.spi"
+CLAMP = "sg13g2_Clamp_N43N43D4R"
+ANTENNA = "dantenna"
+GATE = "gate"
+ANTENNAS_ON_GATE = 1
+
+BENCHES = ("pulse", "edge", "ramp")
+EDGES = ("pulse", "edge")
+TIME_LIMIT_S = 300
+GUARD_A = 1e-6
+GUARD_WINDOW_S = 5e-6
+
+# The darea part of the kit's antenna diode has nbv = 48.9, which puts ngspice's breakdown voltage near -24 V,
+# so its current steps by some 35 pA at 25 C where the forward branch ends, 3 n Vt below zero, and with
+# tt = 0.7 us so does the charge on its 0.3 fF internal node. The supply ramp leaves the clamp gate at that
+# step, and ngspice 45 stalls there under every option tried.
+HOW = ("The kit's pad clamp runs the pulse, edge and ramp benches from a copy of the kit's sg13g2_io.spi, written "
+       f"at run time, that leaves out the antenna diode on the gate of its clamp transistor ({CLAMP}). With that "
+       "diode, ngspice 45 stalls on the supply ramp under every option tried.")
+NOTE = "kit netlist without the gate's antenna diode"
+
+DECK = """* {bench}: sg13g2_IOPadVdd on the bench's own source, {note}
+{header}
+.include {netlist}
+.global sub!
+Vsub sub! 0 0
+Viovdd iovdd 0 3.3
+{params}
+{source}
+Vsense source vdd_pad 0
+Xpad 0 vdd_pad 0 iovdd sg13g2_IOPadVdd
+{tran}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata pad.waves {vectors}
+quit
+.endc
+.end
+"""
+
+VECTORS = ("v(vdd_pad)", "i(vsense)", "v(xpad.ngate)", "v(xpad.res_cap)")
+WAVES = ("time", "vdd", "current", "gate", "rc")
+ERRORS = re.compile(r"^.*(\berror\b|timestep too small|simulation\(s\) aborted).*$", re.M | re.I)
+
+
+def bench_of(folder):
+    bench = Path(folder).parent.name
+    if bench not in BENCHES:
+        raise tech.EvracError(f"folder: {folder} is not a run of the {', '.join(BENCHES)} benches, allowed: "
+                              "build/signoff/evrac/spec/BENCH/CORNER")
+    return bench
+
+
+def read_deck(folder):
+    path = Path(folder) / "run.sp"
+    if not path.is_file():
+        raise tech.EvracError(f"folder: {folder} holds no run.sp, allowed: signoff's run folder of the pulse, edge or ramp bench")
+    return path.read_text()
+
+
+def without_gate_antenna(text, source="netlist"):
+    """The kit's netlist with the antenna diode on the gate of the pad's clamp transistor left out."""
+    lines = text.splitlines(keepends=True)
+    inside, found = False, []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == CLAMP
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            nodes = [word for word in words[1:] if "=" not in word]
+            if nodes and nodes[-1].lower() == ANTENNA and GATE in nodes[:-1]:
+                found.append(index)
+    if len(found) != ANTENNAS_ON_GATE:
+        raise tech.EvracError(f"netlist: {source} has {len(found)} {ANTENNA} on node {GATE} of {CLAMP}, "
+                              f"allowed: {ANTENNAS_ON_GATE}")
+    dropped = set(found)
+    # a continuation line belongs to the instance above it
+    for index in found:
+        following = index + 1
+        while following < len(lines) and lines[following].lstrip().startswith("+"):
+            dropped.add(following)
+            following += 1
+    return "".join(line for index, line in enumerate(lines) if index not in dropped)
+
+
+def pad_deck(deck, bench, netlist, source="deck"):
+    """The pad clamp on the models, corner, source and time step of one of signoff's bench decks."""
+    header, found, body = deck.partition("\n.include cells.spice\n")
+    if not found:
+        raise tech.EvracError(f"deck: {source} has no '.include cells.spice' line, allowed: a deck that signoff wrote")
+
+    # the bench's source
+    waves = set(re.findall(r"^V\S+\s+\S+\s+0\s+(pwl\(.*\))\s*$", body, re.M | re.I))
+    if len(waves) != 1:
+        raise tech.EvracError(f"deck: {source} has {len(waves)} different pwl sources, allowed: 1, the same for every cell")
+    series = set(re.findall(r"^R\S+\s+esd_\S+\s+source_\S+\s+(\S+)\s*$", body, re.M | re.I))
+    if len(series) != (1 if bench in EDGES else 0):
+        raise tech.EvracError(f"deck: {source} has {len(series)} different source resistors, allowed: "
+                              f"{'1 for the pulse and edge benches' if bench in EDGES else 'none for the ramp bench'}")
+    if series:
+        stimulus = f"Vpad esd 0 {waves.pop()}\nRpad esd source {series.pop()}"
+    else:
+        stimulus = f"Vpad source 0 {waves.pop()}"
+
+    # the pulse bench runs on to 24 us for the x2's release; the pad's figures end 400 ns after the edge
+    tran = re.findall(r"^\.tran\s+(.*?)\s*$", body, re.M | re.I)
+    if len(tran) != 1 or len(tran[0].split()) < 2:
+        raise tech.EvracError(f"deck: {source} has {len(tran)} .tran lines, allowed: 1 with a step and a stop time")
+    words = tran[0].split()
+    if bench in EDGES:
+        stop = min(spice.spice_number(words[1]), edge_time(body, source) + PLOT_WINDOW_S)
+        words[1] = f"{stop:.6g}"
+    params = "\n".join(re.findall(r"^\.param\s.*$", body, re.M | re.I))
+    return DECK.format(bench=bench, note=NOTE, header=header, netlist=netlist, params=params, source=stimulus,
+                       tran=".tran " + " ".join(words), vectors=" ".join(VECTORS))
+
+
+def stop_time(deck):
+    found = re.search(r"^\.tran\s+\S+\s+(\S+)", deck, re.M | re.I)
+    return spice.spice_number(found.group(1))
+
+
+def read_waves(path):
+    """Time, VDD, supply current, gate and the trigger's rc node of the pad clamp, by the names in the file's header."""
+    path = Path(path)
+    lines = path.read_text().splitlines() if path.is_file() else []
+    expected = ["time", *VECTORS]
+    if not lines or lines[0].lower().split() != expected:
+        raise tech.EvracError(f"waves: {path} does not begin with '{' '.join(expected)}', allowed: the pad clamp's wrdata")
+    columns = [[] for _ in expected]
+    for index, line in enumerate(lines[1:], 2):
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != len(expected):
+            raise tech.EvracError(f"waves: {path} line {index} is not {len(expected)} numbers, allowed: wrdata rows")
+        if columns[0] and values[0] < columns[0][-1]:
+            raise tech.EvracError(f"waves: {path} line {index} goes back in time, allowed: rising time")
+        for column, value in zip(columns, values):
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise tech.EvracError(f"waves: {path} holds fewer than two rows, allowed: a finished transient")
+    return dict(zip(WAVES, columns))
+
+
+def read_log(path):
+    path = Path(path)
+    text = path.read_text() if path.is_file() else ""
+    spice.refuse_failed_log(text, ERRORS, f"log: {path}", "pad clamp")
+    return text
+
+
+def guard(waves, edge, bench="pulse", corner="corner"):
+    """The greatest current drawn in the 5 us before the edge; over 1 uA withholds the figures."""
+    inside = [abs(current) for time, current in zip(waves["time"], waves["current"]) if edge - GUARD_WINDOW_S <= time <= edge]
+    if not inside:
+        raise tech.EvracError(f"waves: no sample from {edge - GUARD_WINDOW_S:g} s to {edge:g} s, allowed: a run through "
+                              "the 5 us before the edge")
+    before = max(inside)
+    if before > GUARD_A:
+        return before, Refusal(PAD, bench, corner, f"At {corner}, {PAD} drew {before * 1e6:.3g} uA in the 5 us before "
+                                                   f"the edge of the {bench} bench, so it has no figure there.")
+    return before, None
+
+
+def figures(waves, bench, edge=None, stop=None, corner="corner", size=None):
+    """The pad clamp's figures from its waves: ion, VDD, R_on and R_on times area at the peak, or the ramp's peak."""
+    if stop is not None and waves["time"][-1] < stop * (1 - 1e-6):
+        raise tech.EvracError(f"waves: the run ends at {waves['time'][-1]:g} s, allowed: a run to its stop time {stop:g} s")
+    if bench not in EDGES:
+        return {"ipk_ua": max(waves["current"]) * 1e6}
+    before, refused = guard(waves, edge, bench, corner)
+    if refused:
+        return {"before_ua": before * 1e6, "ion_ma": refused, "vdd_v": refused, "r_on_ohm": refused,
+                "r_on_area": refused, "gate_v": refused}
+    state = on_state(waves, edge, ION_WINDOW_S)
+    width, height = size or pad_size()
+    return {"before_ua": before * 1e6, "ion_ma": state["current"] * 1e3, "vdd_v": state["vdd"], "r_on_ohm": state["r_on"],
+            "r_on_area": state["r_on"] * width * height, "gate_v": state["gate"]}
+
+
+def pad_size():
+    return lef.macro_size(tech.kit_file(PAD_LEF), PAD)
+
+
+def run(folder, scratch, init=None):
+    """The pad clamp through the source of one of signoff's pulse, edge or ramp runs, at that run's corner."""
+    folder = Path(folder)
+    bench = bench_of(folder)
+    deck = read_deck(folder)
+    init = Path(init) if init else signoff_init(folder.parent.parent.parent)
+    kit = tech.kit_file(NETLIST)
+    netlist = without_gate_antenna(kit.read_text(), kit)
+    text = pad_deck(deck, bench, "pad_netlist.spi", folder / "run.sp")
+    edge = edge_time(deck, folder / "run.sp") if bench in EDGES else None
+    size = pad_size()
+
+    scratch = Path(scratch)
+    if scratch.exists():
+        shutil.rmtree(scratch)
+    scratch.mkdir(parents=True)
+    (scratch / "pad_netlist.spi").write_text(netlist)
+    (scratch / "pad.sp").write_text(text)
+    shutil.copy(init, scratch / ".spiceinit")
+    try:
+        done = subprocess.run(["ngspice", "-b", "pad.sp"], cwd=scratch, capture_output=True, text=True, timeout=TIME_LIMIT_S)
+    except subprocess.TimeoutExpired:
+        raise tech.EvracError(f"ngspice: the pad clamp's {bench} run in {scratch} took over {TIME_LIMIT_S} s, "
+                              f"allowed: at most {TIME_LIMIT_S} s") from None
+    (scratch / "pad.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise tech.EvracError(f"ngspice: the pad clamp's {bench} run in {scratch} ended with exit {done.returncode}, "
+                              "allowed: a finished run")
+    read_log(scratch / "pad.log")
+    return figures(read_waves(scratch / "pad.waves"), bench, edge, stop_time(text), folder.name, size)
+
+
+def all_figures(corners, runs=RUNS, scratch=SCRATCH / "pad"):
+    """The pad clamp's figures by (bench, figure) and corner, as the comparison table takes the leak bench's."""
+    found = {}
+    for bench in BENCHES:
+        for corner in corners:
+            for key, value in run(run_folder(bench, corner, runs), Path(scratch) / bench / corner).items():
+                found.setdefault((bench, key), {})[corner] = value
+    return found

@@ -174,14 +174,11 @@ def pulse_run(tmp_path):
     return folder, init
 
 
-def test_run_over_the_time_limit_fails(pulse_run, tmp_path, monkeypatch):
-    def slow(*args, **kwargs):
-        assert kwargs["timeout"] == 300
-        raise subprocess.TimeoutExpired(args[0], kwargs["timeout"])
-    monkeypatch.setattr(pad.subprocess, "run", slow)
+def test_run_that_stalls_fails(pulse_run, tmp_path, monkeypatch):
+    said = "doAnalyses: TRAN:  Timestep too small; time = 1.78e-06\nsimulation(s) aborted\n"
+    monkeypatch.setattr(pad.subprocess, "run", lambda *args, **kwargs: subprocess.CompletedProcess(args[0], 0, said, ""))
     folder, init = pulse_run
-    with pytest.raises(EvracError, match=r"^ngspice: the pad clamp's pulse run in .* took over 300 s, allowed: at most "
-                                         r"300 s$"):
+    with pytest.raises(EvracError, match=r"Timestep too small"):
         pad.run(folder, tmp_path / "scratch", init)
 
 

@@ -99,6 +99,24 @@ def test_report_gives_the_reason_in_place_of_a_figure():
     assert " nan" not in text
 
 
+def test_report_marks_the_pad_figures_of_the_copy_without_its_diode():
+    data = report_data()
+    refused = Refusal("sg13g2_IOPadVdd", "edge", SLOW, f"At {SLOW}, sg13g2_IOPadVdd drew 2 uA in the 5 us before the edge.")
+    data["pad"].update({("pulse", "ion_ma"): {TYP: 2.566, SLOW: 3.21}, ("pulse", "vdd_v"): {TYP: 2.372, SLOW: 2.34},
+                        ("pulse", "r_on_ohm"): {TYP: 924.0, SLOW: 729.0}, ("pulse", "r_on_area"): {TYP: 1.33e7, SLOW: 1.05e7},
+                        ("pulse", "gate_v"): {TYP: 0.12, SLOW: 0.635}, ("edge", "ion_ma"): {TYP: 3.061, SLOW: refused},
+                        ("ramp", "ipk_ua"): {TYP: 0.711, SLOW: 0.696}})
+    text = datasheet_report.report(data)
+    assert table_row(text, "peak current in the first 30 ns, 10 ns edge")[-2:] == ["2.57 (a)", "3.21 (a)"]
+    assert table_row(text, "peak current in the first 30 ns, 1 ns edge")[-2:] == ["3.06 (a)", "1 uA guard"]
+    assert table_row(text, "peak supply current, 0 to vdd in 10 us")[-2:] == ["0.711 (a)", "0.696 (a)"]
+    assert table_row(text, "R_on, VDD over the peak current")[-2:] == ["924 (a)", "729 (a)"]
+    assert table_row(text, "R_on times area")[-2:] == ["13300000 (a)", "10500000 (a)"]
+    assert table_row(text, "off-state supply current at 1.2 V")[-2:] == ["0.0166", "5.49"]
+    assert table_row(text, "time above 5 mA, 10 ns edge")[-2:] == ["not run", "not run"]
+    assert "leaves out the antenna diode on the gate of its clamp transistor" in prose(text)
+
+
 def test_report_r_on_times_area():
     text = datasheet_report.report(report_data())
     assert table_row(text, "R_on times area")[2:6] == [f"{116.7 * area:.0f}" for area in (86.4 * 7.56, 86.4 * 7.56,

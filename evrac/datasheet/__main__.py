@@ -3,12 +3,12 @@ from pathlib import Path
 
 from evrac import lef, record, spice, tech
 from evrac.cells import ev_clamp_ggn_dh
-from evrac.datasheet import window
+from evrac.datasheet import pad, window
 from evrac.datasheet.attempts import drawn_attempt, run_attempts
-from evrac.datasheet.figures import (CLAMPS, GROUNDED, GROUNDED_ROWS, PAD, PAD_FIGURES, ROOT, ROWS, RUNS, SCR, SCRATCH,
+from evrac.datasheet.figures import (CLAMPS, GROUNDED, GROUNDED_ROWS, PAD, PAD_FIGURES, PAD_LEF, ROOT, ROWS, RUNS, SCR, SCRATCH,
                                      Refusal, cell_figure, figure, hand_tau, limit_rows, netlist_source, run_folder,
                                      schematic_devices, x2_target)
-from evrac.datasheet.report import DOC, LEF, PAD_LEF, PLOT_SPANS, PLOTS, WINDOW_PLOT, report
+from evrac.datasheet.report import DOC, LEF, PLOT_SPANS, PLOTS, WINDOW_PLOT, report
 from evrac.datasheet.waves import PLOT_WINDOW_S, agree, on_state, plot, unpowered, waveforms
 from evrac.handcheck.trigger import check_tau
 
@@ -35,6 +35,7 @@ def main(argv=()):
                      for bench, suffix, _, _ in ROWS} for cell in CLAMPS}
     data["values"] = values
     data["pad"] = {key: {corner: figure(key[0], name, corner, runs) for corner in corners} for key, name in PAD_FIGURES.items()}
+    data["pad"].update(pad.all_figures(corners, runs))
     data["run"] = record.signoff_run(runs)
     data["sources"] = {cell: {corner: netlist_source(run_folder("pulse", corner, runs), cell) for corner in corners}
                        for cell in CLAMPS}

@@ -18,6 +18,7 @@ CLAMPS = (CELL, X2, FEEDBACK)
 GROUNDED = "ev_clamp_ggn_dh"
 SCR = "ev_scr_qn_dh"
 PAD = "sg13g2_IOPadVdd"
+PAD_LEF = "libs.ref/sg13g2_io/lef/sg13g2_io.lef"
 
 # bench, figure after the cell's name, words, unit
 ROWS = (

@@ -1,11 +1,12 @@
+import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from evrac import lef, spice, tech
-from evrac.datasheet.figures import PAD, RUNS, SCRATCH, Refusal, run_folder
-from evrac.datasheet.report import PAD_LEF
+from evrac.datasheet.figures import PAD, PAD_LEF, RUNS, SCRATCH, Refusal, run_folder
 from evrac.datasheet.waves import ION_WINDOW_S, PLOT_WINDOW_S, edge_time, on_state, signoff_init
 
 NETLIST = "libs.ref/sg13g2_io/spice/sg13g2_io.spi"
@@ -16,7 +17,6 @@ ANTENNAS_ON_GATE = 1
 
 BENCHES = ("pulse", "edge", "ramp")
 EDGES = ("pulse", "edge")
-TIME_LIMIT_S = 300
 GUARD_A = 1e-6
 GUARD_WINDOW_S = 5e-6
 
@@ -219,11 +219,7 @@ def run(folder, scratch, init=None):
     (scratch / "pad_netlist.spi").write_text(netlist)
     (scratch / "pad.sp").write_text(text)
     shutil.copy(init, scratch / ".spiceinit")
-    try:
-        done = subprocess.run(["ngspice", "-b", "pad.sp"], cwd=scratch, capture_output=True, text=True, timeout=TIME_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise tech.EvracError(f"ngspice: the pad clamp's {bench} run in {scratch} took over {TIME_LIMIT_S} s, "
-                              f"allowed: at most {TIME_LIMIT_S} s") from None
+    done = subprocess.run(["ngspice", "-b", "pad.sp"], cwd=scratch, capture_output=True, text=True)
     (scratch / "pad.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise tech.EvracError(f"ngspice: the pad clamp's {bench} run in {scratch} ended with exit {done.returncode}, "
@@ -232,11 +228,16 @@ def run(folder, scratch, init=None):
     return figures(read_waves(scratch / "pad.waves"), bench, edge, stop_time(text), folder.name, size)
 
 
-def all_figures(corners, runs=RUNS, scratch=SCRATCH / "pad"):
-    """The pad clamp's figures by (bench, figure) and corner, as the comparison table takes the leak bench's."""
+def all_figures(corners, runs=RUNS, scratch=SCRATCH / "pad", workers=None):
+    """The pad clamp's figures by (bench, figure) and corner, as the comparison table takes the leak bench's;
+    one ngspice run a worker."""
+    jobs = [(bench, corner) for bench in BENCHES for corner in corners]
+    folders = {job: run_folder(job[0], job[1], runs) for job in jobs}
+    workers = workers or len(os.sched_getaffinity(0))
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(jobs)))) as pool:
+        results = list(pool.map(lambda job: run(folders[job], Path(scratch) / job[0] / job[1]), jobs))
     found = {}
-    for bench in BENCHES:
-        for corner in corners:
-            for key, value in run(run_folder(bench, corner, runs), Path(scratch) / bench / corner).items():
-                found.setdefault((bench, key), {})[corner] = value
+    for (bench, corner), figures_found in zip(jobs, results):
+        for key, value in figures_found.items():
+            found.setdefault((bench, key), {})[corner] = value
     return found

@@ -2,6 +2,7 @@ import os
 from pathlib import Path
 
 from evrac import rst
+from evrac.datasheet import pad
 from evrac.datasheet.attempts import attempt_section
 from evrac.datasheet.figures import (CELL, CLAMPS, FEEDBACK, GROUNDED, GROUNDED_ROWS, ROOT, ROWS, SCR, SCRATCH, X2,
                                     Refusal, corner_word, listed, shown)
@@ -10,10 +11,13 @@ from evrac.tlu.bench import NO_LATCH_V
 
 DOC = ROOT / "doc"
 LEF = ROOT / "lef" / "evrac.lef"
-PAD_LEF = "libs.ref/sg13g2_io/lef/sg13g2_io.lef"
 PLOTS = {CELL: "ev_clamp_rc_dh_pulse.png", X2: "ev_clamp_rc_dh_x2_pulse.png", FEEDBACK: "ev_clamp_fb_dh_pulse.png"}
 
 WINDOW_PLOT = "window.png"
+
+# the pad clamp's figures from the copy of its netlist without the gate's antenna diode
+PAD_BENCHES = ("pulse", "edge", "ramp")
+PAD_MARK = "(a)"
 
 # the x2's plot runs past its timer's release
 PLOT_SPANS = {X2: 1e-6}
@@ -23,10 +27,16 @@ SITE_UM = 0.48
 def comparison(values, pad, sizes, pad_size, sources, states, corners):
     """The rows of the comparison table: the bench figures, then the cells' sizes and on-state."""
     rows = []
+
+    def pad_value(key, corner):
+        if key not in pad:
+            return "not run"
+        value = pad[key][corner]
+        return f"{shown(value)} {PAD_MARK}" if key[0] in PAD_BENCHES and not isinstance(value, Refusal) else shown(value)
+
     for bench, suffix, words, unit in ROWS:
         cells = [shown(values[cell][bench, suffix][corner]) for cell in CLAMPS for corner in corners]
-        pad_values = [shown(pad[bench, suffix][corner]) if (bench, suffix) in pad else "not run" for corner in corners]
-        rows.append((words, unit, *cells, *pad_values))
+        rows.append((words, unit, *cells, *(pad_value((bench, suffix), corner) for corner in corners)))
 
     def each(what):
         return [what(cell, corner) for cell in CLAMPS for corner in corners]
@@ -43,13 +53,14 @@ def comparison(values, pad, sizes, pad_size, sources, states, corners):
 
     width, height = pad_size
     rows += [
-        ("netlist simulated", "", *each(lambda cell, corner: sources[cell][corner]), *["kit netlist"] * len(corners)),
+        ("netlist simulated", "", *each(lambda cell, corner: sources[cell][corner]),
+         *[f"kit netlist, {PAD_MARK} without one diode"] * len(corners)),
         ("width", "sites", *each(lambda cell, corner: f"{round(sizes[cell][0] / SITE_UM)}"), *["pad cell"] * len(corners)),
         ("area", "um2", *each(lambda cell, corner: f"{sizes[cell][0] * sizes[cell][1]:.1f}"), *[f"{width * height:.0f}"] * len(corners)),
-        ("VDD at the 10 ns edge's peak current", "V", *each(at_peak("vdd")), *["not run"] * len(corners)),
-        ("R_on, VDD over the peak current", "ohm", *each(at_peak("r_on")), *["not run"] * len(corners)),
-        ("R_on times area", "ohm um2", *each(r_on_area), *["not run"] * len(corners)),
-        ("clamp gate at the peak current", "V", *each(at_peak("gate")), *["not run"] * len(corners)),
+        ("VDD at the 10 ns edge's peak current", "V", *each(at_peak("vdd")), *(pad_value(("pulse", "vdd_v"), corner) for corner in corners)),
+        ("R_on, VDD over the peak current", "ohm", *each(at_peak("r_on")), *(pad_value(("pulse", "r_on_ohm"), corner) for corner in corners)),
+        ("R_on times area", "ohm um2", *each(r_on_area), *(pad_value(("pulse", "r_on_area"), corner) for corner in corners)),
+        ("clamp gate at the peak current", "V", *each(at_peak("gate")), *(pad_value(("pulse", "gate_v"), corner) for corner in corners)),
     ]
     header = ("figure", "unit", *(f"{cell}, {corner_word(corner)}" for cell in CLAMPS for corner in corners),
               *(f"pad clamp, {corner_word(corner)}" for corner in corners))
@@ -254,10 +265,25 @@ def report(data):
         "1 uA in the 5 us before the edge gets no figure from these benches. The time above 5 mA and the peak VDD "
         "are read over 400 ns from the edge, and the passes through 5 mA, either way, over the whole run.")
     lines += rst.paragraph(
-        "The kit's pad clamp sg13g2_IOPadVdd runs from its own netlist in the leak bench only, with sub! tied to "
-        "VSS. Under the pulse bench's source its time step stalled at 9.16 ns, and a scratch run of 2026-12-19 did "
-        f"not finish in 300 s. Its area is that of the pad cell in the kit's LEF, {pad_width:g} by {pad_height:g} um.")
+        "The kit's pad clamp sg13g2_IOPadVdd stands in the last columns, with sub! tied to VSS. Its area is that of "
+        f"the pad cell in the kit's LEF, {pad_width:g} by {pad_height:g} um. Its leakage comes from the leak bench on "
+        f"the kit's own netlist, and every figure marked {PAD_MARK} from a copy of that netlist without one diode.")
     lines += rst.table(header, rows)
+    lines += rst.paragraph(
+        f"{PAD_MARK} {pad.HOW} In scratch runs of 2026-12-20 the unchanged netlist stalled during the supply ramp, "
+        "at 1.78 us at tt, with the default options and with method gear, klu, looser reltol, chgtol, gmin, trtol, "
+        "itl4, interp, noinit and fixed steps. With cshunt or rshunt it stalled later, or drew over 1 uA before the "
+        "edge. The stall comes from the breakdown of the diode's area part, whose current steps by tens of pA near "
+        "0.08 V with a 0.7 us transit time. Without the diode the leak bench reads 16.603 pA against 16.611 pA at tt, "
+        "and 5.494 nA in both at ss. The copy and the runs are kept under build/datasheet/pad.")
+    lines += rst.paragraph(
+        "From a powered supply the pad clamp hardly turns on under these edges. Its trigger node starts at VDD, and "
+        "the clamp gate reaches only the value in the table at the peak, so the current is mostly that of its "
+        "trigger inverter. In a DC operating point of the same copy with VDD and the trigger node held at their "
+        "values at the peak (scratch run of 2026-12-20), the pad draws 2.50 mA at tt and 3.09 mA at ss, 2.5 and 3.6 % "
+        "under its ion, of which the trigger inverter carries 2.50 and 2.74 mA and the clamp transistor 0.17 nA and "
+        "0.45 mA. With its gate at VDD the clamp transistor alone carries 188 mA at tt. The pad's R_on is therefore "
+        "that of its trigger inverter, and not of its clamp.")
     if refused:
         lines += rst.paragraph("A figure marked 1 uA guard was withheld by its bench. " + " ".join(r.sentence for r in refused))
     lines += rst.paragraph(

@@ -62,7 +62,8 @@ def test_guard_gives_the_reason(tmp_path):
 
 @pytest.mark.parametrize("reason, words", [
     ("inom: 2.1 uA, allowed: up to 1 uA in either sense", "drew over 1 uA before the switch closed"),
-    ("iswing: 9.93 mA from 49 to 50 us, allowed: up to 1 mA", "still rang when the current was read")])
+    ("iswing: 9.93 mA from 49 to 50 us, allowed: up to 1 mA", "still rang when the current was read"),
+    ("settling: the halves' means differ by 1.2 mA, allowed: up to 1 mA", "were still settling when the current was read")])
 def test_tlu_guard_gives_the_reason(tmp_path, reason, words):
     folder = tmp_path / "spec" / "tlu" / "slow_1p08V_125C_vdd_1.2"
     folder.mkdir(parents=True)

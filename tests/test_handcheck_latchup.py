@@ -8,6 +8,7 @@ from evrac.tlu import bench as tlu_bench
 from evrac.tlu import study as tlu_study
 from evrac.handcheck import latchup
 from evrac.handcheck.common import compare
+from tlu_cases import reading_text
 
 
 # transient-latchup ring
@@ -68,6 +69,7 @@ def point_logs(tmp_path, study_vddmax, signoff_vddmax):
     for folder, vddmax in ((study, study_vddmax), (signoff, signoff_vddmax)):
         folder.mkdir(parents=True)
         (folder / "tlu.log").write_text(LOG.format(vddmax=vddmax))
+        (folder / tlu_bench.READING).write_text(reading_text(-2.1e-08))
     return tmp_path / "tlu", tmp_path / "signoff"
 
 
@@ -98,6 +100,9 @@ def test_study_point_reads_the_run_made_again_after_a_stall(tmp_path):
     retry = stalled.parent / "r5_p10_step2.5ns"
     retry.mkdir()
     (retry / "tlu.log").write_text(LOG.format(vddmax=2.0431))
+    with pytest.raises(tech.EvracError, match=f"r5_p10_step2.5ns/{tlu_bench.READING} is missing"):
+        latchup.study_against_signoff("typ_1p20V_25C", study, signoff)
+    (retry / tlu_bench.READING).write_text(reading_text(-2.1e-08))
     assert latchup.study_against_signoff("typ_1p20V_25C", study, signoff)["signoff"]["vddmax"] == 2.0431
 
 
@@ -145,23 +150,26 @@ iswing              =  3.0e-13 from=  4.900000e-05 to=  5.000000e-05
 """
 
 
-def signoff_runs(tmp_path, lowest_positive=3, lowest_negative=-1.5, corners=("typ_1p20V_25C",), inom=-2.5e-9, skip=None):
-    """signoff's tlu folders of the feedback clamp, with a latch from the given levels outwards."""
+def signoff_runs(tmp_path, lowest_positive=3, lowest_negative=-1.5, corners=("typ_1p20V_25C",), inom=-2.5e-9, skip=None,
+                 cell="ev_clamp_fb_dh", ilate=27e-3, imean=27e-3):
+    """signoff's tlu folders of a clamp, with a latch from the given levels outwards."""
     runs = tmp_path / "signoff"
     for corner in corners:
         top = runs / f"{corner}_vdd_1.2"
-        top.mkdir(parents=True)
+        top.mkdir(parents=True, exist_ok=True)
         (top / "cells.spice").write_text(".subckt ev_clamp_fb_dh VDD VSS\nX1 VDD VSS part\nX2 VDD VSS part\n.ends\n")
         (top / tlu_bench.BENCH_NETLIST).write_text(".subckt ev_clamp_fb_dh VDD VSS\nX1 VDD VSS part m=2\n.ends\n")
         (top / "header.spice").write_text(".temp 25\n")
-        for point in tlu_bench.grid_points("ev_clamp_fb_dh", top / "cells.spice", corner, "", 1.2, 5, top):
+        for point in tlu_bench.grid_points(cell, top / "cells.spice", corner, "", 1.2, 5, top):
             if point["level"] == skip:
                 continue
             level = point["level"]
-            latched = level >= lowest_positive if level > 0 else level <= lowest_negative
+            latched = lowest_positive is not None and level >= lowest_positive if level > 0 else \
+                lowest_negative is not None and level <= lowest_negative
             folder = Path(point["folder"])
             folder.mkdir(parents=True)
-            (folder / "tlu.log").write_text(FEEDBACK_LOG.format(inom=inom, ilate=27e-3 if latched else inom))
+            (folder / "tlu.log").write_text(FEEDBACK_LOG.format(inom=inom, ilate=ilate if latched else inom))
+            (folder / tlu_bench.READING).write_text(reading_text(imean if latched else inom))
     return runs
 
 
@@ -205,6 +213,7 @@ def test_signoff_grid_reads_the_runs_made_again_after_a_stall(tmp_path):
     (corner / "r5_p3_step2.5ns" / "tlu.log").write_text(STALLED)
     (corner / "r5_p3_step1ns").mkdir()
     (corner / "r5_p3_step1ns" / "tlu.log").write_text(FEEDBACK_LOG.format(inom=-2.5e-9, ilate=27e-3))
+    (corner / "r5_p3_step1ns" / tlu_bench.READING).write_text(reading_text(27e-3))
     results, _ = latchup.signoff_grid("ev_clamp_fb_dh", {"typ_1p20V_25C": {}}, runs)
     found = next(result for result in results if result["level"] == 3)
     assert found["latched"] is True and found["log_folder"] == corner / "r5_p3_step1ns"
@@ -220,6 +229,23 @@ def test_signoff_grid_without_corner_run_fails(tmp_path):
 def test_signoff_grid_with_missing_log_fails(tmp_path):
     runs = signoff_runs(tmp_path, skip=-20)
     with pytest.raises(tech.EvracError, match="^tlu: .*r5_n20/tlu.log is missing"):
+        latchup.signoff_grid("ev_clamp_fb_dh", {"typ_1p20V_25C": {}}, runs)
+
+
+def test_signoff_grid_judges_by_the_mean(tmp_path):
+    # the current at 50 us says latched at every point, the mean says so only from the given levels outwards
+    runs = signoff_runs(tmp_path)
+    for folder in (runs / "typ_1p20V_25C_vdd_1.2" / "ev_clamp_fb_dh" / "typ_1p20V_25C").iterdir():
+        (folder / "tlu.log").write_text(FEEDBACK_LOG.format(inom=-2.5e-9, ilate=27e-3))
+    results, _ = latchup.signoff_grid("ev_clamp_fb_dh", {"typ_1p20V_25C": {}}, runs)
+    assert {result["level"] for result in results if result["latched"]} == {
+        level for level in tlu_bench.GRID_V if level >= 3} | {-level for level in tlu_bench.GRID_V}
+
+
+def test_signoff_grid_without_a_reading_fails(tmp_path):
+    runs = signoff_runs(tmp_path)
+    (runs / "typ_1p20V_25C_vdd_1.2" / "ev_clamp_fb_dh" / "typ_1p20V_25C" / "r5_n2" / tlu_bench.READING).unlink()
+    with pytest.raises(tech.EvracError, match=f"^tlu: .*r5_n2/{tlu_bench.READING} is missing"):
         latchup.signoff_grid("ev_clamp_fb_dh", {"typ_1p20V_25C": {}}, runs)
 
 
@@ -264,7 +290,7 @@ vddmin              =  6.327844e-01 at=  3.009740e-05
 iswing              =  3.053113e-13 from=  4.900000e-05 to=  5.000000e-05
 """
 
-AS_EXTRACTED = {"inom": -1.351329e-09, "ilate": 2.549992e-02, "vddmax": 1.654342, "vddmin": 0.6327844}
+AS_EXTRACTED = {"inom": -1.351329e-09, "ilate": 2.549992e-02, "imean": 2.549990e-02, "vddmax": 1.654342, "vddmin": 0.6327844}
 
 
 def merge_runs(tmp_path, monkeypatch, extracted=None, latched=True, refused=False):
@@ -273,6 +299,7 @@ def merge_runs(tmp_path, monkeypatch, extracted=None, latched=True, refused=Fals
     runs = signoff_runs(tmp_path)
     log = runs / "typ_1p20V_25C_vdd_1.2" / "ev_clamp_fb_dh" / "typ_1p20V_25C" / "r5_p3" / "tlu.log"
     log.write_text(MERGED_LOG)
+    (log.parent / tlu_bench.READING).write_text(reading_text(2.549990e-02))
     calls = []
 
     def run_point(point, own_init=True):
@@ -289,7 +316,7 @@ def merge_runs(tmp_path, monkeypatch, extracted=None, latched=True, refused=Fals
 def test_merged_netlist_matches_the_netlist_as_extracted(tmp_path, monkeypatch):
     runs, calls = merge_runs(tmp_path, monkeypatch)
     found = latchup.merged_against_extracted("typ_1p20V_25C", tmp_path / "check", runs)
-    assert found["level"] == 3 and found["instances"] == (1, 2)
+    assert found["level"] == 3 and found["instances"] == (1, 2) and found["ratios"]["imean"] == pytest.approx(1.0)
     assert found["merged"]["inom"] == -1.351363e-09 and found["extracted"]["ilate"] == 2.549992e-02
     assert found["ratios"]["inom"] == pytest.approx(1.351363 / 1.351329)
     assert len(calls) == 1 and calls[0]["netlist"] == str((runs / "typ_1p20V_25C_vdd_1.2" / "cells.spice").resolve())
@@ -300,7 +327,8 @@ def test_merged_netlist_matches_the_netlist_as_extracted(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("name, factor", [("inom", 2.0), ("ilate", 0.5), ("vddmax", 2.0), ("vddmin", 0.5),
-                                          ("ilate", 1.0 / 1.011), ("vddmax", 1.0 / 0.989), ("inom", -1.0)])
+                                          ("ilate", 1.0 / 1.011), ("vddmax", 1.0 / 0.989), ("inom", -1.0),
+                                          ("imean", 1.0 / 1.011), ("imean", 1.0 / 0.989)])
 def test_merged_netlist_off_the_band_fails(tmp_path, monkeypatch, name, factor):
     runs, _ = merge_runs(tmp_path, monkeypatch, {name: AS_EXTRACTED[name] * factor})
     with pytest.raises(tech.EvracError, match=f"^ratio: .* of merged to extracted {name}, allowed: 0.99 to 1.01$"):
@@ -325,6 +353,7 @@ def test_merged_netlist_without_a_latch_in_the_bench_fails(tmp_path, monkeypatch
     for folder in (runs / "typ_1p20V_25C_vdd_1.2" / "ev_clamp_fb_dh" / "typ_1p20V_25C").iterdir():
         if folder.name.startswith("r5_p"):
             (folder / "tlu.log").write_text(FEEDBACK_LOG.format(inom=-2.5e-9, ilate=-2.5e-9))
+            (folder / tlu_bench.READING).write_text(reading_text(-2.5e-9))
     with pytest.raises(tech.EvracError, match="^tlu: no positive grid level latched ev_clamp_fb_dh"):
         latchup.merged_against_extracted("typ_1p20V_25C", tmp_path / "check", runs)
     assert not calls
@@ -343,3 +372,59 @@ def test_instances_are_counted_in_the_cell_alone():
     assert latchup.instance_count(text, "cell") == 2
     with pytest.raises(tech.EvracError, match="^netlist: no instance in other"):
         latchup.instance_count(text, "other")
+
+
+# the mean against the read at 50 us
+
+CORNERS = {"typ_1p20V_25C": {}, "slow_1p08V_125C": {}}
+
+
+def both_clamps(tmp_path, rc=(None, None), fb=(3, -1.5), **values):
+    signoff_runs(tmp_path, *rc, corners=tuple(CORNERS), cell="ev_clamp_rc_dh", **values)
+    return signoff_runs(tmp_path, *fb, corners=tuple(CORNERS), **values)
+
+
+def test_mean_and_read_at_50us_agree_at_every_grid_point(tmp_path):
+    points = latchup.mean_against_read_at_50us(CORNERS, both_clamps(tmp_path))
+    assert len(points) == 2 * len(CORNERS) * 2 * len(tlu_bench.GRID_V)
+    assert {point["label"] for point in points} == {"ev_clamp_rc_dh", "ev_clamp_fb_dh"}
+    assert sum(point["mean"] == "latched" for point in points) == 2 * (9 + 11)
+    assert all(point["mean"] == point["read_at_50us"] for point in points)
+    text = " ".join("\n".join(latchup.reading_section(points)).split())
+    assert "Mean reading against the read at 50 us" in text and "40 of the 88 points latched." in text
+    assert "ev_clamp_fb_dh typ_1p20V_25C +3 V 27 mA 27 mA 0 nA latched latched" in text
+    assert "ev_clamp_rc_dh slow_1p08V_125C -1000 V -2.5 nA -2.5 nA 0 nA not latched not latched" in text
+
+
+@pytest.mark.parametrize("ilate, imean, old, new", [(27e-3, 9.99e-3, "latched", "not latched"),
+                                                    (9.99e-3, 10.01e-3, "not latched", "latched")])
+def test_mean_and_read_at_50us_that_differ_fail(tmp_path, ilate, imean, old, new):
+    runs = both_clamps(tmp_path)
+    log = runs / "slow_1p08V_125C_vdd_1.2" / "ev_clamp_fb_dh" / "slow_1p08V_125C" / "r5_p5"
+    (log / "tlu.log").write_text(FEEDBACK_LOG.format(inom=-2.5e-9, ilate=ilate))
+    (log / tlu_bench.READING).write_text(reading_text(imean))
+    with pytest.raises(tech.EvracError, match=f"^verdict: ev_clamp_fb_dh at slow_1p08V_125C, \\+5 V, {old} by the read at "
+                                              f"50 us and {new} by the mean, allowed: the same verdict$"):
+        latchup.mean_against_read_at_50us(CORNERS, runs)
+
+
+@pytest.mark.parametrize("halves, iswing, agree", [((27e-3, 28.01e-3), 3.0e-13, False), ((27e-3, 28.01e-3), 1.01e-3, True),
+                                                   ((27e-3, 27.99e-3), 1.01e-3, False)])
+def test_a_refusal_by_one_reading_alone_fails(tmp_path, halves, iswing, agree):
+    runs = both_clamps(tmp_path)
+    log = runs / "typ_1p20V_25C_vdd_1.2" / "ev_clamp_rc_dh" / "typ_1p20V_25C" / "r5_n20"
+    (log / "tlu.log").write_text(FEEDBACK_LOG.format(inom=-2.5e-9, ilate=27e-3).replace("3.0e-13", f"{iswing:e}"))
+    (log / tlu_bench.READING).write_text(reading_text(27.5e-3, *halves))
+    if agree:
+        point = next(point for point in latchup.mean_against_read_at_50us(CORNERS, runs)
+                     if (point["label"], point["corner"], point["level"]) == ("ev_clamp_rc_dh", "typ_1p20V_25C", -20))
+        assert point["mean"] == point["read_at_50us"] == "refused"
+    else:
+        with pytest.raises(tech.EvracError, match="^verdict: ev_clamp_rc_dh at typ_1p20V_25C, -20 V, .*refused"):
+            latchup.mean_against_read_at_50us(CORNERS, runs)
+
+
+@pytest.mark.parametrize("amperes, text", [(27.5e-3, "27.5 mA"), (-1.2e-3, "-1.2 mA"), (0.9e-3, "900 uA"),
+                                           (2.5e-9, "2.5 nA"), (-0.5e-6, "-500 nA"), (0.0, "0 nA")])
+def test_current_text_picks_its_unit(amperes, text):
+    assert latchup.current_text(amperes) == text

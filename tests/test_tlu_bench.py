@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -9,9 +10,17 @@ import pytest
 from evrac import spice, tech
 from evrac.tlu import bench as tlu_bench
 from evrac.tlu import netlist as tlu_netlist
-from tlu_cases import LATCHING, RESISTOR, cell_of, judged_run, stand_in
+from tlu_cases import LATCHING, RESISTOR, cell_of, judged_run, samples, sine, stand_in, wave_text
 
 ROOT = Path(__file__).resolve().parent.parent
+
+READING_TEXT = """imean = 2.5e-02
+ifirst_half = 2.5e-02
+isecond_half = 2.5e-02
+mean_from = 4.5e-05
+mean_to = 4.99e-05
+periods = 53
+"""
 
 LOG = """
   Measurements for Transient Analysis
@@ -34,32 +43,65 @@ Vlate late 0 pwl(0 0 40u 0 40.001u 1)
 .ends
 """
 
+# a cell that draws a fixed current from 40 us on and damps nothing, so the ring of R = 0 runs on about it
+SOURCE = """.subckt stand_in VDD VSS
+Cstand VDD VSS 1p
+Ilate VDD VSS pwl(0 0 40u 0 40.1u {ma}m)
+.ends
+"""
+
+CAPACITOR = ".subckt stand_in VDD VSS\nCstand VDD VSS 1p\n.ends\n"
+
 # criterion
 
 
 def test_nominal_current_half_a_microamp_is_judged():
-    assert tlu_bench.judge(0.5e-6, 0.5e-6, 0.0) is False
+    assert tlu_bench.judge(0.5e-6, 0.5e-6, 0.5e-6, 0.5e-6) is False
+    assert tlu_bench.judge_at_50us(0.5e-6, 0.5e-6, 0.0) is False
 
 
 @pytest.mark.parametrize("inom", [2e-6, -2e-6])
 def test_nominal_current_of_two_microamps_is_refused(inom):
-    with pytest.raises(tlu_bench.NotOff, match="inom"):
-        tlu_bench.judge(inom, 1.0, 0.0)
+    with pytest.raises(tlu_bench.NotOff, match="^inom"):
+        tlu_bench.judge(inom, 1.0, 1.0, 1.0)
+    with pytest.raises(tlu_bench.NotOff, match="^inom"):
+        tlu_bench.judge_at_50us(inom, 1.0, 0.0)
 
 
 @pytest.mark.parametrize("ilate", [20e-3, 1e-9])
 def test_current_still_swinging_by_over_1_ma_is_refused(ilate):
-    assert tlu_bench.judge(1e-9, ilate, 0.99e-3) is (ilate > 10e-3)
+    assert tlu_bench.judge_at_50us(1e-9, ilate, 0.99e-3) is (ilate > 10e-3)
     with pytest.raises(tlu_bench.NotOff, match=r"^iswing: 1.01 mA from 49 to 50 us, allowed: up to 1 mA$"):
-        tlu_bench.judge(1e-9, ilate, 1.01e-3)
+        tlu_bench.judge_at_50us(1e-9, ilate, 1.01e-3)
+
+
+@pytest.mark.parametrize("imean", [20e-3, 1e-9])
+@pytest.mark.parametrize("order", [1, -1])
+def test_halves_apart_by_over_1_ma_are_refused_in_either_order(imean, order):
+    close, apart = (imean, imean + 0.99e-3)[::order], (imean, imean + 1.01e-3)[::order]
+    assert tlu_bench.judge(1e-9, imean, *close) is (imean > 10e-3)
+    with pytest.raises(tlu_bench.NotOff, match=r"^settling: the halves' means differ by 1.01 mA, allowed: up to 1 mA$"):
+        tlu_bench.judge(1e-9, imean, *apart)
+
+
+@pytest.mark.parametrize("inom, limit", [(0.0, 10e-3), (0.5e-6, 10.0005e-3), (-0.5e-6, 9.9995e-3)])
+def test_mean_either_side_of_the_threshold(inom, limit):
+    for imean, latched in ((limit + 1e-5, True), (limit - 1e-5, False)):
+        assert tlu_bench.judge(inom, imean, imean, imean) is latched
 
 
 @pytest.mark.parametrize("ohms, refused", [(0, True), (5, False)])
-def test_an_undamped_ring_is_refused_at_zero_ohm(tmp_path, ohms, refused):
-    # a capacitor alone damps nothing, so the ring of R = 0 still runs at 50 us
-    result = stand_in(tmp_path, ".subckt stand_in VDD VSS\nCstand VDD VSS 1p\n.ends\n", 50, ohms)
-    assert (result.get("refused") is not None) == refused
+def test_an_undamped_ring_refused_at_50us_is_read_by_its_mean(tmp_path, ohms, refused):
+    # a capacitor alone damps nothing, so the ring of R = 0 still runs at 50 us; the old read refuses it, and the
+    # mean reads the ring's own mean near zero
+    result = stand_in(tmp_path, CAPACITOR, 50, ohms)
     assert (result["iswing"] > tlu_bench.RING_LIMIT_A) == refused
+    if refused:
+        with pytest.raises(tlu_bench.NotOff, match="^iswing"):
+            tlu_bench.judge_at_50us(result["inom"], result["ilate"], result["iswing"])
+        assert result["periods"] > 40
+    assert result.get("refused") is None and result["latched"] is False
+    assert result["imean"] == pytest.approx(0, abs=0.1e-3)
 
 
 @pytest.mark.parametrize("inom, limit", [(0.0, 10e-3), (20e-3, 30e-3), (25e-3, 35e-3), (30e-3, 42e-3)])
@@ -98,6 +140,168 @@ def test_figures_pick_lowest_levels_and_highest_vdd_in_either_order(order):
     points = [point(10, True, 4.0), point(3, True, 2.5), point(2, False, 1.9), point(-20, True, 1.5), point(-5, True, 1.4)]
     found = tlu_bench.figures("cell", points[::order])
     assert found == {"cell_latched": 4, "cell_pos_v": 3, "cell_neg_v": -5, "cell_vddpk_v": 4.0}
+
+
+# the mean over the last 5 us
+
+
+def flat(value):
+    return lambda time: value
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.3, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0])
+@pytest.mark.parametrize("offset, latched", [(25e-3, True), (0.0, False)])
+def test_a_ring_is_read_by_its_mean_at_every_phase(phase, offset, latched):
+    # 60 mA from peak to peak moves the current at 50 us by up to 30 mA, three times the latch margin
+    found = tlu_bench.mean_reading(samples(sine(offset, 30e-3, phase=phase)))
+    assert found["imean"] == pytest.approx(offset, abs=1e-6)
+    assert found["periods"] >= 50 and found["mean_to"] - found["mean_from"] == pytest.approx(found["periods"] / 10.8e6, abs=0.1e-9)
+    assert tlu_bench.judge(0.0, found["imean"], found["ifirst_half"], found["isecond_half"]) is latched
+
+
+@pytest.mark.parametrize("phase", [0.0, 1.5, 3.0, 4.5])
+def test_a_ring_of_an_ampere_is_read_within_a_microamp(phase):
+    # over the whole window instead of whole periods, a part period of this ring moves the mean by up to 6 mA
+    found = tlu_bench.mean_reading(samples(sine(5e-3, 1.0, phase=phase)))
+    assert found["imean"] == pytest.approx(5e-3, abs=1e-6)
+    assert abs(found["ifirst_half"] - found["isecond_half"]) < 10e-6
+
+
+def test_halves_of_a_ring_are_whole_periods_either_side_of_the_middle_crossing():
+    found = tlu_bench.mean_reading(samples(sine(25e-3, 30e-3, mhz=1.1, phase=0.3), step_ns=1.0))
+    period = 1 / 1.1e6
+    assert found["periods"] == 5
+    assert found["mean_to"] - found["mean_from"] == pytest.approx(5 * period, rel=1e-4)
+    assert found["ifirst_half"] == pytest.approx(25e-3, abs=1e-6) and found["isecond_half"] == pytest.approx(25e-3, abs=1e-6)
+
+
+@pytest.mark.parametrize("crossings, middle", [([1.0, 2.0, 2.9, 4.0], 2.9), ([1.0, 2.1, 3.0, 4.0], 2.1),
+                                               ([1.0, 2.4, 2.45, 4.0], 2.45), ([1.0, 2.55, 2.6, 4.0], 2.55)])
+def test_middle_crossing_is_the_inner_one_nearest_the_middle(crossings, middle):
+    assert tlu_bench.middle_crossing(crossings) == middle
+
+
+@pytest.mark.parametrize("offset, latched", [(10.01e-3, True), (9.99e-3, False)])
+def test_mean_of_a_ring_either_side_of_10_ma(offset, latched):
+    found = tlu_bench.mean_reading(samples(sine(offset, 30e-3)))
+    assert tlu_bench.judge(0.0, found["imean"], found["ifirst_half"], found["isecond_half"]) is latched
+
+
+@pytest.mark.parametrize("step_ma, refused", [(1.01, True), (0.99, False)])
+@pytest.mark.parametrize("sense", [1, -1])
+def test_a_step_between_the_halves_either_side_of_1_ma(step_ma, refused, sense):
+    # the trapezoid across the step, which lands on the 47.5 us sample, takes a thousandth off the step
+    found = tlu_bench.mean_reading(samples(lambda time: 20e-3 + (sense * step_ma * 1e-3 if time >= 47.5e-6 else 0)))
+    assert found["periods"] == 0 and (found["mean_from"], found["mean_to"]) == (45e-6, 50e-6)
+    assert found["isecond_half"] - found["ifirst_half"] == pytest.approx(sense * step_ma * 1e-3 * 0.999, rel=1e-6)
+    if refused:
+        with pytest.raises(tlu_bench.NotOff, match="^settling: "):
+            tlu_bench.judge(0.0, found["imean"], found["ifirst_half"], found["isecond_half"])
+    else:
+        assert tlu_bench.judge(0.0, found["imean"], found["ifirst_half"], found["isecond_half"]) is True
+
+
+@pytest.mark.parametrize("tau_us, refused", [(3.0, True), (1.0, False)])
+def test_a_settling_current_is_refused_until_it_has_settled(tau_us, refused):
+    # 20 mA and 30 mA more that falls away from 40 us: with 3 us the halves lie 2.2 mA apart, with 1 us 0.07 mA
+    found = tlu_bench.mean_reading(samples(lambda time: 20e-3 + 30e-3 * math.exp(-(time - 40e-6) / (tau_us * 1e-6))))
+    assert found["periods"] == 0
+    if refused:
+        with pytest.raises(tlu_bench.NotOff, match=r"^settling: the halves' means differ by 2\.17\d mA"):
+            tlu_bench.judge(0.0, found["imean"], found["ifirst_half"], found["isecond_half"])
+    else:
+        assert tlu_bench.judge(0.0, found["imean"], found["ifirst_half"], found["isecond_half"]) is True
+
+
+def test_jitter_where_a_settling_current_passes_its_mean_does_not_hide_the_settling():
+    # 0.2 mA of jitter where the current passes its mean crosses it upward several times within 100 ns, and a window
+    # of those alone would hold halves that agree
+    mean = 30e-3 * 2 / 5 * (1 - math.exp(-2.5))
+
+    def current(time):
+        settling = 30e-3 * math.exp(-(time - 45e-6) / 2e-6)
+        return settling + (0.2e-3 if round(time * 1e9) % 2 else -0.2e-3) * (abs(settling - mean) < 0.5e-3)
+
+    found = samples(current)
+    crossings = tlu_bench.upward_crossings(*zip(*found), tlu_bench.average(*zip(*found), 45e-6, 50e-6), 45e-6, 50e-6)
+    assert len(crossings) >= tlu_bench.LEAST_CROSSINGS and crossings[-1] - crossings[0] < 0.2e-6
+    reading = tlu_bench.mean_reading(found)
+    assert reading["periods"] == 0 and (reading["mean_from"], reading["mean_to"]) == (45e-6, 50e-6)
+    with pytest.raises(tlu_bench.NotOff, match="^settling: "):
+        tlu_bench.judge(0.0, reading["imean"], reading["ifirst_half"], reading["isecond_half"])
+
+
+def test_a_flat_current_is_read_over_the_whole_window():
+    found = tlu_bench.mean_reading(samples(flat(23.5e-3)))
+    assert found == {"imean": pytest.approx(23.5e-3), "ifirst_half": pytest.approx(23.5e-3),
+                     "isecond_half": pytest.approx(23.5e-3), "mean_from": 45e-6, "mean_to": 50e-6, "periods": 0}
+
+
+@pytest.mark.parametrize("count, allowed", [(999, False), (1000, True)])
+def test_too_few_samples_fail(count, allowed):
+    found = samples(flat(1e-3), step_ns=5e3 / (count - 1), start_us=45.0)
+    assert len(found) == count
+    if allowed:
+        assert tlu_bench.mean_reading(found)["imean"] == pytest.approx(1e-3)
+    else:
+        with pytest.raises(tech.EvracError, match=r"^wave: wave holds 999 samples, allowed: 1000 or more$"):
+            tlu_bench.mean_reading(found)
+
+
+@pytest.mark.parametrize("start_us, stop_us, words", [(45.001, 50.0, r"starts at 45\.001 us, allowed: a window from 45 us"),
+                                                      (44.995, 49.99, r"ends at 49\.99 us, allowed: a window reaching 50 us")])
+def test_a_window_short_of_45_to_50_us_fails(start_us, stop_us, words):
+    with pytest.raises(tech.EvracError, match=f"^wave: wave {words}"):
+        tlu_bench.mean_reading(samples(flat(1e-3), start_us=start_us, stop_us=stop_us, step_ns=4.0))
+
+
+def test_samples_out_of_time_order_fail():
+    found = samples(flat(1e-3))
+    found[500], found[501] = found[501], found[500]
+    with pytest.raises(tech.EvracError, match="^wave: wave goes back in time"):
+        tlu_bench.mean_reading(found)
+
+
+def test_wave_is_read_as_wrdata_writes_it(tmp_path):
+    (tmp_path / "late.txt").write_text(wave_text(samples(flat(2e-3))) + "\n")
+    found = tlu_bench.read_wave(tmp_path / "late.txt")
+    assert len(found) == 1002 and found[0] == (44.995e-6, 2e-3) and found[-1] == (50e-6, 2e-3)
+
+
+@pytest.mark.parametrize("line", [" 4.5e-05 abc", " 4.5e-05", " 4.5e-05 1e-3 2e-3", " 4.5e-05 nan", " 4.5.0e-05 1e-3"])
+def test_garbled_wave_line_fails(tmp_path, line):
+    found = wave_text(samples(flat(2e-3))).splitlines()
+    found[300] = line
+    (tmp_path / "late.txt").write_text("\n".join(found))
+    with pytest.raises(tech.EvracError, match=f"^wave: .*late.txt has the line '{re.escape(line.strip())}', allowed: a time and a current"):
+        tlu_bench.read_wave(tmp_path / "late.txt")
+
+
+def test_missing_wave_fails_and_a_garbled_one_is_kept(tmp_path):
+    with pytest.raises(tech.EvracError, match=f"^wave: .*{tlu_bench.LATE_WAVE} is missing, allowed: the supply current"):
+        tlu_bench.write_reading(tmp_path)
+    (tmp_path / tlu_bench.LATE_WAVE).write_text(wave_text(samples(flat(2e-3))[:900]))
+    with pytest.raises(tech.EvracError, match="holds 900 samples"):
+        tlu_bench.write_reading(tmp_path)
+    assert (tmp_path / tlu_bench.LATE_WAVE).is_file() and not (tmp_path / tlu_bench.READING).exists()
+
+
+def test_reading_is_written_and_read_back_and_the_wave_deleted(tmp_path):
+    (tmp_path / tlu_bench.LATE_WAVE).write_text(wave_text(samples(sine(25e-3, 30e-3))))
+    written = tlu_bench.write_reading(tmp_path)
+    assert not (tmp_path / tlu_bench.LATE_WAVE).exists()
+    assert tlu_bench.read_reading(tmp_path) == {name: pytest.approx(value, rel=1e-9) for name, value in written.items()}
+    assert written["imean"] == pytest.approx(25e-3, abs=1e-6)
+
+
+@pytest.mark.parametrize("text", ["", "imean = 1e-3\n", READING_TEXT.replace("2.5e-02", "2.5.0e-02"),
+                                  READING_TEXT.replace("periods = 53", "periods = many")])
+def test_missing_or_garbled_reading_fails(tmp_path, text):
+    with pytest.raises(tech.EvracError, match="supply_mean.txt is missing"):
+        tlu_bench.read_reading(tmp_path)
+    (tmp_path / tlu_bench.READING).write_text(text)
+    with pytest.raises(tech.EvracError, match=r"supply_mean.txt: no '\w+ = number' line, allowed: the reading"):
+        tlu_bench.read_reading(tmp_path)
 
 
 # log reading
@@ -160,6 +364,29 @@ def test_late_current_either_side_of_10_ma(tmp_path, ohms, latched):
     assert result["latched"] is latched
 
 
+@pytest.mark.parametrize("level", [10, -1000])
+@pytest.mark.parametrize("ma, latched", [(20, True), (11, True), (9, False)])
+def test_a_ring_about_a_latched_current_is_read_by_its_mean_at_zero_ohm(tmp_path, level, ma, latched):
+    result = stand_in(tmp_path, SOURCE.format(ma=ma), level, 0)
+    assert result["iswing"] > tlu_bench.RING_LIMIT_A and result["periods"] > 40
+    with pytest.raises(tlu_bench.NotOff, match="^iswing"):
+        tlu_bench.judge_at_50us(result["inom"], result["ilate"], result["iswing"])
+    # the ring's own mean drifts by well under a milliampere, even from 1 kV
+    assert result["imean"] == pytest.approx(ma * 1e-3, abs=0.7e-3)
+    assert result.get("refused") is None and result["latched"] is latched
+    assert (Path(result["folder"]) / tlu_bench.READING).is_file() and not (Path(result["folder"]) / tlu_bench.LATE_WAVE).exists()
+
+
+def test_the_deck_writes_the_late_wave_from_the_last_sample_before_45_us(tmp_path):
+    netlist = tmp_path / "stand_in.spice"
+    netlist.write_text(SOURCE.format(ma=20))
+    folder = tmp_path / "run"
+    spice.ngspice(folder, "tlu", tlu_bench.deck("stand_in", netlist, 10, 0, ""), init=False)
+    found = tlu_bench.read_wave(folder / tlu_bench.LATE_WAVE)
+    assert 44.99e-6 < found[0][0] < 45e-6 <= found[1][0] and found[-1][0] == 50e-6
+    assert len(found) >= tlu_bench.LEAST_SAMPLES
+
+
 @pytest.mark.parametrize("ohms, refused", [(1.1e6, True), (1.3e6, False)])
 def test_nominal_current_either_side_of_1_ua(tmp_path, ohms, refused):
     result = stand_in(tmp_path, RESISTOR.format(ohms=ohms), 10)
@@ -193,6 +420,8 @@ def fake_ngspice(stalls_at, calls, other_error=False):
         if other_error:
             log = "Error: unknown subckt: xdut vdd 0 cell\n"
         (Path(folder) / f"{name}.log").write_text(log)
+        if log == LOG:
+            (Path(folder) / tlu_bench.LATE_WAVE).write_text(wave_text(samples(lambda time: -2.304386e-08)))
         return "", 0
 
     return ngspice
@@ -218,6 +447,24 @@ def test_the_finished_log_is_found_behind_a_stalled_one(tmp_path, monkeypatch):
     result = tlu_bench.run_point(fake_point(tmp_path))
     measured, folder = tlu_bench.finished_log(tmp_path / "cell" / "slow" / "r5_p1000")
     assert str(folder) == result["folder"] and measured["ilate"] == result["ilate"]
+
+
+def test_a_run_leaves_its_reading_and_no_wave(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "ngspice", fake_ngspice(set(), []))
+    result = tlu_bench.run_point(fake_point(tmp_path))
+    folder = Path(result["folder"])
+    assert sorted(path.name for path in folder.iterdir()) == [tlu_bench.READING, "tlu.log"]
+    measured, _ = tlu_bench.finished_log(folder)
+    assert measured["imean"] == pytest.approx(-2.304386e-08) and measured["periods"] == 0
+    assert result["imean"] == pytest.approx(measured["imean"], rel=1e-9) and result["latched"] is False
+
+
+def test_a_finished_log_without_its_reading_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "ngspice", fake_ngspice(set(), []))
+    result = tlu_bench.run_point(fake_point(tmp_path))
+    (Path(result["folder"]) / tlu_bench.READING).unlink()
+    with pytest.raises(tech.EvracError, match=f"^tlu: .*{tlu_bench.READING} is missing, allowed: the reading"):
+        tlu_bench.finished_log(result["folder"])
 
 
 def test_a_finished_log_at_the_first_step_is_taken_as_it_is(tmp_path, monkeypatch):

@@ -132,7 +132,9 @@ def fake_runs(thresholds, refused_levels=(), per_ohm=0.0):
             positive, negative = (level and level + per_ohm * point["ohms"] * (1 if level > 0 else -1)
                                   for level in thresholds.get(point["label"], (None, None)))
             latched = bool(positive and point["level"] >= positive or negative and point["level"] <= negative)
-            result.update(inom=1e-9, ilate=25e-3 if latched else 1e-9, vddmax=1.2 + abs(point["level"]) / 100,
+            current = 25e-3 if latched else 1e-9
+            result.update(inom=1e-9, ilate=current, imean=current, ifirst_half=current, isecond_half=current,
+                          periods=53 if point["ohms"] == 0 else 0, vddmax=1.2 + abs(point["level"]) / 100,
                           vddmin=1.2 - abs(point["level"]) / 100, latched=latched)
             if point["level"] in refused_levels:
                 result.update(latched=None, refused="inom: 2 uA, allowed: up to 1 uA in either sense")
@@ -303,12 +305,12 @@ def test_report_of_the_feedback_clamp_gives_its_levels_and_the_book(tmp_path, mo
     assert f"At R = 5 ohm and {TYPICAL} its bisected levels are {at_bench[0]:+.4g} V and {at_bench[1]:+.4g} V." in words
     positive = sorted(row["bisected"] for row in table if row["label"] == "ev_clamp_fb_dh" and row["polarity"] == "+")
     assert f"Over every positive row they run from {positive[0]:+.4g} V to {positive[-1]:+.4g} V." in words
-    assert "A latched run draws 25 mA at typ_1p20V_25C and 25 mA at slow_1p08V_125C at 50 us." in words
+    assert "A latched run draws a mean of 25 mA at typ_1p20V_25C and 25 mA at slow_1p08V_125C from 45 to 50 us." in words
     assert re.search(r"NMOS \+ PMOS feedback +book, Table 8\.1 +\+12 V +-4 V", text)
     assert re.search(r"RC-based detection +book, Table 8\.1 +> \+1 kV +> -1 kV", text)
     assert re.search(rf"ev_clamp_fb_dh +this bench, 5 ohm, {TYPICAL} +\{at_bench[0]:+.4g} V +{at_bench[1]:+.4g} V", text)
     assert re.search(rf"ev_clamp_rc_dh_x2 +this bench, 5 ohm, {TYPICAL} +none up to 1 kV +none up to 1 kV", text)
-    assert "At 50 us the feedback clamp draws 25.5 mA and ev_clamp_rc_dh 1.34 nA." in words
+    assert "From 45 to 50 us the feedback clamp draws a mean of 25.5 mA and ev_clamp_rc_dh 1.34 nA." in words
 
 
 def test_report_names_a_latch_in_a_clamp_without_feedback(tmp_path, monkeypatch):
@@ -337,6 +339,37 @@ def test_report_shows_refused_rows(tmp_path, monkeypatch):
     assert "160 were not off before the switch." in words
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_runs_read_over_whole_periods_are_counted_by_resistance_in_either_order(order):
+    results = [{"ohms": 0, "periods": 53}, {"ohms": 0, "periods": 0}, {"ohms": 0}, {"ohms": 5, "periods": 21},
+               {"ohms": 30, "periods": 0}][::order]
+    assert tlu_report.ringing_text(results) == (
+        "The current of 1 of the 3 runs at R = 0 and of 1 of the 2 runs at the other resistances crossed its own mean "
+        "upward over at least half the window and was read over whole periods.")
+
+
+def test_report_tells_the_reading_and_the_runs_read_over_whole_periods(tmp_path, monkeypatch):
+    text, _ = report_of(tmp_path, monkeypatch, LATCHES)
+    words = " ".join(text.split())
+    assert "as its mean over the last 5 us of the run, from 45 to 50 us" in words
+    assert "differ in their means by more than 1 mA, a tenth of the latch margin, is refused" in words
+    assert "49 to 50 us" not in words
+    # 8 designs, 2 corners and 22 levels at R = 0, and 4 probes in each of the 8 latching rows there
+    assert "The current of 384 of the 384 runs at R = 0 and of 0 of the 1536 runs at the other resistances" in words
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_one_row_is_told_in_the_singular_in_either_order(order):
+    rows = [{"label": "scr", "grid": 3, "refused": 1}, {"label": "scr", "grid": None, "refused": 0},
+            {"label": "scr", "grid": None, "refused": 0}][::order]
+    assert tlu_report.no_latch_text(rows, "scr", "so it holds") == (
+        "1 of its 3 rows shows a latch, so it holds. 1 of its 3 rows holds refused runs.")
+    rows[0 if order == 1 else -1]["refused"] = 0
+    rows[1]["grid"], rows[1]["refused"] = 5, 2
+    assert tlu_report.no_latch_text(rows, "scr", "so it holds") == (
+        "2 of its 3 rows show a latch, so it holds. 1 of its 3 rows holds refused runs.")
+
+
 def test_report_names_the_runs_made_again(tmp_path, monkeypatch):
     table, results = study_of(tmp_path, monkeypatch, LATCHES)
     assert "stopped with a time step" not in tlu_report.report(table, results, RUN, "tlu_waves.png", SHARES)
@@ -356,8 +389,8 @@ def test_report_without_the_x2_fails(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_latched_current_by_corner_in_either_order(order):
-    results = [{"label": "fb", "corner": corner, "latched": latched, "ilate": ilate}
-               for corner, latched, ilate in [("typ", True, 25.5e-3), ("typ", True, 25.1e-3), ("typ", False, 1e-9),
+    results = [{"label": "fb", "corner": corner, "latched": latched, "imean": imean, "ilate": 40e-3}
+               for corner, latched, imean in [("typ", True, 25.5e-3), ("typ", True, 25.1e-3), ("typ", False, 1e-9),
                                               ("slow", True, 18.8e-3), ("slow", None, 30e-3)]][::order]
     text = tlu_report.latched_current_text(results, "fb")
     assert "25.1 to 25.5 mA at typ" in text and "18.8 mA at slow" in text
@@ -414,12 +447,14 @@ def test_plot_pair_needs_a_latch_of_the_feedback_clamp(tmp_path, table):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_refusals_are_told_by_cause_in_either_order(order):
-    results = [{"label": "ggn", "ohms": 0, "refused": "iswing: 33 mA from 49 to 50 us, allowed: up to 1 mA"},
-               {"label": "rc", "ohms": 0, "refused": "iswing: 9.9 mA from 49 to 50 us, allowed: up to 1 mA"},
+    results = [{"label": "ggn", "ohms": 0, "refused": "settling: the halves' means differ by 3.3 mA, allowed: up to 1 mA"},
+               {"label": "rc", "ohms": 10, "refused": "settling: the halves' means differ by 1.2 mA, allowed: up to 1 mA"},
                {"label": "fb", "ohms": 5, "refused": "inom: 2 uA, allowed: up to 1 uA in either sense"},
                {"label": "fb", "ohms": 5, "latched": True}][::order]
-    assert tlu_report.refusal_text(results) == ("2 still rang at 50 us, all at R = 0 ohm, in the rows of ggn, rc. "
-                                         "1 was not off before the switch.")
+    assert tlu_report.refusal_text(results) == ("2 were still settling when the current was read, at R = 0 and 10 ohm, "
+                                                "in the rows of ggn, rc. 1 was not off before the switch.")
+    assert tlu_report.refusal_text(results[:1] if order == 1 else results[-1:]) == (
+        "1 was still settling when the current was read, at R = 0 ohm, in the rows of ggn.")
 
 
 def test_report_of_the_scr_gives_its_shares_against_the_supply(tmp_path, monkeypatch):

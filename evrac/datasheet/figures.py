@@ -54,6 +54,7 @@ NO_RELEASE = "no release"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(" + spice.FIGURE + r")(?=\s|$)", re.M)
 GUARD = re.compile(r"^(\w+) draws over 1 uA before the edge: no figure", re.M)
 NOT_OFF = re.compile(r"^(\w+): (\d+) runs refused, first at \S+ V \((\w+):", re.M)
+TLU_REFUSALS = {"iswing": "still rang when the current was read", "settling": "were still settling when the current was read"}
 
 
 @dataclass(frozen=True)
@@ -158,7 +159,7 @@ def refusals(text, bench, corner, values):
                                                     f"of the {bench} bench, so the bench printed no figure for it.")
     for match in NOT_OFF.finditer(text):
         cell, count, measure = match.groups()
-        why = "still rang when the current was read" if measure == "iswing" else "drew over 1 uA before the switch closed"
+        why = TLU_REFUSALS.get(measure, "drew over 1 uA before the switch closed")
         found[cell] = Refusal(cell, bench, corner, f"At {corner}, {count} transient-latchup runs of {cell} {why}, "
                                                     "so the bench printed no figure for it.")
     return found

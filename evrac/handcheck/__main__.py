@@ -13,9 +13,9 @@ INTRO = """
     RC-triggered rail clamp whose rppd resistor and sg13_hv_nmos capacitor hold its sg13_lv_nmos clamp on
     through a fast edge, and ev_clamp_rc_dh_x2 has twice the clamp and a monostable trigger, whose timer's
     time constant and whose peak current under the pulse deck's edge are checked. ev_clamp_fb_dh adds
-    a feedback nmos and pmos that latch its clamp on. Four sections check the transient-latchup bench on
-    ev_clamp_rc_dh, on its planted feedback fault and on ev_clamp_fb_dh, and the bench's merge of parallel
-    fingers. Three more check the NPN macromodel of the grounded-gate clamp ev_clamp_ggn_dh, its drain
+    a feedback nmos and pmos that latch its clamp on. Five sections check the transient-latchup bench on
+    ev_clamp_rc_dh, on its planted feedback fault and on ev_clamp_fb_dh, the bench's merge of parallel
+    fingers, and its mean reading of the supply current against the read at 50 us. Three more check the NPN macromodel of the grounded-gate clamp ev_clamp_ggn_dh, its drain
     ballast against the drawn SalBlock, and its holding current and on-resistance against hand
     calculations. The last two check the two-transistor model of the SCR ev_scr_qn_dh, its well and
     substrate resistances against the drawn layout and its holding current against a hand estimate from

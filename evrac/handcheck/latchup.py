@@ -32,6 +32,7 @@ SIGNOFF_TLU = ROOT / "build" / "signoff" / "evrac" / "spec" / "tlu"
 
 # the bench's merged netlist against signoff's as extracted, at one latching point
 MERGE_BAND = (0.99, 1.01)
+MERGED_FIGURES = bench.FIGURES + ("imean",)
 
 
 def ring_hand(ohms=bench.BENCH_OHMS, level=RING_LEVEL, vdd=bench.VDD):
@@ -92,8 +93,7 @@ def study_against_signoff(corner_name, study=tlu_study.RUNS, signoff_runs=SIGNOF
     ours["swing"], theirs["swing"] = (log["vddmax"] - log["vddmin"] for log in (ours, theirs))
     ratios = {key: compare(ours[key], theirs[key], key, "V", POINT_BAND) for key in ("vddmax", "swing")}
     return {"corner": corner_name, "level": POINT_LEVEL, "study": ours, "signoff": theirs, "ratios": ratios,
-            "latched": (bench.latched(ours["inom"], ours["ilate"]), bench.latched(theirs["inom"], theirs["ilate"])),
-            "signoff_folder": found[0]}
+            "latched": (bench.judged(ours)["latched"], bench.judged(theirs)["latched"]), "signoff_folder": found[0]}
 
 
 def fine_step(corners, study=tlu_study.RUNS, workers=None):
@@ -132,10 +132,7 @@ def signoff_grid(cell, corners, signoff_runs=SIGNOFF_TLU):
             log, place = bench.finished_log(point["folder"])
             result = {key: point[key] for key in ("label", "corner", "ohms", "level", "step_ns")}
             result.update(log, log_folder=place)
-            try:
-                result["latched"] = bench.judge(log["inom"], log["ilate"], log["iswing"])
-            except bench.NotOff as error:
-                result["latched"], result["refused"] = None, str(error)
+            result.update(bench.judged(log))
             results.append(result)
     return results, inputs
 
@@ -198,7 +195,7 @@ def merged_against_extracted(typical, folder, signoff_runs=SIGNOFF_TLU):
         raise tech.EvracError(f"tlu: no positive grid level latched {FEEDBACK} at {typical} in signoff's tlu run, "
                               "allowed: a feedback clamp that latches")
     bench_run = next(result for result in results if result["level"] == level)
-    merged = {name: bench_run[name] for name in bench.FIGURES}
+    merged = {name: bench_run[name] for name in MERGED_FIGURES}
     extracted_text = read_netlist(found["extracted"])
     cells = top_cells(extracted_text, found["extracted"])
     if FEEDBACK not in cells:
@@ -211,8 +208,8 @@ def merged_against_extracted(typical, folder, signoff_runs=SIGNOFF_TLU):
         state = "was refused" if again.get("refused") else "did not latch"
         raise tech.EvracError(f"tlu: {FEEDBACK} at {level:+g} V latched on the merged netlist and {state} as extracted, "
                               "allowed: both latched")
-    ratios = {name: agreement(merged[name], again[name], name) for name in bench.FIGURES}
-    return {"corner": typical, "level": level, "merged": merged, "extracted": {name: again[name] for name in bench.FIGURES},
+    ratios = {name: agreement(merged[name], again[name], name) for name in MERGED_FIGURES}
+    return {"corner": typical, "level": level, "merged": merged, "extracted": {name: again[name] for name in MERGED_FIGURES},
             "ratios": ratios, "bench_folder": bench_run["log_folder"], "folder": Path(again["folder"]),
             "instances": (instance_count(read_netlist(found["netlist"]), FEEDBACK), instance_count(extracted_text, FEEDBACK))}
 
@@ -242,13 +239,40 @@ def compare_steps(coarse, fine, corners, label=None):
     return found
 
 
+def state_of(judge, *values):
+    try:
+        return "latched" if judge(*values) else "not latched"
+    except bench.NotOff:
+        return "refused"
+
+
+def mean_against_read_at_50us(corners, signoff_runs=SIGNOFF_TLU):
+    """Each grid point of signoff's tlu run, of each clamp at each corner, judged by the mean and by the old read at
+    50 us; the two verdicts must agree."""
+    points = []
+    for cell in CELLS:
+        results, _ = signoff_grid(cell, corners, signoff_runs)
+        for result in results:
+            point = {key: result[key] for key in ("label", "corner", "level", "ilate", "imean", "periods")}
+            point["halves"] = result["isecond_half"] - result["ifirst_half"]
+            point["mean"] = state_of(bench.judge, result["inom"], result["imean"], result["ifirst_half"], result["isecond_half"])
+            point["read_at_50us"] = state_of(bench.judge_at_50us, result["inom"], result["ilate"], result["iswing"])
+            points.append(point)
+    for point in points:
+        if point["mean"] != point["read_at_50us"]:
+            raise tech.EvracError(f"verdict: {point['label']} at {point['corner']}, {point['level']:+g} V, "
+                                  f"{point['read_at_50us']} by the read at 50 us and {point['mean']} by the mean, "
+                                  "allowed: the same verdict")
+    return points
+
+
 def run(folder=RUNS, limits=spice.LIMITS, workers=None):
     corners = spice.corners(limits)
     typical = spice.typical(corners)
     netlist = ROOT / "build" / "extracted" / f"{CLAMP}.spice"
     read_netlist(netlist)
     return {"ring": ring(netlist, corners[typical], Path(folder) / "tlu" / "ring"), "point": study_against_signoff(typical),
-            "merge": merged_against_extracted(typical, folder),
+            "merge": merged_against_extracted(typical, folder), "reading": mean_against_read_at_50us(corners),
             "step": {tlu_study.FAULT_LABEL: fine_step(corners, workers=workers),
                      FEEDBACK: fine_signoff(FEEDBACK, corners, folder, workers=workers)}}
 
@@ -291,6 +315,7 @@ def point_section(figures):
     rows = [
         ("Inom", f"{study['inom'] * 1e9:.3f} nA", f"{signoff['inom'] * 1e9:.3f} nA", ""),
         ("current at 50 us", f"{study['ilate'] * 1e9:.3f} nA", f"{signoff['ilate'] * 1e9:.3f} nA", ""),
+        ("mean current, 45 to 50 us", f"{study['imean'] * 1e9:.3f} nA", f"{signoff['imean'] * 1e9:.3f} nA", ""),
         ("highest VDD", f"{study['vddmax']:.4f} V", f"{signoff['vddmax']:.4f} V", f"{figures['ratios']['vddmax']:.4f}"),
         ("lowest VDD", f"{study['vddmin']:.4f} V", f"{signoff['vddmin']:.4f} V", ""),
         ("swing", f"{study['swing']:.4f} V", f"{signoff['swing']:.4f} V", f"{figures['ratios']['swing']:.4f}"),
@@ -312,13 +337,15 @@ def merge_section(figures):
         simulated again on signoff's netlist as extracted, with the same header, in
         {shown(figures['folder'])}. The ratio of each measure, merged to extracted, must lie between
         {MERGE_BAND[0]} and {MERGE_BAND[1]}, and both runs must latch. A factor of 2 in any measure falls far
-        outside that band. The table shows that the merged netlist gives the latch, its current at 50 us and
-        the VDD extremes that the bench reports within that band."""
+        outside that band. The table shows that the merged netlist gives the latch, its current at 50 us, its
+        mean current from 45 to 50 us and the VDD extremes that the bench reports within that band."""
     rows = [
         ("instances in the cell", f"{figures['instances'][0]}", f"{figures['instances'][1]}", ""),
         ("Inom", f"{merged['inom'] * 1e9:.4f} nA", f"{extracted['inom'] * 1e9:.4f} nA", f"{figures['ratios']['inom']:.5f}"),
         ("current at 50 us", f"{merged['ilate'] * 1e3:.4f} mA", f"{extracted['ilate'] * 1e3:.4f} mA",
          f"{figures['ratios']['ilate']:.5f}"),
+        ("mean current, 45 to 50 us", f"{merged['imean'] * 1e3:.4f} mA", f"{extracted['imean'] * 1e3:.4f} mA",
+         f"{figures['ratios']['imean']:.5f}"),
         ("highest VDD", f"{merged['vddmax']:.4f} V", f"{extracted['vddmax']:.4f} V", f"{figures['ratios']['vddmax']:.5f}"),
         ("lowest VDD", f"{merged['vddmin']:.4f} V", f"{extracted['vddmin']:.4f} V", f"{figures['ratios']['vddmin']:.5f}"),
         ("latched", "yes", "yes", ""),
@@ -341,11 +368,47 @@ def step_section(figures):
     return rst.section("Feedback clamps at a 1 ns step", text, header, rows)
 
 
+def current_text(amperes):
+    for scale, unit in ((1e-3, "mA"), (1e-6, "uA")):
+        if abs(amperes) >= scale:
+            return f"{amperes / scale:.4g} {unit}"
+    return f"{amperes * 1e9:.4g} nA"
+
+
+def reading_section(points):
+    latched = [point for point in points if point["mean"] == "latched"]
+    apart = max(points, key=lambda point: abs(point["imean"] - point["ilate"]))
+    settling = max(points, key=lambda point: abs(point["halves"]))
+    ringing = sum(1 for point in points if point["periods"])
+    text = f"""
+        The tlu bench reads the supply current as its mean from {bench.WINDOW_US[0]} to {bench.WINDOW_US[1]} us,
+        taken over whole periods where the current still rings, and refuses a run whose two halves differ in
+        their means by more than {bench.SETTLING_LIMIT_A * 1e3:g} mA. It read the current at 50 us before and
+        refused a run whose current swung by more than {bench.RING_LIMIT_A * 1e3:g} mA from 49 to 50 us. Both
+        verdicts are taken here from the same logs and readings of signoff's tlu bench at R = {bench.BENCH_OHMS}
+        ohm, for every grid point of {CLAMP} and {FEEDBACK} at both corners, and they must be the same at every
+        point. {len(latched)} of the {len(points)} points latched. At {ringing} the current crossed its own mean
+        upward over at least half the window and was read over whole periods. The mean and the current at 50 us
+        lie furthest apart at
+        {apart['label']}, {apart['corner']} and {apart['level']:+g} V, by
+        {current_text(abs(apart['imean'] - apart['ilate']))}, and the halves' means lie furthest apart at
+        {settling['label']}, {settling['corner']} and {settling['level']:+g} V, by
+        {current_text(abs(settling['halves']))}."""
+    header = ("design", "corner", "level", "current at 50 us", "mean, 45 to 50 us", "second half less first",
+              "by the read at 50 us", "by the mean")
+    rows = [(point["label"], point["corner"], f"{point['level']:+g} V", current_text(point["ilate"]),
+             current_text(point["imean"]), current_text(point["halves"]), point["read_at_50us"], point["mean"])
+            for point in points]
+    return rst.section("Mean reading against the read at 50 us", text, header, rows)
+
+
 def sections(figures):
     return (ring_section(figures["ring"]) + point_section(figures["point"]) + merge_section(figures["merge"])
-            + step_section(figures["step"]))
+            + reading_section(figures["reading"]) + step_section(figures["step"]))
 
 
 def ratios(figures):
+    agreeing = sum(1 for point in figures["reading"] if point["mean"] == point["read_at_50us"])
     return [f"ring ratio = {figures['ring']['ratio']:.4f}, dip ratio = {figures['ring']['dip_ratio']:.4f}",
-            f"merged to extracted ilate ratio = {figures['merge']['ratios']['ilate']:.5f}"]
+            f"merged to extracted ilate ratio = {figures['merge']['ratios']['ilate']:.5f}",
+            f"mean and read at 50 us agree at {agreeing} of {len(figures['reading'])} grid points"]

@@ -38,7 +38,7 @@ def main(argv):
     plot(latched, clean, ROOT / "doc" / PLOT)
 
     run.update({"plot": f"{latched['level']:+g} V through {BENCH_OHMS} ohm at {typical}",
-                "plot_ma": latched["ilate"] * 1e3, "plot_na": clean["ilate"] * 1e9})
+                "plot_ma": latched["imean"] * 1e3, "plot_na": clean["imean"] * 1e9})
     REPORT.write_text(report(table, results, run, PLOT, scr.share_table(RUNS / "scr_hold")))
     (RUNS / "results.json").write_text(json.dumps(results, indent=1))
     print(f"wrote {REPORT.relative_to(ROOT)} and doc/{PLOT} from {len(results)} runs")

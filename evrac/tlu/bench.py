@@ -1,4 +1,6 @@
+import bisect
 import datetime
+import math
 import os
 import re
 import shutil
@@ -25,9 +27,25 @@ LATCH_MARGIN_A = 10e-3
 # a run that draws more before the switch did not start from the off state
 NOMINAL_LIMIT_A = 1e-6
 
-# a cell that damps nothing leaves the ring of R = 0 running at 50 us, so the current read there swings by more
-# than the latch margin with the ring's phase; a run whose current still swings by over a tenth of that margin
-# in its last microsecond is refused
+# the supply current is read as a meter reads it, its mean over the last 5 us, because a cell that damps little
+# still rings at 50 us with R = 0, where a read at one instant follows the ring's phase
+WINDOW_US = (45, 50)
+
+# halves of the window whose means differ by more than a tenth of the latch margin hold a current still settling
+SETTLING_LIMIT_A = 1e-3
+
+# the deck's largest step of 5 ns leaves at least 1000 samples in the window
+LEAST_SAMPLES = 1000
+END_TOLERANCE_S = 1e-12
+
+# a ring needs two whole periods, one for each half, and upward crossings of its mean over at least half the window;
+# a settling current with numerical jitter where it passes its mean crosses it upward several times within a few
+# nanoseconds, and a window of those alone would hide the settling
+LEAST_CROSSINGS = 3
+LEAST_SPAN = 0.5
+
+# the old reading, the current at 50 us with a run refused whose current swings by over 1 mA from 49 to 50 us;
+# only the hand check sets it against the mean
 RING_LIMIT_A = 1e-3
 
 # stands for "no latch up to 1 kV", beyond the grid so that no reader takes it for a level
@@ -62,27 +80,44 @@ Sring charge {ring} close 0 ring_switch
 .meas tran vddmin min v(vdd) from=29.99u to=50u
 .meas tran iswing pp par('-i(Vsupply)') from=49u to=50u
 
+* the supply current from the last sample before {start:g} us, for its mean; wrdata writes a vector against its plot's
+* scale, so the slice gets a scale of its own, after the waves
 .control
 set num_threads=1
 run
-{waves}quit
+let isupply = -i(Vsupply)
+{waves}let first = floor(length(time) * mean(time lt {start:g}u) + 0.5) - 1
+let last = length(time) - 1
+let late_time = time[first, last]
+let late_current = isupply[first, last]
+setscale late_time
+wrdata {late} late_current
+quit
 .endc
 .end
 """
 
-WAVES = "let isupply = -i(Vsupply)\nlet iring = i(Lring)\nwrdata waves.txt v(vdd) isupply iring\n"
+WAVES = "let iring = i(Lring)\nwrdata waves.txt v(vdd) isupply iring\n"
 
-# the four figures of a run, and the swing of its current in the last microsecond, which only judges it
+# the supply current's late part, deleted once its reading is written
+LATE_WAVE = "supply_late.txt"
+READING = "supply_mean.txt"
+
+# the four figures of a run, and the swing of its current in the last microsecond, which only the old reading uses
 FIGURES = ("inom", "ilate", "vddmax", "vddmin")
 MEASURES = FIGURES + ("iswing",)
+
+# the mean, the means of its halves and the bounds of its window
+READINGS = ("imean", "ifirst_half", "isecond_half", "mean_from", "mean_to", "periods")
+
 STALLED = re.compile(r"timestep too small", re.I)
 ERRORS = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|timestep too small"
                     r"|unknown subckt|could not find|no such command", re.I | re.M)
 
 
 class NotOff(tech.EvracError):
-    """A run whose supply current before the switch says the cell was not off, or whose ring has not died away
-    when the current is read, so that its read says nothing either way."""
+    """A run whose supply current before the switch says the cell was not off, or whose current was still settling
+    when it was read, so that its reading says nothing either way."""
 
 
 def deck(cell, netlist, level, ohms, header, vdd=VDD, step_ns=MAX_STEP_NS, waves=False, nodes="vdd 0"):
@@ -94,7 +129,8 @@ def deck(cell, netlist, level, ohms, header, vdd=VDD, step_ns=MAX_STEP_NS, waves
         raise tech.EvracError(f"step_ns: {step_ns!r}, allowed: above 0 up to {MAX_STEP_NS}")
     series = f"Rring ring coil {ohms:g}\n" if ohms else ""
     return DECK.format(cell=cell, netlist=netlist, level=level, ohms=ohms, header=header, vdd=vdd, step=step_ns,
-                       ring="ring" if ohms else "coil", series=series, waves=WAVES if waves else "", nodes=nodes)
+                       ring="ring" if ohms else "coil", series=series, waves=WAVES if waves else "", nodes=nodes,
+                       start=WINDOW_US[0], late=LATE_WAVE)
 
 
 def header(corner):
@@ -103,15 +139,125 @@ def header(corner):
     return ".option seed=1\n" + models
 
 
+def numbers_in(text, names, source, allowed):
+    found = {}
+    for name in names:
+        match = re.search(r"^\s*" + name + r"\s*=\s*(" + spice.FIGURE + r")(?:\s|$)", text, re.M)
+        if not match:
+            raise tech.EvracError(f"{source}: no '{name} = number' line, allowed: {allowed}")
+        found[name] = float(match.group(1))
+    return found
+
+
 def read_log(text, source="log"):
     """The measures of one run, in A and V; an empty, failed or garbled log is refused."""
     spice.refuse_failed_log(text, ERRORS, source, "tlu")
-    found = {}
-    for name in MEASURES:
-        match = re.search(r"^\s*" + name + r"\s*=\s*(" + spice.FIGURE + r")(?:\s|$)", text, re.M)
-        if not match:
-            raise tech.EvracError(f"{source}: no '{name} = number' line, allowed: a finished tlu run")
-        found[name] = float(match.group(1))
+    return numbers_in(text, MEASURES, source, "a finished tlu run")
+
+
+def read_wave(path):
+    """Time and supply current of each sample of the late wave."""
+    path = Path(path)
+    if not path.is_file():
+        raise tech.EvracError(f"wave: {path} is missing, allowed: the supply current that the tlu deck writes "
+                              f"from {WINDOW_US[0]} us")
+    samples = []
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        try:
+            time, current = (float(word) for word in line.split())
+        except ValueError:
+            time = current = math.nan
+        if not (math.isfinite(time) and math.isfinite(current)):
+            raise tech.EvracError(f"wave: {path} has the line '{line.strip()}', allowed: a time and a current, "
+                                  "as wrdata writes them")
+        samples.append((time, current))
+    return samples
+
+
+def value_at(times, currents, time):
+    """The current at one time, on a straight line between the samples either side."""
+    index = bisect.bisect_left(times, time)
+    if index == 0:
+        return currents[0]
+    if index == len(times):
+        return currents[-1]
+    earlier, later = times[index - 1], times[index]
+    if later == earlier:
+        return currents[index]
+    return currents[index - 1] + (currents[index] - currents[index - 1]) * (time - earlier) / (later - earlier)
+
+
+def average(times, currents, start, stop):
+    """Mean current from start to stop, by the trapezoids between the samples."""
+    points = [(start, value_at(times, currents, start))]
+    points += [(time, current) for time, current in zip(times, currents) if start < time < stop]
+    points.append((stop, value_at(times, currents, stop)))
+    area = sum((later - time) * (current + following) / 2
+               for (time, current), (later, following) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def upward_crossings(times, currents, level, start, stop):
+    """Times at which the current rises through level between start and stop, each on a straight line."""
+    points = [(time, current) for time, current in zip(times, currents) if start <= time <= stop]
+    return [time - (current - level) * (time - earlier) / (current - before)
+            for (earlier, before), (time, current) in zip(points, points[1:]) if before < level <= current]
+
+
+def middle_crossing(crossings):
+    """The inner crossing nearest the middle of the first and the last."""
+    middle = (crossings[0] + crossings[-1]) / 2
+    return min(crossings[1:-1], key=lambda time: abs(time - middle))
+
+
+def mean_reading(samples, source="wave"):
+    """The supply current's mean from 45 to 50 us and the means of its halves.
+
+    Where the current rings the window runs from its first to its last upward crossing of its own mean and splits
+    at the middle crossing, so that the window and each half hold whole periods."""
+    if len(samples) < LEAST_SAMPLES:
+        raise tech.EvracError(f"wave: {source} holds {len(samples)} samples, allowed: {LEAST_SAMPLES} or more")
+    times = [time for time, _ in samples]
+    currents = [current for _, current in samples]
+    if any(later < time for time, later in zip(times, times[1:])):
+        raise tech.EvracError(f"wave: {source} goes back in time, allowed: samples in the order of time")
+    start, stop = (value / 1e6 for value in WINDOW_US)
+    if times[0] > start:
+        raise tech.EvracError(f"wave: {source} starts at {times[0] * 1e6:.6g} us, allowed: a window from "
+                              f"{WINDOW_US[0]} us or earlier")
+    if times[-1] < stop - END_TOLERANCE_S:
+        raise tech.EvracError(f"wave: {source} ends at {times[-1] * 1e6:.6g} us, allowed: a window reaching "
+                              f"{WINDOW_US[1]} us")
+
+    crossings = upward_crossings(times, currents, average(times, currents, start, stop), start, stop)
+    periods = 0
+    if len(crossings) >= LEAST_CROSSINGS and crossings[-1] - crossings[0] >= LEAST_SPAN * (stop - start):
+        start, middle, stop = crossings[0], middle_crossing(crossings), crossings[-1]
+        periods = len(crossings) - 1
+    else:
+        middle = (start + stop) / 2
+    return {"imean": average(times, currents, start, stop), "ifirst_half": average(times, currents, start, middle),
+            "isecond_half": average(times, currents, middle, stop), "mean_from": start, "mean_to": stop,
+            "periods": periods}
+
+
+def write_reading(folder):
+    """The reading of a run's late wave, written beside its log; the wave is deleted once it has been read."""
+    wave = Path(folder) / LATE_WAVE
+    found = mean_reading(read_wave(wave), wave)
+    (Path(folder) / READING).write_text("".join(f"{name} = {found[name]:.12g}\n" for name in READINGS))
+    wave.unlink()
+    return found
+
+
+def read_reading(folder):
+    path = Path(folder) / READING
+    if not path.is_file():
+        raise tech.EvracError(f"tlu: {path} is missing, allowed: the reading that the tlu bench writes after each run")
+    found = numbers_in(path.read_text(), READINGS, path, "the reading that the tlu bench writes")
+    found["periods"] = int(found["periods"])
     return found
 
 
@@ -119,17 +265,39 @@ def threshold(inom):
     return max(LATCH_FACTOR * inom, inom + LATCH_MARGIN_A)
 
 
-def latched(inom, ilate):
-    return ilate >= threshold(inom)
+def latched(inom, current):
+    return current >= threshold(inom)
 
 
-def judge(inom, ilate, iswing):
-    """Latched or not; a run that was not off before the switch, or still rings when it is read, counts as neither."""
+def refuse_not_off(inom):
     if abs(inom) > NOMINAL_LIMIT_A:
         raise NotOff(f"inom: {inom * 1e6:.4g} uA, allowed: up to {NOMINAL_LIMIT_A * 1e6:g} uA in either sense")
+
+
+def judge(inom, imean, first_half, second_half):
+    """Latched or not by the mean; a run that was not off before the switch, or was still settling when it was read,
+    counts as neither."""
+    refuse_not_off(inom)
+    if abs(first_half - second_half) > SETTLING_LIMIT_A:
+        raise NotOff(f"settling: the halves' means differ by {abs(first_half - second_half) * 1e3:.4g} mA, "
+                     f"allowed: up to {SETTLING_LIMIT_A * 1e3:g} mA")
+    return latched(inom, imean)
+
+
+def judge_at_50us(inom, ilate, iswing):
+    """The old verdict, by the current at 50 us, refused where it still swings by over 1 mA from 49 to 50 us."""
+    refuse_not_off(inom)
     if iswing > RING_LIMIT_A:
         raise NotOff(f"iswing: {iswing * 1e3:.4g} mA from 49 to 50 us, allowed: up to {RING_LIMIT_A * 1e3:g} mA")
     return latched(inom, ilate)
+
+
+def judged(measured):
+    """The verdict of a run's measures and reading, or its refusal."""
+    try:
+        return {"latched": judge(measured["inom"], measured["imean"], measured["ifirst_half"], measured["isecond_half"])}
+    except NotOff as error:
+        return {"latched": None, "refused": str(error)}
 
 
 def lowest(levels):
@@ -168,7 +336,7 @@ def tries(folder, step_ns):
 
 
 def finished_log(folder, step_ns=MAX_STEP_NS):
-    """The measures of a run that run_point made, from the try that finished, and that try's folder."""
+    """The measures and reading of a run that run_point made, from the try that finished, and that try's folder."""
     attempts = tries(folder, step_ns)
     for step, place in attempts:
         path = place / "tlu.log"
@@ -177,7 +345,7 @@ def finished_log(folder, step_ns=MAX_STEP_NS):
         text = path.read_text()
         if step != attempts[-1][0] and STALLED.search(text):
             continue
-        return read_log(text, path), place
+        return {**read_log(text, path), **read_reading(place)}, place
 
 
 def run_point(point, own_init=True):
@@ -199,16 +367,13 @@ def run_point(point, own_init=True):
             continue
         if code != 0:
             raise tech.EvracError(f"ngspice: exit {code} in {folder}, allowed: a finished run")
-        measured = read_log(log, folder / "tlu.log")
+        measured = {**read_log(log, folder / "tlu.log"), **write_reading(folder)}
         break
     result = {key: value for key, value in point.items() if key not in ("header", "netlist")}
     result.update(measured)
     if step != point["step_ns"]:
         result.update(retry_step_ns=step, folder=str(folder))
-    try:
-        result["latched"] = judge(measured["inom"], measured["ilate"], measured["iswing"])
-    except NotOff as error:
-        result["latched"], result["refused"] = None, str(error)
+    result.update(judged(measured))
     return result
 
 

@@ -4,7 +4,7 @@ from matplotlib.figure import Figure
 
 from evrac import rst, tech
 from evrac.macromodel import scr
-from evrac.tlu.bench import BENCH_OHMS, GRID_V, MAX_STEP_NS, lowest
+from evrac.tlu.bench import BENCH_OHMS, GRID_V, LEAST_CROSSINGS, MAX_STEP_NS, SETTLING_LIMIT_A, WINDOW_US, lowest
 from evrac.tlu.study import (CLAMPS, FAULT, FAULT_LABEL, FEEDBACK_CLAMP, GROUNDED_GATE, MACROMODEL_LABEL, ROOT, SCR,
                              SCR_LABEL, groups)
 
@@ -89,9 +89,9 @@ def no_latch_text(table, label, cause="so its netlist must be checked for a feed
         return "Its rows read none up to 1 kV at every corner and resistance."
     words = []
     if latched:
-        words.append(f"{latched} of its {len(mine)} rows show a latch, {cause}.")
+        words.append(f"{latched} of its {len(mine)} rows {'shows' if latched == 1 else 'show'} a latch, {cause}.")
     if refused:
-        words.append(f"{refused} of its {len(mine)} rows hold refused runs.")
+        words.append(f"{refused} of its {len(mine)} rows {'holds' if refused == 1 else 'hold'} refused runs.")
     return " ".join(words)
 
 
@@ -105,15 +105,15 @@ def spread(values, unit, scale=1.0):
 
 
 def latched_current_text(results, label):
-    """The current that a latched design draws at 50 us, by corner."""
+    """The mean current that a latched design draws at the end of its runs, by corner."""
     by_corner = {}
     for result in results:
         if result["label"] == label and result["latched"]:
-            by_corner.setdefault(result["corner"], []).append(result["ilate"])
+            by_corner.setdefault(result["corner"], []).append(result["imean"])
     if not by_corner:
         return "No run latched."
     found = [f"{spread(values, 'mA', 1e3)} at {corner}" for corner, values in by_corner.items()]
-    return f"A latched run draws {' and '.join(found)} at 50 us."
+    return f"A latched run draws a mean of {' and '.join(found)} from {WINDOW_US[0]} to {WINDOW_US[1]} us."
 
 
 def feedback_levels_text(table, typical):
@@ -143,13 +143,18 @@ def report(table, results, run, plot_name, shares):
         Latchup in CMOS Integrated Circuits, sections 3.2 and 3.6). A 1.2 V supply behind 1 ohm and 1 uH
         ramps VDD from 0 in 10 us. VDD carries the cell under test and 1 nF of decoupling, which stands
         for the rest of a chip. At 30 us a 200 pF capacitor, charged to the level under test, is switched
-        onto VDD through R and 1.3 uH. Inom is the supply current at 29.99 us and the current is read
-        again at 50 us, after the ring has died away. A cell counts as latched when that current is at
-        least max(1.4 x Inom, Inom + 10 mA), the JEDEC criterion as the book quotes it (sections 6.2.2
-        and 6.2.3). A run whose Inom exceeds 1 uA in either sense did not start from the off state and is
-        refused. A run whose supply current still swings by more than 1 mA from 49 to 50 us, a tenth of
-        the latch margin, is refused as well, because its ring has not died away and the read at 50 us
-        then depends on the ring's phase. The grid is 1.5, 2, 3, 5, 10, 20, 50, 100, 200, 500 and 1000 V of each polarity, the
+        onto VDD through R and 1.3 uH. Inom is the supply current at 29.99 us. The supply current is read
+        as a meter reads it, as its mean over the last 5 us of the run, from {WINDOW_US[0]} to {WINDOW_US[1]} us,
+        because with R = 0 the ring of a cell that damps little still runs at 50 us, and a read at one
+        instant would follow the ring's phase. Where the current crosses its own mean upward at least
+        {LEAST_CROSSINGS} times over at least half of that window, it still rings, and the mean is taken
+        from the first to the last of those crossings, so that it holds whole periods of the ring. A cell
+        counts as latched when that mean is at least max(1.4 x Inom, Inom + 10 mA), the JEDEC criterion as
+        the book quotes it (sections 6.2.2 and 6.2.3). A run whose Inom exceeds 1 uA in either sense did
+        not start from the off state and is refused. The window is split at the crossing nearest its
+        middle where the current rings, and at its middle where it does not. A run whose two halves differ
+        in their means by more than {SETTLING_LIMIT_A * 1e3:g} mA, a tenth of the latch margin, is refused
+        as well, because its current was still settling when it was read. The grid is 1.5, 2, 3, 5, 10, 20, 50, 100, 200, 500 and 1000 V of each polarity, the
         maximum time step is {MAX_STEP_NS} ns, and every ngspice run uses one thread in its own folder.
         signoff extract writes every finger as a device of its own, so the bench merges the fingers of one
         model with the same nodes and parameters into one instance of m = N before a deck includes the
@@ -166,7 +171,8 @@ def report(table, results, run, plot_name, shares):
         30 ohm and, in every row that latched, four bisection steps between the highest level that did
         not latch and the lowest that did. Below the first grid level the bisection starts from 0 V, a
         discharged capacitor, so a level between 0 and 1.2 V is a step below the supply. With R = 0 the
-        switch's 1 mohm is the only series resistance. The highest and lowest VDD are taken over every
+        switch's 1 mohm is the only series resistance, so the ring of a cell that damps little runs on
+        to the end of the run. The highest and lowest VDD are taken over every
         run of a row. A row with a refused run is not bisected, and its levels give the number of
         refused runs instead."""
     rc = f"""
@@ -241,7 +247,8 @@ def report(table, results, run, plot_name, shares):
         (doc/macromodel.rst)."""
     caption = f"""
         VDD and supply current of ev_clamp_fb_dh and ev_clamp_rc_dh at the same point, {run['plot']}.
-        At 50 us the feedback clamp draws {run['plot_ma']:.3g} mA and ev_clamp_rc_dh {run['plot_na']:.3g} nA."""
+        From {WINDOW_US[0]} to {WINDOW_US[1]} us the feedback clamp draws a mean of {run['plot_ma']:.3g} mA
+        and ev_clamp_rc_dh {run['plot_na']:.3g} nA."""
     fault = f"""
         The planted fault {FAULT} (tests/faults/{FAULT}.patch) gives ev_clamp_rc_dh a feedback nmos from
         rc to VSS, gated by gate, without the feedback pmos of ev_clamp_fb_dh. Once the clamp gate rises,
@@ -252,7 +259,7 @@ def report(table, results, run, plot_name, shares):
         These tables were written on {run['date']} by python3 -m evrac.tlu (make tlu) at commit
         {run['commit']}, from {runs} ngspice runs and two more for the figure, on the netlists that
         signoff extract writes, with the kit's models at each locked corner. No run was refused, and the
-        largest |Inom| was {largest:.3g} nA."""
+        largest |Inom| was {largest:.3g} nA. {ringing_text(results)}"""
     retried = [result["retry_step_ns"] for result in results if result.get("retry_step_ns")]
     if retried:
         run_text += f""" {len(retried)} run{'s' if len(retried) > 1 else ''} stopped with a time step too small at
@@ -284,16 +291,27 @@ def report(table, results, run, plot_name, shares):
     return "\n".join(lines)
 
 
+def ringing_text(results):
+    """How many runs at R = 0 and at the other resistances were read over whole periods of a ring."""
+    counts = []
+    for at_zero in (True, False):
+        mine = [result for result in results if (result["ohms"] == 0) == at_zero]
+        counts.append((sum(1 for result in mine if result.get("periods")), len(mine)))
+    (zero, zero_runs), (other, other_runs) = counts
+    return (f"The current of {zero} of the {zero_runs} runs at R = 0 and of {other} of the {other_runs} runs at the other "
+            "resistances crossed its own mean upward over at least half the window and was read over whole periods.")
+
+
 def refusal_text(results):
-    """The refused runs by cause, and where the ringing ones lie."""
-    ringing = [result for result in results if str(result.get("refused", "")).startswith("iswing")]
-    others = sum(1 for result in results if result.get("refused")) - len(ringing)
+    """The refused runs by cause, and where the settling ones lie."""
+    settling = [result for result in results if str(result.get("refused", "")).startswith("settling")]
+    others = sum(1 for result in results if result.get("refused")) - len(settling)
     words = []
-    if ringing:
-        labels = sorted({result["label"] for result in ringing})
-        ohms = sorted({result["ohms"] for result in ringing})
-        words.append(f"{len(ringing)} still rang at 50 us, all at R = {' and '.join(f'{value:g}' for value in ohms)} ohm, "
-                     f"in the rows of {', '.join(labels)}.")
+    if settling:
+        labels = sorted({result["label"] for result in settling})
+        ohms = sorted({result["ohms"] for result in settling})
+        words.append(f"{len(settling)} {'were' if len(settling) > 1 else 'was'} still settling when the current was "
+                     f"read, at R = {' and '.join(f'{value:g}' for value in ohms)} ohm, in the rows of {', '.join(labels)}.")
     if others:
         words.append(f"{others} {'were' if others > 1 else 'was'} not off before the switch.")
     return " ".join(words)

@@ -31,9 +31,9 @@ signoff runs every bench at both locked corners on the netlists that `signoff ex
 | ramp | VDD from 0 to 1.2 V in 10 us | CELL_ipk_ua |
 | pulse | VDD ramped from 0 to vdd over 10 us, then at 20 us a source from vdd to 2.5 V behind 50 ohm, 10 ns rise, 200 ns wide; the run ends at 24 us | CELL_ion_ma in the first 30 ns after the edge, CELL_hold_ns above 5 mA, CELL_vpk_v and CELL_crossings, all in the 400 ns after the edge; CELL_on_ns above 5 mA to the end of the run and CELL_release_v, the peak VDD after the last fall through 5 mA |
 | edge | as pulse, 1 ns rise, the run ending at 20.4 us | CELL_ion_ma, CELL_hold_ns, CELL_vpk_v, CELL_crossings |
-| tlu | 200 pF charged to each of 22 levels from -1 kV to 1 kV, switched onto VDD through 5 ohm and 1.3 uH at 30 us, read at 50 us; a run that drew over 1 uA before the switch, or whose current still swings by over 1 mA from 49 to 50 us, is refused | CELL_latched, CELL_pos_v, CELL_neg_v, CELL_vddpk_v |
+| tlu | 200 pF charged to each of 22 levels from -1 kV to 1 kV, switched onto VDD through 5 ohm and 1.3 uH at 30 us, the supply current read as its mean from 45 to 50 us; a run that drew over 1 uA before the switch, or whose two halves of that window differ in their means by over 1 mA, is refused | CELL_latched, CELL_pos_v, CELL_neg_v, CELL_vddpk_v |
 
-The pulse and edge decks start from a powered supply, because the DC operating point of ev_clamp_fb_dh is the latch's middle state. A clamp that draws more than 1 uA in the last 5 us before the edge gets no figure, and its row fails. Each deck writes the current of every clamp from the edge on, and benches/crossings.py counts how often it passes 5 mA, either way, in the 400 ns after the edge. From the pulse deck, which also writes each clamp's VDD, it adds the time above 5 mA to the end of the run, each pass placed on a straight line between the samples either side, and the peak VDD from the last fall through 5 mA to the end, or a line saying that the clamp never lets go. The tlu bench merges the parallel fingers that `signoff extract` writes as devices of their own into one instance with m set to their count and their mean drain and source areas and perimeters, and writes that netlist as cells_merged.spice beside signoff's cells.spice. In single runs at tt, 5 ohm and one thread on 2026-12-20, a run took 2.3 to 3.1 s merged against 8.7 to 28.2 s as extracted.
+The pulse and edge decks start from a powered supply, because the DC operating point of ev_clamp_fb_dh is the latch's middle state. A clamp that draws more than 1 uA in the last 5 us before the edge gets no figure, and its row fails. Each deck writes the current of every clamp from the edge on, and benches/crossings.py counts how often it passes 5 mA, either way, in the 400 ns after the edge. From the pulse deck, which also writes each clamp's VDD, it adds the time above 5 mA to the end of the run, each pass placed on a straight line between the samples either side, and the peak VDD from the last fall through 5 mA to the end, or a line saying that the clamp never lets go. The tlu bench reads the supply current as a meter reads it, as its mean over the last 5 us, because with R = 0 the ring of a cell that damps little still runs at 50 us. Where the current crosses its own mean upward at least three times over at least half of that window, the mean is taken from the first to the last of those crossings, so that it holds whole periods of the ring, and the window is split into its halves at the crossing nearest its middle. Each deck writes the supply current from the last sample before 45 us as supply_late.txt, and the bench writes its reading as supply_mean.txt beside the run's log and deletes the wave. The tlu bench merges the parallel fingers that `signoff extract` writes as devices of their own into one instance with m set to their count and their mean drain and source areas and perimeters, and writes that netlist as cells_merged.spice beside signoff's cells.spice. In single runs at tt, 5 ohm and one thread on 2026-12-20, a run took 2.3 to 3.1 s merged against 8.7 to 28.2 s as extracted.
 
 ## Set-up
 

@@ -12,8 +12,8 @@ from evrac.datasheet.figures import (CONFIG, INCLUDE, ROOT, SCRATCH, X2, bounds,
 STAND_INS = ROOT / "benches" / "stand_ins"
 
 # the benches that judge the x2, and the figures read from each
-READ = {"pulse": ("ion_ma", "crossings", "release_v"), "edge": ("ion_ma", "crossings"), "ramp": ("ipk_ua",),
-        "leak": ("na",), "tlu": ("latched",)}
+READ = {"pulse": ("ion_ma", "crossings", "release_v"), "edge": ("ion_ma", "crossings"), "window": ("window_ion_ma",),
+        "ramp": ("ipk_ua",), "leak": ("na",), "tlu": ("latched",)}
 
 
 def attempt_list(folder=STAND_INS):
@@ -171,19 +171,20 @@ def attempt_section(attempts, drawn, corners, version, dates, target_ma):
         values = attempt["values"]
         others.append((str(attempt["number"]),
                        *(shown_value(values[bench, suffix, corner], digits) for bench, suffix, digits in
-                         (("ramp", "ipk_ua", 3), ("leak", "na", 2), ("tlu", "latched", 0), ("pulse", "release_v", 3))
+                         (("window", "window_ion_ma", 2), ("ramp", "ipk_ua", 3), ("leak", "na", 2), ("tlu", "latched", 0),
+                          ("pulse", "release_v", 3))
                          for corner in corners),
                        "yes" if not attempt["misses"] else f"no: {', '.join(attempt['misses'])}"))
     header = ("attempt", "change", *(f"{bench} ion, {corner_word(corner)}, mA" for bench in ("pulse", "edge") for corner in corners),
               "most passes", "least ion, mA", "drawn")
-    other_header = ("attempt", *(f"{words}, {corner_word(corner)}" for words in ("ramp peak, uA", "leakage, nA",
+    other_header = ("attempt", *(f"{words}, {corner_word(corner)}" for words in ("window ion, mA", "ramp peak, uA", "leakage, nA",
                                                                                   "tlu points latched", "VDD after release, V")
                                  for corner in corners), "meets every row and lets go")
     lines = ["Trigger attempts for ev_clamp_rc_dh_x2", "--------------------------------------", ""]
     lines += rst.paragraph(
         f"The trigger of ev_clamp_rc_dh_x2 was drawn after {len(attempts)} schematic stand-ins, each kept in "
         "benches/stand_ins with its change from the others in its first line. Each attempt is run again through "
-        "signoff's own pulse, edge, ramp, leak and tlu benches with signoff sim on the schematics "
+        "signoff's own pulse, edge, window, ramp, leak and tlu benches with signoff sim on the schematics "
         f"(signoff {version}, {dates}). The scratch configuration is signoff/evrac.toml without its planted faults, "
         "with a schematic folder that holds the attempt as ev_clamp_rc_dh_x2 and the other cells' own schematics, and "
         "it is kept with its logs under build/datasheet/attempts. The passes through 5 mA are the most of the four "

@@ -79,7 +79,7 @@ The project needs these tools on `PATH`:
 | `make macromodel` | the macromodel studies: for ev_clamp_ggn_dh the TLP-like sweep of benches/tlp.sp as drawn and with silicided drains in a copy of the model, the ballast case of its two unequal finger groups and the least SalBlock length that makes it; for ev_scr_qn_dh the scr_hold sweeps of the plain SCR and of each share of the inserted NPN against the tlu supply; every assumed parameter of both halved and doubled; into doc/macromodel.rst, doc/macromodel_tlp.png and doc/macromodel_scr.png |
 | `python3 benches/scr_hold.py [MODEL]` | the scr_hold bench alone: a DC current forced into the anode from 10 uA to 3 A and back, for the plain SCR and each listed share, with each holding voltage and current |
 | `python3 benches/tlp.py [MODEL SUBCKT]` | the TLP-like bench alone: 100 ns current pulses with a 10 ns rise into a macromodel, by default ev_clamp_ggn_dh_npn, and its trigger voltage, holding voltage and current and on-resistance |
-| `make corners` | runs the spec benches at both corners, reruns the pulse deck with the waveforms written out and the x2's trigger stand-ins of benches/stand_ins through the pulse, edge, ramp, leak and tlu benches, and writes doc/datasheet.rst (`python3 -m evrac.datasheet`) with its pulse plots |
+| `make corners` | runs the spec benches at both corners, reruns the pulse deck with the waveforms written out, the window deck at rises of 1 to 300 ns, the kit's pad clamp through the pulse, edge and ramp benches' sources, and the x2's trigger stand-ins of benches/stand_ins through the pulse, edge, window, ramp, leak and tlu benches, and writes doc/datasheet.rst (`python3 -m evrac.datasheet`) with its pulse and window plots |
 | `python3 -m evrac.tlu.bench` | the tlu bench that signoff runs at each corner: the grid at R = 5 ohm for every top cell of `$SIGNOFF_NETLIST`, ports taken by name, each run in its own folder under `$SIGNOFF_DIR`; a run that stops with a time step too small is repeated at 2.5 ns and then 1 ns |
 | `make deps` | makes build/venv from requirements.txt when the python3 on `PATH` lacks a package, and checks that klayout and signoff are on `PATH` |
 | `make drc`, `make lvs`, `make pex` | `signoff run --only drc`, `--only lvs` and `signoff extract` |
@@ -158,7 +158,7 @@ The times below are from one run of `.ci/run` on a clean clone of commit 29e0235
 | evrac/ | the package: tech.py, stdcell.py, template.py, primitives/, cells/, pcells.py, build.py, lef.py, spice.py, rst.py, characterise.py, record.py (the run that a report names: commit, uncommitted state, date, signoff's version), handcheck/, datasheet/, tlu/, macromodel/, placement.py, spacing.py; cells and primitives import no study, and no module imports another inside a function |
 | evrac/tlu/ | the transient-latchup bench and study: bench.py (the deck, the latch criterion and the grid that signoff runs), netlist.py (top cells, ports and the merge of parallel fingers), study.py (every design at five resistances with bisection, the planted fault and the macromodel netlists), report.py (doc/tlu.rst and its plot), and `__main__.py`, the study's command |
 | evrac/macromodel/ | the ESD macromodel studies: ggn.py (the grounded-gate NPN with its TLP sweeps and ballast case), scr.py (the SCR with its scr_hold sweeps and the share table against the tlu supply), common.py (model parameters, copies and element values that both use), report.py (doc/macromodel.rst), and `__main__.py`, the command |
-| evrac/datasheet/ | doc/datasheet.rst: figures.py (the figures of signoff's runs, the limits and the schematics' devices), waves.py (the pulse deck again with its waveforms, the on-state at the peak and the unpowered study), attempts.py (the x2's trigger stand-ins through signoff's benches), report.py (the text), and `__main__.py`, the command of `make corners` |
+| evrac/datasheet/ | doc/datasheet.rst: figures.py (the figures of signoff's runs, the limits and the schematics' devices), waves.py (the pulse deck again with its waveforms, the on-state at the peak and the unpowered study), attempts.py (the x2's trigger stand-ins through signoff's benches), window.py (the window study), pad.py (the kit's pad clamp under the pulse, edge and ramp sources), report.py (the text), and `__main__.py`, the command of `make corners` |
 | evrac/handcheck/ | the hand checks by subject: decap.py (capacitance), trigger.py (rppd and time constant), leakage.py (leakage of the clamps and the x2, and Liberty), feedback.py (the feedback pair's sizing and the latched current), latchup.py (ring, study, merged fingers and the 1 ns step), macromodel.py (the ggn macromodel's ballast, holding current and on-resistance, the SCR model's resistances and holding current), each with CELLS, run, sections and ratios, and common.py beneath them |
 | cells/ | schematics (CELL.spice, written apart from the layout) and Verilog (CELL.v) |
 | lef/ | lef/evrac.lef, generated from the drawn layouts by evrac/lef.py |

@@ -391,7 +391,8 @@ def test_mean_and_read_at_50us_agree_at_every_grid_point(tmp_path):
     assert sum(point["mean"] == "latched" for point in points) == 2 * (9 + 11)
     assert all(point["mean"] == point["read_at_50us"] for point in points)
     text = " ".join("\n".join(latchup.reading_section(points)).split())
-    assert "Mean reading against the read at 50 us" in text and "40 of the 88 points latched." in text
+    assert "Mean reading against the read at 50 us" in text
+    assert "40 of the 88 points latched, and at 0 of the 88 the current crossed its own mean upward" in text
     assert "ev_clamp_fb_dh typ_1p20V_25C +3 V 27 mA 27 mA 0 nA latched latched" in text
     assert "ev_clamp_rc_dh slow_1p08V_125C -1000 V -2.5 nA -2.5 nA 0 nA not latched not latched" in text
 

@@ -387,9 +387,9 @@ def reading_section(points):
         refused a run whose current swung by more than {bench.RING_LIMIT_A * 1e3:g} mA from 49 to 50 us. Both
         verdicts are taken here from the same logs and readings of signoff's tlu bench at R = {bench.BENCH_OHMS}
         ohm, for every grid point of {CLAMP} and {FEEDBACK} at both corners, and they must be the same at every
-        point. {len(latched)} of the {len(points)} points latched. At {ringing} the current crossed its own mean
-        upward over at least half the window and was read over whole periods. The mean and the current at 50 us
-        lie furthest apart at
+        point. {len(latched)} of the {len(points)} points latched, and at {ringing} of the {len(points)} the current
+        crossed its own mean upward over at least half the window and was read over whole periods. The mean and
+        the current at 50 us lie furthest apart at
         {apart['label']}, {apart['corner']} and {apart['level']:+g} V, by
         {current_text(abs(apart['imean'] - apart['ilate']))}, and the halves' means lie furthest apart at
         {settling['label']}, {settling['corner']} and {settling['level']:+g} V, by

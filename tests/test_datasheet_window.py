@@ -184,3 +184,13 @@ def test_refusal_in_the_bench_only_fails():
     refused = Refusal("cell", "window", TYP, "drew 2 uA")
     with pytest.raises(EvracError, match="is 1 uA guard in the bench and 12.0 in the study"):
         datasheet_window.matches(study_table(12.0, 16.0), {"cell": 30}, {"cell": {TYP: refused, SLOW: 16.0}})
+
+
+def test_plot_writes_the_figure(tmp_path):
+    refused = Refusal("ev_clamp_fb_dh", "window", SLOW, "drew 2 uA")
+    rows = {corner: {rise: {"ev_clamp_rc_dh": 15.0 - rise / 30, "ev_clamp_fb_dh": refused if corner == SLOW else 26.0}
+                     for rise in (1, 10, 100)} for corner in (TYP, SLOW)}
+    target = tmp_path / "window.png"
+    datasheet_window.plot(rows, ("ev_clamp_rc_dh", "ev_clamp_fb_dh"), {"ev_clamp_rc_dh": 10.0, "ev_clamp_fb_dh": 10.0},
+                          target, "extracted netlists")
+    assert target.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

@@ -90,7 +90,7 @@ def main(argv=()):
         setting = spice.corners()[typical]
         words = f"{setting['process']}, {setting['temp']} C, {data['sources'][cell][typical]} netlist"
         plot(waves[typical][cell], edges[typical], cell, words, doc / name, PLOT_SPANS.get(cell, PLOT_WINDOW_S))
-    window.plot(data["window"], CLAMPS, data["least"], doc / WINDOW_PLOT, f"{data['sources'][CELL][typical]} netlists")
+    window.plot(data["window"], CLAMPS, data["least"], doc / WINDOW_PLOT, f"{data['sources'][CLAMPS[0]][typical]} netlists")
     target = doc / "datasheet.rst"
     target.write_text(text)
     print(f"wrote {target}")

@@ -171,4 +171,4 @@ Review of the detection window
      - A window study read in the pulse deck's first 30 ns sees nothing at slow rises. At a 100 ns rise the source is near 1.59 V when the 30 ns end, and the intact feedback clamp reads 0.005 mA there against 26.3 mA over the whole pulse. With the trigger capacitor left out, the feedback clamp's window falls from 100 ns to 3 ns (tt) and 10 ns (ss) on stand-ins, while a wire cut from rppd leaves the clamp on before any edge (7.48 mA at tt) and widens its window to 300 ns.
      - medium
      - The window's current is the peak from the edge to the end of the pulse's fall. The window bench holds each RC clamp at the slowest rise of its window, in the rows window_rc, window_rc_x2 and window_fb. The removed capacitor is caught by window_fb, and the cut wire stays with lvs and the leak row.
-     - tests/test_benches.py runs the window deck on a stand-in whose switch closes 60 ns after the edge, which reads the full 16.7 mA, and on one that closes 5 ns after the pulse has fallen, which reads nothing. tests/test_datasheet_window.py refuses garbled logs. On the extracted cells in a scratch window study of 2026-12-20 (commit afd0cb0), the windows are 30 ns for ev_clamp_rc_dh, 100 ns for ev_clamp_fb_dh and at least 300 ns for ev_clamp_rc_dh_x2 at both corners. With fb_trigger_cut applied to a copy of that commit, ev_clamp_fb_dh gives 0.0016 mA (tt) and 0.0018 mA (ss) in the window bench against 26.3 and 23.9 mA intact, and its window falls to 10 ns at both corners. The datasheet's section Detection window gives the table of make corners.
+     - tests/test_benches.py runs the window deck on a stand-in whose switch closes 60 ns after the edge, which reads the full 16.7 mA, and on one that closes 5 ns after the pulse has fallen, which reads nothing. tests/test_datasheet_window.py refuses garbled logs. On the extracted cells in a scratch window study of 2026-12-20 (commit afd0cb0), the windows are 30 ns for ev_clamp_rc_dh, 100 ns for ev_clamp_fb_dh and at least 300 ns for ev_clamp_rc_dh_x2 at both corners. With fb_trigger_cut applied to a copy of that commit, ev_clamp_fb_dh gives 0.0016 mA (tt) and 0.0018 mA (ss) in the window bench against 26.3 and 23.9 mA intact, and its window falls to 10 ns at both corners. In the window study of make corners (spec run at commit 6fd7b76, datasheet written at commit fcb3e7d), the windows are the same, and the datasheet's section Detection window gives its table. In .ci/run on a clean clone of commit fcb3e7d, window_rc reads 12.99 mA (tt) and 16.07 mA (ss), window_rc_x2 30.19 and 28.62 mA, and window_fb 26.26 and 23.89 mA, and fb_trigger_cut fails window_fb with 0.0016 mA at tt.

@@ -4,6 +4,7 @@ import pytest
 
 from evrac import tech
 from evrac.datasheet import pad
+from evrac.datasheet import waves as datasheet_waves
 from evrac.datasheet.figures import Refusal
 from evrac.tech import EvracError
 from datasheet_cases import EDGE, SLOW, TYP
@@ -176,14 +177,14 @@ def pulse_run(tmp_path):
 
 def test_run_that_stalls_fails(pulse_run, tmp_path, monkeypatch):
     said = "doAnalyses: TRAN:  Timestep too small; time = 1.78e-06\nsimulation(s) aborted\n"
-    monkeypatch.setattr(pad.subprocess, "run", lambda *args, **kwargs: subprocess.CompletedProcess(args[0], 0, said, ""))
+    monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: subprocess.CompletedProcess(args[0], 0, said, ""))
     folder, init = pulse_run
     with pytest.raises(EvracError, match=r"Timestep too small"):
         pad.run(folder, tmp_path / "scratch", init)
 
 
 def test_run_that_ngspice_ends_with_an_error_fails(pulse_run, tmp_path, monkeypatch):
-    monkeypatch.setattr(pad.subprocess, "run", lambda *args, **kwargs: subprocess.CompletedProcess(args[0], 1, "", "oops"))
+    monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: subprocess.CompletedProcess(args[0], 1, "", "oops"))
     folder, init = pulse_run
     with pytest.raises(EvracError, match=r"^ngspice: the pad clamp's pulse run in .* ended with exit 1"):
         pad.run(folder, tmp_path / "scratch", init)
@@ -255,7 +256,7 @@ def edge_waves(points):
     rows = [(EDGE - 5e-6 + step * 1e-6, 1.2, 1e-9, 0.0, 1.2) for step in range(6)]
     rows += [(EDGE + offset, vdd, current, gate, 1.3) for offset, vdd, current, gate in points]
     rows.append((EDGE + 400e-9, 1.2, 0.0, 0.0, 1.3))
-    return {name: [row[index] for row in rows] for index, name in enumerate(pad.WAVES)}
+    return {name: [row[index] for row in rows] for index, name in enumerate(datasheet_waves.WAVES)}
 
 
 def test_figures_at_the_peak():
@@ -313,13 +314,13 @@ def test_guard_takes_the_greatest_current_in_either_order(currents):
 def test_guard_window_is_the_5_us_before_the_edge(offset, counted):
     rows = [(EDGE - 6e-6, 1.2, 1e-9, 0.0, 1.2), (EDGE - 5e-6, 1.2, 1e-9, 0.0, 1.2), (EDGE + offset, 1.2, 2e-6, 0.0, 1.2),
             (EDGE + 10e-9, 2.4, 2e-3, 0.1, 1.3)]
-    waves = {name: [row[index] for row in sorted(rows)] for index, name in enumerate(pad.WAVES)}
+    waves = {name: [row[index] for row in sorted(rows)] for index, name in enumerate(datasheet_waves.WAVES)}
     found = pad.figures(waves, "pulse", EDGE, None, TYP, SIZE)
     assert isinstance(found["ion_ma"], Refusal) == counted
 
 
 def test_guard_without_a_sample_before_the_edge_fails():
-    waves = {name: [0.0, 0.0] for name in pad.WAVES}
+    waves = {name: [0.0, 0.0] for name in datasheet_waves.WAVES}
     waves["time"] = [EDGE + 1e-9, EDGE + 2e-9]
     waves["current"] = [1e-3, 2e-3]
     with pytest.raises(EvracError, match=r"^waves: no sample from 1.5e-05 s to 2e-05 s, allowed: a run through the 5 us"):

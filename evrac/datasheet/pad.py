@@ -1,13 +1,13 @@
 import os
 import re
 import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from evrac import lef, spice, tech
 from evrac.datasheet.figures import PAD, PAD_LEF, RUNS, SCRATCH, Refusal, run_folder
-from evrac.datasheet.waves import ION_WINDOW_S, PLOT_WINDOW_S, edge_time, on_state, signoff_init
+from evrac.datasheet.waves import ION_WINDOW_S, PLOT_WINDOW_S, edge_time, ngspice, on_state, signoff_init
+from evrac.datasheet.waves import read_waves as read_clamp_waves
 
 NETLIST = "libs.ref/sg13g2_io/spice/sg13g2_io.spi"
 CLAMP = "sg13g2_Clamp_N43N43D4R"
@@ -51,7 +51,6 @@ quit
 """
 
 VECTORS = ("v(vdd_pad)", "i(vsense)", "v(xpad.ngate)", "v(xpad.res_cap)")
-WAVES = ("time", "vdd", "current", "gate", "rc")
 ERRORS = re.compile(r"^.*(\berror\b|timestep too small|simulation\(s\) aborted).*$", re.M | re.I)
 
 
@@ -137,27 +136,8 @@ def stop_time(deck):
 
 
 def read_waves(path):
-    """Time, VDD, supply current, gate and the trigger's rc node of the pad clamp, by the names in the file's header."""
-    path = Path(path)
-    lines = path.read_text().splitlines() if path.is_file() else []
-    expected = ["time", *VECTORS]
-    if not lines or lines[0].lower().split() != expected:
-        raise tech.EvracError(f"waves: {path} does not begin with '{' '.join(expected)}', allowed: the pad clamp's wrdata")
-    columns = [[] for _ in expected]
-    for index, line in enumerate(lines[1:], 2):
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != len(expected):
-            raise tech.EvracError(f"waves: {path} line {index} is not {len(expected)} numbers, allowed: wrdata rows")
-        if columns[0] and values[0] < columns[0][-1]:
-            raise tech.EvracError(f"waves: {path} line {index} goes back in time, allowed: rising time")
-        for column, value in zip(columns, values):
-            column.append(value)
-    if len(columns[0]) < 2:
-        raise tech.EvracError(f"waves: {path} holds fewer than two rows, allowed: a finished transient")
-    return dict(zip(WAVES, columns))
+    """Time, VDD, supply current, gate and the trigger's rc node of the pad clamp."""
+    return read_clamp_waves(path, PAD, VECTORS)
 
 
 def read_log(path):
@@ -219,11 +199,7 @@ def run(folder, scratch, init=None):
     (scratch / "pad_netlist.spi").write_text(netlist)
     (scratch / "pad.sp").write_text(text)
     shutil.copy(init, scratch / ".spiceinit")
-    done = subprocess.run(["ngspice", "-b", "pad.sp"], cwd=scratch, capture_output=True, text=True)
-    (scratch / "pad.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise tech.EvracError(f"ngspice: the pad clamp's {bench} run in {scratch} ended with exit {done.returncode}, "
-                              "allowed: a finished run")
+    ngspice(scratch, "pad.sp", f"the pad clamp's {bench} run")
     read_log(scratch / "pad.log")
     return figures(read_waves(scratch / "pad.waves"), bench, edge, stop_time(text), folder.name, size)
 

@@ -55,11 +55,12 @@ def wave_vectors(cell):
     return [f"v(vdd_{cell})", f"i(Vsense_{cell})", f"v(x{cell}.gate)", f"v(x{cell}.rc)"]
 
 
-def read_waves(path, cell):
-    """Time, VDD, supply current, gate and rc of one clamp, by the names in the file's header."""
+def read_waves(path, cell, vectors=None):
+    """Time, VDD, supply current, gate and rc of one clamp, by the names in the file's header; vectors names them
+    where they are not the pulse deck's own."""
     path = Path(path)
     lines = path.read_text().splitlines() if path.is_file() else []
-    expected = ["time"] + [name.lower() for name in wave_vectors(cell)]
+    expected = ["time"] + [name.lower() for name in vectors or wave_vectors(cell)]
     if not lines or lines[0].lower().split() != expected:
         raise tech.EvracError(f"waves: {path} does not begin with '{' '.join(expected)}', allowed: wrdata with "
                               "wr_singlescale and wr_vecnames")
@@ -143,6 +144,18 @@ def waveforms(corner, folder, runs=RUNS, cells=CLAMPS):
     return {cell: read_waves(folder / f"{cell}.waves", cell) for cell in cells}, edge_time(deck, source / "run.sp")
 
 
+def rerun(folder, source, init, deck, name, what):
+    """A deck of the datasheet's own on the cells of one of signoff's run folders, in a fresh folder; ngspice's output."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(Path(source) / "cells.spice", folder / "cells.spice")
+    shutil.copy(init, folder / ".spiceinit")
+    (folder / name).write_text(deck)
+    return ngspice(folder, name, what)
+
+
 def study_deck(deck, cells=CLAMPS, source="deck"):
     """The unpowered turn-on on the models, corner and cells of a pulse deck that signoff wrote."""
     header, found, _ = deck.partition("\n.include cells.spice\n")
@@ -156,14 +169,7 @@ def unpowered(corner, folder, runs=RUNS, cells=CLAMPS):
     """The book's turn-on from an unpowered supply, on the cells and corner of a pulse run."""
     source = run_folder("pulse", corner, runs)
     deck = study_deck((source / "run.sp").read_text(), cells, source / "run.sp")
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(source / "cells.spice", folder / "cells.spice")
-    shutil.copy(signoff_init(runs), folder / ".spiceinit")
-    (folder / "study.sp").write_text(deck)
-    text = ngspice(folder, "study.sp", "the unpowered turn-on")
+    text = rerun(folder, source, signoff_init(runs), deck, "study.sp", "the unpowered turn-on")
     values = {name: float(value) for name, value in FIGURE.findall(text)}
     return {cell: {suffix: lookup(text, values, f"{cell}_{suffix}", "study", corner) for suffix in ("ion_ma", "hold_ns")}
             for cell in cells}

@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -8,7 +7,7 @@ from matplotlib.figure import Figure
 
 from evrac import spice, tech
 from evrac.datasheet.figures import CLAMPS, FIGURE, RUNS, Refusal, bounds, corner_word, lookup, refusals, run_folder
-from evrac.datasheet.waves import AGREEMENT, ngspice, signoff_init
+from evrac.datasheet.waves import AGREEMENT, rerun, signoff_init
 
 RISES_NS = (1, 3, 10, 30, 100, 300)
 
@@ -59,13 +58,7 @@ def read_run(text, rise_ns, corner, cells=CLAMPS):
 
 def run_rise(source, init, folder, rise_ns, corner, cells=CLAMPS):
     deck = rise_deck((source / "run.sp").read_text(), rise_ns, cells, source / "run.sp")
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(source / "cells.spice", folder / "cells.spice")
-    shutil.copy(init, folder / ".spiceinit")
-    (folder / "run.sp").write_text(deck)
-    return read_run(ngspice(folder, "run.sp", f"the window deck at {rise_ns} ns"), rise_ns, corner, cells)
+    return read_run(rerun(folder, source, init, deck, "run.sp", f"the window deck at {rise_ns} ns"), rise_ns, corner, cells)
 
 
 def study(corners, folder, runs=RUNS, cells=CLAMPS, rises=RISES_NS, workers=None):

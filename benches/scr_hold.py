@@ -22,6 +22,11 @@ LOW_A = 1e-5
 TOP_A = 3.0
 STEPS = 2000
 
+# 25 C, and 125 C of the slow corner
+TEMP_C = 25.0
+LEAST_TEMP_C = -55.0
+MOST_TEMP_C = 150.0
+
 # the sweep must reach 3 A, because below that a share that latches late still reads its avalanche voltage
 LEAST_TOP_A = 3.0
 MOST_TOP_A = 10.0
@@ -57,6 +62,12 @@ def check_share(share):
     return share
 
 
+def check_temp(temp):
+    if not (isinstance(temp, (int, float)) and LEAST_TEMP_C <= temp <= MOST_TEMP_C):
+        raise tech.EvracError(f"temp: {temp!r} C, allowed: {LEAST_TEMP_C:g} to {MOST_TEMP_C:g} C")
+    return temp
+
+
 def forced(sweep):
     """The current forced at each point, up and back down."""
     low, top, steps = sweep["low"], sweep["top"], sweep["steps"]
@@ -64,9 +75,10 @@ def forced(sweep):
     return up + up[-2::-1]
 
 
-def deck(model, subckt, share=None, sweep=None):
+def deck(model, subckt, share=None, sweep=None, temp=TEMP_C):
     sweep = check_sweep(**(sweep or {}))
     share = check_share(share)
+    temp = check_temp(temp)
     model = Path(model)
     if not model.is_file():
         raise tech.EvracError(f"model: {model} is missing, allowed: a SPICE file that holds .subckt {subckt}")
@@ -74,7 +86,7 @@ def deck(model, subckt, share=None, sweep=None):
         raise tech.EvracError(f"subckt: {model} holds no .subckt {subckt}, allowed: a subcircuit of the model file")
     instance = "" if share is None else f" share={share:.6g}"
     return TEMPLATE.read_text().format(model=model.resolve(), subckt=subckt, instance=instance, increment=1 / sweep["steps"],
-                                       **sweep)
+                                       temp=temp, **sweep)
 
 
 def read_log(text, source="log"):
@@ -104,9 +116,9 @@ def read_points(text, sweep=None, source="data"):
     return points
 
 
-def run(folder, model=MODEL, subckt=PLAIN, share=None, sweep=None):
+def run(folder, model=MODEL, subckt=PLAIN, share=None, sweep=None, temp=TEMP_C):
     """The points of one sweep, run with one ngspice thread in its own folder."""
-    text = deck(model, subckt, share, sweep)
+    text = deck(model, subckt, share, sweep, temp)
     _, code = spice.ngspice(folder, "scr_hold", text, init=False)
     log = Path(folder) / "scr_hold.log"
     read_log(log.read_text(), log)

@@ -1,6 +1,7 @@
-* scr_hold, written by benches/scr_hold.py: {subckt}{instance} driven by a DC current from {low:g} A up to {top:g} A and back, {steps} steps each way
+* scr_hold, written by benches/scr_hold.py: {subckt}{instance} driven by a DC current from {low:g} A up to {top:g} A and back, {steps} steps each way, at {temp:g} C
 .include {model}
 .option seed=1
+.temp {temp:g}
 
 * the anode is forced by a current, because a forced voltage lands on whichever branch the solver finds;
 * one sweep runs the current up and back down, geometric in v(step), so each point starts from the last

@@ -15,6 +15,9 @@ SUBCKT = "ev_clamp_ggn_dh_npn"
 RUNS = ROOT / "build" / "tlp"
 
 MOST_PULSES = 400
+
+LEAST_TEMP_C = -55.0
+MOST_TEMP_C = 150.0
 MOST_AMPLITUDE_A = 10.0
 
 # a snapback is a fall of at least this much below the last peak
@@ -63,9 +66,16 @@ def check_probes(probes):
     return dict(probes)
 
 
-def deck(model, subckt, values, probes=None):
+def check_temp(temp):
+    if temp is not None and not (isinstance(temp, (int, float)) and LEAST_TEMP_C <= temp <= MOST_TEMP_C):
+        raise tech.EvracError(f"temp: {temp!r} C, allowed: none, ngspice's nominal 27 C, or {LEAST_TEMP_C:g} to {MOST_TEMP_C:g} C")
+    return temp
+
+
+def deck(model, subckt, values, probes=None, temp=None):
     """The tlp deck for one sweep, with each probe, a name and an ngspice expression, averaged in the window."""
     values = check_amplitudes(values)
+    temp = check_temp(temp)
     probes = check_probes(probes or {})
     model = Path(model)
     if not model.is_file():
@@ -74,7 +84,8 @@ def deck(model, subckt, values, probes=None):
         raise tech.EvracError(f"subckt: {model} holds no .subckt {subckt}, allowed: a subcircuit of the model file")
     measures = "".join(f"  meas tran {name} avg {expression} from=70n to=90n\n" for name, expression in probes.items())
     return TEMPLATE.read_text().format(model=model.resolve(), subckt=subckt, amplitudes=" ".join(f"{value:.6g}" for value in values),
-                                       probe_measures=measures, probe_values="".join(f" $&{name}" for name in probes))
+                                       probe_measures=measures, probe_values="".join(f" $&{name}" for name in probes),
+                                       temperature="" if temp is None else f".temp {temp:g}\n")
 
 
 def read_log(text, values, probes=(), source="log"):
@@ -109,11 +120,11 @@ def settled(point):
     return current and flat
 
 
-def run(folder, model=MODEL, subckt=SUBCKT, values=None, probes=None):
+def run(folder, model=MODEL, subckt=SUBCKT, values=None, probes=None, temp=None):
     """The points of one sweep, run with one ngspice thread in its own folder."""
     values = check_amplitudes(values if values is not None else amplitudes())
     probes = check_probes(probes or {})
-    text = deck(model, subckt, values, probes)
+    text = deck(model, subckt, values, probes, temp)
     _, code = spice.ngspice(folder, "tlp", text, init=False)
     log = Path(folder) / "tlp.log"
     points = read_log(log.read_text(), values, probes, log)

@@ -1,7 +1,7 @@
 * tlp: 100 ns current pulses with a 10 ns rise into {subckt}, one point a pulse read from 70 to 90 ns
 .include {model}
 .option seed=1
-.param amplitude=0
+{temperature}.param amplitude=0
 
 * the pulse is forced as a current, so a snapback cannot land on a branch that the solver picks, and
 * the probe's 10 fF gives the pad a state while the clamp is still open

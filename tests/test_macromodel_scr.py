@@ -54,8 +54,8 @@ def test_every_scr_parameter_has_its_source():
     assert {name for name, source in sources.items() if source.startswith("drawn")} == set(scr.DRAWN)
 
 
-@pytest.mark.parametrize("line", [r"\.subckt\s+ev_scr_qn_dh_scr\s+VDD\s+VSS",
-                                  r"\.subckt\s+ev_scr_qn_dh_scr_qn\s+VDD\s+VSS\s+share=\{scr_share\}"])
+@pytest.mark.parametrize("line", [r"\.subckt\s+ev_scr_qn_dh_scr\s+VDD\s+VSS\s+series=\{scr_series\}",
+                                  r"\.subckt\s+ev_scr_qn_dh_scr_qn\s+VDD\s+VSS\s+share=\{scr_share\}\s+series=\{scr_series\}"])
 def test_scr_subcircuit_lines_that_the_tlu_bench_looks_for(line):
     assert re.search(r"^\s*" + line + r"\s*$", SCR_TEXT, re.I | re.M)
 

@@ -7,15 +7,24 @@ DEFAULTS = {"width_sites": "24"}
 GATE_L = 0.13
 LEAST_DEVICE = 1.0
 
+# the map's layouts that the cell does not draw
+INSERTED_EXTRA_MOST = 1.5
+BALLAST_MOST = 2.0
 
-def rows():
-    """Each half from its outer VSS rail inwards: cathode, dummy gate, inserted N+, NWell edge, anode."""
+
+def rows(inserted_extra=0.0, cathode_ballast=0.0):
+    """Each half from its outer VSS rail inwards: cathode, dummy gate, inserted N+, NWell edge, anode.
+
+    inserted_extra widens the inserted N+ and cathode_ballast puts a SalBlock strip between the cathode's
+    contacts and the dummy gate; both push the NWell edge towards the VDD rail. The cell draws neither."""
     figures = template.frame_figures()
     vdd_y = figures["rails"][1]
     tap_half = figures["tap_width"] / 2
     probe = pcells.geometry("dummy_gate", w=f"{LEAST_DEVICE}u", l=f"{GATE_L}u")
     cathode_low = tech.snap(tap_half + tech.rule("Act_b"))
-    inserted_high = tech.snap(cathode_low + probe["activ"][3])
+    ballast = tech.snap(tech.rule("Sal_e") + cathode_ballast + tech.rule("Sal_d") - tech.rule("Cnt_f")) if cathode_ballast else 0.0
+    gate = tuple(tech.snap(cathode_low + ballast + value) for value in probe["gate"])
+    inserted_high = tech.snap(cathode_low + ballast + probe["activ"][3] + inserted_extra)
     nwell_low = tech.snap(inserted_high + tech.rule("NW_d"))
     anode_low = tech.snap(nwell_low + tech.rule("NW_c"))
     anode_high = tech.snap(vdd_y - tap_half - tech.rule("pSD_d1") - tech.rule("pSD_i"))
@@ -23,8 +32,9 @@ def rows():
         "vdd": vdd_y,
         "top": figures["height"],
         "tap_half": tap_half,
+        "rail_half": figures["rail_width"] / 2,
         "cathode_low": cathode_low,
-        "gate": tuple(tech.snap(cathode_low + value) for value in probe["gate"]),
+        "gate": gate,
         "inserted_high": inserted_high,
         "nwell_low": nwell_low,
         "anode": (anode_low, anode_high),
@@ -58,14 +68,44 @@ def build(layout, name, values):
     return cell
 
 
-def drawn(values=None):
-    """The drawn figures of the SCR that its macromodel reads, for the lower half in um."""
+def anode_contacts(width, anode, ballast=0.0):
+    """The anode's contact array over its whole area, or from Sal_e past a SalBlock strip of ballast at its low edge."""
+    shrink = tech.snap(tech.rule("Cnt_c") - tech.rule("M1_c1"))
+    low = tech.snap(anode[0] + ballast + tech.rule("Sal_e") - tech.rule("M1_c1")) if ballast else tech.snap(anode[0] + shrink)
+    box = (shrink, low, tech.snap(width - shrink), tech.snap(anode[1] - shrink))
+    return box, pcells.geometry("contact_array", width=f"{tech.snap(box[2] - box[0])}u", height=f"{tech.snap(box[3] - box[1])}u")
+
+
+def drawn(values=None, inserted_extra=0.0, anode_ballast=0.0, cathode_ballast=0.0):
+    """The drawn figures of the SCR that its macromodel reads, for the lower half in um.
+
+    The keyword figures give a layout that the cell does not draw, with the inserted N+ widened and SalBlock
+    ballast of that length on the anode or the cathode, for the macromodel's map."""
     values = dict(DEFAULTS, **(values or {}))
     sites = width_sites(values)
+    for name, given in (("anode_ballast", anode_ballast), ("cathode_ballast", cathode_ballast)):
+        if not (isinstance(given, (int, float)) and (given == 0 or tech.rule("Sal_a") <= given <= BALLAST_MOST)):
+            raise tech.EvracError(f"{name}: {given!r}u, allowed: 0, or {tech.rule('Sal_a'):g}u to {BALLAST_MOST:g}u")
     left, right = margins()
-    place = rows()
+    width = tech.snap(sites * template.site_width() - left - right)
+    if not (isinstance(inserted_extra, (int, float)) and 0 <= inserted_extra <= INSERTED_EXTRA_MOST):
+        raise tech.EvracError(f"inserted_extra: {inserted_extra!r}u, allowed: 0 to {INSERTED_EXTRA_MOST:g}u")
+    place = rows(inserted_extra, cathode_ballast)
+    least = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c") + (anode_ballast + tech.rule("Sal_e") if anode_ballast else 0.0)
+    if place["anode"][1] - place["anode"][0] < least - 1e-9:
+        raise tech.EvracError(f"inserted_extra, cathode_ballast, anode_ballast: {inserted_extra:g}u, {cathode_ballast:g}u and "
+                              f"{anode_ballast:g}u leave an anode of {place['anode'][1] - place['anode'][0]:.2f}u, "
+                              f"allowed: an anode of at least {least:.2f}u")
+    probe = pcells.geometry("dummy_gate", w=f"{width}u", l=f"{GATE_L}u")
+    box, array = anode_contacts(width, place["anode"], anode_ballast)
+    cut_low = tech.snap(box[1] + array["cuts"][1])
+    cut_high = tech.snap(box[1] + array["cuts"][3])
+    row_middle = tech.snap(place["cathode_low"] + tech.rule("Cnt_c") + tech.rule("Cnt_a") / 2)
+    inserted_middle = tech.snap(place["gate"][1] + tech.rule("Cnt_f") + tech.rule("Cnt_a") / 2)
+    rail_in, rail_vdd = place["rail_half"], tech.snap(place["vdd"] - place["rail_half"])
+    cathode_reach = tech.rule("Sal_e") + tech.rule("Sal_d") if cathode_ballast else tech.rule("Cnt_f")
     return {
-        "width": tech.snap(sites * template.site_width() - left - right),
+        "width": width,
         "halves": 2,
         "cathode": (place["cathode_low"], place["gate"][0]),
         "gate_l": tech.snap(place["gate"][1] - place["gate"][0]),
@@ -74,6 +114,17 @@ def drawn(values=None):
         "anode": place["anode"],
         "well_tie_low": tech.snap(place["vdd"] - place["tap_half"]),
         "ptap1_high": place["tap_half"],
+        "anode_contacts": array["rows"] * array["columns"],
+        "cathode_contacts": probe["contacts"],
+        "inserted_contacts": probe["contacts"],
+        "anode_reach": tech.snap(cut_low - place["anode"][0] - anode_ballast),
+        "cathode_reach": tech.snap(cathode_reach),
+        "inserted_reach": tech.rule("Cnt_f"),
+        "anode_ballast": anode_ballast,
+        "cathode_ballast": cathode_ballast,
+        "anode_metal": tech.snap(rail_vdd - (cut_low + cut_high) / 2),
+        "cathode_metal": tech.snap(row_middle - rail_in),
+        "inserted_metal": tech.snap(rail_vdd - inserted_middle),
     }
 
 
@@ -107,10 +158,10 @@ def draw_half(cell, half, left, width, cell_width, place):
     rect("pSD", tech.snap(left - tech.rule("pSD_c")), tech.snap(anode_low - tech.rule("pSD_i")),
          tech.snap(cell_width - template.EDGE_BAND), tech.snap(anode_high + tech.rule("pSD_i")))
     rect("NWell", template.EDGE_BAND, place["nwell_low"], tech.snap(cell_width - template.EDGE_BAND), place["vdd"])
-    shrink = tech.snap(tech.rule("Cnt_c") - tech.rule("M1_c1"))
-    fill = dict(width=f"{tech.snap(width - 2 * shrink)}u", height=f"{tech.snap(anode_high - anode_low - 2 * shrink)}u")
+    box, _ = anode_contacts(width, place["anode"])
+    fill = dict(width=f"{tech.snap(box[2] - box[0])}u", height=f"{tech.snap(box[3] - box[1])}u")
     if half == "bottom":
-        pcells.instance(cell, "contact_array", tech.snap(left + shrink), tech.snap(anode_low + shrink), **fill)
+        pcells.instance(cell, "contact_array", tech.snap(left + box[0]), box[1], **fill)
     else:
-        pcells.instance(cell, "contact_array", tech.snap(left + shrink), tech.snap(top - anode_high + shrink), **fill)
+        pcells.instance(cell, "contact_array", tech.snap(left + box[0]), tech.snap(top - box[3]), **fill)
     rect("Metal1", inserted[0], inserted[1], inserted[2], place["vdd"])

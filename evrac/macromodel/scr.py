@@ -17,16 +17,24 @@ PLOT = "macromodel_scr.png"
 DRAWN = {"scr_halves": "halves", "scr_width": "width", "scr_ptap1_high": "ptap1_high", "scr_cathode_low": "cathode_low",
          "scr_cathode_high": "cathode_high", "scr_gate_l": "gate_l", "scr_inserted_low": "inserted_low",
          "scr_inserted_high": "inserted_high", "scr_nwell_low": "nwell_low", "scr_anode_low": "anode_low",
-         "scr_anode_high": "anode_high", "scr_well_tie_low": "well_tie_low"}
+         "scr_anode_high": "anode_high", "scr_well_tie_low": "well_tie_low", "scr_anode_contacts": "anode_contacts",
+         "scr_cathode_contacts": "cathode_contacts", "scr_inserted_contacts": "inserted_contacts", "scr_anode_reach": "anode_reach",
+         "scr_cathode_reach": "cathode_reach", "scr_inserted_reach": "inserted_reach", "scr_anode_ballast": "anode_ballast",
+         "scr_cathode_ballast": "cathode_ballast", "scr_anode_metal": "anode_metal", "scr_cathode_metal": "cathode_metal",
+         "scr_inserted_metal": "inserted_metal"}
 
 # the SCR's NPN and inserted junction take the values of the ggn model
 SAME_AS_GGN = {"scr_npn_is": "ggn_is", "scr_npn_width": "ggn_finger_width", "scr_npn_beta": "ggn_beta",
                "scr_npn_reverse_beta": "ggn_reverse_beta", "scr_npn_tf": "ggn_tf", "scr_inserted_bv": "ggn_bv"}
 ASSUMED = ("scr_pwell_sheet", "scr_nwell_sheet", "scr_npn_is", "scr_npn_beta", "scr_npn_reverse_beta", "scr_npn_tf",
            "scr_inserted_bv", "scr_pnp_is", "scr_pnp_beta", "scr_pnp_reverse_beta", "scr_pnp_tf", "scr_well_bv",
-           "scr_well_cap", "scr_breakdown_current")
+           "scr_well_cap", "scr_breakdown_current", "scr_salicide_sheet", "scr_salicide_tc", "scr_contact_tc", "scr_sheet_tc",
+           "scr_well_tc", "scr_xti")
 ELEMENTS = {"well": "r.xdut.xcore.rwell[resistance]", "substrate": "r.xdut.xcore.rsubstrate[resistance]",
-            "inserted_area": "q.xdut.qinserted[area]", "npn_area": "q.xdut.xcore.qn[area]"}
+            "inserted_area": "q.xdut.qinserted[area]", "npn_area": "q.xdut.xcore.qn[area]",
+            "anode_series": "r.xdut.xseries.ranode[resistance]", "cathode_series": "r.xdut.xseries.rcathode[resistance]",
+            "inserted_series": "r.xdut.rinserted[resistance]", "anode_tc": "r.xdut.xseries.ranode[tc1]",
+            "cathode_tc": "r.xdut.xseries.rcathode[tc1]", "inserted_tc": "r.xdut.rinserted[tc1]"}
 
 # Rsupply of the tlu bench in evrac/tlu/bench.py; its 1 uH does not limit a DC current
 SUPPLY_OHM = 1.0
@@ -182,8 +190,25 @@ SOURCES = (
     ("scr_anode_low", "um", 1, "drawn, P+ anode, edge towards the NWell edge, drawn()"),
     ("scr_anode_high", "um", 1, "drawn, P+ anode, inner edge, drawn()"),
     ("scr_well_tie_low", "um", 1, "drawn, edge of the ntap1 strip under the VDD rail, drawn()"),
+    ("scr_anode_contacts", "", 1, "drawn, contacts on the anode, drawn()"),
+    ("scr_cathode_contacts", "", 1, "drawn, contacts on the cathode, one row, drawn()"),
+    ("scr_inserted_contacts", "", 1, "drawn, contacts on the inserted N+, one row, drawn()"),
+    ("scr_anode_reach", "um", 1, "drawn, salicided Activ from the anode's contacts to its edge towards the NWell edge, drawn()"),
+    ("scr_cathode_reach", "um", 1, "drawn, salicided Activ from the cathode's contacts to the dummy gate, drawn()"),
+    ("scr_inserted_reach", "um", 1, "drawn, salicided Activ from the inserted N+'s contacts to the dummy gate, drawn()"),
+    ("scr_anode_ballast", "um", 1, "drawn, SalBlock Activ between the anode's contacts and its edge, none, drawn()"),
+    ("scr_cathode_ballast", "um", 1, "drawn, SalBlock Activ between the cathode's contacts and the dummy gate, none, drawn()"),
+    ("scr_anode_metal", "um", 1, "drawn, Metal1 from the middle of the anode's contacts to the VDD rail, drawn()"),
+    ("scr_cathode_metal", "um", 1, "drawn, Metal1 from the cathode's contacts to the VSS rail, drawn()"),
+    ("scr_inserted_metal", "um", 1, "drawn, Metal1 from the inserted N+'s contacts to the VDD rail, drawn()"),
+    ("scr_series", "", 1, "1 with the series path in the model, 0 without it, for the model without series resistance"),
     ("scr_n_junction_cap", "fF/um2", 1e15, "kit, CJUNCTIONN, SG13G2 Process Specifications, section 2.1"),
     ("scr_p_junction_cap", "fF/um2", 1e15, "kit, CJUNCTIONP, SG13G2 Process Specifications, section 2.2"),
+    ("scr_contact", "ohm", 1, "kit, RCM1NSD and RCM1PSD typical (8 to 22), Metal1 to salicided Activ, SG13G2 Process Specifications, section 2.14"),
+    ("scr_n_sheet", "ohm/sq", 1, "kit, RSNSD0 typical (55 to 79), unsalicided nSD-Activ, section 2.13"),
+    ("scr_p_sheet", "ohm/sq", 1, "kit, RSPSD0 typical (69 to 89), unsalicided pSD-Activ, section 2.13"),
+    ("scr_metal1_sheet", "ohm/sq", 1, "kit, RSMET1 typical (0.085 to 0.135), section 2.13"),
+    ("scr_metal1_tc", "ppm/K", 1e6, "kit, TC1RSMET1, section 2.13"),
     ("scr_npn_is", "A", 1, "as ggn_is, for one emitter of scr_npn_width, assumed there"),
     ("scr_npn_width", "um", 1, "as ggn_finger_width, the emitter that scr_npn_is is given for"),
     ("scr_npn_beta", "", 1, "as ggn_beta, assumed there"),
@@ -199,6 +224,13 @@ SOURCES = (
     ("scr_well_bv", "V", 1, "assumed, NWell to substrate avalanche, BVNPW (N+ to PWell), section 2.1"),
     ("scr_well_cap", "fF/um2", 1e15, "assumed, NWell to substrate junction capacitance"),
     ("scr_breakdown_current", "A/um2", 1, "assumed, avalanche current at BV of both junctions"),
+    ("scr_salicide_sheet", "ohm/sq", 1, "assumed, the kit gives none for salicided Activ; RSNRSIL of salicided GatPoly, section 2.7"),
+    ("scr_salicide_tc", "ppm/K", 1e6, "assumed, TC1NRSIL of salicided GatPoly, section 2.7"),
+    ("scr_contact_tc", "ppm/K", 1e6, "assumed, the kit gives none for its contacts"),
+    ("scr_sheet_tc", "ppm/K", 1e6, "assumed, the kit gives none for unsalicided Activ"),
+    ("scr_well_tc", "ppm/K", 1e6, "assumed, NWell and substrate, the kit gives none"),
+    ("scr_xti", "", 1, "assumed, saturation current's temperature exponent of every transistor, ngspice's default"),
+    ("scr_eg", "eV", 1, "silicon's band gap, ngspice's default, for every transistor"),
 )
 
 

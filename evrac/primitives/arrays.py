@@ -58,7 +58,7 @@ def draw_cuts(cell, cut, x, y, rows, columns, metals=True):
                 continue
             covers[metal] = (x - enclosure, y - enclosure, right + enclosure, top + enclosure)
             draw.rect(cell, metal, *covers[metal])
-    return {"cuts": (x, y, right, top), "metal": covers}
+    return {"cuts": (x, y, right, top), "metal": covers, "rows": rows, "columns": columns}
 
 
 def contact_array(cell, **given):

@@ -37,6 +37,7 @@ def dummy_gate(cell, **given):
         "low_metal": low,
         "high_metal": high,
         "gate_metal": turned(info["gate_metal"][0]),
+        "contacts": info["contact_rows"],
         "w": info["w"],
         "l": info["l"],
     }

@@ -216,6 +216,7 @@ def mos(cell, **given):
         "activ": (0.0, 0.0, length, w),
         "gates": gates,
         "regions": regions,
+        "contact_rows": rows,
         "gate_metal": gate_metal,
         "poly_y": (low, high),
         "w": w,

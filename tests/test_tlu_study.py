@@ -235,6 +235,7 @@ def study_of(tmp_path, monkeypatch, thresholds, refused_levels=(), labels=None):
     designs[tlu_study.FAULT_LABEL] = designs_in(tmp_path, ["ev_clamp_rc_dh"])["ev_clamp_rc_dh"]
     designs[tlu_study.MACROMODEL_LABEL] = designs_in(tmp_path, ["ev_clamp_ggn_dh_esd"])["ev_clamp_ggn_dh_esd"]
     designs[tlu_study.SCR_LABEL] = designs_in(tmp_path, ["ev_scr_qn_dh_esd"])["ev_scr_qn_dh_esd"]
+    designs[tlu_study.SCR_BARE_LABEL] = designs_in(tmp_path, ["ev_scr_qn_dh_esd_bare"])["ev_scr_qn_dh_esd_bare"]
     results, brackets = tlu_study.study(designs, CORNERS, runs=tmp_path / "runs")
     return tlu_report.rows(results, brackets), results
 
@@ -243,9 +244,12 @@ SHARES = [("plain SCR", "7.42 V at 0.1 mA", "0.977 V at 34.3 mA", "223 mA at Vh,
           ("0.857, the model's own", "7.4 V at 0.1 mA", "1.019 V at 213.6 mA", "181 mA at Vh, holds at 180 mA", "61 mA at Vh, drops")]
 
 
+VERDICT = "By its macromodel no drawable layout of ev_scr_qn_dh is both latch-free and clamps 1.3 A at or below 2 V."
+
+
 def report_of(tmp_path, monkeypatch, thresholds, refused_levels=(), labels=None):
     table, results = study_of(tmp_path, monkeypatch, thresholds, refused_levels, labels)
-    return tlu_report.report(table, results, RUN, "tlu_waves.png", SHARES), table
+    return tlu_report.report(table, results, RUN, "tlu_waves.png", SHARES, VERDICT), table
 
 
 LATCHES = {"ev_clamp_fb_dh": (2.7, -0.4), tlu_study.FAULT_LABEL: (2.7, -0.1)}
@@ -264,8 +268,8 @@ def test_report_has_the_sections_in_order(tmp_path, monkeypatch):
     places = [text.index(f"\n{title}\n{'-' * len(title)}\n") for title in titles]
     assert places == sorted(places)
     assert places[2] < text.index(".. image:: tlu_waves.png") < places[3]
-    # 8 designs, 2 corners, 5 resistances and 22 levels, then 4 probes in each of the 40 latching rows
-    assert "from 1920 ngspice runs and two more for the figure" in " ".join(text.split())
+    # 9 designs, 2 corners, 5 resistances and 22 levels, then 4 probes in each of the 40 latching rows
+    assert "from 2140 ngspice runs and two more for the figure" in " ".join(text.split())
 
 
 def test_report_of_the_grounded_gate_clamp_gives_both_models(tmp_path, monkeypatch):
@@ -332,11 +336,11 @@ def test_report_shows_refused_rows(tmp_path, monkeypatch):
     text, _ = report_of(tmp_path, monkeypatch, LATCHES, refused_levels=(1000, -1000))
     words = " ".join(text.split())
     assert "20 of its 20 rows hold refused runs." in words
-    # every row of the eight tables, and the three clamps' rows of the book's table
-    assert words.count("1 run refused 1 run refused") == 160 + 3
+    # every row of the nine tables, and the three clamps' rows of the book's table
+    assert words.count("1 run refused 1 run refused") == 180 + 3
     assert "No positive row latched without a refused run." in words
-    assert "160 runs were refused" in words and "No run was refused" not in words
-    assert "160 were not off before the switch." in words
+    assert "180 runs were refused" in words and "No run was refused" not in words
+    assert "180 were not off before the switch." in words
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -354,8 +358,8 @@ def test_report_tells_the_reading_and_the_runs_read_over_whole_periods(tmp_path,
     assert "as its mean over the last 5 us of the run, from 45 to 50 us" in words
     assert "differ in their means by more than 1 mA, a tenth of the latch margin, is refused" in words
     assert "49 to 50 us" not in words
-    # 8 designs, 2 corners and 22 levels at R = 0, and 4 probes in each of the 8 latching rows there
-    assert "The current of 384 of the 384 runs at R = 0 and of 0 of the 1536 runs at the other resistances" in words
+    # 9 designs, 2 corners and 22 levels at R = 0, and 4 probes in each of the 8 latching rows there
+    assert "The current of 428 of the 428 runs at R = 0 and of 0 of the 1712 runs at the other resistances" in words
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -372,13 +376,13 @@ def test_one_row_is_told_in_the_singular_in_either_order(order):
 
 def test_report_names_the_runs_made_again(tmp_path, monkeypatch):
     table, results = study_of(tmp_path, monkeypatch, LATCHES)
-    assert "stopped with a time step" not in tlu_report.report(table, results, RUN, "tlu_waves.png", SHARES)
+    assert "stopped with a time step" not in tlu_report.report(table, results, RUN, "tlu_waves.png", SHARES, VERDICT)
     for result, step in zip(results[::100], (2.5, 1.0, 2.5)):
         result["retry_step_ns"] = step
-    words = " ".join(tlu_report.report(table, results, RUN, "tlu_waves.png", SHARES).split())
+    words = " ".join(tlu_report.report(table, results, RUN, "tlu_waves.png", SHARES, VERDICT).split())
     assert "3 runs stopped with a time step too small at 5 ns and were made again at 2.5 and 1 ns." in words
     results[100]["retry_step_ns"] = None
-    words = " ".join(tlu_report.report(table, results, RUN, "tlu_waves.png", SHARES).split())
+    words = " ".join(tlu_report.report(table, results, RUN, "tlu_waves.png", SHARES, VERDICT).split())
     assert "2 runs stopped with a time step too small at 5 ns and were made again at 2.5 ns." in words
 
 

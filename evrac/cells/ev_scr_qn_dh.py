@@ -76,6 +76,13 @@ def anode_contacts(width, anode, ballast=0.0):
     return box, pcells.geometry("contact_array", width=f"{tech.snap(box[2] - box[0])}u", height=f"{tech.snap(box[3] - box[1])}u")
 
 
+def anode_room(inserted_extra=0.0, anode_ballast=0.0, cathode_ballast=0.0):
+    """The anode's height beyond one contact row and its ballast, in um; below 0 the layout cannot be drawn."""
+    anode = rows(inserted_extra, cathode_ballast)["anode"]
+    least = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c") + (anode_ballast + tech.rule("Sal_e") if anode_ballast else 0.0)
+    return tech.snap(anode[1] - anode[0] - least)
+
+
 def drawn(values=None, inserted_extra=0.0, anode_ballast=0.0, cathode_ballast=0.0):
     """The drawn figures of the SCR that its macromodel reads, for the lower half in um.
 
@@ -91,11 +98,11 @@ def drawn(values=None, inserted_extra=0.0, anode_ballast=0.0, cathode_ballast=0.
     if not (isinstance(inserted_extra, (int, float)) and 0 <= inserted_extra <= INSERTED_EXTRA_MOST):
         raise tech.EvracError(f"inserted_extra: {inserted_extra!r}u, allowed: 0 to {INSERTED_EXTRA_MOST:g}u")
     place = rows(inserted_extra, cathode_ballast)
-    least = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c") + (anode_ballast + tech.rule("Sal_e") if anode_ballast else 0.0)
-    if place["anode"][1] - place["anode"][0] < least - 1e-9:
+    room = anode_room(inserted_extra, anode_ballast, cathode_ballast)
+    if room < -1e-9:
         raise tech.EvracError(f"inserted_extra, cathode_ballast, anode_ballast: {inserted_extra:g}u, {cathode_ballast:g}u and "
-                              f"{anode_ballast:g}u leave an anode of {place['anode'][1] - place['anode'][0]:.2f}u, "
-                              f"allowed: an anode of at least {least:.2f}u")
+                              f"{anode_ballast:g}u leave an anode {-room:.2f}u short of one contact row past its ballast, "
+                              "allowed: a layout with room for it")
     probe = pcells.geometry("dummy_gate", w=f"{width}u", l=f"{GATE_L}u")
     box, array = anode_contacts(width, place["anode"], anode_ballast)
     cut_low = tech.snap(box[1] + array["cuts"][1])

@@ -13,6 +13,8 @@ MODEL = ROOT / "models" / "ev_scr_qn_dh_scr.lib"
 RUNS = common.RUNS / "scr"
 PLOT = "macromodel_scr.png"
 
+scr_hold = spice.bench_module("scr_hold")
+
 # model parameter and the key of drawn_figures() that it must equal
 DRAWN = {"scr_halves": "halves", "scr_width": "width", "scr_ptap1_high": "ptap1_high", "scr_cathode_low": "cathode_low",
          "scr_cathode_high": "cathode_high", "scr_gate_l": "gate_l", "scr_inserted_low": "inserted_low",
@@ -46,18 +48,24 @@ NBULAY_INSET = 1.0
 # bisection steps between the last share in the list that latches and the first that does not
 SHARE_BISECTIONS = 6
 
+# latch-free by the model: the least on-branch voltage above the supply plus 10 %, at both temperatures
+LATCH_FREE_V = 1.32
+HOT_C = 125.0
+TEMPS_C = (scr_hold.TEMP_C, HOT_C)
 
-scr_hold = spice.bench_module("scr_hold")
+# the share is halved and doubled through 1 - share, since a doubled share past 1 has no meaning
+SHARE_ROOM = "1 - share"
+
 
 
 def value(table, name):
     return common.value(table, name, MODEL.name, scr_hold.INSERTED)
 
 
-def drawn_figures():
-    """ev_scr_qn_dh.drawn() with each (low, high) range as two keys."""
+def drawn_figures(**layout):
+    """ev_scr_qn_dh.drawn() with each (low, high) range as two keys, of the drawn cell or of the layout given."""
     figures = {}
-    for key, found in ev_scr_qn_dh.drawn().items():
+    for key, found in ev_scr_qn_dh.drawn(**layout).items():
         if isinstance(found, tuple):
             figures[f"{key}_low"], figures[f"{key}_high"] = found
         else:
@@ -126,9 +134,31 @@ def series_limit(found, vdd):
     return max((vdd - point["v"]) / point["i"] for point in found["branch"]) - SUPPLY_OHM
 
 
-def sweep(model, folder, subckt, share=None):
-    points = scr_hold.run(folder, model, subckt, share)
+def sweep(model, folder, subckt, share=None, temp=scr_hold.TEMP_C):
+    points = scr_hold.run(folder, model, subckt, share, temp=temp)
     return {**scr_hold.figures(points), "points": points}
+
+
+def least_on_branch(found):
+    """The least holding voltage over sweeps at several temperatures and its sweep, or None where none latched."""
+    latched = [one for one in found if one["latched"]]
+    return min(latched, key=lambda one: one["hold_v"]) if latched else None
+
+
+def latch_free(found, limit=LATCH_FREE_V):
+    """True where every sweep that latched holds above limit; a sweep without a latch by its top has no on-branch."""
+    if not found:
+        raise tech.EvracError("sweeps: none, allowed: one sweep at each temperature")
+    least = least_on_branch(found)
+    return least is None or least["hold_v"] > limit
+
+
+def room_share(share, factor):
+    """The share with 1 - share scaled by factor."""
+    moved = 1 - (1 - share) * factor
+    if not 0 <= moved < 1:
+        raise tech.EvracError(f"factor: {factor!r} turns the share {share:g} into {moved:g}, allowed: a share from 0 up to below 1")
+    return moved
 
 
 def latch_bound(runs, model, shares, steps=SHARE_BISECTIONS):
@@ -151,7 +181,7 @@ def latch_bound(runs, model, shares, steps=SHARE_BISECTIONS):
 def study(runs=RUNS, model=MODEL):
     """The plain SCR, each listed share and the model's own, and both again with each assumed parameter halved and doubled."""
     table = params(read_model(model))
-    cases = {"plain": (scr_hold.PLAIN, None), "default": (scr_hold.INSERTED, None)}
+    cases = {"plain": (scr_hold.PLAIN, None), "default": (scr_hold.INSERTED, None), "hot": (scr_hold.INSERTED, None, HOT_C)}
     jobs = {("model", 1.0, case): (model, *job) for case, job in cases.items()}
     jobs.update({("model", 1.0, share): (model, scr_hold.INSERTED, share) for share in scr_hold.SHARES})
     for name in ASSUMED:
@@ -159,10 +189,16 @@ def study(runs=RUNS, model=MODEL):
             copy = common.write_variant(Path(runs) / f"{name}_x{factor:g}", {name: value(table, name) * factor}, model,
                                         scr_hold.INSERTED)
             jobs.update({(name, factor, case): (copy, *job) for case, job in cases.items()})
+    for factor in FACTORS:
+        share = room_share(default_share(table), factor)
+        jobs[(SHARE_ROOM, factor, "default")] = (model, scr_hold.INSERTED, share)
+        jobs[(SHARE_ROOM, factor, "hot")] = (model, scr_hold.INSERTED, share, HOT_C)
 
     def one(key):
         name, factor, case = key
-        variant_folder = "model" if name == "model" else f"{name}_x{factor:g}"
+        variant_folder = "model" if name == "model" else "share_room" if name == SHARE_ROOM else f"{name}_x{factor:g}"
+        if name == SHARE_ROOM:
+            variant_folder += f"_x{factor:g}"
         case_folder = case if isinstance(case, str) else f"share_{case:g}"
         return sweep(jobs[key][0], Path(runs) / variant_folder / case_folder, *jobs[key][1:])
 
@@ -306,14 +342,29 @@ def verdict(found, vdd):
     return "drops" if current is None else f"holds at {milliamps(current)}"
 
 
+def free_text(found):
+    """The verdict at LATCH_FREE_V over the sweeps of both temperatures."""
+    least = least_on_branch(found)
+    if least is None:
+        return "latch-free, no latch by 3 A"
+    words = ", ".join(f"{one['hold_v']:.3f} V" if one["latched"] else "no latch" for one in found)
+    return f"{'latch-free' if latch_free(found) else 'latches'}, {words}"
+
+
+def changes():
+    """Every halved and doubled change of the table, as (name, factor)."""
+    return [(name, factor) for name in ASSUMED + (SHARE_ROOM,) for factor in FACTORS]
+
+
 def sensitivity_rows(study_figures, vdd):
     results = study_figures["results"]
     rows = []
-    for name in ("model",) + ASSUMED:
-        for factor in ((1.0,) if name == "model" else FACTORS):
-            label = "none, the model as drawn" if name == "model" else f"{name} x {factor:g}"
-            plain, own = results[(name, factor, "plain")], results[(name, factor, "default")]
-            rows.append((label, scr_hold.text(plain), scr_hold.text(own), verdict(own, vdd)))
+    for name, factor in [("model", 1.0)] + changes():
+        label = "none, the model as drawn" if name == "model" else f"{name} x {factor:g}"
+        plain = results.get((name, factor, "plain"))
+        own, hot = results[(name, factor, "default")], results[(name, factor, "hot")]
+        rows.append((label, scr_hold.text(plain) if plain else "not run", scr_hold.text(own), verdict(own, vdd),
+                     free_text([own, hot])))
     return rows
 
 
@@ -321,8 +372,18 @@ def turning(study_figures, vdd):
     """The changes that turn the tlu supply's verdict on the model's own share, as 'name x factor' words."""
     results = study_figures["results"]
     own = held(results[("model", 1.0, "default")], vdd)
-    return [f"{name} x {factor:g}" for name in ASSUMED for factor in FACTORS
-            if held(results[(name, factor, "default")], vdd) is not own]
+    return [f"{name} x {factor:g}" for name, factor in changes() if held(results[(name, factor, "default")], vdd) is not own]
+
+
+def turning_free(study_figures):
+    """The changes that turn the verdict at LATCH_FREE_V on the model's own share, as 'name x factor' words."""
+    results = study_figures["results"]
+
+    def free(name, factor):
+        return latch_free([results[(name, factor, "default")], results[(name, factor, "hot")]])
+
+    own = free("model", 1.0)
+    return [f"{name} x {factor:g}" for name, factor in changes() if free(name, factor) is not own]
 
 
 def swing(study_figures, case, names):
@@ -393,6 +454,21 @@ def sections(study_figures):
         Rsubstrate joins the NPN's base to the ptap1 strip under the VSS rail. A diode from substrate to
         NWell carries the avalanche that triggers the plain SCR.""")
     lines += rst.paragraph(f"""
+        Every current of the on-branch also crosses a series path, which both subcircuits hold in
+        ev_scr_qn_dh_scr_series: Ranode from the VDD rail to the anode and Rcathode from the cathode to the
+        VSS rail, and in {scr_hold.INSERTED} Rinserted from the VDD rail to the inserted N+. Each is the sum
+        of the region's contacts, the kit's resistance of one Activ contact over their drawn count, of the
+        Activ from the contacts to the junction, salicided and under SalBlock, by squares and sheet
+        resistance, and of the Metal1 from the contacts to the rail, with both halves in parallel. Each part
+        has its own temperature coefficient, and each resistor takes their mean weighted by the parts'
+        resistances, which is exact for linear coefficients. As drawn, Ranode is {elements['anode_series']:.3f} ohm,
+        Rcathode {elements['cathode_series']:.3f} ohm and Rinserted {elements['inserted_series']:.3f} ohm, with
+        coefficients of {elements['anode_tc'] * 1e6:.0f}, {elements['cathode_tc'] * 1e6:.0f} and
+        {elements['inserted_tc'] * 1e6:.0f} ppm/K. The parameter scr_series = 0 leaves the series path out,
+        for the model without series resistance that doc/tlu.rst sets beside the model. Rwell and
+        Rsubstrate take scr_well_tc, and every transistor takes scr_xti and scr_eg, so the model runs at any
+        temperature from its own coefficients; its values hold at ngspice's nominal 27 C.""")
+    lines += rst.paragraph(f"""
         In {scr_hold.INSERTED} the inserted N+ on VDD collects a part of the electrons that the cathode
         emits into the substrate, the share, and the NWell collects the rest. Qn then takes 1 - share of the
         cathode's area, and the inserted NPN Qinserted, from VDD to the cathode with the substrate as base,
@@ -449,7 +525,8 @@ def sections(study_figures):
         on-branch even where the way up and the way down differ. A sweep that does not snap back by
         {scr_hold.TOP_A:g} A is reported as no latch, with its voltage there, and not as an error, because
         the share at which the latch is lost is what the sweep looks for. A run with an ngspice error, a
-        missing or garbled point or a current other than the forced one is refused.""")
+        missing or garbled point or a current other than the forced one is refused. Each sweep runs at a
+        set temperature, {scr_hold.TEMP_C:g} C unless its table names {HOT_C:g} C, the slow corner's.""")
 
     lines += heading("Holding point against the share")
     lines += rst.paragraph(f"""
@@ -489,9 +566,8 @@ def sections(study_figures):
         {own['hold_v']:.3f} V and {milliamps(own['hold_a'])}. {' '.join(rail_text(cases, supply) for supply in vdd)}""")
     holding = [(key or 0.0, found) for key, found in cases if held(found, vdd[0])]
     widest = max(holding, key=lambda case: case[0]) if holding else None
-    limit = (f""" A series resistance R of the contacts, the Activ or the metal, which the model does not hold,
-        lifts the branch by its current times R, so the {vdd[0]:g} V supply drops the latch once R exceeds the
-        largest ({vdd[0]:g} V - V) / I - {SUPPLY_OHM:g} ohm along the branch. That is
+    limit = (f""" A series resistance R beyond the drawn one lifts the branch by its current times R, so the
+        {vdd[0]:g} V supply drops the latch once R exceeds the largest ({vdd[0]:g} V - V) / I - {SUPPLY_OHM:g} ohm along the branch. That is
         {series_limit(plain, vdd[0]):.2g} ohm for the plain SCR and {series_limit(widest[1], vdd[0]):.2g} ohm at
         a share of {widest[0]:.3g}, the largest of the table that the supply holds.""" if widest else "")
     lines += rst.paragraph(f"""
@@ -506,23 +582,41 @@ def sections(study_figures):
     lines += rst.paragraph(f"""
         Each assumed parameter, and each one copied from the ggn model, is halved and doubled in its own
         copy of the model, and the plain SCR and {scr_hold.INSERTED} at the model's own share run through
-        the same sweep again.""" + (f""" Halving or doubling a sheet resistance moves the plain SCR's holding
+        the same sweep again, the latter at {scr_hold.TEMP_C:g} and at {HOT_C:g} C. The share is halved and
+        doubled through {SHARE_ROOM}, to {room_share(share, FACTORS[0]):.3f} and {room_share(share, FACTORS[1]):.3f},
+        because a doubled share past 1 has no meaning (design review, finding 18); those rows run the model's
+        own copy with the share given on the instance, and the plain SCR, which has no share, is not run
+        for them.""" + (f""" Halving or doubling a sheet resistance moves the plain SCR's holding
         current by up to {moved[1]:.0%} and its holding voltage by up to {moved[0]:.1%}.""" if moved else ""))
     turned = turning(study_figures, vdd[0])
     change = "No change turns it."
     if turned:
         change = f"It {'drops' if held(own, vdd[0]) else 'holds'} the latch with {listing(turned)}, and no other change turns it."
-    lines += rst.paragraph(f"The last column is the {vdd[0]:g} V supply's verdict on the model's own share. {change}")
-    lines += rst.table(("change", "plain SCR", f"share {share:.3f}", f"at {vdd[0]:g} V"), sensitivity_rows(study_figures, vdd[0]))
+    turned_free = turning_free(study_figures)
+    own_free = latch_free([own, study_figures["results"][("model", 1.0, "hot")]])
+    change_free = "No change turns it."
+    if turned_free:
+        change_free = (f"It turns {'to latching' if own_free else 'latch-free'} with {listing(turned_free)}, and no other "
+                       "change turns it.")
+    lines += rst.paragraph(f"""
+        The fourth column is the {vdd[0]:g} V supply's verdict on the model's own share at {scr_hold.TEMP_C:g} C.
+        {change} The last column is the verdict at {LATCH_FREE_V:g} V: latch-free where the least on-branch
+        voltage lies above {LATCH_FREE_V:g} V at {scr_hold.TEMP_C:g} C and at {HOT_C:g} C, with that voltage at
+        each temperature. The model as drawn {'is latch-free' if own_free else 'latches'} by it. {change_free}""")
+    lines += rst.table(("change", "plain SCR", f"share {share:.3f}", f"at {vdd[0]:g} V", f"at {LATCH_FREE_V:g} V"),
+                       sensitivity_rows(study_figures, vdd[0]))
 
     lines += heading("SCR limits")
     lines += rst.paragraph("""
         The model lumps both halves and the whole length of each region into one SCR, so current crowding
-        along the rails and between the halves is not seen. It holds no heating, no high injection, no
-        series resistance and no coupling through the dummy gate, whose channel the kit's NMOS beside it
-        carries. Its gains, saturation currents, NWell sheet resistance, share and avalanche figures are
-        placeholders, so the figures show how the inserted NPN trades holding current against holding
-        voltage, not what silicon will do.""")
+        along the rails and between the halves is not seen. It holds no heating, no high injection and no
+        coupling through the dummy gate, whose channel the kit's NMOS beside it carries. Its series path is
+        lumped as well: every contact of a region carries the same current, and the anode's current leaves
+        from its edge towards the NWell edge, while the part of it that the anode injects straight down
+        under its contacts would bypass a SalBlock strip at that edge. The gains do not move with
+        temperature. Its gains, saturation currents, NWell sheet resistance, share, avalanche figures and
+        temperature coefficients are placeholders, so the figures show how the inserted NPN and the series
+        path trade holding current against holding voltage, not what silicon will do.""")
     return lines
 
 

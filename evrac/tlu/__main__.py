@@ -2,9 +2,10 @@ import json
 import sys
 
 from evrac import record, spice, tech
-from evrac.macromodel import scr
+from evrac.macromodel import common, scr, scr_map
 from evrac.tlu.report import PLOT, REPORT, plot, report, rows
-from evrac.tlu.study import (BENCH_OHMS, CLAMPS, FAULT_LABEL, GROUNDED_GATE, MACROMODEL_LABEL, ROOT, RUNS, SCR, SCR_LABEL,
+from evrac.tlu.study import (BENCH_OHMS, CLAMPS, FAULT_LABEL, GROUNDED_GATE, MACROMODEL_LABEL, ROOT, RUNS, SCR, SCR_BARE_LABEL,
+                             SCR_LABEL,
                              copy_path, fault_netlist, plot_pair, state_text, study, with_macromodel)
 
 
@@ -21,6 +22,9 @@ def main(argv):
     designs[MACROMODEL_LABEL] = with_macromodel(designs[GROUNDED_GATE][1], RUNS / "macromodel")
     designs[SCR_LABEL] = with_macromodel(designs[SCR][1], RUNS / "macromodel", cell=SCR, model=scr.MODEL,
                                          model_cell=scr.scr_hold.INSERTED, combined=f"{SCR}_esd")
+    bare = common.write_variant(RUNS / "bare_model", {"scr_series": 0}, scr.MODEL, scr.scr_hold.INSERTED)
+    designs[SCR_BARE_LABEL] = with_macromodel(designs[SCR][1], RUNS / "macromodel", cell=SCR, model=bare,
+                                              model_cell=scr.scr_hold.INSERTED, combined=f"{SCR}_esd_bare")
 
     # the run is named by the tree it started from
     run = record.run(typical=typical)
@@ -39,7 +43,8 @@ def main(argv):
 
     run.update({"plot": f"{latched['level']:+g} V through {BENCH_OHMS} ohm at {typical}",
                 "plot_ma": latched["imean"] * 1e3, "plot_na": clean["imean"] * 1e9})
-    REPORT.write_text(report(table, results, run, PLOT, scr.share_table(RUNS / "scr_hold")))
+    verdict = scr_map.verdict_text(scr_map.study(RUNS / "scr_map"))
+    REPORT.write_text(report(table, results, run, PLOT, scr.share_table(RUNS / "scr_hold"), verdict))
     (RUNS / "results.json").write_text(json.dumps(results, indent=1))
     print(f"wrote {REPORT.relative_to(ROOT)} and doc/{PLOT} from {len(results)} runs")
     return 0

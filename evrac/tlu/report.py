@@ -6,7 +6,7 @@ from evrac import rst, tech
 from evrac.macromodel import scr
 from evrac.tlu.bench import BENCH_OHMS, GRID_V, LEAST_CROSSINGS, MAX_STEP_NS, SETTLING_LIMIT_A, WINDOW_US, lowest
 from evrac.tlu.study import (CLAMPS, FAULT, FAULT_LABEL, FEEDBACK_CLAMP, GROUNDED_GATE, MACROMODEL_LABEL, ROOT, SCR,
-                             SCR_LABEL, groups)
+                             SCR_BARE_LABEL, SCR_LABEL, groups)
 
 REPORT = ROOT / "doc" / "tlu.rst"
 PLOT = "tlu_waves.png"
@@ -134,7 +134,7 @@ def feedback_levels_text(table, typical):
     return text
 
 
-def report(table, results, run, plot_name, shares):
+def report(table, results, run, plot_name, shares, verdict):
     runs = len(results)
     largest = max(abs(result["inom"]) for result in results) * 1e9
     typical = run["typical"]
@@ -228,10 +228,15 @@ def report(table, results, run, plot_name, shares):
         {peak_vdd(table, SCR, typical):.3g} V."""
     scr_model = f"""
         The rows below run the extracted cell with the two-transistor model of models/ev_scr_qn_dh_scr.lib
-        beside it, {scr.scr_hold.INSERTED} at the model's own share of the inserted NPN
-        (doc/macromodel.rst). They are a study of that model, never a pass mark.
-        {no_latch_text(table, SCR_LABEL, "so the model's SCR holds at the supply")} Its highest VDD at
-        R = {BENCH_OHMS} ohm and {typical} is {peak_vdd(table, SCR_LABEL, typical):.3g} V."""
+        beside it, {scr.scr_hold.INSERTED} at the model's own share of the inserted NPN, with the series
+        resistance of its drawn contacts, Activ and Metal1 (doc/macromodel.rst). They are a study of that
+        model, never a pass mark. {no_latch_text(table, SCR_LABEL, "so the model's SCR holds at the supply")}
+        Its highest VDD at R = {BENCH_OHMS} ohm and {typical} is {peak_vdd(table, SCR_LABEL, typical):.3g} V.
+        {verdict} make tlu runs the map of doc/macromodel.rst again for this verdict."""
+    scr_bare = f"""
+        The rows below run the same cell with the model's series path left out (scr_series = 0), the
+        model as it stood before. {no_latch_text(table, SCR_BARE_LABEL, "so the bare model's SCR holds at the supply")}
+        Its highest VDD at R = {BENCH_OHMS} ohm and {typical} is {peak_vdd(table, SCR_BARE_LABEL, typical):.3g} V."""
     share_words = f"""
         The next table gives the holding point of the plain SCR and of the model at each share of the
         cathode's electron current that the inserted N+ collects, from a DC current sweep to
@@ -280,6 +285,7 @@ def report(table, results, run, plot_name, shares):
     lines += rst.paragraph(macromodel_words) + table_lines(table, MACROMODEL_LABEL)
     lines += [SCR, "-" * len(SCR), ""] + rst.paragraph(scr_words) + table_lines(table, SCR)
     lines += rst.paragraph(scr_model) + table_lines(table, SCR_LABEL)
+    lines += rst.paragraph(scr_bare) + table_lines(table, SCR_BARE_LABEL)
     lines += rst.paragraph(share_words)
     lines += rst.table(("share", "trigger", "holding point", *(f"supply at {vdd:g} V" for vdd in scr.supplies())),
                        shares)

@@ -28,8 +28,10 @@ MACROMODEL = ggn.MODEL
 MACROMODEL_CELL = ggn.SUBCKT
 MACROMODEL_LABEL = f"{GROUNDED_GATE} with its NPN macromodel"
 
-# the SCR runs with its two-transistor model at the model's own share of the inserted NPN
+# the SCR runs with its two-transistor model at the model's own share of the inserted NPN, with its series
+# path and without it
 SCR_LABEL = f"{SCR} with its SCR macromodel"
+SCR_BARE_LABEL = f"{SCR} with its SCR macromodel without series resistance"
 
 
 def fault_netlist(runs=RUNS, patch=FAULT_PATCH, cell="ev_clamp_rc_dh"):

@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -6,7 +7,7 @@ from evrac import draw, tech
 from evrac.build import db, write_gds
 from evrac.handcheck import common
 from evrac.handcheck import macromodel as check
-from evrac.handcheck.macromodel import BALLAST_BAND, HOLD_BAND, ON_BAND, SCR_HOLD_BAND, WELL_BAND
+from evrac.handcheck.macromodel import BALLAST_BAND, HOLD_BAND, ON_BAND, SCR_HOLD_BAND, SERIES_BAND, WELL_BAND
 from evrac.macromodel import common as model_common
 from evrac.macromodel import ggn, scr
 
@@ -168,7 +169,9 @@ def test_sections(figures):
     assert "On-resistance of the ggn macromodel" in text and check.ratios(figures)[2].startswith("ggn on-resistance ratio = ")
     assert "Well and substrate resistance of the SCR macromodel" in text and "Holding current of the SCR macromodel" in text
     assert check.ratios(figures)[0].startswith("ggn ballast ratio = ")
-    assert [line.split(" = ")[0] for line in check.ratios(figures)[3:]] == ["scr substrate ratio", "scr well ratio", "scr hold ratio"]
+    assert "Series resistance of the SCR macromodel" in text
+    assert [line.split(" = ")[0] for line in check.ratios(figures)[3:]] == [
+        "scr substrate ratio", "scr well ratio", "scr series ratio", "scr inserted series ratio", "scr hold ratio"]
     assert check.CELLS == ()
 
 
@@ -241,6 +244,68 @@ def test_scr_region_that_is_no_rectangle(tmp_path):
     shapes = HALF + mirrored(HALF) + FRAME + [("Activ", 2.0, 3.3, 3.0, 3.5)]
     with pytest.raises(tech.EvracError, match=r"^gds: the anode at 1.24, 1.79 um in .* is not a rectangle, allowed: "):
         check.scr_regions(layout_of(tmp_path, shapes))
+
+
+# the SCR's series path
+
+# one contact on the cathode, the inserted N+ and the anode of HALF
+CONTACTS = {"cathode": ("Cont", 2.0, 0.43, 2.16, 0.59), "inserted": ("Cont", 2.0, 0.94, 2.16, 1.1),
+            "anode": ("Cont", 2.0, 1.955, 2.16, 2.115)}
+
+
+def test_series_against_the_model(figures):
+    series = figures["scr"]["series"]
+    assert SERIES_BAND[0] <= series["rails_ratio"] <= SERIES_BAND[1]
+    assert SERIES_BAND[0] <= series["inserted_ratio"] <= SERIES_BAND[1]
+    for path in series["paths"]:
+        for kind in check.JUNCTIONS:
+            assert path[kind]["contacts"] == SCR_TABLE[f"scr_{kind}_contacts"]
+            assert path[kind]["reach"] == pytest.approx(SCR_TABLE[f"scr_{kind}_reach"])
+            assert path[kind]["metal"] == pytest.approx(SCR_TABLE[f"scr_{kind}_metal"])
+
+
+@pytest.mark.parametrize("kinds, quantity", [(("anode", "cathode"), "SCR anode and cathode series resistance"),
+                                             (("inserted",), "SCR inserted N+ series resistance")])
+def test_series_of_one_half_is_caught(figures, kinds, quantity):
+    series = figures["scr"]["series"]
+    one = check.hand_scr_series(series["paths"][:1], series["contact"], series["salicide_sheet"], series["metal1_sheet"])
+    with pytest.raises(tech.EvracError, match=rf"^ratio: 0.500 of simulated to hand {re.escape(quantity)}, allowed: 0.98 to 1.02$"):
+        common.compare(sum(series["model"][kind] for kind in kinds), sum(one[kind] for kind in kinds), quantity, "ohm",
+                       SERIES_BAND)
+
+
+def test_series_paths_of_known_shapes(tmp_path):
+    contacts = list(CONTACTS.values())
+    halves = check.scr_regions(layout_of(tmp_path, HALF + contacts + mirrored(HALF + contacts) + FRAME))
+    expected = {"anode": (1, 0.165, 1.525, 9.49), "cathode": (1, 0.11, 0.29, 9.49), "inserted": (1, 0.11, 2.54, 9.49)}
+    for half in halves:
+        for kind, path in check.scr_series_paths(half, 0.44).items():
+            assert (path["contacts"], path["reach"], path["metal"], path["width"]) == pytest.approx(expected[kind])
+
+
+@pytest.mark.parametrize("kind", ["anode", "cathode", "inserted"])
+def test_series_of_a_region_without_contacts(tmp_path, kind):
+    lower = [shape for name, shape in CONTACTS.items() if name != kind]
+    path = layout_of(tmp_path, HALF + lower + mirrored(HALF + list(CONTACTS.values())) + FRAME)
+    message = (rf"^gds: the {kind} of the lower half in .* holds no contact, "
+               r"allowed: at least one Cont on each anode, cathode and inserted N\+$")
+    with pytest.raises(tech.EvracError, match=message):
+        check.scr_series_paths(check.scr_regions(path)[0], 0.44, path)
+
+
+@pytest.mark.parametrize("changes, message", [({"contact": 0.0}, r"^model: scr_contact = 0, allowed: above 0$"),
+                                              ({"rail_width": 4.0}, r"^rail_width: 4.0 um, allowed: above 0 and below the 3.78 um ")])
+def test_series_of_bad_figures(scr_gds, changes, message):
+    half = check.scr_regions(scr_gds)[0]
+    with pytest.raises(tech.EvracError, match=message):
+        paths = [check.scr_series_paths(half, changes.get("rail_width", 0.44), scr_gds)]
+        check.hand_scr_series(paths, changes.get("contact", 17.0), 7.0, 0.11)
+
+
+def test_series_of_a_missing_gds(tmp_path):
+    with pytest.raises(tech.EvracError, match=r"^gds: .* is missing, allowed: the built cell \(klayout -zz .*cell=ev_scr_qn_dh\)$"):
+        check.scr_run(tmp_path / "runs", tmp_path / "none.gds")
+    assert not (tmp_path / "runs").exists()
 
 
 # the SCR's holding current

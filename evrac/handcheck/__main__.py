@@ -17,9 +17,9 @@ INTRO = """
     ev_clamp_rc_dh, on its planted feedback fault and on ev_clamp_fb_dh, the bench's merge of parallel
     fingers, and its mean reading of the supply current against the read at 50 us. Three more check the NPN macromodel of the grounded-gate clamp ev_clamp_ggn_dh, its drain
     ballast against the drawn SalBlock, and its holding current and on-resistance against hand
-    calculations. The last two check the two-transistor model of the SCR ev_scr_qn_dh, its well and
-    substrate resistances against the drawn layout and its holding current against a hand estimate from
-    its own resistances and gains. Each check sets
+    calculations. The last three check the two-transistor model of the SCR ev_scr_qn_dh, its well and
+    substrate resistances and its series path against the drawn layout and its holding current against a
+    hand estimate from its own resistances and gains. Each check sets
     a figure of an extracted Evrac cell or of the macromodel against a hand calculation from the drawn
     layout and the kit's own parameters, or against a second simulation. These tables were written on {date} by
     python3 -m evrac.handcheck at commit {commit}, which make handcheck runs after the cells and signoff's spec run. It

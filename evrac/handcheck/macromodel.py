@@ -1,7 +1,7 @@
 import math
 from pathlib import Path
 
-from evrac import draw, rst, spice, tech
+from evrac import draw, rst, spice, tech, template
 from evrac.handcheck.common import ROOT, RUNS, band, compare, read_gds, shown
 from evrac.macromodel import common, ggn, scr
 
@@ -28,8 +28,9 @@ SWEEP_STEPS = 2000
 ON_BAND = (0.9, 1.1)
 ON_POINTS = 200
 
-# kT/q at ngspice's default 27 C
-THERMAL_V = 1.380649e-23 * 300.15 / 1.602176634e-19
+# ngspice's nominal temperature, where the models' saturation currents hold as written, and kT/q there
+NOMINAL_C = 27.0
+THERMAL_V = 1.380649e-23 * (NOMINAL_C + 273.15) / 1.602176634e-19
 
 # the same sheet resistances and distances, so only a wrong count of halves or squares moves it
 WELL_BAND = (0.98, 1.02)
@@ -44,6 +45,12 @@ SCR_BASE_STEP_V = 0.5e-3
 SCR_RISE_V = 0.05
 NEWTON_STEPS = 60
 NEWTON_LIMIT_V = 0.02
+
+# the same counts, lengths and sheets as the model, so only a missed half, contact or length moves it
+SERIES_BAND = (0.98, 1.02)
+
+# the junction edge of each region in the lower half, and the rail its Metal1 runs to
+JUNCTIONS = {"anode": ("low", "VDD"), "cathode": ("high", "VSS"), "inserted": ("low", "VDD")}
 
 
 def salblock_strips(gds=GDS, cell=CELL):
@@ -160,7 +167,8 @@ def boxes(region, layout, what, gds):
 
 
 def scr_regions(gds=SCR_GDS, cell=SCR_CELL):
-    """Each half's ptap1 strip, cathode and anode and the shared well tie, mirrored into the lower half's coordinates."""
+    """Each half's ptap1 strip, cathode, inserted N+, anode and contacts and the shared well tie, mirrored into the
+    lower half's coordinates."""
     layout, top = read_gds(gds, cell)
     activ, psd, nwell, poly = (draw.region(top, name) for name in ("Activ", "pSD", "NWell", "GatPoly"))
     ties = boxes((activ - psd) & nwell, layout, "well tie", gds)
@@ -170,20 +178,24 @@ def scr_regions(gds=SCR_GDS, cell=SCR_CELL):
     axis = (tie[1] + tie[3]) / 2
     kinds = {"ptap1": (activ & psd) - nwell, "anode": activ & psd & nwell, "n_plus": activ - psd - nwell - poly}
     found = {kind: boxes(region, layout, kind, gds) for kind, region in kinds.items()}
+    contacts = boxes(draw.region(top, "Cont"), layout, "contact", gds)
     halves = []
     for side in (-1, 1):
         def mirrored(box):
             return box if side < 0 else (box[0], 2 * axis - box[3], box[2], 2 * axis - box[1])
 
-        mine = {kind: sorted(mirrored(box) for box in shapes if side * ((box[1] + box[3]) / 2 - axis) > 0)
-                for kind, shapes in found.items()}
+        def own(shapes):
+            return sorted(mirrored(box) for box in shapes if side * ((box[1] + box[3]) / 2 - axis) > 0)
+
+        mine = {kind: own(shapes) for kind, shapes in found.items()}
         counts = {kind: len(shapes) for kind, shapes in mine.items()}
+        where = "lower" if side < 0 else "upper"
         if counts != {"ptap1": 1, "anode": 1, "n_plus": 2}:
-            where = "lower" if side < 0 else "upper"
             raise tech.EvracError(f"gds: the {where} half of {cell} in {gds} holds {counts}, allowed: one ptap1 strip, one "
                                   "anode and two N+ regions beside the dummy gate")
-        cathode = min(mine["n_plus"], key=lambda box: box[1])
-        halves.append({"ptap1": mine["ptap1"][0], "cathode": cathode, "anode": mine["anode"][0], "tie": tie})
+        cathode, inserted = sorted(mine["n_plus"], key=lambda box: box[1])
+        halves.append({"half": where, "ptap1": mine["ptap1"][0], "cathode": cathode, "inserted": inserted,
+                       "anode": mine["anode"][0], "tie": tie, "contacts": own(contacts)})
     return halves
 
 
@@ -199,6 +211,41 @@ def hand_scr_resistances(halves, pwell_sheet, nwell_sheet):
     squares = [scr_squares(half) for half in halves]
     return (parallel(*(pwell_sheet * substrate for substrate, _ in squares)),
             parallel(*(nwell_sheet * well for _, well in squares)))
+
+
+def scr_series_paths(half, rail_width, gds=SCR_GDS):
+    """Contacts, salicided Activ from the nearest contact edge to the junction, and Metal1 from the middle of the
+    contact rows to the rail's edge, of the anode, cathode and inserted N+ of one half, lengths in um."""
+
+    # the rails lie centred over the tap strips
+    vss, vdd = (half["ptap1"][1] + half["ptap1"][3]) / 2, (half["tie"][1] + half["tie"][3]) / 2
+    if not (isinstance(rail_width, (int, float)) and 0 < rail_width < vdd - vss):
+        raise tech.EvracError(f"rail_width: {rail_width!r} um, allowed: above 0 and below the {vdd - vss:g} um between the rails")
+    edges = {"VSS": vss + rail_width / 2, "VDD": vdd - rail_width / 2}
+    paths = {}
+    for kind, (junction, rail) in JUNCTIONS.items():
+        region = half[kind]
+        contacts = [box for box in half["contacts"] if region[0] <= box[0] and box[2] <= region[2]
+                    and region[1] <= box[1] and box[3] <= region[3]]
+        if not contacts:
+            raise tech.EvracError(f"gds: the {kind} of the {half['half']} half in {gds} holds no contact, allowed: at least one "
+                                  "Cont on each anode, cathode and inserted N+")
+        low, high = min(box[1] for box in contacts), max(box[3] for box in contacts)
+        paths[kind] = {"contacts": len(contacts), "reach": low - region[1] if junction == "low" else region[3] - high,
+                       "metal": abs(edges[rail] - (low + high) / 2), "width": region[2] - region[0]}
+    return paths
+
+
+def hand_scr_series(paths, contact, salicide_sheet, metal1_sheet):
+    """Series resistance of each region, its contacts, salicided Activ and Metal1 in series and all halves in
+    parallel, in ohm, from scr_series_paths() of each half."""
+    for name, number in (("scr_contact", contact), ("scr_salicide_sheet", salicide_sheet), ("scr_metal1_sheet", metal1_sheet)):
+        if not number > 0:
+            raise tech.EvracError(f"model: {name} = {number:g}, allowed: above 0")
+    return {kind: parallel(*(contact / half[kind]["contacts"] + (salicide_sheet * half[kind]["reach"]
+                                                                 + metal1_sheet * half[kind]["metal"]) / half[kind]["width"]
+                             for half in paths))
+            for kind in JUNCTIONS}
 
 
 def scr_device(table):
@@ -297,9 +344,26 @@ def scr_run(folder, gds=SCR_GDS, model=scr.MODEL):
              "substrate_ratio": compare(elements["substrate"], hand_substrate, "substrate resistance", "ohm", WELL_BAND),
              "well_ratio": compare(elements["well"], hand_well, "NWell resistance", "ohm", WELL_BAND)}
 
-    # holding point of the plain SCR
+    # series path
+    rail_width = template.frame_figures()["rail_width"]
+    paths = [scr_series_paths(half, rail_width, gds) for half in halves]
+    sheets = {name: scr.value(table, f"scr_{name}") for name in ("contact", "salicide_sheet", "metal1_sheet")}
+    hand = hand_scr_series(paths, sheets["contact"], sheets["salicide_sheet"], sheets["metal1_sheet"])
+    rails = elements["anode_series"] + elements["cathode_series"]
+    metal = sum(parallel(*(sheets["metal1_sheet"] * path[kind]["metal"] / path[kind]["width"] for path in paths))
+                for kind in ("anode", "cathode"))
+    series = {"gds": shown(gds), "halves": [half["half"] for half in halves], "paths": paths, "rail_width": rail_width,
+              **sheets, "hand": hand, "model": {kind: elements[f"{kind}_series"] for kind in JUNCTIONS},
+              "metal_share": metal / (hand["anode"] + hand["cathode"]),
+              "rails_ratio": compare(rails, hand["anode"] + hand["cathode"], "SCR anode and cathode series resistance", "ohm",
+                                     SERIES_BAND),
+              "inserted_ratio": compare(elements["inserted_series"], hand["inserted"], "SCR inserted N+ series resistance", "ohm",
+                                        SERIES_BAND)}
+
+    # holding point of the plain SCR, without its series path, at the hand curve's temperature
     hand_current, hand_voltage = hand_scr_hold(table)
-    found = scr.scr_hold.figures(scr.scr_hold.run(Path(folder) / "scr_hold", model))
+    bare = common.write_variant(Path(folder) / "scr_hold", {"scr_series": 0}, model, scr.scr_hold.PLAIN)
+    found = scr.scr_hold.figures(scr.scr_hold.run(Path(folder) / "scr_hold", bare, temp=NOMINAL_C))
     if not found["latched"]:
         raise tech.EvracError(f"plain SCR: {scr.scr_hold.text(found)}, allowed: a model that latches")
     device = scr_device(table)
@@ -308,7 +372,7 @@ def scr_run(folder, gds=SCR_GDS, model=scr.MODEL):
     hold = {**{name: device[name] for name in ("well_ohm", "substrate_ohm", "npn_beta", "pnp_beta")}, "resistances": resistances,
             "hand_a": hand_current, "hand_v": hand_voltage, "simulated_a": found["hold_a"], "simulated_v": found["hold_v"],
             "ratio": compare(found["hold_a"], hand_current, "SCR holding current", "A", SCR_HOLD_BAND)}
-    return {"wells": wells, "hold": hold}
+    return {"wells": wells, "series": series, "hold": hold}
 
 
 def run(folder=RUNS, gds=GDS, model=ggn.MODEL, scr_gds=SCR_GDS, scr_model=scr.MODEL):
@@ -436,6 +500,41 @@ def scr_well_section(figures):
     return rst.section("Well and substrate resistance of the SCR macromodel", text, ("figure", "value"), rows)
 
 
+def scr_series_section(figures):
+    names = {"anode": "anode", "cathode": "cathode", "inserted": "inserted N+"}
+    text = f"""
+        The SCR macromodel puts a series resistance between each rail and the anode, the cathode and the
+        inserted N+, with both halves of the cell in parallel. The hand figures count the Cont shapes of
+        {figures['gds']} on each of these regions, half by half, with the regions found as in the section
+        above. Each contact takes RCM1NSD or RCM1PSD of {figures['contact']:g} ohm (SG13G2 Process
+        Specifications, section 2.14). The salicided Activ runs from the nearest contact edge to the
+        junction, which is the anode's edge towards the NWell edge and the dummy-gate edge of the cathode and
+        of the inserted N+, at the model's assumed {figures['salicide_sheet']:g} ohm per square. The cell draws
+        no SalBlock. The Metal1 runs from the middle of the contact rows to the edge of the rail, VSS for the
+        cathode and VDD for the others, with each rail {figures['rail_width']:g} um wide and centred over its
+        tap strip, at RSMET1 of {figures['metal1_sheet']:g} ohm per square (section
+        2.13). Both lengths are divided by the region's length along the rail. The simulated figures are the
+        series resistors as ngspice evaluates the model's parameters. A half or a region's contacts missed,
+        or a factor of 2 in the contact count or in the salicided length, falls outside the band. The Metal1
+        of the anode and the cathode is {figures['metal_share'] * 100:.1f} % of their sum, so a factor of 2 there is
+        not caught."""
+    rows = []
+    for kind, name in names.items():
+        for half, path in zip(figures["halves"], figures["paths"]):
+            rows.append((f"{name}, {half} half",
+                         f"{path[kind]['contacts']} contacts, {path[kind]['reach']:.3f} um of Activ, "
+                         f"{path[kind]['metal']:.3f} um of Metal1 over {path[kind]['width']:.2f} um"))
+        rows.append((f"{name}, hand and model", f"{figures['hand'][kind]:.4g} ohm, {figures['model'][kind]:.4g} ohm"))
+    rows += [
+        ("anode and cathode in series, hand and model", f"{figures['hand']['anode'] + figures['hand']['cathode']:.4g} ohm, "
+                                                        f"{figures['model']['anode'] + figures['model']['cathode']:.4g} ohm"),
+        ("ratio of anode and cathode, model to hand", f"{figures['rails_ratio']:.4f}"),
+        ("ratio of inserted N+, model to hand", f"{figures['inserted_ratio']:.4f}"),
+        ("band", band(SERIES_BAND)),
+    ]
+    return rst.section("Series resistance of the SCR macromodel", text, ("figure", "value"), rows)
+
+
 def scr_hold_section(figures):
     text = f"""
         The hand figure of the holding current of the plain SCR (ev_scr_qn_dh_scr) is calculated in Python from the
@@ -443,13 +542,15 @@ def scr_hold_section(figures):
         far less than the current when both resistances are halved or doubled and so could not catch a
         factor of 2 (design review, finding 14, and the hand rows below). Each transistor carries the transport
         currents of ngspice's model without its extras, Ic = IS (e^(Vbe/Vt) - e^(Vbc/Vt)) - IS / beta_r
-        (e^(Vbc/Vt) - 1) and Ib = IS / beta (e^(Vbe/Vt) - 1) + IS / beta_r (e^(Vbc/Vt) - 1), at 27 C. For each
-        base voltage of the NPN, stepped down by {SCR_BASE_STEP_V * 1e3:g} mV from {SCR_BASE_TOP_V:g} V, Newton
-        steps solve the currents at the NWell and the substrate for the NWell and anode voltages. The holding
-        point is the least anode voltage on that curve. The simulated figure is the scr_hold bench's holding
-        point on the plain SCR. A factor of 2 in either resistance or in either gain moves the holding current
-        by 4 % or more, outside the band, while a factor of 2 in a saturation current or a reverse gain moves it
-        by 1 % or less and is not caught."""
+        (e^(Vbc/Vt) - 1) and Ib = IS / beta (e^(Vbe/Vt) - 1) + IS / beta_r (e^(Vbc/Vt) - 1), at {NOMINAL_C:g} C.
+        For each base voltage of the NPN, stepped down by {SCR_BASE_STEP_V * 1e3:g} mV from {SCR_BASE_TOP_V:g} V,
+        Newton steps solve the currents at the NWell and the substrate for the NWell and anode voltages. The
+        holding point is the least anode voltage on that curve. The simulated figure is the scr_hold bench's
+        holding point on the plain SCR, run on a copy of the model with scr_series = 0, so without the series
+        path that the hand curve leaves out, and at {NOMINAL_C:g} C, ngspice's nominal temperature, where the
+        model's saturation currents hold as written. A factor of 2 in either resistance or in either gain moves
+        the holding current by 4 % or more, outside the band, while a factor of 2 in a saturation current or a
+        reverse gain moves it by 1 % or less and is not caught."""
     rows = [
         ("NWell and substrate resistance", f"{figures['well_ohm']:.4g} ohm, {figures['substrate_ohm']:.4g} ohm"),
         ("NPN and PNP gain", f"{figures['npn_beta']:g}, {figures['pnp_beta']:g}"),
@@ -465,7 +566,8 @@ def scr_hold_section(figures):
 
 def sections(figures):
     return (ballast_section(figures["ballast"]) + hold_section(figures["hold"]) + on_section(figures["on"])
-            + scr_well_section(figures["scr"]["wells"]) + scr_hold_section(figures["scr"]["hold"]))
+            + scr_well_section(figures["scr"]["wells"]) + scr_series_section(figures["scr"]["series"])
+            + scr_hold_section(figures["scr"]["hold"]))
 
 
 def ratios(figures):
@@ -473,4 +575,5 @@ def ratios(figures):
     return [f"ggn ballast ratio = {figures['ballast']['ratio']:.4f}", f"ggn hold ratio = {figures['hold']['ratio']:.4f}",
             f"ggn on-resistance ratio = {figures['on']['ratio']:.4f}",
             f"scr substrate ratio = {scr['wells']['substrate_ratio']:.4f}", f"scr well ratio = {scr['wells']['well_ratio']:.4f}",
-            f"scr hold ratio = {scr['hold']['ratio']:.4f}"]
+            f"scr series ratio = {scr['series']['rails_ratio']:.4f}",
+            f"scr inserted series ratio = {scr['series']['inserted_ratio']:.4f}", f"scr hold ratio = {scr['hold']['ratio']:.4f}"]

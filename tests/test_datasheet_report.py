@@ -48,6 +48,7 @@ def report_data():
         "grounded_size": (60.0, 7.56), "grounded_salblock": 3.0,
         "grounded_devices": [("XMclamp", "sg13_lv_nmos", "w 52.8 um, l 0.13 um, 24 fingers")],
         "scr_size": (11.52, 7.56), "scr_devices": [("XMdummy", "sg13_lv_nmos", "w 18.98 um, l 0.13 um, 2 fingers")],
+        "scr_verdict": "By its macromodel no drawable layout of ev_scr_qn_dh is both latch-free and clamps 1.3 A at or below 2 V.",
         "window": {corner: {rise: {"ev_clamp_rc_dh": 20.0 - rise / 10 - index, "ev_clamp_rc_dh_x2": 30.0,
                                    "ev_clamp_fb_dh": 26.0 if rise < 300 else 0.01}
                             for rise in (1, 3, 10, 30, 100, 300)} for index, corner in enumerate(corners)},
@@ -180,6 +181,8 @@ def test_grounded_gate_figures_stand_in_their_corner_columns():
     assert "24 sites of ev_dh_site" in text and "\nev_scr_qn_dh\n------------\n" in text
     assert "ev_clamp_ggn_dh" in text and "125 sites of ev_dh_site" in text
     assert "Every drain finger carries 3 um of SalBlock" in " ".join(text.split())
+    scr = text[text.index("\nev_scr_qn_dh\n"):]
+    assert "no drawable layout of ev_scr_qn_dh is both latch-free and clamps 1.3 A" in " ".join(scr.split())
 
 
 def test_grounded_gate_without_a_figure_fails(monkeypatch, tmp_path):

@@ -44,6 +44,8 @@ def test_scr_npn_is_the_ggn_npn():
 def test_scr_kit_figures():
     assert SCR_TABLE["scr_n_junction_cap"] == pytest.approx(0.95e-15) and SCR_TABLE["scr_p_junction_cap"] == pytest.approx(0.85e-15)
     assert SCR_TABLE["scr_pwell_sheet"] == 3000
+    assert (SCR_TABLE["scr_contact"], SCR_TABLE["scr_n_sheet"], SCR_TABLE["scr_p_sheet"]) == (17, 67, 79)
+    assert (SCR_TABLE["scr_metal1_sheet"], SCR_TABLE["scr_metal1_tc"]) == (pytest.approx(0.11), pytest.approx(3.4e-3))
 
 
 def test_every_scr_parameter_has_its_source():
@@ -166,9 +168,10 @@ def test_latch_bound_of_a_model_that_never_latches(tmp_path):
 
 
 def scr_figures(result):
-    keys = [("model", 1.0, "plain"), ("model", 1.0, "default")]
+    keys = [("model", 1.0, "plain"), ("model", 1.0, "default"), ("model", 1.0, "hot")]
     keys += [("model", 1.0, share) for share in scr.scr_hold.SHARES]
-    keys += [(name, factor, case) for name in scr.ASSUMED for factor in common.FACTORS for case in ("plain", "default")]
+    keys += [(name, factor, case) for name in scr.ASSUMED for factor in common.FACTORS for case in ("plain", "default", "hot")]
+    keys += [(scr.SHARE_ROOM, factor, case) for factor in common.FACTORS for case in ("default", "hot")]
     results = dict.fromkeys(keys, result)
     shares = {share: (result if share < 0.9 else NO_LATCH) for share in scr.scr_hold.SHARES}
     results.update({("model", 1.0, share): found for share, found in shares.items()})
@@ -176,7 +179,8 @@ def scr_figures(result):
     well, substrate = scr.resistances(SCR_TABLE)
     return {"params": SCR_TABLE, "results": results, "shares": shares, "bound": {"bracket": (0.85, 0.9), "found": True},
             "elements": {"well": well, "substrate": substrate, "inserted_area": SCR_SHARE * length,
-                         "npn_area": (1 - SCR_SHARE) * length}}
+                         "npn_area": (1 - SCR_SHARE) * length, "anode_series": 0.143, "cathode_series": 0.346,
+                         "inserted_series": 0.359, "anode_tc": 3.06e-3, "cathode_tc": 3.02e-3, "inserted_tc": 3.05e-3}}
 
 
 def test_scr_report_from_one_result(drawn_points):
@@ -189,14 +193,14 @@ def test_scr_report_from_one_result(drawn_points):
     assert "moves its holding current far more than its holding voltage (design review, finding 12)" in words
     assert "lies between 0.85 and 0.9 (6 bisection steps" in words and "nBuLay" in words
     assert "0.857, the model's own" in text and "scr_breakdown_current x 2" in text
+    assert "1 - share x 0.5" in text and "to 0.929 and 0.714" in words and "Ranode is 0.143 ohm" in words
     assert not re.search(r"\w-$", text, re.M)
 
 
 def test_changes_that_turn_the_verdict():
     results = {("model", 1.0, "default"): hold(1.0, 0.15)}
-    for name in scr.ASSUMED:
-        for factor in common.FACTORS:
-            results[(name, factor, "default")] = hold(1.0, 0.25 if (name, factor) == ("scr_pnp_beta", 0.5) else 0.15)
+    for name, factor in scr.changes():
+        results[(name, factor, "default")] = hold(1.0, 0.25 if (name, factor) == ("scr_pnp_beta", 0.5) else 0.15)
     assert scr.turning({"results": results}, 1.2) == ["scr_pnp_beta x 0.5"]
     assert common.listing(["a x 2", "b x 0.5", "c x 2"]) == "a x 2, b x 0.5 or c x 2"
 

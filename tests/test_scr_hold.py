@@ -229,3 +229,27 @@ def test_command_refuses_two_arguments():
     run = subprocess.run([sys.executable, str(SCRIPT), "a.lib", "b.lib"], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert run.returncode == 1
     assert run.stderr.strip() == "error: arguments: a.lib b.lib, allowed: none, or MODEL"
+
+
+@pytest.mark.parametrize("temp", [-55.1, 150.1, "25", None, float("nan")])
+def test_temperature_refused(temp, tmp_path):
+    with pytest.raises(tech.EvracError, match=r"^temp: .* C, allowed: -55 to 150 C$"):
+        scr_hold.run(tmp_path / "run", scr_hold.MODEL, scr_hold.INSERTED, temp=temp)
+    assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("temp", [-55.0, 25.0, 125, 150.0])
+def test_temperature_at_its_limits_reaches_the_deck(temp):
+    assert f"\n.temp {temp:g}\n" in scr_hold.deck(scr_hold.MODEL, scr_hold.INSERTED, temp=temp)
+
+
+def test_deck_runs_at_25_c_unless_told():
+    assert "\n.temp 25\n" in scr_hold.deck(scr_hold.MODEL, scr_hold.INSERTED)
+
+
+def test_hot_sweep_holds_lower(tmp_path):
+    cold = scr_hold.figures(scr_hold.run(tmp_path / "cold", scr_hold.MODEL, scr_hold.INSERTED, temp=25.0))
+    hot = scr_hold.figures(scr_hold.run(tmp_path / "hot", scr_hold.MODEL, scr_hold.INSERTED, temp=125.0))
+    assert cold["latched"] and hot["latched"]
+    # V_EB falls by about 2 mV/K, so 100 K lowers the holding voltage by tens of mV, never by half
+    assert 0.02 < cold["hold_v"] - hot["hold_v"] < 0.3

@@ -202,3 +202,15 @@ def test_command_refuses_one_argument():
     run = subprocess.run([sys.executable, str(SCRIPT), "model.lib"], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert run.returncode == 1
     assert run.stderr.strip() == "error: arguments: model.lib, allowed: none, or MODEL SUBCKT"
+
+
+@pytest.mark.parametrize("temp", [-55.1, 150.1, "25", float("nan")])
+def test_temperature_refused(temp, tmp_path):
+    with pytest.raises(tech.EvracError, match=r"^temp: .* C, allowed: none, ngspice's nominal 27 C, or -55 to 150 C$"):
+        tlp.run(tmp_path / "run", values=[0.1], temp=temp)
+    assert not (tmp_path / "run").exists()
+
+
+def test_temperature_only_where_given():
+    assert ".temp" not in tlp.deck(tlp.MODEL, tlp.SUBCKT, [0.1])
+    assert "\n.temp 125\n" in tlp.deck(tlp.MODEL, tlp.SUBCKT, [0.1], temp=125.0)

@@ -11,6 +11,7 @@ from evrac.datasheet.figures import (CLAMPS, GROUNDED, GROUNDED_ROWS, PAD, PAD_F
 from evrac.datasheet.report import DOC, LEF, PLOT_SPANS, PLOTS, WINDOW_PLOT, report
 from evrac.datasheet.waves import PLOT_WINDOW_S, agree, on_state, plot, unpowered, waveforms
 from evrac.handcheck.trigger import check_tau
+from evrac.macromodel import scr_map
 
 
 def arguments(argv):
@@ -46,6 +47,7 @@ def main(argv=()):
     data["grounded_size"] = lef.macro_size(LEF, GROUNDED)
     data["scr_size"] = lef.macro_size(LEF, SCR)
     data["scr_devices"] = schematic_devices(ROOT / "cells" / f"{SCR}.spice", SCR)
+    data["scr_verdict"] = scr_map.verdict_text(scr_map.study(SCRATCH / "scr_map"))
     data["grounded_salblock"] = ev_clamp_ggn_dh.ballast()["salblock_length"]
     data["grounded_devices"] = schematic_devices(ROOT / "cells" / f"{GROUNDED}.spice", GROUNDED)
     data["target_ma"] = x2_target()

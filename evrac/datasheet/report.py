@@ -156,8 +156,8 @@ def grounded_section(devices, size, salblock):
     ], devices, size)
 
 
-def scr_section(devices, size):
-    """ev_scr_qn_dh, whose SCR is parasitic and whose only device is its dummy gate."""
+def scr_section(devices, size, verdict):
+    """ev_scr_qn_dh, whose SCR is parasitic and whose only device is its dummy gate, with its macromodel's verdict."""
     return device_section(SCR, [
         "ev_scr_qn_dh is the SCR with an inserted NPN of the letter (A Latchup-Immune and Robust SCR Device for "
         "ESD Protection, section II). In each half the NWell holds the P+ anode, and the VDD rail's ntap1 strip "
@@ -167,6 +167,7 @@ def scr_section(devices, size):
         "weakens the SCR's regenerative loop.",
         "The SCR is parasitic and is not extracted. The kit's LVS sees only the dummy gate, as an sg13_lv_nmos "
         "with its drain on VDD and its gate, source and bulk on VSS, one in each half.",
+        f"{verdict} The map of layouts behind this is in doc/macromodel.rst, and this datasheet's run repeats it.",
     ], devices, size)
 
 
@@ -306,7 +307,7 @@ def report(data):
         f"the edge at 20 us, and over {PLOT_SPANS[X2] * 1e9:.0f} ns for {X2}, so that its release is seen. The plot of "
         "the feedback clamp shows how long its feedback holds it on.")
     lines += grounded_section(data["grounded_devices"], data["grounded_size"], data["grounded_salblock"])
-    lines += scr_section(data["scr_devices"], data["scr_size"])
+    lines += scr_section(data["scr_devices"], data["scr_size"], data["scr_verdict"])
     lines += untriggered_table(data["untriggered"], corners)
     lines += ["Limits", "------", ""]
     lines += rst.paragraph(

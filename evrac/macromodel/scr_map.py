@@ -83,6 +83,19 @@ def choose(points, ceiling=CEILING_V):
             "free": [one for one in drawable if one["free"]]}
 
 
+def dc_at(found, amps):
+    """The on-branch voltage of a DC sweep at amps, read between its points on the way down."""
+    branch = found["branch"] if found["latched"] else []
+    above = [one for one in branch if one["i"] >= amps]
+    below = [one for one in branch if one["i"] <= amps]
+    if not above or not below:
+        raise tech.EvracError(f"branch: no on-branch around {amps:g} A, allowed: a latch whose branch spans it")
+    high, low = min(above, key=lambda one: one["i"]), max(below, key=lambda one: one["i"])
+    if high["i"] == low["i"]:
+        return low["v"]
+    return low["v"] + (high["v"] - low["v"]) * (amps - low["i"]) / (high["i"] - low["i"])
+
+
 def ballast_words(layout):
     _, anode, cathode = layout
     if anode:
@@ -161,6 +174,10 @@ def sections(map_figures):
     lines += rst.table(("inserted N+ widened, share", "SalBlock ballast", "series (ohm)", f"least V, {scr.TEMPS_C[0]:g} C",
                         f"least V, {hot:g} C", f"at {scr.LATCH_FREE_V:g} V", *(f"V at {amps:g} A" for amps in PULSES_A)),
                        rows(map_figures))
+    lines += rst.paragraph(f"""
+        As a second simulation of the pulses' read, the DC sweep of the drawn layout at
+        {scr.TEMPS_C[0]:g} C reads {dc_at(drawn['sweeps'][0], top):.3f} V on its on-branch at {top:g} A, against
+        {drawn['pulses'][top]:.3f} V from the {top:g} A pulse.""")
     lines += [f".. image:: {PLOT}", "   :width: 90%", ""]
     lines += rst.paragraph(f"""
         The plot sets the least on-branch voltage of each drawable layout, the lower of both temperatures,

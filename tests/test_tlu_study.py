@@ -474,3 +474,11 @@ def test_report_of_the_scr_gives_its_shares_against_the_supply(tmp_path, monkeyp
 def test_study_command_takes_no_arguments():
     with pytest.raises(tech.EvracError, match=r"^arguments: bench, allowed: none$"):
         tlu_main.main(["bench"])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_corner_text_counts_the_latched_rows_of_each_corner(order):
+    rows = [{"label": "scr", "corner": corner, "grid": grid} for corner, grid in
+            (("typ", None), ("typ", None), ("slow", 500.0), ("slow", None), ("slow", -200.0))][::order]
+    words = tlu_report.corner_text(rows + [{"label": "other", "corner": "typ", "grid": 3.0}], "scr")
+    assert "0 of its 2 rows at typ" in words and "2 of its 3 rows at slow" in words

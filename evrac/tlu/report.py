@@ -95,6 +95,17 @@ def no_latch_text(table, label, cause="so its netlist must be checked for a feed
     return " ".join(words)
 
 
+def corner_text(table, label):
+    """How many rows latched at each corner, in the corners' order in the table."""
+    corners = list(dict.fromkeys(row["corner"] for row in table if row["label"] == label))
+    words = []
+    for corner in corners:
+        mine = [row for row in table if row["label"] == label and row["corner"] == corner]
+        latched = sum(1 for row in mine if row["grid"] is not None)
+        words.append(f"{latched} of its {len(mine)} rows at {corner}")
+    return f"A latch shows in {' and '.join(words)}."
+
+
 def peak_vdd(table, label, corner, ohms=BENCH_OHMS):
     return max(find_row(table, label, corner, ohms, polarity)["vddmax"] for polarity in "+-")
 
@@ -231,11 +242,13 @@ def report(table, results, run, plot_name, shares, verdict):
         beside it, {scr.scr_hold.INSERTED} at the model's own share of the inserted NPN, with the series
         resistance of its drawn contacts, Activ and Metal1 (doc/macromodel.rst). They are a study of that
         model, never a pass mark. {no_latch_text(table, SCR_LABEL, "so the model's SCR holds at the supply")}
-        Its highest VDD at R = {BENCH_OHMS} ohm and {typical} is {peak_vdd(table, SCR_LABEL, typical):.3g} V.
+        {corner_text(table, SCR_LABEL)} Its highest VDD at R = {BENCH_OHMS} ohm and {typical} is {peak_vdd(table, SCR_LABEL, typical):.3g} V.
         {verdict} make tlu runs the map of doc/macromodel.rst again for this verdict."""
     scr_bare = f"""
-        The rows below run the same cell with the model's series path left out (scr_series = 0), the
-        model as it stood before. {no_latch_text(table, SCR_BARE_LABEL, "so the bare model's SCR holds at the supply")}
+        The rows below run the same cell with the model's series path left out (scr_series = 0), which is
+        the model of the earlier study with temperature coefficients on its NWell and substrate.
+        {no_latch_text(table, SCR_BARE_LABEL, "so the bare model's SCR holds at the supply")}
+        {corner_text(table, SCR_BARE_LABEL)}
         Its highest VDD at R = {BENCH_OHMS} ohm and {typical} is {peak_vdd(table, SCR_BARE_LABEL, typical):.3g} V."""
     share_words = f"""
         The next table gives the holding point of the plain SCR and of the model at each share of the

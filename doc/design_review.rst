@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from the design review of the plan, made before any layout was drawn, from a second reading of the plan that added one case, from a review of the transient-latchup bench and the x2 and feedback clamps before either was built, from a review of the SCR and its macromodel before the SCR was drawn, from a stand-in of the x2's monostable trigger before it was drawn, and from stand-ins of the detection window before its bench was written. Each finding names the case that failed, the fix taken into the design, and the test or run that covers it. Where the part it concerns is not built yet, the row of signoff/pending that stands for it is named instead.
+The findings below come from the design review of the plan, made before any layout was drawn, from a second reading of the plan that added one case, from a review of the transient-latchup bench and the x2 and feedback clamps before either was built, from a review of the SCR and its macromodel before the SCR was drawn, from a stand-in of the x2's monostable trigger before it was drawn, from stand-ins of the SCR's macromodel with series resistance before that resistance was drawn into the model, and from stand-ins of the detection window before its bench was written. Each finding names the case that failed, the fix taken into the design, and the test or run that covers it. Where the part it concerns is not built yet, the row of signoff/pending that stands for it is named instead.
 
 First review
 ------------
@@ -154,6 +154,29 @@ Review of the x2's monostable trigger
      - high
      - The trigger stays disarmed until the ring has decayed, or turns the clamp off more slowly than its detection window. The x2's timer inverter switches low, so a clamp gate that is partly on keeps arm low and the feedback open, and the clamp lets go gradually as rc recovers through the trigger resistor. The peak VDD after the release is reported, and a stand-in with a too-short release is kept as a test case that latches.
      - tests/test_tlu_bench.py runs the finding's stand-in through the tlu bench at tt, +3 V and 5 ohm: tests/cases/tlu/short_release.spice, reset held 100 ns, counts as latched, and long_release.spice, held 3 us, does not. Attempt 9 of the x2, whose timer inverter had a minimum pmos of 2.09 um, stayed half on after its release and swung by 8.2 mA from 49 to 50 us at +3 V in the tlu bench at tt, so 16 runs were refused; attempt 10, drawn, latched at no grid point at either corner (doc/datasheet.rst, section Trigger attempts for ev_clamp_rc_dh_x2, written by python3 -m evrac.datasheet at commit 3f789d8 after the spec run of make corners at commit 1eeb74d). In .ci/run at commit 3f789d8, tlu_rc_x2 reads 0 at both corners, release_rc_x2 reads 1.2 V at tt and 1.08 V at ss, the source's own level, because the clamp lets go after the 200 ns pulse, and the planted fault x2_release_shorted, which ties the release nmos's drain to VSS in layout and schematic, fails tlu_rc_x2.
+
+Review of the SCR's series resistance
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 17
+     - Series resistance does not lift the SCR's least on-branch voltage by its holding current times R, because the least point slides down the snapback. At the drawn share of 0.857, 0.5 ohm gives 1.100 V at 25 C and 1.030 V at 125 C, 1.41 ohm gives 1.218 and 1.139 V, and 3 ohm gives 1.313 V at 125 C while the anode at 1.3 A rises from 1.00 to 4.90 V. The drawn contacts give about 0.45 ohm at the kit's 17 ohm an Activ contact.
+     - high
+     - The model holds the series path of the drawn layout: contacts by count, salicided and SalBlock Activ by squares, and Metal1 to the rails, each with its temperature coefficient. The study maps the share and the series resistance, through layouts of the cell, to the least on-branch voltage at 25 and 125 C and to the anode voltage at 0.5 and 1.3 A, names the drawn point, and says plainly that no drawable point is both latch-free and clamps 1.3 A at or below the lv nmos's least drain breakdown.
+     - benches/scr_hold.py runs at a set temperature, and tests/test_macromodel_scr.py fails where a drawn figure of the series path differs from ev_scr_qn_dh.drawn(). In make macromodel at commit 4a05c06 (doc/macromodel.rst, sections SCR circuit, SCR map of share and series resistance and SCR drawn point), the drawn path is 0.488 ohm, Ranode 0.143 and Rcathode 0.346 ohm, and the drawn cell's least on-branch voltage is 1.081 V at 25 C and 1.003 V at 125 C; at 27 C it lifts the least point from 1.019 to 1.079 V, by 0.060 V against 0.104 V of the bare model's holding current, 213.6 mA, times 0.488 ohm. Of the 13 drawable layouts of the map, 3, each with SalBlock on the cathode, are latch-free by the model, and they clamp 1.3 A at 3.62 to 5.52 V; no layout is both, and the drawn cell clamps best, at 1.53 V. The kit's documents give no breakdown of the lv gate oxide. doc/hand_checks.rst, section Series resistance of the SCR macromodel, compares the path with a count of contacts and squares in the built layout. doc/tlu.rst gives the drawn cell with the model and with its series path left out at all five resistances and both corners.
+   * - 18
+     - Halving and doubling the assumed share cannot run: doubled, 0.857 becomes 1.714, which the scr_hold bench refuses and which would give the NWell NPN a negative area. A check that cannot run fails.
+     - medium
+     - The share is varied through 1 - share, halved and doubled, to 0.929 and 0.714.
+     - In make macromodel at commit 4a05c06 (doc/macromodel.rst, section SCR assumed parameters halved and doubled), 1 - share x 0.5 holds at 1.180 V (25 C) and 1.109 V (125 C) and 1 - share x 2 at 1.031 and 0.948 V, and the drawn point latches at 1.32 V in every row of the table: no change turns the verdict. tests/test_macromodel_scr_map.py refuses a factor that takes the share out of 0 to below 1.
 
 Review of the detection window
 ------------------------------

@@ -74,10 +74,10 @@ The project needs these tools on `PATH`:
 | `make lef` | copies the built LEF to lef/evrac.lef, the committed view |
 | `make lib` | runs `signoff extract` and evrac/characterise.py into build/lib/, and copies both libraries to lib/, the committed views |
 | `make template` | measures sg13g2_stdcell and writes doc/template.rst |
-| `make tlu` | the transient-latchup study (`python3 -m evrac.tlu`): every drawn clamp and the SCR, ev_clamp_ggn_dh and ev_scr_qn_dh a second time with their macromodels of models/ beside them, and the planted fault rc_with_feedback at R = 0, 5, 10, 20 and 30 ohm, both polarities and both corners, with four bisection steps below each lowest latching level, into doc/tlu.rst and doc/tlu_waves.png; its runs are spread over `nproc` workers, one ngspice thread each |
-| `make handcheck` | after `make tlu`: runs every subject of evrac/handcheck/ (`python3 -m evrac.handcheck`), which compares the decap's capacitance and the RC clamp's rppd resistance, trigger time constant and leakage with hand figures, the x2's timer against its drawn rppd and capacitor and its peak current against its clamp width and the kit's drain current at the measured gate voltage and VDD, the x2's leakage with twice the single clamp's, the feedback pair's sizing at ss and the feedback clamp's latched current with hand figures, the typical library's leakage with the leak bench, the latchup ring's frequency and dip with hand figures, one point of the study with signoff's tlu bench, one latched point on merged and unmerged fingers, the verdict by the mean supply current against the verdict by the read at 50 us at every grid point of signoff's tlu run of ev_clamp_rc_dh and ev_clamp_fb_dh, the lowest latching levels of the planted fault and of ev_clamp_fb_dh at a 1 ns step, the ggn macromodel's ballast resistance against the drawn SalBlock squares and its holding current and on-resistance against hand calculations, and the SCR macromodel's well and substrate resistances against the drawn layout and its holding current against a hand estimate, into doc/hand_checks.rst |
-| `make macromodel` | the macromodel studies: for ev_clamp_ggn_dh the TLP-like sweep of benches/tlp.sp as drawn and with silicided drains in a copy of the model, the ballast case of its two unequal finger groups and the least SalBlock length that makes it; for ev_scr_qn_dh the scr_hold sweeps of the plain SCR and of each share of the inserted NPN against the tlu supply; every assumed parameter of both halved and doubled; into doc/macromodel.rst, doc/macromodel_tlp.png and doc/macromodel_scr.png |
-| `python3 benches/scr_hold.py [MODEL]` | the scr_hold bench alone: a DC current forced into the anode from 10 uA to 3 A and back, for the plain SCR and each listed share, with each holding voltage and current |
+| `make tlu` | the transient-latchup study (`python3 -m evrac.tlu`): every drawn clamp and the SCR, ev_clamp_ggn_dh and ev_scr_qn_dh a second time with their macromodels of models/ beside them, ev_scr_qn_dh a third time with its model's series path left out, and the planted fault rc_with_feedback at R = 0, 5, 10, 20 and 30 ohm, both polarities and both corners, with four bisection steps below each lowest latching level, into doc/tlu.rst and doc/tlu_waves.png; its runs are spread over `nproc` workers, one ngspice thread each |
+| `make handcheck` | after `make tlu`: runs every subject of evrac/handcheck/ (`python3 -m evrac.handcheck`), which compares the decap's capacitance and the RC clamp's rppd resistance, trigger time constant and leakage with hand figures, the x2's timer against its drawn rppd and capacitor and its peak current against its clamp width and the kit's drain current at the measured gate voltage and VDD, the x2's leakage with twice the single clamp's, the feedback pair's sizing at ss and the feedback clamp's latched current with hand figures, the typical library's leakage with the leak bench, the latchup ring's frequency and dip with hand figures, one point of the study with signoff's tlu bench, one latched point on merged and unmerged fingers, the verdict by the mean supply current against the verdict by the read at 50 us at every grid point of signoff's tlu run of ev_clamp_rc_dh and ev_clamp_fb_dh, the lowest latching levels of the planted fault and of ev_clamp_fb_dh at a 1 ns step, the ggn macromodel's ballast resistance against the drawn SalBlock squares and its holding current and on-resistance against hand calculations, and the SCR macromodel's well and substrate resistances and its series path against the drawn layout and its holding current against a hand estimate, into doc/hand_checks.rst |
+| `make macromodel` | the macromodel studies: for ev_clamp_ggn_dh the TLP-like sweep of benches/tlp.sp as drawn and with silicided drains in a copy of the model, the ballast case of its two unequal finger groups and the least SalBlock length that makes it; for ev_scr_qn_dh the scr_hold sweeps of the plain SCR and of each share of the inserted NPN against the tlu supply, and the map of layouts of the cell, share and SalBlock ballast, to the least on-branch voltage at 25 and 125 C and the anode voltage at 0.5 and 1.3 A, with the drawn point; every assumed parameter of both halved and doubled, the SCR's share through 1 - share; into doc/macromodel.rst, doc/macromodel_tlp.png, doc/macromodel_scr.png and doc/macromodel_scr_map.png |
+| `python3 benches/scr_hold.py [MODEL]` | the scr_hold bench alone: a DC current forced into the anode from 10 uA to 3 A and back at 25 C, for the plain SCR and each listed share, with each holding voltage and current |
 | `python3 benches/tlp.py [MODEL SUBCKT]` | the TLP-like bench alone: 100 ns current pulses with a 10 ns rise into a macromodel, by default ev_clamp_ggn_dh_npn, and its trigger voltage, holding voltage and current and on-resistance |
 | `make corners` | runs the spec benches at both corners, reruns the pulse deck with the waveforms written out, the window deck at rises of 1 to 300 ns, the kit's pad clamp through the pulse, edge and ramp benches' sources, and the x2's trigger stand-ins of benches/stand_ins through the pulse, edge, window, ramp, leak and tlu benches, and writes doc/datasheet.rst (`python3 -m evrac.datasheet`) with its pulse and window plots |
 | `python3 -m evrac.tlu.bench` | the tlu bench that signoff runs at each corner: the grid at R = 5 ohm for every top cell of `$SIGNOFF_NETLIST`, ports taken by name, each run in its own folder under `$SIGNOFF_DIR`; a run that stops with a time step too small is repeated at 2.5 ns and then 1 ns |
@@ -157,13 +157,13 @@ The times below are from one run of `.ci/run` on a clean clone of commit 29e0235
 |---|---|
 | evrac/ | the package: tech.py, stdcell.py, template.py, primitives/, cells/, pcells.py, build.py, lef.py, spice.py, rst.py, characterise.py, record.py (the run that a report names: commit, uncommitted state, date, signoff's version), handcheck/, datasheet/, tlu/, macromodel/, placement.py, spacing.py; cells and primitives import no study, and no module imports another inside a function |
 | evrac/tlu/ | the transient-latchup bench and study: bench.py (the deck, the latch criterion and the grid that signoff runs), netlist.py (top cells, ports and the merge of parallel fingers), study.py (every design at five resistances with bisection, the planted fault and the macromodel netlists), report.py (doc/tlu.rst and its plot), and `__main__.py`, the study's command |
-| evrac/macromodel/ | the ESD macromodel studies: ggn.py (the grounded-gate NPN with its TLP sweeps and ballast case), scr.py (the SCR with its scr_hold sweeps and the share table against the tlu supply), common.py (model parameters, copies and element values that both use), report.py (doc/macromodel.rst), and `__main__.py`, the command |
+| evrac/macromodel/ | the ESD macromodel studies: ggn.py (the grounded-gate NPN with its TLP sweeps and ballast case), scr.py (the SCR with its scr_hold sweeps, the share table against the tlu supply and the verdict at 1.32 V), scr_map.py (the map of the SCR's layouts, share and ballast, and the drawn point), common.py (model parameters, copies and element values that both use), report.py (doc/macromodel.rst), and `__main__.py`, the command |
 | evrac/datasheet/ | doc/datasheet.rst: figures.py (the figures of signoff's runs, the limits and the schematics' devices), waves.py (the pulse deck again with its waveforms, the on-state at the peak and the unpowered study), attempts.py (the x2's trigger stand-ins through signoff's benches), window.py (the window study), pad.py (the kit's pad clamp under the pulse, edge and ramp sources), report.py (the text), and `__main__.py`, the command of `make corners` |
-| evrac/handcheck/ | the hand checks by subject: decap.py (capacitance), trigger.py (rppd and time constant), leakage.py (leakage of the clamps and the x2, and Liberty), feedback.py (the feedback pair's sizing and the latched current), latchup.py (ring, study, merged fingers and the 1 ns step), macromodel.py (the ggn macromodel's ballast, holding current and on-resistance, the SCR model's resistances and holding current), each with CELLS, run, sections and ratios, and common.py beneath them |
+| evrac/handcheck/ | the hand checks by subject: decap.py (capacitance), trigger.py (rppd and time constant), leakage.py (leakage of the clamps and the x2, and Liberty), feedback.py (the feedback pair's sizing and the latched current), latchup.py (ring, study, merged fingers and the 1 ns step), macromodel.py (the ggn macromodel's ballast, holding current and on-resistance, the SCR model's resistances, series path and holding current), each with CELLS, run, sections and ratios, and common.py beneath them |
 | cells/ | schematics (CELL.spice, written apart from the layout) and Verilog (CELL.v) |
 | lef/ | lef/evrac.lef, generated from the drawn layouts by evrac/lef.py |
 | lib/ | the Liberty libraries evrac_typ_1p20V_25C.lib and evrac_slow_1p08V_125C.lib, generated by evrac/characterise.py |
-| models/ | ev_clamp_ggn_dh_npn.lib, the lateral NPN macromodel of ev_clamp_ggn_dh with its avalanche source, drain ballast and body resistance, and ev_scr_qn_dh_scr.lib, the two-transistor SCR of ev_scr_qn_dh with and without its inserted NPN, for studies only (doc/macromodel.rst) |
+| models/ | ev_clamp_ggn_dh_npn.lib, the lateral NPN macromodel of ev_clamp_ggn_dh with its avalanche source, drain ballast and body resistance, and ev_scr_qn_dh_scr.lib, the two-transistor SCR of ev_scr_qn_dh with and without its inserted NPN, with the series path of its drawn contacts, Activ and Metal1 and the temperature coefficients of its resistors and transistors, for studies only (doc/macromodel.rst) |
 | benches/ | ngspice decks run by signoff; tlp.sp and tlp.py, the TLP-like bench of the macromodel study; scr_hold.sp and scr_hold.py, the SCR's holding sweep; io_clamp.py, which runs the kit's pad clamp after each leak run; crossings.py, which counts the passes of each clamp's current through 5 mA after each pulse and edge run; stand_ins/, the trigger stand-ins tried for ev_clamp_rc_dh_x2; the tlu bench is a command, evrac/tlu/bench.py |
 | signoff/ | evrac.toml, the locked evrac.limits.toml, pending |
 | doc/ | template.rst, design_review.rst, hand_checks.rst, datasheet.rst, tlu.rst and macromodel.rst, with their plots |

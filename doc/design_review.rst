@@ -171,7 +171,7 @@ Review of the SCR's series resistance
      - Series resistance does not lift the SCR's least on-branch voltage by its holding current times R, because the least point slides down the snapback. At the drawn share of 0.857, 0.5 ohm gives 1.100 V at 25 C and 1.030 V at 125 C, 1.41 ohm gives 1.218 and 1.139 V, and 3 ohm gives 1.313 V at 125 C while the anode at 1.3 A rises from 1.00 to 4.90 V. The drawn contacts give about 0.45 ohm at the kit's 17 ohm an Activ contact.
      - high
      - The model holds the series path of the drawn layout: contacts by count, salicided and SalBlock Activ by squares, and Metal1 to the rails, each with its temperature coefficient. The study maps the share and the series resistance, through layouts of the cell, to the least on-branch voltage at 25 and 125 C and to the anode voltage at 0.5 and 1.3 A, names the drawn point, and says plainly that no drawable point is both latch-free and clamps 1.3 A at or below the lv nmos's least drain breakdown.
-     - benches/scr_hold.py runs at a set temperature, and tests/test_macromodel_scr.py fails where a drawn figure of the series path differs from ev_scr_qn_dh.drawn(). In make macromodel at commit 4a05c06 (doc/macromodel.rst, sections SCR circuit, SCR map of share and series resistance and SCR drawn point), the drawn path is 0.488 ohm, Ranode 0.143 and Rcathode 0.346 ohm, and the drawn cell's least on-branch voltage is 1.081 V at 25 C and 1.003 V at 125 C; at 27 C it lifts the least point from 1.019 to 1.079 V, by 0.060 V against 0.104 V of the bare model's holding current, 213.6 mA, times 0.488 ohm. Of the 13 drawable layouts of the map, 3, each with SalBlock on the cathode, are latch-free by the model, and they clamp 1.3 A at 3.62 to 5.52 V; no layout is both, and the drawn cell clamps best, at 1.53 V. The kit's documents give no breakdown of the lv gate oxide. doc/hand_checks.rst, section Series resistance of the SCR macromodel, compares the path with a count of contacts and squares in the built layout. doc/tlu.rst gives the drawn cell with the model and with its series path left out at all five resistances and both corners.
+     - benches/scr_hold.py runs at a set temperature, and tests/test_macromodel_scr.py fails where a drawn figure of the series path differs from ev_scr_qn_dh.drawn(). In make macromodel at commit 4a05c06 (doc/macromodel.rst, sections SCR circuit, SCR map of share and series resistance and SCR drawn point), the drawn path is 0.488 ohm, Ranode 0.143 and Rcathode 0.346 ohm, and the drawn cell's least on-branch voltage is 1.081 V at 25 C and 1.003 V at 125 C; at 27 C it lifts the least point from 1.019 to 1.079 V, by 0.060 V against 0.104 V of the bare model's holding current, 213.6 mA, times 0.488 ohm. Of the 13 drawable layouts of the map, 3, each with SalBlock on the cathode, are latch-free by the model, and they clamp 1.3 A at 3.62 to 5.52 V; no layout is both, and the drawn cell clamps best, at 1.53 V. The kit's documents give no breakdown of the lv gate oxide. doc/hand_checks.rst, section Series resistance of the SCR macromodel, compares the path with a count of contacts and squares in the built layout. In make tlu at commit d91516c (doc/tlu.rst, section ev_scr_qn_dh), the drawn cell with the model latches in 0 of its 10 rows at typ_1p20V_25C and in 7 of its 10 at slow_1p08V_125C, the lowest bisected level being -137.5 V at 30 ohm, and with its series path left out in 19 of its 20 rows, down to -18.75 V.
    * - 18
      - Halving and doubling the assumed share cannot run: doubled, 0.857 becomes 1.714, which the scr_hold bench refuses and which would give the NWell NPN a negative area. A check that cannot run fails.
      - medium

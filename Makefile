@@ -30,7 +30,7 @@ lef: build/lef/evrac.lef
 	cp build/lef/evrac.lef lef/evrac.lef
 
 # leakage of the extracted cells at the locked corners
-build/lib: $(GDS) build/lef/evrac.lef $(wildcard cells/*.spice) evrac/characterise.py evrac/spice.py signoff/evrac.limits.toml
+build/lib: $(GDS) build/lef/evrac.lef $(wildcard cells/*.spice) evrac/characterise.py evrac/spice.py signoff/evrac.limits.toml signoff/evrac.toml
 	signoff extract signoff/evrac.toml
 	python3 evrac/characterise.py build/extracted build/lef/evrac.lef build/lib
 	touch $@

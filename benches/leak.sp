@@ -24,6 +24,10 @@ Xggn vdd_ggn 0 ev_clamp_ggn_dh
 Vscr vdd_scr 0 pwl(0 0 100u {vdd})
 Xscr vdd_scr 0 ev_scr_qn_dh
 
+* the kit's decap beside ev_decap_dh
+Vkit vdd_kit 0 pwl(0 0 100u {vdd})
+Xkit vdd_kit 0 sg13g2_decap_8
+
 .tran 1u 1m
 .meas tran itap find i(Vtap) at=1m
 .meas tran iguard find i(Vguard) at=1m
@@ -33,6 +37,7 @@ Xscr vdd_scr 0 ev_scr_qn_dh
 .meas tran ifb find i(Vfb) at=1m
 .meas tran iggn find i(Vggn) at=1m
 .meas tran iscr find i(Vscr) at=1m
+.meas tran ikit find i(Vkit) at=1m
 .meas tran ev_tap_dh_na param='-itap*1e9'
 .meas tran ev_guard_dh_na param='-iguard*1e9'
 .meas tran ev_decap_dh_na param='-idecap*1e9'
@@ -41,4 +46,5 @@ Xscr vdd_scr 0 ev_scr_qn_dh
 .meas tran ev_clamp_fb_dh_na param='-ifb*1e9'
 .meas tran ev_clamp_ggn_dh_na param='-iggn*1e9'
 .meas tran ev_scr_qn_dh_na param='-iscr*1e9'
+.meas tran sg13g2_decap_8_na param='-ikit*1e9'
 .end

@@ -12,6 +12,7 @@ export ADDITIONAL_LEFS = $(EVRAC_ROOT)/lef/evrac.lef
 export ADDITIONAL_LIBS = $(EVRAC_ROOT)/lib/evrac_typ_1p20V_25C.lib
 export ADDITIONAL_TYP_LIBS = $(EVRAC_ROOT)/lib/evrac_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(EVRAC_ROOT)/lib/evrac_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS = $(EVRAC_ROOT)/lib/evrac_fast_1p32V_m40C.lib
 export ADDITIONAL_GDS = $(foreach cell,$(EVRAC_CELLS),$(EVRAC_ROOT)/build/gds/$(cell).gds)
 export ADDITIONAL_SITES = ev_dh_site
 

@@ -15,6 +15,10 @@ CONFIG = ROOT / "signoff" / "evrac.toml"
 RUNS = ROOT / "build" / "characterise"
 DEFAULTS = (ROOT / "build" / "extracted", ROOT / "build" / "lef" / "evrac.lef", ROOT / "build" / "lib")
 
+# ff at 1.32 V and 125 C: the leakage-worst corner, for Liberty and the datasheet only, never a signoff corner,
+# since its leakage alone would fail the ramp rows and the powered-start benches (design review, finding 20)
+LEAKAGE_WORST = {"fast_1p32V_125C": {"process": "ff", "res": "bcs", "cap": "bcs", "temp": 125, "vdd": 1.32}}
+
 LEAKAGE_UNIT = "1pW"
 PICOWATTS_PER_NANOWATT = 1e3
 
@@ -46,6 +50,15 @@ def library_cells(config=CONFIG):
     if not cells or unknown:
         raise tech.EvracError(f"cells: {', '.join(unknown) or 'none'} in {path}, allowed: {', '.join(CLASSES)}")
     return cells
+
+
+def liberty_corners():
+    """The corners of the Liberty set: signoff's, then the leakage-worst one."""
+    found = spice.corners()
+    clash = [name for name in LEAKAGE_WORST if name in found]
+    if clash:
+        raise tech.EvracError(f"corner: {', '.join(clash)} is a signoff corner, allowed: a characterisation corner of its own")
+    return {**found, **LEAKAGE_WORST}
 
 
 def leakage_pw(current_na, volts):
@@ -116,7 +129,7 @@ def characterise(netlists, lef, out, cells=None, corner_table=None, runs=RUNS):
     """Simulates every cell at every corner, then writes one library a corner; nothing is written on an error."""
     netlists, lef, out = Path(netlists), Path(lef), Path(out)
     cells = cells or library_cells()
-    corner_table = corner_table or spice.corners()
+    corner_table = corner_table or liberty_corners()
     for cell in cells:
         spice.read_netlist(netlists / f"{cell}.spice")
     if not lef.is_file():
@@ -153,7 +166,7 @@ def main(argv):
     if len(argv) not in (0, 3):
         raise tech.EvracError(f"arguments: {len(argv)} given, allowed: none or NETLISTS LEF OUT")
     netlists, lef, out = (Path(arg) for arg in argv) if argv else DEFAULTS
-    table = spice.corners()
+    table = liberty_corners()
     currents = characterise(netlists, lef, out, corner_table=table)
     for name, cells in currents.items():
         for cell, current in cells.items():

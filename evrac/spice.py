@@ -8,6 +8,11 @@ from pathlib import Path
 from evrac import tech
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "evrac.limits.toml"
+CONFIG = Path(__file__).resolve().parent.parent / "signoff" / "evrac.toml"
+
+# the kit's corner sections: cornerMOSlv.lib and cornerMOShv.lib, cornerRES.lib and cornerCAP.lib
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+SPREADS = ("typ", "bcs", "wcs")
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 MODELS = "libs.tech/ngspice/models"
 FIGURE = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -94,6 +99,16 @@ def read_netlist(netlist):
     return path.read_text()
 
 
+def read_config(config=CONFIG):
+    path = Path(config)
+    if not path.is_file():
+        raise tech.EvracError(f"config: {path} is missing, allowed: the project's signoff/evrac.toml")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise tech.EvracError(f"config: {path} cannot be read ({type(error).__name__}: {error}), allowed: a signoff configuration")
+
+
 def read_limits(limits=LIMITS):
     path = Path(limits)
     if not path.is_file():
@@ -104,23 +119,54 @@ def read_limits(limits=LIMITS):
         raise tech.EvracError(f"limits: {path} cannot be read ({type(error).__name__}: {error}), allowed: signoff's limits file")
 
 
-def corners(limits=LIMITS):
-    """The locked corners by name: process, res, cap, temp and vdd."""
-    return corners_of(read_limits(limits), limits)
+def corners(limits=LIMITS, config=CONFIG):
+    """Every corner of signoff by name, the locked ones and then the project's: process, res, cap, temp and vdd.
+
+    A [[corner]] of the configuration that names a locked corner only adds its Liberty, so it is left out here."""
+    found = corners_of(read_limits(limits), limits)
+    if config is not None:
+        listed = read_config(config).get("corner", [])
+        own = [corner for corner in listed if not (isinstance(corner, dict) and corner.get("name") in found
+                                                   and set(corner) <= {"name", "lib"})]
+        for name, corner in corners_of({"corner": own}, config, least=0).items():
+            if name in found:
+                raise tech.EvracError(f"corner: {name} of {config} is a locked corner too, allowed: a name of its own")
+            found[name] = corner
+    return found
 
 
-def corners_of(table, source="limits"):
-    """The corners of a limits table already read, as corners() gives them."""
-    try:
-        found = {corner["name"]: {"process": corner["process"], "res": corner.get("res", "typ"),
-                                  "cap": corner.get("cap", "typ"), "temp": corner["temp"], "vdd": float(corner["vdd"])}
-                 for corner in table["corner"]}
-    except (KeyError, TypeError, ValueError) as error:
-        raise tech.EvracError(f"limits: {source} has a corner that cannot be read ({type(error).__name__}: {error}), "
-                              "allowed: name, process, vdd and temp in each")
-    if not found:
+def corners_of(table, source="limits", least=1):
+    """The corners of a limits or configuration table already read, as corners() gives them."""
+    listed = table.get("corner", [])
+    if not isinstance(listed, list):
+        raise tech.EvracError(f"corner: {source} has corner = {listed!r}, allowed: [[corner]] tables")
+    found = {}
+    for corner in listed:
+        name = corner.get("name") if isinstance(corner, dict) else None
+        if not isinstance(name, str) or not name:
+            raise tech.EvracError(f"corner: {source} has a corner without a name, allowed: name, process, vdd and temp in each")
+        found[name] = corner_setting(corner, name, source)
+    if len(found) < least:
         raise tech.EvracError(f"limits: {source} has no corner, allowed: the locked typical and slow corners")
     return found
+
+
+def corner_setting(corner, name, source="limits"):
+    """One corner checked: the kit's process and spreads, a supply and a temperature."""
+    process = corner.get("process")
+    if process not in PROCESSES:
+        raise tech.EvracError(f"process: {process!r} of corner {name} in {source}, allowed: {', '.join(PROCESSES)}")
+    spreads = {key: corner.get(key, "typ") for key in ("res", "cap")}
+    for key, value in spreads.items():
+        if value not in SPREADS:
+            raise tech.EvracError(f"{key}: {value!r} of corner {name} in {source}, allowed: {', '.join(SPREADS)}")
+    values = {}
+    for key, low, high in (("vdd", 0.5, 2.0), ("temp", -55, 150)):
+        value = corner.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not low <= value <= high:
+            raise tech.EvracError(f"{key}: {value!r} of corner {name} in {source}, allowed: a number from {low:g} to {high:g}")
+        values[key] = value
+    return {"process": process, **spreads, "temp": values["temp"], "vdd": float(values["vdd"])}
 
 
 def typical(corners):

@@ -110,6 +110,22 @@ def test_each_cell_keeps_its_figures(order, tmp_path, monkeypatch):
     assert figures(typical, "ev_clamp_rc_dh") == pytest.approx((86.4 * 7.56, 3000, 3000))
     assert figures(slow, "ev_decap_dh") == pytest.approx((3.84 * 7.56, 540, 540))
     assert figures(slow, "ev_clamp_rc_dh") == pytest.approx((86.4 * 7.56, 2700, 2700))
+    for name in ("fast_1p32V_m40C", "fast_1p32V_125C"):
+        text = (out / f"evrac_{name}.lib").read_text()
+        assert figures(text, "ev_decap_dh") == pytest.approx((3.84 * 7.56, 660, 660))
+        assert figures(text, "ev_clamp_rc_dh") == pytest.approx((86.4 * 7.56, 3300, 3300))
+
+
+def test_liberty_corners_are_signoffs_then_the_leakage_worst():
+    found = characterise.liberty_corners()
+    assert list(found) == ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C", "fast_1p32V_125C"]
+    assert found["fast_1p32V_125C"] == {"process": "ff", "res": "bcs", "cap": "bcs", "temp": 125, "vdd": 1.32}
+
+
+def test_leakage_worst_corner_is_no_signoff_corner(monkeypatch):
+    monkeypatch.setattr(characterise, "LEAKAGE_WORST", {"typ_1p20V_25C": dict(characterise.LEAKAGE_WORST["fast_1p32V_125C"])})
+    with pytest.raises(tech.EvracError, match=r"^corner: typ_1p20V_25C is a signoff corner, allowed: a characterisation corner"):
+        characterise.liberty_corners()
 
 
 def test_every_library_cell_has_a_group():
@@ -137,7 +153,8 @@ def test_header_is_deterministic():
 # readers
 
 def test_committed_libraries():
-    assert [path.name for path in LIBRARIES] == ["evrac_slow_1p08V_125C.lib", "evrac_typ_1p20V_25C.lib"]
+    assert [path.name for path in LIBRARIES] == ["evrac_fast_1p32V_125C.lib", "evrac_fast_1p32V_m40C.lib", "evrac_slow_1p08V_125C.lib",
+                                                 "evrac_typ_1p20V_25C.lib"]
 
 
 @pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.name)

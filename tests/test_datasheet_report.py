@@ -55,6 +55,20 @@ def report_data():
         "least": {"ev_clamp_rc_dh": 10.0, "ev_clamp_rc_dh_x2": 20.0, "ev_clamp_fb_dh": 10.0},
         "windows": {"ev_clamp_rc_dh": 30, "ev_clamp_rc_dh_x2": 300, "ev_clamp_fb_dh": 100},
         "rises": {"ev_clamp_rc_dh": 30.0, "ev_clamp_rc_dh_x2": 300.0, "ev_clamp_fb_dh": 100.0},
+        "settings": {TYP: {"process": "tt", "res": "typ", "cap": "typ", "temp": 25, "vdd": 1.2},
+                     SLOW: {"process": "ss", "res": "wcs", "cap": "wcs", "temp": 125, "vdd": 1.08}},
+        "passive_sizes": {"ev_tap_dh": (1.92, 7.56), "ev_guard_dh": (5.28, 7.56), "ev_decap_dh": (3.84, 7.56)},
+        "passive_devices": {"ev_tap_dh": [], "ev_guard_dh": [],
+                            "ev_decap_dh": [("XMlow", "sg13_lv_pmos", "w 2.26 um, l 1.53 um")]},
+        "kit_decap_size": (3.84, 3.78),
+        "passive": {**{(cell, "leak", corner): 0.5 + index for index, cell in
+                       enumerate(("ev_tap_dh", "ev_guard_dh", "ev_decap_dh", "sg13g2_decap_8")) for corner in corners},
+                    **{("ev_decap_dh", "cap", corner): 84.8 for corner in corners},
+                    **{("sg13g2_decap_8", "cap", corner): 35.7 for corner in corners}},
+        "worst": {"corner": "fast_1p32V_125C", "setting": {"process": "ff", "res": "bcs", "cap": "bcs", "temp": 125, "vdd": 1.32},
+                  "values": {(cell, volts): 600.0 + volts for volts in (1.2, 1.32)
+                             for cell in ("ev_clamp_rc_dh", "sg13g2_decap_8", "sg13g2_IOPadVdd")}},
+        "all_sizes": {"ev_clamp_rc_dh": (86.4, 7.56), "sg13g2_decap_8": (3.84, 3.78), "sg13g2_IOPadVdd": (80.0, 180.0)},
     }
 
 
@@ -191,3 +205,31 @@ def test_grounded_gate_without_a_figure_fails(monkeypatch, tmp_path):
     (folder / "run.log").write_text("ev_clamp_rc_dh_na = 2.5\n")
     with pytest.raises(EvracError, match="^runs: bench leak at .* printed no ev_clamp_ggn_dh_na"):
         datasheet_figures.cell_figure("leak", datasheet_figures.GROUNDED, "na", TYP, tmp_path)
+
+
+def test_report_gives_the_tap_the_guard_and_the_decap_beside_the_kits_decap():
+    text = datasheet_report.report(report_data())
+    for cell in ("ev_tap_dh", "ev_guard_dh", "ev_decap_dh"):
+        assert f"\n{cell}\n{'-' * len(cell)}\n" in text
+    assert table_row(text, "supply current held at 1.2 V")[2:] == ["0.5", "0.5", "1.5", "1.5", "2.5", "2.5", "3.5", "3.5"]
+    assert table_row(text, "capacitance between the rails")[2:] == ["none", "none", "none", "none", "84.8", "84.8", "35.7", "35.7"]
+    # 84.8 fF over 3.84 by 7.56 um, 35.7 fF over 3.84 by 3.78 um
+    assert table_row(text, "capacitance per area")[6:] == ["2.92", "2.92", "2.46", "2.46"]
+    assert "sg13g2_decap_8, slow" in text and "no device" in text
+
+
+def test_report_gives_the_leakage_worst_corner_with_the_kits_cells():
+    text = datasheet_report.report(report_data())
+    section = text[text.index("\nLeakage-worst corner\n"):text.index("\nLimits\n")]
+    assert "design review, finding 20" in prose(section) and "lib/evrac_fast_1p32V_125C.lib" in section
+    assert table_row(section, "sg13g2_IOPadVdd ") == ["sg13g2_IOPadVdd", "601", "601", "14400.0"]
+    assert table_row(section, "ev_clamp_rc_dh  ") == ["ev_clamp_rc_dh", "601", "601", "653.2"]
+
+
+def test_corner_sentence_names_each_corner_in_order():
+    settings = report_data()["settings"]
+    settings["fast_1p32V_m40C"] = {"process": "ff", "res": "bcs", "cap": "bcs", "temp": -40, "vdd": 1.32}
+    words = datasheet_report.corner_sentence(settings)
+    assert words.startswith("The typical corner typ_1p20V_25C is tt at 1.2 V and 25 C;")
+    assert "the slow corner slow_1p08V_125C is ss at 1.08 V and 125 C, with the worst-case resistor and wiring" in words
+    assert words.endswith("the fast corner fast_1p32V_m40C is ff at 1.32 V and -40 C, with the best-case resistor and wiring.")

@@ -47,7 +47,7 @@ def test_devices_of_one_model():
     assert [part["name"] for part in spice.devices(text, "rppd")] == ["X2"]
 
 
-# locked corners
+# locked corners and the project's
 
 def test_locked_corners_are_read():
     assert spice.LIMITS == ROOT / "signoff" / "evrac.limits.toml"
@@ -56,21 +56,63 @@ def test_locked_corners_are_read():
     assert found["slow_1p08V_125C"] == {"process": "ss", "res": "wcs", "cap": "wcs", "temp": 125, "vdd": 1.08}
 
 
-@pytest.mark.parametrize("text, words", [
-    ('[[corner]]\nname = "typ"\nvdd = 1.2\ntemp = 25\n', "cannot be read"),
-    ('[[corner]]\nname = "typ"\nprocess = "tt"\nvdd = "high"\ntemp = 25\n', "cannot be read"),
-    ('kind = "cells"\n', "cannot be read"),
-    ("corner = [\n", "cannot be read"),
+def test_project_corner_follows_the_locked_ones():
+    assert spice.CONFIG == ROOT / "signoff" / "evrac.toml"
+    found = spice.corners()
+    assert list(found) == ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]
+    assert found["fast_1p32V_m40C"] == {"process": "ff", "res": "bcs", "cap": "bcs", "temp": -40, "vdd": 1.32}
+    assert list(spice.corners(config=None)) == ["typ_1p20V_25C", "slow_1p08V_125C"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[corner]]\nname = "typ"\nvdd = 1.2\ntemp = 25\n', r"^process: None of corner typ in .*, allowed: tt, ss, ff, sf, fs$"),
+    ('[[corner]]\nname = "typ"\nprocess = "tt"\nvdd = "high"\ntemp = 25\n',
+     r"^vdd: 'high' of corner typ in .*, allowed: a number from 0.5 to 2$"),
+    ('kind = "cells"\n', r"^limits: .* has no corner, allowed: the locked typical and slow corners$"),
+    ("corner = [\n", r"^limits: .* cannot be read \(TOMLDecodeError"),
+    ('[[corner]]\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n', r"^corner: .* has a corner without a name"),
 ])
-def test_garbled_corners_fail(tmp_path, text, words):
+def test_garbled_corners_fail(tmp_path, text, message):
     (tmp_path / "limits.toml").write_text(text)
-    with pytest.raises(tech.EvracError, match=f"^limits: .*{words}"):
+    with pytest.raises(tech.EvracError, match=message):
         spice.corners(tmp_path / "limits.toml")
+
+
+FAST = '[[corner]]\nname = "fast"\nprocess = "ff"\nvdd = 1.32\ntemp = -40\nres = "bcs"\ncap = "bcs"\n'
+
+
+@pytest.mark.parametrize("change, message", [
+    (('"ff"', '"nokit"'), r"^process: 'nokit' of corner fast in .*, allowed: tt, ss, ff, sf, fs$"),
+    (("vdd = 1.32\n", ""), r"^vdd: None of corner fast in .*, allowed: a number from 0.5 to 2$"),
+    (("vdd = 1.32", "vdd = 2.01"), r"^vdd: 2.01 of corner fast in .*, allowed: a number from 0.5 to 2$"),
+    (("temp = -40", "temp = -55.1"), r"^temp: -55.1 of corner fast in .*, allowed: a number from -55 to 150$"),
+    (('res = "bcs"', 'res = "best"'), r"^res: 'best' of corner fast in .*, allowed: typ, bcs, wcs$"),
+    (('name = "fast"', 'name = "typ_1p20V_25C"'), r"^corner: typ_1p20V_25C of .* is a locked corner too"),
+])
+def test_project_corner_that_cannot_be_read_fails(tmp_path, change, message):
+    (tmp_path / "evrac.toml").write_text(FAST.replace(*change))
+    with pytest.raises(tech.EvracError, match=message):
+        spice.corners(config=tmp_path / "evrac.toml")
+
+
+def test_project_corner_at_its_limits(tmp_path):
+    (tmp_path / "evrac.toml").write_text(FAST.replace("vdd = 1.32", "vdd = 2.0").replace("temp = -40", "temp = -55"))
+    assert spice.corners(config=tmp_path / "evrac.toml")["fast"]["vdd"] == 2.0
+
+
+def test_liberty_of_a_locked_corner_adds_no_corner(tmp_path):
+    (tmp_path / "evrac.toml").write_text('[[corner]]\nname = "typ_1p20V_25C"\nlib = ["lib/x.lib"]\n')
+    assert list(spice.corners(config=tmp_path / "evrac.toml")) == ["typ_1p20V_25C", "slow_1p08V_125C"]
 
 
 def test_missing_limits_fail(tmp_path):
     with pytest.raises(tech.EvracError, match="^limits: .* is missing"):
         spice.corners(tmp_path / "none.toml")
+
+
+def test_missing_config_fails(tmp_path):
+    with pytest.raises(tech.EvracError, match=r"^config: .* is missing, allowed: the project's signoff/evrac.toml$"):
+        spice.corners(config=tmp_path / "none.toml")
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -3,15 +3,20 @@ from pathlib import Path
 
 from evrac import lef, record, spice, tech
 from evrac.cells import ev_clamp_ggn_dh
-from evrac.datasheet import pad, window
+from evrac.characterise import library_cells
+from evrac.datasheet import leakage, pad, window
 from evrac.datasheet.attempts import drawn_attempt, run_attempts
 from evrac.datasheet.figures import (CLAMPS, GROUNDED, GROUNDED_ROWS, PAD, PAD_FIGURES, PAD_LEF, ROOT, ROWS, RUNS, SCR, SCRATCH,
                                      Refusal, cell_figure, figure, hand_tau, limit_rows, netlist_source, run_folder,
                                      schematic_devices, x2_target)
+from evrac.datasheet.passive import DECAP, PASSIVE
 from evrac.datasheet.report import DOC, LEF, PLOT_SPANS, PLOTS, WINDOW_PLOT, report
 from evrac.datasheet.waves import PLOT_WINDOW_S, agree, on_state, plot, unpowered, waveforms
 from evrac.handcheck.trigger import check_tau
 from evrac.macromodel import scr_map
+
+
+KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 
 def arguments(argv):
@@ -29,7 +34,7 @@ def main(argv=()):
     runs, doc = arguments(argv)
     corners = list(spice.corners())
     typical = spice.typical(spice.corners())
-    data = {"runs": runs, "corners": corners}
+    data = {"runs": runs, "corners": corners, "settings": spice.corners()}
 
     # bench figures
     values = {cell: {(bench, suffix): {corner: cell_figure(bench, cell, suffix, corner, runs) for corner in corners}
@@ -40,7 +45,7 @@ def main(argv=()):
     data["run"] = record.signoff_run(runs)
     data["sources"] = {cell: {corner: netlist_source(run_folder("pulse", corner, runs), cell) for corner in corners}
                        for cell in CLAMPS}
-    data["limits"] = limit_rows(CLAMPS + (GROUNDED, SCR))
+    data["limits"] = limit_rows(CLAMPS + (GROUNDED, SCR) + PASSIVE)
     data["untriggered"] = {cell: {(bench, suffix): {corner: cell_figure(bench, cell, suffix, corner, runs) for corner in corners}
                                   for bench, suffix, _, _ in GROUNDED_ROWS if cell == GROUNDED or bench in ("leak", "ramp")}
                            for cell in (GROUNDED, SCR)}
@@ -57,6 +62,23 @@ def main(argv=()):
     data["pad_size"] = lef.macro_size(tech.kit_file(PAD_LEF), PAD)
     data["devices"] = {cell: schematic_devices(ROOT / "cells" / f"{cell}.spice", cell) for cell in CLAMPS}
     data["hand"] = check_tau(hand_tau())
+
+    # the tap, the guard and the decap beside the kit's decap
+    data["passive_sizes"] = {cell: lef.macro_size(LEF, cell) for cell in PASSIVE}
+    data["passive_devices"] = {cell: schematic_devices(ROOT / "cells" / f"{cell}.spice", cell, empty=cell != DECAP)
+                               for cell in PASSIVE}
+    data["kit_decap_size"] = lef.macro_size(tech.kit_file(KIT_LEF), leakage.KIT_DECAP)
+    data["passive"] = {(cell, "leak", corner): figure("leak", f"{cell}_na", corner, runs)
+                       for cell in (*PASSIVE, leakage.KIT_DECAP) for corner in corners}
+    data["passive"].update({(cell, "cap", corner): figure("cap", f"{cell}_ff", corner, runs)
+                            for cell in (DECAP, leakage.KIT_DECAP) for corner in corners})
+
+    # the leakage-worst corner, with the kit's pad clamp and decap in the same run
+    cells = library_cells()
+    data["worst"] = leakage.worst(cells, SCRATCH / "leakage")
+    leakage.matches(data["worst"], cells)
+    data["all_sizes"] = {cell: lef.macro_size(LEF, cell) for cell in cells}
+    data["all_sizes"].update({leakage.KIT_DECAP: data["kit_decap_size"], PAD: data["pad_size"]})
 
     # on-state at the pulse's peak
     states, waves, edges = {cell: {} for cell in CLAMPS}, {}, {}

@@ -207,15 +207,15 @@ def netlist_source(folder, cell):
     return "extracted" if found.group(1) else "schematic"
 
 
-def schematic_devices(path=ROOT / "cells" / f"{CELL}.spice", cell=None):
-    """Each device of the schematic as its name, model and size, in the schematic's order."""
+def schematic_devices(path=ROOT / "cells" / f"{CELL}.spice", cell=None, empty=False):
+    """Each device of the schematic as its name, model and size, in the schematic's order; none only where empty."""
     text = spice.read_netlist(path)
     found = []
     for model in ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "rppd"):
         for part in spice.devices(text, model):
             fingers = f", {part['fingers']} fingers" if part["fingers"] > 1 else ""
             found.append((part["name"], model, f"w {part['w']:g} um, l {part['l']:g} um{fingers}"))
-    if not found:
+    if not found and not empty:
         raise tech.EvracError(f"schematic: {path} holds no device, allowed: the schematic of {cell or Path(path).stem}")
     order = text.index
     return sorted(found, key=lambda device: order(device[0] + " "))

@@ -2,7 +2,9 @@ import os
 from pathlib import Path
 
 from evrac import rst
+from evrac import spice
 from evrac.datasheet import pad
+from evrac.datasheet.passive import leakage_worst_section, passive_sections
 from evrac.datasheet.attempts import attempt_section
 from evrac.datasheet.figures import (CELL, CLAMPS, FEEDBACK, GROUNDED, GROUNDED_ROWS, ROOT, ROWS, SCR, SCRATCH, X2,
                                     Refusal, corner_word, listed, shown)
@@ -22,6 +24,21 @@ PAD_MARK = "(a)"
 # the x2's plot runs past its timer's release
 PLOT_SPANS = {X2: 1e-6}
 SITE_UM = 0.48
+
+
+SPREAD_WORDS = {"typ": "the typical", "wcs": "the worst-case", "bcs": "the best-case"}
+PROCESS_WORDS = {"tt": "typical", "ss": "slow", "ff": "fast", "sf": "slow-fast", "fs": "fast-slow"}
+
+
+def corner_sentence(settings):
+    """Each corner of the run in words, in the corners' order."""
+    words = []
+    for name, corner in settings.items():
+        spread = f", with {SPREAD_WORDS[corner['res']]} resistor and wiring" if corner["res"] != "typ" else ""
+        words.append(f"the {PROCESS_WORDS[corner['process']]} corner {name} is {corner['process']} at {corner['vdd']:g} V and "
+                     f"{corner['temp']} C{spread}")
+    text = "; ".join(words)
+    return text[0].upper() + text[1:] + "."
 
 
 def comparison(values, pad, sizes, pad_size, sources, states, corners):
@@ -259,8 +276,8 @@ def report(data):
     lines += rst.paragraph(
         f"All figures come from signoff run signoff/evrac.toml (signoff {run['version']}) of {run['date']}, "
         + sources_sentence(data["sources"], data["runs"])
-        + " The typical corner is tt at 25 C, the slow corner ss at 125 C with the worst-case resistor and wiring. "
-        "The leak and ramp benches hold VDD at 1.2 V at both corners. The pulse and edge benches ramp VDD from 0 to "
+        + f" {corner_sentence(data['settings'])} "
+        "The leak and ramp benches hold VDD at 1.2 V at every corner. The pulse and edge benches ramp VDD from 0 to "
         "the corner's supply over 10 us, and at 20 us a source rises from that supply to 2.5 V behind 50 ohm and "
         "stays there for 200 ns, so each clamp meets the edge from its powered off state. A cell that draws over "
         "1 uA in the 5 us before the edge gets no figure from these benches. The time above 5 mA and the peak VDD "
@@ -309,10 +326,12 @@ def report(data):
     lines += grounded_section(data["grounded_devices"], data["grounded_size"], data["grounded_salblock"])
     lines += scr_section(data["scr_devices"], data["scr_size"], data["scr_verdict"])
     lines += untriggered_table(data["untriggered"], corners)
+    lines += passive_sections(data, corners)
+    lines += leakage_worst_section(data["worst"], data["all_sizes"])
     lines += ["Limits", "------", ""]
     lines += rst.paragraph(
         "These rows of the specification judge the figures above. Locked rows come from signoff/evrac.limits.toml "
-        "and the project's own from signoff/evrac.toml. Rows on cells that are not in this datasheet are left out.")
+        "and the project's own from signoff/evrac.toml.")
     lines += rst.table(("row", "figure", "bound", "source"), data["limits"])
     lines += attempt_section(attempts, data["drawn"], corners, data["version"], data["dates"], data["target_ma"])
     lines += study_section(data["study"], corners)

@@ -288,7 +288,7 @@ def parameter_rows(study_figures):
 
 def supplies():
     """The supply voltage of each locked corner, highest first."""
-    return sorted({corner["vdd"] for corner in spice.corners().values()}, reverse=True)
+    return sorted({corner["vdd"] for corner in spice.corners(config=None).values()}, reverse=True)
 
 
 def supply_text(found, vdd):

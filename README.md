@@ -19,16 +19,17 @@ Every cell has two ports, VDD and VSS, and sits on the site ev_dh_site (0.48 by 
 
 ## Liberty
 
-lib/evrac_typ_1p20V_25C.lib and lib/evrac_slow_1p08V_125C.lib describe ev_tap_dh, ev_decap_dh, ev_guard_dh, ev_clamp_rc_dh, ev_clamp_rc_dh_x2, ev_clamp_fb_dh, ev_clamp_ggn_dh and ev_scr_qn_dh at the two signed-off corners, each at its own corner's supply as nom_voltage. Each cell has its area, the pg_pins VDD (primary_power) and VSS (primary_ground) with their voltage_map, and its leakage in pW as cell_leakage_power and one leakage_power group. evrac/characterise.py measures the leakage on the netlists that `signoff extract` writes, with the leak bench's stimulus. VDD ramps to the supply over 100 us and the current is read at 1 ms, because a clamp's DC operating point is not trusted, and that of ev_clamp_fb_dh is the latch's middle state. Every cell is dont_use and dont_touch, so synthesis never picks one and resizing never changes one, and ev_decap_dh is marked is_decap_cell as the kit marks sg13g2_decap_4. The cells have no signal pins and so no timing arcs.
+lib/evrac_typ_1p20V_25C.lib, lib/evrac_slow_1p08V_125C.lib and lib/evrac_fast_1p32V_m40C.lib describe ev_tap_dh, ev_decap_dh, ev_guard_dh, ev_clamp_rc_dh, ev_clamp_rc_dh_x2, ev_clamp_fb_dh, ev_clamp_ggn_dh and ev_scr_qn_dh at the three signed-off corners, each at its own corner's supply as nom_voltage. lib/evrac_fast_1p32V_125C.lib gives them at ff, 1.32 V and 125 C, where they leak most, for power analysis only; that corner is no signoff corner, because its leakage alone would fail the 1 uA ramp rows and the powered-start benches' 1 uA refusal (design review, finding 20). Each cell has its area, the pg_pins VDD (primary_power) and VSS (primary_ground) with their voltage_map, and its leakage in pW as cell_leakage_power and one leakage_power group. evrac/characterise.py measures the leakage on the netlists that `signoff extract` writes, with the leak bench's stimulus. VDD ramps to the supply over 100 us and the current is read at 1 ms, because a clamp's DC operating point is not trusted, and that of ev_clamp_fb_dh is the latch's middle state. Every cell is dont_use and dont_touch, so synthesis never picks one and resizing never changes one, and ev_decap_dh is marked is_decap_cell as the kit marks sg13g2_decap_4. The cells have no signal pins and so no timing arcs.
 
 ## Benches
 
-signoff runs every bench at both locked corners on the netlists that `signoff extract` writes, one ngspice thread a run.
+signoff runs every bench at the two locked corners, typ_1p20V_25C and slow_1p08V_125C, and at the project's fast corner fast_1p32V_m40C (ff, 1.32 V, -40 C, the best-case resistor and wiring, named as the kit names its fast standard-cell library), on the netlists that `signoff extract` writes, one ngspice thread a run. A locked row with its own corner list is judged at those corners only.
 
 | bench | stimulus | figures for each clamp |
 |---|---|---|
-| leak | VDD ramped to 1.2 V over 100 us, current read at 1 ms | CELL_na, and io_clamp_na for the kit's sg13g2_IOPadVdd |
+| leak | VDD ramped to 1.2 V over 100 us, current read at 1 ms | CELL_na, sg13g2_decap_8_na for the kit's decap, and io_clamp_na for the kit's sg13g2_IOPadVdd |
 | ramp | VDD from 0 to 1.2 V in 10 us | CELL_ipk_ua |
+| cap | VDD at the corner's supply with 1 V of AC at 1 MHz on ev_decap_dh and on the kit's sg13g2_decap_8, each on a supply of its own | ev_decap_dh_ff and sg13g2_decap_8_ff, the capacitance between the rails |
 | pulse | VDD ramped from 0 to vdd over 10 us, then at 20 us a source from vdd to 2.5 V behind 50 ohm, 10 ns rise, 200 ns wide; the run ends at 24 us | CELL_ion_ma in the first 30 ns after the edge, CELL_hold_ns above 5 mA, CELL_vpk_v and CELL_crossings, all in the 400 ns after the edge; CELL_on_ns above 5 mA to the end of the run and CELL_release_v, the peak VDD after the last fall through 5 mA |
 | edge | as pulse, 1 ns rise, the run ending at 20.4 us | CELL_ion_ma, CELL_hold_ns, CELL_vpk_v, CELL_crossings |
 | window | as pulse, with each RC clamp at the slowest rise of its detection window (30 ns for ev_clamp_rc_dh, 100 ns for ev_clamp_fb_dh, 300 ns for ev_clamp_rc_dh_x2); the run ends at 21 us | CELL_window_ion_ma, the peak current from the edge to the end of the pulse's fall, and CELL_window_rise_ns |
@@ -74,12 +75,12 @@ The project needs these tools on `PATH`:
 | `make lef` | copies the built LEF to lef/evrac.lef, the committed view |
 | `make lib` | runs `signoff extract` and evrac/characterise.py into build/lib/, and copies both libraries to lib/, the committed views |
 | `make template` | measures sg13g2_stdcell and writes doc/template.rst |
-| `make tlu` | the transient-latchup study (`python3 -m evrac.tlu`): every drawn clamp and the SCR, ev_clamp_ggn_dh and ev_scr_qn_dh a second time with their macromodels of models/ beside them, ev_scr_qn_dh a third time with its model's series path left out, and the planted fault rc_with_feedback at R = 0, 5, 10, 20 and 30 ohm, both polarities and both corners, with four bisection steps below each lowest latching level, into doc/tlu.rst and doc/tlu_waves.png; its runs are spread over `nproc` workers, one ngspice thread each |
+| `make tlu` | the transient-latchup study (`python3 -m evrac.tlu`) at every signoff corner: every drawn clamp and the SCR, ev_clamp_ggn_dh and ev_scr_qn_dh a second time with their macromodels of models/ beside them, ev_scr_qn_dh a third time with its model's series path left out, and the planted fault rc_with_feedback at R = 0, 5, 10, 20 and 30 ohm and both polarities, with four bisection steps below each lowest latching level, into doc/tlu.rst and doc/tlu_waves.png; its runs are spread over `nproc` workers, one ngspice thread each |
 | `make handcheck` | after `make tlu`: runs every subject of evrac/handcheck/ (`python3 -m evrac.handcheck`), which compares the decap's capacitance and the RC clamp's rppd resistance, trigger time constant and leakage with hand figures, the x2's timer against its drawn rppd and capacitor and its peak current against its clamp width and the kit's drain current at the measured gate voltage and VDD, the x2's leakage with twice the single clamp's, the feedback pair's sizing at ss and the feedback clamp's latched current with hand figures, the typical library's leakage with the leak bench, the latchup ring's frequency and dip with hand figures, one point of the study with signoff's tlu bench, one latched point on merged and unmerged fingers, the verdict by the mean supply current against the verdict by the read at 50 us at every grid point of signoff's tlu run of ev_clamp_rc_dh and ev_clamp_fb_dh, the lowest latching levels of the planted fault and of ev_clamp_fb_dh at a 1 ns step, the ggn macromodel's ballast resistance against the drawn SalBlock squares and its holding current and on-resistance against hand calculations, and the SCR macromodel's well and substrate resistances and its series path against the drawn layout and its holding current against a hand estimate, into doc/hand_checks.rst |
 | `make macromodel` | the macromodel studies: for ev_clamp_ggn_dh the TLP-like sweep of benches/tlp.sp as drawn and with silicided drains in a copy of the model, the ballast case of its two unequal finger groups and the least SalBlock length that makes it; for ev_scr_qn_dh the scr_hold sweeps of the plain SCR and of each share of the inserted NPN against the tlu supply, and the map of layouts of the cell, share and SalBlock ballast, to the least on-branch voltage at 25 and 125 C and the anode voltage at 0.5 and 1.3 A, with the drawn point; every assumed parameter of both halved and doubled, the SCR's share through 1 - share; into doc/macromodel.rst, doc/macromodel_tlp.png, doc/macromodel_scr.png and doc/macromodel_scr_map.png |
 | `python3 benches/scr_hold.py [MODEL]` | the scr_hold bench alone: a DC current forced into the anode from 10 uA to 3 A and back at 25 C, for the plain SCR and each listed share, with each holding voltage and current |
 | `python3 benches/tlp.py [MODEL SUBCKT]` | the TLP-like bench alone: 100 ns current pulses with a 10 ns rise into a macromodel, by default ev_clamp_ggn_dh_npn, and its trigger voltage, holding voltage and current and on-resistance |
-| `make corners` | runs the spec benches at both corners, reruns the pulse deck with the waveforms written out, the window deck at rises of 1 to 300 ns, the kit's pad clamp through the pulse, edge and ramp benches' sources, and the x2's trigger stand-ins of benches/stand_ins through the pulse, edge, window, ramp, leak and tlu benches, and writes doc/datasheet.rst (`python3 -m evrac.datasheet`) with its pulse and window plots |
+| `make corners` | runs the spec benches at every signoff corner, reruns the pulse deck with the waveforms written out, the window deck at rises of 1 to 300 ns, the kit's pad clamp through the pulse, edge and ramp benches' sources, and the x2's trigger stand-ins of benches/stand_ins through the pulse, edge, window, ramp, leak and tlu benches, and writes doc/datasheet.rst (`python3 -m evrac.datasheet`) with its pulse and window plots |
 | `python3 -m evrac.tlu.bench` | the tlu bench that signoff runs at each corner: the grid at R = 5 ohm for every top cell of `$SIGNOFF_NETLIST`, ports taken by name, each run in its own folder under `$SIGNOFF_DIR`; a run that stops with a time step too small is repeated at 2.5 ns and then 1 ns |
 | `make deps` | makes build/venv from requirements.txt when the python3 on `PATH` lacks a package, and checks that klayout and signoff are on `PATH` |
 | `make drc`, `make lvs`, `make pex` | `signoff run --only drc`, `--only lvs` and `signoff extract` |
@@ -162,7 +163,7 @@ The times below are from one run of `.ci/run` on a clean clone of commit 29e0235
 | evrac/handcheck/ | the hand checks by subject: decap.py (capacitance), trigger.py (rppd and time constant), leakage.py (leakage of the clamps and the x2, and Liberty), feedback.py (the feedback pair's sizing and the latched current), latchup.py (ring, study, merged fingers and the 1 ns step), macromodel.py (the ggn macromodel's ballast, holding current and on-resistance, the SCR model's resistances, series path and holding current), each with CELLS, run, sections and ratios, and common.py beneath them |
 | cells/ | schematics (CELL.spice, written apart from the layout) and Verilog (CELL.v) |
 | lef/ | lef/evrac.lef, generated from the drawn layouts by evrac/lef.py |
-| lib/ | the Liberty libraries evrac_typ_1p20V_25C.lib and evrac_slow_1p08V_125C.lib, generated by evrac/characterise.py |
+| lib/ | the Liberty libraries evrac_typ_1p20V_25C.lib, evrac_slow_1p08V_125C.lib, evrac_fast_1p32V_m40C.lib and the leakage-worst evrac_fast_1p32V_125C.lib, generated by evrac/characterise.py |
 | models/ | ev_clamp_ggn_dh_npn.lib, the lateral NPN macromodel of ev_clamp_ggn_dh with its avalanche source, drain ballast and body resistance, and ev_scr_qn_dh_scr.lib, the two-transistor SCR of ev_scr_qn_dh with and without its inserted NPN, with the series path of its drawn contacts, Activ and Metal1 and the temperature coefficients of its resistors and transistors, for studies only (doc/macromodel.rst) |
 | benches/ | ngspice decks run by signoff; tlp.sp and tlp.py, the TLP-like bench of the macromodel study; scr_hold.sp and scr_hold.py, the SCR's holding sweep; io_clamp.py, which runs the kit's pad clamp after each leak run; crossings.py, which counts the passes of each clamp's current through 5 mA after each pulse and edge run; stand_ins/, the trigger stand-ins tried for ev_clamp_rc_dh_x2; the tlu bench is a command, evrac/tlu/bench.py |
 | signoff/ | evrac.toml, the locked evrac.limits.toml, pending |

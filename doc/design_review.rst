@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from the design review of the plan, made before any layout was drawn, from a second reading of the plan that added one case, from a review of the transient-latchup bench and the x2 and feedback clamps before either was built, from a review of the SCR and its macromodel before the SCR was drawn, from a stand-in of the x2's monostable trigger before it was drawn, from stand-ins of the SCR's macromodel with series resistance before that resistance was drawn into the model, and from stand-ins of the detection window before its bench was written. Each finding names the case that failed, the fix taken into the design, and the test or run that covers it. Where the part it concerns is not built yet, the row of signoff/pending that stands for it is named instead.
+The findings below come from the design review of the plan, made before any layout was drawn, from a second reading of the plan that added one case, from a review of the transient-latchup bench and the x2 and feedback clamps before either was built, from a review of the SCR and its macromodel before the SCR was drawn, from a stand-in of the x2's monostable trigger before it was drawn, from stand-ins of the SCR's macromodel with series resistance before that resistance was drawn into the model, from stand-ins of the detection window before its bench was written, and from stand-ins of the next corners before they were added. Each finding names the case that failed, the fix taken into the design, and the test or run that covers it. Where the part it concerns is not built yet, the row of signoff/pending that stands for it is named instead.
 
 First review
 ------------
@@ -195,3 +195,22 @@ Review of the detection window
      - medium
      - The window's current is the peak from the edge to the end of the pulse's fall. The window bench holds each RC clamp at the slowest rise of its window, in the rows window_rc, window_rc_x2 and window_fb. The removed capacitor is caught by window_fb, and the cut wire stays with lvs and the leak row.
      - tests/test_benches.py runs the window deck on a stand-in whose switch closes 60 ns after the edge, which reads the full 16.7 mA, and on one that closes 5 ns after the pulse has fallen, which reads nothing. tests/test_datasheet_window.py refuses garbled logs. On the extracted cells in a scratch window study of 2026-12-20 (commit afd0cb0), the windows are 30 ns for ev_clamp_rc_dh, 100 ns for ev_clamp_fb_dh and at least 300 ns for ev_clamp_rc_dh_x2 at both corners. With fb_trigger_cut applied to a copy of that commit, ev_clamp_fb_dh gives 0.0016 mA (tt) and 0.0018 mA (ss) in the window bench against 26.3 and 23.9 mA intact, and its window falls to 10 ns at both corners. In the window study of make corners (spec run at commit 6fd7b76, datasheet written at commit fcb3e7d), the windows are the same, and the datasheet's section Detection window gives its table. In .ci/run on a clean clone of commit fcb3e7d, window_rc reads 12.99 mA (tt) and 16.07 mA (ss), window_rc_x2 30.19 and 28.62 mA, and window_fb 26.26 and 23.89 mA, and fb_trigger_cut fails window_fb with 0.0016 mA at tt.
+
+Review of the corners
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 20
+     - At ff, 1.32 V, 125 C the x2 draws 3.67 uA at 1.2 V and 4.07 uA at 1.32 V, the rc and feedback clamps 0.63 to 0.69 uA, so the locked ramp rows (1 uA, no corner list) fail by leakage alone and the powered-start benches refuse every x2 run for its current before the edge.
+     - medium
+     - Only the fast corner, ff at 1.32 V and -40 C with the best-case resistor and wiring, joins signoff, as the project corner fast_1p32V_m40C of signoff/evrac.toml. The leakage-worst corner, ff at 1.32 V and 125 C, is a characterisation corner: make lib writes lib/evrac_fast_1p32V_125C.lib, and the datasheet gives every cell's leakage there beside the kit's pad clamp and sg13g2_decap_8. The README says why it is no signoff corner.
+     - FAST_RUN
+

@@ -140,7 +140,7 @@ def test_report_r_on_times_area():
 
 def test_report_names_the_drawn_attempt():
     text = datasheet_report.report(report_data())
-    assert ("Attempts 5 and 6 meet every row of the x2 and let go at both corners, and of them attempt 6 gives the "
+    assert ("Attempts 5 and 6 meet every row of the x2 and let go at every corner, and of them attempt 6 gives the "
             "highest least ion, 21.00 mA. cells/ev_clamp_rc_dh_x2.spice holds attempt 6.") in prose(text)
     assert table_row(text, "6 ", 1) == ["6", "change 6", "21.00", "24.00", "21.50", "24.50", "2", "21.00", "yes"]
     assert table_row(text, "5 ", 1)[-1] == "no"
@@ -155,7 +155,7 @@ def test_report_says_when_no_attempt_meets_the_rows():
     for item in data["attempts"]:
         item["misses"] = ["tlu_rc_x2"]
     text = prose(datasheet_report.report(data))
-    assert ("No attempt meets every row of the x2 and lets go at both corners, and cells/ev_clamp_rc_dh_x2.spice holds "
+    assert ("No attempt meets every row of the x2 and lets go at every corner, and cells/ev_clamp_rc_dh_x2.spice holds "
             "attempt 6.") in text
     assert "None of the stable triggers reaches 20 mA at every edge and corner" in text
 

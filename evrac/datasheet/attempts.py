@@ -125,7 +125,7 @@ def least_ion(figures):
 
 
 def best_attempt(attempts):
-    """The attempt of the highest least ion over both edges and both corners, the lower number on a tie."""
+    """The attempt of the highest least ion over both edges and every corner, the lower number on a tie."""
     scored = [(least_ion(attempt), -attempt["number"]) for attempt in attempts if least_ion(attempt) is not None]
     if not scored:
         raise tech.EvracError("attempts: none printed ion at every bench and corner, allowed: at least one")
@@ -197,12 +197,12 @@ def attempt_section(attempts, drawn, corners, version, dates, target_ma):
         best = best_attempt([attempt for attempt in attempts if attempt["number"] in qualified])
         choice = (f"{'Attempt' if len(qualified) == 1 else 'Attempts'} {listed(qualified)} "
                   f"{'meets' if len(qualified) == 1 else 'meet'} every row of the x2 and "
-                  f"{'lets' if len(qualified) == 1 else 'let'} go at both corners, and of them attempt {best} gives "
+                  f"{'lets' if len(qualified) == 1 else 'let'} go at every corner, and of them attempt {best} gives "
                   f"the highest least ion, {least[best]:.2f} mA.")
         choice += (f" cells/{X2}.spice holds attempt {drawn}." if drawn in qualified
                    else f" cells/{X2}.spice holds attempt {drawn}, which does not meet every row or does not let go.")
     else:
-        choice = (f"No attempt meets every row of the x2 and lets go at both corners, and cells/{X2}.spice holds attempt {drawn}. "
+        choice = (f"No attempt meets every row of the x2 and lets go at every corner, and cells/{X2}.spice holds attempt {drawn}. "
                   f"None of the stable triggers reaches {number(target_ma)} mA at every edge and corner, because from a "
                   "powered start VDD cannot fall below rc plus the drive of the inverter's pmos (design review, finding 8).")
     lines += rst.paragraph(choice)

@@ -98,7 +98,7 @@ def sources_sentence(sources, runs):
         parts.append(f"{listed(schematic)} on {'its schematic' if len(schematic) == 1 else 'their schematics'}")
     mixed = [cell for cell in CLAMPS if len(kinds[cell]) > 1]
     if mixed:
-        parts.append(f"{listed(mixed)} on different netlists at the two corners")
+        parts.append(f"{listed(mixed)} on different netlists at different corners")
     return f"read from the bench logs it kept under {where}, with {', and '.join(parts)}."
 
 
@@ -148,14 +148,14 @@ def window_section(table, least, windows, rises, corners, folder):
                                 for rise in listed_rises])
     lines += rst.paragraph(
         "The window of a clamp is the slowest listed rise up to which every listed rise gives the current of its "
-        "ion rows at both corners. A window at the slowest listed rise may reach further. The window bench of "
+        "ion rows at every corner. A window at the slowest listed rise may reach further. The window bench of "
         "signoff holds each clamp at its window in the rows window_rc, window_rc_x2 and window_fb, and the "
         "datasheet is not written when the bench's rise and the study's window differ.")
     lines += rst.table(("cell", "ion row, mA", "window, ns", "rise of the window bench, ns"),
                        [(cell, shown(least[cell]), "none" if windows[cell] is None else f"{windows[cell]:g}",
                          f"{rises[cell]:g}") for cell in cells])
     lines += [f".. image:: {WINDOW_PLOT}", ""]
-    lines += rst.paragraph("The plot gives the peak current against the rise at both corners, with each clamp's ion "
+    lines += rst.paragraph("The plot gives the peak current against the rise at every corner, with each clamp's ion "
                            "row dotted.")
     return lines
 

@@ -276,7 +276,7 @@ def report(table, results, run, plot_name, shares, verdict):
     run_text = f"""
         These tables were written on {run['date']} by python3 -m evrac.tlu (make tlu) at commit
         {run['commit']}, from {runs} ngspice runs and two more for the figure, on the netlists that
-        signoff extract writes, with the kit's models at each locked corner. No run was refused, and the
+        signoff extract writes, with the kit's models at each signoff corner. No run was refused, and the
         largest |Inom| was {largest:.3g} nA. {ringing_text(results)}"""
     retried = [result["retry_step_ns"] for result in results if result.get("retry_step_ns")]
     if retried:

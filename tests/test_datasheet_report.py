@@ -68,6 +68,7 @@ def report_data():
         "worst": {"corner": "fast_1p32V_125C", "setting": {"process": "ff", "res": "bcs", "cap": "bcs", "temp": 125, "vdd": 1.32},
                   "values": {(cell, volts): 600.0 + volts for volts in (1.2, 1.32)
                              for cell in ("ev_clamp_rc_dh", "sg13g2_decap_8", "sg13g2_IOPadVdd")}},
+        "written": {"date": "2026-12-21", "commit": "abc1234"},
         "all_sizes": {"ev_clamp_rc_dh": (86.4, 7.56), "sg13g2_decap_8": (3.84, 3.78), "sg13g2_IOPadVdd": (80.0, 180.0)},
     }
 
@@ -222,6 +223,8 @@ def test_report_gives_the_leakage_worst_corner_with_the_kits_cells():
     text = datasheet_report.report(report_data())
     section = text[text.index("\nLeakage-worst corner\n"):text.index("\nLimits\n")]
     assert "design review, finding 20" in prose(section) and "lib/evrac_fast_1p32V_125C.lib" in section
+    assert "run of 2026-12-21 at commit abc1234" in prose(section)
+    assert "written on 2026-12-21 by python3 -m evrac.datasheet (make corners) at commit abc1234" in prose(text)
     assert table_row(section, "sg13g2_IOPadVdd ") == ["sg13g2_IOPadVdd", "601", "601", "14400.0"]
     assert table_row(section, "ev_clamp_rc_dh  ") == ["ev_clamp_rc_dh", "601", "601", "653.2"]
 

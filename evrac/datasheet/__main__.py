@@ -34,7 +34,7 @@ def main(argv=()):
     runs, doc = arguments(argv)
     corners = list(spice.corners())
     typical = spice.typical(spice.corners())
-    data = {"runs": runs, "corners": corners, "settings": spice.corners()}
+    data = {"runs": runs, "corners": corners, "settings": spice.corners(), "written": record.run()}
 
     # bench figures
     values = {cell: {(bench, suffix): {corner: cell_figure(bench, cell, suffix, corner, runs) for corner in corners}

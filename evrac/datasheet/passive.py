@@ -56,7 +56,7 @@ def passive_rows(data, corners):
     return rows
 
 
-def leakage_worst_section(study, sizes):
+def leakage_worst_section(study, sizes, written):
     """Every cell's leakage at the leakage-worst corner beside the kit's pad clamp and sg13g2_decap_8, from one run."""
     setting = study["setting"]
     lines = ["Leakage-worst corner", "--------------------", ""]
@@ -65,7 +65,8 @@ def leakage_worst_section(study, sizes):
         f"wiring, {study['corner']}. It is a characterisation corner only: make lib writes its leakage into "
         f"lib/evrac_{study['corner']}.lib, and signoff judges no row there, because the locked ramp rows of 1 uA and "
         "the powered-start benches' 1 uA refusal would read the x2's leakage rather than a false trigger (design "
-        "review, finding 20). The table comes from one run of the datasheet, which holds every cell's extracted "
+        f"review, finding 20). The table comes from the datasheet's own run of {written['date']} at commit "
+        f"{written['commit']}, which holds every cell's extracted "
         "netlist, the kit's sg13g2_decap_8 and the kit's pad clamp sg13g2_IOPadVdd, with sub! tied to VSS, at "
         f"{' and '.join(f'{volts:g} V' for volts in VOLTS)} after a 100 us ramp, and reads the supply current at 1 ms. "
         f"Each cell's figure at {setting['vdd']:g} V matches make lib's Liberty of that corner to 1 %, or the datasheet "

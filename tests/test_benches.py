@@ -119,7 +119,7 @@ def test_ramp_peak_either_side_of_1_ua(tmp_path, resistances):
 
 
 def test_leak_reads_each_cell_on_its_own_source(tmp_path):
-    cells = ("ev_tap_dh", "ev_guard_dh", "ev_decap_dh") + RAMPED
+    cells = ("ev_tap_dh", "ev_guard_dh", "ev_decap_dh") + RAMPED + ("sg13g2_decap_8",)
     # 1 to 8 nA at 1.2 V, a different current for each cell
     resistances = {cell: 1.2 / (index * 1e-9) for index, cell in enumerate(cells, 1)}
     _, figures = run(tmp_path, "leak", {cell: resistor(value) for cell, value in resistances.items()})

@@ -1,8 +1,11 @@
+from pathlib import Path
+
 import pytest
 
 from evrac import characterise, tech
 from evrac.datasheet import leakage
 
+ROOT = Path(__file__).resolve().parent.parent
 CORNER = characterise.LEAKAGE_WORST["fast_1p32V_125C"]
 
 
@@ -56,11 +59,11 @@ def test_pad_deck_holds_the_corner_and_its_diodes():
     assert "dio_tt" in leakage.pad_deck(dict(CORNER, process="tt"), 1.2)
 
 
-def test_leakage_worst_run_against_the_liberty(tmp_path):
-    found = leakage.worst(["ev_decap_dh"], tmp_path / "runs", workers=2)
+def test_leakage_worst_run(tmp_path):
+    # on the schematic, since the tests run before signoff extract
+    found = leakage.worst(["ev_decap_dh"], tmp_path / "runs", netlists=ROOT / "cells", workers=2)
     assert set(found["values"]) == {(cell, volts) for cell in ("ev_decap_dh", leakage.KIT_DECAP, "sg13g2_IOPadVdd")
                                     for volts in leakage.VOLTS}
     # more leakage at the higher supply, and the kit's pad clamp above the decaps
     for cell in ("ev_decap_dh", leakage.KIT_DECAP, "sg13g2_IOPadVdd"):
         assert found["values"][cell, 1.32] > found["values"][cell, 1.2] > 0
-    assert leakage.matches(found, ["ev_decap_dh"])

@@ -201,7 +201,7 @@ def test_long_thin_nmos_fails_its_bound(tmp_path):
 
 @pytest.fixture(scope="module")
 def stand_in_figures(tmp_path_factory):
-    return feedback.check(STAND_IN, spice.corners(), tmp_path_factory.mktemp("feedback"))
+    return feedback.check(STAND_IN, spice.corners(config=None), tmp_path_factory.mktemp("feedback"))
 
 
 def test_stand_in_sizing(stand_in_figures):

@@ -33,7 +33,7 @@ RUN = {"date": "2026-12-20", "commit": "abc1234 with uncommitted changes"}
 @pytest.fixture(scope="module")
 def feedback_figures(tmp_path_factory):
     stand_in = ROOT / "tests" / "cases" / "handcheck" / "ev_clamp_fb_dh.spice"
-    return feedback.check(stand_in, spice.corners(), tmp_path_factory.mktemp("feedback"))
+    return feedback.check(stand_in, spice.corners(config=None), tmp_path_factory.mktemp("feedback"))
 
 
 def titles(text):

@@ -197,7 +197,7 @@ def check(netlist, corners, folder, kit=tech.DEFAULT_KIT):
 
 
 def run(folder=RUNS, limits=spice.LIMITS, kit=tech.DEFAULT_KIT):
-    return check(ROOT / "build" / "extracted" / f"{CELL}.spice", spice.corners(limits), Path(folder) / CELL, kit)
+    return check(ROOT / "build" / "extracted" / f"{CELL}.spice", spice.corners(limits, config=None), Path(folder) / CELL, kit)
 
 
 def fingers(count):

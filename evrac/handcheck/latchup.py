@@ -267,7 +267,7 @@ def mean_against_read_at_50us(corners, signoff_runs=SIGNOFF_TLU):
 
 
 def run(folder=RUNS, limits=spice.LIMITS, workers=None):
-    corners = spice.corners(limits)
+    corners = spice.corners(limits, config=None)
     typical = spice.typical(corners)
     netlist = ROOT / "build" / "extracted" / f"{CLAMP}.spice"
     read_netlist(netlist)

@@ -212,5 +212,5 @@ Review of the corners
      - At ff, 1.32 V, 125 C the x2 draws 3.67 uA at 1.2 V and 4.07 uA at 1.32 V, the rc and feedback clamps 0.63 to 0.69 uA, so the locked ramp rows (1 uA, no corner list) fail by leakage alone and the powered-start benches refuse every x2 run for its current before the edge.
      - medium
      - Only the fast corner, ff at 1.32 V and -40 C with the best-case resistor and wiring, joins signoff, as the project corner fast_1p32V_m40C of signoff/evrac.toml. The leakage-worst corner, ff at 1.32 V and 125 C, is a characterisation corner: make lib writes lib/evrac_fast_1p32V_125C.lib, and the datasheet gives every cell's leakage there beside the kit's pad clamp and sg13g2_decap_8. The README says why it is no signoff corner.
-     - FAST_RUN
+     - In .ci/run on a clean clone of commit aebde83 (2026-12-21), signoff judged every locked row without a corner list at fast_1p32V_m40C as well and passed: spec 36 of 36, liberty 84 of 84 items against 56 with two corners, rebuilt 5 of 5 with the fast and the leakage-worst Liberty. The fast corner is the worst of the three for the x2's ramp row (0.409 uA against 1 uA), the pulse and edge rows of ev_clamp_rc_dh (12.44 and 13.23 mA against 10 mA) and its window row (10.70 mA against 10 mA). In the leakage-worst table of doc/datasheet.rst (python3 -m evrac.datasheet at commit 1d20a98) the x2 draws 1.615 uA at 1.2 V and 1.765 uA at 1.32 V, over the 1 uA of the ramp rows and of the benches' refusal, and ev_clamp_rc_dh and ev_clamp_fb_dh 0.627 to 0.694 uA; the x2 of that run has the monostable trigger drawn since the finding's stand-in. tests/test_spice.py refuses a project corner with the process nokit, without a supply, or with the name of a locked corner.
 

@@ -138,19 +138,19 @@ The default leaves 1.39 um for kit cells whose diffusion lies nearer their edge 
 | dummy_gate_to_anode | runs the dummy gate's Metal1 column of ev_scr_qn_dh up to the VDD rail instead of down to VSS, in layout only | lvs of ev_scr_qn_dh; the typical leak row of ev_scr_qn_dh, leak_scr_qn_typ |
 | guard_ring_gap | stops one leg of every guard_ring halfway | `make spacing`, which reports the open ring |
 
-The times below are from one run of `.ci/run` on a clean clone of commit 29e0235, with ev_clamp_ggn_dh and before ev_scr_qn_dh, with an empty HOME, held to two cores with `taskset -c 0,1`, on 2026-12-20, while other jobs ran on the machine's remaining cores. The signoff run holds the tlu bench, whose command prints its own time at each corner, and the faults check, which runs the tlu row again on the planted feedback fault and the pulse row on the cut feedback trigger. signoff runs its checks side by side, so the times of its checks overlap. That run ended in SIGNOFF OPEN.
+The times below are from two runs of `.ci/run` on clean clones, each with an empty HOME and held to two cores with `taskset -c 0,1`, on 2026-12-21, while other jobs ran on the machine's remaining cores: commit 95925ca, before the fast corner, and commit 4e167ab, with it. The signoff run holds the tlu bench, whose command prints its own time at each corner, and the faults check, which runs the tlu row again on the planted feedback fault and the pulse row on the cut feedback trigger. signoff runs its checks side by side, so the times of its checks overlap. Both runs ended in SIGNOFF PASS.
 
-| step | wall time |
-|---|---|
-| install | 36 s |
-| make cells | 33 s |
-| make block, with the spacing rule on its GDS | 426 s |
-| pytest | 267 s |
-| signoff run, with signoff extract and the Liberty characterisation before it | 984 s |
-| of which the spec check | 585 s |
-| of which the tlu bench, 66 runs at each corner, both corners at once | 139 and 143 s |
-| of which the faults check | 382 s |
-| whole run | 1746 s |
+| step | 95925ca, two corners | 4e167ab, three corners |
+|---|---|---|
+| install | 35 s | 21 s |
+| make cells | 37 s | 22 s |
+| make block, with the spacing rule on its GDS | 314 s | 246 s |
+| pytest | 266 s | 220 s |
+| signoff run, with signoff extract and the Liberty characterisation before it | 1314 s | 1746 s |
+| of which the spec check | 638 s | 844 s |
+| of which the tlu bench, 66 runs at each corner, all corners at once | 91 and 94 s | 113, 136 and 136 s |
+| of which the faults check | 662 s | 877 s |
+| whole run | 1966 s | 2255 s |
 
 ## Folders
 

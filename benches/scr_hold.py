@@ -24,8 +24,7 @@ STEPS = 2000
 
 # 25 C, and 125 C of the slow corner
 TEMP_C = 25.0
-LEAST_TEMP_C = -55.0
-MOST_TEMP_C = 150.0
+LEAST_TEMP_C, MOST_TEMP_C = spice.TEMP_RANGE_C
 
 # the sweep must reach 3 A, because below that a share that latches late still reads its avalanche voltage
 LEAST_TOP_A = 3.0

@@ -16,8 +16,7 @@ RUNS = ROOT / "build" / "tlp"
 
 MOST_PULSES = 400
 
-LEAST_TEMP_C = -55.0
-MOST_TEMP_C = 150.0
+LEAST_TEMP_C, MOST_TEMP_C = spice.TEMP_RANGE_C
 MOST_AMPLITUDE_A = 10.0
 
 # a snapback is a fall of at least this much below the last peak

@@ -13,6 +13,9 @@ CONFIG = Path(__file__).resolve().parent.parent / "signoff" / "evrac.toml"
 # the kit's corner sections: cornerMOSlv.lib and cornerMOShv.lib, cornerRES.lib and cornerCAP.lib
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SPREADS = ("typ", "bcs", "wcs")
+
+# the temperatures that a corner or a bench may take
+TEMP_RANGE_C = (-55.0, 150.0)
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 MODELS = "libs.tech/ngspice/models"
 FIGURE = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -99,24 +102,22 @@ def read_netlist(netlist):
     return path.read_text()
 
 
-def read_config(config=CONFIG):
-    path = Path(config)
+def read_toml(path, what, allowed):
+    path = Path(path)
     if not path.is_file():
-        raise tech.EvracError(f"config: {path} is missing, allowed: the project's signoff/evrac.toml")
+        raise tech.EvracError(f"{what}: {path} is missing, allowed: the project's {allowed}")
     try:
         return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
-        raise tech.EvracError(f"config: {path} cannot be read ({type(error).__name__}: {error}), allowed: a signoff configuration")
+        raise tech.EvracError(f"{what}: {path} cannot be read ({type(error).__name__}: {error}), allowed: {allowed}")
+
+
+def read_config(config=CONFIG):
+    return read_toml(config, "config", "signoff/evrac.toml")
 
 
 def read_limits(limits=LIMITS):
-    path = Path(limits)
-    if not path.is_file():
-        raise tech.EvracError(f"limits: {path} is missing, allowed: the project's signoff/evrac.limits.toml")
-    try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise tech.EvracError(f"limits: {path} cannot be read ({type(error).__name__}: {error}), allowed: signoff's limits file")
+    return read_toml(limits, "limits", "signoff/evrac.limits.toml")
 
 
 def corners(limits=LIMITS, config=CONFIG):
@@ -161,7 +162,7 @@ def corner_setting(corner, name, source="limits"):
         if value not in SPREADS:
             raise tech.EvracError(f"{key}: {value!r} of corner {name} in {source}, allowed: {', '.join(SPREADS)}")
     values = {}
-    for key, low, high in (("vdd", 0.5, 2.0), ("temp", -55, 150)):
+    for key, low, high in (("vdd", 0.5, 2.0), ("temp", *TEMP_RANGE_C)):
         value = corner.get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not low <= value <= high:
             raise tech.EvracError(f"{key}: {value!r} of corner {name} in {source}, allowed: a number from {low:g} to {high:g}")

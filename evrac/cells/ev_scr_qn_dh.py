@@ -78,7 +78,10 @@ def anode_contacts(width, anode, ballast=0.0):
 
 def anode_room(inserted_extra=0.0, anode_ballast=0.0, cathode_ballast=0.0):
     """The anode's height beyond one contact row and its ballast, in um; below 0 the layout cannot be drawn."""
-    anode = rows(inserted_extra, cathode_ballast)["anode"]
+    return room_of(rows(inserted_extra, cathode_ballast)["anode"], anode_ballast)
+
+
+def room_of(anode, anode_ballast):
     least = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c") + (anode_ballast + tech.rule("Sal_e") if anode_ballast else 0.0)
     return tech.snap(anode[1] - anode[0] - least)
 
@@ -98,7 +101,7 @@ def drawn(values=None, inserted_extra=0.0, anode_ballast=0.0, cathode_ballast=0.
     if not (isinstance(inserted_extra, (int, float)) and 0 <= inserted_extra <= INSERTED_EXTRA_MOST):
         raise tech.EvracError(f"inserted_extra: {inserted_extra!r}u, allowed: 0 to {INSERTED_EXTRA_MOST:g}u")
     place = rows(inserted_extra, cathode_ballast)
-    room = anode_room(inserted_extra, anode_ballast, cathode_ballast)
+    room = room_of(place["anode"], anode_ballast)
     if room < -1e-9:
         raise tech.EvracError(f"inserted_extra, cathode_ballast, anode_ballast: {inserted_extra:g}u, {cathode_ballast:g}u and "
                               f"{anode_ballast:g}u leave an anode {-room:.2f}u short of one contact row past its ballast, "

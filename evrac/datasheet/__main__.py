@@ -32,9 +32,10 @@ def arguments(argv):
 
 def main(argv=()):
     runs, doc = arguments(argv)
-    corners = list(spice.corners())
-    typical = spice.typical(spice.corners())
-    data = {"runs": runs, "corners": corners, "settings": spice.corners(), "written": record.run()}
+    settings = spice.corners()
+    corners = list(settings)
+    typical = spice.typical(settings)
+    data = {"runs": runs, "corners": corners, "settings": settings, "written": record.run()}
 
     # bench figures
     values = {cell: {(bench, suffix): {corner: cell_figure(bench, cell, suffix, corner, runs) for corner in corners}
@@ -49,8 +50,9 @@ def main(argv=()):
     data["untriggered"] = {cell: {(bench, suffix): {corner: cell_figure(bench, cell, suffix, corner, runs) for corner in corners}
                                   for bench, suffix, _, _ in GROUNDED_ROWS if cell == GROUNDED or bench in ("leak", "ramp")}
                            for cell in (GROUNDED, SCR)}
-    data["grounded_size"] = lef.macro_size(LEF, GROUNDED)
-    data["scr_size"] = lef.macro_size(LEF, SCR)
+    cells = library_cells()
+    sizes = {cell: lef.macro_size(LEF, cell) for cell in cells}
+    data["grounded_size"], data["scr_size"] = sizes[GROUNDED], sizes[SCR]
     data["scr_devices"] = schematic_devices(ROOT / "cells" / f"{SCR}.spice", SCR)
     data["scr_verdict"] = scr_map.verdict_text(scr_map.study(SCRATCH / "scr_map"))
     data["grounded_salblock"] = ev_clamp_ggn_dh.ballast()["salblock_length"]
@@ -58,13 +60,13 @@ def main(argv=()):
     data["target_ma"] = x2_target()
 
     # sizes and devices
-    data["sizes"] = {cell: lef.macro_size(LEF, cell) for cell in CLAMPS}
+    data["sizes"] = {cell: sizes[cell] for cell in CLAMPS}
     data["pad_size"] = lef.macro_size(tech.kit_file(PAD_LEF), PAD)
     data["devices"] = {cell: schematic_devices(ROOT / "cells" / f"{cell}.spice", cell) for cell in CLAMPS}
     data["hand"] = check_tau(hand_tau())
 
     # the tap, the guard and the decap beside the kit's decap
-    data["passive_sizes"] = {cell: lef.macro_size(LEF, cell) for cell in PASSIVE}
+    data["passive_sizes"] = {cell: sizes[cell] for cell in PASSIVE}
     data["passive_devices"] = {cell: schematic_devices(ROOT / "cells" / f"{cell}.spice", cell, empty=cell != DECAP)
                                for cell in PASSIVE}
     data["kit_decap_size"] = lef.macro_size(tech.kit_file(KIT_LEF), leakage.KIT_DECAP)
@@ -74,11 +76,9 @@ def main(argv=()):
                             for cell in (DECAP, leakage.KIT_DECAP) for corner in corners})
 
     # the leakage-worst corner, with the kit's pad clamp and decap in the same run
-    cells = library_cells()
     data["worst"] = leakage.worst(cells, SCRATCH / "leakage")
     leakage.matches(data["worst"], cells)
-    data["all_sizes"] = {cell: lef.macro_size(LEF, cell) for cell in cells}
-    data["all_sizes"].update({leakage.KIT_DECAP: data["kit_decap_size"], PAD: data["pad_size"]})
+    data["all_sizes"] = {**sizes, leakage.KIT_DECAP: data["kit_decap_size"], PAD: data["pad_size"]}
 
     # on-state at the pulse's peak
     states, waves, edges = {cell: {} for cell in CLAMPS}, {}, {}
@@ -111,7 +111,7 @@ def main(argv=()):
     text = report(data)
     doc.mkdir(parents=True, exist_ok=True)
     for cell, name in PLOTS.items():
-        setting = spice.corners()[typical]
+        setting = settings[typical]
         words = f"{setting['process']}, {setting['temp']} C, {data['sources'][cell][typical]} netlist"
         plot(waves[typical][cell], edges[typical], cell, words, doc / name, PLOT_SPANS.get(cell, PLOT_WINDOW_S))
     window.plot(data["window"], CLAMPS, data["least"], doc / WINDOW_PLOT, f"{data['sources'][CLAMPS[0]][typical]} netlists")

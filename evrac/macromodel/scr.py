@@ -196,9 +196,7 @@ def study(runs=RUNS, model=MODEL):
 
     def one(key):
         name, factor, case = key
-        variant_folder = "model" if name == "model" else "share_room" if name == SHARE_ROOM else f"{name}_x{factor:g}"
-        if name == SHARE_ROOM:
-            variant_folder += f"_x{factor:g}"
+        variant_folder = "model" if name == "model" else f"{'share_room' if name == SHARE_ROOM else name}_x{factor:g}"
         case_folder = case if isinstance(case, str) else f"share_{case:g}"
         return sweep(jobs[key][0], Path(runs) / variant_folder / case_folder, *jobs[key][1:])
 

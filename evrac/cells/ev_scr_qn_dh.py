@@ -7,26 +7,46 @@ DEFAULTS = {"width_sites": "24"}
 GATE_L = 0.13
 LEAST_DEVICE = 1.0
 
+# the layout as drawn; the macromodel's map varies each figure apart
+LAYOUT = {"inserted_extra": 0.0, "cathode_extra": 0.0, "cathode_ballast": 0.0, "anode_trim": 0.0, "anode_ballast": 0.0}
+
 # the map's layouts that the cell does not draw
-INSERTED_EXTRA_MOST = 1.5
+EXTRA_MOST = 1.5
 BALLAST_MOST = 2.0
 
 
-def rows(inserted_extra=0.0, cathode_ballast=0.0):
+def layout_of(given=None):
+    """The drawn layout with the figures given, each checked, in um."""
+    given = dict(given or {})
+    unknown = sorted(set(given) - set(LAYOUT))
+    if unknown:
+        raise tech.EvracError(f"layout: {', '.join(unknown)}, allowed: {', '.join(LAYOUT)}")
+    found = dict(LAYOUT, **given)
+    for name, value in found.items():
+        if name.endswith("_ballast"):
+            if not (isinstance(value, (int, float)) and (value == 0 or tech.rule("Sal_a") <= value <= BALLAST_MOST)):
+                raise tech.EvracError(f"{name}: {value!r}u, allowed: 0, or {tech.rule('Sal_a'):g}u to {BALLAST_MOST:g}u")
+        elif not (isinstance(value, (int, float)) and 0 <= value <= EXTRA_MOST):
+            raise tech.EvracError(f"{name}: {value!r}u, allowed: 0 to {EXTRA_MOST:g}u")
+    return found
+
+
+def rows(**given):
     """Each half from its outer VSS rail inwards: cathode, dummy gate, inserted N+, NWell edge, anode.
 
-    inserted_extra widens the inserted N+ and cathode_ballast puts a SalBlock strip between the cathode's
-    contacts and the dummy gate; both push the NWell edge towards the VDD rail. The cell draws neither."""
+    inserted_extra widens the inserted N+, cathode_ballast puts a SalBlock strip between the cathode's contacts
+    and the dummy gate, and cathode_extra widens the cathode's salicided Activ there; all three push the NWell
+    edge towards the VDD rail. anode_trim takes that much off the anode at its edge towards the NWell edge."""
+    layout = layout_of(given)
     figures = template.frame_figures()
     vdd_y = figures["rails"][1]
     tap_half = figures["tap_width"] / 2
     probe = pcells.geometry("dummy_gate", w=f"{LEAST_DEVICE}u", l=f"{GATE_L}u")
     cathode_low = tech.snap(tap_half + tech.rule("Act_b"))
-    ballast = tech.snap(tech.rule("Sal_e") + cathode_ballast + tech.rule("Sal_d") - tech.rule("Cnt_f")) if cathode_ballast else 0.0
-    gate = tuple(tech.snap(cathode_low + ballast + value) for value in probe["gate"])
-    inserted_high = tech.snap(cathode_low + ballast + probe["activ"][3] + inserted_extra)
+    gate = tuple(tech.snap(cathode_low + cathode_space(layout) - tech.rule("Cnt_f") + value) for value in probe["gate"])
+    inserted_high = tech.snap(gate[1] + probe["activ"][3] - probe["gate"][1] + layout["inserted_extra"])
     nwell_low = tech.snap(inserted_high + tech.rule("NW_d"))
-    anode_low = tech.snap(nwell_low + tech.rule("NW_c"))
+    anode_low = tech.snap(nwell_low + tech.rule("NW_c") + layout["anode_trim"])
     anode_high = tech.snap(vdd_y - tap_half - tech.rule("pSD_d1") - tech.rule("pSD_i"))
     return {
         "vdd": vdd_y,
@@ -39,6 +59,13 @@ def rows(inserted_extra=0.0, cathode_ballast=0.0):
         "nwell_low": nwell_low,
         "anode": (anode_low, anode_high),
     }
+
+
+def cathode_space(layout):
+    """From the cathode's contacts to the dummy gate: salicided, or past a SalBlock strip, and widened by cathode_extra."""
+    ballast = layout["cathode_ballast"]
+    space = tech.rule("Sal_e") + ballast + tech.rule("Sal_d") if ballast else tech.rule("Cnt_f")
+    return tech.snap(space + layout["cathode_extra"])
 
 
 def margins():
@@ -60,7 +87,7 @@ least, width_sites = common.by_sites(DEFAULTS, least_width_sites)
 
 def build(layout, name, values):
     cell, frame, figures = common.framed(layout, name, values, least_width_sites())
-    place = rows()
+    place = rows(**LAYOUT)
     left, right = margins()
     width = tech.snap(frame["width"] - left - right)
     for half in ("bottom", "top"):
@@ -76,9 +103,9 @@ def anode_contacts(width, anode, ballast=0.0):
     return box, pcells.geometry("contact_array", width=f"{tech.snap(box[2] - box[0])}u", height=f"{tech.snap(box[3] - box[1])}u")
 
 
-def anode_room(inserted_extra=0.0, anode_ballast=0.0, cathode_ballast=0.0):
+def anode_room(**given):
     """The anode's height beyond one contact row and its ballast, in um; below 0 the layout cannot be drawn."""
-    return room_of(rows(inserted_extra, cathode_ballast)["anode"], anode_ballast)
+    return room_of(rows(**given)["anode"], layout_of(given)["anode_ballast"])
 
 
 def room_of(anode, anode_ballast):
@@ -86,34 +113,28 @@ def room_of(anode, anode_ballast):
     return tech.snap(anode[1] - anode[0] - least)
 
 
-def drawn(values=None, inserted_extra=0.0, anode_ballast=0.0, cathode_ballast=0.0):
+def drawn(values=None, **given):
     """The drawn figures of the SCR that its macromodel reads, for the lower half in um.
 
-    The keyword figures give a layout that the cell does not draw, with the inserted N+ widened and SalBlock
-    ballast of that length on the anode or the cathode, for the macromodel's map."""
+    The keyword figures of LAYOUT give a layout that the cell does not draw, for the macromodel's map."""
     values = dict(DEFAULTS, **(values or {}))
     sites = width_sites(values)
-    for name, given in (("anode_ballast", anode_ballast), ("cathode_ballast", cathode_ballast)):
-        if not (isinstance(given, (int, float)) and (given == 0 or tech.rule("Sal_a") <= given <= BALLAST_MOST)):
-            raise tech.EvracError(f"{name}: {given!r}u, allowed: 0, or {tech.rule('Sal_a'):g}u to {BALLAST_MOST:g}u")
+    layout = layout_of(given)
     left, right = margins()
     width = tech.snap(sites * template.site_width() - left - right)
-    if not (isinstance(inserted_extra, (int, float)) and 0 <= inserted_extra <= INSERTED_EXTRA_MOST):
-        raise tech.EvracError(f"inserted_extra: {inserted_extra!r}u, allowed: 0 to {INSERTED_EXTRA_MOST:g}u")
-    place = rows(inserted_extra, cathode_ballast)
-    room = room_of(place["anode"], anode_ballast)
+    place = rows(**layout)
+    room = room_of(place["anode"], layout["anode_ballast"])
     if room < -1e-9:
-        raise tech.EvracError(f"inserted_extra, cathode_ballast, anode_ballast: {inserted_extra:g}u, {cathode_ballast:g}u and "
-                              f"{anode_ballast:g}u leave an anode {-room:.2f}u short of one contact row past its ballast, "
+        words = ", ".join(f"{name} {value:g}u" for name, value in layout.items())
+        raise tech.EvracError(f"layout: {words} leave an anode {-room:.2f}u short of one contact row past its ballast, "
                               "allowed: a layout with room for it")
     probe = pcells.geometry("dummy_gate", w=f"{width}u", l=f"{GATE_L}u")
-    box, array = anode_contacts(width, place["anode"], anode_ballast)
+    box, array = anode_contacts(width, place["anode"], layout["anode_ballast"])
     cut_low = tech.snap(box[1] + array["cuts"][1])
     cut_high = tech.snap(box[1] + array["cuts"][3])
     row_middle = tech.snap(place["cathode_low"] + tech.rule("Cnt_c") + tech.rule("Cnt_a") / 2)
     inserted_middle = tech.snap(place["gate"][1] + tech.rule("Cnt_f") + tech.rule("Cnt_a") / 2)
     rail_in, rail_vdd = place["rail_half"], tech.snap(place["vdd"] - place["rail_half"])
-    cathode_reach = tech.rule("Sal_e") + tech.rule("Sal_d") if cathode_ballast else tech.rule("Cnt_f")
     return {
         "width": width,
         "halves": 2,
@@ -127,11 +148,11 @@ def drawn(values=None, inserted_extra=0.0, anode_ballast=0.0, cathode_ballast=0.
         "anode_contacts": array["rows"] * array["columns"],
         "cathode_contacts": probe["contacts"],
         "inserted_contacts": probe["contacts"],
-        "anode_reach": tech.snap(cut_low - place["anode"][0] - anode_ballast),
-        "cathode_reach": tech.snap(cathode_reach),
+        "anode_reach": tech.snap(cut_low - place["anode"][0] - layout["anode_ballast"]),
+        "cathode_reach": tech.snap(cathode_space(layout) - layout["cathode_ballast"]),
         "inserted_reach": tech.rule("Cnt_f"),
-        "anode_ballast": anode_ballast,
-        "cathode_ballast": cathode_ballast,
+        "anode_ballast": layout["anode_ballast"],
+        "cathode_ballast": layout["cathode_ballast"],
         "anode_metal": tech.snap(rail_vdd - (cut_low + cut_high) / 2),
         "cathode_metal": tech.snap(row_middle - rail_in),
         "inserted_metal": tech.snap(rail_vdd - inserted_middle),

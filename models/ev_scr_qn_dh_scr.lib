@@ -8,23 +8,23 @@
 .param scr_cathode_high = 0.7
 .param scr_gate_l = 0.13
 .param scr_inserted_low = 0.83
-.param scr_inserted_high = 1.17
-.param scr_nwell_low = 1.48
-.param scr_anode_low = 1.79
+.param scr_inserted_high = 2.37
+.param scr_nwell_low = 2.68
+.param scr_anode_low = 2.99
 .param scr_anode_high = 3.3
 .param scr_well_tie_low = 3.63
 
 * drawn figures of the series path of the lower half: contacts, salicided and SalBlock Activ from the contacts
 * to each junction, and Metal1 from the contacts to the rail, lengths in um
-.param scr_anode_contacts = 112
+.param scr_anode_contacts = 28
 .param scr_cathode_contacts = 28
 .param scr_inserted_contacts = 28
-.param scr_anode_reach = 0.165
+.param scr_anode_reach = 0.075
 .param scr_cathode_reach = 0.11
 .param scr_inserted_reach = 0.11
 .param scr_anode_ballast = 0
 .param scr_cathode_ballast = 0
-.param scr_anode_metal = 1.015
+.param scr_anode_metal = 0.415
 .param scr_cathode_metal = 0.29
 .param scr_inserted_metal = 2.54
 

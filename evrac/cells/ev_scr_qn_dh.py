@@ -8,7 +8,10 @@ GATE_L = 0.13
 LEAST_DEVICE = 1.0
 
 # the layout as drawn; the macromodel's map varies each figure apart
-LAYOUT = {"inserted_extra": 0.0, "cathode_extra": 0.0, "cathode_ballast": 0.0, "anode_trim": 0.0, "anode_ballast": 0.0}
+LAYOUT = {"inserted_extra": 1.2, "cathode_extra": 0.0, "cathode_ballast": 0.0, "anode_trim": 0.0, "anode_ballast": 0.0}
+
+# the figures that the cell draws; the others are the map's alone
+DRAWS = ("inserted_extra", "anode_trim")
 
 # the map's layouts that the cell does not draw
 EXTRA_MOST = 1.5
@@ -86,6 +89,9 @@ least, width_sites = common.by_sites(DEFAULTS, least_width_sites)
 
 
 def build(layout, name, values):
+    undrawn = [name for name, value in LAYOUT.items() if value and name not in DRAWS]
+    if undrawn:
+        raise tech.EvracError(f"LAYOUT: {', '.join(undrawn)} set, allowed: {' and '.join(DRAWS)}, the figures that the cell draws")
     cell, frame, figures = common.framed(layout, name, values, least_width_sites())
     place = rows(**LAYOUT)
     left, right = margins()
@@ -181,6 +187,11 @@ def draw_half(cell, half, left, width, cell_width, place):
     cathode, inserted, column = (at(gate[key], left, low) for key in ("low_metal", "high_metal", "gate_metal"))
     rect("Metal1", cathode[0], 0.0, cathode[2], cathode[3])
     rect("Metal1", column[0], 0.0, column[2], column[3])
+
+    # inserted N+ widened past its contacts
+    activ_high = tech.snap(low + gate["activ"][3])
+    if place["inserted_high"] > activ_high:
+        rect("Activ", left, activ_high, tech.snap(left + width), place["inserted_high"])
 
     # anode in NWell, contacted over its whole area and joined with the inserted N+ to the VDD rail
     anode_low, anode_high = place["anode"]

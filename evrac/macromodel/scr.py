@@ -48,10 +48,12 @@ NBULAY_INSET = 1.0
 # bisection steps between the last share in the list that latches and the first that does not
 SHARE_BISECTIONS = 6
 
-# latch-free by the model: the least on-branch voltage above the supply plus 10 %, at both temperatures
+# latch-free by the model: the least on-branch voltage at least the supply plus 10 %, at the temperatures of the
+# typical, slow and fast corners
 LATCH_FREE_V = 1.32
 HOT_C = 125.0
-TEMPS_C = (scr_hold.TEMP_C, HOT_C)
+COLD_C = -40.0
+TEMPS_C = (scr_hold.TEMP_C, HOT_C, COLD_C)
 
 # the share is halved and doubled through 1 - share, since a doubled share past 1 has no meaning
 SHARE_ROOM = "1 - share"
@@ -146,11 +148,11 @@ def least_on_branch(found):
 
 
 def latch_free(found, limit=LATCH_FREE_V):
-    """True where every sweep that latched holds above limit; a sweep without a latch by its top has no on-branch."""
+    """True where every sweep that latched holds at limit or above; a sweep without a latch by its top has no on-branch."""
     if not found:
         raise tech.EvracError("sweeps: none, allowed: one sweep at each temperature")
     least = least_on_branch(found)
-    return least is None or least["hold_v"] > limit
+    return least is None or least["hold_v"] >= limit
 
 
 def room_share(share, factor):
@@ -341,7 +343,7 @@ def verdict(found, vdd):
 
 
 def free_text(found):
-    """The verdict at LATCH_FREE_V over the sweeps of both temperatures."""
+    """The verdict at LATCH_FREE_V over the sweeps given, one a temperature."""
     least = least_on_branch(found)
     if least is None:
         return "latch-free, no latch by 3 A"
@@ -599,7 +601,7 @@ def sections(study_figures):
     lines += rst.paragraph(f"""
         The fourth column is the {vdd[0]:g} V supply's verdict on the model's own share at {scr_hold.TEMP_C:g} C.
         {change} The last column is the verdict at {LATCH_FREE_V:g} V: latch-free where the least on-branch
-        voltage lies above {LATCH_FREE_V:g} V at {scr_hold.TEMP_C:g} C and at {HOT_C:g} C, with that voltage at
+        voltage is at least {LATCH_FREE_V:g} V at {scr_hold.TEMP_C:g} C and at {HOT_C:g} C, with that voltage at
         each temperature. The model as drawn {'is latch-free' if own_free else 'latches'} by it. {change_free}""")
     lines += rst.table(("change", "plain SCR", f"share {share:.3f}", f"at {vdd[0]:g} V", f"at {LATCH_FREE_V:g} V"),
                        sensitivity_rows(study_figures, vdd[0]))

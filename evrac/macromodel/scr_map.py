@@ -7,19 +7,31 @@ from matplotlib.figure import Figure
 from evrac import rst, spice, tech
 from evrac.cells import ev_scr_qn_dh
 from evrac.macromodel import common, scr
-from evrac.macromodel.common import heading, listing, params, read_model, workers
+from evrac.macromodel.common import heading, params, read_model, workers
 
 RUNS = common.RUNS / "scr_map"
 PLOT = "macromodel_scr_map.png"
 
-# the inserted N+ widened by these, in um, which moves the NWell edge away and raises the share
+# coarse map: the inserted N+ widened, and SalBlock ballast on the anode or the cathode, none, the kit's least
+# SalBlock width and twice it
 INSERTED_EXTRA = (0.0, 0.25, 0.5, 0.75, 1.0)
+BALLASTS = ({}, {"anode_ballast": 0.42}, {"anode_ballast": 0.84}, {"cathode_ballast": 0.42}, {"cathode_ballast": 0.84})
 
-# SalBlock ballast on the anode or the cathode, in um: none, the kit's least SalBlock width and twice it
-BALLASTS = ((0.0, 0.0), (0.42, 0.0), (0.84, 0.0), (0.0, 0.42), (0.0, 0.84))
+# fine map: the inserted N+ widened, the cathode widened and the anode trimmed apart, in steps of 0.1 um,
+# each without SalBlock and with the least strip on the cathode or the anode
+FINE_STEP = 0.1
+FINE_STEPS = 13
+FINE_SALBLOCK = ({}, {"cathode_ballast": 0.42}, {"anode_ballast": 0.42})
+
+# the layout of the first release, before the redraw
+FIRST_RELEASE = {name: 0.0 for name in ev_scr_qn_dh.LAYOUT}
 
 # 100 ns pulses of the tlp bench; 1.3 A is the peak of a 2 kV human-body event
 PULSES_A = (0.5, 1.3)
+
+# anode voltages at the top pulse within this of the lowest count as equal, and of those the layout with the
+# widest margin above the latch-free voltage is drawn
+TIE_V = 0.01
 
 # the kit gives no breakdown of the lv gate oxide; its one voltage limit of an lv device is the lv nmos's
 # drain breakdown, BVDSSN013, 2.0 V least and 2.7 V typical (SG13G2 Process Specifications, section 2.1)
@@ -29,58 +41,93 @@ CEILING_TYPICAL_V = 2.7
 tlp = spice.bench_module("tlp")
 
 
+def key(layout):
+    return tuple(layout[name] for name in ev_scr_qn_dh.LAYOUT)
+
+
+def coarse():
+    return [ev_scr_qn_dh.layout_of(dict(FIRST_RELEASE, inserted_extra=extra, **ballast))
+            for extra in INSERTED_EXTRA for ballast in BALLASTS]
+
+
+def fine():
+    """The drawable layouts of the fine map."""
+    steps = [round(index * FINE_STEP, 3) for index in range(FINE_STEPS + 1)]
+    found = []
+    for salblock in FINE_SALBLOCK:
+        for extra in steps:
+            for cathode in steps:
+                for trim in steps:
+                    layout = dict(FIRST_RELEASE, inserted_extra=extra, cathode_extra=cathode, anode_trim=trim, **salblock)
+                    if ev_scr_qn_dh.anode_room(**layout) >= 0:
+                        found.append(ev_scr_qn_dh.layout_of(layout))
+    return found
+
+
 def layouts():
-    """Every point of the map as (inserted_extra, anode_ballast, cathode_ballast), the drawn cell first."""
-    return [(extra, anode, cathode) for extra in INSERTED_EXTRA for anode, cathode in BALLASTS]
+    """The drawn layout first, then the first release's, the coarse map and the fine map, each layout once."""
+    found = {}
+    for layout in [dict(ev_scr_qn_dh.LAYOUT), FIRST_RELEASE] + coarse() + fine():
+        found.setdefault(key(layout), layout)
+    return list(found.values())
+
+
+def folder_name(layout):
+    return "_".join(f"{name}_{value:g}" for name, value in layout.items() if value) or "first_release"
 
 
 def point(folder, layout, model=scr.MODEL):
-    """One layout of the map: its model copy, its sweeps at both temperatures and its pulses, or its shortfall."""
-    extra, anode, cathode = layout
-    room = ev_scr_qn_dh.anode_room(extra, anode, cathode)
+    """One layout of the map: its model copy, its sweeps at every temperature and its pulses, or its shortfall."""
+    room = ev_scr_qn_dh.anode_room(**layout)
     if room < 0:
         return {"layout": layout, "drawable": False, "short": -room}
-    figures = scr.drawn_figures(inserted_extra=extra, anode_ballast=anode, cathode_ballast=cathode)
+    figures = scr.drawn_figures(**layout)
     changes = {name: figures[key] for name, key in scr.DRAWN.items()}
     copy = common.write_variant(folder, changes, model, scr.scr_hold.INSERTED)
     sweeps = [scr.sweep(copy, Path(folder) / f"hold_{temp:g}C", scr.scr_hold.INSERTED, None, temp) for temp in scr.TEMPS_C]
     pulses = tlp.run(Path(folder) / "pulses", copy, scr.scr_hold.INSERTED, PULSES_A, temp=scr.scr_hold.TEMP_C)
-    for pulse in pulses:
-        if not pulse["settled"]:
-            raise tech.EvracError(f"pulse: {pulse['amplitude']:g} A in {folder} reads {pulse['vlow']:.3f} to {pulse['vhigh']:.3f} V "
-                                  f"at {pulse['i']:.4g} A, allowed: a clamp that takes the pulse and holds flat from 70 to 90 ns")
     elements = common.evaluated(copy, Path(folder) / "evaluated", scr.scr_hold.INSERTED, scr.ELEMENTS)
     return {"layout": layout, "drawable": True, "share": scr.default_share(params(read_model(copy))), "sweeps": sweeps,
-            "pulses": {pulse["amplitude"]: pulse["v"] for pulse in pulses}, "series": elements["anode_series"] + elements["cathode_series"],
+            "pulses": {pulse["amplitude"]: pulse["v"] if pulse["settled"] else None for pulse in pulses}, "series": elements["anode_series"] + elements["cathode_series"],
             "free": scr.latch_free(sweeps)}
 
 
 def study(runs=RUNS, model=scr.MODEL):
-    found = list(layouts())
+    found = layouts()
 
     def one(layout):
-        return point(Path(runs) / "extra_{:g}_anode_{:g}_cathode_{:g}".format(*layout), layout, model)
+        return point(Path(runs) / folder_name(layout), layout, model)
 
     with ThreadPoolExecutor(max_workers=max(1, workers())) as pool:
         points = list(pool.map(one, found))
     return {"points": points, "choice": choose(points)}
 
 
-def clamps(one, ceiling=CEILING_V):
-    return one["pulses"][PULSES_A[-1]] <= ceiling
+def margin(one):
+    least = scr.least_on_branch(one["sweeps"])
+    return float("inf") if least is None else least["hold_v"]
 
 
-def choose(points, ceiling=CEILING_V):
-    """The drawable point that is latch-free and clamps the last pulse at or below ceiling at the least voltage, if any,
-    and the drawable point that clamps it at the least voltage."""
-    drawable = [one for one in points if one["drawable"]]
-    if not drawable:
-        raise tech.EvracError(f"map: none of {len(points)} layouts can be drawn, allowed: a map with the drawn cell")
+def choose(points, tie=TIE_V):
+    """The drawable latch-free layout that clamps the top pulse lowest, taking those within tie of it as equal and
+    the widest margin of those, and the drawable layout that clamps it lowest of all. A layout whose top pulse did
+    not settle has no voltage there and is not chosen."""
     top = PULSES_A[-1]
-    wanted = [one for one in drawable if one["free"] and clamps(one, ceiling)]
-    return {"both": min(wanted, key=lambda one: one["pulses"][top]) if wanted else None,
-            "best_clamp": min(drawable, key=lambda one: one["pulses"][top]),
-            "free": [one for one in drawable if one["free"]]}
+    drawable = [one for one in points if one["drawable"] and one["pulses"][top] is not None]
+    if not drawable:
+        raise tech.EvracError(f"map: none of {len(points)} layouts can be drawn with a settled pulse at {top:g} A, "
+                              "allowed: a map with the drawn cell")
+    free = [one for one in drawable if one["free"]]
+    chosen = None
+    if free:
+        lowest = min(one["pulses"][top] for one in free)
+        chosen = max((one for one in free if one["pulses"][top] <= lowest + tie), key=margin)
+    return {"chosen": chosen, "best_clamp": min(drawable, key=lambda one: one["pulses"][top]), "free": free}
+
+
+def find(map_figures, layout):
+    wanted = key(layout)
+    return next((one for one in map_figures["points"] if key(one["layout"]) == wanted), None)
 
 
 def dc_at(found, amps):
@@ -97,11 +144,10 @@ def dc_at(found, amps):
 
 
 def ballast_words(layout):
-    _, anode, cathode = layout
-    if anode:
-        return f"anode {anode:g} um"
-    if cathode:
-        return f"cathode {cathode:g} um"
+    if layout["anode_ballast"]:
+        return f"anode {layout['anode_ballast']:g} um"
+    if layout["cathode_ballast"]:
+        return f"cathode {layout['cathode_ballast']:g} um"
     return "none"
 
 
@@ -109,49 +155,101 @@ def least_words(found):
     return f"{found['hold_v']:.3f} V" if found["latched"] else "no latch"
 
 
-def rows(map_figures):
-    found = []
-    for one in map_figures["points"]:
-        extra, _, _ = one["layout"]
-        if not one["drawable"]:
-            found.append((f"{extra:g} um", ballast_words(one["layout"]), "-", "-", "-",
-                          f"anode {one['short']:.2f} um short", "-", "-"))
-            continue
-        found.append((f"{extra:g} um, {one['share']:.3f}", ballast_words(one["layout"]), f"{one['series']:.3f}",
-                      *(least_words(sweep) for sweep in one["sweeps"]), "latch-free" if one["free"] else "latches",
-                      *(f"{one['pulses'][amps]:.2f} V" for amps in PULSES_A)))
-    return found
+def trigger_words(found):
+    return f"{found['trigger_v']:.2f} V at {found['trigger_a'] * 1e3:.0f} mA" if found["latched"] else "no latch"
 
 
 def named(one):
-    extra, _, _ = one["layout"]
-    return f"the inserted N+ widened by {extra:g} um (share {one['share']:.3f}) with ballast {ballast_words(one['layout'])}"
+    layout = one["layout"]
+    parts = [f"the inserted N+ widened by {layout['inserted_extra']:g} um (share {one['share']:.3f})"]
+    if layout["cathode_extra"]:
+        parts.append(f"the cathode widened by {layout['cathode_extra']:g} um")
+    if layout["anode_trim"]:
+        parts.append(f"the anode trimmed by {layout['anode_trim']:g} um")
+    ballast = ballast_words(layout)
+    parts.append("no SalBlock" if ballast == "none" else f"SalBlock ballast on the {ballast}")
+    return ", ".join(parts[:-1]) + " and " + parts[-1]
+
+
+def figure_cells(one):
+    return (f"{one['series']:.3f}", *(least_words(sweep) for sweep in one["sweeps"]), "latch-free" if one["free"] else "latches",
+            *(pulse_words(one, amps) for amps in PULSES_A))
+
+
+def pulse_words(one, amps):
+    return "unsettled" if one["pulses"][amps] is None else f"{one['pulses'][amps]:.2f} V"
+
+
+def unsettled(points):
+    return [one for one in points if one["drawable"] and None in one["pulses"].values()]
+
+
+def unsettled_words(points):
+    found = unsettled(points)
+    if not found:
+        return "Every pulse settled."
+    return (f"In {len(found)} of them a pulse does not settle, its voltage moving by more than the tlp bench allows from "
+            "70 to 90 ns, so it has no figure and the layout is not chosen.")
+
+
+def coarse_rows(map_figures):
+    found = []
+    for layout in coarse():
+        one = find(map_figures, layout)
+        extra = layout["inserted_extra"]
+        if not one["drawable"]:
+            found.append((f"{extra:g} um", ballast_words(layout), "-", "-", "-", "-", f"anode {one['short']:.2f} um short", "-", "-"))
+            continue
+        found.append((f"{extra:g} um, {one['share']:.3f}", ballast_words(layout), *figure_cells(one)))
+    return found
+
+
+def edge_rows(map_figures):
+    """For each widening of the inserted N+, the latch-free layout of the fine map that clamps the top pulse lowest."""
+    top = PULSES_A[-1]
+    wanted = {key(layout) for layout in fine()}
+    found = []
+    steps = sorted({one["layout"]["inserted_extra"] for one in map_figures["points"] if key(one["layout"]) in wanted})
+    for extra in steps:
+        free = [one for one in map_figures["points"] if key(one["layout"]) in wanted and one["free"]
+                and one["layout"]["inserted_extra"] == extra]
+        if not free:
+            found.append((f"{extra:g} um", "-", "-", "-", "none latch-free", "-", "-", "-", "-", "-", "-"))
+            continue
+        settled = [one for one in free if one["pulses"][top] is not None] or free
+        best = min(settled, key=lambda one: one["pulses"][top] if one["pulses"][top] is not None else float("inf"))
+        layout = best["layout"]
+        found.append((f"{extra:g} um, {best['share']:.3f}", f"{layout['cathode_extra']:g} um", f"{layout['anode_trim']:g} um",
+                      ballast_words(layout), *figure_cells(best)))
+    return found
 
 
 def verdict_text(map_figures):
-    """The map's verdict on the drawn point in one paragraph, for this document, doc/tlu.rst and the datasheet."""
-    choice = map_figures["choice"]
+    """The map's verdict on the drawn layout in one paragraph, for this document, doc/tlu.rst and the datasheet."""
+    chosen, drawn = map_figures["choice"]["chosen"], map_figures["points"][0]
     top = PULSES_A[-1]
-    if choice["both"]:
-        return (f"By its macromodel the layout of ev_scr_qn_dh with {named(choice['both'])} is latch-free, with its least "
-                f"on-branch voltage above {scr.LATCH_FREE_V:g} V at {scr.TEMPS_C[0]:g} and {scr.TEMPS_C[1]:g} C, and clamps "
-                f"{top:g} A at {choice['both']['pulses'][top]:.2f} V, at or below {CEILING_V:g} V.")
-    best = choice["best_clamp"]
-    kept = best is map_figures["points"][0]
-    return (f"By its macromodel no drawable layout of ev_scr_qn_dh is both latch-free, with its least on-branch voltage "
-            f"above {scr.LATCH_FREE_V:g} V at {scr.TEMPS_C[0]:g} and {scr.TEMPS_C[1]:g} C, and clamps {top:g} A at or below "
-            f"{CEILING_V:g} V, the least drain breakdown of the kit's lv nmos (the kit's documents give no breakdown "
-            f"voltage for the lv gate oxide). The cell {'stays as drawn, the layout' if kept else 'is not the layout'} that "
-            f"clamps best, {best['pulses'][top]:.2f} V at {top:g} A, with a least on-branch voltage of "
-            f"{least_words(best['sweeps'][0])} at {scr.TEMPS_C[0]:g} C and {least_words(best['sweeps'][1])} at "
-            f"{scr.TEMPS_C[1]:g} C.")
+    temps = ", ".join(f"{temp:g}" for temp in scr.TEMPS_C[:-1]) + f" and {scr.TEMPS_C[-1]:g} C"
+    if chosen is None:
+        return (f"By its macromodel no drawable layout of ev_scr_qn_dh is latch-free, with its least on-branch voltage at "
+                f"least {scr.LATCH_FREE_V:g} V at {temps}, so the cell as drawn, {named(drawn)}, "
+                f"{'is latch-free' if drawn['free'] else 'latches'}.")
+    words = (f"By its macromodel ev_scr_qn_dh, drawn with {named(drawn)}, "
+             f"{'is latch-free' if drawn['free'] else 'latches'}, with a least on-branch voltage of "
+             f"{', '.join(least_words(sweep) for sweep in drawn['sweeps'])} at {temps}, and reads "
+             f"{pulse_words(drawn, top)} at {top:g} A.")
+    if chosen is not drawn:
+        words += f" The map chooses another layout, {named(chosen)}, so the drawing and the map differ."
+    return words
 
 
 def sections(map_figures):
     choice = map_figures["choice"]
     drawn = map_figures["points"][0]
+    first = find(map_figures, FIRST_RELEASE)
     top = PULSES_A[-1]
-    hot = scr.TEMPS_C[1]
+    temps = [f"{temp:g} C" for temp in scr.TEMPS_C]
+    columns = ("series (ohm)", *(f"least V, {temp}" for temp in temps), f"at {scr.LATCH_FREE_V:g} V",
+               *(f"V at {amps:g} A" for amps in PULSES_A))
     lines = heading("SCR map of share and series resistance")
     lines += rst.paragraph(f"""
         The map runs ev_scr_qn_dh_scr_qn over layouts of the cell, each given to the model through the
@@ -160,85 +258,108 @@ def sections(map_figures):
         edge and the anode towards the VDD rail. The series resistance rises with SalBlock ballast on the
         anode, between its contacts and its edge towards the NWell edge, or on the cathode, between its
         contacts and the dummy gate, which moves everything above it towards the VDD rail as well. The
-        ballast lengths are none, the kit's least SalBlock width of {BALLASTS[1][0]:g} um and twice it. Only
-        the first row of the table is drawn; the others are figured from the same rules and not drawn, and a
-        layout that leaves no room for a contact row on the anode is named with its shortfall. The least
-        on-branch voltage comes from the scr_hold sweep to {scr.scr_hold.TOP_A:g} A and back at
-        {scr.TEMPS_C[0]:g} and {hot:g} C, with the series path in the model, because it slides the least
-        point down the snapback (design review, finding 17). A layout is latch-free by its model where that
-        voltage lies above {scr.LATCH_FREE_V:g} V at both temperatures. The anode voltage at
+        layouts other than the drawn one are figured from the same rules and not drawn, and a layout that
+        leaves no room for a contact row on the anode is named with its shortfall. The least on-branch
+        voltage comes from the scr_hold sweep to {scr.scr_hold.TOP_A:g} A and back at {', '.join(temps)},
+        with the series path in the model, because it slides the least point down the snapback (design
+        review, finding 17). A layout is latch-free by its model where that voltage is at least
+        {scr.LATCH_FREE_V:g} V at every temperature. The anode voltage at
         {' and '.join(f'{amps:g} A' for amps in PULSES_A)} is the mean from 70 to 90 ns of a 100 ns current
         pulse of the tlp bench at {scr.scr_hold.TEMP_C:g} C; {top:g} A is the peak of a 2 kV human-body event.
-        The series column is Ranode plus Rcathode as ngspice evaluates them, from the same run as the rest
-        of this document.""")
-    lines += rst.table(("inserted N+ widened, share", "SalBlock ballast", "series (ohm)", f"least V, {scr.TEMPS_C[0]:g} C",
-                        f"least V, {hot:g} C", f"at {scr.LATCH_FREE_V:g} V", *(f"V at {amps:g} A" for amps in PULSES_A)),
-                       rows(map_figures))
+        The series column is Ranode plus Rcathode as ngspice evaluates them. The coarse map below widens the
+        inserted N+ and adds SalBlock of none, the kit's least width of
+        {BALLASTS[1]['anode_ballast']:g} um and twice it; its first row is the layout of the first
+        release.""")
+    lines += rst.table(("inserted N+ widened, share", "SalBlock ballast", *columns), coarse_rows(map_figures))
     lines += rst.paragraph(f"""
-        As a second simulation of the pulses' read, the DC sweep of the drawn layout at
-        {scr.TEMPS_C[0]:g} C reads {dc_at(drawn['sweeps'][0], top):.3f} V on its on-branch at {top:g} A, against
-        {drawn['pulses'][top]:.3f} V from the {top:g} A pulse.""")
+        As a second simulation of the pulses' read, the DC sweep of the first release's layout at
+        {scr.TEMPS_C[0]:g} C reads {dc_at(first['sweeps'][0], top):.3f} V on its on-branch at {top:g} A, against
+        {first['pulses'][top]:.3f} V from the {top:g} A pulse.""")
+
+    lines += heading("SCR latch-free edge")
+    fine_keys = {key(layout) for layout in fine()}
+    fine_points = [one for one in map_figures["points"] if key(one["layout"]) in fine_keys]
+    free = [one for one in fine_points if one["free"]]
+    bare = [one for one in free if ballast_words(one["layout"]) == "none"]
+    lines += rst.paragraph(f"""
+        The fine map varies the geometry apart from the SalBlock, because the margin comes from the
+        geometry that a ballast strip pushes more than from the strip itself (design review, finding 21):
+        the inserted N+ widened, the cathode widened between its contacts and the dummy gate with its Activ
+        salicided, and the anode trimmed at its edge towards the NWell edge, each from 0 to
+        {FINE_STEP * FINE_STEPS:g} um in steps of {FINE_STEP:g} um, without SalBlock and with the least strip of
+        {FINE_SALBLOCK[1]['cathode_ballast']:g} um on the cathode or the anode. Of its {len(fine_points)} drawable
+        layouts {len(free)} are latch-free, {len(bare)} of them without SalBlock. {unsettled_words(fine_points)} The table gives, for each
+        widening of the inserted N+, the latch-free layout that clamps {top:g} A lowest.""")
+    lines += rst.table(("inserted N+ widened, share", "cathode widened", "anode trimmed", "SalBlock ballast", *columns),
+                       edge_rows(map_figures))
     lines += [f".. image:: {PLOT}", "   :width: 90%", ""]
     lines += rst.paragraph(f"""
-        The plot sets the least on-branch voltage of each drawable layout, the lower of both temperatures,
-        against its anode voltage at {top:g} A, from the same run. A layout without a latch by
+        The plot sets the least on-branch voltage of each drawable layout of both maps, the lowest over the
+        temperatures, against its anode voltage at {top:g} A, from the same run. A layout without a latch by
         {scr.scr_hold.TOP_A:g} A stands at the right edge. The dashed lines are {scr.LATCH_FREE_V:g} V and the
         ceiling of {CEILING_V:g} V.""")
 
     lines += heading("SCR drawn point")
     lines += rst.paragraph(f"""
+        The drawn point is the latch-free layout that clamps {top:g} A lowest. Anode voltages within
+        {TIE_V * 1e3:g} mV of the lowest are taken as equal, because they differ by less than any assumption
+        of the model moves them, and of those the layout with the widest margin above
+        {scr.LATCH_FREE_V:g} V is drawn.""")
+    if choice["chosen"] is None:
+        lines += rst.paragraph("No drawable layout of the map is latch-free by the model.")
+    else:
+        chosen = choice["chosen"]
+        lowest = min(one["pulses"][top] for one in choice["free"])
+        lines += rst.paragraph(f"""
+            {len(choice['free'])} drawable layouts are latch-free. The lowest of them reads {lowest:.3f} V at
+            {top:g} A, and the drawn point is {named(chosen)}, at {chosen['pulses'][top]:.3f} V with a least
+            on-branch voltage of {', '.join(least_words(sweep) for sweep in chosen['sweeps'])} at
+            {', '.join(temps)}. {'The cell is drawn there.' if chosen is drawn else 'The cell is drawn elsewhere, at ' + named(drawn) + '.'}""")
+    rows = [(words, f"{one['share']:.3f}", f"{one['series']:.3f}", *(least_words(sweep) for sweep in one["sweeps"]),
+             trigger_words(one["sweeps"][0]), *(pulse_words(one, amps) for amps in PULSES_A))
+            for words, one in (("first release", first), ("drawn", drawn))]
+    lines += rst.paragraph(f"""
+        The table sets the drawn layout beside the first release's. The trigger is the peak of the DC
+        sweep at {scr.TEMPS_C[0]:g} C before it snaps back.""")
+    lines += rst.table(("layout", "share", "series (ohm)", *(f"least V, {temp}" for temp in temps), f"trigger, {temps[0]}",
+                        *(f"V at {amps:g} A" for amps in PULSES_A)), rows)
+    lines += rst.paragraph(f"""
         The kit's documents give no breakdown voltage for the lv gate oxide. The SG13G2 Process
         Specifications give its thickness and, as the one voltage limit of an lv device, the lv nmos's
-        drain breakdown BVDSSN013, {CEILING_V:g} V least and {CEILING_TYPICAL_V:g} V typical (section 2.1). The
-        study takes {CEILING_V:g} V as the ceiling for the anode at {top:g} A, because above it every lv drain
-        on the rail is past its breakdown.""")
-    free = choice["free"]
-    free_words = (f"{len(free)} drawable layouts are latch-free by the model; the one that clamps {top:g} A lowest, "
-                  f"{named(min(free, key=lambda one: one['pulses'][top]))}, reads "
-                  f"{min(one['pulses'][top] for one in free):.2f} V there." if free else
-                  "No drawable layout of the map is latch-free by the model.")
-    if choice["both"]:
-        chosen = choice["both"]
-        lines += rst.paragraph(f"""
-            {free_words} The drawn point is {named(chosen)}: it is latch-free by its model and clamps {top:g} A
-            at {chosen['pulses'][top]:.2f} V, the lowest of the latch-free layouts at or below {CEILING_V:g} V.""")
-    else:
-        best = choice["best_clamp"]
-        kept = best is drawn
-        lines += rst.paragraph(f"""
-            {free_words} No drawable point of the map is both latch-free by its model and clamps {top:g} A at or
-            below {CEILING_V:g} V. The cell {'stays as drawn' if kept else 'should be redrawn'}, because
-            {'it is' if kept else named(best) + ' is'} the layout that clamps best, {best['pulses'][top]:.2f} V at
-            {top:g} A. As drawn, its least on-branch voltage is {least_words(drawn['sweeps'][0])} at
-            {scr.TEMPS_C[0]:g} C and {least_words(drawn['sweeps'][1])} at {hot:g} C, so by its model the SCR latches
-            on a rail that holds {scr.LATCH_FREE_V:g} V. Whether a supply behind a resistance holds that latch is
-            the load line's question of section Holding point against the share, and doc/tlu.rst runs the drawn
-            cell with this model in the transient-latchup bench.""")
+        drain breakdown BVDSSN013, {CEILING_V:g} V least and {CEILING_TYPICAL_V:g} V typical (section 2.1).
+        Above {CEILING_V:g} V every lv drain on the rail is past its breakdown. The redrawn SCR reads
+        {pulse_words(drawn, top)} at {top:g} A once it has fired, but it fires only at
+        {trigger_words(drawn['sweeps'][0])}, far above that ceiling, and it does not fire at all under the
+        {PULSES_A[0]:g} A pulse, where it reads {pulse_words(drawn, PULSES_A[0])}.""")
     return lines
 
 
 def plot(map_figures, target):
     drawable = [one for one in map_figures["points"] if one["drawable"]]
-    shares = sorted({one["layout"][0] for one in drawable})
     markers = {"none": "o", "anode": "^", "cathode": "s"}
     figure = Figure(figsize=(6, 4))
     axis = figure.subplots()
     top = PULSES_A[-1]
     right = max([scr.LATCH_FREE_V + 0.2] + [least["hold_v"] + 0.1 for one in drawable
                                              if (least := scr.least_on_branch(one["sweeps"]))])
+    widest = max(one["layout"]["inserted_extra"] for one in drawable) or 1.0
     for one in drawable:
+        if one["pulses"][top] is None:
+            continue
         least = scr.least_on_branch(one["sweeps"])
         kind = ballast_words(one["layout"]).split()[0]
-        colour = colormaps["viridis"](shares.index(one["layout"][0]) / max(1, len(shares) - 1))
-        axis.scatter([least["hold_v"] if least else right], [one["pulses"][top]], color=colour, marker=markers[kind], s=24)
-    for extra in shares:
-        colour = colormaps["viridis"](shares.index(extra) / max(1, len(shares) - 1))
-        axis.scatter([], [], color=colour, marker="o", s=24, label=f"inserted N+ +{extra:g} um")
+        colour = colormaps["viridis"](one["layout"]["inserted_extra"] / widest)
+        axis.scatter([least["hold_v"] if least else right], [one["pulses"][top]], color=colour, marker=markers[kind], s=10)
+    chosen = map_figures["choice"]["chosen"]
+    if chosen:
+        axis.scatter([margin(chosen)], [chosen["pulses"][top]], facecolors="none", edgecolors="red", s=80, label="drawn point")
+    for extra in (0.0, widest):
+        axis.scatter([], [], color=colormaps["viridis"](extra / widest), marker="o", s=10, label=f"inserted N+ +{extra:g} um")
     for kind, marker in markers.items():
-        axis.scatter([], [], color="grey", marker=marker, s=24, label=f"ballast: {kind}")
+        axis.scatter([], [], color="grey", marker=marker, s=10, label=f"SalBlock: {kind}")
     axis.axvline(scr.LATCH_FREE_V, color="k", linestyle="--", linewidth=0.8)
     axis.axhline(CEILING_V, color="k", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("least on-branch voltage, lower of 25 and 125 C (V)")
+    axis.set_xlabel(f"least on-branch voltage, lowest of {', '.join(f'{temp:g}' for temp in scr.TEMPS_C)} C (V)")
     axis.set_ylabel(f"anode voltage at {top:g} A (V)")
     axis.legend(fontsize=6)
     figure.tight_layout()

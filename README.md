@@ -158,7 +158,7 @@ The times below are from two runs of `.ci/run` on clean clones, each with an emp
 |---|---|
 | evrac/ | the package: tech.py, stdcell.py, template.py, primitives/, cells/, pcells.py, build.py, lef.py, spice.py, rst.py, characterise.py, record.py (the run that a report names: commit, uncommitted state, date, signoff's version), handcheck/, datasheet/, tlu/, macromodel/, placement.py, spacing.py; cells and primitives import no study, and no module imports another inside a function |
 | evrac/tlu/ | the transient-latchup bench and study: bench.py (the deck, the latch criterion and the grid that signoff runs), netlist.py (top cells, ports and the merge of parallel fingers), study.py (every design at five resistances with bisection, the planted fault and the macromodel netlists), report.py (doc/tlu.rst and its plot), and `__main__.py`, the study's command |
-| evrac/macromodel/ | the ESD macromodel studies: ggn.py (the grounded-gate NPN with its TLP sweeps and ballast case), scr.py (the SCR with its scr_hold sweeps, the share table against the tlu supply and the verdict at 1.32 V), scr_map.py (the map of the SCR's layouts, share and ballast, and the drawn point), common.py (model parameters, copies and element values that both use), report.py (doc/macromodel.rst), and `__main__.py`, the command |
+| evrac/macromodel/ | the ESD macromodel studies: ggn.py (the grounded-gate NPN with its TLP sweeps and ballast case), scr.py (the SCR with its scr_hold sweeps, the share table against the tlu supply and the verdict at 1.32 V), scr_map.py (the map of the SCR's layouts, share and ballast, and the drawn point), scr_gds.py (the SCR's drawn figures counted from the layers of a built GDS, which must equal ev_scr_qn_dh.drawn()), common.py (model parameters, copies and element values that both use), report.py (doc/macromodel.rst), and `__main__.py`, the command |
 | evrac/datasheet/ | doc/datasheet.rst: figures.py (the figures of signoff's runs, the limits and the schematics' devices), waves.py (the pulse deck again with its waveforms, the on-state at the peak and the unpowered study), attempts.py (the x2's trigger stand-ins through signoff's benches), window.py (the window study), pad.py (the kit's pad clamp under the pulse, edge and ramp sources), report.py (the text), and `__main__.py`, the command of `make corners` |
 | evrac/handcheck/ | the hand checks by subject: decap.py (capacitance), trigger.py (rppd and time constant), leakage.py (leakage of the clamps and the x2, and Liberty), feedback.py (the feedback pair's sizing and the latched current), latchup.py (ring, study, merged fingers and the 1 ns step), macromodel.py (the ggn macromodel's ballast, holding current and on-resistance, the SCR model's resistances, series path and holding current), each with CELLS, run, sections and ratios, and common.py beneath them |
 | cells/ | schematics (CELL.spice, written apart from the layout) and Verilog (CELL.v) |

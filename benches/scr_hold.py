@@ -74,7 +74,8 @@ def forced(sweep):
     return up + up[-2::-1]
 
 
-def deck(model, subckt, share=None, sweep=None, temp=TEMP_C):
+def deck(model, subckt, share=None, sweep=None, temp=TEMP_C, beside=""):
+    """The sweep's deck; beside holds more lines on the anode node dut, such as a cell's extracted netlist."""
     sweep = check_sweep(**(sweep or {}))
     share = check_share(share)
     temp = check_temp(temp)
@@ -85,7 +86,7 @@ def deck(model, subckt, share=None, sweep=None, temp=TEMP_C):
         raise tech.EvracError(f"subckt: {model} holds no .subckt {subckt}, allowed: a subcircuit of the model file")
     instance = "" if share is None else f" share={share:.6g}"
     return TEMPLATE.read_text().format(model=model.resolve(), subckt=subckt, instance=instance, increment=1 / sweep["steps"],
-                                       temp=temp, **sweep)
+                                       temp=temp, beside=beside, **sweep)
 
 
 def read_log(text, source="log"):
@@ -115,9 +116,9 @@ def read_points(text, sweep=None, source="data"):
     return points
 
 
-def run(folder, model=MODEL, subckt=PLAIN, share=None, sweep=None, temp=TEMP_C):
+def run(folder, model=MODEL, subckt=PLAIN, share=None, sweep=None, temp=TEMP_C, beside=""):
     """The points of one sweep, run with one ngspice thread in its own folder."""
-    text = deck(model, subckt, share, sweep, temp)
+    text = deck(model, subckt, share, sweep, temp, beside)
     _, code = spice.ngspice(folder, "scr_hold", text, init=False)
     log = Path(folder) / "scr_hold.log"
     read_log(log.read_text(), log)

@@ -9,6 +9,7 @@ Vstep step 0 0
 Bforce 0 anode i = {low:.6g} * pwr({top:.6g} / {low:.6g}, 1 - abs(1 - v(step)))
 Vsense anode dut 0
 Xdut dut 0 {subckt}{instance}
+{beside}
 
 .control
 set num_threads=1

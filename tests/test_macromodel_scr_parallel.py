@@ -1,18 +1,18 @@
 import pytest
 
 from evrac import tech
-from evrac.macromodel import common, scr, scr_parallel
+from evrac.macromodel import common, scr, scr_map, scr_parallel
 
 DRAWN_SHARE = scr.default_share(common.params(common.read_model(scr.MODEL)))
 
 
-def layout_share(inserted_extra):
-    figures = scr.drawn_figures(inserted_extra=inserted_extra)
-    return scr.default_share({name: figures[key] for name, key in scr.DRAWN.items()})
+LOWER_SHARE = 0.99 * DRAWN_SHARE
 
 
-# the drawn cell against the map's layout with the inserted N+ widened by 0.25 um
-WIDENED_SHARE = layout_share(0.25)
+def first_release(folder):
+    """A copy of the model with the figures of the first release's layout."""
+    figures = scr.drawn_figures(**scr_map.FIRST_RELEASE)
+    return common.write_variant(folder, {name: figures[key] for name, key in scr.DRAWN.items()}, scr.MODEL, "ev_scr_qn_dh_scr_qn")
 
 
 def result(first, second):
@@ -23,28 +23,37 @@ def log(line="parallel_point 1.53446 7.32498 1.3 0.0"):
     return f"Circuit: * scr_parallel\n{line}\nparallel_done\n"
 
 
-# one instance takes the pulse
+# the drawn cell, 1 % apart
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_lower_share_fires_and_carries_the_pulse(tmp_path, order):
-    shares = (DRAWN_SHARE, WIDENED_SHARE)[::order]
-    found = scr_parallel.run(tmp_path, shares)
-    assert scr_parallel.carrier(found) == DRAWN_SHARE
+    found = scr_parallel.run(tmp_path, (DRAWN_SHARE, LOWER_SHARE)[::order])
+    assert scr_parallel.carrier(found) == LOWER_SHARE
     currents = {instance["share"]: instance["i"] for instance in found["instances"]}
-    assert currents[DRAWN_SHARE] >= 0.99 * 1.3 and currents[WIDENED_SHARE] < 0.01 * 1.3
-    assert found["v"] == pytest.approx(1.534, abs=0.01) and found["peak_v"] > 7.0
+    assert currents[LOWER_SHARE] >= 0.99 * 1.3 and currents[DRAWN_SHARE] < 0.01 * 1.3
+    assert found["v"] == pytest.approx(1.594, abs=0.01) and found["peak_v"] > 7.0
 
-
-# A pair 1 % apart is too close at 1.3 A. Both instances trigger before the anode falls and then share
-# the pulse, while at 0.5 A the lower share still takes it alone.
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_shares_one_percent_apart(tmp_path, order):
-    shares = (DRAWN_SHARE, 0.99 * DRAWN_SHARE)[::order]
-    found = scr_parallel.run(tmp_path / "high", shares)
+def test_neither_fires_at_half_an_ampere(tmp_path, order):
+    found = scr_parallel.run(tmp_path, (DRAWN_SHARE, LOWER_SHARE)[::order], 0.5)
+    assert scr_parallel.carrier(found) is None
+    assert all(instance["i"] == pytest.approx(0.25, rel=0.01) for instance in found["instances"])
+    assert found["v"] > 7.0
+
+
+# The first release's layout, 1 % apart, is too close at 1.3 A. Both instances trigger before the anode
+# falls and then share the pulse, while at 0.5 A the lower share still takes it alone.
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_first_release_one_percent_apart(tmp_path, order):
+    model = first_release(tmp_path / "model")
+    share = scr.default_share(common.params(common.read_model(model)))
+    shares = (share, 0.99 * share)[::order]
+    found = scr_parallel.run(tmp_path / "high", shares, model=model)
     assert scr_parallel.carrier(found) is None
     assert all(instance["i"] == pytest.approx(0.65, rel=0.01) for instance in found["instances"])
-    assert scr_parallel.carrier(scr_parallel.run(tmp_path / "low", shares, 0.5)) == 0.99 * DRAWN_SHARE
+    assert scr_parallel.carrier(scr_parallel.run(tmp_path / "low", shares, 0.5, model=model)) == 0.99 * share
 
 
 # carrier

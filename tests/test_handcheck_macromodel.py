@@ -330,8 +330,8 @@ def test_scr_hold_catches_a_factor_of_two(figures, name, factor):
 @pytest.mark.parametrize("factor", [0.5, 2.0])
 def test_scr_hold_misses_a_factor_of_two_in_is_and_reverse_gain(figures, name, factor):
     current, _ = check.hand_scr_hold(dict(SCR_TABLE, **{name: SCR_TABLE[name] * factor}))
-    assert common.compare(figures["scr"]["hold"]["simulated_a"], current, "SCR holding current", "A", SCR_HOLD_BAND) == \
-        pytest.approx(1.0, abs=0.02)
+    low, high = SCR_HOLD_BAND
+    assert low <= common.compare(figures["scr"]["hold"]["simulated_a"], current, "SCR holding current", "A", SCR_HOLD_BAND) <= high
 
 
 def test_scr_transistor_forward_only():

@@ -192,8 +192,9 @@ def test_scr_report_from_one_result(drawn_points):
     words = " ".join(text.split())
     assert "moves its holding current far more than its holding voltage (design review, finding 12)" in words
     assert "lies between 0.85 and 0.9 (6 bisection steps" in words and "nBuLay" in words
-    assert "0.857, the model's own" in text and "scr_breakdown_current x 2" in text
-    assert "1 - share x 0.5" in text and "to 0.929 and 0.714" in words and "Ranode is 0.143 ohm" in words
+    assert f"{SCR_SHARE:.3f}, the model's own" in text and "scr_breakdown_current x 2" in text
+    halved, doubled = scr.room_share(SCR_SHARE, 0.5), scr.room_share(SCR_SHARE, 2.0)
+    assert "1 - share x 0.5" in text and f"to {halved:.3f} and {doubled:.3f}" in words and "Ranode is 0.143 ohm" in words
     assert not re.search(r"\w-$", text, re.M)
 
 

@@ -12,20 +12,25 @@ def sweep(volts):
     return {"latched": True, "hold_v": volts, "hold_a": 0.15, "top_a": 3.0, "top_v": volts + 0.3}
 
 
-def point(layout, cold, hot, clamp, drawable=True):
+def point(layout, cold, hot, clamp, drawable=True, frozen=None):
+    layout = ev_scr_qn_dh.layout_of(layout)
     if not drawable:
         return {"layout": layout, "drawable": False, "short": 0.2}
-    sweeps = [sweep(cold), sweep(hot)]
+    sweeps = [sweep(cold), sweep(hot), sweep(frozen if frozen is not None else cold + 0.05)]
     return {"layout": layout, "drawable": True, "share": 0.857, "sweeps": sweeps, "pulses": {0.5: clamp - 0.3, 1.3: clamp},
             "series": 0.5, "free": scr.latch_free(sweeps)}
 
 
-DRAWN = (0.0, 0.0, 0.0)
+FIRST = scr_map.FIRST_RELEASE
+
+
+def at(inserted=0.0, cathode=0.0, trim=0.0, **salblock):
+    return dict(FIRST, inserted_extra=inserted, cathode_extra=cathode, anode_trim=trim, **salblock)
 
 
 # verdict at 1.32 V
 
-@pytest.mark.parametrize("volts, free", [(1.32, False), (1.3201, True)])
+@pytest.mark.parametrize("volts, free", [(1.3199, False), (1.32, True)])
 def test_latch_free_just_at_and_past_its_voltage(volts, free):
     assert scr.latch_free([sweep(volts), sweep(1.5)]) is free
     assert scr.latch_free([sweep(1.5), sweep(volts)]) is free
@@ -49,7 +54,7 @@ def test_latch_free_of_no_sweeps_fails():
         scr.latch_free([])
 
 
-def test_free_text_names_both_temperatures():
+def test_free_text_names_every_temperature():
     assert scr.free_text([sweep(1.081), sweep(1.003)]) == "latches, 1.081 V, 1.003 V"
     assert scr.free_text([sweep(1.4), sweep(None)]) == "latch-free, 1.400 V, no latch"
     assert scr.free_text([sweep(None), sweep(None)]) == "latch-free, no latch by 3 A"
@@ -84,124 +89,170 @@ def test_changes_that_turn_the_verdict_at_1p32_v():
 
 # the layouts of the map
 
-def test_drawn_layout_is_the_maps_first():
-    assert scr_map.layouts()[0] == DRAWN
-    assert ev_scr_qn_dh.drawn() == ev_scr_qn_dh.drawn(inserted_extra=0.0, anode_ballast=0.0, cathode_ballast=0.0)
+def test_drawn_layout_is_the_maps_first_and_the_first_release_second():
+    found = scr_map.layouts()
+    assert found[0] == ev_scr_qn_dh.LAYOUT and found[1] == FIRST
+    assert len({scr_map.key(layout) for layout in found}) == len(found)
+    assert ev_scr_qn_dh.drawn() == ev_scr_qn_dh.drawn(**ev_scr_qn_dh.LAYOUT)
+
+
+def test_fine_map_holds_only_drawable_layouts():
+    found = scr_map.fine()
+    assert all(ev_scr_qn_dh.anode_room(**layout) >= 0 for layout in found)
+    assert at(1.2) in found and at(1.3) not in found and at(0.5, 0.7) in found
 
 
 def test_widened_inserted_n_plus_moves_the_nwell_and_the_anode():
-    drawn, wide = ev_scr_qn_dh.drawn(), ev_scr_qn_dh.drawn(inserted_extra=0.5)
-    assert wide["nwell_low"] == pytest.approx(drawn["nwell_low"] + 0.5)
-    assert wide["anode"][0] == pytest.approx(drawn["anode"][0] + 0.5) and wide["anode"][1] == drawn["anode"][1]
-    assert wide["cathode"] == drawn["cathode"] and wide["anode_contacts"] < drawn["anode_contacts"]
+    first, wide = ev_scr_qn_dh.drawn(**FIRST), ev_scr_qn_dh.drawn(**at(0.5))
+    assert wide["nwell_low"] == pytest.approx(first["nwell_low"] + 0.5)
+    assert wide["anode"][0] == pytest.approx(first["anode"][0] + 0.5) and wide["anode"][1] == first["anode"][1]
+    assert wide["cathode"] == first["cathode"] and wide["anode_contacts"] < first["anode_contacts"]
 
 
 def test_cathode_ballast_moves_everything_above_it():
-    drawn, ballast = ev_scr_qn_dh.drawn(), ev_scr_qn_dh.drawn(cathode_ballast=0.42)
+    first, ballast = ev_scr_qn_dh.drawn(**FIRST), ev_scr_qn_dh.drawn(**at(cathode_ballast=0.42))
     rise = tech.rule("Sal_e") + 0.42 + tech.rule("Sal_d") - tech.rule("Cnt_f")
-    assert ballast["cathode"][1] == pytest.approx(drawn["cathode"][1] + rise)
-    assert ballast["nwell_low"] == pytest.approx(drawn["nwell_low"] + rise)
+    assert ballast["cathode"][1] == pytest.approx(first["cathode"][1] + rise)
+    assert ballast["nwell_low"] == pytest.approx(first["nwell_low"] + rise)
     assert ballast["cathode_reach"] == pytest.approx(tech.rule("Sal_e") + tech.rule("Sal_d"))
 
 
+def test_widened_cathode_is_salicided_and_moves_everything_above_it():
+    first, wide = ev_scr_qn_dh.drawn(**FIRST), ev_scr_qn_dh.drawn(**at(cathode=0.3))
+    assert wide["cathode"][1] == pytest.approx(first["cathode"][1] + 0.3) and wide["nwell_low"] == pytest.approx(first["nwell_low"] + 0.3)
+    assert wide["cathode_reach"] == pytest.approx(tech.rule("Cnt_f") + 0.3) and wide["cathode_ballast"] == 0
+
+
+def test_trimmed_anode_keeps_the_nwell_edge():
+    first, trimmed = ev_scr_qn_dh.drawn(**FIRST), ev_scr_qn_dh.drawn(**at(trim=0.4))
+    assert trimmed["nwell_low"] == first["nwell_low"] and trimmed["anode"][0] == pytest.approx(first["anode"][0] + 0.4)
+
+
 def test_anode_ballast_keeps_its_contacts_sal_e_away():
-    ballast = ev_scr_qn_dh.drawn(anode_ballast=0.42)
+    ballast = ev_scr_qn_dh.drawn(**at(anode_ballast=0.42))
     assert ballast["anode_reach"] >= tech.rule("Sal_e") - 1e-9
-    assert ballast["anode_contacts"] < ev_scr_qn_dh.drawn()["anode_contacts"]
+    assert ballast["anode_contacts"] < ev_scr_qn_dh.drawn(**FIRST)["anode_contacts"]
 
 
 @pytest.mark.parametrize("given, message", [
     ({"anode_ballast": 0.41}, r"^anode_ballast: 0.41u, allowed: 0, or 0.42u to 2u$"),
     ({"cathode_ballast": 2.01}, r"^cathode_ballast: 2.01u, allowed: 0, or 0.42u to 2u$"),
     ({"inserted_extra": -0.01}, r"^inserted_extra: -0.01u, allowed: 0 to 1.5u$"),
-    ({"inserted_extra": 1.51}, r"^inserted_extra: 1.51u, allowed: 0 to 1.5u$"),
-    ({"inserted_extra": 1.0, "anode_ballast": 0.42}, r"^inserted_extra, cathode_ballast, anode_ballast: .* short of one contact row"),
+    ({"cathode_extra": 1.51}, r"^cathode_extra: 1.51u, allowed: 0 to 1.5u$"),
+    ({"anode_trim": "0.1"}, r"^anode_trim: '0.1'u, allowed: 0 to 1.5u$"),
+    ({"gate_extra": 0.1}, r"^layout: gate_extra, allowed: inserted_extra, cathode_extra, cathode_ballast, anode_trim, anode_ballast$"),
+    ({"inserted_extra": 1.0, "anode_ballast": 0.42}, r"^layout: inserted_extra 1u, .* short of one contact row"),
 ])
 def test_layouts_past_their_limits(given, message):
     with pytest.raises(tech.EvracError, match=message):
-        ev_scr_qn_dh.drawn(**given)
+        ev_scr_qn_dh.drawn(**dict(FIRST, **given))
 
 
-@pytest.mark.parametrize("layout, drawable", [((0.75, 0.0, 0.0), True), ((0.75, 0.42, 0.0), False)])
+@pytest.mark.parametrize("layout, drawable", [(at(1.2), True), (at(1.21), True), (at(1.215), False), (at(0.75, anode_ballast=0.42), False)])
 def test_anode_room_either_side_of_drawable(layout, drawable):
-    assert (ev_scr_qn_dh.anode_room(*layout) >= 0) is drawable
+    assert (ev_scr_qn_dh.anode_room(**layout) >= 0) is drawable
+
+
+def test_cell_refuses_a_layout_it_does_not_draw(monkeypatch):
+    monkeypatch.setattr(ev_scr_qn_dh, "LAYOUT", at(0.5, cathode_ballast=0.42))
+    with pytest.raises(tech.EvracError, match=r"^LAYOUT: cathode_ballast set, allowed: inserted_extra and anode_trim, the figures"):
+        ev_scr_qn_dh.build(None, "ev_scr_qn_dh", {})
 
 
 # the choice of the drawn point
 
 def test_choice_is_the_latch_free_point_that_clamps_lowest_either_way():
-    first, second = point((0.5, 0.0, 0.42), 1.4, 1.35, 1.9), point((0.25, 0.0, 0.42), 1.5, 1.4, 1.8)
-    for points in ([point(DRAWN, 1.0, 0.9, 1.5), first, second], [point(DRAWN, 1.0, 0.9, 1.5), second, first]):
-        assert scr_map.choose(points)["both"] is next(one for one in points if one["pulses"][1.3] == 1.8)
+    first, second = point(at(0.5, cathode_ballast=0.42), 1.4, 1.35, 1.9), point(at(0.25, cathode_ballast=0.42), 1.5, 1.4, 1.8)
+    for points in ([point(FIRST, 1.0, 0.9, 1.5), first, second], [point(FIRST, 1.0, 0.9, 1.5), second, first]):
+        assert scr_map.choose(points)["chosen"] is next(one for one in points if one["pulses"][1.3] == 1.8)
 
 
-@pytest.mark.parametrize("clamp, chosen", [(2.0, True), (2.0001, False)])
-def test_choice_at_and_past_the_ceiling(clamp, chosen):
-    points = [point(DRAWN, 1.0, 0.9, 1.5), point((0.5, 0.0, 0.42), 1.4, 1.35, clamp)]
-    assert (scr_map.choose(points)["both"] is not None) is chosen
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_within_the_tie_takes_the_widest_margin_either_way(order):
+    lowest, wider = point(at(1.0, trim=0.1), 1.39, 1.322, 1.5933), point(at(1.2), 1.494, 1.426, 1.5933 + 0.0099)
+    past = point(at(1.1, cathode=0.1), 1.49, 1.45, 1.5933 + 0.0101)
+    points = [point(FIRST, 1.0, 0.9, 1.5)] + [lowest, wider, past][::order]
+    assert scr_map.choose(points)["chosen"] is wider
+
+
+@pytest.mark.parametrize("frozen, chosen", [(1.3199, False), (1.32, True)])
+def test_choice_needs_every_temperature(frozen, chosen):
+    points = [point(FIRST, 1.0, 0.9, 1.5), point(at(1.2), 1.49, 1.42, 1.6, frozen=frozen)]
+    assert (scr_map.choose(points)["chosen"] is not None) is chosen
+
+
+def test_unsettled_top_pulse_is_never_chosen():
+    unsettled = point(at(1.2), 1.49, 1.42, 1.6)
+    unsettled["pulses"][1.3] = None
+    points = [point(FIRST, 1.0, 0.9, 1.5), unsettled, point(at(1.1), 1.41, 1.35, 1.7)]
+    assert scr_map.choose(points)["chosen"]["layout"] == at(1.1)
+    assert scr_map.unsettled(points) == [unsettled]
 
 
 def test_no_choice_keeps_the_best_clamp_either_way():
-    drawn, other = point(DRAWN, 1.0, 0.9, 1.5), point((0.5, 0.0, 0.0), 1.1, 1.0, 1.52)
-    for points in ([drawn, other], [other, drawn]):
+    first, other = point(FIRST, 1.0, 0.9, 1.5), point(at(0.5), 1.1, 1.0, 1.52)
+    for points in ([first, other], [other, first]):
         found = scr_map.choose(points)
-        assert found["both"] is None and found["best_clamp"] is drawn
+        assert found["chosen"] is None and found["best_clamp"] is first
 
 
 def test_map_without_a_drawable_point_fails():
-    with pytest.raises(tech.EvracError, match=r"^map: none of 1 layouts can be drawn, allowed: a map with the drawn cell$"):
-        scr_map.choose([point(DRAWN, 1.0, 0.9, 1.5, drawable=False)])
+    with pytest.raises(tech.EvracError, match=r"^map: none of 1 layouts can be drawn with a settled pulse at 1.3 A, allowed: "):
+        scr_map.choose([point(FIRST, 1.0, 0.9, 1.5, drawable=False)])
 
 
 def test_verdict_texts():
-    kept = [point(DRAWN, 1.081, 1.003, 1.53), point((0.0, 0.0, 0.84), 1.9, 1.7, 5.5), point((1.0, 0.0, 0.0), 0, 0, 0, False)]
-    words = scr_map.verdict_text({"points": kept, "choice": scr_map.choose(kept)})
-    assert words.startswith("By its macromodel no drawable layout of ev_scr_qn_dh is both latch-free")
-    assert "stays as drawn" in words and "1.53 V at 1.3 A" in words and "1.081 V at 25 C and 1.003 V at 125 C" in words
-    both = [point(DRAWN, 1.081, 1.003, 1.53), point((0.5, 0.0, 0.42), 1.5, 1.4, 1.9)]
-    words = scr_map.verdict_text({"points": both, "choice": scr_map.choose(both)})
-    assert "is latch-free" in words and "1.90 V" in words and "0.5 um" in words
+    none = [point(FIRST, 1.081, 1.003, 1.53), point(at(1.2), 1.2, 1.1, 1.6)]
+    words = scr_map.verdict_text({"points": none, "choice": scr_map.choose(none)})
+    assert words.startswith("By its macromodel no drawable layout of ev_scr_qn_dh is latch-free") and "latches." in words
+    drawn = [point(at(1.2), 1.494, 1.426, 1.60, frozen=1.527), point(FIRST, 1.081, 1.003, 1.53)]
+    words = scr_map.verdict_text({"points": drawn, "choice": scr_map.choose(drawn)})
+    assert "widened by 1.2 um" in words and "is latch-free" in words and "1.494 V, 1.426 V, 1.527 V at 25, 125 and -40 C" in words
+    assert "the drawing and the map differ" not in words
+    other = [point(FIRST, 1.081, 1.003, 1.53), point(at(1.2), 1.494, 1.426, 1.60)]
+    words = scr_map.verdict_text({"points": other, "choice": scr_map.choose(other)})
+    assert "latches" in words and "the drawing and the map differ" in words
 
 
-def test_rows_name_a_layout_that_cannot_be_drawn():
-    rows = scr_map.rows({"points": [point(DRAWN, 1.0, 0.9, 1.5), point((1.0, 0.42, 0.0), 0, 0, 0, False)]})
-    assert rows[0][:3] == ("0 um, 0.857", "none", "0.500") and rows[0][5] == "latches"
-    assert rows[1][1] == "anode 0.42 um" and rows[1][5] == "anode 0.20 um short"
+def test_named_layout_words():
+    one = point(at(1.0, 0.2, 0.1, cathode_ballast=0.42), 1.5, 1.4, 3.6)
+    assert scr_map.named(one) == ("the inserted N+ widened by 1 um (share 0.857), the cathode widened by 0.2 um, the anode "
+                                  "trimmed by 0.1 um and SalBlock ballast on the cathode 0.42 um")
 
 
 # runs
 
 def test_drawn_point_runs(tmp_path):
-    found = scr_map.point(tmp_path / "drawn", DRAWN)
+    found = scr_map.point(tmp_path / "drawn", ev_scr_qn_dh.LAYOUT)
     assert found["drawable"] and found["share"] == pytest.approx(scr.default_share(common.params(common.read_model(scr.MODEL))))
+    assert len(found["sweeps"]) == 3 and found["free"]
     # the pulse's read at 1.3 A against the DC sweep's on-branch there, a second simulation
-    branch = found["sweeps"][0]["branch"]
-    above = min((one for one in branch if one["i"] >= 1.3), key=lambda one: one["i"])
-    below = max((one for one in branch if one["i"] <= 1.3), key=lambda one: one["i"])
-    dc = below["v"] + (above["v"] - below["v"]) * (1.3 - below["i"]) / (above["i"] - below["i"] or 1.0)
-    assert found["pulses"][1.3] == pytest.approx(dc, rel=0.05)
+    assert found["pulses"][1.3] == pytest.approx(scr_map.dc_at(found["sweeps"][0], 1.3), rel=0.05)
 
 
 def test_layout_that_cannot_be_drawn_runs_nothing(tmp_path):
-    found = scr_map.point(tmp_path / "short", (1.0, 0.42, 0.0))
+    found = scr_map.point(tmp_path / "short", at(1.0, anode_ballast=0.42))
     assert not found["drawable"] and found["short"] > 0 and not (tmp_path / "short").exists()
 
 
-def test_unsettled_pulse_fails(tmp_path, monkeypatch):
+def test_unsettled_pulse_has_no_figure(tmp_path, monkeypatch):
     def unsettled(folder, model, subckt, values, temp=None):
-        return [{"amplitude": amps, "v": 1.5, "vhigh": 1.7, "vlow": 1.3, "i": amps, "settled": False} for amps in values]
+        return [{"amplitude": amps, "v": 1.5, "vhigh": 1.7, "vlow": 1.3, "i": amps, "settled": amps < 1.0} for amps in values]
 
     monkeypatch.setattr(scr_map.tlp, "run", unsettled)
-    with pytest.raises(tech.EvracError, match=r"^pulse: 0.5 A in .* reads 1.300 to 1.700 V at 0.5 A, allowed: a clamp that takes"):
-        scr_map.point(tmp_path / "drawn", DRAWN)
+    found = scr_map.point(tmp_path / "drawn", ev_scr_qn_dh.LAYOUT)
+    assert found["pulses"] == {0.5: 1.5, 1.3: None} and scr_map.pulse_words(found, 1.3) == "unsettled"
 
 
 def test_bare_model_at_27_c_is_the_model_without_its_series_path(tmp_path):
-    bare = common.write_variant(tmp_path / "bare", {"scr_series": 0}, scr.MODEL, scr.scr_hold.INSERTED)
+    figures = scr.drawn_figures(**FIRST)
+    changes = {name: figures[key] for name, key in scr.DRAWN.items()}
+    bare = common.write_variant(tmp_path / "bare", dict(changes, scr_series=0), scr.MODEL, scr.scr_hold.INSERTED)
     found = scr.sweep(bare, tmp_path / "run", scr.scr_hold.INSERTED, None, 27.0)
-    # the figures of the model before it gained its series path, doc/tlu.rst of make tlu at 0cb6b3a
+    # the figures of the first release's model before it gained its series path, doc/tlu.rst of make tlu at 0cb6b3a
     assert (round(found["hold_v"], 3), round(found["hold_a"] * 1e3, 1)) == (1.019, 213.6)
-    with_series = scr.sweep(scr.MODEL, tmp_path / "series", scr.scr_hold.INSERTED, None, 27.0)
+    series = common.write_variant(tmp_path / "series", changes, scr.MODEL, scr.scr_hold.INSERTED)
+    with_series = scr.sweep(series, tmp_path / "series", scr.scr_hold.INSERTED, None, 27.0)
     assert with_series["hold_v"] > found["hold_v"] + 0.03
 
 

@@ -220,6 +220,15 @@ def test_named_layout_words():
                                   "trimmed by 0.1 um and SalBlock ballast on the cathode 0.42 um")
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_side_by_side_rows_name_the_carrier_either_way(order):
+    instances = [{"share": 0.9384, "i": 4.5e-8}, {"share": 0.929, "i": 1.3}][::order]
+    rows = scr_map.side_by_side_rows([{"instances": instances, "amps": 1.3, "v": 1.594, "peak_v": 7.70}])
+    assert rows[0][-1] == "share 0.9290" and rows[0][4:6] == ("1.59 V", "7.70 V")
+    shared = [{"share": 0.9384, "i": 0.25}, {"share": 0.929, "i": 0.25}]
+    assert scr_map.side_by_side_rows([{"instances": shared, "amps": 0.5, "v": 7.41, "peak_v": 7.41}])[0][-1] == "neither alone"
+
+
 # runs
 
 def test_drawn_point_runs(tmp_path):

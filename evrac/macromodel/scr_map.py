@@ -6,7 +6,7 @@ from matplotlib.figure import Figure
 
 from evrac import rst, spice, tech
 from evrac.cells import ev_scr_qn_dh
-from evrac.macromodel import common, scr
+from evrac.macromodel import common, scr, scr_parallel
 from evrac.macromodel.common import heading, params, read_model, workers
 
 RUNS = common.RUNS / "scr_map"
@@ -32,6 +32,9 @@ PULSES_A = (0.5, 1.3)
 # anode voltages at the top pulse within this of the lowest count as equal, and of those the layout with the
 # widest margin above the latch-free voltage is drawn
 TIE_V = 0.01
+
+# two drawn cells side by side, the second with its share 1 % lower
+SIDE_BY_SIDE = 0.99
 
 # the kit gives no breakdown of the lv gate oxide; its one voltage limit of an lv device is the lv nmos's
 # drain breakdown, BVDSSN013, 2.0 V least and 2.7 V typical (SG13G2 Process Specifications, section 2.1)
@@ -100,7 +103,15 @@ def study(runs=RUNS, model=scr.MODEL):
 
     with ThreadPoolExecutor(max_workers=max(1, workers())) as pool:
         points = list(pool.map(one, found))
-    return {"points": points, "choice": choose(points)}
+    return {"points": points, "choice": choose(points), "side_by_side": side_by_side(Path(runs) / "side_by_side", model)}
+
+
+def side_by_side(folder, model=scr.MODEL):
+    """The drawn cell beside one whose share is 1 % lower, in both orders, under each pulse."""
+    share = scr.default_share(params(read_model(model)))
+    pairs = ((share, share * SIDE_BY_SIDE), (share * SIDE_BY_SIDE, share))
+    return [scr_parallel.run(Path(folder) / f"{amps:g}A_{index}", pair, amps, model)
+            for amps in PULSES_A for index, pair in enumerate(pairs)]
 
 
 def margin(one):
@@ -248,6 +259,7 @@ def sections(map_figures):
     first = find(map_figures, FIRST_RELEASE)
     top = PULSES_A[-1]
     temps = [f"{temp:g} C" for temp in scr.TEMPS_C]
+    temp_words = ", ".join(f"{temp:g}" for temp in scr.TEMPS_C[:-1]) + f" and {scr.TEMPS_C[-1]:g} C"
     columns = ("series (ohm)", *(f"least V, {temp}" for temp in temps), f"at {scr.LATCH_FREE_V:g} V",
                *(f"V at {amps:g} A" for amps in PULSES_A))
     lines = heading("SCR map of share and series resistance")
@@ -260,7 +272,7 @@ def sections(map_figures):
         contacts and the dummy gate, which moves everything above it towards the VDD rail as well. The
         layouts other than the drawn one are figured from the same rules and not drawn, and a layout that
         leaves no room for a contact row on the anode is named with its shortfall. The least on-branch
-        voltage comes from the scr_hold sweep to {scr.scr_hold.TOP_A:g} A and back at {', '.join(temps)},
+        voltage comes from the scr_hold sweep to {scr.scr_hold.TOP_A:g} A and back at {temp_words},
         with the series path in the model, because it slides the least point down the snapback (design
         review, finding 17). A layout is latch-free by its model where that voltage is at least
         {scr.LATCH_FREE_V:g} V at every temperature. The anode voltage at
@@ -314,7 +326,7 @@ def sections(map_figures):
             {len(choice['free'])} drawable layouts are latch-free. The lowest of them reads {lowest:.3f} V at
             {top:g} A, and the drawn point is {named(chosen)}, at {chosen['pulses'][top]:.3f} V with a least
             on-branch voltage of {', '.join(least_words(sweep) for sweep in chosen['sweeps'])} at
-            {', '.join(temps)}. {'The cell is drawn there.' if chosen is drawn else 'The cell is drawn elsewhere, at ' + named(drawn) + '.'}""")
+            {temp_words}. {'The cell is drawn there.' if chosen is drawn else 'The cell is drawn elsewhere, at ' + named(drawn) + '.'}""")
     rows = [(words, f"{one['share']:.3f}", f"{one['series']:.3f}", *(least_words(sweep) for sweep in one["sweeps"]),
              trigger_words(one["sweeps"][0]), *(pulse_words(one, amps) for amps in PULSES_A))
             for words, one in (("first release", first), ("drawn", drawn))]
@@ -331,6 +343,42 @@ def sections(map_figures):
         {pulse_words(drawn, top)} at {top:g} A once it has fired, but it fires only at
         {trigger_words(drawn['sweeps'][0])}, far above that ceiling, and it does not fire at all under the
         {PULSES_A[0]:g} A pulse, where it reads {pulse_words(drawn, PULSES_A[0])}.""")
+    return lines + side_by_side_section(map_figures)
+
+
+def side_by_side_rows(runs):
+    rows = []
+    for found in runs:
+        first, second = found["instances"]
+        carried = scr_parallel.carrier(found)
+        rows.append((f"{found['amps']:g} A", f"{first['share']:.4f}, {second['share']:.4f}", f"{first['i']:.3g} A",
+                     f"{second['i']:.3g} A", f"{found['v']:.2f} V", f"{found['peak_v']:.2f} V",
+                     "neither alone" if carried is None else f"share {carried:.4f}"))
+    return rows
+
+
+def side_by_side_section(map_figures):
+    runs = map_figures["side_by_side"]
+    lines = heading("SCR cells side by side")
+    lines += rst.paragraph(f"""
+        An SCR's current is not shared by cells side by side: the first to fire carries it all (design
+        review, finding 22). Two models of the drawn cell stand in parallel, the second with its share
+        {1 - SIDE_BY_SIDE:.0%} lower, and one current pulse of the tlp bench drives both, in both orders of the
+        two. The currents and the voltage are the means from 70 to 90 ns, the peak is the highest anode
+        voltage of the pulse, and a cell carries the pulse alone where it takes at least
+        {scr_parallel.CARRIER_FRACTION:.0%} of it.""")
+    lines += rst.table(("pulse", "shares, first and second", "first carries", "second carries", "V", "peak V", "carried by"),
+                       side_by_side_rows(runs))
+    idle = [found for found in runs if scr_parallel.carrier(found) is None and found["v"] > CEILING_V]
+    if idle:
+        lines += rst.paragraph(f"""
+            Under the {idle[0]['amps']:g} A pulse neither cell fires, and both hold it on the avalanche of their
+            inserted junctions at {idle[0]['v']:.2f} V.""")
+    lines += rst.paragraph(f"""
+        The cell that fires takes the whole current, so a second cell adds nothing until the first has
+        failed, and the anode must first reach the trigger of the cell that fires. This cell alone
+        therefore clamps nothing within {CEILING_V:g} V at any count. A trigger of its own, as in an
+        RC-triggered SCR, is what would make it a clamp.""")
     return lines
 
 

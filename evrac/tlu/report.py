@@ -4,7 +4,7 @@ from matplotlib.figure import Figure
 
 from evrac import rst, tech
 from evrac.macromodel import scr
-from evrac.tlu.bench import BENCH_OHMS, GRID_V, LEAST_CROSSINGS, MAX_STEP_NS, SETTLING_LIMIT_A, WINDOW_US, lowest
+from evrac.tlu.bench import BENCH_OHMS, GRID_V, LEAST_CROSSINGS, MAX_STEP_NS, SETTLING_LIMIT_A, VDD, WINDOW_US, lowest
 from evrac.tlu.study import (CLAMPS, FAULT, FAULT_LABEL, FEEDBACK_CLAMP, GROUNDED_GATE, MACROMODEL_LABEL, ROOT, SCR,
                              SCR_BARE_LABEL, SCR_LABEL, groups)
 
@@ -243,7 +243,14 @@ def report(table, results, run, plot_name, shares, verdict):
         resistance of its drawn contacts, Activ and Metal1 (doc/macromodel.rst). They are a study of that
         model, never a pass mark. {no_latch_text(table, SCR_LABEL, "so the model's SCR holds at the supply")}
         {corner_text(table, SCR_LABEL)} Its highest VDD at R = {BENCH_OHMS} ohm and {typical} is {peak_vdd(table, SCR_LABEL, typical):.3g} V.
-        {verdict} make tlu runs the map of doc/macromodel.rst again for this verdict."""
+        {verdict} make tlu runs the map of doc/macromodel.rst again for this verdict. These rows stay a
+        printed record and cannot gate (design review, finding 21), because the {VDD:g} V supply behind
+        {scr.SUPPLY_OHM:g} ohm drops many latching branches, so a layout that latches by the criterion can pass
+        every row. The first release's layout, whose least on-branch voltage is 1.081 V at 25 C, latched in
+        none of its rows at typ_1p20V_25C and in 7 of 10 at slow_1p08V_125C (make tlu at a431147), and the
+        model without its series path below latches in none of its rows at fast_1p32V_m40C. signoff judges
+        the criterion itself in its row scr_least_on_branch, on the model counted from the built GDS at each
+        corner's temperature."""
     scr_bare = f"""
         The rows below run the same cell with the model's series path left out (scr_series = 0), which is
         the model of the earlier study with temperature coefficients on its NWell and substrate.

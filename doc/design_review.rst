@@ -214,3 +214,26 @@ Review of the corners
      - Only the fast corner, ff at 1.32 V and -40 C with the best-case resistor and wiring, joins signoff, as the project corner fast_1p32V_m40C of signoff/evrac.toml. The leakage-worst corner, ff at 1.32 V and 125 C, is a characterisation corner: make lib writes lib/evrac_fast_1p32V_125C.lib, and the datasheet gives every cell's leakage there beside the kit's pad clamp and sg13g2_decap_8. The README says why it is no signoff corner.
      - In .ci/run on a clean clone of commit aebde83 (2026-12-21), signoff judged every locked row without a corner list at fast_1p32V_m40C as well and passed: spec 36 of 36, liberty 84 of 84 items against 56 with two corners, rebuilt 5 of 5 with the fast and the leakage-worst Liberty. The fast corner is the worst of the three for the x2's ramp row (0.409 uA against 1 uA), the pulse and edge rows of ev_clamp_rc_dh (12.44 and 13.23 mA against 10 mA) and its window row (10.70 mA against 10 mA). In the leakage-worst table of doc/datasheet.rst (python3 -m evrac.datasheet at commit 1d20a98) the x2 draws 1.615 uA at 1.2 V and 1.765 uA at 1.32 V, over the 1 uA of the ramp rows and of the benches' refusal, and ev_clamp_rc_dh and ev_clamp_fb_dh 0.627 to 0.694 uA; the x2 of that run has the monostable trigger drawn since the finding's stand-in. tests/test_spice.py refuses a project corner with the process nokit, without a supply, or with the name of a locked corner.
 
+
+Review of the latch-free SCR
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 21
+     - A planted fault that removes only the cathode's SalBlock from the latch-free layout of the first map (the inserted N+ widened by 0.5 um with 0.42 um of cathode ballast) cannot fail a tlu row. With the geometry kept, the least on-branch voltage stays 1.432 V (25 C), 1.357 V (125 C) and 1.469 V (-40 C), because the margin comes from the geometry that the ballast pushes. With the ballast length set to 0 the layout latches by the criterion, yet the 1.2 V supply behind 1 ohm cannot hold its branch, so 0 of 66 tlu runs latch, and the bare model latches in none of its rows at -40 C.
+     - high
+     - The project row scr_least_on_branch judges the criterion itself. The bench scr_hold counts the model's figures from the built GDS with evrac/macromodel/scr_gds.py, sweeps the model beside the extracted cell at the corner's temperature, and the least on-branch voltage must be at least 1.32 V at every signoff corner. The map varies the inserted N+, the cathode's width, the anode's width and the SalBlock apart. Its best latch-free layout has no SalBlock at all (the inserted N+ widened by 1.2 um), so the drawn cell has no cathode ballast that a fault could set to 0, and the planted fault scr_inserted_narrowed sets the widening of the inserted N+ to 0 instead, which takes away the geometry that holds the margin. The SCR's tlu rows stay a printed record, and doc/tlu.rst says why.
+     - signoff sim of the scr_hold bench at commit 2438e8f reads 1.4942 V (typ_1p20V_25C), 1.4263 V (slow_1p08V_125C) and 1.5265 V (fast_1p32V_m40C). The same bench on a copy with scr_inserted_narrowed applied reads 1.0805, 1.0027 and 1.1222 V, below 1.32 V at all three corners. tests/test_macromodel_scr_gds.py compares the count from a built GDS with ev_scr_qn_dh.drawn() and moves it with edits of the layout; tests/test_macromodel_scr_bench.py runs the command on a built GDS.
+   * - 22
+     - More cells side by side do not share an SCR's current. Two latch-free cells 1 % apart in share, forced together with 1.3 A: one carries it all and the other 30 nA, after VDD peaks at 8.42 V, and at 0.65 A neither fires. The latch-free layout triggers near 8 V by its model.
+     - high
+     - doc/macromodel.rst and doc/datasheet.rst say plainly that the first SCR to fire carries the whole current, so that the cell alone clamps nothing within 2 V at any count, and give the drawn cell's trigger and its voltage at 0.5 and 1.3 A beside the first release's.
+     - tests/test_macromodel_scr_parallel.py runs two models of the drawn cell, the second with its share 1 % lower, under one current pulse in both orders: at 1.3 A the lower share carries at least 99 % and the other under 1 %, and at 0.5 A neither fires and both sit above 7 V. The section SCR cells side by side of doc/macromodel.rst gives the run. On the first release's layout the same pair shares 1.3 A evenly, because both fire before the anode falls; that case stays in the same test file.

@@ -6,8 +6,8 @@ from evrac.cells import ev_clamp_ggn_dh
 from evrac.characterise import library_cells
 from evrac.datasheet import leakage, pad, window
 from evrac.datasheet.attempts import drawn_attempt, run_attempts
-from evrac.datasheet.figures import (CLAMPS, GROUNDED, GROUNDED_ROWS, PAD, PAD_FIGURES, PAD_LEF, ROOT, ROWS, RUNS, SCR, SCRATCH,
-                                     Refusal, cell_figure, figure, hand_tau, limit_rows, netlist_source, run_folder,
+from evrac.datasheet.figures import (CLAMPS, GROUNDED, GROUNDED_ROWS, PAD, PAD_FIGURES, PAD_LEF, ROOT, ROWS, RUNS, SCR,
+                                     SCR_BENCHES, SCRATCH, Refusal, cell_figure, figure, hand_tau, limit_rows, netlist_source, run_folder,
                                      schematic_devices, x2_target)
 from evrac.datasheet.passive import DECAP, PASSIVE
 from evrac.datasheet.report import DOC, LEF, PLOT_SPANS, PLOTS, WINDOW_PLOT, report
@@ -48,13 +48,16 @@ def main(argv=()):
                        for cell in CLAMPS}
     data["limits"] = limit_rows(CLAMPS + (GROUNDED, SCR) + PASSIVE)
     data["untriggered"] = {cell: {(bench, suffix): {corner: cell_figure(bench, cell, suffix, corner, runs) for corner in corners}
-                                  for bench, suffix, _, _ in GROUNDED_ROWS if cell == GROUNDED or bench in ("leak", "ramp")}
+                                  for bench, suffix, _, _ in GROUNDED_ROWS
+                                  if (cell == SCR and bench in SCR_BENCHES) or (cell == GROUNDED and bench != "scr_hold")}
                            for cell in (GROUNDED, SCR)}
     cells = library_cells()
     sizes = {cell: lef.macro_size(LEF, cell) for cell in cells}
     data["grounded_size"], data["scr_size"] = sizes[GROUNDED], sizes[SCR]
     data["scr_devices"] = schematic_devices(ROOT / "cells" / f"{SCR}.spice", SCR)
-    data["scr_verdict"] = scr_map.verdict_text(scr_map.study(SCRATCH / "scr_map"))
+    scr_found = scr_map.study(SCRATCH / "scr_map")
+    data["scr_verdict"] = scr_map.verdict_text(scr_found)
+    data["scr_model"] = {"table": scr_map.drawn_table(scr_found), "side_by_side": scr_map.side_by_side_words(scr_found)}
     data["grounded_salblock"] = ev_clamp_ggn_dh.ballast()["salblock_length"]
     data["grounded_devices"] = schematic_devices(ROOT / "cells" / f"{GROUNDED}.spice", GROUNDED)
     data["target_ma"] = x2_target()

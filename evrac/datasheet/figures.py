@@ -50,7 +50,11 @@ GROUNDED_ROWS = (
     ("pulse", "vpk_v", "kit models: VDD peak, 10 ns edge", "V"),
     ("edge", "ion_ma", "kit models: current in 30 ns, 1 ns edge", "mA"),
     ("edge", "vpk_v", "kit models: VDD peak, 1 ns edge", "V"),
+    ("scr_hold", "least_v", "macromodel: least on-branch voltage", "V"),
 )
+
+# the benches that run the SCR
+SCR_BENCHES = ("leak", "ramp", "scr_hold")
 
 NO_RELEASE = "no release"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(" + spice.FIGURE + r")(?=\s|$)", re.M)

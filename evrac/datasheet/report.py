@@ -173,9 +173,10 @@ def grounded_section(devices, size, salblock):
     ], devices, size)
 
 
-def scr_section(devices, size, verdict):
-    """ev_scr_qn_dh, whose SCR is parasitic and whose only device is its dummy gate, with its macromodel's verdict."""
-    return device_section(SCR, [
+def scr_section(devices, size, verdict, model=None):
+    """ev_scr_qn_dh, whose SCR is parasitic and whose only device is its dummy gate, with its macromodel's verdict,
+    its figures beside the first release's, and the words on cells side by side."""
+    lines = device_section(SCR, [
         "ev_scr_qn_dh is the SCR with an inserted NPN of the letter (A Latchup-Immune and Robust SCR Device for "
         "ESD Protection, section II). In each half the NWell holds the P+ anode, and the VDD rail's ntap1 strip "
         "is its well tie. The substrate holds the N+ cathode on VSS, tied by the outer rail's ptap1 strip. A "
@@ -186,6 +187,13 @@ def scr_section(devices, size, verdict):
         "with its drain on VDD and its gate, source and bulk on VSS, one in each half.",
         f"{verdict} The map of layouts behind this is in doc/macromodel.rst, and this datasheet's run repeats it.",
     ], devices, size)
+    if model:
+        lines += rst.paragraph("The macromodel's figures of the drawn layout and of the first release's come from the "
+                               "same run. The trigger is the peak of the DC sweep before it snaps back, and the voltages "
+                               "at 0.5 and 1.3 A are the means from 70 to 90 ns of 100 ns current pulses.")
+        lines += rst.table(*model["table"])
+        lines += rst.paragraph(model["side_by_side"])
+    return lines
 
 
 def untriggered_table(values, corners):
@@ -194,7 +202,8 @@ def untriggered_table(values, corners):
         "The kit's models hold no avalanche and no parasitic bipolar. The pulse and edge figures of ev_clamp_ggn_dh "
         "below are the displacement and off currents of its fingers on the kit's models, and are no pass mark for "
         "its turn-on, and the pulse and edge benches do not run the SCR. The leakage and ramp figures of both cells "
-        "are judged by the rows below. Their turn-on and holding are studied with the macromodels of models/ in "
+        "are judged by the rows below, and so is the SCR's least on-branch voltage, the one row that rests on a "
+        "macromodel, swept at each corner's temperature on the model counted from the built GDS. Their turn-on and holding are studied with the macromodels of models/ in "
         "doc/macromodel.rst, and in the transient-latchup study of doc/tlu.rst. The figures come from the same "
         "signoff run as those above.")
     rows = []
@@ -327,7 +336,7 @@ def report(data):
         f"the edge at 20 us, and over {PLOT_SPANS[X2] * 1e9:.0f} ns for {X2}, so that its release is seen. The plot of "
         "the feedback clamp shows how long its feedback holds it on.")
     lines += grounded_section(data["grounded_devices"], data["grounded_size"], data["grounded_salblock"])
-    lines += scr_section(data["scr_devices"], data["scr_size"], data["scr_verdict"])
+    lines += scr_section(data["scr_devices"], data["scr_size"], data["scr_verdict"], data.get("scr_model"))
     lines += untriggered_table(data["untriggered"], corners)
     lines += passive_sections(data, corners)
     lines += leakage_worst_section(data["worst"], data["all_sizes"], data["written"])

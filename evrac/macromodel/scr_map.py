@@ -253,6 +253,33 @@ def verdict_text(map_figures):
     return words
 
 
+def drawn_table(map_figures):
+    """Header and rows of the drawn layout beside the first release's, for this document and the datasheet."""
+    temps = [f"{temp:g} C" for temp in scr.TEMPS_C]
+    first, drawn = find(map_figures, FIRST_RELEASE), map_figures["points"][0]
+    rows = [(words, f"{one['share']:.3f}", f"{one['series']:.3f}", *(least_words(sweep) for sweep in one["sweeps"]),
+             trigger_words(one["sweeps"][0]), *(pulse_words(one, amps) for amps in PULSES_A))
+            for words, one in (("first release", first), ("drawn", drawn))]
+    header = ("layout", "share", "series (ohm)", *(f"least V, {temp}" for temp in temps), f"trigger, {temps[0]}",
+              *(f"V at {amps:g} A" for amps in PULSES_A))
+    return header, rows
+
+
+def side_by_side_words(map_figures):
+    """The side-by-side verdict in one paragraph, for this document and the datasheet."""
+    runs = [found for found in map_figures["side_by_side"] if found["amps"] == PULSES_A[-1]]
+    carried = {scr_parallel.carrier(found) for found in runs}
+    if len(carried) == 1 and None not in carried:
+        words = (f"Under {PULSES_A[-1]:g} A, two drawn cells whose shares differ by {1 - SIDE_BY_SIDE:.0%} give the whole "
+                 f"current to the one of share {carried.pop():.4f} in either order, and the other carries at most "
+                 f"{max(min(one['i'] for one in found['instances']) for found in runs):.2g} A.")
+    else:
+        words = f"Under {PULSES_A[-1]:g} A, two drawn cells whose shares differ by {1 - SIDE_BY_SIDE:.0%} share the current."
+    return (f"An SCR's current is not shared by cells side by side: the first to fire carries it all (design review, "
+            f"finding 22). {words} So this cell alone clamps nothing within {CEILING_V:g} V at any count, because the "
+            f"anode must first reach the trigger of the cell that fires.")
+
+
 def sections(map_figures):
     choice = map_figures["choice"]
     drawn = map_figures["points"][0]
@@ -327,14 +354,10 @@ def sections(map_figures):
             {top:g} A, and the drawn point is {named(chosen)}, at {chosen['pulses'][top]:.3f} V with a least
             on-branch voltage of {', '.join(least_words(sweep) for sweep in chosen['sweeps'])} at
             {temp_words}. {'The cell is drawn there.' if chosen is drawn else 'The cell is drawn elsewhere, at ' + named(drawn) + '.'}""")
-    rows = [(words, f"{one['share']:.3f}", f"{one['series']:.3f}", *(least_words(sweep) for sweep in one["sweeps"]),
-             trigger_words(one["sweeps"][0]), *(pulse_words(one, amps) for amps in PULSES_A))
-            for words, one in (("first release", first), ("drawn", drawn))]
     lines += rst.paragraph(f"""
         The table sets the drawn layout beside the first release's. The trigger is the peak of the DC
         sweep at {scr.TEMPS_C[0]:g} C before it snaps back.""")
-    lines += rst.table(("layout", "share", "series (ohm)", *(f"least V, {temp}" for temp in temps), f"trigger, {temps[0]}",
-                        *(f"V at {amps:g} A" for amps in PULSES_A)), rows)
+    lines += rst.table(*drawn_table(map_figures))
     lines += rst.paragraph(f"""
         The kit's documents give no breakdown voltage for the lv gate oxide. The SG13G2 Process
         Specifications give its thickness and, as the one voltage limit of an lv device, the lv nmos's

@@ -13,7 +13,7 @@ Evrac is a library of double-height core cells for IHP SG13G2 that keep the core
 | ev_clamp_rc_dh_x2 | RC-triggered rail clamp of twice the clamp width with a monostable trigger: twice the trigger of ev_clamp_rc_dh, a feedback sg13_lv_nmos from rc in series with a release sg13_lv_nmos, and a timer of rppd and thick-oxide capacitor driven by an inverter of the clamp gate, which opens the feedback after the on-time that doc/datasheet.rst gives | nf = 48, 687 sites | drawn |
 | ev_clamp_fb_dh | ev_clamp_rc_dh with a feedback sg13_lv_nmos from rc to VSS and a feedback sg13_hv_pmos from VDD to rc, both gated by the clamp gate, which hold the clamp on after an edge | nf = 24, 218 sites | drawn |
 | ev_clamp_ggn_dh | grounded-gate rail clamp, sg13_lv_nmos fingers whose gates are tied to VSS through rppd, with silicide-blocked drain ballast on every finger and no trigger circuit | nf = 24, 125 sites | drawn |
-| ev_scr_qn_dh | SCR with an inserted NPN: P+ anode in NWell, N+ cathode, and an inserted N+ joined to the anode, parted from the cathode by a dummy lv nmos gate tied to VSS; the SCR is parasitic and LVS sees only the dummy gate | 24 sites, at least 7 | drawn |
+| ev_scr_qn_dh | SCR with an inserted NPN: P+ anode in NWell, N+ cathode, and an inserted N+ joined to the anode, parted from the cathode by a dummy lv nmos gate tied to VSS, the inserted N+ widened by 1.2 um so that the cell is latch-free by its macromodel; the SCR is parasitic and LVS sees only the dummy gate | 24 sites, at least 7 | drawn |
 
 Every cell has two ports, VDD and VSS, and sits on the site ev_dh_site (0.48 by 7.56 um, CLASS CORE, SYMMETRY X Y). Each clamp's trigger node and clamp gate carry the labels `rc` and `gate` in the top cell, so benches probe them as `v(xdut.rc)` and `v(xdut.gate)`, ev_clamp_rc_dh_x2 also labels its timer node `arm`, and ev_clamp_ggn_dh, which has no trigger, carries `gate` only. Its drains hold 3.0 um of SalBlock between gate and contact (the mos primitive's drain_gate_space of 3.4 um with drain_salblock), so that every finger carries its own ballast resistance. Its fingers are 2.2 um wide, against 2.6 um in the RC clamps, because the SalBlock must clear the rail's tap strip and pushes the gate bar out. ev_guard_dh holds four closed rings, each contacted and joined to its rail on Metal1: a ptap1 ring around the substrate of each half, and an ntap1 ring on each side of the VDD rail's tap strip in the NWell band. That strip runs edge to edge, so a single ring around the band would merge with it and could no longer be checked as a closed loop. doc/datasheet.rst lists the clamps' figures, and the ten trigger stand-ins that were tried for ev_clamp_rc_dh_x2 before it was drawn, each through the pulse, edge, ramp, leak and tlu benches. The template figures are measured from the kit's own cells and listed in doc/template.rst. Planned parts and every figure not yet met stand in signoff/pending.
 
@@ -34,6 +34,7 @@ signoff runs every bench at the two locked corners, typ_1p20V_25C and slow_1p08V
 | edge | as pulse, 1 ns rise, the run ending at 20.4 us | CELL_ion_ma, CELL_hold_ns, CELL_vpk_v, CELL_crossings |
 | window | as pulse, with each RC clamp at the slowest rise of its detection window (30 ns for ev_clamp_rc_dh, 100 ns for ev_clamp_fb_dh, 300 ns for ev_clamp_rc_dh_x2); the run ends at 21 us | CELL_window_ion_ma, the peak current from the edge to the end of the pulse's fall, and CELL_window_rise_ns |
 | tlu | 200 pF charged to each of 22 levels from -1 kV to 1 kV, switched onto VDD through 5 ohm and 1.3 uH at 30 us, the supply current read as its mean from 45 to 50 us; a run that drew over 1 uA before the switch, or whose two halves of that window differ in their means by over 1 mA, is refused | CELL_latched, CELL_pos_v, CELL_neg_v, CELL_vddpk_v |
+| scr_hold | ev_scr_qn_dh only: its SCR macromodel, with the share, anode, Rwell and series path counted from build/gds/ev_scr_qn_dh.gds, beside the extracted cell, driven by a DC current from 10 uA to 3 A and back at the corner's temperature | ev_scr_qn_dh_least_v, the least on-branch voltage; the row scr_least_on_branch, at least 1.32 V, is the one row that rests on a macromodel |
 
 The pulse and edge decks start from a powered supply, because the DC operating point of ev_clamp_fb_dh is the latch's middle state. A clamp that draws more than 1 uA in the last 5 us before the edge gets no figure, and its row fails. Each deck writes the current of every clamp from the edge on, and benches/crossings.py counts how often it passes 5 mA, either way, in the 400 ns after the edge. From the pulse deck, which also writes each clamp's VDD, it adds the time above 5 mA to the end of the run, each pass placed on a straight line between the samples either side, and the peak VDD from the last fall through 5 mA to the end, or a line saying that the clamp never lets go. The tlu bench reads the supply current as a meter reads it, as its mean over the last 5 us, because with R = 0 the ring of a cell that damps little still runs at 50 us. Where the current crosses its own mean upward at least three times over at least half of that window, the mean is taken from the first to the last of those crossings, so that it holds whole periods of the ring, and the window is split into its halves at the crossing nearest its middle. Each deck writes the supply current from the last sample before 45 us as supply_late.txt, and the bench writes its reading as supply_mean.txt beside the run's log and deletes the wave. The tlu bench merges the parallel fingers that `signoff extract` writes as devices of their own into one instance with m set to their count and their mean drain and source areas and perimeters, and writes that netlist as cells_merged.spice beside signoff's cells.spice. In single runs at tt, 5 ohm and one thread on 2026-12-20, a run took 2.3 to 3.1 s merged against 8.7 to 28.2 s as extracted.
 
@@ -77,7 +78,7 @@ The project needs these tools on `PATH`:
 | `make template` | measures sg13g2_stdcell and writes doc/template.rst |
 | `make tlu` | the transient-latchup study (`python3 -m evrac.tlu`) at every signoff corner: every drawn clamp and the SCR, ev_clamp_ggn_dh and ev_scr_qn_dh a second time with their macromodels of models/ beside them, ev_scr_qn_dh a third time with its model's series path left out, and the planted fault rc_with_feedback at R = 0, 5, 10, 20 and 30 ohm and both polarities, with four bisection steps below each lowest latching level, into doc/tlu.rst and doc/tlu_waves.png; its runs are spread over `nproc` workers, one ngspice thread each |
 | `make handcheck` | after `make tlu`: runs every subject of evrac/handcheck/ (`python3 -m evrac.handcheck`), which compares the decap's capacitance and the RC clamp's rppd resistance, trigger time constant and leakage with hand figures, the x2's timer against its drawn rppd and capacitor and its peak current against its clamp width and the kit's drain current at the measured gate voltage and VDD, the x2's leakage with twice the single clamp's, the feedback pair's sizing at ss and the feedback clamp's latched current with hand figures, the typical library's leakage with the leak bench, the latchup ring's frequency and dip with hand figures, one point of the study with signoff's tlu bench, one latched point on merged and unmerged fingers, the verdict by the mean supply current against the verdict by the read at 50 us at every grid point of signoff's tlu run of ev_clamp_rc_dh and ev_clamp_fb_dh, the lowest latching levels of the planted fault and of ev_clamp_fb_dh at a 1 ns step, the ggn macromodel's ballast resistance against the drawn SalBlock squares and its holding current and on-resistance against hand calculations, and the SCR macromodel's well and substrate resistances and its series path against the drawn layout and its holding current against a hand estimate, into doc/hand_checks.rst |
-| `make macromodel` | the macromodel studies: for ev_clamp_ggn_dh the TLP-like sweep of benches/tlp.sp as drawn and with silicided drains in a copy of the model, the ballast case of its two unequal finger groups and the least SalBlock length that makes it; for ev_scr_qn_dh the scr_hold sweeps of the plain SCR and of each share of the inserted NPN against the tlu supply, and the map of layouts of the cell, share and SalBlock ballast, to the least on-branch voltage at 25 and 125 C and the anode voltage at 0.5 and 1.3 A, with the drawn point; every assumed parameter of both halved and doubled, the SCR's share through 1 - share; into doc/macromodel.rst, doc/macromodel_tlp.png, doc/macromodel_scr.png and doc/macromodel_scr_map.png |
+| `make macromodel` | the macromodel studies: for ev_clamp_ggn_dh the TLP-like sweep of benches/tlp.sp as drawn and with silicided drains in a copy of the model, the ballast case of its two unequal finger groups and the least SalBlock length that makes it; for ev_scr_qn_dh the scr_hold sweeps of the plain SCR and of each share of the inserted NPN against the tlu supply, the map of layouts of the cell, the inserted N+, the cathode's and the anode's widths and the SalBlock varied apart, to the least on-branch voltage at 25, 125 and -40 C and the anode voltage at 0.5 and 1.3 A, with the drawn point, and two drawn cells side by side under one pulse; every assumed parameter of both halved and doubled, the SCR's share through 1 - share; into doc/macromodel.rst, doc/macromodel_tlp.png, doc/macromodel_scr.png and doc/macromodel_scr_map.png |
 | `python3 benches/scr_hold.py [MODEL]` | the scr_hold bench alone: a DC current forced into the anode from 10 uA to 3 A and back at 25 C, for the plain SCR and each listed share, with each holding voltage and current |
 | `python3 benches/tlp.py [MODEL SUBCKT]` | the TLP-like bench alone: 100 ns current pulses with a 10 ns rise into a macromodel, by default ev_clamp_ggn_dh_npn, and its trigger voltage, holding voltage and current and on-resistance |
 | `make corners` | runs the spec benches at every signoff corner, reruns the pulse deck with the waveforms written out, the window deck at rises of 1 to 300 ns, the kit's pad clamp through the pulse, edge and ramp benches' sources, and the x2's trigger stand-ins of benches/stand_ins through the pulse, edge, window, ramp, leak and tlu benches, and writes doc/datasheet.rst (`python3 -m evrac.datasheet`) with its pulse and window plots |
@@ -136,6 +137,7 @@ The default leaves 1.39 um for kit cells whose diffusion lies nearer their edge 
 | x2_release_shorted | runs the drain of the release nmos of ev_clamp_rc_dh_x2 up to the VSS rail, so its feedback nmos pulls rc straight to VSS whatever the timer does, in layout and schematic | the tlu row of ev_clamp_rc_dh_x2, tlu_rc_x2 |
 | fb_trigger_cut | leaves the trigger capacitor out of ev_clamp_fb_dh in layout and schematic | the window row of ev_clamp_fb_dh, window_fb; under the 10 ns edge the wiring capacitance of rc and the feedback still turn the clamp on, so the pulse row passes |
 | dummy_gate_to_anode | runs the dummy gate's Metal1 column of ev_scr_qn_dh up to the VDD rail instead of down to VSS, in layout only | lvs of ev_scr_qn_dh; the typical leak row of ev_scr_qn_dh, leak_scr_qn_typ |
+| scr_inserted_narrowed | draws ev_scr_qn_dh with its inserted N+ no wider than the dummy gate's own Activ, the first release's layout | the SCR's least on-branch row, scr_least_on_branch, on the macromodel counted from the built GDS |
 | guard_ring_gap | stops one leg of every guard_ring halfway | `make spacing`, which reports the open ring |
 
 The times below are from two runs of `.ci/run` on clean clones, each with an empty HOME and held to two cores with `taskset -c 0,1`, on 2026-12-21, while other jobs ran on the machine's remaining cores: commit 95925ca, before the fast corner, and commit 4e167ab, with it. The signoff run holds the tlu bench, whose command prints its own time at each corner, and the faults check, which runs the tlu row again on the planted feedback fault and the pulse row on the cut feedback trigger. signoff runs its checks side by side, so the times of its checks overlap. Both runs ended in SIGNOFF PASS.
@@ -158,14 +160,14 @@ The times below are from two runs of `.ci/run` on clean clones, each with an emp
 |---|---|
 | evrac/ | the package: tech.py, stdcell.py, template.py, primitives/, cells/, pcells.py, build.py, lef.py, spice.py, rst.py, characterise.py, record.py (the run that a report names: commit, uncommitted state, date, signoff's version), handcheck/, datasheet/, tlu/, macromodel/, placement.py, spacing.py; cells and primitives import no study, and no module imports another inside a function |
 | evrac/tlu/ | the transient-latchup bench and study: bench.py (the deck, the latch criterion and the grid that signoff runs), netlist.py (top cells, ports and the merge of parallel fingers), study.py (every design at five resistances with bisection, the planted fault and the macromodel netlists), report.py (doc/tlu.rst and its plot), and `__main__.py`, the study's command |
-| evrac/macromodel/ | the ESD macromodel studies: ggn.py (the grounded-gate NPN with its TLP sweeps and ballast case), scr.py (the SCR with its scr_hold sweeps, the share table against the tlu supply and the verdict at 1.32 V), scr_map.py (the map of the SCR's layouts, share and ballast, and the drawn point), scr_gds.py (the SCR's drawn figures counted from the layers of a built GDS, which must equal ev_scr_qn_dh.drawn()), common.py (model parameters, copies and element values that both use), report.py (doc/macromodel.rst), and `__main__.py`, the command |
+| evrac/macromodel/ | the ESD macromodel studies: ggn.py (the grounded-gate NPN with its TLP sweeps and ballast case), scr.py (the SCR with its scr_hold sweeps, the share table against the tlu supply and the verdict at 1.32 V), scr_map.py (the map of the SCR's layouts and the drawn point), scr_gds.py (the SCR's drawn figures counted from the layers of a built GDS, which must equal ev_scr_qn_dh.drawn()), scr_bench.py (signoff's scr_hold command, the sweep of the model counted from the GDS beside the extracted cell at the corner's temperature), scr_parallel.py (two SCR models side by side under one pulse), common.py (model parameters, copies and element values that both use), report.py (doc/macromodel.rst), and `__main__.py`, the command |
 | evrac/datasheet/ | doc/datasheet.rst: figures.py (the figures of signoff's runs, the limits and the schematics' devices), waves.py (the pulse deck again with its waveforms, the on-state at the peak and the unpowered study), attempts.py (the x2's trigger stand-ins through signoff's benches), window.py (the window study), pad.py (the kit's pad clamp under the pulse, edge and ramp sources), report.py (the text), and `__main__.py`, the command of `make corners` |
 | evrac/handcheck/ | the hand checks by subject: decap.py (capacitance), trigger.py (rppd and time constant), leakage.py (leakage of the clamps and the x2, and Liberty), feedback.py (the feedback pair's sizing and the latched current), latchup.py (ring, study, merged fingers and the 1 ns step), macromodel.py (the ggn macromodel's ballast, holding current and on-resistance, the SCR model's resistances, series path and holding current), each with CELLS, run, sections and ratios, and common.py beneath them |
 | cells/ | schematics (CELL.spice, written apart from the layout) and Verilog (CELL.v) |
 | lef/ | lef/evrac.lef, generated from the drawn layouts by evrac/lef.py |
 | lib/ | the Liberty libraries evrac_typ_1p20V_25C.lib, evrac_slow_1p08V_125C.lib, evrac_fast_1p32V_m40C.lib and the leakage-worst evrac_fast_1p32V_125C.lib, generated by evrac/characterise.py |
 | models/ | ev_clamp_ggn_dh_npn.lib, the lateral NPN macromodel of ev_clamp_ggn_dh with its avalanche source, drain ballast and body resistance, and ev_scr_qn_dh_scr.lib, the two-transistor SCR of ev_scr_qn_dh with and without its inserted NPN, with the series path of its drawn contacts, Activ and Metal1 and the temperature coefficients of its resistors and transistors, for studies only (doc/macromodel.rst) |
-| benches/ | ngspice decks run by signoff; tlp.sp and tlp.py, the TLP-like bench of the macromodel study; scr_hold.sp and scr_hold.py, the SCR's holding sweep; io_clamp.py, which runs the kit's pad clamp after each leak run; crossings.py, which counts the passes of each clamp's current through 5 mA after each pulse and edge run; stand_ins/, the trigger stand-ins tried for ev_clamp_rc_dh_x2; the tlu bench is a command, evrac/tlu/bench.py |
+| benches/ | ngspice decks run by signoff; tlp.sp and tlp.py, the TLP-like bench of the macromodel study; scr_hold.sp and scr_hold.py, the SCR's holding sweep; io_clamp.py, which runs the kit's pad clamp after each leak run; crossings.py, which counts the passes of each clamp's current through 5 mA after each pulse and edge run; stand_ins/, the trigger stand-ins tried for ev_clamp_rc_dh_x2; signoff's tlu and scr_hold benches are commands, evrac/tlu/bench.py and evrac/macromodel/scr_bench.py |
 | signoff/ | evrac.toml, the locked evrac.limits.toml, pending |
 | doc/ | template.rst, design_review.rst, hand_checks.rst, datasheet.rst, tlu.rst and macromodel.rst, with their plots |
 | block/ | the routed test block: RTL, SDC, the flow's config.mk and the clamp placement script |

@@ -50,6 +50,15 @@ def test_count_follows_the_width(tmp_path):
     assert found["width"] > DRAWN["width"]
 
 
+@pytest.mark.parametrize("layout", [{"inserted_extra": 0.5}, {"inserted_extra": 0.8, "anode_trim": 0.3}, {"inserted_extra": 0.0}])
+def test_count_follows_the_drawing(tmp_path, monkeypatch, layout):
+    drawn = dict(ev_scr_qn_dh.LAYOUT, **layout)
+    monkeypatch.setattr(ev_scr_qn_dh, "LAYOUT", drawn)
+    path, _ = build.write_gds("ev_scr_qn_dh", {}, folder=tmp_path)
+    found = scr_gds.counted(path)
+    assert found == ev_scr_qn_dh.drawn(**drawn) and found != DRAWN
+
+
 # a SalBlock strip on the cathode against the gate, the NWell edge raised, the inserted N+ widened
 CHANGES = {
     "cathode_ballast": ("SalBlock", lambda region: region + band(DRAWN["cathode"][1] - 0.08, DRAWN["cathode"][1]),

@@ -229,6 +229,16 @@ def test_side_by_side_rows_name_the_carrier_either_way(order):
     assert scr_map.side_by_side_rows([{"instances": shared, "amps": 0.5, "v": 7.41, "peak_v": 7.41}])[0][-1] == "neither alone"
 
 
+def test_side_by_side_words_name_the_carrier_or_the_split():
+    alone = [{"instances": [{"share": 0.9384, "i": 4.5e-8}, {"share": 0.929, "i": 1.3}], "amps": 1.3, "v": 1.59, "peak_v": 7.7},
+             {"instances": [{"share": 0.929, "i": 1.3}, {"share": 0.9384, "i": 4.5e-8}], "amps": 1.3, "v": 1.59, "peak_v": 7.7}]
+    words = scr_map.side_by_side_words({"side_by_side": alone})
+    assert "to the one of share 0.9290 in either order" in words and "at most 4.5e-08 A" in words
+    assert "clamps nothing within 2 V at any count" in words
+    split = [{"instances": [{"share": 0.857, "i": 0.65}, {"share": 0.848, "i": 0.65}], "amps": 1.3, "v": 1.28, "peak_v": 7.3}]
+    assert "share the current" in scr_map.side_by_side_words({"side_by_side": split})
+
+
 # runs
 
 def test_drawn_point_runs(tmp_path):

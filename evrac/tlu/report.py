@@ -247,8 +247,8 @@ def report(table, results, run, plot_name, shares, verdict):
         printed record and cannot gate (design review, finding 21), because the {VDD:g} V supply behind
         {scr.SUPPLY_OHM:g} ohm drops many latching branches, so a layout that latches by the criterion can pass
         every row. The first release's layout, whose least on-branch voltage is 1.081 V at 25 C, latched in
-        none of its rows at typ_1p20V_25C and in 7 of 10 at slow_1p08V_125C (make tlu at a431147), and the
-        model without its series path below latches in none of its rows at fast_1p32V_m40C. signoff judges
+        none of its rows at typ_1p20V_25C and in 7 of 10 at slow_1p08V_125C, and without its series path in
+        none of its rows at fast_1p32V_m40C (make tlu at a431147). signoff judges
         the criterion itself in its row scr_least_on_branch, on the model counted from the built GDS at each
         corner's temperature."""
     scr_bare = f"""

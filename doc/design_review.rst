@@ -231,7 +231,7 @@ Review of the latch-free SCR
      - A planted fault that removes only the cathode's SalBlock from the latch-free layout of the first map (the inserted N+ widened by 0.5 um with 0.42 um of cathode ballast) cannot fail a tlu row. With the geometry kept, the least on-branch voltage stays 1.432 V (25 C), 1.357 V (125 C) and 1.469 V (-40 C), because the margin comes from the geometry that the ballast pushes. With the ballast length set to 0 the layout latches by the criterion, yet the 1.2 V supply behind 1 ohm cannot hold its branch, so 0 of 66 tlu runs latch, and the bare model latches in none of its rows at -40 C.
      - high
      - The project row scr_least_on_branch judges the criterion itself. The bench scr_hold counts the model's figures from the built GDS with evrac/macromodel/scr_gds.py, sweeps the model beside the extracted cell at the corner's temperature, and the least on-branch voltage must be at least 1.32 V at every signoff corner. The map varies the inserted N+, the cathode's width, the anode's width and the SalBlock apart. Its best latch-free layout has no SalBlock at all (the inserted N+ widened by 1.2 um), so the drawn cell has no cathode ballast that a fault could set to 0, and the planted fault scr_inserted_narrowed sets the widening of the inserted N+ to 0 instead, which takes away the geometry that holds the margin. The SCR's tlu rows stay a printed record, and doc/tlu.rst says why.
-     - signoff sim of the scr_hold bench at commit 2438e8f reads 1.4942 V (typ_1p20V_25C), 1.4263 V (slow_1p08V_125C) and 1.5265 V (fast_1p32V_m40C). The same bench on a copy with scr_inserted_narrowed applied reads 1.0805, 1.0027 and 1.1222 V, below 1.32 V at all three corners. tests/test_macromodel_scr_gds.py compares the count from a built GDS with ev_scr_qn_dh.drawn() and moves it with edits of the layout; tests/test_macromodel_scr_bench.py runs the command on a built GDS.
+     - signoff sim of the scr_hold bench at commit 2438e8f reads 1.4942 V (typ_1p20V_25C), 1.4263 V (slow_1p08V_125C) and 1.5265 V (fast_1p32V_m40C). The same bench on a copy with scr_inserted_narrowed applied reads 1.0805, 1.0027 and 1.1222 V, below 1.32 V at all three corners. In .ci/run on a clean clone of commit 454428f (2026-12-21), scr_least_on_branch passed with 1.4263 to 1.5265 V over the three corners, the least at slow_1p08V_125C, scr_inserted_narrowed failed it with 1.0027 to 1.1222 V, and both dummy_gate_to_anode entries were still caught. tests/test_macromodel_scr_gds.py compares the count from a built GDS with ev_scr_qn_dh.drawn(), for the shipped layout and for three other drawn layouts, and moves it with edits of the layout; tests/test_macromodel_scr_bench.py runs the command on a built GDS.
    * - 22
      - More cells side by side do not share an SCR's current. Two latch-free cells 1 % apart in share, forced together with 1.3 A: one carries it all and the other 30 nA, after VDD peaks at 8.42 V, and at 0.65 A neither fires. The latch-free layout triggers near 8 V by its model.
      - high

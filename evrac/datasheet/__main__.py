@@ -4,7 +4,7 @@ from pathlib import Path
 from evrac import lef, record, spice, tech
 from evrac.cells import ev_clamp_ggn_dh
 from evrac.characterise import library_cells
-from evrac.datasheet import leakage, pad, window
+from evrac.datasheet import leakage, pad, sizing, window
 from evrac.datasheet.attempts import drawn_attempt, run_attempts
 from evrac.datasheet.figures import (CLAMPS, GROUNDED, GROUNDED_ROWS, PAD, PAD_FIGURES, PAD_LEF, ROOT, ROWS, RUNS, SCR,
                                      SCR_BENCHES, SCRATCH, Refusal, cell_figure, figure, hand_tau, limit_rows, netlist_source, run_folder,
@@ -105,6 +105,9 @@ def main(argv=()):
     data["windows"] = window.agreed(found, data["rises"])
     window.matches(data["window"], data["rises"], {cell: values[cell]["window", "window_ion_ma"] for cell in CLAMPS})
 
+    # ESD sizing under current pulses
+    data["sizing"] = sizing.study(corners, runs, SCRATCH / "sizing")
+
     # unpowered study and the x2 attempts
     data["study"] = {corner: unpowered(corner, SCRATCH / "unpowered" / corner, runs) for corner in corners}
     data["attempts"], data["dates"] = run_attempts(corners)
@@ -118,6 +121,7 @@ def main(argv=()):
         words = f"{setting['process']}, {setting['temp']} C, {data['sources'][cell][typical]} netlist"
         plot(waves[typical][cell], edges[typical], cell, words, doc / name, PLOT_SPANS.get(cell, PLOT_WINDOW_S))
     window.plot(data["window"], CLAMPS, data["least"], doc / WINDOW_PLOT, f"{data['sources'][CLAMPS[0]][typical]} netlists")
+    sizing.plot(data["sizing"], typical, doc / sizing.PLOT)
     target = doc / "datasheet.rst"
     target.write_text(text)
     print(f"wrote {target}")

@@ -3,7 +3,7 @@ from pathlib import Path
 
 from evrac import rst
 from evrac import spice
-from evrac.datasheet import pad
+from evrac.datasheet import pad, sizing
 from evrac.datasheet.passive import leakage_worst_section, passive_sections
 from evrac.datasheet.attempts import attempt_section
 from evrac.datasheet.figures import (CELL, CLAMPS, FEEDBACK, GROUNDED, GROUNDED_ROWS, ROOT, ROWS, SCR, SCRATCH, X2,
@@ -349,4 +349,6 @@ def report(data):
     lines += study_section(data["study"], corners)
     lines += window_section(data["window"], data["least"], data["windows"], data["rises"], corners,
                             os.path.relpath(SCRATCH / "window", ROOT))
+    if "sizing" in data:
+        lines += sizing.section(data["sizing"], corners, os.path.relpath(SCRATCH / "sizing", ROOT), corner_word)
     return "\n".join(lines).rstrip("\n") + "\n"

@@ -236,4 +236,27 @@ Review of the latch-free SCR
      - More cells side by side do not share an SCR's current. Two latch-free cells 1 % apart in share, forced together with 1.3 A: one carries it all and the other 30 nA, after VDD peaks at 8.42 V, and at 0.65 A neither fires. The latch-free layout triggers near 8 V by its model.
      - high
      - doc/macromodel.rst and doc/datasheet.rst say plainly that the first SCR to fire carries the whole current, so that the cell alone clamps nothing within 2 V at any count, and give the drawn cell's trigger and its voltage at 0.5 and 1.3 A beside the first release's.
-     - tests/test_macromodel_scr_parallel.py runs two models of the drawn cell, the second with its share 1 % lower, under one current pulse in both orders: at 1.3 A the lower share carries at least 99 % and the other under 1 %, and at 0.5 A neither fires and both sit above 7 V. The section SCR cells side by side of doc/macromodel.rst gives the run. On the first release's layout the same pair shares 1.3 A evenly, because both fire before the anode falls; that case stays in the same test file.
+     - tests/test_macromodel_scr_parallel.py runs two models of the drawn cell, the second with its share 1 % lower, under one current pulse in both orders: at 1.3 A the lower share carries at least 99 % and the other under 1 %, and at 0.5 A neither fires and both sit above 7 V. The section SCR cells side by side of doc/macromodel.rst gives the run. On the first release's layout the same pair shares 1.3 A evenly, because both fire before the anode falls; that case stays in the same test file. The ESD sizing study of doc/datasheet.rst (python3 -m evrac.datasheet at commit c4cbea3) counts ev_scr_qn_dh as one cell carrying the whole current; its trigger lies at 7.61 V (tt), 7.69 V (ss) and 7.77 V (ff), above the 2 V ceiling, so its count is none at every corner. tests/test_datasheet_sizing.py holds a snapback cell whose trigger lies just below and just above 2 V.
+
+Review of the ESD sizing study
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 23
+     - A 5 V cut-off leaves the macromodel cells with no figure. The ggn clamp reads 6.53 V at 10 mA and 5.30 to 9.35 V at every level and corner; the SCR 7.08 V at 10 mA as drawn and 7.12 V redrawn, yet 1.53 and 3.62 V at 1.3 A.
+     - high
+     - The cut-off applies only to the cells on the kit's MOS models, which hold no breakdown: their first level past 5 V is given as beyond the models with its value, and the levels above it are not read. A macromodel cell is read at every level, with its trigger, the level before the first fall of more than 0.1 V to the next.
+     - The sizing study of doc/datasheet.rst (python3 -m evrac.datasheet at commit c4cbea3) reads ev_clamp_ggn_dh at every level, 5.30 to 9.34 V over the three corners with its trigger at 6.51 V (tt, ff) and 6.02 V (ss), and ev_scr_qn_dh at every level, 1.60 V at 1.3 A at tt after its trigger at 7.61 V. tests/test_datasheet_sizing.py holds a level just inside and just past 5 V and a macromodel read at every level.
+   * - 24
+     - The pad clamp's own voltage at 1.3 A cannot serve as a ceiling. Without its antenna diode it reads 7.74 V (tt), 8.69 V (ss) and 6.85 V (ff) at 1.3 A, with its hv gate at 7.0 V, and it passes 5 V at 1 A (tt, ff) and at 0.5 A (ss), while ev_clamp_rc_dh already reads 5.23 V at 0.5 A, so nothing brackets that ceiling.
+     - medium
+     - The cells and the pad clamp are compared at equal voltage, the least lv drain breakdown of 2 V: the current at 2 V and that current per um2 of cell, with the pad clamp beside every figure.
+     - In the sizing study of doc/datasheet.rst (python3 -m evrac.datasheet at commit c4cbea3), the pad clamp carries 128.9 mA (tt), 86.1 mA (ss) and 179.6 mA (ff) at 2 V, 8.9, 6.0 and 12.5 uA per um2, against 73.6, 52.7 and 97.6 mA, 112.6, 80.6 and 149.4 uA per um2 for ev_clamp_rc_dh, whose 18, 25 and 14 cells hold 1.3 A at or below 2 V. The pad passes 5 V at 1 A (tt, ff) and at 0.5 A (ss). tests/test_datasheet_sizing.py reads between the two bracketing levels in either order and holds a ceiling just below the first level and just above the last.

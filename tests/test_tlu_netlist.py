@@ -187,3 +187,15 @@ def test_the_feedback_clamp_gives_the_same_verdicts_merged_and_as_extracted(extr
     assert [run["latched"] for run in merged_runs] == [run["latched"] for run in extracted_runs]
     assert merged_runs[0]["latched"] is True
     assert "m=24" in (tmp_path / "merged.spice").read_text()
+
+
+@pytest.mark.parametrize("ports, line", [("VDD VSS", "Xcell dut 0 ev_scr_qn_dh"), ("VSS VDD", "Xcell 0 dut ev_scr_qn_dh")])
+def test_instance_on_a_named_supply_node_in_the_cells_port_order(tmp_path, ports, line):
+    (tmp_path / "cells.spice").write_text(f".subckt ev_scr_qn_dh {ports}\nR1 VDD VSS 1\n.ends\n")
+    assert tlu_netlist.instance(tmp_path / "cells.spice", "EV_SCR_QN_DH", "dut") == line
+
+
+def test_instance_of_a_cell_not_in_the_netlist_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt ev_tap_dh VDD VSS\n.ends\n")
+    with pytest.raises(tech.EvracError, match=r"^netlist: .* holds no ev_scr_qn_dh, allowed: a cells' netlist that signoff "):
+        tlu_netlist.instance(tmp_path / "cells.spice", "ev_scr_qn_dh")

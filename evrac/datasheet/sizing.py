@@ -13,7 +13,7 @@ from evrac.datasheet.pad import NETLIST as PAD_NETLIST
 from evrac.datasheet.pad import without_gate_antenna
 from evrac.macromodel import scr, scr_bench, scr_gds
 from evrac.macromodel.scr_map import CEILING_V
-from evrac.tlu.netlist import top_cells
+from evrac.tlu.netlist import instance
 
 # 100 ns current pulses of a transmission-line pulse tester; 1.3 A is the peak of a 2 kV human-body event
 LEVELS_A = (0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 1.3)
@@ -76,13 +76,7 @@ def header_of(run):
 
 def wired(netlist, cell):
     """The cell's instance with VDD on vdd and VSS on ground, in its own port order."""
-    cells = {name.lower(): (name, ports) for name, ports in top_cells(spice.read_netlist(netlist), netlist).items()}
-    if cell.lower() not in cells:
-        raise tech.EvracError(f"netlist: {netlist} holds no {cell}, allowed: the cells' netlist of a signoff leak run")
-    name, ports = cells[cell.lower()]
-    if sorted(port.lower() for port in ports) != ["vdd", "vss"]:
-        raise tech.EvracError(f"ports: {name} has {' '.join(ports) or 'none'}, allowed: VDD and VSS in either order")
-    return f"Xcell {' '.join({'vdd': 'vdd', 'vss': '0'}[port.lower()] for port in ports)} {name}"
+    return instance(netlist, cell)
 
 
 def check_amps(amps):

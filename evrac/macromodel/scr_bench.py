@@ -2,9 +2,9 @@ import os
 import sys
 from pathlib import Path
 
-from evrac import spice, tech
+from evrac import tech
 from evrac.macromodel import common, scr, scr_gds
-from evrac.tlu.netlist import top_cells
+from evrac.tlu.netlist import instance
 
 FIGURE = "ev_scr_qn_dh_least_v"
 
@@ -30,15 +30,7 @@ def least_v(found):
 
 def beside(header, netlist, cell=scr_gds.CELL):
     """The extracted cell on the sweep's anode node, with the corner's models."""
-    cells = {name.lower(): (name, ports) for name, ports in top_cells(spice.read_netlist(netlist), netlist).items()}
-    if cell.lower() not in cells:
-        raise tech.EvracError(f"netlist: {netlist} holds no {cell}, allowed: the cells' netlist that signoff writes for {cell}")
-    name, ports = cells[cell.lower()]
-    nodes = {"vdd": "dut", "vss": "0"}
-    if sorted(port.lower() for port in ports) != ["vdd", "vss"]:
-        raise tech.EvracError(f"ports: {name} has {' '.join(ports) or 'none'}, allowed: VDD and VSS in either order")
-    wired = " ".join(nodes[port.lower()] for port in ports)
-    return f".include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\nXcell {wired} {name}"
+    return f".include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n{instance(netlist, cell, 'dut')}"
 
 
 def setting(name, allowed):

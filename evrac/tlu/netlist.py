@@ -27,12 +27,21 @@ def top_cells(text, source="netlist"):
     return cells
 
 
-def supply_nodes(cell, ports):
+def supply_nodes(cell, ports, vdd="vdd"):
     """The deck's nodes for a cell's ports, VDD on vdd and VSS on ground, in the cell's own order."""
-    wired = {"vdd": "vdd", "vss": "0"}
+    wired = {"vdd": vdd, "vss": "0"}
     if sorted(port.lower() for port in ports) != ["vdd", "vss"]:
         raise tech.EvracError(f"ports: {cell} has {' '.join(ports) or 'none'}, allowed: VDD and VSS in either order")
     return " ".join(wired[port.lower()] for port in ports)
+
+
+def instance(netlist, cell, vdd="vdd", name="Xcell"):
+    """An instance line of one top cell of a netlist file, VDD on vdd and VSS on ground."""
+    cells = {found.lower(): (found, ports) for found, ports in top_cells(spice.read_netlist(netlist), netlist).items()}
+    if cell.lower() not in cells:
+        raise tech.EvracError(f"netlist: {netlist} holds no {cell}, allowed: a cells' netlist that signoff writes with {cell}")
+    found, ports = cells[cell.lower()]
+    return f"{name} {supply_nodes(found, ports, vdd)} {found}"
 
 
 # the kit's MOS and poly resistor subcircuits take m; others, such as cap_cmim and npn13G2, do not,

@@ -2,7 +2,7 @@ import pytest
 
 from evrac import spice
 from evrac.handcheck import __main__ as handcheck
-from evrac.handcheck import decap, feedback, latchup, leakage, macromodel, timer, trigger
+from evrac.handcheck import decap, feedback, latchup, leakage, macromodel, sizing, timer, trigger
 from evrac.handcheck.common import ROOT
 
 DECAP_FIGURES = {"area_um2": 6.916, "cox_ff_um2": 17.53, "hand_ff": 121.2, "simulated_ff": 84.8, "ratio": 0.7}
@@ -41,7 +41,7 @@ def titles(text):
 
 
 def test_subjects_in_report_order():
-    assert handcheck.SUBJECTS == (decap, trigger, timer, leakage, feedback, latchup, macromodel)
+    assert handcheck.SUBJECTS == (decap, trigger, timer, leakage, sizing, feedback, latchup, macromodel)
     assert "ev_clamp_fb_dh" in feedback.CELLS and "ev_clamp_rc_dh_x2" in leakage.CELLS and timer.CELLS == ("ev_clamp_rc_dh_x2",)
     assert "ev_clamp_ggn_dh" in " ".join(handcheck.INTRO.split())
 

@@ -1,18 +1,20 @@
 import sys
 
 from evrac import record, rst, tech
-from evrac.handcheck import decap, feedback, latchup, leakage, macromodel, timer, trigger
+from evrac.handcheck import decap, feedback, latchup, leakage, macromodel, sizing, timer, trigger
 from evrac.handcheck.common import ROOT, RUNS, signoff_extract
 
 # in the report's order, each with CELLS, run, sections and ratios
-SUBJECTS = (decap, trigger, timer, leakage, feedback, latchup, macromodel)
+SUBJECTS = (decap, trigger, timer, leakage, sizing, feedback, latchup, macromodel)
 REPORT = ROOT / "doc" / "hand_checks.rst"
 
 INTRO = """
     Six Evrac cells are checked here. ev_decap_dh is a MOS decoupling capacitor. ev_clamp_rc_dh is an
     RC-triggered rail clamp whose rppd resistor and sg13_hv_nmos capacitor hold its sg13_lv_nmos clamp on
     through a fast edge, and ev_clamp_rc_dh_x2 has twice the clamp and a monostable trigger, whose timer's
-    time constant and whose peak current under the pulse deck's edge are checked. ev_clamp_fb_dh adds
+    time constant and whose peak current under the pulse deck's edge are checked. The current of
+    ev_clamp_rc_dh under the ESD sizing study's pulse is set against its own clamp nmos at one instant of a
+    10 mA pulse and at 2 V. ev_clamp_fb_dh adds
     a feedback nmos and pmos that latch its clamp on. Five sections check the transient-latchup bench on
     ev_clamp_rc_dh, on its planted feedback fault and on ev_clamp_fb_dh, the bench's merge of parallel
     fingers, and its mean reading of the supply current against the read at 50 us. Three more check the NPN macromodel of the grounded-gate clamp ev_clamp_ggn_dh, its drain

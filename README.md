@@ -140,19 +140,19 @@ The default leaves 1.39 um for kit cells whose diffusion lies nearer their edge 
 | scr_inserted_narrowed | draws ev_scr_qn_dh with its inserted N+ no wider than the dummy gate's own Activ, the first release's layout | the SCR's least on-branch row, scr_least_on_branch, on the macromodel counted from the built GDS |
 | guard_ring_gap | stops one leg of every guard_ring halfway | `make spacing`, which reports the open ring |
 
-The times below are from two runs of `.ci/run` on clean clones, each with an empty HOME and held to two cores with `taskset -c 0,1`, on 2026-12-21, while other jobs ran on the machine's remaining cores: commit 95925ca, before the fast corner, and commit 4e167ab, with it. The signoff run holds the tlu bench, whose command prints its own time at each corner, and the faults check, which runs the tlu row again on the planted feedback fault and the pulse row on the cut feedback trigger. signoff runs its checks side by side, so the times of its checks overlap. Both runs ended in SIGNOFF PASS.
+The times below are from two runs of `.ci/run` on clean clones, each with an empty HOME and held to two cores with `taskset`, on 2026-12-21, while other jobs ran on the machine's remaining cores: commit a2d4877, before the SCR's redraw, and commit 540bc56, with the redrawn SCR, its scr_hold row and its planted fault. The signoff run holds the tlu bench, whose command prints its own time at each corner, and the faults check, which runs the tlu row again on the planted feedback fault, the pulse row on the cut feedback trigger and the scr_hold row on the narrowed inserted N+. signoff runs its checks side by side, so the times of its checks overlap. Both runs ended in SIGNOFF PASS.
 
-| step | 95925ca, two corners | 4e167ab, three corners |
+| step | a2d4877 | 540bc56 |
 |---|---|---|
-| install | 35 s | 21 s |
-| make cells | 37 s | 22 s |
-| make block, with the spacing rule on its GDS | 314 s | 246 s |
-| pytest | 266 s | 220 s |
-| signoff run, with signoff extract and the Liberty characterisation before it | 1314 s | 1746 s |
-| of which the spec check | 638 s | 844 s |
-| of which the tlu bench, 66 runs at each corner, all corners at once | 91 and 94 s | 113, 136 and 136 s |
-| of which the faults check | 662 s | 877 s |
-| whole run | 1966 s | 2255 s |
+| install | 21 s | 22 s |
+| make cells | 26 s | 25 s |
+| make block, with the spacing rule on its GDS | 213 s | 286 s |
+| pytest | 156 s | 185 s |
+| signoff run, with signoff extract and the Liberty characterisation before it | 1392 s | 1370 s |
+| of which the spec check | 648 s | 613 s |
+| of which the tlu bench, 66 runs at each corner, all corners at once | 105, 109 and 73 s | 71, 74 and 122 s |
+| of which the faults check | 732 s | 725 s |
+| whole run | 1809 s | 1889 s |
 
 ## Folders
 

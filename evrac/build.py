@@ -17,8 +17,37 @@ from evrac.cells import CELLS
 ROOT = Path(__file__).resolve().parent.parent
 
 
+def canonical(value):
+    """A parameter's value as a name says it: a whole number without sign, point or leading zeros."""
+    text = str(value).strip()
+    try:
+        number = float(text)
+    except ValueError:
+        return text
+    return str(int(number)) if number.is_integer() and number >= 0 else text
+
+
+def cell_name(cell, values):
+    """The library's name at the default parameters, and otherwise the name followed by each parameter that differs,
+    as the kit names its widths (sg13g2_decap_4, sg13g2_decap_8): ev_guard_dh_20, ev_clamp_ggn_dh_nf48."""
+    module = CELLS[cell]
+    merged = dict(module.DEFAULTS, **values)
+    parts = []
+    for key, default in module.DEFAULTS.items():
+        value = canonical(merged[key])
+        if value != canonical(default):
+            parts.append(value if key == "width_sites" else f"{key}{value}")
+    return "_".join([cell, *parts])
+
+
+def signature(cell, values):
+    module = CELLS[cell]
+    return f"{cell} " + " ".join(f"{key}={canonical(value)}" for key, value in sorted(dict(module.DEFAULTS, **values).items()))
+
+
 def make_cell(layout, cell, values):
-    """Builds a cell in a scratch layout, so bad input leaves the caller's layout untouched."""
+    """Builds a cell in a scratch layout, so bad input leaves the caller's layout untouched, and names it by its
+    parameters; the same parameters give the same cell in one layout."""
     if cell not in CELLS:
         raise tech.EvracError(f"cell: '{cell}' is unknown, allowed: {', '.join(CELLS)}")
     module = CELLS[cell]
@@ -27,9 +56,18 @@ def make_cell(layout, cell, values):
     scratch = db.Layout()
     scratch.dbu = tech.DBU
     built = module.build(scratch, cell, dict(module.DEFAULTS, **values))
+    name = cell_name(cell, values)
+    key = f"evrac.{name}"
+    existing = layout.cell(name)
+    if existing is not None:
+        if layout.meta_info_value(key) == signature(cell, values):
+            return existing
+        raise tech.EvracError(f"cell: '{name}' is already in the layout and is no {cell} of these parameters, "
+                              "allowed: a layout without another cell of that name")
     built.flatten(True)
-    target = layout.create_cell(cell)
+    target = layout.create_cell(name)
     target.copy_tree(built)
+    layout.add_meta_info(db.LayoutMetaInfo(key, signature(cell, values)))
     return target
 
 
@@ -39,7 +77,7 @@ def write_gds(cell, values, folder=None):
     built = make_cell(layout, cell, values)
     folder = Path(folder) if folder else ROOT / "build" / "gds"
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{cell}.gds"
+    path = folder / f"{built.name}.gds"
     layout.write(str(path))
     return path, built
 

@@ -3,6 +3,7 @@
     python3 evrac/spacing.py LAYOUT.gds [TOP]
 """
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -24,9 +25,14 @@ FILL = "sg13g2_fill_"
 ORIENTS = {0: "R0", 1: "R90", 2: "R180", 3: "R270", 4: "MX", 5: "M45", 6: "MY", 7: "M135"}
 
 
+# an Evrac cell at other parameters than its default carries them after its library name: ev_guard_dh_20
+PARAMETERS = re.compile(r"(_(\d+|nf\d+))+$")
+
+
 def _base(name):
-    """A cell's library name, without KLayout's $N suffix for variants."""
-    return name.split("$", 1)[0]
+    """A cell's library name, without KLayout's $N suffix for variants or an Evrac cell's parameters."""
+    name = name.split("$", 1)[0]
+    return PARAMETERS.sub("", name) if name.startswith(EVRAC) else name
 
 
 class Placed:

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from evrac import tech
+from evrac import build, tech
 from evrac.cells import CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -69,7 +69,7 @@ def accepted(tmp_path_factory):
         for label, values in (("least", module.least()), ("default", {})):
             copy = project_copy(tmp_path_factory)
             jobs[(cell, label)] = command("klayout", copy / "evrac" / "build.py", cell, values)
-            widths[(cell, label)] = (copy, module.width_sites(values))
+            widths[(cell, label)] = (copy, module.width_sites(values), build.cell_name(cell, values))
     results = run_all(jobs)
     return {key: (results[key], *widths[key]) for key in jobs}
 
@@ -102,23 +102,24 @@ def test_refusal_writes_no_file(refused_in_copy, runner, bad_input):
 @pytest.mark.parametrize("label", ["least", "default"])
 @pytest.mark.parametrize("cell", CELLS)
 def test_build_exits_zero(accepted, cell, label):
-    result, _, _ = accepted[(cell, label)]
+    result, _, _, _ = accepted[(cell, label)]
     assert result.returncode == 0, result.stderr
 
 
 @pytest.mark.parametrize("label", ["least", "default"])
 @pytest.mark.parametrize("cell", CELLS)
 def test_build_prints_wrote(accepted, cell, label):
-    result, _, _ = accepted[(cell, label)]
-    assert f"wrote build/gds/{cell}.gds" in result.stdout
+    result, _, _, name = accepted[(cell, label)]
+    assert f"wrote build/gds/{name}.gds" in result.stdout
+    assert (name == cell) is (label == "default" or CELLS[cell].least() == CELLS[cell].DEFAULTS)
 
 
 @pytest.mark.parametrize("label", ["least", "default"])
 @pytest.mark.parametrize("cell", CELLS)
 def test_build_writes_gds_of_the_width(accepted, cell, label):
-    _, copy, width_sites = accepted[(cell, label)]
+    _, copy, width_sites, name = accepted[(cell, label)]
     layout = db.Layout()
-    layout.read(str(copy / "build" / "gds" / f"{cell}.gds"))
+    layout.read(str(copy / "build" / "gds" / f"{name}.gds"))
     index = layout.find_layer(*tech.layer("prBoundary.boundary"))
-    box = db.Region(layout.cell(cell).begin_shapes_rec(index)).bbox().to_dtype(layout.dbu)
+    box = db.Region(layout.cell(name).begin_shapes_rec(index)).bbox().to_dtype(layout.dbu)
     assert box.width() == pytest.approx(width_sites * 0.48)

@@ -45,7 +45,8 @@ def test_count_of_the_shipped_layout_is_drawn(shipped):
 
 def test_count_follows_the_width(tmp_path):
     path, _ = build.write_gds("ev_scr_qn_dh", {"width_sites": "30"}, folder=tmp_path)
-    found = scr_gds.counted(path)
+    assert path.name == "ev_scr_qn_dh_30.gds"
+    found = scr_gds.counted(path, "ev_scr_qn_dh_30")
     assert found == ev_scr_qn_dh.drawn({"width_sites": "30"})
     assert found["width"] > DRAWN["width"]
 

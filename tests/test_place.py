@@ -122,12 +122,12 @@ def test_placed_cell_is_flat(name):
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_place_twice_gives_two_cells(name):
+def test_place_twice_gives_one_cell(name):
     layout = fresh_layout()
     first = evrac.place(layout, name)
     second = evrac.place(layout, name)
-    assert first.cell_index() != second.cell_index()
-    assert layout.cells() == 3
+    assert first.cell_index() == second.cell_index() and first.name == name
+    assert layout.cells() == 2
 
 
 def merged(cell, name):
@@ -210,3 +210,45 @@ def test_guard_ring_openings_meet_enclosed_area(width_sites):
     for ring in guard_rings(cell):
         opening = db.Region(ring).holes()
         assert opening.area() * tech.DBU ** 2 >= tech.rule("Act_e") - 1e-9
+
+
+# names by parameters
+
+def test_default_twice_is_one_cell_of_the_librarys_name():
+    layout = fresh_layout()
+    first, second = evrac.place(layout, "ev_guard_dh"), evrac.place(layout, "ev_guard_dh", width_sites="11")
+    assert first.name == "ev_guard_dh" and first.cell_index() == second.cell_index() and layout.cells() == 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_two_widths_either_way_are_two_cells_named_by_width(order):
+    layout = fresh_layout()
+    made = {sites: evrac.place(layout, "ev_guard_dh", width_sites=sites) for sites in ["6", "20"][::order]}
+    assert {sites: cell.name for sites, cell in made.items()} == {"6": "ev_guard_dh_6", "20": "ev_guard_dh_20"}
+    assert boundary(made["6"])[2] == pytest.approx(6 * SITE_WIDTH) and boundary(made["20"])[2] == pytest.approx(20 * SITE_WIDTH)
+    assert evrac.place(layout, "ev_guard_dh", width_sites=20).cell_index() == made["20"].cell_index() and layout.cells() == 3
+
+
+@pytest.mark.parametrize("cell, values, name", [("ev_clamp_ggn_dh", {"nf": "48"}, "ev_clamp_ggn_dh_nf48"),
+                                                ("ev_clamp_rc_dh_x2", {"nf": "24"}, "ev_clamp_rc_dh_x2_nf24"),
+                                                ("ev_decap_dh", {"width_sites": "16"}, "ev_decap_dh_16"),
+                                                ("ev_scr_qn_dh", {"width_sites": "48"}, "ev_scr_qn_dh_48")])
+def test_name_says_the_parameter(cell, values, name):
+    assert evrac.place(fresh_layout(), cell, **values).name == name
+
+
+def test_name_that_would_collide_is_refused():
+    layout = fresh_layout()
+    layout.create_cell("ev_guard_dh_6")
+    with pytest.raises(EvracError, match=r"^cell: 'ev_guard_dh_6' is already in the layout and is no ev_guard_dh of these "
+                                         r"parameters, allowed: a layout without another cell of that name$"):
+        evrac.place(layout, "ev_guard_dh", width_sites="6")
+    assert layout.cells() == 2
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_no_name_holds_a_dollar(name):
+    layout = fresh_layout()
+    for values in ({}, CELLS[name].least(), {}, CELLS[name].least()):
+        assert "$" not in evrac.place(layout, name, **values).name
+    assert layout.cells() == (2 if CELLS[name].least() == CELLS[name].DEFAULTS else 3)

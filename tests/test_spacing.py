@@ -169,3 +169,11 @@ def test_distance_inside_a_ring():
 
 def test_distance_to_nothing_is_infinite():
     assert spacing.distance(boxes((0, 0, 1, 1)), db.Region()) == math.inf
+
+
+@pytest.mark.parametrize("name, base", [("ev_guard_dh_20", "ev_guard_dh"), ("ev_clamp_rc_dh_x2", "ev_clamp_rc_dh_x2"),
+                                        ("ev_clamp_rc_dh_x2_nf24", "ev_clamp_rc_dh_x2"), ("ev_clamp_ggn_dh_nf48", "ev_clamp_ggn_dh"),
+                                        ("ev_guard_dh$1", "ev_guard_dh"), ("sg13g2_decap_4", "sg13g2_decap_4"),
+                                        ("sg13g2_fill_1", "sg13g2_fill_1")])
+def test_library_name_of_a_placed_cell(name, base):
+    assert spacing._base(name) == base

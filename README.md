@@ -86,6 +86,8 @@ The project needs these tools on `PATH`:
 | `make deps` | makes build/venv from requirements.txt when the python3 on `PATH` lacks a package, and checks that klayout and signoff are on `PATH` |
 | `make drc`, `make lvs`, `make pex` | `signoff run --only drc`, `--only lvs` and `signoff extract` |
 
+build.py and place() name a cell at its default parameters by the library's name, and a cell at other parameters by that name followed by each parameter that differs, as the kit names its widths (sg13g2_decap_4, sg13g2_decap_8): the width in sites (ev_guard_dh_20) and nf with its name (ev_clamp_ggn_dh_nf48). build.py writes the GDS under the same name. The same parameters give the same cell in one layout, and place() refuses a name that another cell of the layout already holds. No name holds a '$'. evrac/spacing.py reads a placed cell's library name back from such a name.
+
 A wrong cell name, an unknown parameter, a value that is not a number, a value below its minimum, a width that is no whole number of sites or a finger count nf that is below 1 or not whole stops build.py and place() with a one-line error that names the parameter and the allowed range, and no file is written.
 
 ## Primitives

@@ -1,5 +1,7 @@
 import importlib.util
+import math
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -63,6 +65,33 @@ def ngspice(folder, name, deck, kit=tech.DEFAULT_KIT, init=True):
     run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(run.stdout + run.stderr)
     return run.stdout, run.returncode
+
+
+def fresh_run(folder, name, deck, start=None):
+    """One deck in an emptied folder, with the given start-up file, such as signoff's, or the project's own; the log
+    and the exit code."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    if start:
+        shutil.copy(start, folder / ".spiceinit")
+    _, code = ngspice(folder, name, deck, init=not start)
+    return (folder / f"{name}.log").read_text(), code
+
+
+def line_numbers(text, word, count, source="log"):
+    """The numbers of the one line of a log that begins with word, count of them and each finite."""
+    lines = re.findall(r"^" + re.escape(word) + r"\b(.*)$", text, re.M)
+    if len(lines) != 1:
+        raise tech.EvracError(f"{source}: {len(lines)} {word} lines, allowed: one")
+    try:
+        numbers = [float(value) for value in lines[0].split()]
+    except ValueError:
+        numbers = []
+    if len(numbers) != count or not all(math.isfinite(value) for value in numbers):
+        raise tech.EvracError(f"{source}: {word} is '{lines[0].strip()}', allowed: {count} finite numbers")
+    return numbers
 
 
 def parse_figure(output, name, returncode=0):

@@ -2,6 +2,7 @@ import pytest
 
 from evrac import tech
 from evrac.datasheet import sizing
+from evrac.tlu.netlist import instance
 
 LOG = "Circuit: * sizing\nsizing_point {volts} {amps} 7.3\nsizing_done\n"
 
@@ -129,7 +130,7 @@ def test_counts_of_a_curve_beyond_the_levels():
 @pytest.mark.parametrize("ports, wired", [("VDD VSS", "Xcell vdd 0 ev_clamp_rc_dh"), ("VSS VDD", "Xcell 0 vdd ev_clamp_rc_dh")])
 def test_cell_wired_in_its_own_port_order(tmp_path, ports, wired):
     (tmp_path / "cells.spice").write_text(RESISTOR.replace("VSS VDD", ports))
-    assert sizing.wired(tmp_path / "cells.spice", "ev_clamp_rc_dh") == wired
+    assert instance(tmp_path / "cells.spice", "ev_clamp_rc_dh") == wired
 
 
 def test_header_without_its_netlist_line_fails(tmp_path):
@@ -142,5 +143,5 @@ def test_header_without_its_netlist_line_fails(tmp_path):
 def test_level_runs_on_a_resistor(tmp_path, amps, volts):
     (tmp_path / "cells.spice").write_text(RESISTOR)
     point = sizing.run_level(tmp_path / "run", "ev_clamp_rc_dh", amps, ".temp 25", [f".include {tmp_path / 'cells.spice'}"],
-                             [sizing.wired(tmp_path / "cells.spice", "ev_clamp_rc_dh")], None)
+                             [instance(tmp_path / "cells.spice", "ev_clamp_rc_dh")], None)
     assert point["v"] == pytest.approx(volts, rel=0.01) and point["i"] == pytest.approx(amps, rel=0.01)

@@ -43,9 +43,9 @@ def test_least_v_without_a_latch_is_the_least_on_the_way_down(order):
     assert scr_bench.least_v(found) == 6.5
 
 
-def test_model_of_the_count_holds_every_drawn_figure(tmp_path):
+def test_model_for_the_count_holds_every_drawn_figure(tmp_path):
     counted = ev_scr_qn_dh.drawn()
-    model = scr_bench.model_of(counted, tmp_path)
+    model = scr.model_for(counted, tmp_path)
     table = common.params(common.read_model(model))
     figures = scr.drawn_figures()
     assert all(table[name] == pytest.approx(figures[key]) for name, key in scr.DRAWN.items())

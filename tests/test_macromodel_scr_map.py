@@ -264,8 +264,7 @@ def test_unsettled_pulse_has_no_figure(tmp_path, monkeypatch):
 
 
 def test_bare_model_at_27_c_is_the_model_without_its_series_path(tmp_path):
-    figures = scr.drawn_figures(**FIRST)
-    changes = {name: figures[key] for name, key in scr.DRAWN.items()}
+    changes = scr.changes_of(ev_scr_qn_dh.drawn(**FIRST))
     bare = common.write_variant(tmp_path / "bare", dict(changes, scr_series=0), scr.MODEL, scr.scr_hold.INSERTED)
     found = scr.sweep(bare, tmp_path / "run", scr.scr_hold.INSERTED, None, 27.0)
     # the figures of the first release's model before it gained its series path, doc/tlu.rst of make tlu at 0cb6b3a

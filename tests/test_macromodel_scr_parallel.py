@@ -1,6 +1,7 @@
 import pytest
 
 from evrac import tech
+from evrac.cells import ev_scr_qn_dh
 from evrac.macromodel import common, scr, scr_map, scr_parallel
 
 DRAWN_SHARE = scr.default_share(common.params(common.read_model(scr.MODEL)))
@@ -11,8 +12,7 @@ LOWER_SHARE = 0.99 * DRAWN_SHARE
 
 def first_release(folder):
     """A copy of the model with the figures of the first release's layout."""
-    figures = scr.drawn_figures(**scr_map.FIRST_RELEASE)
-    return common.write_variant(folder, {name: figures[key] for name, key in scr.DRAWN.items()}, scr.MODEL, "ev_scr_qn_dh_scr_qn")
+    return scr.model_for(ev_scr_qn_dh.drawn(**scr_map.FIRST_RELEASE), folder)
 
 
 def result(first, second):
@@ -96,7 +96,7 @@ def test_log_round_trip():
     (log("parallel_point 1.53446 7.32498 abc 0.0"), r"^log: parallel_point is '1.53446 7.32498 abc 0.0', allowed: 4 finite numbers$"),
     (log("parallel_point 1.53446 7.32498 1.3"), r"^log: parallel_point is '1.53446 7.32498 1.3', allowed: 4 finite numbers$"),
     (log("parallel_point 1.53446 7.32498 1.3 nan"), r"^log: parallel_point is .*, allowed: 4 finite numbers$"),
-    (log("").replace("\n\n", "\n"), r"^log: 0 parallel_point lines, allowed: exactly 1$"),
+    (log("").replace("\n\n", "\n"), r"^log: 0 parallel_point lines, allowed: one$"),
     (log().replace("parallel_done\n", ""), r"^log: no parallel_done line, allowed: "),
     (log("Error: unknown subckt: xfirst"), r"^log: ngspice printed 'Error', allowed: a run with no error$"),
     (log("parallel_point 1.53446 7.32498 1.2 0.08"), r"^log: the instances carry 1.28 A together, allowed: the forced 1.3 A within 1%$"),

@@ -148,3 +148,28 @@ def test_a_bench_script_is_loaded_once():
 def test_a_missing_bench_script_fails(tmp_path):
     with pytest.raises(tech.EvracError, match="^bench: .*none.py is missing, allowed: a bench script in "):
         spice.bench_module("none", tmp_path)
+
+
+# one line of numbers from a log
+
+def test_line_numbers_of_one_line():
+    assert spice.line_numbers("x\nsizing_point 1 2.5 -3e-3\n", "sizing_point", 3) == [1.0, 2.5, -3e-3]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("sizing_point 1 2\n", r"^log: sizing_point is '1 2', allowed: 3 finite numbers$"),
+    ("sizing_point 1 2 inf\n", r"^log: sizing_point is '1 2 inf', allowed: 3 finite numbers$"),
+    ("sizing_point 1 2 x\n", r"^log: sizing_point is '1 2 x', allowed: 3 finite numbers$"),
+    ("sizing_point 1 2 3\nsizing_point 1 2 3\n", r"^log: 2 sizing_point lines, allowed: one$"),
+    ("sizing_points 1 2 3\n", r"^log: 0 sizing_point lines, allowed: one$"),
+])
+def test_line_numbers_refused(text, message):
+    with pytest.raises(tech.EvracError, match=message):
+        spice.line_numbers(text, "sizing_point", 3)
+
+
+def test_fresh_run_empties_its_folder(tmp_path):
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / "stale.txt").write_text("old")
+    text, code = spice.fresh_run(tmp_path / "run", "one", "* one\n.control\necho fresh_done\nquit\n.endc\n.end\n")
+    assert code == 0 and "fresh_done" in text and not (tmp_path / "run" / "stale.txt").exists()

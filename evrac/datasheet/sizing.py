@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,7 +10,7 @@ from evrac import lef, rst, spice, tech
 from evrac.datasheet.figures import PAD, PAD_LEF, ROOT, RUNS, SCRATCH, run_folder
 from evrac.datasheet.pad import NETLIST as PAD_NETLIST
 from evrac.datasheet.pad import without_gate_antenna
-from evrac.macromodel import scr, scr_bench, scr_gds
+from evrac.macromodel import scr, scr_gds
 from evrac.macromodel.scr_map import CEILING_V
 from evrac.tlu.netlist import instance
 
@@ -74,11 +73,6 @@ def header_of(run):
     return "\n".join(lines[1:ending])
 
 
-def wired(netlist, cell):
-    """The cell's instance with VDD on vdd and VSS on ground, in its own port order."""
-    return instance(netlist, cell)
-
-
 def check_amps(amps):
     if not (isinstance(amps, (int, float)) and 0 < amps <= 3):
         raise tech.EvracError(f"amps: {amps!r}, allowed: above 0 up to 3 A")
@@ -94,16 +88,7 @@ def read_log(text, amps, source="log"):
     spice.refuse_failed_log(text, ERRORS, source, "sizing")
     if not re.search(r"^sizing_done\s*$", text, re.M):
         raise tech.EvracError(f"{source}: no sizing_done line, allowed: a run that went through the pulse")
-    lines = re.findall(r"^sizing_point\b(.*)$", text, re.M)
-    if len(lines) != 1:
-        raise tech.EvracError(f"{source}: {len(lines)} sizing_point lines, allowed: one")
-    try:
-        numbers = [float(word) for word in lines[0].split()]
-    except ValueError:
-        numbers = []
-    if len(numbers) != 3 or not all(math.isfinite(value) for value in numbers):
-        raise tech.EvracError(f"{source}: sizing_point is '{lines[0].strip()}', allowed: 3 finite numbers")
-    point = dict(zip(("v", "i", "peak_v"), numbers), amps=amps)
+    point = dict(zip(("v", "i", "peak_v"), spice.line_numbers(text, "sizing_point", 3, source)), amps=amps)
     if abs(point["i"] - amps) > FORCED_FRACTION * amps:
         raise tech.EvracError(f"{source}: the cell carries {point['i']:.6g} A, allowed: the forced {amps:g} A within "
                               f"{FORCED_FRACTION:.0%}")
@@ -111,15 +96,8 @@ def read_log(text, amps, source="log"):
 
 
 def run_level(folder, cell, amps, header, includes, instances, init):
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    if init:
-        shutil.copy(init, folder / ".spiceinit")
-    _, code = spice.ngspice(folder, "sizing", deck(cell, amps, header, includes, instances), init=not init)
-    log = folder / "sizing.log"
-    point = read_log(log.read_text(), amps, log)
+    text, code = spice.fresh_run(folder, "sizing", deck(cell, amps, header, includes, instances), init)
+    point = read_log(text, amps, Path(folder) / "sizing.log")
     if code != 0:
         raise tech.EvracError(f"ngspice: exit {code} in {folder}, allowed: a finished run")
     return point
@@ -199,12 +177,12 @@ def setups(corner, runs, folder):
     netlist = (leak / "cells.spice").resolve()
     if not netlist.is_file():
         raise tech.EvracError(f"runs: {netlist} is missing, allowed: the cells' netlist of a signoff leak run")
-    found = {cell: ([f".include {netlist}"], [wired(netlist, cell)], False) for cell in MOS_CELLS}
+    found = {cell: ([f".include {netlist}"], [instance(netlist, cell)], False) for cell in MOS_CELLS}
     found[GGN] = ([f".include {netlist}", f".include {GGN_MODEL.resolve()}"],
-                  [wired(netlist, GGN), "Xmodel vdd 0 ev_clamp_ggn_dh_npn"], True)
-    model = scr_bench.model_of(scr_gds.counted(), Path(folder) / "scr_model")
+                  [instance(netlist, GGN), "Xmodel vdd 0 ev_clamp_ggn_dh_npn"], True)
+    model = scr.model_for(scr_gds.counted(), Path(folder) / "scr_model")
     found[SCR] = ([f".include {netlist}", f".include {model.resolve()}"],
-                  [wired(netlist, SCR), f"Xmodel vdd 0 {scr.scr_hold.INSERTED}"], True)
+                  [instance(netlist, SCR), f"Xmodel vdd 0 {scr.scr_hold.INSERTED}"], True)
     kit = tech.kit_file(PAD_NETLIST)
     pad = Path(folder) / "pad_netlist.spi"
     pad.parent.mkdir(parents=True, exist_ok=True)

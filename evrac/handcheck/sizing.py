@@ -1,6 +1,5 @@
 import math
 import re
-import shutil
 from pathlib import Path
 
 from evrac import rst, spice, tech
@@ -10,6 +9,7 @@ from evrac.datasheet.figures import run_folder
 from evrac.handcheck.common import CLAMP, RUNS, band, compare, shown
 from evrac.handcheck.leakage import clamp_fingers
 from evrac.macromodel.scr_map import CEILING_V
+from evrac.tlu.netlist import instance
 
 CELLS = (CLAMP,)
 
@@ -66,18 +66,6 @@ def inverter_nmos(text, source="netlist"):
     return sum(part["w"] for part in parts), lengths.pop()
 
 
-def simulate(folder, name, deck, init=None):
-    """One deck in a fresh folder, with signoff's start-up file if given; the log and the exit code."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    if init:
-        shutil.copy(init, folder / ".spiceinit")
-    _, code = spice.ngspice(folder, name, deck, init=not init)
-    return (folder / f"{name}.log").read_text(), code
-
-
 def finished(code, folder):
     if code != 0:
         raise tech.EvracError(f"ngspice: exit {code} in {folder}, allowed: a finished run")
@@ -90,23 +78,10 @@ def instant_deck(amps, header, includes, instances, ns=INSTANT_NS):
     return deck.replace(ending, PROBES.format(node=GATE_NODE, ns=ns) + ending)
 
 
-def numbers_of(text, word, count, source):
-    lines = re.findall(r"^" + word + r"\b(.*)$", text, re.M)
-    if len(lines) != 1:
-        raise tech.EvracError(f"{source}: {len(lines)} {word} lines, allowed: one")
-    try:
-        numbers = [float(value) for value in lines[0].split()]
-    except ValueError:
-        numbers = []
-    if len(numbers) != count or not all(math.isfinite(value) for value in numbers):
-        raise tech.EvracError(f"{source}: {word} is '{lines[0].strip()}', allowed: {count} finite numbers")
-    return numbers
-
-
 def read_instant(text, amps, source="log"):
     """Gate, VDD and current at the instant, from a sizing log that also passes the study's own reading."""
     study.read_log(text, amps, source)
-    gate, vdd, current = numbers_of(text, "instant_point", 3, source)
+    gate, vdd, current = spice.line_numbers(text, "instant_point", 3, source)
     return {"gate": gate, "vdd": vdd, "current": current}
 
 
@@ -130,12 +105,12 @@ def drain_deck(header, width, length, fingers, gate, drain):
 
 def read_drain(text, source="log"):
     spice.refuse_failed_log(text, study.ERRORS, source, "operating point")
-    return numbers_of(text, "drain_current", 1, source)[0]
+    return spice.line_numbers(text, "drain_current", 1, source)[0]
 
 
 def drain_current(folder, header, width, length, fingers, gate, drain, init=None):
     """Drain current in A of an sg13_lv_nmos in a DC operating point."""
-    log, code = simulate(folder, "drain", drain_deck(header, width, length, fingers, gate, drain), init)
+    log, code = spice.fresh_run(folder, "drain", drain_deck(header, width, length, fingers, gate, drain), init)
     current = read_drain(log, Path(folder) / "drain.log")
     finished(code, folder)
     return current
@@ -148,8 +123,8 @@ def instant_check(netlist, header, folder, init=None, amps=LEVEL_A):
     count, width, length = clamp_fingers(body, netlist)
     inverter_width, inverter_length = inverter_nmos(body, netlist)
 
-    deck = instant_deck(amps, header, [f".include {Path(netlist).resolve()}"], [study.wired(netlist, CLAMP)])
-    log, code = simulate(folder / "instant", "sizing", deck, init)
+    deck = instant_deck(amps, header, [f".include {Path(netlist).resolve()}"], [instance(netlist, CLAMP)])
+    log, code = spice.fresh_run(folder / "instant", "sizing", deck, init)
     point = read_instant(log, amps, folder / "instant" / "sizing.log")
     finished(code, folder / "instant")
     fraction = check_gate(point["gate"], point["vdd"])
@@ -176,7 +151,7 @@ def ceiling_check(netlist, header, folder, init=None, levels=study.LEVELS_A):
     """The study's current at 2 V against a bare nmos of the clamp's width with its gate on its drain at 2 V."""
     folder = Path(folder)
     count, width, length = clamp_fingers(subcircuit(spice.read_netlist(netlist), CLAMP, netlist), netlist)
-    includes, instances = [f".include {Path(netlist).resolve()}"], [study.wired(netlist, CLAMP)]
+    includes, instances = [f".include {Path(netlist).resolve()}"], [instance(netlist, CLAMP)]
     points = [study.run_level(folder / "levels" / f"{amps * 1e3:g}mA", CLAMP, amps, header, includes, instances, init)
               for amps in levels]
     read, _ = study.levels_read(points, False)

@@ -64,15 +64,31 @@ def value(table, name):
     return common.value(table, name, MODEL.name, scr_hold.INSERTED)
 
 
+def flat(figures):
+    """Figures shaped as ev_scr_qn_dh.drawn() gives them, with each (low, high) range as two keys."""
+    found = {}
+    for key, value in figures.items():
+        if isinstance(value, tuple):
+            found[f"{key}_low"], found[f"{key}_high"] = value
+        else:
+            found[key] = value
+    return found
+
+
 def drawn_figures(**layout):
     """ev_scr_qn_dh.drawn() with each (low, high) range as two keys, of the drawn cell or of the layout given."""
-    figures = {}
-    for key, found in ev_scr_qn_dh.drawn(**layout).items():
-        if isinstance(found, tuple):
-            figures[f"{key}_low"], figures[f"{key}_high"] = found
-        else:
-            figures[key] = found
-    return figures
+    return flat(ev_scr_qn_dh.drawn(**layout))
+
+
+def changes_of(figures):
+    """The model parameters of figures shaped as ev_scr_qn_dh.drawn() gives them."""
+    found = flat(figures)
+    return {name: found[key] for name, key in DRAWN.items()}
+
+
+def model_for(figures, folder, model=MODEL):
+    """A copy of the model with the figures of one layout, from the drawing or counted from a GDS."""
+    return common.write_variant(folder, changes_of(figures), model, scr_hold.INSERTED)
 
 
 def default_share(table):
@@ -136,8 +152,8 @@ def series_limit(found, vdd):
     return max((vdd - point["v"]) / point["i"] for point in found["branch"]) - SUPPLY_OHM
 
 
-def sweep(model, folder, subckt, share=None, temp=scr_hold.TEMP_C):
-    points = scr_hold.run(folder, model, subckt, share, temp=temp)
+def sweep(model, folder, subckt, share=None, temp=scr_hold.TEMP_C, beside=""):
+    points = scr_hold.run(folder, model, subckt, share, temp=temp, beside=beside)
     return {**scr_hold.figures(points), "points": points}
 
 

@@ -9,17 +9,6 @@ from evrac.tlu.netlist import instance
 FIGURE = "ev_scr_qn_dh_least_v"
 
 
-def model_of(counted, folder, model=scr.MODEL):
-    """A copy of the SCR model with every drawn figure counted from the GDS."""
-    figures = {}
-    for name, found in counted.items():
-        if isinstance(found, tuple):
-            figures[f"{name}_low"], figures[f"{name}_high"] = found
-        else:
-            figures[name] = found
-    return common.write_variant(folder, {name: figures[key] for name, key in scr.DRAWN.items()}, model, scr.scr_hold.INSERTED)
-
-
 def least_v(found):
     """The least on-branch voltage of a sweep; without a latch by its top, the least voltage on its way back down."""
     if found["latched"]:
@@ -54,9 +43,8 @@ def bench(gds=scr_gds.DEFAULT_GDS):
     folder = Path(setting("SIGNOFF_DIR", "the run folder"))
     extracted = beside(setting("SIGNOFF_HEADER", "the corner's header"), setting("SIGNOFF_NETLIST", "the cells' netlist that signoff writes"))
     temp = temperature()
-    model = model_of(scr_gds.counted(gds), folder / "model")
-    points = scr.scr_hold.run(folder / "hold", model, scr.scr_hold.INSERTED, temp=temp, beside=extracted)
-    found = {**scr.scr_hold.figures(points), "points": points}
+    model = scr.model_for(scr_gds.counted(gds), folder / "model")
+    found = scr.sweep(model, folder / "hold", scr.scr_hold.INSERTED, temp=temp, beside=extracted)
     print(f"{FIGURE} = {least_v(found):.4f}")
     print(f"ev_scr_qn_dh at {temp:g} C: share {scr.default_share(common.params(common.read_model(model))):.4f}, "
           f"{scr.scr_hold.text(found)}", file=sys.stderr)

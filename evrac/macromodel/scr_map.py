@@ -84,9 +84,7 @@ def point(folder, layout, model=scr.MODEL):
     room = ev_scr_qn_dh.anode_room(**layout)
     if room < 0:
         return {"layout": layout, "drawable": False, "short": -room}
-    figures = scr.drawn_figures(**layout)
-    changes = {name: figures[key] for name, key in scr.DRAWN.items()}
-    copy = common.write_variant(folder, changes, model, scr.scr_hold.INSERTED)
+    copy = scr.model_for(ev_scr_qn_dh.drawn(**layout), folder, model)
     sweeps = [scr.sweep(copy, Path(folder) / f"hold_{temp:g}C", scr.scr_hold.INSERTED, None, temp) for temp in scr.TEMPS_C]
     pulses = tlp.run(Path(folder) / "pulses", copy, scr.scr_hold.INSERTED, PULSES_A, temp=scr.scr_hold.TEMP_C)
     elements = common.evaluated(copy, Path(folder) / "evaluated", scr.scr_hold.INSERTED, scr.ELEMENTS)

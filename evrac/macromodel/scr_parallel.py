@@ -1,4 +1,3 @@
-import math
 import re
 from pathlib import Path
 
@@ -80,16 +79,7 @@ def read_log(text, shares, amps, source="log"):
     spice.refuse_failed_log(text, tlp.ERRORS, source, "scr_parallel")
     if not re.search(r"^parallel_done\s*$", text, re.M):
         raise tech.EvracError(f"{source}: no parallel_done line, allowed: a run that went through the pulse")
-    lines = re.findall(r"^parallel_point\b(.*)$", text, re.M)
-    if len(lines) != 1:
-        raise tech.EvracError(f"{source}: {len(lines)} parallel_point lines, allowed: exactly 1")
-    try:
-        numbers = [float(word) for word in lines[0].split()]
-    except ValueError:
-        numbers = []
-    if len(numbers) != 4 or not all(math.isfinite(number) for number in numbers):
-        raise tech.EvracError(f"{source}: parallel_point is '{lines[0].strip()}', allowed: 4 finite numbers")
-    volts, peak, *currents = numbers
+    volts, peak, *currents = spice.line_numbers(text, "parallel_point", 4, source)
     if abs(sum(currents) - amps) > FORCED_FRACTION * amps:
         raise tech.EvracError(f"{source}: the instances carry {sum(currents):.6g} A together, "
                               f"allowed: the forced {amps:.6g} A within {FORCED_FRACTION:.0%}")

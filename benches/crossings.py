@@ -8,6 +8,9 @@ LEVEL = 5e-3
 # the decks' edge comes at 20 us, and their figures are read in the 400 ns after it
 WINDOW_END_S = 20.4e-6
 
+# a clamp that has let go draws its off current over the run's last microsecond
+END_SPAN_S = 1e-6
+
 
 class Garbled(Exception):
     pass
@@ -42,6 +45,22 @@ def crossings(points, level=LEVEL, end=WINDOW_END_S):
     """How often the current passes the level up to the window's end, either way; a current at the level is not above it."""
     above = [current > level for time, current in points if time <= end]
     return sum(1 for before, after in zip(above, above[1:]) if before != after)
+
+
+def end_current(points, span=END_SPAN_S):
+    """Mean current over the last span of the run, by the trapezoids between the samples, the first of them placed
+    on a straight line between the samples either side of it."""
+    stop = points[-1][0]
+    start = stop - span
+    if points[0][0] > start:
+        raise Garbled(f"covers {(stop - points[0][0]) * 1e6:.6g} us, less than the {span * 1e6:g} us of its end")
+    inside = [(time, current) for time, current in points if time > start]
+    before = max(index for index, (time, _) in enumerate(points) if time <= start)
+    (t0, i0), (t1, i1) = points[before], points[before + 1]
+    first = i0 if t1 == t0 else i0 + (i1 - i0) * (start - t0) / (t1 - t0)
+    joined = [(start, first)] + inside
+    return sum((later - time) * (current + following) / 2
+               for (time, current), (later, following) in zip(joined, joined[1:])) / span
 
 
 def on_time(points, level=LEVEL):
@@ -81,21 +100,24 @@ def main():
     # every file is read before any figure is printed, so a garbled one leaves no partial set
     counts, releases = {}, {}
     for path in waves:
+        volts = path.with_suffix(".vdd")
         try:
             points = read(path)
             counts[path.stem] = crossings(points)
+            whole = (crossings(points, end=math.inf), end_current(points)) if volts.exists() else None
         except Garbled as problem:
             sys.exit(f"error: {path.name}: {problem}, allowed: lines of time and current as wrdata writes them")
-        volts = path.with_suffix(".vdd")
-        if volts.exists():
+        if whole:
             try:
-                releases[path.stem] = on_time(points), release(points, read(volts))
+                releases[path.stem] = (on_time(points), release(points, read(volts)), *whole)
             except Garbled as problem:
                 sys.exit(f"error: {volts.name}: {problem}, allowed: lines of time and VDD at the current's times")
     for cell, count in counts.items():
         print(f"{cell}_crossings = {count}")
-    for cell, (on, peak) in releases.items():
+    for cell, (on, peak, whole, end) in releases.items():
         print(f"{cell}_on_ns = {on * 1e9:.6g}")
+        print(f"{cell}_run_crossings = {whole}")
+        print(f"{cell}_end_ua = {end * 1e6:.6g}")
         print(f"{cell}_release_v = {peak:.6g}" if peak is not None else f"{cell}: no release, its current never falls "
               "through 5 mA or is still above it at the end of the run")
     return 0

@@ -32,10 +32,10 @@ osdi {osdi}/mosvar.osdi
 """
 
 # the stimulus of benches/leak.sp, since a clamp's DC operating point is not trusted
-LEAK_DECK = """* leakage of {cell} at {process}, {vdd} V, {temp} C
+LEAK_DECK = """* leakage of {cell} at {corner}, {vdd} V
 {models}.include {netlist}
 Vdd vdd 0 pwl(0 0 100u {vdd})
-Xdut vdd 0 {cell}
+Xdut {nodes} {cell}
 .tran 1u 1m
 .meas tran isupply find i(Vdd) at=1m
 .meas tran leak_na param='-isupply*1e9'
@@ -240,7 +240,7 @@ def leak(netlist, cell, corner, folder, kit=tech.DEFAULT_KIT):
     netlist = Path(netlist)
     read_netlist(netlist)
     models = corner_models(tech.kit_root(kit), corner["process"], corner["res"], corner["temp"], corner.get("cap", "typ"))
-    deck = LEAK_DECK.format(cell=cell, process=corner["process"], vdd=corner["vdd"], temp=corner["temp"],
-                            models=models, netlist=netlist.resolve())
+    deck = LEAK_DECK.format(cell=cell, corner=f"{corner['process']}, {corner['temp']} C", vdd=corner["vdd"],
+                            models=models, netlist=netlist.resolve(), nodes="vdd 0")
     output, returncode = ngspice(folder, "leak", deck, kit)
     return parse_figure(output, "leak_na", returncode)

@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import os
 import subprocess
 import sys
@@ -23,7 +24,7 @@ def post(folder):
 
 
 def passes(result):
-    return [line for line in result.stdout.splitlines() if "_crossings = " in line]
+    return [line for line in result.stdout.splitlines() if "_crossings = " in line and "_run_crossings" not in line]
 
 
 def wave(folder, cell, text):
@@ -189,10 +190,80 @@ def test_pulse_post_step_names_a_clamp_still_on_at_the_end(tmp_path):
 
 
 def test_garbled_vdd_file_fails_in_one_line(tmp_path):
-    wave(tmp_path, "ev_clamp_rc_dh", "0 6e-3\n1e-9 1e-3\n")
-    (tmp_path / "ev_clamp_rc_dh.vdd").write_text("0 1.2\n1e-9\n")
+    wave(tmp_path, "ev_clamp_rc_dh", "0 6e-3\n1e-9 1e-3\n2e-6 1e-3\n")
+    (tmp_path / "ev_clamp_rc_dh.vdd").write_text("0 1.2\n1e-9\n2e-6 1.2\n")
     result = post(tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
     assert result.stderr.splitlines() == ["error: ev_clamp_rc_dh.vdd: line 2 is not two numbers, allowed: lines of time and "
                                           "VDD at the current's times"]
+
+
+# the passes and the current over the whole run
+
+def test_run_crossings_count_past_the_window():
+    points = [[20e-6, 0.0], [20.1e-6, 6e-3], [20.41e-6, 1e-3], [21e-6, 6e-3], [23e-6, 6e-3], [24e-6, 1e-3]]
+    assert crossings.crossings(points) == 1
+    assert crossings.crossings(points, end=math.inf) == 4
+
+
+def test_end_current_is_the_mean_of_the_last_microsecond():
+    # 2 uA until 23.5 us, then 4 uA: a straight step between samples 1 ns apart
+    points = [[20e-6, 5e-3], [23e-6, 2e-6], [23.5e-6, 2e-6], [23.501e-6, 4e-6], [24e-6, 4e-6]]
+    assert crossings.end_current(points) == pytest.approx(3e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_end_current_places_its_start_between_the_samples_either_side(order):
+    # a line from a to b over 22.5 to 23.5 us, read from 23 us: its value there is the mean of a and b
+    a, b = [1e-6, 3e-6][::order]
+    points = [[20e-6, 0.0], [22.5e-6, a], [23.5e-6, b], [24e-6, b]]
+    assert crossings.end_current(points) == pytest.approx(((a + b) / 2 + b) / 2 * 0.5 + b * 0.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("start_us, fails", [(23.0, False), (23.001, True)])
+def test_end_current_needs_a_whole_microsecond(start_us, fails):
+    points = [[start_us * 1e-6, 1e-6], [24e-6, 1e-6]]
+    if fails:
+        with pytest.raises(crossings.Garbled, match=r"^covers 0\.999 us, less than the 1 us of its end$"):
+            crossings.end_current(points)
+    else:
+        assert crossings.end_current(points) == pytest.approx(1e-6)
+
+
+def test_pulse_post_step_prints_the_passes_and_the_end_current_of_the_whole_run(tmp_path):
+    # on at the edge, off at 300 ns, on again at 1 us and off at 1.5 us: four passes, none drawn at the end
+    deck, _ = run(tmp_path, "pulse", every(switched(100, 0, 300e-9, 1e-6, 1.5e-6)))
+    assert deck.returncode == 0, deck.stderr
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    for cell in CLAMPS:
+        assert found[f"{cell}_crossings"] == 2 and found[f"{cell}_run_crossings"] == 4
+        assert abs(found[f"{cell}_end_ua"]) < 1e-3
+
+
+def test_pulse_post_step_end_current_of_a_clamp_still_on(tmp_path):
+    # 1.2 V over 150 ohm once the pulse is over
+    run(tmp_path, "pulse", every(switched(100, 0)))
+    result = post(tmp_path)
+    found = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    for cell in CLAMPS:
+        assert found[f"{cell}_end_ua"] == pytest.approx(1.2 / 150 * 1e6, rel=1e-3)
+        assert found[f"{cell}_run_crossings"] == 1
+
+
+def test_edge_post_step_prints_no_figure_of_the_whole_run(tmp_path):
+    run(tmp_path, "edge", every(switched(100, 0, 300e-9)))
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "_run_crossings" not in result.stdout and "_end_ua" not in result.stdout
+
+
+def test_short_current_beside_its_vdd_fails_in_one_line(tmp_path):
+    wave(tmp_path, "ev_clamp_rc_dh", "23.5e-6 6e-3\n24e-6 1e-3\n")
+    (tmp_path / "ev_clamp_rc_dh.vdd").write_text("23.5e-6 1.2\n24e-6 1.2\n")
+    result = post(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.splitlines() == [f"error: ev_clamp_rc_dh.current: covers 0.5 us, less than the 1 us of its end, {ALLOWED}"]

@@ -68,6 +68,58 @@ def test_nominal_current_of_two_microamps_is_refused(inom):
         tlu_bench.judge_at_50us(inom, 1.0, 0.0)
 
 
+# the cell's own leakage, admitted before the switch
+
+@pytest.mark.parametrize("sense", [1, -1])
+@pytest.mark.parametrize("inom_ua, refused", [(2.763, False), (2.764, True)])
+def test_own_leakage_is_admitted_with_1_ua_more_in_either_sense(sense, inom_ua, refused):
+    if refused:
+        with pytest.raises(tlu_bench.NotOff, match=r"^inom: -?2\.764 uA, allowed: up to 2\.763 uA in either sense, "
+                                                     r"1 uA above its own leakage of 1\.763 uA$"):
+            tlu_bench.judge(sense * inom_ua * 1e-6, 1.0, 1.0, 1.0, own=1.763e-6)
+    else:
+        assert tlu_bench.judge(sense * inom_ua * 1e-6, 1e-6, 1e-6, 1e-6, own=1.763e-6) is False
+
+
+@pytest.mark.parametrize("own_ua, refused", [(10.0, False), (10.001, True), (-10.001, True)])
+def test_own_leakage_over_10_ua_is_refused(own_ua, refused):
+    if refused:
+        with pytest.raises(tlu_bench.NotOff, match=r"^own leakage: -?10 uA held at VDD, allowed: up to 10 uA$"):
+            tlu_bench.judge(own_ua * 1e-6, 1.0, 1.0, 1.0, own=own_ua * 1e-6)
+    else:
+        assert tlu_bench.judge(own_ua * 1e-6, 1e-5, 1e-5, 1e-5, own=own_ua * 1e-6) is False
+
+
+@pytest.mark.parametrize("above_ma, latched", [(10.0, True), (9.999, False)])
+def test_own_leakage_leaves_the_latch_criterion_as_it_is(above_ma, latched):
+    # Inom of 1.763 uA gives the criterion Inom + 10 mA, whatever the leakage admitted
+    inom = 1.763e-6
+    current = inom + above_ma * 1e-3
+    assert tlu_bench.judge(inom, current, current, current, own=inom) is latched
+    assert tlu_bench.threshold(inom) == inom + tlu_bench.LATCH_MARGIN_A
+
+
+def test_own_leakage_of_a_resistor_through_ngspice(tmp_path):
+    netlist = tmp_path / "stand_in.spice"
+    netlist.write_text(RESISTOR.format(ohms=6e5))
+    found = tlu_bench.own_leakage("stand_in", netlist, "", 1.2, tmp_path / "leak")
+    assert found == pytest.approx(2e-6, rel=1e-3)
+
+
+def test_own_leakage_wires_the_ports_by_name(tmp_path):
+    netlist = tmp_path / "stand_in.spice"
+    netlist.write_text(".subckt stand_in VSS VDD\nRstand VDD VSS 6e5\nDstand VSS VDD diode\n.model diode d is=1e-9\n.ends\n")
+    assert tlu_bench.own_leakage("stand_in", netlist, "", 1.2, tmp_path / "leak", nodes="0 vdd") == pytest.approx(
+        2e-6, rel=1e-2)
+
+
+def test_own_leakage_of_a_missing_cell_fails(tmp_path):
+    netlist = tmp_path / "stand_in.spice"
+    netlist.write_text(RESISTOR.format(ohms=6e5))
+    with pytest.raises(tech.EvracError, match=r"^ngspice: no 'leak_na = number' line"):
+        tlu_bench.own_leakage("other", netlist, "", 1.2, tmp_path / "leak")
+
+
 @pytest.mark.parametrize("ilate", [20e-3, 1e-9])
 def test_current_still_swinging_by_over_1_ma_is_refused(ilate):
     assert tlu_bench.judge_at_50us(1e-9, ilate, 0.99e-3) is (ilate > 10e-3)
@@ -566,7 +618,17 @@ def test_bench_refuses_the_cell_that_was_on_and_prints_its_neighbour(tmp_path, o
     figures = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
     assert done.returncode == 0, done.stderr
     assert figures["stand_in_latched"] == "20" and "on_latched" not in figures
-    assert re.search(r"^on: 22 runs refused, first at \+1\.5 V \(inom: .*no figure is printed$", done.stdout, re.M)
+    assert re.search(r"^on: 22 runs refused, first at \+1\.5 V \(own leakage: 12 uA held at VDD, allowed: up to 10 uA\), "
+                     r"so no figure is printed$", done.stdout, re.M)
+
+
+def test_bench_admits_a_cell_that_draws_its_own_leakage_before_the_switch(tmp_path):
+    # 2 uA through 600 kohm: refused by 1 uA alone, judged once its own leakage is admitted
+    done = bench(tmp_path, RESISTOR.format(ohms=6e5))
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
+    assert done.returncode == 0, done.stderr
+    assert figures["stand_in_latched"] == "0"
+    assert "stand_in held at 1.2 V draws 2 uA, admitted before the switch with 1 uA more" in done.stderr
 
 
 def test_bench_runs_top_cells_only_and_wires_ports_by_name(tmp_path):

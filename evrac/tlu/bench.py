@@ -24,8 +24,12 @@ RETRY_STEPS_NS = (2.5, 1.0)
 LATCH_FACTOR = 1.4
 LATCH_MARGIN_A = 10e-3
 
-# a run that draws more before the switch did not start from the off state
+# a run that draws more before the switch than this above the cell's own leakage did not start from the off state
 NOMINAL_LIMIT_A = 1e-6
+
+# the cell's own leakage, held at VDD after a slow ramp as the leak bench holds it, is admitted before the switch up
+# to this; a cell that draws more held so is not off at all
+OWN_LEAK_LIMIT_A = 10e-6
 
 # the supply current is read as a meter reads it, its mean over the last 5 us, because a cell that damps little
 # still rings at 50 us with R = 0, where a read at one instant follows the ring's phase
@@ -269,15 +273,19 @@ def latched(inom, current):
     return current >= threshold(inom)
 
 
-def refuse_not_off(inom):
-    if abs(inom) > NOMINAL_LIMIT_A:
-        raise NotOff(f"inom: {inom * 1e6:.4g} uA, allowed: up to {NOMINAL_LIMIT_A * 1e6:g} uA in either sense")
+def refuse_not_off(inom, own=0.0):
+    if abs(own) > OWN_LEAK_LIMIT_A:
+        raise NotOff(f"own leakage: {own * 1e6:.4g} uA held at VDD, allowed: up to {OWN_LEAK_LIMIT_A * 1e6:g} uA")
+    limit = NOMINAL_LIMIT_A + abs(own)
+    if abs(inom) > limit:
+        beside = f", {NOMINAL_LIMIT_A * 1e6:g} uA above its own leakage of {own * 1e6:.4g} uA" if own else ""
+        raise NotOff(f"inom: {inom * 1e6:.4g} uA, allowed: up to {limit * 1e6:.4g} uA in either sense{beside}")
 
 
-def judge(inom, imean, first_half, second_half):
+def judge(inom, imean, first_half, second_half, own=0.0):
     """Latched or not by the mean; a run that was not off before the switch, or was still settling when it was read,
     counts as neither."""
-    refuse_not_off(inom)
+    refuse_not_off(inom, own)
     if abs(first_half - second_half) > SETTLING_LIMIT_A:
         raise NotOff(f"settling: the halves' means differ by {abs(first_half - second_half) * 1e3:.4g} mA, "
                      f"allowed: up to {SETTLING_LIMIT_A * 1e3:g} mA")
@@ -292,10 +300,11 @@ def judge_at_50us(inom, ilate, iswing):
     return latched(inom, ilate)
 
 
-def judged(measured):
+def judged(measured, own=0.0):
     """The verdict of a run's measures and reading, or its refusal."""
     try:
-        return {"latched": judge(measured["inom"], measured["imean"], measured["ifirst_half"], measured["isecond_half"])}
+        return {"latched": judge(measured["inom"], measured["imean"], measured["ifirst_half"], measured["isecond_half"],
+                                 own)}
     except NotOff as error:
         return {"latched": None, "refused": str(error)}
 
@@ -321,6 +330,16 @@ def figures(cell, points):
         f"{cell}_neg_v": -NO_LATCH_V if negative is None else negative,
         f"{cell}_vddpk_v": max(point["vddmax"] for point in points),
     }
+
+
+def own_leakage(cell, netlist, head, vdd, folder, nodes="vdd 0", own_init=True):
+    """The cell's supply current in A, held at vdd after the leak bench's slow ramp, in its own folder."""
+    deck = spice.LEAK_DECK.format(cell=cell, corner="the header's corner", vdd=vdd, models=head, netlist=netlist,
+                                  nodes=nodes)
+    if Path(folder).exists():
+        shutil.rmtree(folder)
+    output, code = spice.ngspice(folder, "leak", deck, init=own_init)
+    return spice.parse_figure(output, "leak_na", code) * 1e-9
 
 
 def folder_name(point):
@@ -373,7 +392,7 @@ def run_point(point, own_init=True):
     result.update(measured)
     if step != point["step_ns"]:
         result.update(retry_step_ns=step, folder=str(folder))
-    result.update(judged(measured))
+    result.update(judged(measured, point.get("own_a", 0.0)))
     return result
 
 
@@ -449,10 +468,16 @@ def bench():
     runs.mkdir(parents=True, exist_ok=True)
     reduced = runs / BENCH_NETLIST
     reduced.write_text(merged)
+    started = datetime.datetime.now()
+    with ThreadPoolExecutor(max_workers=max(1, min(len(wiring), len(os.sched_getaffinity(0))))) as pool:
+        owns = dict(zip(wiring, pool.map(lambda cell: own_leakage(cell, reduced.resolve(), head, vdd, runs / cell / "leak",
+                                                                    wiring[cell], own_init=False), wiring)))
     points = []
     for cell, nodes in wiring.items():
-        points += grid_points(cell, reduced.resolve(), corner, head, vdd, BENCH_OHMS, runs, nodes=nodes)
-    started = datetime.datetime.now()
+        print(f"{cell} held at {vdd:g} V draws {owns[cell] * 1e6:.4g} uA, admitted before the switch with "
+              f"{NOMINAL_LIMIT_A * 1e6:g} uA more", file=sys.stderr)
+        cell_points = grid_points(cell, reduced.resolve(), corner, head, vdd, BENCH_OHMS, runs, nodes=nodes)
+        points += [dict(point, own_a=owns[cell]) for point in cell_points]
     results = run_all(points, own_init=False)
     for line in cell_lines(cells, results):
         print(line)

@@ -30,13 +30,14 @@ signoff runs every bench at the two locked corners, typ_1p20V_25C and slow_1p08V
 | leak | VDD ramped to 1.2 V over 100 us, current read at 1 ms | CELL_na, sg13g2_decap_8_na for the kit's decap, and io_clamp_na for the kit's sg13g2_IOPadVdd |
 | ramp | VDD from 0 to 1.2 V in 10 us | CELL_ipk_ua |
 | cap | VDD at the corner's supply with 1 V of AC at 1 MHz on ev_decap_dh and on the kit's sg13g2_decap_8, each on a supply of its own | ev_decap_dh_ff and sg13g2_decap_8_ff, the capacitance between the rails |
-| pulse | VDD ramped from 0 to vdd over 10 us, then at 20 us a source from vdd to 2.5 V behind 50 ohm, 10 ns rise, 200 ns wide; the run ends at 24 us | CELL_ion_ma in the first 30 ns after the edge, CELL_hold_ns above 5 mA, CELL_vpk_v and CELL_crossings, all in the 400 ns after the edge; CELL_on_ns above 5 mA to the end of the run and CELL_release_v, the peak VDD after the last fall through 5 mA |
+| pulse | VDD ramped from 0 to vdd over 10 us, then at 20 us a source from vdd to 2.5 V behind 50 ohm, 10 ns rise, 200 ns wide; the run ends at 24 us | CELL_ion_ma in the first 30 ns after the edge, CELL_hold_ns above 5 mA, CELL_vpk_v and CELL_crossings, all in the 400 ns after the edge; CELL_on_ns above 5 mA and CELL_run_crossings, from the edge to the end of the run, CELL_end_ua, the mean current over the run's last microsecond, and CELL_release_v, the peak VDD after the last fall through 5 mA |
 | edge | as pulse, 1 ns rise, the run ending at 20.4 us | CELL_ion_ma, CELL_hold_ns, CELL_vpk_v, CELL_crossings |
 | window | as pulse, with each RC clamp at the slowest rise of its detection window (30 ns for ev_clamp_rc_dh, 100 ns for ev_clamp_fb_dh, 300 ns for ev_clamp_rc_dh_x2); the run ends at 21 us | CELL_window_ion_ma, the peak current from the edge to the end of the pulse's fall, and CELL_window_rise_ns |
-| tlu | 200 pF charged to each of 22 levels from -1 kV to 1 kV, switched onto VDD through 5 ohm and 1.3 uH at 30 us, the supply current read as its mean from 45 to 50 us; a run that drew over 1 uA before the switch, or whose two halves of that window differ in their means by over 1 mA, is refused | CELL_latched, CELL_pos_v, CELL_neg_v, CELL_vddpk_v |
+| tlu | 200 pF charged to each of 22 levels from -1 kV to 1 kV, switched onto VDD through 5 ohm and 1.3 uH at 30 us, the supply current read as its mean from 45 to 50 us; a run that drew over 1 uA more than the cell's own leakage before the switch, or whose two halves of that window differ in their means by over 1 mA, is refused | CELL_latched, CELL_pos_v, CELL_neg_v, CELL_vddpk_v |
+| tlu_hot | the tlu grid on ev_clamp_rc_dh_x2 alone, run by the row tlu_rc_x2_hot at the fast corner's models, resistor and wiring with 1.32 V and 125 C | ev_clamp_rc_dh_x2_latched and the others of tlu |
 | scr_hold | ev_scr_qn_dh only: its SCR macromodel, with the share, anode, Rwell and series path counted from build/gds/ev_scr_qn_dh.gds, beside the extracted cell, driven by a DC current from 10 uA to 3 A and back at the corner's temperature | ev_scr_qn_dh_least_v, the least on-branch voltage; the row scr_least_on_branch, at least 1.32 V, is the one row that rests on a macromodel |
 
-The pulse and edge decks start from a powered supply, because the DC operating point of ev_clamp_fb_dh is the latch's middle state. A clamp that draws more than 1 uA in the last 5 us before the edge gets no figure, and its row fails. Each deck writes the current of every clamp from the edge on, and benches/crossings.py counts how often it passes 5 mA, either way, in the 400 ns after the edge. From the pulse deck, which also writes each clamp's VDD, it adds the time above 5 mA to the end of the run, each pass placed on a straight line between the samples either side, and the peak VDD from the last fall through 5 mA to the end, or a line saying that the clamp never lets go. The tlu bench reads the supply current as a meter reads it, as its mean over the last 5 us, because with R = 0 the ring of a cell that damps little still runs at 50 us. Where the current crosses its own mean upward at least three times over at least half of that window, the mean is taken from the first to the last of those crossings, so that it holds whole periods of the ring, and the window is split into its halves at the crossing nearest its middle. Each deck writes the supply current from the last sample before 45 us as supply_late.txt, and the bench writes its reading as supply_mean.txt beside the run's log and deletes the wave. The tlu bench merges the parallel fingers that `signoff extract` writes as devices of their own into one instance with m set to their count and their mean drain and source areas and perimeters, and writes that netlist as cells_merged.spice beside signoff's cells.spice. In single runs at tt, 5 ohm and one thread on 2026-12-20, a run took 2.3 to 3.1 s merged against 8.7 to 28.2 s as extracted.
+The pulse and edge decks start from a powered supply, because the DC operating point of ev_clamp_fb_dh is the latch's middle state. A clamp that draws more than 1 uA in the last 5 us before the edge gets no figure, and its row fails. Each deck writes the current of every clamp from the edge on, and benches/crossings.py counts how often it passes 5 mA, either way, in the 400 ns after the edge. From the pulse deck, which also writes each clamp's VDD, it adds the time above 5 mA to the end of the run, each pass placed on a straight line between the samples either side, the passes through 5 mA from the edge to the end, the mean current over the run's last microsecond, 3.8 us after the pulse, and the peak VDD from the last fall through 5 mA to the end, or a line saying that the clamp never lets go. Before its grid the tlu bench holds each cell at the corner's supply after the leak bench's 100 us ramp, and admits that current, the cell's own leakage, before the switch with 1 uA more; a cell whose own leakage exceeds 10 uA gets no figure, since it is not off at all. This lets the x2 run at ff, 1.32 V and 125 C, where it leaks 1.8 uA, and leaves the latch criterion as it was. The tlu bench reads the supply current as a meter reads it, as its mean over the last 5 us, because with R = 0 the ring of a cell that damps little still runs at 50 us. Where the current crosses its own mean upward at least three times over at least half of that window, the mean is taken from the first to the last of those crossings, so that it holds whole periods of the ring, and the window is split into its halves at the crossing nearest its middle. Each deck writes the supply current from the last sample before 45 us as supply_late.txt, and the bench writes its reading as supply_mean.txt beside the run's log and deletes the wave. The tlu bench merges the parallel fingers that `signoff extract` writes as devices of their own into one instance with m set to their count and their mean drain and source areas and perimeters, and writes that netlist as cells_merged.spice beside signoff's cells.spice. In single runs at tt, 5 ohm and one thread on 2026-12-20, a run took 2.3 to 3.1 s merged against 8.7 to 28.2 s as extracted.
 
 ## Set-up
 

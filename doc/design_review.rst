@@ -260,3 +260,21 @@ Review of the ESD sizing study
      - medium
      - The cells and the pad clamp are compared at equal voltage, the least lv drain breakdown of 2 V: the current at 2 V and that current per um2 of cell, with the pad clamp beside every figure.
      - In the sizing study of doc/datasheet.rst (python3 -m evrac.datasheet at commit c4cbea3), the pad clamp carries 128.9 mA (tt), 86.1 mA (ss) and 179.6 mA (ff) at 2 V, 8.9, 6.0 and 12.5 uA per um2, against 73.6, 52.7 and 97.6 mA, 112.6, 80.6 and 149.4 uA per um2 for ev_clamp_rc_dh, whose 18, 25 and 14 cells hold 1.3 A at or below 2 V. The pad passes 5 V at 1 A (tt, ff) and at 0.5 A (ss). tests/test_datasheet_sizing.py reads between the two bracketing levels in either order and holds a ceiling just below the first level and just above the last.
+
+Review of the x2's release
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 26
+     - The x2 re-armed its feedback while its clamp gate still turned XMfn on, staying on at ff, 125 C.
+     - high
+     - A 0.3 by 20 um timer pmos against a 1.8 um nmos.
+     - Rows crossings_rc_x2_run, end_rc_x2, tlu_rc_x2_hot; datasheet release study.

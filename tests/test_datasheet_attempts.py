@@ -129,7 +129,10 @@ def test_attempt_config_with_a_missing_schematic_fails(tmp_path):
         datasheet_attempts.attempt_config(1, stand_in(tmp_path, 1, "* x2 attempt 1: a"), tmp_path / "1", base, cells)
 
 
-def attempt_runs(root, ion, passes, release="ev_clamp_rc_dh_x2_on_ns = 480\nev_clamp_rc_dh_x2_release_v = 1.2\n"):
+RUN = "ev_clamp_rc_dh_x2_on_ns = 480\nev_clamp_rc_dh_x2_run_crossings = 2\nev_clamp_rc_dh_x2_end_ua = 0.005\n"
+
+
+def attempt_runs(root, ion, passes, release=RUN + "ev_clamp_rc_dh_x2_release_v = 1.2\n"):
     """Fake pulse and edge runs of the x2: ion and crossings by (bench, corner), and the pulse's release."""
     runs = {}
     for bench in ("pulse", "edge"):
@@ -194,7 +197,8 @@ def test_best_attempt_of_none_fails():
 def test_attempt_without_a_release_reads_no_release(tmp_path):
     ion = {("pulse", TYP): 30.2, ("pulse", SLOW): 28.6, ("edge", TYP): 30.2, ("edge", SLOW): 28.6}
     words = "ev_clamp_rc_dh_x2: no release, its current never falls through 5 mA or is still above it at the end of the run\n"
-    found = datasheet_attempts.attempt_figures(attempt_runs(tmp_path, ion, dict.fromkeys(ion, 1), release=words), [TYP, SLOW])
+    found = datasheet_attempts.attempt_figures(attempt_runs(tmp_path, ion, dict.fromkeys(ion, 1), release=RUN + words),
+                                               [TYP, SLOW])
     assert found["values"]["pulse", "release_v", TYP] == datasheet_figures.NO_RELEASE
     assert found["values"]["pulse", "release_v", SLOW] == datasheet_figures.NO_RELEASE
 
@@ -203,7 +207,29 @@ def test_attempt_with_a_garbled_release_fails(tmp_path):
     ion = {("pulse", TYP): 30.2, ("pulse", SLOW): 28.6, ("edge", TYP): 30.2, ("edge", SLOW): 28.6}
     with pytest.raises(EvracError, match="printed ev_clamp_rc_dh_x2_release_v as 'high'"):
         datasheet_attempts.attempt_figures(attempt_runs(tmp_path, ion, dict.fromkeys(ion, 1),
-                                                        release="ev_clamp_rc_dh_x2_release_v = high\n"), [TYP, SLOW])
+                                                        release=RUN + "ev_clamp_rc_dh_x2_release_v = high\n"), [TYP, SLOW])
+
+
+def test_attempt_figures_read_the_whole_pulse_run(tmp_path):
+    ion = {("pulse", TYP): 30.2, ("pulse", SLOW): 28.6, ("edge", TYP): 30.2, ("edge", SLOW): 28.6}
+    found = datasheet_attempts.attempt_figures(attempt_runs(tmp_path, ion, dict.fromkeys(ion, 1)), [TYP, SLOW])
+    assert found["values"]["pulse", "run_crossings", SLOW] == 2 and found["values"]["pulse", "end_ua", TYP] == 0.005
+
+
+FAST = "fast_1p32V_m40C"
+HOT = {("tlu_hot", "latched"): [("tlu_rc_x2_hot", None, 0, [FAST])],
+       ("tlu", "latched"): [("tlu_rc_x2", None, 0, None)], ("leak", "na"): [("leak_rc_x2_typ", None, 10, [TYP])]}
+
+
+@pytest.mark.parametrize("bench, suffix, read", [("tlu_hot", "latched", [FAST]), ("tlu", "latched", [TYP, SLOW, FAST]),
+                                                 ("leak", "na", [TYP]), ("pulse", "ion_ma", [TYP, SLOW, FAST])])
+def test_a_figure_is_read_at_the_corners_of_its_rows(bench, suffix, read):
+    assert datasheet_attempts.read_corners(bench, suffix, [TYP, SLOW, FAST], HOT) == read
+
+
+def test_a_figure_with_a_row_at_every_corner_is_read_at_every_corner():
+    rows = {("leak", "na"): [("leak_rc_x2_typ", None, 10, [TYP]), ("leak_any", None, 100, None)]}
+    assert datasheet_attempts.read_corners("leak", "na", [TYP, SLOW], rows) == [TYP, SLOW]
 
 
 # rows that an attempt meets

@@ -26,7 +26,8 @@ def report_data():
     states["ev_clamp_fb_dh"][SLOW] = refused
     attempts = [attempt(number, 15.0 + number, 18.0 + number, 15.5 + number, 18.5 + number) for number in range(1, 7)]
     for item in attempts:
-        figures = {("window", "window_ion_ma"): 30.2, ("ramp", "ipk_ua"): 0.3, ("leak", "na"): 5.5, ("tlu", "latched"): 0.0, ("pulse", "release_v"): 1.2}
+        figures = {("window", "window_ion_ma"): 30.2, ("ramp", "ipk_ua"): 0.3, ("leak", "na"): 5.5, ("tlu", "latched"): 0.0, ("pulse", "release_v"): 1.2,
+                   ("pulse", "run_crossings"): 2.0, ("pulse", "end_ua"): 0.005}
         item.update(change=f"change {item['number']}", crossings=2.0,
                     values={(bench, suffix, corner): value for (bench, suffix), value in figures.items() for corner in corners},
                     misses=[] if item["number"] >= 5 else ["edge_rc_x2", "pulse_rc_x2"])
@@ -146,8 +147,9 @@ def test_report_names_the_drawn_attempt():
     assert table_row(text, "6 ", 1) == ["6", "change 6", "21.00", "24.00", "21.50", "24.50", "2", "21.00", "yes"]
     assert table_row(text, "5 ", 1)[-1] == "no"
     assert table_row(text, "6 ", 2)[-1] == "yes"
-    assert table_row(text, "4 ", 2) == ["4", "30.20", "30.20", "0.300", "0.300", "5.50", "5.50", "0", "0", "1.200", "1.200",
+    assert table_row(text, "4 ", 2) == ["4", "30.20", "30.20", "0.300", "0.300", "5.50", "5.50", "0", "0",
                                         "no: edge_rc_x2, pulse_rc_x2"]
+    assert table_row(text, "4 ", 3) == ["4", "2", "2", "0.005", "0.005", "1.200", "1.200"]
     assert "It is attempt 6 below." in prose(text)
 
 

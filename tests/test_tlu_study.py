@@ -290,8 +290,8 @@ def test_report_names_a_latch_of_the_macromodel(tmp_path, monkeypatch):
 def test_report_of_the_rc_clamps_says_they_read_no_latch(tmp_path, monkeypatch):
     text, _ = report_of(tmp_path, monkeypatch, LATCHES)
     for title, words_of in (("ev_clamp_rc_dh", "has no feedback path, so it has no latching path in the kit's models"),
-                            ("ev_clamp_rc_dh_x2", "so it has one DC state at 1.2 V and its rows show whether the timer "
-                                                  "lets go after each discharge (design review, finding 16)")):
+                            ("ev_clamp_rc_dh_x2", "so its rows show whether the timer lets go after each discharge "
+                                                  "(design review, findings 16 and 26)")):
         words = " ".join(section(text, title).split())
         assert words_of in words
         assert "Its rows read none up to 1 kV at every corner and resistance." in words

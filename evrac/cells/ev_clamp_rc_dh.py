@@ -145,11 +145,18 @@ def inverter(cell, left, stage, figures):
                            w=f"{nmos_w}u", l=f"{stage['nmos_l']}u", gate_contact="top", gate_strap="none")
     nmos_activ = pcells.moved(nmos, nmos["activ"])
 
-    pmos_w = tech.snap(top - figures["pmos_low"])
+    # the pmos fills the row unless a narrower one is asked for, hung from the same top, its well still reaching
+    # down into the VDD band
+    full = tech.snap(top - figures["pmos_low"])
+    pmos_w = stage.get("pmos_w", full)
     pmos_left = tech.snap(nmos_activ[2] + tech.rule("NW_d") + tech.rule("NW_c"))
-    pmos = pcells.instance(cell, "mos", pmos_left, figures["pmos_low"], type="pmos", flavour="lv",
+    pmos = pcells.instance(cell, "mos", pmos_left, tech.snap(top - pmos_w), type="pmos", flavour="lv",
                            w=f"{pmos_w}u", l=f"{stage.get('pmos_l', 0.13)}u", nf=str(stage["pmos_nf"]), gate_contact="top",
                            gate_strap="right")
+    if pmos_w < full:
+        activ = pcells.moved(pmos, pmos["activ"])
+        grow = tech.rule("NW_c")
+        draw.rect(cell, "NWell", activ[0] - grow, figures["pmos_low"] - grow, activ[2] + grow, activ[1])
 
     # bar joining both devices
     bar_low = tech.snap(top + tech.rule("Gat_d"))

@@ -5,12 +5,13 @@ DEFAULTS = {"nf": "48"}
 
 # twice the trigger of ev_clamp_rc_dh and a monostable: a feedback nmos from rc, in series with a release
 # nmos whose gate arm follows the inverted clamp gate through a second rppd and hv capacitor, so the
-# feedback latches the clamp on until arm falls; the timer's inverter switches low, so a clamp gate
-# that is partly on keeps the trigger disarmed (doc/datasheet.rst)
+# feedback latches the clamp on until arm falls; the timer's inverter, a 0.3 by 20 um pmos against a
+# 1.8 um nmos, switches so low that arm comes back only once the clamp gate can no longer turn the
+# feedback nmos on (doc/datasheet.rst)
 DESIGN = dict(single.DESIGN, resistor_length=152.0, capacitor_fingers=32,
               stages=({"pmos_nf": 8, "nmos_w": 0.3, "nmos_l": 4.0},),
               timer={"feedback": {"w": 1.0, "l": 0.13, "nf": 2}, "release": {"w": 1.0, "l": 0.13},
-                     "inverter": {"pmos_nf": 1, "pmos_l": 1.0, "nmos_w": 1.0, "nmos_l": 0.13},
+                     "inverter": {"pmos_nf": 1, "pmos_w": 0.3, "pmos_l": 20.0, "nmos_w": 1.8, "nmos_l": 0.13},
                      "resistor_length": 152.0, "capacitor_fingers": 32})
 
 least = single.least

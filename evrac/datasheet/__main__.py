@@ -4,7 +4,7 @@ from pathlib import Path
 from evrac import lef, record, spice, tech
 from evrac.cells import ev_clamp_ggn_dh
 from evrac.characterise import library_cells
-from evrac.datasheet import leakage, pad, sizing, window
+from evrac.datasheet import leakage, pad, release, sizing, window
 from evrac.datasheet.attempts import drawn_attempt, run_attempts
 from evrac.datasheet.figures import (CLAMPS, GROUNDED, GROUNDED_ROWS, PAD, PAD_FIGURES, PAD_LEF, ROOT, ROWS, RUNS, SCR,
                                      SCR_BENCHES, SCRATCH, Refusal, cell_figure, figure, hand_tau, limit_rows, netlist_source, run_folder,
@@ -107,6 +107,9 @@ def main(argv=()):
 
     # ESD sizing under current pulses
     data["sizing"] = sizing.study(corners, runs, SCRATCH / "sizing")
+
+    # the x2's release at every crossing
+    data["release"] = release.study(SCRATCH / "release", runs)
 
     # unpowered study and the x2 attempts
     data["study"] = {corner: unpowered(corner, SCRATCH / "unpowered" / corner, runs) for corner in corners}

@@ -12,8 +12,8 @@ from evrac.datasheet.figures import (CONFIG, INCLUDE, ROOT, SCRATCH, X2, bounds,
 STAND_INS = ROOT / "benches" / "stand_ins"
 
 # the benches that judge the x2, and the figures read from each
-READ = {"pulse": ("ion_ma", "crossings", "release_v"), "edge": ("ion_ma", "crossings"), "window": ("window_ion_ma",),
-        "ramp": ("ipk_ua",), "leak": ("na",), "tlu": ("latched",)}
+READ = {"pulse": ("ion_ma", "crossings", "release_v", "run_crossings", "end_ua"), "edge": ("ion_ma", "crossings"),
+        "window": ("window_ion_ma",), "ramp": ("ipk_ua",), "leak": ("na",), "tlu": ("latched",), "tlu_hot": ("latched",)}
 
 
 def attempt_list(folder=STAND_INS):
@@ -107,11 +107,21 @@ def simulate(config, bench, log):
     return ROOT / found.group(1)
 
 
-def attempt_figures(runs, corners, cell=X2):
+def read_corners(bench, suffix, corners, rows):
+    """The corners at which a figure is read: every corner, or those that its rows name where each row names its own."""
+    entries = rows.get((bench, suffix), [])
+    if entries and all(only for _, _, _, only in entries):
+        return [corner for corner in corners if any(corner in only for _, _, _, only in entries)]
+    return list(corners)
+
+
+def attempt_figures(runs, corners, cell=X2, rows=None):
     """Every figure that the benches run give, ion of both edge benches at every corner, and the most passes through
     5 mA, from one attempt's runs."""
+    rows = bounds(cell) if rows is None else rows
     values = {(bench, suffix, corner): cell_figure(bench, cell, suffix, corner, runs[bench])
-              for bench, suffixes in READ.items() if bench in runs for suffix in suffixes for corner in corners}
+              for bench, suffixes in READ.items() if bench in runs for suffix in suffixes
+              for corner in read_corners(bench, suffix, corners, rows)}
     ion = {(bench, corner): values[bench, "ion_ma", corner] for bench in ("pulse", "edge") for corner in corners}
     passes = [values[bench, "crossings", corner] for bench in ("pulse", "edge") for corner in corners]
     counted = [value for value in passes if isinstance(value, float)]
@@ -162,7 +172,8 @@ def shown_value(value, digits=2):
 def attempt_section(attempts, drawn, corners, version, dates, target_ma):
     least = {attempt["number"]: least_ion(attempt) for attempt in attempts}
     qualified = [attempt["number"] for attempt in attempts if not attempt["misses"]]
-    rows, others = [], []
+    rows, others, releases = [], [], []
+    hot = sorted({corner for attempt in attempts for bench, _, corner in attempt["values"] if bench == "tlu_hot"})
     for attempt in attempts:
         ion = [shown_value(value) for value in attempt["ion"].values()]
         mark = "yes" if attempt["number"] == drawn else "no"
@@ -171,15 +182,23 @@ def attempt_section(attempts, drawn, corners, version, dates, target_ma):
         values = attempt["values"]
         others.append((str(attempt["number"]),
                        *(shown_value(values[bench, suffix, corner], digits) for bench, suffix, digits in
-                         (("window", "window_ion_ma", 2), ("ramp", "ipk_ua", 3), ("leak", "na", 2), ("tlu", "latched", 0),
-                          ("pulse", "release_v", 3))
+                         (("window", "window_ion_ma", 2), ("ramp", "ipk_ua", 3), ("leak", "na", 2), ("tlu", "latched", 0))
                          for corner in corners),
                        "yes" if not attempt["misses"] else f"no: {', '.join(attempt['misses'])}"))
+        releases.append((str(attempt["number"]),
+                         *(shown_value(values[bench, suffix, corner], digits) for bench, suffix, digits in
+                           (("pulse", "run_crossings", 0), ("pulse", "end_ua", 3), ("pulse", "release_v", 3))
+                           for corner in corners),
+                         *(shown_value(values.get(("tlu_hot", "latched", corner), "not run"), 0) for corner in hot)))
     header = ("attempt", "change", *(f"{bench} ion, {corner_word(corner)}, mA" for bench in ("pulse", "edge") for corner in corners),
               "most passes", "least ion, mA", "drawn")
     other_header = ("attempt", *(f"{words}, {corner_word(corner)}" for words in ("window ion, mA", "ramp peak, uA", "leakage, nA",
-                                                                                  "tlu points latched", "VDD after release, V")
+                                                                                  "tlu points latched")
                                  for corner in corners), "meets every row and lets go")
+    release_header = ("attempt", *(f"{words}, {corner_word(corner)}" for words in
+                                   ("passes over the pulse run", "current at the run's end, uA", "VDD after release, V")
+                                   for corner in corners),
+                      *(f"tlu points latched, {corner_word(corner)} models at 1.32 V and 125 C" for corner in hot))
     lines = ["Trigger attempts for ev_clamp_rc_dh_x2", "--------------------------------------", ""]
     lines += rst.paragraph(
         f"The trigger of ev_clamp_rc_dh_x2 was drawn after {len(attempts)} schematic stand-ins, each kept in "
@@ -188,11 +207,14 @@ def attempt_section(attempts, drawn, corners, version, dates, target_ma):
         f"(signoff {version}, {dates}). The scratch configuration is signoff/evrac.toml without its planted faults, "
         "with a schematic folder that holds the attempt as ev_clamp_rc_dh_x2 and the other cells' own schematics, and "
         "it is kept with its logs under build/datasheet/attempts. The passes through 5 mA are the most of the four "
-        "runs of an attempt. The second table gives the other figures of every row of the x2 and the release, and "
-        "names each row that an attempt misses at either corner, where a withheld figure misses its row, and each "
-        "corner at which its current never falls back through 5 mA by the pulse run's end at 24 us.")
+        "runs of an attempt. The second table gives the other figures of every row of the x2, and names each row "
+        "that an attempt misses at any corner, where a withheld figure misses its row, and each corner at which its "
+        "current never falls back through 5 mA by the pulse run's end at 24 us. The third gives the figures of its "
+        "release: the passes through 5 mA from the edge to the end of the pulse run, the mean current over the run's "
+        "last microsecond, the peak VDD after the last fall through 5 mA, and the tlu grid at 1.32 V and 125 C.")
     lines += rst.table(header, rows)
     lines += rst.table(other_header, others)
+    lines += rst.table(release_header, releases)
     if qualified:
         best = best_attempt([attempt for attempt in attempts if attempt["number"] in qualified])
         choice = (f"{'Attempt' if len(qualified) == 1 else 'Attempts'} {listed(qualified)} "

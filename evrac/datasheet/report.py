@@ -3,7 +3,7 @@ from pathlib import Path
 
 from evrac import rst
 from evrac import spice
-from evrac.datasheet import pad, sizing
+from evrac.datasheet import pad, release, sizing
 from evrac.datasheet.passive import leakage_worst_section, passive_sections
 from evrac.datasheet.attempts import attempt_section
 from evrac.datasheet.figures import (CELL, CLAMPS, FEEDBACK, GROUNDED, GROUNDED_ROWS, ROOT, ROWS, SCR, SCRATCH, X2,
@@ -266,10 +266,11 @@ def report(data):
         "The feedback nmos XMfn therefore pulls rc to VSS while the clamp gate is high, through the release nmos "
         "XMrel in series, so the gate latches at VDD. XMrel is gated by arm, which follows the clamp gate, inverted "
         "by XMpt and XMnt, through the timer's rppd XRt and hv capacitor XCt. Once the gate is high, arm falls, XMrel "
-        "opens the feedback, and rc recharges through XR1, so the timer releases the clamp whatever the feedback "
-        "holds. The timer's inverter switches low, so a gate that is partly on keeps arm low and the trigger "
-        "disarmed, and the clamp lets go gradually as rc recovers rather than at once. A release that is short and "
-        "sudden rings the supply's inductance and fires the feedback again (design review, finding 16).",
+        "opens the feedback, and rc recharges through XR1. The timer's inverter, a 0.3 by 20 um pmos against a 1.8 um "
+        "nmos, switches far below the threshold of XMfn, so arm stays low while the clamp gate can still turn XMfn on, "
+        "and the feedback is armed again only once rc has recovered and the gate is off (design review, finding 26). "
+        "The clamp lets go gradually as rc recovers rather than at once. A release that is short and sudden rings "
+        "the supply's inductance and fires the feedback again (design review, finding 16).",
     ], devices[X2], sizes[X2])
     lines += device_section(FEEDBACK, [
         "ev_clamp_fb_dh is ev_clamp_rc_dh with the NMOS and PMOS feedback of the book's power-rail clamp "
@@ -346,6 +347,8 @@ def report(data):
         "and the project's own from signoff/evrac.toml.")
     lines += rst.table(("row", "figure", "bound", "source"), data["limits"])
     lines += attempt_section(attempts, data["drawn"], corners, data["version"], data["dates"], data["target_ma"])
+    if "release" in data:
+        lines += release.section(data["release"], os.path.relpath(SCRATCH / "release", ROOT))
     lines += study_section(data["study"], corners)
     lines += window_section(data["window"], data["least"], data["windows"], data["rises"], corners,
                             os.path.relpath(SCRATCH / "window", ROOT))

@@ -173,7 +173,8 @@ def report(table, results, run, plot_name, shares, verdict):
         which keeps their sums, and capacitors and series resistor bodies are kept as extracted."""
     models = """
         The kit's models hold no parasitic bipolar, so a clamp with no feedback path cannot latch in them.
-        ev_clamp_rc_dh and ev_clamp_rc_dh_x2 each have one DC state at 1.2 V. Their rows record the bench
+        ev_clamp_rc_dh has one DC state at 1.2 V. ev_clamp_rc_dh_x2 has a second, held on by its feedback
+        while armed, which its timer leaves by disarming the feedback. The rows of both record the bench
         and the peak VDD that the cells see, and are no evidence of latchup immunity in silicon, where the
         clamp's parasitic NPN and the wells' PNP are present. ev_clamp_fb_dh holds a feedback loop, and
         its rows show the latch that the book measured on that circuit."""
@@ -192,8 +193,9 @@ def report(table, results, run, plot_name, shares, verdict):
     x2 = f"""
         ev_clamp_rc_dh_x2 has twice the clamp width of ev_clamp_rc_dh (nf = 48) and a monostable trigger.
         Its feedback nmos holds rc low while the clamp gate is high, through a release nmos that a timer
-        opens about half a microsecond later, whatever the feedback holds, so it has one DC state at 1.2 V
-        and its rows show whether the timer lets go after each discharge (design review, finding 16).
+        opens about half a microsecond later. The timer arms the feedback again only once the clamp gate
+        can no longer turn the feedback nmos on, so its rows show whether the timer lets go after each
+        discharge (design review, findings 16 and 26).
         {no_latch_text(table, "ev_clamp_rc_dh_x2", "so its timer did not release it")} Its highest VDD at R = {BENCH_OHMS} ohm and
         {typical} is {peak_vdd(table, "ev_clamp_rc_dh_x2", typical):.3g} V, against
         {peak_vdd(table, "ev_clamp_rc_dh", typical):.3g} V for ev_clamp_rc_dh."""

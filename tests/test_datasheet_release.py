@@ -74,13 +74,15 @@ def test_stiff_pulse_is_joined_by_the_supply_after_the_pulse():
 
 
 @pytest.mark.parametrize("stimulus, source, line", [("ramp", "50 ohm", "Rsrc ramp vdd 50\n"), ("ramp", "stiff", "Rsrc ramp vdd 1\n"),
-                                                    ("tlu", "50 ohm", "Rsrc supply feed 50\n"), ("tlu", "stiff", "Rsrc supply feed 1\n")])
+                                                    ("tlu", "50 ohm", "Rsupply supply feed 50\n"), ("tlu", "stiff", "Rsupply supply feed 1\n")])
 def test_ramp_and_tlu_supplies_stand_behind_their_source(stimulus, source, line):
     assert line in release.deck(point(stimulus, source, level=3), "cell.spice", 2)
 
 
 def test_deck_reads_the_last_5_us_of_40_after_the_event():
-    assert "meas tran late avg isupply from=65u to=70u" in release.deck(point("tlu", level=3), "cell.spice", 5)
+    tlu = release.deck(point("tlu", level=3), "cell.spice", 5)
+    assert "meas tran late avg isupply from=65u to=70u" in tlu and "let isupply = -i(Vsupply)" in tlu
+    assert "Rring ring coil 5\n" in tlu and ".ic v(charge)=3\n" in tlu
     assert "meas tran late avg isupply from=35u to=40u" in release.deck(point("ramp"), "cell.spice", 2)
 
 

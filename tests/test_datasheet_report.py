@@ -163,6 +163,16 @@ def test_report_says_when_no_attempt_meets_the_rows():
     assert "None of the stable triggers reaches 20 mA at every edge and corner" in text
 
 
+def test_report_names_the_one_attempt_that_meets_the_rows():
+    data = report_data()
+    for item in data["attempts"]:
+        if item["number"] == 5:
+            item["misses"] = ["end_rc_x2", "never lets go at fast"]
+    text = prose(datasheet_report.report(data))
+    assert ("Attempt 6 alone meets every row of the x2 and lets go at every corner, with a least ion of 21.00 mA. "
+            "cells/ev_clamp_rc_dh_x2.spice holds attempt 6.") in text
+
+
 def test_report_says_when_the_drawn_attempt_misses_a_row():
     data = report_data()
     data["drawn"] = 3

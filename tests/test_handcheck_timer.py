@@ -46,25 +46,34 @@ def test_no_timer_in_the_halves_fails(tmp_path):
         resistor_bodies(path, CELL, half="middle")
 
 
-# the integral of the charge
+# the integral of the discharge
 
-def test_charge_time_of_a_constant_capacitance_is_r_c():
+def test_discharge_time_of_a_constant_capacitance_is_r_c():
     curve = [(round(0.05 * index, 2), 2.0) for index in range(25)]
-    # 100 kohm and 2 fF/um2 over 100 um2 is 20 ns, and 63.2% of the way takes ln(1/0.368) of it
-    assert timer.charge_time(100e3, 100.0, curve) == pytest.approx(20e-9 * math.log(1 / (1 - 0.632)), rel=2e-3)
+    # 100 kohm and 2 fF/um2 over 100 um2 is 20 ns, and the fall to 36.8% takes ln(1/0.368) of it
+    assert timer.discharge_time(100e3, 100.0, curve) == pytest.approx(20e-9 * math.log(1 / 0.368), rel=2e-3)
 
 
-def test_charge_time_follows_a_rising_capacitance():
-    # C = 1 + v fF/um2: the integral of (1 + v) / (1.2 - v) from 0 to e is -(2.2) ln(1 - e / 1.2) - e
-    curve = [(round(0.01 * index, 2), 1.0 + 0.01 * index) for index in range(121)]
-    end = 0.632 * 1.2
-    exact = (-2.2 * math.log(1 - end / 1.2) - end) * 1e-15 * 100e3 * 100.0
-    assert timer.charge_time(100e3, 100.0, curve) == pytest.approx(exact, rel=1e-3)
+@pytest.mark.parametrize("order", [1, -1])
+def test_discharge_time_follows_a_rising_capacitance_given_in_either_order(order):
+    # C = 1 + v fF/um2: the integral of (1 + v) / v from e to 1.2 is ln(1.2 / e) + 1.2 - e
+    curve = [(round(0.01 * index, 2), 1.0 + 0.01 * index) for index in range(1, 121)][::order]
+    end = 0.368 * 1.2
+    exact = (math.log(1.2 / end) + 1.2 - end) * 1e-15 * 100e3 * 100.0
+    assert timer.discharge_time(100e3, 100.0, curve) == pytest.approx(exact, rel=1e-3)
 
 
-def test_charge_time_of_a_curve_short_of_the_swing_fails():
-    with pytest.raises(tech.EvracError, match=r"^curve: biases up to 0.5 V, allowed: a curve from 0 past 0.758 V$"):
-        timer.charge_time(100e3, 100.0, [(0.0, 2.0), (0.5, 2.0)])
+def test_discharge_time_of_a_falling_capacitance_differs_from_a_rising_one():
+    rising = [(round(0.01 * index, 2), 1.0 + 0.01 * index) for index in range(1, 121)]
+    falling = [(bias, 2.2 - value) for bias, value in rising]
+    assert timer.discharge_time(100e3, 100.0, falling) < timer.discharge_time(100e3, 100.0, rising)
+
+
+@pytest.mark.parametrize("curve", [[(0.5, 2.0), (1.2, 2.0)], [(0.0, 2.0), (1.1, 2.0)]])
+def test_discharge_time_of_a_curve_short_of_the_swing_fails(curve):
+    with pytest.raises(tech.EvracError, match=r"^curve: biases from .* allowed: a curve from 0.442 V or lower to 1.2 V "
+                                              r"or higher$"):
+        timer.discharge_time(100e3, 100.0, curve)
 
 
 @pytest.mark.parametrize("ratio, passes", [(0.899, False), (0.9, True), (1.3, True), (1.301, False)])

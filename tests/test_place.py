@@ -108,7 +108,7 @@ def test_scr_width_either_side_of_its_least(sites, refused):
         assert boundary(cell)[2] == pytest.approx(int(sites) * SITE_WIDTH)
 
 
-@pytest.mark.parametrize("name, sites", [("ev_clamp_rc_dh", 180), ("ev_clamp_rc_dh_x2", 687), ("ev_clamp_fb_dh", 218),
+@pytest.mark.parametrize("name, sites", [("ev_clamp_rc_dh", 180), ("ev_clamp_rc_dh_x2", 727), ("ev_clamp_fb_dh", 218),
                                          ("ev_clamp_ggn_dh", 125), ("ev_scr_qn_dh", 24)])
 def test_clamp_default_width(name, sites):
     assert CELLS[name].width_sites({}) == sites

@@ -217,10 +217,12 @@ def attempt_section(attempts, drawn, corners, version, dates, target_ma):
     lines += rst.table(release_header, releases)
     if qualified:
         best = best_attempt([attempt for attempt in attempts if attempt["number"] in qualified])
-        choice = (f"{'Attempt' if len(qualified) == 1 else 'Attempts'} {listed(qualified)} "
-                  f"{'meets' if len(qualified) == 1 else 'meet'} every row of the x2 and "
-                  f"{'lets' if len(qualified) == 1 else 'let'} go at every corner, and of them attempt {best} gives "
-                  f"the highest least ion, {least[best]:.2f} mA.")
+        if len(qualified) == 1:
+            choice = (f"Attempt {best} alone meets every row of the x2 and lets go at every corner, with a least ion "
+                      f"of {least[best]:.2f} mA.")
+        else:
+            choice = (f"Attempts {listed(qualified)} meet every row of the x2 and let go at every corner, and of them "
+                      f"attempt {best} gives the highest least ion, {least[best]:.2f} mA.")
         choice += (f" cells/{X2}.spice holds attempt {drawn}." if drawn in qualified
                    else f" cells/{X2}.spice holds attempt {drawn}, which does not meet every row or does not let go.")
     else:

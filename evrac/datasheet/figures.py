@@ -29,6 +29,8 @@ ROWS = (
     ("pulse", "crossings", "passes through 5 mA, 10 ns edge", "times"),
     ("pulse", "vpk_v", "peak VDD, 10 ns edge", "V"),
     ("pulse", "on_ns", "time above 5 mA to 24 us, 10 ns edge", "ns"),
+    ("pulse", "run_crossings", "passes through 5 mA to 24 us, 10 ns edge", "times"),
+    ("pulse", "end_ua", "supply current from 23 to 24 us, 10 ns edge", "uA"),
     ("pulse", "release_v", "peak VDD after the release, 10 ns edge", "V"),
     ("edge", "ion_ma", "peak current in the first 30 ns, 1 ns edge", "mA"),
     ("window", "window_ion_ma", "peak current over the pulse, slowest rise of the window", "mA"),

@@ -62,14 +62,16 @@ def leakage_worst_section(study, sizes, written):
     lines = ["Leakage-worst corner", "--------------------", ""]
     lines += rst.paragraph(
         f"Leakage is highest at ff, {setting['vdd']:g} V and {setting['temp']} C with the best-case resistor and "
-        f"wiring, {study['corner']}. It is a characterisation corner only: make lib writes its leakage into "
-        f"lib/evrac_{study['corner']}.lib, and signoff judges no row there, because the locked ramp rows of 1 uA and "
-        "the powered-start benches' 1 uA refusal would read the x2's leakage rather than a false trigger (design "
-        f"review, finding 20). The table comes from the datasheet's own run of {written['date']} at commit "
+        f"wiring, {study['corner']}. It is a characterisation corner: make lib writes its leakage into "
+        f"lib/evrac_{study['corner']}.lib, and it is no signoff corner, because the locked ramp rows of 1 uA and "
+        "the pulse and edge benches' 1 uA refusal would read the x2's leakage rather than a false trigger (design "
+        "review, finding 20). The one row judged there is tlu_rc_x2_hot, which runs the fast corner's models, "
+        "resistor and wiring at 1.32 V and 125 C, since the tlu bench admits a cell's own leakage before its switch "
+        f"(design review, finding 26). The table comes from the datasheet's own run of {written['date']} at commit "
         f"{written['commit']}, which holds every cell's extracted "
         "netlist, the kit's sg13g2_decap_8 and the kit's pad clamp sg13g2_IOPadVdd, with sub! tied to VSS, at "
         f"{' and '.join(f'{volts:g} V' for volts in VOLTS)} after a 100 us ramp, and reads the supply current at 1 ms. "
-        f"Each cell's figure at {setting['vdd']:g} V matches make lib's Liberty of that corner to 1 %, or the datasheet "
+        f"Each cell's current at {setting['vdd']:g} V matches make lib's Liberty of that corner to 1 %, or the datasheet "
         "is not written. The areas come from the LEF of each library. The runs are kept under build/datasheet/leakage.")
     cells = [cell for cell, volts in study["values"] if volts == VOLTS[0]]
     rows = [(cell, *(shown(study["values"][cell, volts]) for volts in VOLTS), f"{sizes[cell][0] * sizes[cell][1]:.1f}")

@@ -11,6 +11,7 @@ from pathlib import Path
 
 from evrac import rst, spice, tech
 from evrac.datasheet.figures import RUNS, X2, run_folder
+from evrac.tlu import bench as tlu_bench
 from evrac.tlu.netlist import merge_parallel
 
 PROCESSES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
@@ -54,21 +55,6 @@ Rsrc ramp vdd {ohms:g}
 Xdut {nodes} {cell}
 """
 
-# the tlu bench's supply and charged capacitor, the supply behind the given resistance
-TLU = """Vsrc supply 0 pwl(0 0 10u {vdd:g})
-Rsrc supply feed {ohms:g}
-Lsupply feed vdd 1u
-Cdecouple vdd 0 1n
-Xdut {nodes} {cell}
-Ccharge charge 0 200p
-.ic v(charge)={level:g}
-Vclose close 0 pwl(0 0 30u 0 30.001u 1)
-Sring charge ring close 0 ring_switch
-.model ring_switch sw vt=0.5 vh=0.1 ron=1m roff=1e12
-Rring ring coil 5
-Lring coil vdd 1.3u
-"""
-
 TAIL = """.tran 1n {end:g}u 0 {step:g}n
 .control
 run
@@ -109,11 +95,12 @@ def deck(point, netlist, step_ns, nodes="vdd 0"):
     elif stimulus == "ramp":
         text += RAMP.format(**values)
     else:
-        text += TLU.format(**values)
+        text += tlu_bench.stimulus(point["cell"], point["level"], tlu_bench.BENCH_OHMS, point["vdd"], nodes, ohms)
     event = EVENT_US[stimulus]
     end = event + AFTER_US
     return text + TAIL.format(end=end, start=end - READ_US, event=event, step=step_ns,
-                              current="-i(Vsrc)-i(Vhold)" if stimulus == "pulse" and ohms != 50 else "-i(Vsrc)")
+                              current={"pulse": "-i(Vsrc)-i(Vhold)" if ohms != 50 else "-i(Vsrc)", "ramp": "-i(Vsrc)",
+                                       "tlu": "-i(Vsupply)"}[stimulus])
 
 
 def read_late(text, source="log"):

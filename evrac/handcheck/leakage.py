@@ -288,7 +288,7 @@ def double_section(figures):
         drain at 0 V, simulated at each corner. Both cells' figures are the leak bench's, {source}.
         The x2's inverter nmos is on in this state, and the gate current of its larger gate is left out
         of the hand figure, as is the off current of its monostable's feedback nmos and timer inverter
-        nmos, 3 um of sg13_lv_nmos beside the clamp's 124.8 um, so the ratio lies a little above 1. A
+        nmos, 3.8 um of sg13_lv_nmos beside the clamp's 124.8 um, so the ratio lies a little above 1. A
         factor of 2 either way falls outside the band at either corner."""
     rows = [
         ("corner", *(f"{corners[name]['process']}, {corners[name]['temp']} C, res_{corners[name]['res']}" for name in names)),

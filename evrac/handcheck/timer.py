@@ -10,9 +10,10 @@ CELL = "ev_clamp_rc_dh_x2"
 CELLS = (CELL,)
 SUPPLY_V = 1.2
 
-# the timer node arm charges from 0 toward VDD through the timer's rppd; the hand figure integrates the capacitor's
-# own curve over that swing, and the drive pmos, the release gate and the wiring add a little
-TIMER_FRACTION = 0.632
+# once the clamp gate is high the timer's nmos holds drive low, and arm falls from VDD through the timer's rppd; the
+# hand figure integrates the capacitor's own curve over that swing, and the drive nmos, the release gate and the
+# wiring add a little; arm's rise through the weak drive pmos is slower by design and is not the timer's time
+TIMER_FRACTION = 0.368
 TIMER_BAND = (0.9, 1.3)
 BIAS_STEP = 0.05
 
@@ -21,6 +22,9 @@ BIAS_STEP = 0.05
 PEAK_BAND = (0.9, 1.2)
 EDGE_S = 20e-6
 ION_WINDOW_S = 30e-9
+
+# the peak is read where the current first reaches this share of it, since a flat top need not cross its own maximum
+PEAK_SHARE = 0.9999
 TYPICAL = {"process": "tt", "res": "typ", "cap": "typ", "temp": 25}
 
 
@@ -30,34 +34,39 @@ def capacitor_curve(width, length, folder, kit=tech.DEFAULT_KIT, top=SUPPLY_V, s
     return capacitance_curve(width, length, biases, folder, kit)
 
 
-def charge_time(resistance, area, curve, supply=SUPPLY_V, fraction=TIMER_FRACTION):
-    """Time for a node of the curve's capacitance times area to charge from 0 to the fraction of the supply through the
-    resistance: the integral of R C(v) / (supply - v) over the swing, by the trapezoid rule on the curve's biases."""
+def discharge_time(resistance, area, curve, supply=SUPPLY_V, fraction=TIMER_FRACTION):
+    """Time for a node of the curve's capacitance times area to fall from the supply to the fraction of it through the
+    resistance into 0 V: the integral of R C(v) / v over the swing, by the trapezoid rule on the curve's biases."""
     end = fraction * supply
-    points = [(bias, per_area) for bias, per_area in curve if bias <= end]
-    if len(points) < 2 or curve[-1][0] < end:
-        raise tech.EvracError(f"curve: biases up to {curve[-1][0]:g} V, allowed: a curve from 0 past {end:.3g} V")
-    below, above = points[-1], next(point for point in curve if point[0] > end) if points[-1][0] < end else None
-    if above:
-        share = (end - below[0]) / (above[0] - below[0])
-        points.append((end, below[1] + share * (above[1] - below[1])))
+    low, high = min(bias for bias, _ in curve), max(bias for bias, _ in curve)
+    if low > end or high < supply:
+        raise tech.EvracError(f"curve: biases from {low:g} to {high:g} V, allowed: a curve from "
+                              f"{end:.3g} V or lower to {supply:g} V or higher")
+    points = [(bias, per_area) for bias, per_area in curve if end < bias < supply]
+    for edge in (end, supply):
+        below = max((point for point in curve if point[0] <= edge), key=lambda point: point[0])
+        above = min((point for point in curve if point[0] >= edge), key=lambda point: point[0])
+        share = 0.0 if above[0] == below[0] else (edge - below[0]) / (above[0] - below[0])
+        points.append((edge, below[1] + share * (above[1] - below[1])))
+    points.sort()
     total = 0.0
     for (v0, c0), (v1, c1) in zip(points, points[1:]):
-        total += (v1 - v0) * (c0 / (supply - v0) + c1 / (supply - v1)) / 2
+        total += (v1 - v0) * (c0 / v0 + c1 / v1) / 2
     return resistance * area * 1e-15 * total
 
 
 def simulate_timer(netlist, hand_ns, folder, kit=tech.DEFAULT_KIT):
-    """Time in ns at which arm of the extracted cell, held at 0 V for its operating point, charges to 63.2% of VDD."""
+    """Time in ns at which arm of the extracted cell, held at VDD with the clamp gate for its operating point, falls to
+    36.8% of VDD."""
     netlist = Path(netlist)
     read_netlist(netlist)
-    deck = f"""* hand check: arm of {CELL} charging from 0 V at {SUPPLY_V:g} V, tt, 25 C
+    deck = f"""* hand check: arm of {CELL} falling from {SUPPLY_V:g} V with the clamp gate high, tt, 25 C
 {corner_models(tech.kit_root(kit))}.include {netlist.resolve()}
 Vdd vdd 0 dc {SUPPLY_V:g}
 Xdut vdd 0 {CELL}
-.ic v(xdut.arm)=0
+.ic v(xdut.arm)={SUPPLY_V:g} v(xdut.gate)={SUPPLY_V:g}
 .tran {hand_ns / 200:.4g}n {5 * hand_ns:.4g}n
-.meas tran crossing when v(xdut.arm)={TIMER_FRACTION * SUPPLY_V:.4f} rise=1
+.meas tran crossing when v(xdut.arm)={TIMER_FRACTION * SUPPLY_V:.4f} fall=1
 .meas tran timer_ns param='crossing*1e9'
 .end
 """
@@ -93,7 +102,8 @@ Xdut vdd 0 {CELL}
 set num_threads=1
 run
 meas tran peak_a max i(Vsense) from={EDGE_S} to={EDGE_S + ION_WINDOW_S}
-meas tran peak_s when i(Vsense)=peak_a from={EDGE_S} to={EDGE_S + ION_WINDOW_S}
+let near = peak_a * {PEAK_SHARE}
+meas tran peak_s when i(Vsense)=$&near rise=1 from={EDGE_S} to={EDGE_S + ION_WINDOW_S}
 meas tran vdd_v find v(vdd) at=peak_s
 meas tran gate_v find v(xdut.gate) at=peak_s
 echo "peak_current_a = $&peak_a"
@@ -138,12 +148,14 @@ def run(folder=RUNS, kit=tech.DEFAULT_KIT):
     area = gate_area(gds, CELL, oxide="ThickGateOx", half="lower")
     width, length = capacitor_finger(text, netlist, "arm")
     curve = capacitor_curve(width, length, folder / "capacitor", kit)
-    hand_ns = charge_time(resistance, area, curve) * 1e9
+    hand_ns = discharge_time(resistance, area, curve) * 1e9
     simulated_ns = simulate_timer(netlist, hand_ns, folder / "timer", kit)
+    ends = {bias: simulated_ns / (discharge_time(resistance, area, [(0.0, per_area), (SUPPLY_V, per_area)]) * 1e9)
+            for bias, per_area in (min(curve), max(curve))}
     timer = {"bodies": len(bodies), "squares": sum(body["squares"] for body in bodies), "resistance_ohm": resistance,
              "area_um2": area, "finger": (width, length), "low_ff_um2": curve[0][1], "high_ff_um2": curve[-1][1],
              "rzspec_ohm_um": head_resistance(kit) * 1e6, "hand_ns": hand_ns, "simulated_ns": simulated_ns,
-             "ratio": compare(simulated_ns, hand_ns, "timer", "ns", TIMER_BAND)}
+             "end_ratios": ends, "ratio": compare(simulated_ns, hand_ns, "timer", "ns", TIMER_BAND)}
 
     # the peak current against the clamp's width at the gate and VDD of that instant
     total, finger, clamp_l = clamp_fingers(text, netlist)
@@ -158,17 +170,19 @@ def run(folder=RUNS, kit=tech.DEFAULT_KIT):
 def timer_section(figures):
     width, length = figures["finger"]
     text = f"""
-        The timer of {CELL} charges arm from the inverted clamp gate through an rppd serpentine in the
-        upper half onto the hv capacitor in the lower half. The hand resistance is the kit's sheet
-        resistance times the squares drawn in the upper half of build/gds/{CELL}.gds, plus two heads of
-        rzspec over the width for each body. The hand time is the integral of R C(v) / ({SUPPLY_V:g} V - v)
-        from 0 to {TIMER_FRACTION:.1%} of {SUPPLY_V:g} V, with C(v) the drawn thick-oxide gate area of the lower
-        half times the small-signal capacitance per area of one {width:g} by {length:g} um finger of
-        sg13_hv_nmos, simulated at tt, 25 C in steps of {BIAS_STEP * 1e3:g} mV. The extracted netlist is then
-        run at {SUPPLY_V:g} V with arm held at 0 V for its operating point, and the simulated figure is the
-        time at which arm reaches {TIMER_FRACTION:.1%} of {SUPPLY_V:g} V. The drive pmos, the release nmos's
-        gate and the wiring add a little. A factor of 2 either way, or a capacitance taken at one end of
-        the curve alone, falls outside the band."""
+        The timer of {CELL} sets the clamp's on-time: once the clamp gate is high, the timer inverter's
+        nmos holds drive low, and arm falls from VDD through an rppd serpentine in the upper half off the hv
+        capacitor in the lower half. The hand resistance is the kit's sheet resistance times the squares
+        drawn in the upper half of build/gds/{CELL}.gds, plus two heads of rzspec over the width for each
+        body. The hand time is the integral of R C(v) / v from {SUPPLY_V:g} V down to {TIMER_FRACTION:.1%} of it,
+        with C(v) the drawn thick-oxide gate area of the lower half times the small-signal capacitance per area
+        of one {width:g} by {length:g} um finger of sg13_hv_nmos, simulated at tt, 25 C in steps of
+        {BIAS_STEP * 1e3:g} mV. The extracted netlist is then run at {SUPPLY_V:g} V with arm and the clamp gate
+        held at {SUPPLY_V:g} V for its operating point, and the simulated figure is the time at which arm falls
+        to {TIMER_FRACTION:.1%} of {SUPPLY_V:g} V. The drive nmos, the release nmos's gate and the wiring add a
+        little. The rise of arm through the timer's weak pmos, which keeps the feedback disarmed until the clamp gate
+        is off, is slower by design and is not this time. A factor of 2 either way falls outside the band, and
+        the table gives the ratio with the capacitance of either end of the curve alone."""
     rows = [
         ("rppd bodies of the upper half, drawn squares", f"{figures['bodies']}, {figures['squares']:.1f}"),
         ("hand resistance", f"{figures['resistance_ohm'] / 1e3:.2f} kohm"),
@@ -176,8 +190,10 @@ def timer_section(figures):
         ("capacitance per area at 0 and at 1.2 V",
          f"{figures['low_ff_um2']:.3f} and {figures['high_ff_um2']:.3f} fF/um2"),
         (f"hand time to {TIMER_FRACTION:.1%} of {SUPPLY_V:g} V", f"{figures['hand_ns']:.1f} ns"),
-        ("extracted netlist, arm from 0 V", f"{figures['simulated_ns']:.1f} ns"),
+        (f"extracted netlist, arm from {SUPPLY_V:g} V", f"{figures['simulated_ns']:.1f} ns"),
         ("ratio, simulated to hand", f"{figures['ratio']:.3f}"),
+        (f"ratio with the capacitance at 0 and at {SUPPLY_V:g} V alone",
+         " and ".join(f"{ratio:.3f}" for _, ratio in sorted(figures["end_ratios"].items()))),
         ("band", band(TIMER_BAND)),
     ]
     return rst.section("Timer of the x2", text, ("figure", "value"), rows)
@@ -187,8 +203,8 @@ def current_section(figures):
     text = f"""
         The extracted {CELL} is run through the pulse deck's stimulus at tt, 25 C: VDD ramped to
         {SUPPLY_V:g} V in 10 us, then 2.5 V in 10 ns behind 50 ohm at 20 us. The simulated figure is the
-        greatest supply current in the 30 ns after the edge, and VDD and the clamp gate are read at that
-        instant. The hand figure is the clamp's extracted width times the kit's drain current per um of
+        greatest supply current in the 30 ns after the edge, and VDD and the clamp gate are read where the
+        current first reaches {PEAK_SHARE:.2%} of it. The hand figure is the clamp's extracted width times the kit's drain current per um of
         one {figures['finger_um']:g} by {figures['length_um']:g} um finger of sg13_lv_nmos at that gate
         voltage and VDD, from a DC operating point of the kit's model. The supply current also charges the
         clamp gate and feeds the trigger, and the clamp's wiring drops a little of VDD. A factor of 2 either

@@ -58,13 +58,10 @@ NO_LATCH_V = 10000.0
 # the bench's netlist with parallel devices merged, beside signoff's cells.spice in its run folder
 BENCH_NETLIST = "cells_merged.spice"
 
-DECK = """* tlu: {cell}, 200 pF at {level:g} V through {ohms:g} ohm and 1.3 uH onto VDD
-{header}
-.include {netlist}
-
-* supply behind 1 ohm and 1 uH, ramped from 0
+# the supply and the charged capacitor, which the release study of the datasheet also puts behind 50 ohm
+STIMULUS = """* supply behind {supply_ohms:g} ohm and 1 uH, ramped from 0
 Vsupply supply 0 pwl(0 0 10u {vdd:g})
-Rsupply supply feed 1
+Rsupply supply feed {supply_ohms:g}
 Lsupply feed vdd 1u
 Cdecouple vdd 0 1n
 Xdut {nodes} {cell}
@@ -76,7 +73,13 @@ Vclose close 0 pwl(0 0 30u 0 30.001u 1)
 Sring charge {ring} close 0 ring_switch
 .model ring_switch sw vt=0.5 vh=0.1 ron=1m roff=1e12
 {series}Lring coil vdd 1.3u
+"""
 
+DECK = """* tlu: {cell}, 200 pF at {level:g} V through {ohms:g} ohm and 1.3 uH onto VDD
+{header}
+.include {netlist}
+
+{stimulus}
 .tran 1n 50u 0 {step:g}n
 .meas tran inom find par('-i(Vsupply)') at=29.99u
 .meas tran ilate find par('-i(Vsupply)') at=50u
@@ -131,10 +134,16 @@ def deck(cell, netlist, level, ohms, header, vdd=VDD, step_ns=MAX_STEP_NS, waves
         raise tech.EvracError(f"ohms: {ohms!r}, allowed: 0 to 1000")
     if not 0 < step_ns <= MAX_STEP_NS:
         raise tech.EvracError(f"step_ns: {step_ns!r}, allowed: above 0 up to {MAX_STEP_NS}")
-    series = f"Rring ring coil {ohms:g}\n" if ohms else ""
-    return DECK.format(cell=cell, netlist=netlist, level=level, ohms=ohms, header=header, vdd=vdd, step=step_ns,
-                       ring="ring" if ohms else "coil", series=series, waves=WAVES if waves else "", nodes=nodes,
+    return DECK.format(cell=cell, netlist=netlist, level=level, ohms=ohms, header=header, step=step_ns,
+                       stimulus=stimulus(cell, level, ohms, vdd, nodes), waves=WAVES if waves else "",
                        start=WINDOW_US[0], late=LATE_WAVE)
+
+
+def stimulus(cell, level, ohms, vdd=VDD, nodes="vdd 0", supply_ohms=1):
+    """The supply and the capacitor charged to level, switched onto VDD through ohms and 1.3 uH at 30 us."""
+    series = f"Rring ring coil {ohms:g}\n" if ohms else ""
+    return STIMULUS.format(cell=cell, level=level, vdd=vdd, nodes=nodes, supply_ohms=supply_ohms,
+                           ring="ring" if ohms else "coil", series=series)
 
 
 def header(corner):

@@ -10,12 +10,12 @@ Evrac is a library of double-height core cells for IHP SG13G2 that keep the core
 | ev_decap_dh | decoupling capacitor, sg13_lv_pmos gates in inversion | 8 sites | drawn |
 | ev_clamp_rc_dh | RC-triggered rail clamp, rppd and thick-oxide trigger, one skewed inverter, sg13_lv_nmos clamp | nf = 24, 180 sites | drawn |
 | ev_guard_dh | guard-ring spacer between a clamp and logic, closed ptap1 rings on VSS and ntap1 rings on VDD | 11 sites, at least 5 | drawn |
-| ev_clamp_rc_dh_x2 | RC-triggered rail clamp of twice the clamp width with a monostable trigger: twice the trigger of ev_clamp_rc_dh, a feedback sg13_lv_nmos from rc in series with a release sg13_lv_nmos, and a timer of rppd and thick-oxide capacitor driven by an inverter of the clamp gate, which opens the feedback after the on-time that doc/datasheet.rst gives | nf = 48, 687 sites | drawn |
+| ev_clamp_rc_dh_x2 | RC-triggered rail clamp of twice the clamp width with a monostable trigger: twice the trigger of ev_clamp_rc_dh, a feedback sg13_lv_nmos from rc in series with a release sg13_lv_nmos, and a timer of rppd and thick-oxide capacitor driven by an inverter of the clamp gate, which opens the feedback after the on-time that doc/datasheet.rst gives and, through its weak 0.3 by 20 um pmos, arms it again only once the clamp gate is off | nf = 48, 727 sites | drawn |
 | ev_clamp_fb_dh | ev_clamp_rc_dh with a feedback sg13_lv_nmos from rc to VSS and a feedback sg13_hv_pmos from VDD to rc, both gated by the clamp gate, which hold the clamp on after an edge | nf = 24, 218 sites | drawn |
 | ev_clamp_ggn_dh | grounded-gate rail clamp, sg13_lv_nmos fingers whose gates are tied to VSS through rppd, with silicide-blocked drain ballast on every finger and no trigger circuit | nf = 24, 125 sites | drawn |
 | ev_scr_qn_dh | SCR with an inserted NPN: P+ anode in NWell, N+ cathode, and an inserted N+ joined to the anode, parted from the cathode by a dummy lv nmos gate tied to VSS, the inserted N+ widened by 1.2 um so that the cell is latch-free by its macromodel; the SCR is parasitic and LVS sees only the dummy gate | 24 sites, at least 7 | drawn |
 
-Every cell has two ports, VDD and VSS, and sits on the site ev_dh_site (0.48 by 7.56 um, CLASS CORE, SYMMETRY X Y). Each clamp's trigger node and clamp gate carry the labels `rc` and `gate` in the top cell, so benches probe them as `v(xdut.rc)` and `v(xdut.gate)`, ev_clamp_rc_dh_x2 also labels its timer node `arm`, and ev_clamp_ggn_dh, which has no trigger, carries `gate` only. Its drains hold 3.0 um of SalBlock between gate and contact (the mos primitive's drain_gate_space of 3.4 um with drain_salblock), so that every finger carries its own ballast resistance. Its fingers are 2.2 um wide, against 2.6 um in the RC clamps, because the SalBlock must clear the rail's tap strip and pushes the gate bar out. ev_guard_dh holds four closed rings, each contacted and joined to its rail on Metal1: a ptap1 ring around the substrate of each half, and an ntap1 ring on each side of the VDD rail's tap strip in the NWell band. That strip runs edge to edge, so a single ring around the band would merge with it and could no longer be checked as a closed loop. doc/datasheet.rst lists the clamps' figures, and the ten trigger stand-ins that were tried for ev_clamp_rc_dh_x2 before it was drawn, each through the pulse, edge, ramp, leak and tlu benches. The template figures are measured from the kit's own cells and listed in doc/template.rst. Planned parts and every figure not yet met stand in signoff/pending.
+Every cell has two ports, VDD and VSS, and sits on the site ev_dh_site (0.48 by 7.56 um, CLASS CORE, SYMMETRY X Y). Each clamp's trigger node and clamp gate carry the labels `rc` and `gate` in the top cell, so benches probe them as `v(xdut.rc)` and `v(xdut.gate)`, ev_clamp_rc_dh_x2 also labels its timer node `arm`, and ev_clamp_ggn_dh, which has no trigger, carries `gate` only. Its drains hold 3.0 um of SalBlock between gate and contact (the mos primitive's drain_gate_space of 3.4 um with drain_salblock), so that every finger carries its own ballast resistance. Its fingers are 2.2 um wide, against 2.6 um in the RC clamps, because the SalBlock must clear the rail's tap strip and pushes the gate bar out. ev_guard_dh holds four closed rings, each contacted and joined to its rail on Metal1: a ptap1 ring around the substrate of each half, and an ntap1 ring on each side of the VDD rail's tap strip in the NWell band. That strip runs edge to edge, so a single ring around the band would merge with it and could no longer be checked as a closed loop. doc/datasheet.rst lists the clamps' figures, and the eleven trigger stand-ins that were tried for ev_clamp_rc_dh_x2, the last of them drawn, each through the pulse, edge, ramp, leak and tlu benches. The template figures are measured from the kit's own cells and listed in doc/template.rst. Planned parts and every figure not yet met stand in signoff/pending.
 
 ## Liberty
 
@@ -78,11 +78,11 @@ The project needs these tools on `PATH`:
 | `make lib` | runs `signoff extract` and evrac/characterise.py into build/lib/, and copies both libraries to lib/, the committed views |
 | `make template` | measures sg13g2_stdcell and writes doc/template.rst |
 | `make tlu` | the transient-latchup study (`python3 -m evrac.tlu`) at every signoff corner: every drawn clamp and the SCR, ev_clamp_ggn_dh and ev_scr_qn_dh a second time with their macromodels of models/ beside them, ev_scr_qn_dh a third time with its model's series path left out, and the planted fault rc_with_feedback at R = 0, 5, 10, 20 and 30 ohm and both polarities, with four bisection steps below each lowest latching level, into doc/tlu.rst and doc/tlu_waves.png; its runs are spread over `nproc` workers, one ngspice thread each |
-| `make handcheck` | after `make tlu`: runs every subject of evrac/handcheck/ (`python3 -m evrac.handcheck`), which compares the decap's capacitance and the RC clamp's rppd resistance, trigger time constant and leakage with hand figures, the x2's timer against its drawn rppd and capacitor and its peak current against its clamp width and the kit's drain current at the measured gate voltage and VDD, the x2's leakage with twice the single clamp's, the feedback pair's sizing at ss and the feedback clamp's latched current with hand figures, the typical library's leakage with the leak bench, the latchup ring's frequency and dip with hand figures, one point of the study with signoff's tlu bench, one latched point on merged and unmerged fingers, the verdict by the mean supply current against the verdict by the read at 50 us at every grid point of signoff's tlu run of ev_clamp_rc_dh and ev_clamp_fb_dh, the lowest latching levels of the planted fault and of ev_clamp_fb_dh at a 1 ns step, the ggn macromodel's ballast resistance against the drawn SalBlock squares and its holding current and on-resistance against hand calculations, and the SCR macromodel's well and substrate resistances and its series path against the drawn layout and its holding current against a hand estimate, into doc/hand_checks.rst |
+| `make handcheck` | after `make tlu`: runs every subject of evrac/handcheck/ (`python3 -m evrac.handcheck`), which compares the decap's capacitance and the RC clamp's rppd resistance, trigger time constant and leakage with hand figures, the x2's timer, arm's fall with the clamp gate high, against its drawn rppd and capacitor and its peak current against its clamp width and the kit's drain current at the measured gate voltage and VDD, the x2's leakage with twice the single clamp's, the feedback pair's sizing at ss and the feedback clamp's latched current with hand figures, the typical library's leakage with the leak bench, the latchup ring's frequency and dip with hand figures, one point of the study with signoff's tlu bench, one latched point on merged and unmerged fingers, the verdict by the mean supply current against the verdict by the read at 50 us at every grid point of signoff's tlu run of ev_clamp_rc_dh and ev_clamp_fb_dh, the lowest latching levels of the planted fault and of ev_clamp_fb_dh at a 1 ns step, the ggn macromodel's ballast resistance against the drawn SalBlock squares and its holding current and on-resistance against hand calculations, and the SCR macromodel's well and substrate resistances and its series path against the drawn layout and its holding current against a hand estimate, into doc/hand_checks.rst |
 | `make macromodel` | the macromodel studies: for ev_clamp_ggn_dh the TLP-like sweep of benches/tlp.sp as drawn and with silicided drains in a copy of the model, the ballast case of its two unequal finger groups and the least SalBlock length that makes it; for ev_scr_qn_dh the scr_hold sweeps of the plain SCR and of each share of the inserted NPN against the tlu supply, the map of layouts of the cell, the inserted N+, the cathode's and the anode's widths and the SalBlock varied apart, to the least on-branch voltage at 25, 125 and -40 C and the anode voltage at 0.5 and 1.3 A, with the drawn point, and two drawn cells side by side under one pulse; every assumed parameter of both halved and doubled, the SCR's share through 1 - share; into doc/macromodel.rst, doc/macromodel_tlp.png, doc/macromodel_scr.png and doc/macromodel_scr_map.png |
 | `python3 benches/scr_hold.py [MODEL]` | the scr_hold bench alone: a DC current forced into the anode from 10 uA to 3 A and back at 25 C, for the plain SCR and each listed share, with each holding voltage and current |
 | `python3 benches/tlp.py [MODEL SUBCKT]` | the TLP-like bench alone: 100 ns current pulses with a 10 ns rise into a macromodel, by default ev_clamp_ggn_dh_npn, and its trigger voltage, holding voltage and current and on-resistance |
-| `make corners` | runs the spec benches at every signoff corner, reruns the pulse deck with the waveforms written out, the window deck at rises of 1 to 300 ns, the kit's pad clamp through the pulse, edge and ramp benches' sources, the x2's trigger stand-ins of benches/stand_ins through the pulse, edge, window, ramp, leak and tlu benches, and the ESD sizing study, every clamp and the kit's pad clamp under 100 ns current pulses from 10 mA to 1.3 A with its current at 2 V and the cells that hold 1.3 A, and writes doc/datasheet.rst (`python3 -m evrac.datasheet`) with its pulse, window and sizing plots |
+| `make corners` | runs the spec benches at every signoff corner, reruns the pulse deck with the waveforms written out, the window deck at rises of 1 to 300 ns, the kit's pad clamp through the pulse, edge and ramp benches' sources, the x2's trigger stand-ins of benches/stand_ins through the pulse, edge, window, ramp, leak, tlu and tlu_hot benches, the x2's release after a pulse, a 1 us ramp and tlu discharges at every crossing of tt, ss and ff, 1.08 to 1.32 V and -40 to 125 C, behind 50 ohm and on a stiff supply, and the ESD sizing study, every clamp and the kit's pad clamp under 100 ns current pulses from 10 mA to 1.3 A with its current at 2 V and the cells that hold 1.3 A, and writes doc/datasheet.rst (`python3 -m evrac.datasheet`) with its pulse, window and sizing plots |
 | `python3 -m evrac.tlu.bench` | the tlu bench that signoff runs at each corner: the grid at R = 5 ohm for every top cell of `$SIGNOFF_NETLIST`, ports taken by name, each run in its own folder under `$SIGNOFF_DIR`; a run that stops with a time step too small is repeated at 2.5 ns and then 1 ns |
 | `make deps` | makes build/venv from requirements.txt when the python3 on `PATH` lacks a package, and checks that klayout and signoff are on `PATH` |
 | `make drc`, `make lvs`, `make pex` | `signoff run --only drc`, `--only lvs` and `signoff extract` |
@@ -164,7 +164,7 @@ The times below are from two runs of `.ci/run` on clean clones, each with an emp
 | evrac/ | the package: tech.py, stdcell.py, template.py, primitives/, cells/, pcells.py, build.py, lef.py, spice.py, rst.py, characterise.py, record.py (the run that a report names: commit, uncommitted state, date, signoff's version), handcheck/, datasheet/, tlu/, macromodel/, placement.py, spacing.py; cells and primitives import no study, and no module imports another inside a function |
 | evrac/tlu/ | the transient-latchup bench and study: bench.py (the deck, the latch criterion and the grid that signoff runs), netlist.py (top cells, ports and the merge of parallel fingers), study.py (every design at five resistances with bisection, the planted fault and the macromodel netlists), report.py (doc/tlu.rst and its plot), and `__main__.py`, the study's command |
 | evrac/macromodel/ | the ESD macromodel studies: ggn.py (the grounded-gate NPN with its TLP sweeps and ballast case), scr.py (the SCR with its scr_hold sweeps, the share table against the tlu supply and the verdict at 1.32 V), scr_map.py (the map of the SCR's layouts and the drawn point), scr_gds.py (the SCR's drawn figures counted from the layers of a built GDS, which must equal ev_scr_qn_dh.drawn()), scr_bench.py (signoff's scr_hold command, the sweep of the model counted from the GDS beside the extracted cell at the corner's temperature), scr_parallel.py (two SCR models side by side under one pulse), common.py (model parameters, copies and element values that both use), report.py (doc/macromodel.rst), and `__main__.py`, the command |
-| evrac/datasheet/ | doc/datasheet.rst: figures.py (the figures of signoff's runs, the limits and the schematics' devices), waves.py (the pulse deck again with its waveforms, the on-state at the peak and the unpowered study), attempts.py (the x2's trigger stand-ins through signoff's benches), window.py (the window study), pad.py (the kit's pad clamp under the pulse, edge and ramp sources), sizing.py (the ESD sizing study under current pulses), report.py (the text), and `__main__.py`, the command of `make corners` |
+| evrac/datasheet/ | doc/datasheet.rst: figures.py (the figures of signoff's runs, the limits and the schematics' devices), waves.py (the pulse deck again with its waveforms, the on-state at the peak and the unpowered study), attempts.py (the x2's trigger stand-ins through signoff's benches), release.py (the x2's release at every crossing), window.py (the window study), pad.py (the kit's pad clamp under the pulse, edge and ramp sources), sizing.py (the ESD sizing study under current pulses), report.py (the text), and `__main__.py`, the command of `make corners` |
 | evrac/handcheck/ | the hand checks by subject: decap.py (capacitance), trigger.py (rppd and time constant), leakage.py (leakage of the clamps and the x2, and Liberty), feedback.py (the feedback pair's sizing and the latched current), latchup.py (ring, study, merged fingers and the 1 ns step), macromodel.py (the ggn macromodel's ballast, holding current and on-resistance, the SCR model's resistances, series path and holding current), each with CELLS, run, sections and ratios, and common.py beneath them |
 | cells/ | schematics (CELL.spice, written apart from the layout) and Verilog (CELL.v) |
 | lef/ | lef/evrac.lef, generated from the drawn layouts by evrac/lef.py |

@@ -71,7 +71,8 @@ def test_scr_elements_as_ngspice_evaluates_them(tmp_path):
 
 
 def test_supply_is_the_tlu_benchs():
-    assert float(re.search(r"^Rsupply supply feed (\S+)$", tlu_bench.DECK, re.M).group(1)) == scr.SUPPLY_OHM
+    deck = tlu_bench.deck("cell", "cell.spice", 3, tlu_bench.BENCH_OHMS, "")
+    assert float(re.search(r"^Rsupply supply feed (\S+)$", deck, re.M).group(1)) == scr.SUPPLY_OHM
     assert tlu_bench.VDD in scr.supplies()
 
 

@@ -222,14 +222,15 @@ HOT = {("tlu_hot", "latched"): [("tlu_rc_x2_hot", None, 0, [FAST])],
 
 
 @pytest.mark.parametrize("bench, suffix, read", [("tlu_hot", "latched", [FAST]), ("tlu", "latched", [TYP, SLOW, FAST]),
-                                                 ("leak", "na", [TYP]), ("pulse", "ion_ma", [TYP, SLOW, FAST])])
-def test_a_figure_is_read_at_the_corners_of_its_rows(bench, suffix, read):
+                                                 ("leak", "na", [TYP, SLOW, FAST]), ("pulse", "ion_ma", [TYP, SLOW, FAST])])
+def test_only_a_bench_run_at_its_rows_corners_is_read_there_alone(bench, suffix, read):
+    # the leak bench runs at every corner though each of its rows names one
     assert datasheet_attempts.read_corners(bench, suffix, [TYP, SLOW, FAST], HOT) == read
 
 
-def test_a_figure_with_a_row_at_every_corner_is_read_at_every_corner():
-    rows = {("leak", "na"): [("leak_rc_x2_typ", None, 10, [TYP]), ("leak_any", None, 100, None)]}
-    assert datasheet_attempts.read_corners("leak", "na", [TYP, SLOW], rows) == [TYP, SLOW]
+def test_tlu_hot_with_a_row_at_every_corner_is_read_at_every_corner():
+    rows = {("tlu_hot", "latched"): [("tlu_rc_x2_hot", None, 0, [FAST]), ("tlu_any", None, 0, None)]}
+    assert datasheet_attempts.read_corners("tlu_hot", "latched", [TYP, FAST], rows) == [TYP, FAST]
 
 
 # rows that an attempt meets

@@ -107,10 +107,14 @@ def simulate(config, bench, log):
     return ROOT / found.group(1)
 
 
+# benches that signoff runs only at the corners of their rows
+ROW_CORNERS_ONLY = ("tlu_hot",)
+
+
 def read_corners(bench, suffix, corners, rows):
-    """The corners at which a figure is read: every corner, or those that its rows name where each row names its own."""
+    """The corners at which a figure is read: every corner, or for a bench run only at its rows' corners, those."""
     entries = rows.get((bench, suffix), [])
-    if entries and all(only for _, _, _, only in entries):
+    if bench in ROW_CORNERS_ONLY and entries and all(only for _, _, _, only in entries):
         return [corner for corner in corners if any(corner in only for _, _, _, only in entries)]
     return list(corners)
 

@@ -4,6 +4,7 @@ from evrac.datasheet import __main__ as datasheet_main
 from evrac.datasheet import figures as datasheet_figures
 from evrac.datasheet import report as datasheet_report
 from evrac.datasheet.figures import Refusal
+from evrac import spice
 from evrac.tech import EvracError
 from datasheet_cases import EDGE, SLOW, TYP, attempt
 
@@ -248,3 +249,11 @@ def test_corner_sentence_names_each_corner_in_order():
     assert words.startswith("The typical corner typ_1p20V_25C is tt at 1.2 V and 25 C;")
     assert "the slow corner slow_1p08V_125C is ss at 1.08 V and 125 C, with the worst-case resistor and wiring" in words
     assert words.endswith("the fast corner fast_1p32V_m40C is ff at 1.32 V and -40 C, with the best-case resistor and wiring.")
+
+
+def test_report_names_the_window_of_the_passes_that_crossings_counts():
+    crossings = spice.bench_module("crossings")
+    text = prose(datasheet_report.report(report_data()))
+    assert crossings.WINDOW_END_S == pytest.approx(20e-6 + 400e-9)
+    assert "the peak VDD and the passes through 5 mA, either way, are read over the 400 ns after the edge," in text
+    assert "over the whole pulse run the time above 5 mA and the passes to 24 us, the mean current from 23 to 24 us" in text

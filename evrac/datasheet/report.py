@@ -293,8 +293,10 @@ def report(data):
         "The leak and ramp benches hold VDD at 1.2 V at every corner. The pulse and edge benches ramp VDD from 0 to "
         "the corner's supply over 10 us, and at 20 us a source rises from that supply to 2.5 V behind 50 ohm and "
         "stays there for 200 ns, so each clamp meets the edge from its powered off state. A cell that draws over "
-        "1 uA in the 5 us before the edge gets no figure from these benches. The time above 5 mA and the peak VDD "
-        "are read over 400 ns from the edge, and the passes through 5 mA, either way, over the whole run.")
+        "1 uA in the 5 us before the edge gets no figure from these benches. The time above 5 mA, the peak VDD and "
+        "the passes through 5 mA, either way, are read over the 400 ns after the edge, and over the whole pulse run "
+        "the time above 5 mA and the passes to 24 us, the mean current from 23 to 24 us and the peak VDD after the "
+        "release.")
     lines += rst.paragraph(
         "The kit's pad clamp sg13g2_IOPadVdd stands in the last columns, with sub! tied to VSS. Its area is that of "
         f"the pad cell in the kit's LEF, {pad_width:g} by {pad_height:g} um. Its leakage comes from the leak bench on "

@@ -235,12 +235,20 @@ def devices(text, model):
     return found
 
 
+def held_current(cell, netlist, models, vdd, folder, words, nodes="vdd 0", init=True, kit=tech.DEFAULT_KIT):
+    """Supply current in A of a cell held at vdd after the leak bench's ramp, in an emptied folder; words name the
+    models in the deck's title."""
+    deck = LEAK_DECK.format(cell=cell, corner=words, vdd=vdd, models=models, netlist=netlist, nodes=nodes)
+    if Path(folder).exists():
+        shutil.rmtree(folder)
+    output, returncode = ngspice(folder, "leak", deck, kit, init)
+    return parse_figure(output, "leak_na", returncode) * 1e-9
+
+
 def leak(netlist, cell, corner, folder, kit=tech.DEFAULT_KIT):
     """Supply current of an extracted cell held at the corner's vdd, in nA."""
     netlist = Path(netlist)
     read_netlist(netlist)
     models = corner_models(tech.kit_root(kit), corner["process"], corner["res"], corner["temp"], corner.get("cap", "typ"))
-    deck = LEAK_DECK.format(cell=cell, corner=f"{corner['process']}, {corner['temp']} C", vdd=corner["vdd"],
-                            models=models, netlist=netlist.resolve(), nodes="vdd 0")
-    output, returncode = ngspice(folder, "leak", deck, kit)
-    return parse_figure(output, "leak_na", returncode)
+    return held_current(cell, netlist.resolve(), models, corner["vdd"], folder,
+                        f"{corner['process']}, {corner['temp']} C", kit=kit) * 1e9

@@ -189,14 +189,23 @@ def test_pulse_post_step_names_a_clamp_still_on_at_the_end(tmp_path):
         assert f"{cell}: no release, its current never falls through 5 mA or is still above it at the end of the run" in result.stdout
 
 
-def test_garbled_vdd_file_fails_in_one_line(tmp_path):
-    wave(tmp_path, "ev_clamp_rc_dh", "0 6e-3\n1e-9 1e-3\n2e-6 1e-3\n")
-    (tmp_path / "ev_clamp_rc_dh.vdd").write_text("0 1.2\n1e-9\n2e-6 1.2\n")
+BESIDE_VDD = {
+    "garbled vdd": ("0 6e-3\n1e-9 1e-3\n2e-6 1e-3\n", "0 1.2\n1e-9\n2e-6 1.2\n",
+                    "error: ev_clamp_rc_dh.vdd: line 2 is not two numbers, allowed: lines of time and VDD at the current's times"),
+    "short current": ("23.5e-6 6e-3\n24e-6 1e-3\n", "23.5e-6 1.2\n24e-6 1.2\n",
+                      f"error: ev_clamp_rc_dh.current: covers 0.5 us, less than the 1 us of its end, {ALLOWED}"),
+}
+
+
+@pytest.mark.parametrize("case", BESIDE_VDD)
+def test_a_bad_file_beside_its_vdd_fails_in_one_line(tmp_path, case):
+    current, volts, error = BESIDE_VDD[case]
+    wave(tmp_path, "ev_clamp_rc_dh", current)
+    (tmp_path / "ev_clamp_rc_dh.vdd").write_text(volts)
     result = post(tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
-    assert result.stderr.splitlines() == ["error: ev_clamp_rc_dh.vdd: line 2 is not two numbers, allowed: lines of time and "
-                                          "VDD at the current's times"]
+    assert result.stderr.splitlines() == [error]
 
 
 # the passes and the current over the whole run
@@ -258,12 +267,3 @@ def test_edge_post_step_prints_no_figure_of_the_whole_run(tmp_path):
     result = post(tmp_path)
     assert result.returncode == 0, result.stderr
     assert "_run_crossings" not in result.stdout and "_end_ua" not in result.stdout
-
-
-def test_short_current_beside_its_vdd_fails_in_one_line(tmp_path):
-    wave(tmp_path, "ev_clamp_rc_dh", "23.5e-6 6e-3\n24e-6 1e-3\n")
-    (tmp_path / "ev_clamp_rc_dh.vdd").write_text("23.5e-6 1.2\n24e-6 1.2\n")
-    result = post(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert result.stderr.splitlines() == [f"error: ev_clamp_rc_dh.current: covers 0.5 us, less than the 1 us of its end, {ALLOWED}"]

@@ -5,7 +5,6 @@ import itertools
 import math
 import os
 import re
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -27,8 +26,8 @@ AFTER_US = 40
 READ_US = 5
 LEVEL_A = 5e-3
 
-# off: at most the cell's own leakage with 1 uA more, as the tlu bench admits before its switch
-OFF_MARGIN_A = 1e-6
+# off: at most the cell's own leakage with the margin that the tlu bench admits before its switch
+OFF_MARGIN_A = tlu_bench.NOMINAL_LIMIT_A
 
 STEPS_NS = {"pulse": 2, "ramp": 2, "tlu": 5}
 RETRY_STEPS_NS = (1, 0.5)
@@ -139,12 +138,8 @@ def run_point(point, netlist, folder, nodes="vdd 0"):
 def own_leakage(process, vdd, temp, netlist, folder, cell=X2):
     """The cell's supply current in A held at vdd after the leak bench's ramp, at one crossing."""
     spread = PROCESSES[process]
-    deck = spice.LEAK_DECK.format(cell=cell, corner=f"{process}, {temp:g} C", vdd=vdd, netlist=netlist, nodes="vdd 0",
-                                  models=spice.corner_models(tech.kit_root(), process, spread, temp, spread))
-    if Path(folder).exists():
-        shutil.rmtree(folder)
-    output, code = spice.ngspice(folder, "leak", deck)
-    return spice.parse_figure(output, "leak_na", code) * 1e-9
+    models = spice.corner_models(tech.kit_root(), process, spread, temp, spread)
+    return spice.held_current(cell, netlist, models, vdd, folder, f"{process}, {temp:g} C")
 
 
 def folder_of(point, scratch):

@@ -343,12 +343,7 @@ def figures(cell, points):
 
 def own_leakage(cell, netlist, head, vdd, folder, nodes="vdd 0", own_init=True):
     """The cell's supply current in A, held at vdd after the leak bench's slow ramp, in its own folder."""
-    deck = spice.LEAK_DECK.format(cell=cell, corner="the header's corner", vdd=vdd, models=head, netlist=netlist,
-                                  nodes=nodes)
-    if Path(folder).exists():
-        shutil.rmtree(folder)
-    output, code = spice.ngspice(folder, "leak", deck, init=own_init)
-    return spice.parse_figure(output, "leak_na", code) * 1e-9
+    return spice.held_current(cell, netlist, head, vdd, folder, "the header's corner", nodes, own_init)
 
 
 def folder_name(point):

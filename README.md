@@ -37,7 +37,7 @@ signoff runs every bench at the two locked corners, typ_1p20V_25C and slow_1p08V
 | tlu_hot | the tlu grid on ev_clamp_rc_dh_x2 alone, run by the row tlu_rc_x2_hot at the fast corner's models, resistor and wiring with 1.32 V and 125 C | ev_clamp_rc_dh_x2_latched and the others of tlu |
 | scr_hold | ev_scr_qn_dh only: its SCR macromodel, with the share, anode, Rwell and series path counted from build/gds/ev_scr_qn_dh.gds, beside the extracted cell, driven by a DC current from 10 uA to 3 A and back at the corner's temperature | ev_scr_qn_dh_least_v, the least on-branch voltage; the row scr_least_on_branch, at least 1.32 V, is the one row that rests on a macromodel |
 
-The pulse and edge decks start from a powered supply, because the DC operating point of ev_clamp_fb_dh is the latch's middle state. A clamp that draws more than 1 uA in the last 5 us before the edge gets no figure, and its row fails. Each deck writes the current of every clamp from the edge on, and benches/crossings.py counts how often it passes 5 mA, either way, in the 400 ns after the edge. From the pulse deck, which also writes each clamp's VDD, it adds the time above 5 mA to the end of the run, each pass placed on a straight line between the samples either side, the passes through 5 mA from the edge to the end, the mean current over the run's last microsecond, 3.8 us after the pulse, and the peak VDD from the last fall through 5 mA to the end, or a line saying that the clamp never lets go. Before its grid the tlu bench holds each cell at the corner's supply after the leak bench's 100 us ramp, and admits that current, the cell's own leakage, before the switch with 1 uA more; a cell whose own leakage exceeds 10 uA gets no figure, since it is not off at all. This lets the x2 run at ff, 1.32 V and 125 C, where it leaks 1.8 uA, and leaves the latch criterion as it was. The tlu bench reads the supply current as a meter reads it, as its mean over the last 5 us, because with R = 0 the ring of a cell that damps little still runs at 50 us. Where the current crosses its own mean upward at least three times over at least half of that window, the mean is taken from the first to the last of those crossings, so that it holds whole periods of the ring, and the window is split into its halves at the crossing nearest its middle. Each deck writes the supply current from the last sample before 45 us as supply_late.txt, and the bench writes its reading as supply_mean.txt beside the run's log and deletes the wave. The tlu bench merges the parallel fingers that `signoff extract` writes as devices of their own into one instance with m set to their count and their mean drain and source areas and perimeters, and writes that netlist as cells_merged.spice beside signoff's cells.spice. In single runs at tt, 5 ohm and one thread on 2026-12-20, a run took 2.3 to 3.1 s merged against 8.7 to 28.2 s as extracted.
+The pulse and edge decks start from a powered supply, because the DC operating point of ev_clamp_fb_dh is the latch's middle state. A clamp that draws more than 1 uA in the last 5 us before the edge gets no figure, and its row fails. Each deck writes the current of every clamp from the edge on, and benches/crossings.py counts how often it passes 5 mA, either way, in the 400 ns after the edge. From the pulse deck, which also writes each clamp's VDD, it adds the time above 5 mA to the end of the run, each pass placed on a straight line between the samples either side, the passes through 5 mA from the edge to the end, the mean current over the run's last microsecond, 3.8 us after the pulse, and the peak VDD from the last fall through 5 mA to the end, or a line saying that the clamp never lets go. Before its grid the tlu bench holds each cell at the corner's supply after the leak bench's 100 us ramp, and admits that current, the cell's own leakage, before the switch with 1 uA more; a cell whose own leakage exceeds 10 uA gets no figure, since it is not off at all. This lets the x2 run at ff, 1.32 V and 125 C, where it draws 1.78 uA held at 1.32 V (the leakage-worst table of doc/datasheet.rst, make corners at 95a58c1), and leaves the latch criterion as it was. The tlu bench reads the supply current as a meter reads it, as its mean over the last 5 us, because with R = 0 the ring of a cell that damps little still runs at 50 us. Where the current crosses its own mean upward at least three times over at least half of that window, the mean is taken from the first to the last of those crossings, so that it holds whole periods of the ring, and the window is split into its halves at the crossing nearest its middle. Each deck writes the supply current from the last sample before 45 us as supply_late.txt, and the bench writes its reading as supply_mean.txt beside the run's log and deletes the wave. The tlu bench merges the parallel fingers that `signoff extract` writes as devices of their own into one instance with m set to their count and their mean drain and source areas and perimeters, and writes that netlist as cells_merged.spice beside signoff's cells.spice. In single runs at tt, 5 ohm and one thread on 2026-12-20, a run took 2.3 to 3.1 s merged against 8.7 to 28.2 s as extracted.
 
 ## Set-up
 
